@@ -1,0 +1,138 @@
+Habsp tuning: CLKOUT frequency of every band at both edges of the control window
+
+.csparam vdd_bench = {vdd}
+
+* supply, enables, band code and control voltage
+vsup vdd 0 {vdd}
+vbiasen bias_en 0 {vdd}
+vvcoen vco_en 0 {vdd}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vband3 band3 0 0
+vctl vctl_set 0 0.3
+
+* the loop filter as the V-to-I sees it, 20 kOhm equivalent resistance into Cp
+rfilt vctl_set vctrl 20k
+cfilt vctrl 0 0.5p
+
+* oscillator chain
+xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias
+xv2i vctrl band0 band1 band2 band3 vbb iref_v vco_en vbn vbp vdd 0 v2i
+xring vbn vbb vbp band0 band1 band2 band3 vco_en p n vdd 0 ring
+xout p n vco_en clkout vdd 0 outbuf
+xck p n vco_en ck vdd 0 outbuf
+
+* next stages: the pumps' diode inputs, the pad load, the divider clock input, the filter
+XMpump_m iref_m iref_m 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XMpump_x iref_x iref_x 0 0 sg13_lv_nmos w=2u l=1u ng=1
+cclkout clkout 0 100f
+cck ck 0 20f
+cvmid vmid 0 26p
+
+* wire loads, as in the top level
+cirefm iref_m 0 6f
+cirefx iref_x 0 6f
+cirefv iref_v 0 6f
+cvbb vbb 0 8f
+cvmid_w vmid 0 8f
+cvbn vbn 0 6f
+cvbp vbp 0 6f
+cp p 0 6f
+cn n 0 6f
+cvctrl vctrl 0 5f
+
+* Every point starts from the settled operating point with VCO_EN high, where the ring
+* sits balanced, and a 60 fC pulse on P starts it. Starting from VCO_EN would add about
+* 20 ns of bias settling to each point.
+ikick p 0 pwl(0 0 0.1n 0 0.2n 200u 0.4n 200u 0.5n 0)
+
+.options method=trap
+.control
+set num_threads=1
+let vhalf = vdd_bench/2
+set vth = "$&vhalf"
+let vhigh = vdd_bench
+set vone = "$&vhigh"
+
+set overlap = 1e9
+set step = 1e9
+set lo_prev = 0
+set hi_prev = 0
+
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+
+  * band code
+  let code = $band
+  let bit3 = floor(code/8)
+  let bit2 = floor((code - 8*bit3)/4)
+  let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
+  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+  let level = bit0*$vone
+  alter vband0 dc = $&level
+  let level = bit1*$vone
+  alter vband1 dc = $&level
+  let level = bit2*$vone
+  alter vband2 dc = $&level
+  let level = bit3*$vone
+  alter vband3 dc = $&level
+
+  * run length and step from a low guess of the band's frequency, 50 steps a cycle or more
+  let fguess = 0.75*(420e6 + 50e6*code)
+  let tstop = 8e-9 + 5.5/fguess
+  let tstep = 1/(80*fguess)
+  set tstop = "$&tstop"
+  set tstep = "$&tstep"
+
+  * bottom of the window
+  alter vctl dc = 0.3
+  tran $tstep $tstop
+  meas tran lo_first when v(clkout)=$vth rise=1 td=8n
+  meas tran lo_last when v(clkout)=$vth rise=5 td=8n
+  let flo = 4/(lo_last - lo_first)/1e6
+  set lo = "$&flo"
+  destroy all
+
+  * top of the window
+  alter vctl dc = 0.8
+  tran $tstep $tstop
+  meas tran hi_first when v(clkout)=$vth rise=1 td=8n
+  meas tran hi_last when v(clkout)=$vth rise=5 td=8n
+  let fhi = 4/(hi_last - hi_first)/1e6
+  set hi = "$&fhi"
+  destroy all
+
+  echo "band $band: $lo MHz at 0.30 V, $hi MHz at 0.80 V"
+
+  if $band = 0
+    set fmin = "$lo"
+  end
+  if $band = 15
+    set fmax = "$hi"
+  end
+
+  * overlap and step against the band below
+  if $band > 0
+    let width = $hi_prev - $lo_prev
+    let ovl = ($hi_prev - $lo)/width*100
+    let stp = (($hi + $lo) - ($hi_prev + $lo_prev))/2/width*100
+    let worst = $overlap
+    if ovl < worst
+      set overlap = "$&ovl"
+    end
+    let worst = $step
+    if stp < worst
+      set step = "$&stp"
+    end
+  end
+  set lo_prev = "$lo"
+  set hi_prev = "$hi"
+end
+
+echo "fmin_mhz = $fmin"
+echo "fmax_mhz = $fmax"
+echo "overlap_pct = $overlap"
+echo "band_step_min_pct = $step"
+.endc
+
+.end
