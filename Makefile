@@ -10,7 +10,7 @@ SIGNOFF_CONFIG := signoff/habsp.toml
 SIZING_LIB := $(filter-out sizing/main.cpp,$(wildcard sizing/*.cpp))
 BENCH_LIB := $(filter-out bench/main.cpp,$(wildcard bench/*.cpp))
 
-.PHONY: all programs unit-tests blocks loop tuning signoff pending clean
+.PHONY: all programs unit-tests sizing-tables blocks loop tuning signoff pending clean
 
 all: programs
 
@@ -22,7 +22,7 @@ $(BIN)/habsp_gmid: sizing/main.cpp $(SIZING_LIB) $(wildcard sizing/*.hpp)
 
 $(BIN)/habsp_loop: bench/main.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Ibench -o $@ bench/main.cpp $(BENCH_LIB)
+	$(CXX) $(CXXFLAGS) -pthread -Ibench -o $@ bench/main.cpp $(BENCH_LIB)
 
 $(BIN)/test_sizing: tests/unit/test_sizing.cpp $(SIZING_LIB) $(wildcard sizing/*.hpp)
 	@mkdir -p $(BIN)
@@ -35,6 +35,10 @@ $(BIN)/test_measure: tests/unit/test_measure.cpp $(BENCH_LIB) $(wildcard bench/*
 unit-tests: $(BIN)/test_sizing $(BIN)/test_measure
 	$(BIN)/test_sizing
 	$(BIN)/test_measure
+
+# gm/ID, switch and inverter delay tables at one corner
+sizing-tables: $(BIN)/habsp_gmid
+	$(BIN)/habsp_gmid build --corner $(CORNER) --out build/sizing/$(CORNER)
 
 # Benches at one corner
 blocks: programs

@@ -1,4 +1,4 @@
-Habsp tuning: CLKOUT frequency of every band at both edges of the control window
+Habsp tuning: CLKOUT frequency of every band at both edges of the control window, and the divider at both ends of the range
 
 .csparam vdd_bench = {vdd}
 
@@ -27,7 +27,24 @@ xck p n vco_en ck vdd 0 outbuf
 XMpump_m iref_m iref_m 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XMpump_x iref_x iref_x 0 0 sg13_lv_nmos w=2u l=1u ng=1
 cclkout clkout 0 100f
-cck ck 0 20f
+
+* divider on the second buffer, held in reset for the first 12 ns (five CK periods at
+* the bottom of the range, to fill its retiming register)
+* Its supply stays at 0 V for the frequency runs, which keeps the TSPC nodes out of the
+* operating point, and ramps up in the first nanosecond of the divider runs.
+vsupdiv vdd_div 0 pwl(0 0 1n 0)
+vm0 m0 0 0
+vm1 m1 0 0
+vm2 m2 0 0
+vm3 m3 0 0
+vrstb rstb 0 pwl(0 0 12n 0 12.1n {vdd})
+vupdn updn 0 0
+xdiv ck m0 m1 m2 m3 rstb updn updn div divm share lockwin vdd_div 0 divider
+cdiv div 0 10f
+cshare share 0 10f
+cdivm divm 0 5f
+clockwin lockwin 0 5f
+cck ck 0 8f
 cvmid vmid 0 26p
 
 * wire loads, as in the top level
@@ -129,10 +146,73 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set hi_prev = "$hi"
 end
 
+* divider at both ends of the range: band 0 with VCTRL at 0 V, band 15 with VCTRL at VDD
+* Three DIV periods are timed against the CK period measured between them, and a period
+* that is not 2M clock periods to within half a period counts as an error.
+set errors = 0
+alter @vsupdiv[pwl] = [ 0 0 1e-9 $vone ]
+foreach end 0 15
+  let level = ($end/15)*$vone
+  alter vband0 dc = $&level
+  alter vband1 dc = $&level
+  alter vband2 dc = $&level
+  alter vband3 dc = $&level
+  alter vctl dc = $&level
+  foreach m 6 7 8 9
+    let bit3 = floor($m/8)
+    let bit2 = floor(($m - 8*bit3)/4)
+    let bit1 = floor(($m - 8*bit3 - 4*bit2)/2)
+    let bit0 = $m - 8*bit3 - 4*bit2 - 2*bit1
+    let level = bit0*$vone
+    alter vm0 dc = $&level
+    let level = bit1*$vone
+    alter vm1 dc = $&level
+    let level = bit2*$vone
+    alter vm2 dc = $&level
+    let level = bit3*$vone
+    alter vm3 dc = $&level
+
+    let fguess = 0.8*(450e6 + 50e6*$end)
+    let tstop = 14e-9 + 2*$m*5.2/fguess
+    let tstep = 1/(60*fguess)
+    set tstop = "$&tstop"
+    set tstep = "$&tstep"
+    let cycles = 6*$m + 1
+    set cycles = "$&cycles"
+    tran $tstep $tstop
+    meas tran div1 when v(div)=$vth rise=1 td=12n
+    meas tran div2 when v(div)=$vth rise=2 td=12n
+    meas tran div3 when v(div)=$vth rise=3 td=12n
+    meas tran div4 when v(div)=$vth rise=4 td=12n
+    meas tran ck_first when v(ck)=$vth rise=1 td=div1
+    meas tran ck_last when v(ck)=$vth rise=$cycles td=div1
+    let tck = (ck_last - ck_first)/(6*$m)
+    let miss = 0
+    let gap = abs((div2 - div1)/tck - 2*$m)
+    if gap > 0.5
+      let miss = miss + 1
+    end
+    let gap = abs((div3 - div2)/tck - 2*$m)
+    if gap > 0.5
+      let miss = miss + 1
+    end
+    let gap = abs((div4 - div3)/tck - 2*$m)
+    if gap > 0.5
+      let miss = miss + 1
+    end
+    let total = $errors + miss
+    set errors = "$&total"
+    let fck = 1/tck/1e6
+    echo "divider at band $end, M = $m, CK $&fck MHz: $&miss of 3 periods miss 2M"
+    destroy all
+  end
+end
+
 echo "fmin_mhz = $fmin"
 echo "fmax_mhz = $fmax"
 echo "overlap_pct = $overlap"
 echo "band_step_min_pct = $step"
+echo "divide_errors = $errors"
 .endc
 
 .end

@@ -1,0 +1,137 @@
+#include "figures.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <iomanip>
+#include <stdexcept>
+
+namespace habsp {
+
+namespace {
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double t)
+{
+    auto after = std::lower_bound(time.begin(), time.end(), t);
+    if (after == time.begin())
+        return value.front();
+    if (after == time.end())
+        return value.back();
+    const size_t i = static_cast<size_t>(after - time.begin());
+    const double fraction = (t - time[i - 1]) / (time[i] - time[i - 1]);
+    return value[i - 1] + fraction * (value[i] - value[i - 1]);
+}
+
+}  // namespace
+
+LoopFigures loop_figures(const Waveform& wave, const Schedule& schedule, double vdd)
+{
+    for (const std::string& key : loop_vector_keys)
+        wave.column(key);
+    const double threshold = 0.5 * vdd;
+
+    // phase error per reference cycle
+    const std::vector<double> ref_edges = rising_edges(wave.time, wave.column("ref_ip"), threshold);
+    const std::vector<double> div_edges =
+        rising_edges(wave.time, wave.column("xpll.div"), threshold);
+    if (static_cast<int>(ref_edges.size()) != schedule.edges())
+        throw std::runtime_error("expected " + std::to_string(schedule.edges()) +
+                                 " REF edges, found " + std::to_string(ref_edges.size()));
+
+    LoopFigures figures;
+    for (const CyclePhase& cycle : phase_errors(ref_edges, div_edges, schedule.ref_period))
+        if (cycle.cycle >= schedule.first_compared())
+            figures.cycles.push_back(cycle);
+    if (figures.cycles.size() < 20)
+        throw std::runtime_error("only " + std::to_string(figures.cycles.size()) +
+                                 " cycles have a DIV edge");
+
+    std::vector<double> phase;
+    for (const CyclePhase& cycle : figures.cycles) {
+        phase.push_back(cycle.phase_ps);
+        figures.vctrl.push_back(value_at(wave.time, wave.column("xpll.vctrl"), cycle.ref_time));
+        figures.fast_gear.push_back(
+            value_at(wave.time, wave.column("gear_ip"), cycle.ref_time) > threshold ? 1 : 0);
+    }
+
+    // cycles missing around a lost lock shift the positions, so look them up
+    auto position = [&](int cycle) {
+        auto found = std::lower_bound(figures.cycles.begin(), figures.cycles.end(), cycle,
+                                      [](const CyclePhase& a, int b) { return a.cycle < b; });
+        return static_cast<int>(found - figures.cycles.begin());
+    };
+
+    // An unlocked run has no settled cycle, so its static phase and power are
+    // taken over the last ten cycles instead.
+    figures.settled = settled_cycles(phase);
+    figures.averaged =
+        figures.settled >= 2 ? figures.settled : std::min<int>(10, static_cast<int>(phase.size()));
+    figures.static_phase_ps = static_phase(phase, figures.averaged);
+    figures.gear_step_ps = gear_step(phase, position(schedule.return_cycle()),
+                                     position(schedule.normal_step_cycle()), 10);
+
+    const double start = figures.cycles[figures.cycles.size() - figures.averaged].ref_time;
+    const double stop = figures.cycles.back().ref_time;
+    figures.power_w = average_power(wave.time, wave.column("vip"), vdd, start, stop);
+    return figures;
+}
+
+CheckFigures check_figures(const Waveform& wave, const Schedule& schedule, double vdd)
+{
+    const double threshold = 0.5 * vdd;
+    const std::vector<double> ref_edges = rising_edges(wave.time, wave.column("ref_ip"), threshold);
+    const std::vector<double> div_edges =
+        rising_edges(wave.time, wave.column("xpll.div"), threshold);
+    const std::vector<double> clock_edges =
+        rising_edges(wave.time, wave.column("xpll.ck"), threshold);
+    if (static_cast<int>(ref_edges.size()) != schedule.edges())
+        throw std::runtime_error("expected " + std::to_string(schedule.edges()) +
+                                 " REF edges, found " + std::to_string(ref_edges.size()));
+
+    CheckFigures figures;
+    std::vector<double> phase;
+    std::vector<double> vctrl;
+    std::vector<double> marks;
+    for (const CyclePhase& cycle : phase_errors(ref_edges, div_edges, schedule.ref_period)) {
+        if (cycle.cycle < schedule.first_compared())
+            continue;
+        figures.cycles.push_back(cycle);
+        phase.push_back(cycle.phase_ps);
+        vctrl.push_back(
+            value_at(wave.time, wave.column("xpll.vctrl"), cycle.ref_time - 0.1 * schedule.ref_period));
+        marks.push_back(cycle.div_time);
+    }
+    if (static_cast<int>(figures.cycles.size()) < schedule.check_cycles - 1)
+        throw std::runtime_error("only " + std::to_string(figures.cycles.size()) +
+                                 " cycles of the check run have a DIV edge");
+
+    figures.clock_counts = edges_per_interval(clock_edges, marks);
+    for (int count : figures.clock_counts)
+        if (count != 2 * schedule.m)
+            ++figures.count_errors;
+    figures.corrections = corrections(phase, vctrl, 50.0);
+
+    const size_t averaged = std::min<size_t>(5, figures.cycles.size() - 1);
+    const double start = figures.cycles[figures.cycles.size() - 1 - averaged].ref_time;
+    figures.power_w =
+        average_power(wave.time, wave.column("vip"), vdd, start, figures.cycles.back().ref_time);
+    return figures;
+}
+
+void write_phase_csv(const std::string& path, const LoopFigures& figures)
+{
+    std::ofstream csv(path);
+    csv << "cycle,ref_ns,phase_ps,vctrl_v,fast_gear,settled\n";
+    csv << std::fixed;
+    const size_t count = figures.cycles.size();
+    for (size_t i = 0; i < count; ++i) {
+        const CyclePhase& cycle = figures.cycles[i];
+        csv << cycle.cycle << "," << std::setprecision(4) << cycle.ref_time * 1e9 << ","
+            << std::setprecision(2) << cycle.phase_ps << "," << std::setprecision(5)
+            << figures.vctrl[i] << "," << figures.fast_gear[i] << ","
+            << (i + static_cast<size_t>(figures.settled) >= count ? 1 : 0) << "\n";
+    }
+    if (!csv)
+        throw std::runtime_error("cannot write " + path);
+}
+
+}  // namespace habsp

@@ -1,0 +1,61 @@
+// SPICE subcircuit reading for the loop bench
+#pragma once
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace habsp {
+
+struct Element {
+    std::string name;                          // lower case
+    std::vector<std::string> nodes;            // lower case
+    std::string target;                        // subcircuit or model, lower case
+    std::map<std::string, std::string> params; // lower case keys
+};
+
+struct Subckt {
+    std::string name;
+    std::vector<std::string> ports;
+    std::vector<Element> elements;
+};
+
+struct Library {
+    std::map<std::string, Subckt> subckts;
+    void add_text(const std::string& text, const std::string& source);
+    void add_file(const std::string& path);
+    bool has(const std::string& name) const;
+};
+
+double spice_number(const std::string& text);
+
+// Kit devices under one subcircuit, counted through its hierarchy
+long count_devices(const Library& library, const std::string& top);
+
+// Capacitance of explicit capacitors (C elements and cap_cmim) on each flattened net
+// under an instance; nets on "0" are left out
+std::map<std::string, double> net_capacitance(const Library& library, const std::string& subckt,
+                                              const std::string& instance_path,
+                                              const std::map<std::string, std::string>& port_nets);
+
+// An instance found in a hierarchy, with flattened net names
+struct Placed {
+    std::string path;
+    std::string target;
+    std::vector<std::string> nets;
+};
+
+// Instances whose target starts with one of the prefixes, found through every
+// subcircuit below the given one (the matched ones are not entered)
+std::vector<Placed> find_instances(const Library& library, const std::string& subckt,
+                                   const std::string& instance_path,
+                                   const std::map<std::string, std::string>& port_nets,
+                                   const std::vector<std::string>& prefixes);
+
+// Netlist text with the named top-level subcircuits removed
+std::string without_subckts(const std::string& text, const std::set<std::string>& names);
+
+std::string read_text(const std::string& path);
+
+}  // namespace habsp

@@ -1,0 +1,181 @@
+* divider bench: division at both ends of the clock range, SHARE guard, LOCKWIN window
+
+.param tr=40p tck0=0.5n tlw={1/900e6}
+
+* supplies: the divider has its own, for its power figure
+vdd VDD 0 {vdd}
+vddd VDDD 0 {vdd}
+* the control block sets the ratio, clock and release time of each run with alter
+vm0 M0 0 dc {vdd}
+vm1 M1 0 dc 0
+vm2 M2 0 dc 0
+vm3 M3 0 dc {vdd}
+
+* clock and reset through kit buffers
+* the divider acts on falling CK edges; RSTB rises half a period before the fourth one
+vck ckin 0 pulse(0 {vdd} {tck0 - tr/2} {tr} {tr} {tlw/2 - tr} {tlw})
+xckbuf ckbuf ckin VDD 0 sg13g2_buf_4
+vckmeter ckbuf CK 0
+vrst rstin 0 pwl(0 0 {tck0 + 3*tlw} 0 {tck0 + 3*tlw + tr} {vdd})
+xrstbuf RSTB rstin VDD 0 sg13g2_buf_1
+
+* PFD pulses for the LOCKWIN run at 900 MHz and M = 9; the division runs ignore them
+* DIV rise k comes about 0.2 ns after falling edge 4 + 18k + 2. REF against it, in periods: -0.5, +1.5, +0.5, -1.5, 0
+* UP rises with REF, DN with DIV, and both fall 0.3 ns after the later one
+.param td=0.3n dd=0.2n tper={tlw} tact={tck0 + 3.5*tlw}
+.param d1={tact + 20*tper + dd} d2={tact + 38*tper + dd} d3={tact + 56*tper + dd}
+.param d4={tact + 74*tper + dd} d5={tact + 92*tper + dd}
+vup upin 0 pwl(0 0
++ {d1 - 0.5*tper} 0 {d1 - 0.5*tper + tr} {vdd} {d1 + td} {vdd} {d1 + td + tr} 0
++ {d2 + 1.5*tper} 0 {d2 + 1.5*tper + tr} {vdd} {d2 + 1.5*tper + td} {vdd} {d2 + 1.5*tper + td + tr} 0
++ {d3 + 0.5*tper} 0 {d3 + 0.5*tper + tr} {vdd} {d3 + 0.5*tper + td} {vdd} {d3 + 0.5*tper + td + tr} 0
++ {d4 - 1.5*tper} 0 {d4 - 1.5*tper + tr} {vdd} {d4 + td} {vdd} {d4 + td + tr} 0
++ {d5} 0 {d5 + tr} {vdd} {d5 + td} {vdd} {d5 + td + tr} 0)
+vdn dnin 0 pwl(0 0
++ {d1} 0 {d1 + tr} {vdd} {d1 + td} {vdd} {d1 + td + tr} 0
++ {d2} 0 {d2 + tr} {vdd} {d2 + 1.5*tper + td} {vdd} {d2 + 1.5*tper + td + tr} 0
++ {d3} 0 {d3 + tr} {vdd} {d3 + 0.5*tper + td} {vdd} {d3 + 0.5*tper + td + tr} 0
++ {d4} 0 {d4 + tr} {vdd} {d4 + td} {vdd} {d4 + td + tr} 0
++ {d5} 0 {d5 + tr} {vdd} {d5 + td} {vdd} {d5 + td + tr} 0)
+xupbuf UP upin VDD 0 sg13g2_buf_1
+xdnbuf DN dnin VDD 0 sg13g2_buf_1
+
+xdut CK M0 M1 M2 M3 RSTB UP DN DIV DIVM SHARE LOCKWIN VDDD 0 divider
+
+* next stages: PFD input, switch driver, counter clock and LOCKWIN flop, with their wires
+xdivload divload DIV VDD VDD 0 sg13g2_nand2_1
+cdiv DIV 0 10f
+xshareload shareload SHARE VDD 0 sg13g2_inv_2
+cshare SHARE 0 10f
+xdivmload divmload DIVM VDD 0 sg13g2_inv_1
+cdivm DIVM 0 10f
+xlwload lwload LOCKWIN VDD 0 sg13g2_inv_1
+clw LOCKWIN 0 5f
+
+.control
+set num_threads=1
+
+* the supply names the corner, and with it the highest clock the ring can reach there
+op
+let vs = v(VDD)
+set vsup = "$&vs"
+set fhigh = 2.2e9
+if vs lt 1.17
+  set fhigh = 1.6e9
+end
+if vs gt 1.23
+  set fhigh = 2.6e9
+end
+
+* division: release RSTB, then check the first half period and the DIV and DIVM periods after it
+* DIV falls M + 2 periods after the first falling CK edge that sees RSTB high
+set errors = 0
+set guardmin = 9
+set guardmax = 0
+foreach fval $fhigh 300e6 900e6
+ foreach mval 6 7 8 9
+  let skip = ($fval eq 900e6)*($mval ne 9)
+  if skip eq 0
+    let per = 1/$fval
+    let ckwave = vector(7)*0
+    let ckwave[1] = $vsup
+    let ckwave[2] = 0.5e-9 - 20e-12
+    let ckwave[3] = 40e-12
+    let ckwave[4] = 40e-12
+    let ckwave[5] = per/2 - 40e-12
+    let ckwave[6] = per
+    alter @vck[pulse] = ckwave
+    let release = 0.5e-9 + 3*per
+    let rstwave = vector(6)*0
+    let rstwave[2] = release
+    let rstwave[4] = release + 40e-12
+    let rstwave[5] = $vsup
+    alter @vrst[pwl] = rstwave
+    let bit0 = $vsup*(($mval eq 7) + ($mval eq 9))
+    let bit12 = $vsup*($mval lt 8)
+    let bit3 = $vsup*($mval gt 7)
+    alter vm0 dc = $&bit0
+    alter vm1 dc = $&bit12
+    alter vm2 dc = $&bit12
+    alter vm3 dc = $&bit3
+    let tstop = (6*$mval + 9)*per + 0.5e-9
+    if $fval eq 900e6
+      let tstop = (3.5 + 18*6 + 2)*per + 0.5e-9
+    end
+    let tstep = 0.1*per
+    tran $&tstep $&tstop
+    let fclk = $fval
+    let m = $mval
+    let vt = v(VDD)[0]/2
+    meas tran trl when v(RSTB)=vt rise=1
+    meas tran ck1 when v(CK)=vt fall=1 from=trl
+    meas tran fall1 when v(DIV)=vt fall=1 from=trl
+    meas tran rise1 when v(DIV)=vt rise=1 from=trl
+    meas tran rise2 when v(DIV)=vt rise=2 from=trl
+    meas tran rise3 when v(DIV)=vt rise=3 from=trl
+    meas tran divm1 when v(DIVM)=vt rise=1 from=rise1
+    meas tran divm4 when v(DIVM)=vt rise=4 from=rise1
+    meas tran shfall when v(SHARE)=vt fall=1 from=fall1
+    let first = (fall1 - ck1)*fclk
+    let bad = (first lt m + 2) + (first gt m + 2.9)
+    let bad = bad + (abs((rise1 - fall1)*fclk - m) gt 0.25)
+    let bad = bad + (abs((rise2 - rise1)*fclk - 2*m) gt 0.25) + (abs((rise3 - rise2)*fclk - 2*m) gt 0.25)
+    let bad = bad + (abs((divm4 - divm1)*fclk - 3*m) gt 0.25)
+    let guard = (rise1 - shfall)*fclk
+    let total = $errors + bad
+    set errors = "$&total"
+    let gmin = $guardmin
+    let gmax = $guardmax
+    if guard lt gmin
+      set guardmin = "$&guard"
+    end
+    if guard gt gmax
+      set guardmax = "$&guard"
+    end
+    echo run f = $fval M = $mval first fall after $&first periods, guard $&guard, misses $&bad
+  end
+ end
+end
+
+* the last run, 900 MHz and M = 9, meets the PFD pulses: LOCKWIN, guard, reset timing, power
+let t1 = rise1 + 13.5/fclk
+let t2 = t1 + 18/fclk
+let t3 = t2 + 18/fclk
+let t4 = t3 + 18/fclk
+let t5 = t4 + 18/fclk
+meas tran lw1 find v(LOCKWIN) at=t1
+meas tran lw2 find v(LOCKWIN) at=t2
+meas tran lw3 find v(LOCKWIN) at=t3
+meas tran lw4 find v(LOCKWIN) at=t4
+meas tran lw5 find v(LOCKWIN) at=t5
+meas tran iavg avg i(vddd) from=rise1 to=t4
+let lockwin_in = (lw1 gt vt) * (lw3 gt vt) * (lw5 gt vt)
+let lockwin_out = ((lw2 gt vt) + (lw4 gt vt)) gt 0
+let share_guard_periods = guard
+let release_fall_periods = first
+let power_uw = 0 - iavg*v(VDD)[0]*1e6
+let divide_errors = $errors
+let share_guard_min = $guardmin
+let share_guard_max = $guardmax
+print divide_errors share_guard_min share_guard_max
+print share_guard_periods release_fall_periods lockwin_in lockwin_out power_uw
+
+* CK input capacitance from the charge into CK over rising edges, with a fine time step
+tran 2p 6n
+let vt = v(VDD)[0]/2
+meas tran cka when v(CK)=vt rise=3
+meas tran ckb when v(CK)=vt rise=4
+meas tran ckc when v(CK)=vt rise=5
+let qa1 = cka - 0.25/900e6
+let qa2 = cka + 0.25/900e6
+let qb1 = ckb - 0.25/900e6
+let qb2 = ckb + 0.25/900e6
+let qc1 = ckc - 0.25/900e6
+let qc2 = ckc + 0.25/900e6
+meas tran qa integ i(vckmeter) from=qa1 to=qa2
+meas tran qb integ i(vckmeter) from=qb1 to=qb2
+meas tran qc integ i(vckmeter) from=qc1 to=qc2
+let ck_input_ff = (qa + qb + qc)/3/v(VDD)[0]*1e15
+print ck_input_ff
+.endc
+.end

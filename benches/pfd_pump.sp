@@ -1,0 +1,60 @@
+* Habsp pfd_pump: static phase error from PFD and pump mismatch
+
+.lib cornerMOSlv.lib mos_tt_mismatch
+
+* supplies and references
+vdd vdd 0 {vdd}
+iirm vdd irm 3.6u
+iirx vdd irx 3.6u
+vmids vmids 0 0.55
+rmid vmids vmid 5k
+
+* VCTRL held at mid-window, so the charge of each cycle lands in vhold
+vhold vctrl 0 0.55
+
+* REF and DIV aligned, 50 MHz, SHARE with 900 MHz timing at M = 9
+vrefs refs 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+vdivs divs 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+vshs shs 0 pulse(0 {vdd} 20n 50p 50p 7.73n 20n)
+rref refs refr 200
+rdiv divs divr 200
+rsh shs shr 200
+xbref ref refr vdd 0 sg13g2_buf_2
+xbdiv div divr vdd 0 sg13g2_buf_2
+xbsh share shr vdd 0 sg13g2_buf_2
+
+* control: precharge released on the first SHARE edge, pumps on, normal gear, M = 9
+vpre pre 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
+ven en 0 pwl(0 0 15n 0 15.05n {vdd})
+vgear gear 0 0
+vm0 m0 0 {vdd}
+vm1 m1 0 0
+vm2 m2 0 0
+vm3 m3 0 {vdd}
+
+* blocks
+xpfd ref div en up upb dn dnb vdd 0 pfd
+xpf up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 pump_filter
+
+* divider inputs, V-to-I input stand-in and wires
+cupd up 0 10f
+cdnd dn 0 10f
+cup up 0 8f
+cupb upb 0 8f
+cdn dn 0 8f
+cdnb dnb 0 8f
+cvctrl vctrl 0 5f
+xv2i vdd vctrl vdd vdd sg13_lv_pmos w=4u l=1u
+
+.control
+set num_threads=1
+tran 20p 110n
+meas tran qnet integ i(vhold) from=45n to=105n
+let qcycle = qnet/3
+echo "charge per cycle into VCTRL, C: $&qcycle"
+* nominal Icp at M = 9
+let icp = 32.4e-6
+let phase = abs(qcycle/icp)*1e12
+echo "static_phase_ps = $&phase"
+.endc
+.end

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it by reading
+and arithmetic, and reported only faults they could show with a failing case.
+The plan was changed for each finding. A second reading of the plan later gave
+the cases S1 onwards. The table keeps each finding, what was done about it,
+and the test or run that covers it. "Not run yet" means the part that carries
+the test does not exist yet; those parts are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A binary band search always ends on one side of the target. At tt and
+       M = 9, with bands at 845 and 901 MHz, it lands on 845 MHz, which needs
+       VCTRL = 0.90 V, outside the control window, and the retry repeats it.
+       At ff and M = 6 only band 0 holds 600 MHz, and a four-trial search
+       reaches band 0 without counting it.
+     - high
+     - Every trial's count is kept, the nearer to 128 of the final band and
+       its upper neighbour is chosen, and band 0 gets a count of its own.
+     - Logic bench on the model, target swept across one band step in ten
+       places for M = 6 to 9 with each corner's band table, plus band 0 at ff
+       and M = 6. Not run yet (logic and model not built).
+   * - R2
+     - A count of 16 cycles cannot see a frequency error under 3 %, and TRACK
+       has no time-out. A dead pump with the band 2.5 % low leaves the logic
+       in TRACK for ever with LOCK and CAL_FAIL low.
+     - high
+     - 64-cycle counts in TRACK and LOCKED, a restart after two windows that
+       miss by 2 counts, and a 256-cycle time-out in TRACK and ACQUIRE.
+     - Logic bench on the model with VCTRL held and with a -2.5 % step of
+       f(VCTRL) after lock. Not run yet (logic and model not built).
+   * - R3
+     - With 4.2 uA x M the sampled loop reaches 2.55 MHz at 1.6 times nominal
+       gain, over the 2.4 MHz limit, although the continuous-time estimate
+       read 2.22 MHz.
+     - high
+     - Icp = 3.6 uA x M, and bandwidth and peaking from the sampled loop.
+     - The model's sinusoidal REF phase modulation at 0.55, 1 and 1.6 times
+       nominal gain against its transfer function. Not run yet (model not
+       built). The pumps are built for 3.6 uA x M.
+   * - R4
+     - A 150-cycle transistor run with 1 ns steps leaves 14 to 18 settled
+       cycles at 0.55 times nominal gain, and the fast-gear residual at the
+       return (up to 112 ps) would be read as a gear step.
+     - high
+     - 0.5 ns steps, and a schedule long enough for at least 30 settled
+       cycles at the end.
+     - The loop bench prints its cycles, devices, time points and CPU seconds
+       at each corner. See the run record below.
+   * - R5
+     - habsp_ctrl as kit cells adds about 4,500 transistors to some 600 and
+       puts the loop run at 1 to 5 hours a corner.
+     - medium
+     - The logic acts in the transistor run through ngspice's d_cosim.
+     - Loop bench device count and CPU seconds. The logic is not built yet,
+       so GEAR comes from a bench source through a kit buffer for now.
+   * - R6
+     - The aux pump runs open loop, so its mismatch to the main pump and its
+       own UP/DN mismatch build up in the idle half. The join then moves
+       VCTRL by 58 to 78 ps of phase at M = 9.
+     - medium
+     - Main and aux pumps from one mirror, matched within 1 %, and a
+       difference under 2 mV at the return. No register holds the fast gear.
+     - Model runs with pump and capacitor mismatch (not run yet), and the
+       loop bench's gear_step_ps at each corner.
+   * - R7
+     - One enable would run the pumps during the search while PRE ties the
+       filter to VMID, one IREF input for two pumps would halve the current
+       or leave one floating, and the divider reset had no driver.
+     - medium
+     - Separate BIAS_EN, VCO_EN, PUMP_EN and DIV_RSTB, and IREF_M and IREF_X
+       on pump_filter.
+     - The top level carries every port (``spice/habsp.spice``), and the loop
+       bench drives each from its own source. The logic-bench assertion that
+       the pumps are off while PRE is high is not run yet (logic not built).
+   * - R8
+     - A 56 MHz step and a 90 MHz band width span 930 MHz, so a ring sized
+       to 1290 MHz reaches only 903 MHz at ss.
+     - medium
+     - 420 to 1400 MHz at tt with a 59 MHz step.
+     - The tuning bench at every corner. See the run record below.
+   * - R9
+     - At 900 MHz a guard of one VCO period leaves 111 ps beyond a 1 ns step,
+       less than two gate delays of the switch driver at ss.
+     - medium
+     - A guard of two VCO periods, and 0.5 ns steps in the transistor run.
+     - The delay from the SHARE edge to the opening of the sharing switch at
+       ss and 900 MHz. See the run record below.
+   * - R10
+     - At constant figure of merit the ring's jitter is 1.22 times larger at
+       600 MHz than at 900 MHz, over the 8 ps line at low gain.
+     - medium
+     - The ring must reach L(1 MHz) under -98.5 dBc/Hz at 600 MHz at ss, and
+       random jitter is printed as the worst over M.
+     - Model bench at ss for M = 6 and 9. Not run yet (model not built).
+   * - S1
+     - Cold start. SEARCH counts DIVM, but if RSTB resets the whole divider
+       and is released only in ACQUIRE, every band counts 0 and the search
+       ends in CAL_FAIL. If RSTB resets only the toggle flop, the divide-by-M
+       has a random phase at release and the first DIV edge can be 10 ns
+       early, which drives VCTRL to ground.
+     - high
+     - RSTB resets the divide-by-M and the toggle flop together. The logic
+       keeps RSTB high in START and SEARCH, pulses it low on entering
+       ACQUIRE, and releases it on a REF edge.
+     - The divider's own bench shows the first DIV edge after a release.
+       A search count with the transistor divider is not run yet (logic not
+       built).

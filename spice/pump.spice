@@ -1,0 +1,81 @@
+* Habsp current-steering charge pump
+
+.subckt pump UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B EN ENB VBN VCN VBP VCP OUT VDD VSS
+
+* sink legs x1 x2 x4 x8
+* L = 2 um for matching, W for gm/ID near 15 so that 0.16 V across the source keeps it saturated
+XNS0 ns0 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+XNS1 ns1 VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+XNS2 ns2 VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+XNS3 ns3 VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=8
+XNE0 ns0 M0 nsum VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNE1 ns1 M1 nsum VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XNE2 ns2 M2 nsum VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XNE3 ns3 M3 nsum VSS sg13_lv_nmos w=4u l=0.13u ng=4
+* cascode at gm/ID near 17 for 32 uA, so the output stays saturated down to 0.3 V
+XNC ncas ncg nsum VSS sg13_lv_nmos w=12u l=0.35u ng=4
+
+* sink steering
+XNO OUT DN ncas VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XND DUM DNB ncas VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+
+* source legs x1 x2 x4 x8
+XPS0 ps0 VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XPS1 ps1 VBP VDD VDD sg13_lv_pmos w=16u l=1u ng=2
+XPS2 ps2 VBP VDD VDD sg13_lv_pmos w=32u l=1u ng=4
+XPS3 ps3 VBP VDD VDD sg13_lv_pmos w=64u l=1u ng=8
+XPE0 ps0 M0B psum VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XPE1 ps1 M1B psum VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPE2 ps2 M2B psum VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XPE3 ps3 M3B psum VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XPC pcas pcg psum VDD sg13_lv_pmos w=24u l=0.25u ng=8
+
+* source steering
+XPO OUT UPB pcas VDD sg13_lv_pmos w=3u l=0.13u ng=2
+XPD DUM UP pcas VDD sg13_lv_pmos w=3u l=0.13u ng=2
+
+* enable: cascode gates to the rails when EN is low
+XNGP ncg EN VCN VSS sg13_lv_nmos w=0.5u l=0.13u
+XNGO ncg ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPGP pcg EN VCP VSS sg13_lv_nmos w=0.5u l=0.13u
+XPGO pcg EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* dummy-node buffer
+* Two 5T followers in parallel, NMOS and PMOS input, so that one of them has headroom anywhere from 0.3 to 0.8 V
+* Both keep their diode side on OUT, so when OUT goes to a rail they saturate in the same direction and recover together.
+XBNT bnt VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=3
+XBN1 bn1 OUT bnt VSS sg13_lv_nmos w=4u l=0.3u
+XBN2 DUM DUM bnt VSS sg13_lv_nmos w=4u l=0.3u
+XBNL bn1 bn1 VDD VDD sg13_lv_pmos w=2u l=0.5u
+XBNM DUM bn1 VDD VDD sg13_lv_pmos w=2u l=0.5u
+XBPT bpt VBP VDD VDD sg13_lv_pmos w=24u l=1u ng=3
+XBP1 bp1 OUT bpt bpt sg13_lv_pmos w=8u l=0.3u
+XBP2 DUM DUM bpt bpt sg13_lv_pmos w=8u l=0.3u
+XBPL bp1 bp1 VSS VSS sg13_lv_nmos w=1u l=0.5u
+XBPM DUM bp1 VSS VSS sg13_lv_nmos w=1u l=0.5u
+
+* dummy-node reservoir
+* The buffers give about 11 uA each, less than Icp, so for a lone UP or DN pulse this plate supplies the unsteered current and keeps DUM within about 60 mV of OUT for 1 ns.
+XCDUM DUM VSS cap_cmim w=20u l=20u
+
+* wire loads
+Cns0 ns0 VSS 0.5f
+Cns1 ns1 VSS 0.5f
+Cns2 ns2 VSS 0.5f
+Cns3 ns3 VSS 0.5f
+Cnsum nsum VSS 2f
+Cncas ncas VSS 1f
+Cps0 ps0 VSS 0.5f
+Cps1 ps1 VSS 0.5f
+Cps2 ps2 VSS 0.5f
+Cps3 ps3 VSS 0.5f
+Cpsum psum VSS 2f
+Cpcas pcas VSS 1f
+Cncg ncg VSS 1f
+Cpcg pcg VSS 1f
+Cdum DUM VSS 2f
+Cbnt bnt VSS 0.5f
+Cbn1 bn1 VSS 0.5f
+Cbpt bpt VSS 0.5f
+Cbp1 bp1 VSS 0.5f
+.ends pump

@@ -1,0 +1,58 @@
+* Habsp main and aux pumps with the split sampled filter
+
+.include pump.spice
+.include split_filter.spice
+
+.subckt pump_filter UP UPB DN DNB M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS
+
+* pump reference
+* IREF_M and IREF_X each drop about 0.2 V on their own rhigh resistor and then meet on one 7.2 uA diode node, VBN. Both pumps hang off this single mirror, so their currents do not depend on how the bias block splits its output.
+* The drop on IREF_M sets the NMOS cascode gate, VCN. rhigh falls with temperature as the gates slow, which keeps the drop near 0.2 V at ss and ff.
+XRRM IREF_M vbn VSS rhigh w=0.5u l=25u b=0
+XRRX IREF_X vbn VSS rhigh w=0.5u l=25u b=0
+XRMC vbn IREF_M rm VSS sg13_lv_nmos w=1.3u l=0.35u
+XRMS rm vbn VSS VSS sg13_lv_nmos w=4u l=2u
+XRXC vbn IREF_M rx VSS sg13_lv_nmos w=1.3u l=0.35u
+XRXS rx vbn VSS VSS sg13_lv_nmos w=4u l=2u
+
+* PMOS reference, one unit leg, with its own drop for VCP
+XRPS rp vbn VSS VSS sg13_lv_nmos w=4u l=2u
+XRPC vcp IREF_M rp VSS sg13_lv_nmos w=1.3u l=0.35u
+XRRP vbp vcp VSS rhigh w=0.5u l=21u b=0
+XRPQ vbp vcp rq VDD sg13_lv_pmos w=2.7u l=0.25u
+XRPR rq vbp VDD VDD sg13_lv_pmos w=8u l=1u
+
+* leg select complements
+XIM0 M0B M0 VDD VSS sg13g2_inv_1
+XIM1 M1B M1 VDD VSS sg13g2_inv_1
+XIM2 M2B M2 VDD VSS sg13g2_inv_1
+XIM3 M3B M3 VDD VSS sg13g2_inv_1
+
+* pump enables, the aux pump only in the fast gear
+XIEN enb EN VDD VSS sg13g2_inv_1
+XNAX enxb EN fast VDD VSS sg13g2_nand2_1
+XIAX enx enxb VDD VSS sg13g2_inv_1
+
+* pumps and filter
+XMAIN UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B EN enb vbn IREF_M vbp vcp VCTRL VDD VSS pump
+XAUX UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B enx enxb vbn IREF_M vbp vcp cpb VDD VSS pump
+XFILT VCTRL cpb SHARE GEAR PRE VMID fast VDD VSS split_filter
+
+* wire loads
+Ccpb cpb VSS 5f
+Cvbn vbn VSS 4f
+Crm rm VSS 0.5f
+Crx rx VSS 0.5f
+Crp rp VSS 0.5f
+Crq rq VSS 0.5f
+Cvbp vbp VSS 4f
+Cvcp vcp VSS 3f
+Cm0b M0B VSS 3f
+Cm1b M1B VSS 3f
+Cm2b M2B VSS 3f
+Cm3b M3B VSS 3f
+Cenb enb VSS 2f
+Cenxb enxb VSS 1f
+Cenx enx VSS 2f
+Cfast fast VSS 2f
+.ends pump_filter

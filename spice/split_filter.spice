@@ -1,0 +1,69 @@
+* Habsp split half-duty sampled loop filter
+
+.subckt split_filter CPA CPB SHARE GEAR PRE VMID FAST VDD VSS
+
+* proportional halves
+* Drawn at 0.16 pF so that each half comes to 0.25 pF with the pump outputs, the buffer inputs, the switches and the V-to-I gate
+XCPA CPA VSS cap_cmim w=10.3u l=10.3u
+XCPB CPB VSS cap_cmim w=10.3u l=10.3u
+
+* integral halves, 13 pF each in two plates
+XCIA1 CIA VSS cap_cmim w=65.8u l=65.8u
+XCIA2 CIA VSS cap_cmim w=65.8u l=65.8u
+XCIB1 CIB VSS cap_cmim w=65.8u l=65.8u
+XCIB2 CIB VSS cap_cmim w=65.8u l=65.8u
+
+* V-to-I load copy on CPB
+* Placeholder for the V-to-I input device on CPA, to be matched to it once that input is sized
+XDUMMY_V2I VDD CPB VDD VDD sg13_lv_pmos w=4u l=1u
+
+* sharing switches, about 1 kOhm so sharing settles in well under 1 ns
+XSAN CPA sh CIA VSS sg13_lv_nmos w=1u l=0.13u
+XSAP CPA shb CIA VDD sg13_lv_pmos w=2u l=0.13u
+XSBN CPB sh CIB VSS sg13_lv_nmos w=1u l=0.13u
+XSBP CPB shb CIB VDD sg13_lv_pmos w=2u l=0.13u
+
+* joining switches, closed in the normal gear
+XJPN CPA fastb CPB VSS sg13_lv_nmos w=1u l=0.13u
+XJPP CPA fast CPB VDD sg13_lv_pmos w=2u l=0.13u
+XJIN CIA fastb CIB VSS sg13_lv_nmos w=0.5u l=0.13u
+XJIP CIA fast CIB VDD sg13_lv_pmos w=1u l=0.13u
+
+* equaliser between the integral halves
+* Always on, about 150 kOhm (6.5 pF halves, 1 us), so the idle half cannot drift away in a long fast gear. It carries no current while both halves move together.
+XEQN CIA VDD CIB VSS sg13_lv_nmos w=0.15u l=2u
+XEQP CIA VSS CIB VDD sg13_lv_pmos w=0.15u l=2u
+
+* precharge to VMID
+XRAN CPA prc VMID VSS sg13_lv_nmos w=0.5u l=0.13u
+XRAP CPA prcb VMID VDD sg13_lv_pmos w=1u l=0.13u
+XRBN CPB prc VMID VSS sg13_lv_nmos w=0.5u l=0.13u
+XRBP CPB prcb VMID VDD sg13_lv_pmos w=1u l=0.13u
+XRCN CIA prc VMID VSS sg13_lv_nmos w=2u l=0.13u
+XRCP CIA prcb VMID VDD sg13_lv_pmos w=4u l=0.13u
+XRDN CIB prc VMID VSS sg13_lv_nmos w=2u l=0.13u
+XRDP CIB prcb VMID VDD sg13_lv_pmos w=4u l=0.13u
+
+* switch driver
+XISB shb SHARE VDD VSS sg13g2_inv_1
+XISH sh shb VDD VSS sg13g2_inv_1
+
+* retiming on the SHARE rising edge, when no pump is active
+* PRE is asserted through the reset pins, because SHARE does not toggle before the ring runs
+XIPR preb PRE VDD VSS sg13g2_inv_1
+XFGR fast SHARE GEAR preb VDD VSS sg13g2_dfrbpq_1
+XFPR prcb SHARE preb preb VDD VSS sg13g2_dfrbpq_1
+XIGR fastb fast VDD VSS sg13g2_inv_1
+XIPC prc prcb VDD VSS sg13g2_inv_1
+
+* wire loads
+Ccia CIA VSS 10f
+Ccib CIB VSS 10f
+Csh sh VSS 3f
+Cshb shb VSS 3f
+Cpreb preb VSS 2f
+Cfast fast VSS 4f
+Cfastb fastb VSS 2f
+Cprc prc VSS 4f
+Cprcb prcb VSS 4f
+.ends split_filter

@@ -1,0 +1,15 @@
+* Small hierarchy for the device count and filter node search
+.subckt leaf a b vss
+xm1 a b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm2 a b vss vss sg13_lv_pmos
++ w=2u l=0.13u ng=1
+cwire a vss 2f
+.ends leaf
+.subckt filter top vss
+xl1 top mid vss leaf
+xl2 mid top vss leaf
+xc1 top vss cap_cmim w=10u l=10u
+xc2 mid vss cap_cmim w=60u l=60u
+xc3 mid vss cap_cmim w=60u l=60u
+rbig top mid 1k
+.ends filter

@@ -1,0 +1,43 @@
+# Loop bench notes
+
+Failures met while closing the loop, behavioural blocks first and then the transistor blocks one at a time. Every run here is at tt (1.2 V, 27 C) with M = 9, unless it says otherwise.
+
+## OSDI models not found
+
+The first oscillator run (`tune_bands.sp`) stopped with errors about loading `psp103.osdi` from the folder of another kit. The kit's `.spiceinit` builds the OSDI paths from `$PDK`, and the shell that ran the bench had `PDK` set to a different kit. The program now sets `PDK=ihp-sg13g2` before it starts ngspice, whatever the environment holds.
+
+## Denormal numbers in the wrdata file
+
+The first all-behavioural loop run (`loop.sp`) simulated for 16 minutes and then failed in the reader with `not a number: '1.31529328e-308'`. ngspice writes denormal values where a current passes through zero, and `std::stod` throws on underflow. The reader now uses `strtod`, which returns the denormal, and the test file `wave_good.txt` carries one.
+
+## Bench buffers cost more than the behavioural loop
+
+That same run took 962 s of analysis for 4.87 us. A 300 ns cut of the deck took 58 s with the 15 bench buffers and 10 s with ideal sources in their place, so the 60 PSP transistors of the buffers cost about 10 us each per Newton iteration. We now feed the inputs that hold one level (BAND, M, BIAS_EN, PRE) from one high and one low buffer, which leaves 7 buffers. The all-behavioural rerun took 399 s for the same 4.87 us (82 s/us, 425,479 time points). The same cost per device applies to the IP, which is what makes the transistor loop slow.
+
+## Too few settled cycles after the normal-gear step
+
+With 100 cycles after the normal-gear step, the all-behavioural run showed 27 settled cycles. The 0.5 ns step overshoots to about +77 ps and takes about 70 cycles to come within 10 ps of its final value, which fits the normal gear's damping of 0.93 and natural frequency of 0.56 MHz. The default is now 120 cycles, and the all-behavioural run with 130 showed 57 settled cycles.
+
+## Fast-gear residual read as a gear step
+
+With 40 fast-gear cycles after the first step, the phase error was still about 20 ps off its final value at the return, and `gear_step_ps` read 14.6 ps although the return itself moved the phase by only a few ps. The fast gear is overdamped (damping 1.31), so its slow pole decays with a time constant of about 22 reference cycles. With 60 fast-gear cycles the residual at the return is about 7 ps, and 60 is now the default.
+
+## Oscillator read low by a short tuning run
+
+With the transistor v2i and ring (the other blocks behavioural), the tuning runs (`tune_bands.sp`) put 900 MHz in a gap between band 3 (773 to 856 MHz over the window) and band 4 (940 to 1017 MHz), and the preset went to band 3 at 1.15 V. The loop (`loop.sp`, 203 cycles) then slipped cycles for about 30 cycles with VCTRL swinging between 0.06 and 0.97 V, acquired, and locked with VCTRL at 0.581 V. So band 3 reaches 900 MHz near the window centre after all. The CLKOUT periods of the tuning run showed why: after VCO_EN the frequency rises with a time constant of about 10 ns (575 MHz at 12 ns, 868 MHz at 40 ns in band 3 at 0.55 V), and the run measured it between 15 and 40 ns. The tuning points now run for 120 ns and are measured between 80 and 120 ns, with a warning when the two halves of that window differ by more than 0.5 %. The secant search also reported a VCTRL one step past its last measured point, and it now ends on a measured point.
+
+## Operating point with the transistor divider
+
+With the transistor divider and the other blocks behavioural (`loop.sp`, 203 cycles), the operating point needed source stepping after Newton and gmin stepping failed, and ngspice printed a singular-matrix warning for the behavioural ring's state nodes during the stepping. The stepping completed and the transient ran to the end, but the bench read the warning as an error and exited with 1. A singular matrix that the stepping recovers from is now printed as a warning, and a failed operating point still fails the run because ngspice reports it as an error. The behavioural ring also got 1 GOhm from each state node to VSS, so its nodes stay defined during source stepping. Measured again from the same waveform, the loop settled with 32 settled cycles, 3.4 ps of static phase and an 11.4 ps gear step, at 9.13 mW.
+
+## First DIV edge later than 2M periods with the transistor divider
+
+In the same run the first compared cycle read +3.56 ns, against -0.45 ns with the behavioural divider. The transistor divider puts its first DIV rising edge about three VCO periods later than 2M periods after the release of RSTB. The fast gear acquires this without a cycle slip, overshooting to about -415 ps, but the preset phase error is larger than intended.
+
+## Preset filter dragged to VMID by the switch driver
+
+With the transistor pump_filter and the other blocks behavioural (`loop.sp`, 203 cycles), the loop settled far more slowly than with the behavioural filter. The phase error overshot to +305 ps in the fast gear and to +210 ps after the fast-gear step, the return moved it by 41 ps, and only 19 cycles were settled at the end. VCTRL read 0.540 V at the first compared edge against a preset of 0.678 V. The retiming flops of the switch driver (`sg13g2_dfrbpq_1`) keep their operating-point state until the first rising edge of SHARE, about 80 ns into the run, and the precharge flop came up set, so all four filter nodes were pulled towards VMID and the integral halves had to be charged again through the loop. The bench now presets the slave latch of every kit flop under `xpll.xpump` (nodes `net5` and `net2`) to the level of its D input with GEAR high and PRE low, which starts the filter out of precharge and in the fast gear.
+
+## The whole transistor loop does not fit a 30-minute run
+
+With every block as transistors (534 devices in `habsp`, `loop.sp` with `--whole`, 27 cycles), the run took 593.7 s of analysis for 0.55 us, which is 1077.5 s per simulated microsecond over 26,892 time points and 108,703 iterations. The default schedule of 253 cycles (5.07 us) would therefore take about 91 minutes a corner, and the 203-cycle schedule of the block swaps about 73 minutes. The cost follows the device count. The swap runs cost 82 s/us for the behavioural loop with its 28 bench transistors, plus 2.4 to 4.2 s/us for each transistor that was swapped in, and the PSP model costs about 10 us per device and Newton iteration here. The short run did correct with the right sign (from +3.6 ns to -217 ps in twelve fast-gear cycles, and from -762 ps to -470 ps in the eleven cycles after the normal-gear step), but it was far too short to settle. No fix was found inside the bench. The specification's two-run replacement has to serve for the loop rows until the run gets cheaper.
