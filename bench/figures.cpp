@@ -87,18 +87,24 @@ CheckFigures check_figures(const Waveform& wave, const Schedule& schedule, doubl
         throw std::runtime_error("expected " + std::to_string(schedule.edges()) +
                                  " REF edges, found " + std::to_string(ref_edges.size()));
 
+    // The switch driver's flops take their first state at the first SHARE edge after the
+    // release, which disturbs VCTRL in the first compared cycle, so that cycle is not judged.
     CheckFigures figures;
     std::vector<double> phase;
-    std::vector<double> vctrl;
+    std::vector<double> before;
+    std::vector<double> after;
     std::vector<double> marks;
+    const std::vector<double>& vctrl = wave.column("xpll.vctrl");
     for (const CyclePhase& cycle : phase_errors(ref_edges, div_edges, schedule.ref_period)) {
         if (cycle.cycle < schedule.first_compared())
             continue;
         figures.cycles.push_back(cycle);
-        phase.push_back(cycle.phase_ps);
-        vctrl.push_back(
-            value_at(wave.time, wave.column("xpll.vctrl"), cycle.ref_time - 0.1 * schedule.ref_period));
         marks.push_back(cycle.div_time);
+        if (cycle.cycle == schedule.first_compared())
+            continue;
+        phase.push_back(cycle.phase_ps);
+        before.push_back(value_at(wave.time, vctrl, std::min(cycle.ref_time, cycle.div_time) - 0.2e-9));
+        after.push_back(value_at(wave.time, vctrl, std::max(cycle.ref_time, cycle.div_time) + 1e-9));
     }
     if (static_cast<int>(figures.cycles.size()) < schedule.check_cycles - 1)
         throw std::runtime_error("only " + std::to_string(figures.cycles.size()) +
@@ -108,7 +114,7 @@ CheckFigures check_figures(const Waveform& wave, const Schedule& schedule, doubl
     for (int count : figures.clock_counts)
         if (count != 2 * schedule.m)
             ++figures.count_errors;
-    figures.corrections = corrections(phase, vctrl, 50.0);
+    figures.corrections = corrections(phase, before, after, 50.0);
 
     const size_t averaged = std::min<size_t>(5, figures.cycles.size() - 1);
     const double start = figures.cycles[figures.cycles.size() - 1 - averaged].ref_time;

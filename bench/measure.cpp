@@ -265,18 +265,17 @@ std::vector<int> edges_per_interval(const std::vector<double>& clock_edges,
     return counts;
 }
 
-Corrections corrections(const std::vector<double>& phase_ps, const std::vector<double>& vctrl,
-                        double least_ps)
+Corrections corrections(const std::vector<double>& phase_ps, const std::vector<double>& before,
+                        const std::vector<double>& after, double least_ps)
 {
-    if (phase_ps.size() != vctrl.size())
+    if (phase_ps.size() != before.size() || phase_ps.size() != after.size())
         throw std::runtime_error("phase errors and VCTRL samples differ in number");
     Corrections found;
-    for (size_t i = 0; i + 1 < phase_ps.size(); ++i) {
+    for (size_t i = 0; i < phase_ps.size(); ++i) {
         if (std::fabs(phase_ps[i]) < least_ps)
             continue;
         ++found.judged;
-        const double moved = vctrl[i + 1] - vctrl[i];
-        if ((phase_ps[i] > 0) != (moved > 0))
+        if ((phase_ps[i] > 0) != (after[i] > before[i]))
             ++found.wrong;
     }
     return found;

@@ -53,14 +53,14 @@ std::vector<int> edges_per_interval(const std::vector<double>& clock_edges,
 
 struct Corrections {
     int judged = 0;  // cycles whose phase error was large enough to judge
-    int wrong = 0;   // of those, cycles that moved VCTRL the wrong way
+    int wrong = 0;   // of those, cycles whose pump pulse moved VCTRL the wrong way
 };
 
-// A DIV edge that lags REF (positive phase error) must raise VCTRL by the next
-// cycle, and one that leads must lower it. vctrl[i] is taken before REF edge i,
-// so vctrl[i + 1] - vctrl[i] is the correction for cycle i.
-Corrections corrections(const std::vector<double>& phase_ps, const std::vector<double>& vctrl,
-                        double least_ps);
+// A DIV edge that lags REF (positive phase error) must raise VCTRL across the
+// cycle's pump pulse, and one that leads must lower it. before[i] and after[i]
+// are VCTRL just before and just after the pulse of cycle i.
+Corrections corrections(const std::vector<double>& phase_ps, const std::vector<double>& before,
+                        const std::vector<double>& after, double least_ps);
 
 // VCTRL that gives the target frequency on the piecewise-linear curve through
 // (VCTRL, f) points in rising VCTRL, extrapolated from the end segments; NaN

@@ -5,7 +5,8 @@
 * supplies: the divider has its own, for its power figure
 vdd VDD 0 {vdd}
 vddd VDDD 0 {vdd}
-* the control block sets the ratio, clock and release time of each run with alter
+
+* divide ratio; the control block sets it, the clock and the release time of each run
 vm0 M0 0 dc {vdd}
 vm1 M1 0 dc 0
 vm2 M2 0 dc 0
@@ -22,19 +23,19 @@ xrstbuf RSTB rstin VDD 0 sg13g2_buf_1
 * PFD pulses for the LOCKWIN run at 900 MHz and M = 9; the division runs ignore them
 * DIV rise k comes about 0.2 ns after falling edge 4 + 18k + 2. REF against it, in periods: -0.5, +1.5, +0.5, -1.5, 0
 * UP rises with REF, DN with DIV, and both fall 0.3 ns after the later one
-.param td=0.3n dd=0.2n tper={tlw} tact={tck0 + 3.5*tlw}
-.param d1={tact + 20*tper + dd} d2={tact + 38*tper + dd} d3={tact + 56*tper + dd}
-.param d4={tact + 74*tper + dd} d5={tact + 92*tper + dd}
+.param td=0.3n dd=0.2n tact={tck0 + 3.5*tlw}
+.param d1={tact + 20*tlw + dd} d2={tact + 38*tlw + dd} d3={tact + 56*tlw + dd}
+.param d4={tact + 74*tlw + dd} d5={tact + 92*tlw + dd}
 vup upin 0 pwl(0 0
-+ {d1 - 0.5*tper} 0 {d1 - 0.5*tper + tr} {vdd} {d1 + td} {vdd} {d1 + td + tr} 0
-+ {d2 + 1.5*tper} 0 {d2 + 1.5*tper + tr} {vdd} {d2 + 1.5*tper + td} {vdd} {d2 + 1.5*tper + td + tr} 0
-+ {d3 + 0.5*tper} 0 {d3 + 0.5*tper + tr} {vdd} {d3 + 0.5*tper + td} {vdd} {d3 + 0.5*tper + td + tr} 0
-+ {d4 - 1.5*tper} 0 {d4 - 1.5*tper + tr} {vdd} {d4 + td} {vdd} {d4 + td + tr} 0
++ {d1 - 0.5*tlw} 0 {d1 - 0.5*tlw + tr} {vdd} {d1 + td} {vdd} {d1 + td + tr} 0
++ {d2 + 1.5*tlw} 0 {d2 + 1.5*tlw + tr} {vdd} {d2 + 1.5*tlw + td} {vdd} {d2 + 1.5*tlw + td + tr} 0
++ {d3 + 0.5*tlw} 0 {d3 + 0.5*tlw + tr} {vdd} {d3 + 0.5*tlw + td} {vdd} {d3 + 0.5*tlw + td + tr} 0
++ {d4 - 1.5*tlw} 0 {d4 - 1.5*tlw + tr} {vdd} {d4 + td} {vdd} {d4 + td + tr} 0
 + {d5} 0 {d5 + tr} {vdd} {d5 + td} {vdd} {d5 + td + tr} 0)
 vdn dnin 0 pwl(0 0
 + {d1} 0 {d1 + tr} {vdd} {d1 + td} {vdd} {d1 + td + tr} 0
-+ {d2} 0 {d2 + tr} {vdd} {d2 + 1.5*tper + td} {vdd} {d2 + 1.5*tper + td + tr} 0
-+ {d3} 0 {d3 + tr} {vdd} {d3 + 0.5*tper + td} {vdd} {d3 + 0.5*tper + td + tr} 0
++ {d2} 0 {d2 + tr} {vdd} {d2 + 1.5*tlw + td} {vdd} {d2 + 1.5*tlw + td + tr} 0
++ {d3} 0 {d3 + tr} {vdd} {d3 + 0.5*tlw + td} {vdd} {d3 + 0.5*tlw + td + tr} 0
 + {d4} 0 {d4 + tr} {vdd} {d4 + td} {vdd} {d4 + td + tr} 0
 + {d5} 0 {d5 + tr} {vdd} {d5 + td} {vdd} {d5 + td + tr} 0)
 xupbuf UP upin VDD 0 sg13g2_buf_1

@@ -116,3 +116,51 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - The divider's own bench shows the first DIV edge after a release.
        A search count with the transistor divider is not run yet (logic not
        built).
+
+Run record
+----------
+
+These are the runs behind the cases that this stage of the design covers. Each
+names its bench and corner. Schematic netlists with estimated wire loads were
+simulated; nothing here is extracted.
+
+R4, run length and CPU time
+   The whole transistor loop through both phase steps costs about 1,080 s of
+   ngspice analysis per simulated microsecond at tt (534 devices), so the
+   253-cycle schedule would take 77 to 91 minutes a corner. The loop bench
+   therefore uses the specification's two-run replacement at every corner.
+   In the clean-clone CI run ci1 (commit bbc2f65, on a loaded machine) the
+   settling run took 1408 s (tt), 1400 s (ss) and 1386 s (ff) for 253 cycles
+   and reached 58, 54 and 66 settled cycles, and the check run on all 534
+   devices took 783, 708 and 820 s for 13 cycles. The schedule is still fixed
+   (40, 60, 30 and 120 cycles) because the model that should choose it does
+   not exist yet.
+
+R7, ports
+   Every port of the plan is on the top level, and the loop bench drives
+   BIAS_EN, VCO_EN, PUMP_EN, DIV_RSTB, PRE and GEAR from separate bench sources
+   through kit buffers, with PRE low and PUMP_EN raised only after the divider
+   is released. The logic-bench assertion is not run yet.
+
+R8, tuning range
+   The tuning bench in ci1 gave fmin 501.6, 514.3 and 546.3 MHz and fmax
+   1214.3, 1143.8 and 1365.8 MHz at tt, ss and ff, with at least 27.3 % band
+   overlap. The loop bench chose band 8 at 0.50 V (tt), band 8 at 0.69 V (ss)
+   and band 6 at 0.46 V (ff) for 900 MHz, so VCTRL at lock for 900 MHz at ss
+   is 0.69 V, inside the control window. The crossings outside CI are not run
+   yet.
+
+R9, SHARE guard
+   In the pump and filter testbench at ss (1.14 V, 125 C) with 900 MHz SHARE
+   timing, the sharing switch opens 142 ps (NMOS gate) and 76 ps (PMOS gate)
+   after SHARE falls, and closes 136 ps and 68 ps after SHARE rises, so about
+   2.0 ns of the 2.2 ns guard remains for a pump pulse. At tt the figures are
+   102 and 56 ps on opening, and at ff 74 and 40 ps. This was a scratch
+   testbench of the pump block, not a signoff bench, and it ran with the PFD
+   as it stood before its last change.
+
+S1, divider reset
+   The divider's RSTB sets the divide-by-M and the toggle flop together. In the
+   tuning bench the divider is held in reset for 12 ns and then released, and
+   the first DIV rising edge follows 2M + 2 CK periods after the release (the
+   two extra periods are the retiming register), as the divider notes give.

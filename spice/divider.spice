@@ -1,13 +1,9 @@
 * divider: TSPC divide-by-M (M = 6 to 9), toggle to DIV, SHARE and LOCKWIN
 
-* A 2/3 prescaler (A, B) and a divide-by-3 counter (C, D) make M = 2*3 + M0 + 2*M3.
-* The counter moves as A falls, so the modulus control has two periods to settle.
-* The toggle runs on A gated by count state w and is retimed by a four-stage CK shift register.
-* DIV is stage 3, SHARE is low from stage 1 to stage 3, and stages 2 and 4 time the LOCKWIN samples.
-
 .subckt divider CK M0 M1 M2 M3 RSTB UP DN DIV DIVM SHARE LOCKWIN VDD VSS
 
-* clock input inverter, so every flop runs on cki and CK sees one gate
+* clock input, about 7 fF on CK
+* every flop below runs on cki, so the divider acts on the falling CK edge
 XMck_p cki CK VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMck_n cki CK VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
@@ -16,6 +12,7 @@ XMrst_p rst RSTB VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XMrst_n rst RSTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * prescaler A, flop gives ab: a = nor(a, b), set while rst
+* 1 um input pull-ups for the loop speed, 1.5 um output for the clock buffers
 * the set goes through the flop input, so A also synchronises the RSTB release
 XMpa1 pa_s1 ab VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMpa2 pa_s1 bb VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
@@ -55,6 +52,7 @@ XMmc3 mc db M3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMmc4 mc d M3 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 
 * counter C, clocked as A falls: c = nor(c, d), low in reset
+* MC has two periods here, so the counter flops stay near minimum
 * ak is low through reset, so a single device holds each counter output
 XMcc1 cc_s1 c VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
 XMcc2 cc_s2 d cc_s1 VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
@@ -88,6 +86,7 @@ XMdivm_p DIVM db VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XMdivm_n DIVM db VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * toggle clock: A gated by count state w, gck = nor(ab, db)
+* 2 um pull-ups, since this edge starts the path to stage 1
 * db only changes while ab is high, so the gated clock cannot glitch
 XMg1 g_s1 ab VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
 XMg2 gck db g_s1 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
@@ -107,6 +106,9 @@ XMt8 t_s2 gck VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMt9 tqb t_y VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMt10 tqb gck t_s3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMt11 t_s3 t_y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* retiming stages: wide second stage and narrow third-stage pull-down
+* keep the dip of a held-high output under 0.25 V
 
 * retiming stage 1: dly1 = tq one period later
 XMq11 q1_s1 tqb VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1
@@ -157,6 +159,7 @@ XMq48 dly4 cki q4_s3 VSS sg13_lv_nmos w=0.22u l=0.13u ng=1
 XMq49 q4_s3 q4_y VSS VSS sg13_lv_nmos w=0.22u l=0.13u ng=1
 
 * SHARE = nor(stage 1, DIV): falls with stage 1, two periods before DIV rises
+* sized like the DIV buffer for 10 fF of wire and the switch driver
 XMsh1 sh_s1 dly1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
 XMsh2 SHARE DIV sh_s1 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
 XMsh3 SHARE dly1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1
@@ -183,6 +186,7 @@ XMl2 dnb_s dly4 l_s1 VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XMl3 dnb_s DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * LOCKWIN registered as DIV falls: negative-edge flop, lockwinb = up_s or dn_s
+* the samples and the register run at 50 MHz, so they are near minimum size
 XMw1 w_x upb_s VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XMw2 w_x dnb_s VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
 XMw3 w_x DIV w_s1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -2,6 +2,8 @@
 
 .subckt pump UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B EN ENB VBN VCN VBP VCP OUT VDD VSS
 
+* sizes come from ngspice gm/ID sweeps of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff
+
 * sink legs x1 x2 x4 x8
 * L = 2 um for matching, W for gm/ID near 15 so that 0.16 V across the source keeps it saturated
 XNS0 ns0 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
@@ -12,7 +14,7 @@ XNE0 ns0 M0 nsum VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XNE1 ns1 M1 nsum VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNE2 ns2 M2 nsum VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XNE3 ns3 M3 nsum VSS sg13_lv_nmos w=4u l=0.13u ng=4
-* cascode at gm/ID near 17 for 32 uA, so the output stays saturated down to 0.3 V
+* The cascode is kept at 12 um because its drain shares charge with OUT each time a switch closes
 XNC ncas ncg nsum VSS sg13_lv_nmos w=12u l=0.35u ng=4
 
 * sink steering
@@ -55,7 +57,7 @@ XBPL bp1 bp1 VSS VSS sg13_lv_nmos w=1u l=0.5u
 XBPM DUM bp1 VSS VSS sg13_lv_nmos w=1u l=0.5u
 
 * dummy-node reservoir
-* The buffers give about 11 uA each, less than Icp, so for a lone UP or DN pulse this plate supplies the unsteered current and keeps DUM within about 60 mV of OUT for 1 ns.
+* The buffers give about 11 uA each, less than Icp, so during a lone UP or DN pulse this 0.6 pF plate supplies the unsteered current and keeps DUM close enough to OUT for a 1 ns pulse.
 XCDUM DUM VSS cap_cmim w=20u l=20u
 
 * wire loads

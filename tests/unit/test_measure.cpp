@@ -424,23 +424,23 @@ void test_clock_counts()
 
 void test_corrections()
 {
-    // DIV late by 300 ps raises VCTRL, DIV early by 200 ps lowers it, 20 ps is not judged
+    // DIV late by 300 ps raises VCTRL across its pulse, DIV early by 200 ps lowers it,
+    // and 20 ps is below the threshold
     const std::vector<double> phase = {300, -200, 20, 120};
-    const std::vector<double> right = {0.50, 0.51, 0.505, 0.49, 0.495};
-    Corrections found = corrections({phase.begin(), phase.end()},
-                                    {right.begin(), right.begin() + 4}, 50.0);
-    check(found.judged == 2 && found.wrong == 0, "corrections of the right sign");
+    const std::vector<double> before = {0.50, 0.52, 0.51, 0.49};
+    const std::vector<double> after = {0.53, 0.50, 0.50, 0.50};
+    Corrections found = corrections(phase, before, after, 50.0);
+    check(found.judged == 3 && found.wrong == 0, "corrections of the right sign");
 
     // the same moves with the phase errors' signs swapped are all wrong
-    const std::vector<double> swapped = {-300, 200, -20, -120};
-    found = corrections(swapped, {right.begin(), right.begin() + 4}, 50.0);
-    check(found.judged == 2 && found.wrong == 2, "swapped sign counted wrong");
+    found = corrections({-300, 200, -20, -120}, before, after, 50.0);
+    check(found.judged == 3 && found.wrong == 3, "swapped sign counted wrong");
 
-    // the last cycle has no next sample, so 120 ps is judged only with five samples
-    found = corrections({300, -200, 20, 120, 0}, right, 50.0);
-    check(found.judged == 3 && found.wrong == 0, "last large error judged with a next sample");
+    // swapping before and after turns every judged cycle wrong
+    found = corrections(phase, after, before, 50.0);
+    check(found.judged == 3 && found.wrong == 3, "swapped samples counted wrong");
 
-    throws([] { corrections({100, 200}, {0.5}, 50.0); }, "unequal lengths refused");
+    throws([] { corrections({100, 200}, {0.5, 0.6}, {0.5}, 50.0); }, "unequal lengths refused");
 }
 
 int main(int argc, char** argv)

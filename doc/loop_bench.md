@@ -1,8 +1,19 @@
 # Loop bench
 
-The loop bench closes the whole Habsp loop in ngspice at one corner. It starts the loop from preset codes and voltages, puts it through a phase step in each gear and the return between them, and prints how well it settled, its static phase error, its power and what the run cost. The program is `build/bin/habsp_loop`, and signoff runs it as the command bench `loop` with every block in `cell`.
+The loop bench closes the Habsp loop in ngspice at one corner. It starts the loop from preset codes and voltages, puts it through a phase step in each gear and the return between them, and prints how well it settled, its static phase error, its power and what the run cost. The program is `build/bin/habsp_loop`, and signoff runs it as the command bench `loop` with every block in `cell`.
 
-This page describes the single run on every block, which `--whole` selects. Without it the program runs the specification's two-run replacement, a settling run with the oscillator and divider behavioural and a short check run on transistors alone.
+## Two runs in place of one
+
+A whole loop with every block as transistors costs about 1,080 s of ngspice analysis per simulated microsecond at tt, so the full schedule of 5.07 us would take well over an hour a corner. The bench therefore runs the specification's two-run replacement by default, with both runs side by side on one thread each.
+
+| Run | Deck | Blocks | Length | Figures |
+|---|---|---|---|---|
+| settling | `settling.sp` | bias, PFD, both pumps and the split filter as transistors; oscillator, buffers and divider as the behavioural block `osc_divider` | the whole schedule | `settled_cycles`, `static_phase_ps`, `gear_step_ps` |
+| check | `check.sp` | every block as transistors (`spice/habsp.spice`) | 10 compared cycles in the fast gear, no step | `check_divide_errors`, `check_corrections`, `check_wrong_corrections`, `power_mw`, `whole_loop_projected_min` |
+
+The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input device with its degeneration stays on VCTRL. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
+
+The check run starts from the same presets with every block as transistors. A DIV period that is not 2M CK periods counts in `check_divide_errors`. A cycle whose phase error exceeds 50 ps is judged for its correction: VCTRL sampled a tenth of a period before the next REF edge must have risen when DIV lagged and fallen when it led, and `check_wrong_corrections` counts the cycles where it did not. Its CPU time per simulated microsecond, times the length of the whole schedule, gives `whole_loop_projected_min`. `--whole` runs the single transistor loop instead, for long runs outside CI.
 
 ## How a run goes
 

@@ -37,9 +37,9 @@ All runs are plain ngspice on the schematics, with wire loads, the V-to-I placeh
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| td, UP width with aligned edges (ps) | 332 | TDSS | TDFF |
-| UP to DN skew, rising and falling (ps) | 4.8, 2.2 | SKSS | SKFF |
-| UPB to UP and DNB to DN skew, worst (ps) | 10.6 | CXSS | CXFF |
+| td, UP width with aligned edges (ps) | 332 | 381 | not run |
+| UP to DN skew, rising and falling (ps) | 4.8, 2.2 | 6.4, 3.2 | not run |
+| UPB to UP and DNB to DN skew, worst (ps) | 10.6 | 13.0 | not run |
 | Icp at M = 9 and 6, VCTRL 0.55 V (uA) | 32.5, 21.9 | 32.6, 22.0 | 32.7, 22.0 |
 | UP/DN mismatch over 0.3 to 0.8 V, M = 6 and 9, worst (%) | 0.80 | 2.06 | 0.83 |
 | main/aux mismatch, nominal devices (%) | 0.002 | 0.002 | 0.001 |
@@ -55,7 +55,7 @@ All runs are plain ngspice on the schematics, with wire loads, the V-to-I placeh
 
 The sharing switches open at most 142 ps after SHARE falls (ss), so a REF lead of up to about 2 ns still lands in the sampling phase at 900 MHz.
 
-The filter figures were taken with the PFD as it was before the last fix below (reset inverter skewed, rhigh 4.3 um to 3.8 um). The PFD row figures come from the final netlist.
+The filter figures were taken with the PFD as it was before the last fix below (reset inverter skewed, rhigh 4.3 um to 3.8 um). The PFD rows come from the final netlist, and its ff run did not finish. With the earlier reset inverter, td at ff was 266 ps, and the PFD fired twice at ff.
 
 ## Design failures
 
