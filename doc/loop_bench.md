@@ -11,7 +11,7 @@ A whole loop with every block as transistors costs about 1,080 s of ngspice anal
 | settling | `settling.sp` | bias, PFD, both pumps and the split filter as transistors; oscillator, buffers and divider as the behavioural block `osc_divider` | the whole schedule | `settled_cycles`, `static_phase_ps`, `gear_step_ps` |
 | check | `check.sp` | every block as transistors (`spice/habsp.spice`) | 10 compared cycles in the fast gear, no step | `check_divide_errors`, `check_corrections`, `check_wrong_corrections`, `power_mw`, `whole_loop_projected_min` |
 
-The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input device with its degeneration stays on VCTRL. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
+The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input device, with drain and source grounded, stands for its gate load on VCTRL. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
 
 The check run starts from the same presets with every block as transistors. A DIV period that is not 2M CK periods counts in `check_divide_errors`. A cycle whose phase error exceeds 50 ps is judged for its correction: VCTRL sampled a tenth of a period before the next REF edge must have risen when DIV lagged and fallen when it led, and `check_wrong_corrections` counts the cycles where it did not. Its CPU time per simulated microsecond, times the length of the whole schedule, gives `whole_loop_projected_min`. `--whole` runs the single transistor loop instead, for long runs outside CI.
 
