@@ -42,3 +42,7 @@ With the transistor pump_filter and the other blocks behavioural (`loop.sp`, 203
 
 With every block as transistors (534 devices in `habsp`, `loop.sp` with `--whole`, 27 cycles), the run took 593.7 s of analysis for 0.55 us, which is 1077.5 s per simulated microsecond over 26,892 time points and 108,703 iterations. The default schedule of 253 cycles (5.07 us) would therefore take about 91 minutes a corner, and the 203-cycle schedule of the block swaps about 73 minutes. The cost follows the device count. The swap runs cost 82 s/us for the behavioural loop with its 28 bench transistors, plus 2.4 to 4.2 s/us for each transistor that was swapped in, and the PSP model costs about 10 us per device and Newton iteration here. The short run did correct with the right sign (from +3.6 ns to -217 ps in twelve fast-gear cycles, and from -762 ps to -470 ps in the eleven cycles after the normal-gear step), but it was far too short to settle. No fix was found inside the bench. The specification's two-run replacement has to serve for the loop rows until the run gets cheaper.
 The rerun with the flops preset (`loop.sp`, 203 cycles) acquired from -442 ps in about ten cycles with VCTRL at 0.678 V, and the fast-gear step overshot to +38 ps, close to the behavioural filter. The return to the normal gear then moved the phase from about 9 ps to 34 ps (`gear_step_ps = 24.2`), a step that the behavioural filter does not show, so the halves of the transistor filter differ at the return. With 100 cycles after the normal-gear step, 26 cycles were settled and the static phase read 12.2 ps while still falling.
+
+## Check run judged a correction at the opening of the sharing switch
+
+The first check runs judged each cycle by VCTRL a tenth of a period before consecutive REF edges. In the clean-clone CI run of commit bbc2f65 this read one wrong-way cycle at tt (+178 ps of phase, VCTRL 0.27 mV lower) and two at ff, although the pump pulses were all of the right sign. For a small lag, SHARE falls about 2.2 ns before the DIV edge, so that sample fell on the opening of the sharing switch and read its charge injection. Sampling in the middle of the sharing phase was worse, because the injection of the next opening lands there too. Each cycle is now judged by VCTRL 0.2 ns before its pump pulse and 1 ns after it, and the first compared cycle is not judged, since the switch driver's flops take their first state at the SHARE edge inside it. Measured again from the same waveforms, every judged cycle moved VCTRL the right way (8 at tt, 9 at ss, 9 at ff).

@@ -55,7 +55,7 @@ bias gives IREF_M and IREF_X of 3.68 uA at tt (4.17 uA at ss, 3.56 uA at ff) int
 
 ## The tuning bench
 
-benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8 V. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Every point starts from the settled operating point with VCO_EN high, where the ring sits balanced, and a 60 fC current pulse on P starts it. Starting every point from VCO_EN would add about 20 ns of bias settling. The frequency is taken from four CLKOUT periods after 8 ns, with a time step of at least 50 points a cycle. A corner takes about 1.6 minutes. The divider is not in this bench yet, so the divider clock outbuf drives 20 fF and divide_errors is not printed. The intermediate `meas` results (lo_first, lo_last, hi_first, hi_last) also appear in the log, and no row judges them.
+benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8 V. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Every point starts from the settled operating point with VCO_EN high, where the ring sits balanced, and a 60 fC current pulse on P starts it. Starting every point from VCO_EN would add about 20 ns of bias settling. The frequency is taken from four CLKOUT periods after 8 ns, with a time step of at least 50 points a cycle. A corner takes about 1.6 minutes. The divider hangs on the second output buffer, and divide_errors counts DIV periods that are not 2M CK periods at M = 6 to 9, with band 0 at VCTRL = 0 V and band 15 at VCTRL = VDD. The intermediate `meas` results (lo_first, lo_last, hi_first, hi_last) also appear in the log, and no row judges them.
 
 ## Design failures
 
@@ -80,3 +80,11 @@ Kvco changes by a factor of two from ss to ff. The XIN current goes as 1/R, whil
 Phase noise has not been simulated. The ring draws 1.2 mW at 600 MHz and 2.0 mW at 900 MHz (tt), well under its power budget, so there is room to scale it up if the model bench asks for it.
 
 With VCO_EN low and BIAS_EN high the chain draws about 0.32 mA, of which bias takes 0.22 mA.
+
+## Divider in the tuning bench
+
+**The operating point failed with the divider attached.** With the TSPC divider on the clock buffer, Newton, gmin and source stepping all failed at most points, and the frequencies came out empty or NaN. The divider's dynamic nodes have no DC path in many states. Its supply now comes from its own source, which stays at 0 V for the frequency runs and ramps up in the first nanosecond of the divider runs (`alter @vsupdiv[pwl]`), so the operating point never includes the TSPC nodes. Run: signoff sim of the tuning bench, tt.
+
+**One DIV period in three read short at the low end.** At band 0 every M showed one period of the three that missed 2M. RSTB was released at 4 ns, under two CK periods after the divider's supply came up, so the four-stage retiming register had not filled and the first DIV edge came from the reset transient. The reset is now held for 12 ns, five CK periods at the bottom of the range, and the first DIV rising edge then comes 2M + 2 periods after the release. Run: scratch copy of the tuning deck, tt, band 0 at 0 V, M = 6.
+
+**A comparison inside `let` gave an empty vector.** `let miss = (a > 0.5) + ...` printed nothing, because `>` in a `let` line is read as output redirection. The bench uses `if gap > 0.5` blocks instead. Run: scratch ngspice control deck.
