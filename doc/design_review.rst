@@ -143,7 +143,8 @@ R7, ports
    is released. The logic-bench assertion is not run yet.
 
 R8, tuning range
-   The tuning bench in ci1 gave fmin 501.6, 514.3 and 546.3 MHz and fmax
+   The tuning bench in the clean-clone CI run ci2 (commit 7fa9a6b) gave fmin
+   501.6, 514.3 and 546.3 MHz and fmax
    1214.3, 1143.8 and 1365.8 MHz at tt, ss and ff, with at least 27.3 % band
    overlap. The loop bench chose band 8 at 0.50 V (tt), band 8 at 0.69 V (ss)
    and band 6 at 0.46 V (ff) for 900 MHz, so VCTRL at lock for 900 MHz at ss

@@ -14,22 +14,22 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-Every figure below is from schematic netlists (kit devices with estimated wire loads); nothing is extracted yet, and no model figure exists yet. "ci1" is a whole `bash .ci/run` on a clean clone of commit bbc2f65 with the shared documents beside it, on a machine that was also running other simulations, so its CPU times are about twice those of a quiet machine. The specification's limit is given with each row.
+Every figure below is from schematic netlists (kit devices with estimated wire loads); nothing is extracted yet, and no model figure exists yet. "ci1" is a whole `bash .ci/run` on a clean clone of commit bbc2f65 with the shared documents beside it, on a machine that was also running other simulations, so its CPU times are about twice those of a quiet machine. "ci2" is the same for commit 7fa9a6b, which changed only the check run's measurement, the tuning bench's time limit and the open items. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 501.6 MHz | 514.3 MHz | 546.3 MHz | tuning bench, ci1 |
-| range_high, fmax (at least 900 MHz) | 1214.3 MHz | 1143.8 MHz | 1365.8 MHz | tuning bench, ci1 |
-| band_overlap (at least 20 %) | 42.5 % | 27.3 % | 51.4 % | tuning bench, ci1 (ff: see below) |
-| band_step (at least 10 %) | 36.6 % | 50.4 % | 30.7 % | tuning bench, ci1 (ff: see below) |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 of 21 periods run | tuning bench, ci1 |
+| range_low, fmin (at most 600 MHz) | 501.6 MHz | 514.3 MHz | 546.3 MHz | tuning bench, ci2 |
+| range_high, fmax (at least 900 MHz) | 1214.3 MHz | 1143.8 MHz | 1365.8 MHz | tuning bench, ci2 |
+| band_overlap (at least 20 %) | 42.5 % | 27.3 % | 51.3 % | tuning bench, ci2 |
+| band_step (at least 10 %) | 36.6 % | 50.4 % | 30.8 % | tuning bench, ci2 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | tuning bench, ci2 |
 | lock_typical and lock_corners, settled cycles (at least 20) | 58 | 54 | 66 | loop bench, settling run, ci1 |
 | static_phase_error (at most 200 ps) | 13.8 ps | 26.4 ps | 8.7 ps | loop bench, settling run, ci1 |
 | static_phase_mismatch, 20 samples (at most 200 ps) | 0.1 to 47.7 ps over the 57 samples that ran | | | pfd_pump bench, ci1; 3 ss samples stopped, listed as open |
 | power at 900 MHz (at most 15 mW, tt) | 3.86 mW | 3.58 mW | 4.49 mW | loop bench, check run on transistors alone, ci1 |
 | gear_step, stretch (at most 50 ps) | 13.4 ps | 14.1 ps | 12.5 ps | loop bench, settling run, ci1 |
 
-At ff the tuning bench of ci1 was stopped by signoff's 30-minute limit in its last divider run (band 15, M = 9), after every frequency point and 7 of the 8 divider runs had passed; the ff band figures above are read from that run's log, and signoff recorded the tuning rows as errors at ff. The bench's limit is now 60 minutes. The reference spur, supply jitter, random jitter, bandwidth, peaking, lock time and model agreement rows have no bench or model yet, and the logic rows have no logic yet; `signoff/pending` lists them.
+In ci1 the tuning bench at ff was stopped by signoff's 30-minute limit in its last divider run on the loaded machine, so signoff recorded the tuning rows as errors there. Its limit is now 60 minutes, and in ci2 every corner finished (in about 20 minutes). The reference spur, supply jitter, random jitter, bandwidth, peaking, lock time and model agreement rows have no bench or model yet, and the logic rows have no logic yet; `signoff/pending` lists them.
 
 The check run on transistors alone divided every DIV period into exactly 18 CK periods at every corner, and its pump pulses moved VCTRL the right way in every judged cycle (8 at tt, 9 at ss and 9 at ff, re-measured from the ci1 waveforms with the bench's present sampling, which skips the start-up cycle).
 
