@@ -23,24 +23,24 @@ Every figure below is from schematic netlists (kit devices with estimated wire l
 | band_overlap (at least 20 %) | 42.5 % | 27.3 % | 51.3 % | tuning bench, ci2 |
 | band_step (at least 10 %) | 36.6 % | 50.4 % | 30.8 % | tuning bench, ci2 |
 | divide_ratio, divide errors (0) | 0 | 0 | 0 | tuning bench, ci2 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 58 | 54 | 66 | loop bench, settling run, ci1 |
-| static_phase_error (at most 200 ps) | 13.8 ps | 26.4 ps | 8.7 ps | loop bench, settling run, ci1 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 0.1 to 47.7 ps over the 57 samples that ran | | | pfd_pump bench, ci1; 3 ss samples stopped, listed as open |
-| power at 900 MHz (at most 15 mW, tt) | 3.86 mW | 3.58 mW | 4.49 mW | loop bench, check run on transistors alone, ci1 |
-| gear_step, stretch (at most 50 ps) | 13.4 ps | 14.1 ps | 12.5 ps | loop bench, settling run, ci1 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 58 | 54 | 66 | loop bench, settling run, ci2 |
+| static_phase_error (at most 200 ps) | 13.8 ps | 26.4 ps | 8.7 ps | loop bench, settling run, ci2 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 0.1 to 47.7 ps over the 57 samples that ran | | | pfd_pump bench, ci1 and ci2; 3 ss samples stopped, listed as open |
+| power at 900 MHz (at most 15 mW, tt) | 3.86 mW | 3.58 mW | 4.49 mW | loop bench, check run on transistors alone, ci2 |
+| gear_step, stretch (at most 50 ps) | 13.4 ps | 14.1 ps | 12.5 ps | loop bench, settling run, ci2 |
 
 In ci1 the tuning bench at ff was stopped by signoff's 30-minute limit in its last divider run on the loaded machine, so signoff recorded the tuning rows as errors there. Its limit is now 60 minutes, and in ci2 every corner finished (in about 20 minutes). The reference spur, supply jitter, random jitter, bandwidth, peaking, lock time and model agreement rows have no bench or model yet, and the logic rows have no logic yet; `signoff/pending` lists them.
 
-The check run on transistors alone divided every DIV period into exactly 18 CK periods at every corner, and its pump pulses moved VCTRL the right way in every judged cycle (8 at tt, 9 at ss and 9 at ff, re-measured from the ci1 waveforms with the bench's present sampling, which skips the start-up cycle).
+The check run on transistors alone divided every DIV period into exactly 18 CK periods at every corner, and its pump pulses moved VCTRL the right way in every judged cycle (8 at tt, 9 at ss and 9 at ff, ci2). ci2 ran the whole CI in 24 minutes and ended SIGNOFF OPEN, with every failing item on the pending list.
 
-| Loop run cost (ngspice analysis time) | tt | ss | ff |
+| Loop run cost (ngspice analysis time, ci2) | tt | ss | ff |
 |---|---|---|---|
-| settling run, 253 cycles (5.07 us) | 1408 s | 1400 s | 1386 s |
-| check run, 13 cycles (0.27 us) | 783 s | 708 s | 820 s |
-| whole transistor loop, projected from the check run | 245 min | 222 min | 257 min |
+| settling run, 253 cycles (5.07 us) | 913 s | 905 s | 929 s |
+| check run, 13 cycles (0.27 us) | 391 s | 386 s | 463 s |
+| whole transistor loop, projected from the check run | 122 min | 121 min | 145 min |
 | devices in habsp | 534 | 534 | 534 |
 
-On a quieter machine the same tt runs took 597 s and 248 s, and the projection was 78 minutes (run t1 at tt, before the last PFD and switch-driver changes). Either way a whole transistor loop takes well over 30 minutes a corner, so the loop bench uses the specification's two-run replacement, described below.
+ci2 ran its benches side by side on 8 cores, so these times carry some contention; a quieter run at tt (t1) took 597 s and 248 s and projected 78 minutes. Either way a whole transistor loop takes well over 30 minutes a corner, so the loop bench uses the specification's two-run replacement, described below.
 
 ## How the loop works
 
