@@ -1,5 +1,7 @@
 #include "measure.hpp"
 
+#include "netlist.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -11,13 +13,6 @@
 namespace habsp {
 
 namespace {
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 double parse_number(const std::string& token, const std::string& where)
 {

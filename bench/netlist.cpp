@@ -10,14 +10,14 @@
 
 namespace habsp {
 
-namespace {
-
 std::string lower(std::string text)
 {
     for (char& c : text)
         c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
 }
+
+namespace {
 
 std::vector<std::string> split(const std::string& line)
 {

@@ -8,6 +8,8 @@
 
 namespace habsp {
 
+std::string lower(std::string text);
+
 struct Element {
     std::string name;                          // lower case
     std::vector<std::string> nodes;            // lower case

@@ -12,13 +12,6 @@ namespace habsp {
 
 namespace {
 
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 bool after_equals(const std::string& line, const std::string& key, std::string& value)
 {
     if (line.compare(0, key.size(), key) != 0)
