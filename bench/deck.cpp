@@ -150,7 +150,7 @@ std::string tuning_deck(const DeckFiles& files, const std::vector<Point>& points
     deck << "\n* supply and controls\n";
     deck << "vdd vdd 0 {vdd}\n";
     deck << "vbias bias_en 0 {vdd}\n";
-    deck << "vvco vco_en 0 pwl(0 0 2n 0 2.1n {vdd})\n";
+    deck << "vvco vco_en 0 {vdd}\n";
     deck << "vvctrl vctrl 0 dc 0.55\n";
     for (int i = 0; i < 4; ++i)
         deck << "vband" << i << " band" << i << " 0 dc 0\n";
@@ -167,6 +167,9 @@ std::string tuning_deck(const DeckFiles& files, const std::vector<Point>& points
     deck << "rirefm iref_m 0 120k\n";
     deck << "rirefx iref_x 0 120k\n";
     deck << oscillator_loads;
+    deck << "\n* Each point starts from the operating point with VCO_EN high, where the ring\n"
+            "* sits balanced with its bias settled, and this 60 fC pulse starts it.\n";
+    deck << "ikick p 0 pwl(0 0 0.1n 0 0.2n 200u 0.4n 200u 0.5n 0)\n";
 
     deck << "\n.control\n";
     deck << "set num_threads=1\n";

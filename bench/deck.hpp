@@ -51,10 +51,10 @@ struct Schedule {
     void check() const;
 };
 
-// Tuning runs last long enough for the transistor oscillator, whose frequency
-// settles with a time constant of about 10 ns after VCO_EN
-const double tuning_stop = 120e-9;
-const double tuning_from = 80e-9;
+// Tuning runs start the ring from the operating point with its bias settled, so the
+// window only waits for the ring's amplitude to build up after the start pulse.
+const double tuning_stop = 60e-9;
+const double tuning_from = 30e-9;
 
 struct Point {
     int band;

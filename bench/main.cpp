@@ -750,7 +750,13 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     // check run, started in LOCKED in the normal gear
     const LoopPreset check_preset = loop_preset(options, tuning, false, setup.vdd);
     check_preset_nets(setup.library, "habsp", check_preset);
+    const std::string ring_node = missing_net(setup.library, "habsp", "xpll.p");
+    if (!ring_node.empty())
+        throw std::runtime_error("the check run's start pulse needs xpll.p: " + ring_node);
     LoopVariant transistors;
+    // The operating point leaves the ring balanced with its bias settled, and a 60 fC
+    // pulse on its P node starts it, as in the tuning runs, long before REF edge 0.
+    transistors.extra = "ikick xpll.p 0 pwl(0 0 0.1n 0 0.2n 200u 0.4n 200u 0.5n 0)\n";
     transistors.extra_vectors = {"v(xpll.ck)"};
     transistors.logic = build_logic(setup, "check_logic", "preset_locked", tuning.band, check.m);
     write_file(setup.work + "/check.sp",

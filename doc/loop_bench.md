@@ -52,7 +52,7 @@ The switch driver's flops keep their power-up state until the first rising edge 
 
 ## How a run goes
 
-First the program measures the oscillator at the corner. It runs bias, v2i, ring and both output buffers from the netlist it was given, with VCTRL from a source and a 100 fF load on CLKOUT, and reads the frequency from the CLKOUT edges between 80 and 120 ns. The transistor oscillator settles with a time constant of about 10 ns after VCO_EN, so shorter runs read it low, and the program warns when the two halves of that window differ by more than 0.5 %. A binary search at VCTRL = 0.55 V finds the lowest band that reaches 2M x 50 MHz. The program then measures that band and the one below it at 0.30 and 0.80 V, and takes the band whose interpolated VCTRL lies nearest the window centre. A few secant steps on that band then give the preset VCTRL. The table of every point is left in `tuning.csv`.
+First the program measures the oscillator at the corner. It runs bias, v2i, ring and both output buffers from the netlist it was given, with VCTRL from a source and a 100 fF load on CLKOUT. Each point starts from the operating point with VCO_EN high, so the bias lines are settled, and a 60 fC pulse on P starts the ring. The frequency is read from the CLKOUT edges between 30 and 60 ns, and the program warns when the two halves of that window differ by more than 0.5 %. The check run starts its ring with the same pulse. A binary search at VCTRL = 0.55 V finds the lowest band that reaches 2M x 50 MHz. The program then measures that band and the one below it at 0.30 and 0.80 V, and takes the band whose interpolated VCTRL lies nearest the window centre. A few secant steps on that band then give the preset VCTRL. The table of every point is left in `tuning.csv`.
 
 Then it writes the decks. Each includes the corner header, the netlist, the kit standard cells that the netlist does not define, and `spice/habsp.spice`, and instantiates the IP as `xpll`. The IP has its own supply source (`vip`), so the current of that source is the IP's power. The bench buffers run from a separate supply at the same voltage. REF comes from a PWL source through 50 Ohm and an `sg13g2_buf_4`, and stays low until REF edge 0. CLKOUT is loaded with 100 fF, DIVM and LOCKWIN with 5 fF.
 

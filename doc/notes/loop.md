@@ -68,3 +68,7 @@ After the ring and V-to-I were reworked, the loop bench at tt stopped before its
 ## LOCK lost in the check run with the reworked ring
 
 With the reworked ring and V-to-I (608 devices in `habsp`), the check run at tt (`check.sp`, band 14 at 0.5834 V) started at +704 ps and ran away to -1890 ps in ten cycles, so LOCKWIN fell and LOCK dropped at the last REF edge (`check_lock_held = 0`). Its VCO ran at 905 to 918 MHz, 1 to 2 % fast, although the tuning runs had put 900 MHz at the preset VCTRL. The tuning run's point at 0.5864 V read 900.5 MHz between 80 and 120 ns. The same deck run to 800 ns instead of 120 ns started later and read 873 MHz in that window, 908 MHz between 120 and 160 ns, and then crept up to 915 MHz by 760 ns. So the ring's start-up time changes with the run's time steps, and once running it keeps drifting for hundreds of nanoseconds. The tuning window of 80 to 120 ns then no longer gives a settled frequency, and the check run, released 60 ns after VCO_EN, starts off frequency. At ss, after a further change to the oscillator chain (632 devices, band 14 at 0.4855 V), the check run started at -103 ps and lost about 1 ns a cycle, so its VCO ran about 5 % fast, and LOCK dropped too. The settling runs are not affected, because their oscillator is the table that the tuning runs measured. In silicon the ring runs through START and SEARCH for microseconds before ACQUIRE, so the start-up alone would not matter, but the creep of 0.8 % over 600 ns is a slow bias or replica loop in the oscillator chain that the loop has to track. Not fixed here. Either the oscillator settles within the tuning window again, or the bench must measure later and release the divider later, which costs about 10 minutes a corner.
+
+## Tuning table read from a cold VCO_EN
+
+The check run kept losing LOCK because its preset VCTRL was wrong, not because the ring crept. The tuning runs raised VCO_EN 2 ns into each transient, and v2i holds VBN at VSS while VCO_EN is low, so the 29 pF on VBN was still charging when the frequency was read between 80 and 120 ns. At tt the table put 900 MHz in band 15 at 0.573 V, while the model bench, whose band runs start from the operating point, put it in band 13. A scratch deck of the chain started from the operating point (tt, band 13 at 0.625 V) read 904.5 MHz at 20 ns and 903.8 MHz at 580 ns, so the settled ring drifts by under 0.1 %. The tuning runs now start from the operating point with VCO_EN high and a 60 fC pulse on P, and read 30 to 60 ns. The check run gets the same pulse at 0.1 ns, since nothing else starts its balanced ring. Run: `signoff sim signoff/habsp.toml loop --corner tt` after the change, which chose band 13 at 0.6335 V, held LOCK through the check run and read model_error_pct = 24.8 (437.9 before, run ci3). ss and ff were not run after the change.
