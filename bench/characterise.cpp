@@ -448,8 +448,7 @@ std::vector<std::pair<int, double>> band_deck_points(const BandTable& plan)
 
 // A rough f(band, VCTRL) near the typical corner sets each run: the step is a fiftieth
 // of a period 5 % above it, and the run covers four periods 40 % below it, which still
-// leaves three at the slow corner. Reading from 6 ns reads band 15 about 0.5 % high,
-// against 0.2 % from 8 ns, and saves a sixth of the band table's time.
+// leaves three at the slow corner. The reading starts at band_run_from.
 double band_guess(int band, double vctrl)
 {
     return (480e6 + 43e6 * band) * (1.0 + 0.33 * (vctrl - 0.3));

@@ -120,7 +120,10 @@ std::vector<std::pair<int, double>> band_deck_points(const BandTable& plan);
 double band_guess(int band, double vctrl);
 double band_run_stop(int band, double vctrl);
 double band_run_step(int band, double vctrl);
-const double band_run_from = 6e-9;
+// The cascoded ring runs about 0.7 % fast for its first 15 ns after the start pulse and
+// settles to 0.05 % by 25 ns (ss, band 12 at 0.55 V, scratch period-versus-time deck), so
+// the band runs read from 30 ns, as the loop bench's tuning runs do.
+const double band_run_from = 30e-9;
 
 // Pump currents (operating points with UP or DN on) and output noise with both on,
 // for M = 6 to 9. Presets are nodes held at a level (the switch driver's latches), and

@@ -88,10 +88,10 @@ double header_vdd(const std::string& header)
 double Schedule::edge_time(int cycle) const
 {
     double time = first_edge + cycle * ref_period;
-    if (check_cycles > 0)
-        return time;
     if (cycle >= first_compared())
         time -= start_offset;
+    if (check_cycles > 0)
+        return time;
     if (cycle >= fast_step_cycle())
         time += step;
     if (cycle >= normal_step_cycle())

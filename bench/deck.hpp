@@ -33,9 +33,11 @@ struct Schedule {
     int lock_cycles = 80;
     int final_cycles = 120;
     double step = 0.5e-9;
-    // A check run has this many compared cycles and no phase step or start offset;
-    // 0 is the full schedule.
+    // A check run has this many compared cycles and no phase step; its start offset
+    // puts REF edge 1 on the first DIV edge. 0 is the full schedule.
     int check_cycles = 0;
+    // A run that stops early, here, when above 0
+    double stop_after = 0.0;
 
     int first_compared() const { return 1; }
     int fast_step_cycle() const { return first_compared() + acquire_cycles; }
@@ -46,7 +48,10 @@ struct Schedule {
     }
 
     double edge_time(int cycle) const;
-    double stop_time() const { return edge_time(edges() - 1) + 0.5 * ref_period; }
+    double stop_time() const
+    {
+        return stop_after > 0 ? stop_after : edge_time(edges() - 1) + 0.5 * ref_period;
+    }
     double target_frequency() const { return 2.0 * m / ref_period; }
     void check() const;
 };

@@ -129,6 +129,21 @@ double gear_residual(const LoopFigures& figures)
     throw std::runtime_error("no compared cycle before the gear return");
 }
 
+double probe_phase(const Waveform& wave, const Schedule& schedule, double vdd)
+{
+    const double threshold = 0.5 * vdd;
+    const std::vector<double> ref_edges = rising_edges(wave.time, wave.column("ref_ip"), threshold);
+    const std::vector<double> div_edges =
+        rising_edges(wave.time, wave.column("xpll.div"), threshold);
+    for (const CyclePhase& cycle : phase_errors(ref_edges, div_edges, schedule.ref_period))
+        if (cycle.cycle == schedule.first_compared())
+            return cycle.phase_ps * 1e-12;
+    throw std::runtime_error("the check probe has no DIV edge near REF edge " +
+                             std::to_string(schedule.first_compared()) + " (" +
+                             std::to_string(ref_edges.size()) + " REF and " +
+                             std::to_string(div_edges.size()) + " DIV edges)");
+}
+
 CheckFigures check_figures(const Waveform& wave, const Schedule& schedule, double vdd)
 {
     const double threshold = 0.5 * vdd;

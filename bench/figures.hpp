@@ -53,6 +53,10 @@ struct CheckFigures {
 
 CheckFigures check_figures(const Waveform& wave, const Schedule& schedule, double vdd);
 
+// Phase of the first compared cycle (DIV edge minus REF edge, seconds) in a probe run
+// that stops a few nanoseconds after that REF edge; throws when either edge is missing.
+double probe_phase(const Waveform& wave, const Schedule& schedule, double vdd);
+
 void write_phase_csv(const std::string& path, const LoopFigures& figures);
 
 }  // namespace habsp

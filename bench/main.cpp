@@ -43,10 +43,12 @@ const std::vector<std::string> filter_net_names = {"xpll.vctrl", "xpll.xpump.cpb
 const std::string gear_flop = "xpll.xpump.xfilt.xfgr";
 const std::string precharge_flop = "xpll.xpump.xfilt.xfpr";
 
-// Filter halves and pump current as designed, for the gear step and the static phase
+// Filter halves and pump current as designed at tt, for the gear step and the static
+// phase. The pump current is higher at ss, so dividing a charge by this one overstates
+// the phase there.
 const double cp_half = 0.25e-12;
 const double ci_half = 13e-12;
-const double unit_pump_current = 3.6e-6;
+const double unit_pump_current = 4.3e-6;
 
 struct Options {
     std::string corner = "tt";
@@ -61,6 +63,9 @@ struct Options {
     bool tune_only = false;
     bool whole = false;
     int check_cycles = 10;
+    // Phase of the check run's first compared cycle: inside LOCKWIN, and large enough
+    // that the cycles after it are judged for their correction (over 50 ps)
+    double check_start_phase = 300e-12;
     double settling_step = 100e-12;
     int samples = 20;
     int jobs = 3;
@@ -88,6 +93,7 @@ const char* const usage_text =
     "  --whole               one loop run with every block as transistors, in place of the\n"
     "                        settling run and the transistor check run\n"
     "  --check-cycles N      compared cycles of the transistor check run (default 10)\n"
+    "  --check-start-ps X    phase of the check run's first compared cycle (default 300)\n"
     "  --settling-step-ps X  largest time step of the settling run (default 100)\n"
     "  --samples N           mismatch samples of the static phase (default 20)\n"
     "  --jobs N              ngspice runs at once (default 3)\n"
@@ -190,6 +196,8 @@ Options parse(int argc, char** argv)
             options.vctrl = to_double(value, option);
         } else if (option == "--check-cycles") {
             options.check_cycles = to_int(value, option);
+        } else if (option == "--check-start-ps") {
+            options.check_start_phase = to_double(value, option) * 1e-12;
         } else if (option == "--settling-step-ps") {
             options.settling_step = to_double(value, option) * 1e-12;
         } else if (option == "--ic-nodes") {
@@ -208,6 +216,8 @@ Options parse(int argc, char** argv)
     options.schedule.check();
     if (options.check_cycles < 5)
         throw std::runtime_error("--check-cycles must be at least 5");
+    if (!(std::fabs(options.check_start_phase) <= 500e-12))
+        throw std::runtime_error("--check-start-ps must lie within 500 ps, inside LOCKWIN");
     if (!(options.settling_step > 0))
         throw std::runtime_error("--settling-step-ps must be positive");
     if (options.steps_per_period < 10)
@@ -719,6 +729,7 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     const Schedule& schedule = options.schedule;
     Schedule check = schedule;
     check.check_cycles = options.check_cycles;
+    check.start_offset = 0.0;
     check.check();
 
     // settling run, started in ACQUIRE in the fast gear
@@ -759,11 +770,20 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     transistors.extra = "ikick xpll.p 0 pwl(0 0 0.1n 0 0.2n 200u 0.4n 200u 0.5n 0)\n";
     transistors.extra_vectors = {"v(xpll.ck)"};
     transistors.logic = build_logic(setup, "check_logic", "preset_locked", tuning.band, check.m);
-    write_file(setup.work + "/check.sp",
-               loop_deck(setup.files, check, check_preset, max_step, "check_wave.txt", transistors));
+    // The divider's first DIV edge comes 2M CK edges after its release, and the release
+    // falls anywhere within a CK period, so the first phase lies anywhere in one VCO
+    // period after the divider's own delay. A probe, the same deck stopped 4 ns after
+    // REF edge 1, finds that edge, and the check run's REF edges from edge 1 on come
+    // that much later, so the run starts in lock. The probe's REF edge 1 turns UP on
+    // until the DIV edge, which moves that edge by a few picoseconds at most.
+    Schedule probe = check;
+    probe.stop_after = check.edge_time(check.first_compared()) + 4e-9;
+    write_file(setup.work + "/check_probe.sp",
+               loop_deck(setup.files, probe, check_preset, max_step, "check_probe_wave.txt",
+                         transistors));
 
     // offset decks, nominal first
-    std::vector<std::string> names = {"settling", "check", "offset_nominal"};
+    std::vector<std::string> names = {"settling", "offset_nominal"};
     DeckFiles offset_files = setup.files;
     write_file(setup.work + "/offset_nominal.sp",
                offset_deck(offset_files, schedule.m, tuning.vctrl, 20e-12));
@@ -778,11 +798,50 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     }
 
     fs::remove(setup.work + "/settling_wave.txt");
+    fs::remove(setup.work + "/check_probe_wave.txt");
     fs::remove(setup.work + "/check_wave.txt");
-    std::cerr << "settling run, " << fixed(schedule.stop_time() * 1e6, 2) << " us, check run, "
-              << fixed(check.stop_time() * 1e6, 2) << " us, and " << options.samples + 1
-              << " offset decks, " << options.jobs << " at once, in " << setup.work << "\n";
-    const std::vector<SpiceRun> runs = run_decks(setup.work, names, options.jobs);
+    std::cerr << "settling run, " << fixed(schedule.stop_time() * 1e6, 2)
+              << " us, check probe and check run, " << fixed(check.stop_time() * 1e6, 2)
+              << " us, and " << options.samples + 1 << " offset decks, " << options.jobs
+              << " at once, in " << setup.work << "\n";
+
+    // The probe and the check run follow each other on one job, beside the others.
+    SpiceRun probe_run;
+    SpiceRun check_spice;
+    std::exception_ptr check_failure;
+    std::thread check_chain([&] {
+        try {
+            probe_run = run_ngspice(setup.work, "check_probe.sp", "check_probe.log");
+            check_run(probe_run, "check probe");
+            const Waveform probe_wave = read_wrdata(setup.work + "/check_probe_wave.txt");
+            const double first_phase = probe_phase(probe_wave, probe, setup.vdd);
+            check.start_offset = options.check_start_phase - first_phase;
+            check.check();
+            write_file(setup.work + "/check.sp", loop_deck(setup.files, check, check_preset,
+                                                           max_step, "check_wave.txt",
+                                                           transistors));
+            check_spice = run_ngspice(setup.work, "check.sp", "check.log");
+        } catch (...) {
+            check_failure = std::current_exception();
+        }
+    });
+    std::vector<SpiceRun> runs;
+    std::exception_ptr others_failure;
+    try {
+        runs = run_decks(setup.work, names, std::max(1, options.jobs - 1));
+    } catch (...) {
+        others_failure = std::current_exception();
+    }
+    check_chain.join();
+    if (check_failure)
+        std::rethrow_exception(check_failure);
+    if (others_failure)
+        std::rethrow_exception(others_failure);
+    figure("check_probe_phase_ps", fixed((options.check_start_phase - check.start_offset) * 1e12, 1));
+    figure("check_probe_cpu_s", fixed(probe_run.summary.analysis_seconds, 1));
+    // settling, check, then the offset decks, nominal first
+    runs.insert(runs.begin() + 1, check_spice);
+    names.insert(names.begin() + 1, "check");
 
     figure("loop_cycles", std::to_string(schedule.edges()));
     print_statistics("loop", runs[0], schedule.stop_time());

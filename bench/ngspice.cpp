@@ -76,8 +76,13 @@ std::string shell_quote(const std::string& text)
 
 SpiceRun run_ngspice(const std::string& folder, const std::string& deck, const std::string& log)
 {
+    // Standard error goes to a file of its own. In one file, ngspice's notes on standard
+    // error landed inside a line that it had buffered on standard output, and split a
+    // measure from its value.
+    const std::string errors = log + ".err";
     const std::string command = "cd " + shell_quote(folder) + " && ngspice -b " +
-                                shell_quote(deck) + " > " + shell_quote(log) + " 2>&1";
+                                shell_quote(deck) + " > " + shell_quote(log) + " 2> " +
+                                shell_quote(errors);
     const int status = std::system(command.c_str());
     if (status == -1)
         throw std::runtime_error("cannot start ngspice");
@@ -85,7 +90,8 @@ SpiceRun run_ngspice(const std::string& folder, const std::string& deck, const s
     SpiceRun run;
     run.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : 128;
     run.log_path = folder + "/" + log;
-    run.summary = scan_log(read_text(run.log_path));
+    run.error_path = folder + "/" + errors;
+    run.summary = scan_log(read_text(run.log_path) + "\n" + read_text(run.error_path));
     return run;
 }
 

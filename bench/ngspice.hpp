@@ -18,11 +18,12 @@ LogSummary scan_log(const std::string& text);
 struct SpiceRun {
     int exit_code = 0;
     LogSummary summary;
-    std::string log_path;
+    std::string log_path;    // standard output
+    std::string error_path;  // standard error
 };
 
-// Runs "ngspice -b deck" in folder with its output in log; throws when ngspice
-// cannot be started
+// Runs "ngspice -b deck" in folder with its standard output in log and its standard
+// error in log + ".err"; the summary scans both. Throws when ngspice cannot be started.
 SpiceRun run_ngspice(const std::string& folder, const std::string& deck, const std::string& log);
 
 std::string shell_quote(const std::string& text);

@@ -52,7 +52,7 @@ void check_run(const SpiceRun& run, const std::string& what)
         return;
     std::ostringstream message;
     message << what << " failed (ngspice exit " << run.exit_code << ", log " << run.log_path
-            << ")";
+            << " and " << run.error_path << ")";
     const size_t shown = std::min<size_t>(run.summary.errors.size(), 5);
     for (size_t i = 0; i < shown; ++i)
         message << "\n  " << run.summary.errors[i];

@@ -438,7 +438,8 @@ BandTable measure_bands(const Setup& setup)
     return table;
 }
 
-const double probe_stop = 20e-9;
+// The target runs read about 14 periods after band_run_from
+const double probe_stop = band_run_from + 15e-9;
 
 // The cascoded ring's frequency creeps by a few percent over its first 160 ns, and
 // kicks placed from an early period drift through the cycle. The kicks therefore start

@@ -449,8 +449,15 @@ void test_schedule()
     Schedule check_run = schedule;
     check_run.check_cycles = 10;
     check(check_run.edges() == 11, "a check run has its release edge and ten compared edges");
-    near(check_run.edge_time(5) - check_run.edge_time(0), 5 * period, 1e-18,
-         "a check run has no offset or step");
+    near(check_run.edge_time(5) - check_run.edge_time(1), 4 * period, 1e-18,
+         "a check run has no step");
+    near(check_run.edge_time(1) - check_run.edge_time(0), period - 0.4e-9, 1e-18,
+         "a check run keeps its start offset after the release");
+    near(check_run.stop_time(), check_run.edge_time(10) + 0.5 * period, 1e-18,
+         "a check run stops half a period after its last edge");
+    Schedule probe = check_run;
+    probe.stop_after = check_run.edge_time(1) + 4e-9;
+    near(probe.stop_time(), check_run.edge_time(1) + 4e-9, 1e-18, "a probe stops where it is told");
 
     near(header_vdd(".lib x mos_ss\n.temp 125\n.param vdd=1.14\n"), 1.14, 1e-12, "header vdd");
     near(header_vdd(".PARAM temp=27 VDD = 1.26\n"), 1.26, 1e-12, "header vdd with other params");

@@ -13,7 +13,7 @@ A whole loop with every block as transistors costs over 1,000 s of ngspice analy
 
 The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input device, with drain and source grounded, stands for its gate load on VCTRL. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
 
-Beside the two loop runs the bench runs 21 short decks of the PFD and pump_filter for the static phase error (see below), on a third thread. `--jobs 2` runs them after the check run instead.
+Beside the two loop runs the bench runs 21 short decks of the PFD and pump_filter for the static phase error (see below). The check run and its probe take one of the `--jobs` threads, and the settling run and the offset decks share the others.
 
 ## The logic in the loop
 
@@ -68,7 +68,7 @@ Cycles are counted in REF rising edges from edge 0, on which the logic releases 
 
 The default run has 213 REF edges and lasts 4.3 us. ACQUIRE ends on its first 32-cycle count that lands within one of 64 with LOCKWIN high for 8 cycles, which puts the return near cycle 36, and TRACK then needs LOCKWIN high for 32 cycles, which puts LOCK near cycle 68. The normal-gear step comes at cycle 93, after LOCK, and the bench prints `loop_lock_before_step` to show it. The normal gear needs about 70 cycles after its step before the phase stays within 10 ps, so 120 cycles leave about 30 to 50 settled ones. The loop model, run on this schedule with the plan's numbers (`habsp_model --params tests/cases/model/nominal.params --schedule --start-phase-ps 530 --first-step 13 --second-step 93 --cycles 212`), returns the gear at cycle 37, asserts LOCK at cycle 68 and ends with 46 settled cycles. The transient uses trap with a largest step of 1/50 of the VCO period at 2M x 50 MHz (22 ps at 900 MHz).
 
-The check run has REF edge 0 and ten compared edges, with no step.
+The check run has REF edge 0 and ten compared edges, with no step. The logic releases the divider on REF edge 0, and the first DIV edge comes 2M CK edges later. The release falls anywhere within a CK period, so without help the first compared cycle lands anywhere in one VCO period after the divider's own delay: +1406 ps at tt and +1135 ps at ss in the runs before this change, outside or on the edge of LOCKWIN. So the bench first runs a probe, the check deck stopped 4 ns after REF edge 1, reads the phase of that first DIV edge (`check_probe_phase_ps`), and moves REF edges 1 onwards in the check run proper so that its first compared cycle lies at +300 ps (`--check-start-ps`, at most 500 ps). That is well inside LOCKWIN, so the run starts in lock, and large enough that the cycles after it exceed 50 ps and are judged for their correction; started at 0 ps, no cycle was judged. The probe's REF edge 1 turns UP on until that DIV edge comes, so the check run's own first phase differs from the target by the few picoseconds that this moves the edge. The probe and the check run follow each other on one job, beside the settling run and the offset decks, and `check_probe_cpu_s` gives the probe's cost.
 
 ## Measurements
 
@@ -92,13 +92,13 @@ When fewer than two cycles are settled, the loop phase is taken over the last te
 
 ### Gear step
 
-The halves are sampled 0.2 ns before the first rising edge of SHARE after GEAR falls at the IP, which is the edge on which the switch driver joins them. Each half would settle to its own charge over its Cp and Ci (0.25 and 13 pF as designed), and the joined filter lies half way between the two, so VCTRL steps by half their difference. For example, halves of 0.500 V and 0.502 V step VCTRL by 1 mV. With `--model-params FILE` the loop model turns that step into the phase excursion it predicts (`habsp_model --schedule --join-step-v`). Without it the bench takes the excursion from the sampled normal-gear loop, cycle by cycle, with the measured oscillator gain, 3.6 uA x M and the designed 0.5 pF and 26 pF. A pump pulse holds Cp at Q/Cp above the integral node for the sampling half of the cycle and leaves Q/(Cp + Ci) on it. At 180 MHz/V and M = 9 this gives 22.7 ps per mV, as the model does with the plan's numbers.
+The halves are sampled 0.2 ns before the first rising edge of SHARE after GEAR falls at the IP, which is the edge on which the switch driver joins them. Each half would settle to its own charge over its Cp and Ci (0.25 and 13 pF as designed), and the joined filter lies half way between the two, so VCTRL steps by half their difference. For example, halves of 0.500 V and 0.502 V step VCTRL by 1 mV. With `--model-params FILE` the loop model turns that step into the phase excursion it predicts (`habsp_model --schedule --join-step-v`). Without it the bench takes the excursion from the sampled normal-gear loop, cycle by cycle, with the measured oscillator gain, 4.3 uA x M (the pump current at tt) and the designed 0.5 pF and 26 pF. A pump pulse holds Cp at Q/Cp above the integral node for the sampling half of the cycle and leaves Q/(Cp + Ci) on it. At 180 MHz/V and M = 9 this gives 22.7 ps per mV, as the model does with the plan's numbers.
 
 The residual of the fast gear at the return is printed beside it and not judged, because the logic returns the gear about 20 cycles after the fast-gear step, before the fast gear has settled.
 
 ### Static phase with pump mismatch
 
-`static_phase_ps` is the worst over 20 mismatch samples of |loop phase + (sample offset - nominal offset)|, with the signs kept. The loop phase already holds the nominal PFD skew, pump mismatch, switch injection and leakage, so only the sample's difference to the nominal deck is added. Each offset deck drives both PFD inputs from one kit buffer, holds VCTRL at the preset value with a source, precharges the filter to that value, and runs the normal gear at M with SHARE timed as the divider makes it. The net charge into VCTRL over three cycles, per cycle and divided by the nominal pump current (3.6 uA x M), is the phase at which the loop would settle. Excess charge into VCTRL settles the loop with DIV leading, so the offset has the opposite sign to the charge. The samples use the kit's `mos_*_mismatch`, `res_*_mismatch` and `cap_*_mismatch` sections in place of the corner's, with `.option seed=1` to `seed=20`. The nominal deck uses the corner header as signoff gives it.
+`static_phase_ps` is the worst over 20 mismatch samples of |loop phase + (sample offset - nominal offset)|, with the signs kept. The loop phase already holds the nominal PFD skew, pump mismatch, switch injection and leakage, so only the sample's difference to the nominal deck is added. Each offset deck drives both PFD inputs from one kit buffer, holds VCTRL at the preset value with a source, precharges the filter to that value, and runs the normal gear at M with SHARE timed as the divider makes it. The net charge into VCTRL over three cycles, per cycle and divided by the pump current at tt (4.3 uA x M; more at ss, so the phase there is overstated), is the phase at which the loop would settle. Excess charge into VCTRL settles the loop with DIV leading, so the offset has the opposite sign to the charge. The samples use the kit's `mos_*_mismatch`, `res_*_mismatch` and `cap_*_mismatch` sections in place of the corner's, with `.option seed=1` to `seed=20`. The nominal deck uses the corner header as signoff gives it.
 
 `sample_offset_min_ps` and `sample_offset_max_ps` give the spread of the sample offsets.
 
@@ -153,7 +153,7 @@ After the return the phase moves by about 13 ps over three cycles in the first s
 
 | Block | Model |
 |---|---|
-| bias | 3.6 uA into IREF_M and IREF_X, 10 uA into IREF_V, VBB = 0.39 V (the value of the transistor bias at tt) and VMID = 0.55 V through 5 kOhm |
+| bias | 4.3 uA into IREF_M and IREF_X, 10 uA into IREF_V, VBB = 0.39 V (the value of the transistor bias at tt) and VMID = 0.55 V through 5 kOhm |
 | pfd | XSPICE flops and gates, reset delay about 300 ps, EN low holds reset |
 | pump_filter | Icp = M x IREF current, Cp halves 0.25 pF, Ci halves 13 pF, 500 Ohm switches, GEAR and PRE taken at the rising edge of SHARE |
 | v2i, ring | quadrature oscillator at 420 MHz + 59 MHz x band + 180 MHz/V x (VCTRL - 0.30 V), P and N between VDD - 0.6 V and VDD |

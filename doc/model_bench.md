@@ -8,7 +8,7 @@ The decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so under signoff the
 
 | Parameter | Deck | How it is measured |
 |---|---|---|
-| `band_<b>_hz` at `vctrl_v` | `bands.sp` | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 80 points (16 bands at 0.1, 0.3, 0.55, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 6 ns, which reads band 15 about 0.5 % high against a long run (0.1 % in band 0). A point with fewer than three edges there is written as 0. |
+| `band_<b>_hz` at `vctrl_v` | `bands.sp` | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 80 points (16 bands at 0.1, 0.3, 0.55, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 30 ns. The cascoded ring runs about 0.7 % fast for its first 15 ns after the pulse and settles within 0.05 % by 25 ns (scratch period-versus-time deck, ss, band 12 at 0.55 V); reading from 6 ns put the model's table 0.8 % above the loop bench's at ss, and the model then settled its VCTRL 70 mV below the transistor loop's. A point with fewer than three edges there is written as 0. |
 | `icp_up_a_m<M>`, `icp_dn_a_m<M>`, `icp_aux_*` | `pump.sp` | bias and pump_filter, with VCTRL and Cp_b held at 0.55 V by sources, in the fast gear so that both pumps run. The pump current is the current that the hold takes in an operating point with UP (or DN) on. |
 | `pump_noise_a2_hz_m<M>` | `pump.sp` | `.noise` at the operating point with UP and DN both on, reading the current into the VCTRL hold through a unit transresistance. It contains the main pump, its mirror and the bias block behind it. |
 | `cp_a_f`, `cp_b_f`, `ci_a_f`, `ci_b_f` | `filter.sp` | bias, pump_filter (pumps idle, M = 9) and the V-to-I on VCTRL with the ring stopped. PRE clears the switch driver, then one SHARE pulse with GEAR high sets the fast gear, so all four nodes float. 5 fC goes into each Cp half and 260 fC into each Ci half (about 20 mV). The capacitance is the charge over the step between lines fitted 4 ns before and after the charge, which removes the slow leakage drift of a floating node. Every parasitic of the netlist is included. |

@@ -72,3 +72,11 @@ With the reworked ring and V-to-I (608 devices in `habsp`), the check run at tt 
 ## Tuning table read from a cold VCO_EN
 
 The check run kept losing LOCK because its preset VCTRL was wrong, not because the ring crept. The tuning runs raised VCO_EN 2 ns into each transient, and v2i holds VBN at VSS while VCO_EN is low, so the 29 pF on VBN was still charging when the frequency was read between 80 and 120 ns. At tt the table put 900 MHz in band 15 at 0.573 V, while the model bench, whose band runs start from the operating point, put it in band 13. A scratch deck of the chain started from the operating point (tt, band 13 at 0.625 V) read 904.5 MHz at 20 ns and 903.8 MHz at 580 ns, so the settled ring drifts by under 0.1 %. The tuning runs now start from the operating point with VCO_EN high and a 60 fC pulse on P, and read 30 to 60 ns. The check run gets the same pulse at 0.1 ns, since nothing else starts its balanced ring. Run: `signoff sim signoff/habsp.toml loop --corner tt` after the change, which chose band 13 at 0.6335 V, held LOCK through the check run and read model_error_pct = 24.8 (437.9 before, run ci3). ss and ff were not run after the change.
+
+## Model and loop tables 0.8 % apart at ss
+
+With the tuning table fixed, model_error_pct read 24.8 % at tt, 80.2 % at ss and 14.5 % at ff (`signoff sim signoff/habsp.toml loop`, each corner). At ss the model's phase fell by 262 ps in the first fast-gear cycle where the settling run's fell by 110 ps, and the model settled its VCTRL at 0.42 V against 0.495 V in the settling run. The shape of each step response matched; the model's oscillator ran 0.8 % fast. Its band table came from the model bench, which read each band run from 6 ns on, while the loop bench reads 30 to 60 ns. A scratch period-versus-time deck at ss, band 12 and 0.55 V read 915 MHz between 5 and 10 ns, 908 MHz between 15 and 20 ns and 906.4 MHz from 30 ns on, so the cascoded ring runs fast for its first 20 ns after the start pulse; the time step was not the cause (22 and 11 ps steps read the same). The model bench now reads its band runs from 30 ns, as the tuning runs do.
+
+## First compared cycle of the check run outside LOCKWIN
+
+With LOCK held, the check run still started at +1406 ps at tt and +1135 ps at ss, more than one VCO period (1.11 ns), where the issue asks for the first compared cycle inside LOCKWIN. The divider counts 2M CK edges from its release on REF edge 0, and the release falls anywhere within a CK period, so the first phase lies anywhere from the divider's delay to one VCO period after it. The bench now runs a probe of the same deck to 4 ns after REF edge 1 and delays the check run's REF edges from edge 1 on by the phase the probe reads (see the loop bench's description).

@@ -25,3 +25,7 @@ With the C++ stand-in for habsp_ctrl the worst lock time was 1.94 us (M = 9, +2 
 ## Stuck against a rail
 
 With a logic that left the pumps driving VCTRL into a rail, the logic bench stopped with "loop model stuck". The time left to the rail fell to about 3e-22 s, below what the event time resolves at a few microseconds, so time stopped advancing. A pump now counts as at the rail when its node lies within a nanovolt of it. Run: the logic bench on a scratch copy whose logic left out the divider reset pulse of ACQUIRE, which now ends with 3 counted failures instead of the stop.
+
+## A measure split by an ngspice note
+
+After the bias was reworked, the model bench at ss stopped with "pump run: no measure main_dn_m9". The operating point of that step now needed gmin stepping, and ngspice wrote its note on standard error in the middle of the line `measure main_dn_m9 = -4.0545E-05`, which it had buffered on standard output; both went to one log. Every ngspice run of the bench programs now writes standard error to a file of its own (`NAME.log.err`), and the run's summary scans both files for errors. Run: `signoff sim signoff/habsp.toml model --corner ss`, before and after the change.

@@ -132,6 +132,12 @@ benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8
 
 **The ss overlap fell to 19.2 %.** With the 14:10 mirror and the final vcasc generator, the tuning bench at ss read 19.2 % of overlap against the specification's 20 %. The mirror is now 15:10, which widens every band by about 7 %. Run: tuning bench, ss.
 
+**Random jitter at ss, 17.3 ps against 12 ps.** The estimate at ss (run ci3) put 14.0 ps on the V-to-I and bias, 10.0 ps on the ring and 1.7 ps on the pumps. A scratch .noise deck of bias and v2i at ss read 41 nV/rtHz on VBN at 1 MHz, and 6 nV/rtHz with the V-to-I's base current taken from an ideal source, so nearly all of it was the bias core's noise carried by IREF_V, a mirror of about eight core units. Three changes were made and each was run through the model bench at ss (`signoff sim signoff/habsp.toml model --corner ss`, and then the loop bench's own model bench at every corner):
+1. The core runs four times its current (every core and cascode-gate device four times as wide, R1 a quarter), which takes 6 dB off the core's noise in every output, and IREF_V's gate takes vp through 100 kOhm of rhigh and 1.8 pF to VDD. A longer time constant (150 kOhm and 2.4 pF) took 3 dB more off at 1 MHz but left IREF_V at 93 % of its value 2.0 us after BIAS_EN, when the first search count starts; this one reaches 99.6 %. The estimate went to 12.62 ps (V-to-I and bias 7.5 ps).
+2. The band-leg bias VBB, whose noise current was now the largest of the three lines, takes its PMOS gate from the same filtered node: 12.49 ps (V-to-I and bias 7.3 ps). What remains of the line noise is mostly VBP, from the replica, which sits inside the loop's path and cannot be filtered the same way.
+3. The pump unit current went from 3.6 to 4.3 uA, which raises the loop's bandwidth at ss from 1.09-1.26 to 1.20-1.44 MHz and suppresses more of the oscillator's noise. A scratch copy of the parameter file with 1.25 times the pump current put the estimate at 10.84 ps, but a scratch pump deck at ss (M = 9) showed the DN current 5.0 % down at VCTRL = 0.30 V at 1.25 times, the edge of the control window's 5 %, so the step is 1.2 times, where the same deck reads 4.8 % at ss and under 4 % at tt and ff. The loop bench's model bench then read 11.3 ps at ss (ring 9.1, V-to-I and bias 6.5, pumps 1.5 ps), with the bandwidth at ff up to 1.84-2.11 MHz against the 2.4 MHz limit.
+The bias now draws about 0.1 mW more.
+
 ## Open points
 
 The supply jitter row is not met at ss and ff. At ss the 900 MHz point pushes about 170 MHz/V, and the specification's 25 ps is missed there (see Results). At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. At ff the static pushing is low (about 55 to 70 MHz/V), but the 20 MHz ripple still reaches the tail through a path that the decoupling above does not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
