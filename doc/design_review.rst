@@ -188,7 +188,9 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
        run started in lock began 2.2 to 3.3 ns off.
      - medium
      - A new reset state of the divider puts the first DIV rise 2M periods
-       after the release.
+       after the release. The release still falls anywhere within a VCO
+       period, so the loop bench places the check run's REF edges from a
+       probe of its own first DIV edge, at +300 ps.
      - The divider bench's release_rise_periods at every corner, and the
        loop bench's check run with LOCK held.
 
@@ -240,9 +242,10 @@ S1, divider reset
    each corner, recorded in the divider notes).
 
 V1, supply pushing
-   In ci3 the supply bench gave 17.8, 31.1 and 24.8 ps of deterministic
-   jitter at tt, ss and ff, with 900 MHz pushing of 83, 169 and 72 MHz/V. The
-   row is met at tt and ff and open at ss.
+   In ci4 the supply bench gave 15.4, 28.8 and 18.6 ps of deterministic
+   jitter at tt, ss and ff, with 900 MHz pushing of 81, 163 and 72 MHz/V
+   (ci3: 17.8, 31.1 and 24.8 ps, before the bias filter). The row is met at
+   tt and ff and open at ss.
 
 V2, PFD
    The pfd bench gave td of 342, 373 and 280 ps, UP to DN skew of 5.6, 7.3
@@ -251,17 +254,17 @@ V2, PFD
    at 45.8 ps (ff).
 
 V4 and V8, static phase
-   In ci3 the loop phase was 32.5, 27.8 and 16.2 ps and static_phase_ps, the
-   worst of loop phase plus sample offset less nominal, 58.2, 52.9 and 44.7 ps
+   In ci4 the loop phase was 29.3, 41.7 and 19.3 ps and static_phase_ps, the
+   worst of loop phase plus sample offset less nominal, 49.3, 64.2 and 42.9 ps
    at tt, ss and ff.
 
 V7, gear step
-   In ci3 the halves differed by under 0.01 mV at the joining SHARE edge,
-   which the model turns into 0.0 to 0.1 ps, with a residual of 0.6 to 2.9 ps
+   In ci4 the halves differed by under 0.02 mV at the joining SHARE edge,
+   which the model turns into 0.0 to 0.2 ps, with a residual of 1.0 to 6.9 ps
    printed beside it.
 
 V9, check run in lock
-   In ci3 the check run started inside LOCKWIN (first cycle +574, -69 and
-   -86 ps at tt, ss and ff) but lost LOCK at every corner, because the
-   cascoded ring's frequency still creeps after start. This is open in
-   ``signoff/pending``.
+   In ci4 the check run's probe found the first DIV edge at +455, +624 and
+   +589 ps (tt, ss, ff); the check run, placed from it, started at +300 ps,
+   held LOCK to the end, counted 18 CK periods in every DIV period and
+   corrected the right way in all 9 judged cycles at every corner.

@@ -14,42 +14,43 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-Every figure below comes from schematic netlists (kit devices with estimated wire loads) or from the loop model with parameters measured on them; nothing is extracted yet. "ci3" is a whole `bash .ci/run` on a clean clone of commit 2350306 with the shared documents beside it, on 8 cores while two other ngspice jobs ran; it took 42 minutes. That commit lacked the ss and ff model parameter files, so its logic bench could not run; the logic figures come from `signoff sim signoff/habsp.toml logic` on a clean clone of the next commits ("l1"). The specification's limit is given with each row.
+Every figure below comes from schematic netlists (kit devices with estimated wire loads) or from the loop model with parameters measured on them; nothing is extracted yet. "ci4" is a whole `bash .ci/run` on a clean clone of commit 944b2e6 with the shared documents beside it and no HOME, on 8 cores; it took 38 minutes. Its verdict was SIGNOFF FAIL for one reason only: the logic fault could not be counted as caught while the logic bench misses a case of its own (see below), and that item was then added to `signoff/pending`; no circuit, bench or model changed after it. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 412.2 MHz | 466.6 MHz | 408.2 MHz | schematic, tuning bench, ci3 |
-| range_high, fmax (at least 900 MHz) | 984.3 MHz | 1018.1 MHz | 1004.5 MHz | schematic, tuning bench, ci3 |
-| band_overlap (at least 20 %) | 54.3 % | 23.5 % | 62.1 % | schematic, tuning bench, ci3 |
-| band_step (at least 10 %) | 29.8 % | 45.8 % | 24.2 % | schematic, tuning bench, ci3 |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci3 |
-| static_phase_error (at most 200 ps) | 58.2 ps | 52.9 ps | 44.7 ps | schematic, loop bench (settling run and 20 offset samples), ci3 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 0.4 to 37.0 ps | 0.7 to 39.3 ps | 2.7 to 45.8 ps | schematic, pfd_pump bench, ci3 |
-| reference_spur (at most -35 dBc) | -53.6 dBc | -60.7 dBc | -52.1 dBc | schematic, spur bench, ci3 |
-| supply_jitter (at most 25 ps) | 17.8 ps | 31.1 ps, not met | 24.8 ps | schematic, supply bench, ci3 |
-| random_jitter, estimate (at most 12 ps, ss) | 23.0 ps | 17.3 ps, not met | 35.6 ps | model estimate, model bench, ci3 |
-| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.342 MHz | 1.092 MHz | 1.442 MHz | model, model bench, ci3 |
-| bandwidth_high, largest over M (at most 2.4 MHz) | 1.497 MHz | 1.272 MHz | 1.752 MHz | model, model bench, ci3 |
-| peaking (at most 2.5 dB) | 1.557 dB | 1.841 dB | 1.485 dB | model, model bench, ci3 |
-| lock_time, worst over M and +-2 % (at most 3 us) | 2.02 us | 2.02 us | 1.38 us | model, model bench, ci3 |
-| power at 900 MHz (at most 15 mW, tt) | 4.17 mW | 3.94 mW | 4.77 mW | schematic, loop bench check run, ci3 |
-| cold_start, stretch (at most 15 us) | 9.1 us | 9.74 us | 9.1 us | model, model bench, ci3 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 54 | 51 | 60 | schematic and behavioural oscillator, loop bench settling run, ci3 |
-| gear_step, stretch (at most 50 ps) | 0.0 ps | 0.0 ps | 0.1 ps | schematic, loop bench settling run with the model's phase per volt, ci3 |
-| model_agreement (at most 20 %) | 437.9 %, not met | 3138.7 %, not met | 316.7 %, not met | loop bench, ci3 |
-| logic_bench, failed checks (0) | 0 | | | model with the three corners' parameter files, logic bench, l1 |
-| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, l1 |
+| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci4 |
+| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci4 |
+| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci4 |
+| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci4 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci4 |
+| static_phase_error (at most 200 ps) | 49.3 ps | 64.2 ps | 42.9 ps | schematic, loop bench (settling run and 20 offset samples), ci4 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 0.4 to 37.0 ps | 0.7 to 39.3 ps | 2.7 to 45.8 ps | schematic, pfd_pump bench, ci4 |
+| reference_spur (at most -35 dBc) | -56.0 dBc | -59.0 dBc | -51.3 dBc | schematic, spur bench, ci4 |
+| supply_jitter (at most 25 ps) | 15.4 ps | 28.8 ps, not met | 18.6 ps | schematic, supply bench, ci4 |
+| random_jitter, estimate (at most 12 ps, ss) | 13.5 ps | 11.3 ps | 16.1 ps | model estimate, model bench, ci4 (the row is set at ss only) |
+| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.510 MHz | 1.195 MHz | 1.842 MHz | model, model bench, ci4 |
+| bandwidth_high, largest over M (at most 2.4 MHz) | 1.746 MHz | 1.444 MHz | 2.114 MHz | model, model bench, ci4 |
+| peaking (at most 2.5 dB) | 1.409 dB | 1.703 dB | 1.213 dB | model, model bench, ci4 |
+| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci4 |
+| power at 900 MHz (at most 15 mW, tt) | 4.22 mW | 3.96 mW | 4.88 mW | schematic, loop bench check run, ci4 |
+| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci4 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 51 | 47 | 60 | schematic and behavioural oscillator, loop bench settling run, ci4 |
+| gear_step, stretch (at most 50 ps) | 0.0 ps | 0.2 ps | 0.1 ps | schematic, loop bench settling run with the model's phase per volt, ci4 |
+| model_agreement (at most 20 %) | 7.7 % | 14.6 % | 3.8 % | model against the loop bench's settling run, ci4 |
+| logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci4 |
+| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci4 |
 
-The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate: most of it is V-to-I and bias noise that reaches VBN (14.0 ps at ss, ring 10.0 ps, pumps 1.7 ps). model_agreement is far off because the model and the transistor loop do not yet start the phase-step comparison from the same state. The check run on transistors alone divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner, but it lost LOCK at every corner, because the cascoded ring's frequency creeps by a few percent over its first 160 ns.
+The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate; at ss it splits into 9.1 ps from the ring, 6.5 ps from the V-to-I and bias and 1.5 ps from the pumps. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the parameter files of this commit the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise (logic notes). The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner.
 
-| Loop bench cost (ngspice analysis time, ci3) | tt | ss | ff |
+| Loop bench cost (ngspice analysis time, ci4) | tt | ss | ff |
 |---|---|---|---|
-| settling run, 213 cycles (4.3 us) | 847 s | 879 s | 796 s |
-| check run, 13 cycles | 625 s | 538 s | 658 s |
-| 21 offset decks | 675 s | 691 s | 627 s |
-| model bench, before the loop | 807 s | 705 s | 846 s |
-| whole transistor loop, projected from the check run | 166 min | 143 min | 175 min |
-| devices in habsp | 632 | 632 | 632 |
+| settling run, 213 cycles (4.3 us) | 687 s | 744 s | 627 s |
+| check probe, REF edge 0 to 4 ns after edge 1 | 145 s | 134 s | 170 s |
+| check run, 11 cycles | 465 s | 437 s | 395 s |
+| 21 offset decks | 551 s | 605 s | 495 s |
+| model bench, before the loop (its own CPU count) | 1124 s | 988 s | 1192 s |
+| whole transistor loop, projected from the check run | 124 min | 116 min | 105 min |
+| devices in habsp | 634 | 634 | 634 |
 
 ## How the loop works
 
@@ -57,7 +58,7 @@ The PFD compares rising edges of REF and DIV. DIV comes from a toggle flop after
 
 | Quantity | Normal gear | Fast gear |
 |---|---|---|
-| Pump current | 3.6 uA x M, main pump | the same, main and aux pump each |
+| Pump current | 4.3 uA x M, main pump (at tt) | the same, main and aux pump each |
 | Cp seen by the loop | 0.50 pF | 0.25 pF |
 | Ci | 26 pF | 13 pF |
 | Equivalent resistance Tref/(2 Cp) | 20 kOhm | 40 kOhm |

@@ -147,6 +147,8 @@ With the reworked ring the check run lost LOCK at tt and ss, because the ring's 
 
 After the return the phase moves by about 13 ps over three cycles in the first set (for example from -12.0 to +1.0 ps at tt), although the halves differ by under 10 uV at the join. That move is not the halves' difference that `gear_step_ps` measures. It comes from elsewhere in the join (switch charge or the aux pump turning off), which we have not traced.
 
+The figures of the present bench, with the check run placed by its probe and the model bench reading its bands from 30 ns, are in the README's results table (run ci4): model_error_pct 7.7, 14.6 and 3.8 % at tt, ss and ff, and a check run that started at +300 ps, held LOCK and corrected the right way in all 9 judged cycles at every corner. The table above is kept as the record of the earlier runs.
+
 ## Behavioural blocks
 
 `behavioural/` holds a stand-in for every block, with the subcircuit name and ports of the transistor block. They close the loop before the transistors are ready, and let us swap the transistor blocks in one at a time. `--behavioural pfd,divider` (or `all`) takes the named blocks from there and drops their subcircuits from the netlist. The behavioural v2i and ring only work as a pair, since VBN carries the frequency in GHz between them. The behavioural blocks draw their power budget from VDD as a constant current, so `power_mw` of a behavioural run shows the budget, not a measurement.

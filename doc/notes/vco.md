@@ -140,7 +140,7 @@ The bias now draws about 0.1 mW more.
 
 ## Open points
 
-The supply jitter row is not met at ss and ff. At ss the 900 MHz point pushes about 170 MHz/V, and the specification's 25 ps is missed there (see Results). At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. At ff the static pushing is low (about 55 to 70 MHz/V), but the 20 MHz ripple still reaches the tail through a path that the decoupling above does not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
+The supply jitter row is not met at ss. In run ci4 the supply bench read 15.4, 28.8 and 18.6 ps at tt, ss and ff (ci3, before the bias filter: 17.8, 31.1 and 24.8 ps); at ss the 900 MHz point pushes 163 MHz/V, and the specification's 25 ps is missed there. At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. Before the bias filter the row was missed at ff too: there the static pushing is low (about 55 to 70 MHz/V), but the 20 MHz ripple reached the tail through a path that the decoupling above did not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
 
 The headroom check at ss, 1.14 V, 125 C, band 15 at VCTRL = 0.8 V fails. Every tail device sits below the model's saturation voltage (vdss), as the table below shows (scratch headroom deck). The band mains were sized at tt for gm/ID = 16.5, and the same current needs 69 um instead of 24 um to keep that gm/ID at ss.
 
