@@ -34,7 +34,7 @@ struct Schedule {
     int final_cycles = 120;
     double step = 0.5e-9;
     // A check run has this many compared cycles and no phase step; its start offset
-    // puts REF edge 1 on the first DIV edge. 0 is the full schedule.
+    // places its first compared cycle at a chosen phase. 0 is the full schedule.
     int check_cycles = 0;
     // A run that stops early, here, when above 0
     double stop_after = 0.0;

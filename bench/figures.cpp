@@ -29,6 +29,18 @@ int cycle_at(const std::vector<double>& ref_edges, double t)
            1;
 }
 
+// Rising edges of REF at the IP and of DIV, at half the supply
+struct RefDivEdges {
+    std::vector<double> ref;
+    std::vector<double> div;
+};
+
+RefDivEdges ref_div_edges(const Waveform& wave, double vdd)
+{
+    return {rising_edges(wave.time, wave.column("ref_ip"), 0.5 * vdd),
+            rising_edges(wave.time, wave.column("xpll.div"), 0.5 * vdd)};
+}
+
 }  // namespace
 
 LoopFigures loop_figures(const Waveform& wave, const Schedule& schedule, double vdd)
@@ -38,9 +50,9 @@ LoopFigures loop_figures(const Waveform& wave, const Schedule& schedule, double 
     const double threshold = 0.5 * vdd;
 
     // phase error per reference cycle
-    const std::vector<double> ref_edges = rising_edges(wave.time, wave.column("ref_ip"), threshold);
-    const std::vector<double> div_edges =
-        rising_edges(wave.time, wave.column("xpll.div"), threshold);
+    const RefDivEdges edges = ref_div_edges(wave, vdd);
+    const std::vector<double>& ref_edges = edges.ref;
+    const std::vector<double>& div_edges = edges.div;
     if (static_cast<int>(ref_edges.size()) != schedule.edges())
         throw std::runtime_error("expected " + std::to_string(schedule.edges()) +
                                  " REF edges, found " + std::to_string(ref_edges.size()));
@@ -131,25 +143,22 @@ double gear_residual(const LoopFigures& figures)
 
 double probe_phase(const Waveform& wave, const Schedule& schedule, double vdd)
 {
-    const double threshold = 0.5 * vdd;
-    const std::vector<double> ref_edges = rising_edges(wave.time, wave.column("ref_ip"), threshold);
-    const std::vector<double> div_edges =
-        rising_edges(wave.time, wave.column("xpll.div"), threshold);
-    for (const CyclePhase& cycle : phase_errors(ref_edges, div_edges, schedule.ref_period))
+    const RefDivEdges edges = ref_div_edges(wave, vdd);
+    for (const CyclePhase& cycle : phase_errors(edges.ref, edges.div, schedule.ref_period))
         if (cycle.cycle == schedule.first_compared())
             return cycle.phase_ps * 1e-12;
     throw std::runtime_error("the check probe has no DIV edge near REF edge " +
                              std::to_string(schedule.first_compared()) + " (" +
-                             std::to_string(ref_edges.size()) + " REF and " +
-                             std::to_string(div_edges.size()) + " DIV edges)");
+                             std::to_string(edges.ref.size()) + " REF and " +
+                             std::to_string(edges.div.size()) + " DIV edges)");
 }
 
 CheckFigures check_figures(const Waveform& wave, const Schedule& schedule, double vdd)
 {
     const double threshold = 0.5 * vdd;
-    const std::vector<double> ref_edges = rising_edges(wave.time, wave.column("ref_ip"), threshold);
-    const std::vector<double> div_edges =
-        rising_edges(wave.time, wave.column("xpll.div"), threshold);
+    const RefDivEdges edges = ref_div_edges(wave, vdd);
+    const std::vector<double>& ref_edges = edges.ref;
+    const std::vector<double>& div_edges = edges.div;
     const std::vector<double> clock_edges =
         rising_edges(wave.time, wave.column("xpll.ck"), threshold);
     if (static_cast<int>(ref_edges.size()) != schedule.edges())

@@ -773,9 +773,10 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     // The divider's first DIV edge comes 2M CK edges after its release, and the release
     // falls anywhere within a CK period, so the first phase lies anywhere in one VCO
     // period after the divider's own delay. A probe, the same deck stopped 4 ns after
-    // REF edge 1, finds that edge, and the check run's REF edges from edge 1 on come
-    // that much later, so the run starts in lock. The probe's REF edge 1 turns UP on
-    // until the DIV edge, which moves that edge by a few picoseconds at most.
+    // REF edge 1, finds that edge, and the check run's REF edges from edge 1 on move so
+    // that its first compared cycle lies at --check-start-ps, inside LOCKWIN. The probe's
+    // REF edge 1 turns UP on until the DIV edge, which moves that edge by a few
+    // picoseconds at most.
     Schedule probe = check;
     probe.stop_after = check.edge_time(check.first_compared()) + 4e-9;
     write_file(setup.work + "/check_probe.sp",
@@ -807,6 +808,7 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
 
     // The probe and the check run follow each other on one job, beside the others.
     SpiceRun probe_run;
+    double probe_first_phase = 0.0;
     SpiceRun check_spice;
     std::exception_ptr check_failure;
     std::thread check_chain([&] {
@@ -814,8 +816,8 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
             probe_run = run_ngspice(setup.work, "check_probe.sp", "check_probe.log");
             check_run(probe_run, "check probe");
             const Waveform probe_wave = read_wrdata(setup.work + "/check_probe_wave.txt");
-            const double first_phase = probe_phase(probe_wave, probe, setup.vdd);
-            check.start_offset = options.check_start_phase - first_phase;
+            probe_first_phase = probe_phase(probe_wave, probe, setup.vdd);
+            check.start_offset = options.check_start_phase - probe_first_phase;
             check.check();
             write_file(setup.work + "/check.sp", loop_deck(setup.files, check, check_preset,
                                                            max_step, "check_wave.txt",
@@ -837,7 +839,7 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
         std::rethrow_exception(check_failure);
     if (others_failure)
         std::rethrow_exception(others_failure);
-    figure("check_probe_phase_ps", fixed((options.check_start_phase - check.start_offset) * 1e12, 1));
+    figure("check_probe_phase_ps", fixed(probe_first_phase * 1e12, 1));
     figure("check_probe_cpu_s", fixed(probe_run.summary.analysis_seconds, 1));
     // settling, check, then the offset decks, nominal first
     runs.insert(runs.begin() + 1, check_spice);
