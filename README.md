@@ -40,7 +40,7 @@ Every figure below comes from schematic netlists (kit devices with estimated wir
 | logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci4 |
 | logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci4 |
 
-The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate; at ss it splits into 9.1 ps from the ring, 6.5 ps from the V-to-I and bias and 1.5 ps from the pumps. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the parameter files of this commit the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise (logic notes). The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner.
+The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate; at ss it splits into 9.1 ps from the ring, 6.5 ps from the V-to-I and bias and 1.5 ps from the pumps. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the parameter files of this commit the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner.
 
 | Loop bench cost (ngspice analysis time, ci4) | tt | ss | ff |
 |---|---|---|---|

@@ -11,3 +11,9 @@
 ## Dead pump at M = 9 and tt locked
 
 After the bias rework (pump current 1.2 times, band table read from 30 ns) the logic bench's `dead_pump_m9` at tt failed: "new search 293 cycles after ACQUIRE, no CAL_FAIL, LOCK was set, band 15/15 (+0.1 % at VMID)". The case scales the oscillator so that the nearest band at VMID, band 14, sits 2.5 % low. At the top of the tt table bands 14 and 15 lie only about 2.7 % apart, so after the scaling band 15 sits 0.1 % off, the search takes it, and a loop with dead pumps is on frequency: LOCKWIN stays high long enough for LOCK, then the phase drifts out and the logic restarts the search. That reaction is what the design review's R2 asks for, but the case also asks that LOCK never rise. One attempt: the case took the band that the scaled search still chooses, which is band 15 at -2.5 %; the search then rejected that band as more than half a step plus one count off and went to CAL_FAIL without ACQUIRE, which the case counts as a miss, and the same happened at ss. That change was taken back, and the case stays as it was, listed as a miss in the open items. Run: `signoff sim signoff/habsp.toml logic` with the parameter files of `make model-params` after the rework.
+
+Attempt 2 (logic, scratch copy, not adopted): LOCK set after LOCKWIN high for 63 cycles in TRACK instead of 32 (the most that the 6-bit run counter holds). With the committed parameter files the logic bench passed all 97 cases, `dead_pump_m9` at tt with "new search 293 cycles after ACQUIRE, then CAL_FAIL", LOCK never set. The cost, from `habsp_model --figures` on the same files: lock time 2.00 / 2.64 / 2.00 us at tt / ss / ff against 1.38 / 2.02 / 1.38 us (the row's limit is 3 us), and cold start 9.72 us against 9.10 us. It passes only because a 0.1 % slip (20 ps a REF cycle at M = 9) leaves the two-period LOCKWIN in under 63 cycles from where this run's phase entered it; a band 0.05 % off would still set LOCK. Not adopted: it spends 0.62 us of the lock-time margin at ss, and it departs from the plan's 32-cycle LOCK, on a case whose "LOCK never set" the design review's R2 does not ask for (R2 asks for a new search or CAL_FAIL in bounded time, which every dead-pump case shows).
+
+Attempt 3 (divider's LOCKWIN, model only, not adopted): LOCKWIN half a VCO period either side of the DIV edge instead of one (`lockwin_periods = 0.5` in copies of the three parameter files). The logic bench passed all 97 cases. Lock time from `habsp_model --figures`: 2.02 / 2.66 / 2.02 us at tt / ss / ff, because acquisition now takes longer to enter the narrower window, and cold start 9.74 / 9.74 / 9.10 us. In the transistor divider it would need UP and DN sampled on the VCO's falling edges, and at ss the DN pulse in lock (the reset delay, up to 400 ps, plus the static phase of 64 ps) would come within about 90 ps of the window's edge at 900 MHz. Not built, for the same lock-time cost as attempt 2 and that small margin.
+
+With three attempts recorded, the case stays a listed miss in the open items with its best figure (LOCK set, new search 293 cycles after ACQUIRE). Attempt 2 is the candidate to take up again once every other part of the specification is built.
