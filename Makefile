@@ -172,3 +172,32 @@ $(BIN)/habsp_logic_bench: logic/logic_bench.cpp $(MODEL_LIB) $(MODEL_HEADERS) $(
 
 logic:
 	bash logic/bench.sh
+
+# layout of pump_filter: gdstk from PyPI into build/, the kit's PCells through KLayout's Python
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_PYTHON := build/python
+GDS := build/layout/pump_filter.gds
+
+.PHONY: gds layout layout-plot hold
+
+$(LAYOUT_PYTHON)/gdstk/__init__.py:
+	$(PYTHON_EXE) -m pip install --quiet --no-deps --target $(LAYOUT_PYTHON) gdstk==1.0.2
+
+$(GDS): layout/pump_filter.py $(LAYOUT_PYTHON)/gdstk/__init__.py
+	PYTHONPATH=$(LAYOUT_PYTHON) $(PYTHON_EXE) layout/pump_filter.py $@
+
+gds: $(GDS)
+
+layout: $(GDS)
+	signoff run signoff/pump_filter.toml --only drawn
+
+layout-plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/pump_filter_layout.png
+
+# 256-cycle fast-gear hold of the drawn pump_filter, 20 mismatch samples; about 21 CPU minutes a sample, so outside CI
+hold: $(GDS)
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/pump_filter.limits.toml"' 'name = "pump_filter_hold"' '[library]' \
+		'cells = ["pump_filter"]' 'schematic = "spice/{cell}.spice"' 'layout = "$(GDS)"' \
+		'[[bench]]' 'name = "hold"' 'deck = "benches/hold.sp"' 'minutes = 40' > build/hold.toml
+	signoff sim build/hold.toml hold --corner $(CORNER) --samples 20 --out build/signoff/hold-$(CORNER)

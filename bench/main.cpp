@@ -578,22 +578,27 @@ void print_statistics(const std::string& prefix, const SpiceRun& spice, double s
     }
 }
 
-// Every preset net must exist under its own name, so that a re-netted or extracted
-// filter stops the run here rather than starting from the wrong state.
-void check_preset_nets(const Library& library, const std::string& top, const LoopPreset& preset)
+// Every preset net must exist, under its own name or under the name an extracted block
+// gives it, so that a re-netted filter stops the run here rather than starting from the
+// wrong state. Returns the preset with the names the simulator uses.
+LoopPreset resolve_preset_nets(const Library& library, const std::string& top, LoopPreset preset)
 {
-    std::vector<std::string> nets = preset.filter_nets;
-    for (const auto& node : preset.node_levels)
-        nets.push_back(node.first);
     std::string missing;
-    for (const std::string& net : nets) {
-        const std::string reason = missing_net(library, top, net);
-        if (!reason.empty())
-            missing += "\n  " + net + ": " + reason;
-    }
+    auto resolve = [&](std::string& net) {
+        const std::string found = resolve_net(library, top, net);
+        if (found.empty())
+            missing += "\n  " + net + ": " + missing_net(library, top, net);
+        else
+            net = found;
+    };
+    for (std::string& net : preset.filter_nets)
+        resolve(net);
+    for (auto& node : preset.node_levels)
+        resolve(node.first);
     if (!missing.empty())
         throw std::runtime_error("preset nets missing from " + top + ":" + missing +
                                  "\nname the filter nets with --ic-nodes");
+    return preset;
 }
 
 // The retiming flops of the filter's switch driver keep their power-up state until
@@ -733,11 +738,11 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     check.check();
 
     // settling run, started in ACQUIRE in the fast gear
-    const LoopPreset settling_preset = loop_preset(options, tuning, true, setup.vdd);
     Library settling_library = setup.library;
     settling_library.add_file(absolute("behavioural/osc_divider.spice"));
     settling_library.add_file(absolute("behavioural/habsp_settling.spice"));
-    check_preset_nets(settling_library, "habsp_settling", settling_preset);
+    const LoopPreset settling_preset = resolve_preset_nets(
+        settling_library, "habsp_settling", loop_preset(options, tuning, true, setup.vdd));
     LoopVariant settling;
     settling.top = "habsp_settling";
     settling.extra = oscillator_model(setup, tuning, max_step, table) + ".include " +
@@ -750,7 +755,7 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
         figure("loop_kvco_mhz_per_v", fixed(tuning.kvco * 1e-6, 1));
     }
     settling.extra_vectors = {"v(xpll.share)"};
-    for (const std::string& net : options.filter_nets)
+    for (const std::string& net : settling_preset.filter_nets)
         if (net != "xpll.vctrl")
             settling.extra_vectors.push_back("v(" + net + ")");
     settling.logic = build_logic(setup, "settling_logic", "preset_acquire", tuning.band, schedule.m);
@@ -759,8 +764,8 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
                          "settling_wave.txt", settling));
 
     // check run, started in LOCKED in the normal gear
-    const LoopPreset check_preset = loop_preset(options, tuning, false, setup.vdd);
-    check_preset_nets(setup.library, "habsp", check_preset);
+    const LoopPreset check_preset =
+        resolve_preset_nets(setup.library, "habsp", loop_preset(options, tuning, false, setup.vdd));
     const std::string ring_node = missing_net(setup.library, "habsp", "xpll.p");
     if (!ring_node.empty())
         throw std::runtime_error("the check run's start pulse needs xpll.p: " + ring_node);
@@ -898,7 +903,7 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     double join_volts = std::numeric_limits<double>::quiet_NaN();
     if (figures.return_cycle >= 0) {
         const JoinSample join = join_sample(wave, figures.return_time, "v(xpll.share)",
-                                            options.filter_nets, setup.vdd);
+                                            settling_preset.filter_nets, setup.vdd);
         join_volts = join_step(join.cp_a, join.cp_b, join.ci_a, join.ci_b, cp_half, ci_half);
         figure("gear_join_mv", fixed(join_volts * 1e3, 3));
     }
@@ -949,8 +954,8 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
 int run_whole(const Setup& setup, const Options& options, const Tuning& tuning, double max_step)
 {
     const Schedule& schedule = options.schedule;
-    const LoopPreset preset = loop_preset(options, tuning, true, setup.vdd);
-    check_preset_nets(setup.library, "habsp", preset);
+    const LoopPreset preset =
+        resolve_preset_nets(setup.library, "habsp", loop_preset(options, tuning, true, setup.vdd));
     LoopVariant variant;
     variant.logic = build_logic(setup, "loop_logic", "preset_acquire", tuning.band, schedule.m);
 

@@ -390,6 +390,46 @@ std::string missing_net(const Library& library, const std::string& subckt,
     return "no net " + node + " in " + cell;
 }
 
+std::string resolve_net(const Library& library, const std::string& subckt, const std::string& net)
+{
+    std::vector<std::string> parts;
+    std::stringstream in(lower(net));
+    std::string part;
+    while (std::getline(in, part, '.'))
+        parts.push_back(part);
+    if (parts.size() < 2 || !library.has(subckt))
+        return "";
+
+    std::string cell = lower(subckt);
+    std::string prefix = parts[0];
+    for (size_t i = 1; i < parts.size(); ++i) {
+        const Subckt& here = library.subckts.at(cell);
+        if (i + 1 < parts.size()) {
+            const Element* child = nullptr;
+            for (const Element& element : here.elements)
+                if (element.name == parts[i] && element.name[0] == 'x' && library.has(element.target))
+                    child = &element;
+            if (child) {
+                cell = child->target;
+                prefix += "." + parts[i];
+                continue;
+            }
+        }
+        std::string rest = parts[i];
+        for (size_t k = i + 1; k < parts.size(); ++k)
+            rest += "_" + parts[k];
+        for (const std::string& port : here.ports)
+            if (port == rest)
+                return "";
+        for (const Element& element : here.elements)
+            for (const std::string& node : element.nodes)
+                if (node == rest)
+                    return prefix + "." + rest;
+        return "";
+    }
+    return "";
+}
+
 std::string without_subckts(const std::string& text, const std::set<std::string>& names)
 {
     std::istringstream in(text);

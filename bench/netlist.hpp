@@ -62,6 +62,12 @@ std::vector<Placed> find_instances(const Library& library, const std::string& su
 std::string missing_net(const Library& library, const std::string& subckt,
                         const std::string& net);
 
+// The simulator's name for a net given as in missing_net. An extracted block is one flat
+// subcircuit whose nodes join the levels below it with '_' (x1/n becomes x1_n), so
+// xpll.xpump.xfilt.cia becomes xpll.xpump.xfilt_cia when pump_filter is extracted.
+// Returns an empty string when the net is in neither form.
+std::string resolve_net(const Library& library, const std::string& subckt, const std::string& net);
+
 // Netlist text with the named top-level subcircuits removed
 std::string without_subckts(const std::string& text, const std::set<std::string>& names);
 

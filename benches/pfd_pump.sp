@@ -27,13 +27,22 @@ xbdiv div divr vdd 0 sg13g2_buf_2
 xbsh share shr vdd 0 sg13g2_buf_2
 
 * control: precharge released on the first SHARE edge, pumps on, normal gear, M = 9
-vpre pre 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
-ven en 0 pwl(0 0 15n 0 15.05n {vdd})
-vgear gear 0 0
-vm0 m0 0 {vdd}
-vm1 m1 0 0
-vm2 m2 0 0
-vm3 m3 0 {vdd}
+* Each control line has the 1 kOhm of a logic output. Held straight on an ideal source, the extracted coupling
+* to SHARE stopped the run at a SHARE edge with a time step too small.
+vpre pres 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
+ven ens 0 pwl(0 0 15n 0 15.05n {vdd})
+vgear gears 0 0
+vm0 m0s 0 {vdd}
+vm1 m1s 0 0
+vm2 m2s 0 0
+vm3 m3s 0 {vdd}
+rpre pres pre 1k
+ren ens en 1k
+rgear gears gear 1k
+rm0 m0s m0 1k
+rm1 m1s m1 1k
+rm2 m2s m2 1k
+rm3 m3s m3 1k
 
 * blocks
 xpfd ref div en up upb dn dnb vdd 0 pfd

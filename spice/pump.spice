@@ -65,26 +65,4 @@ XBPM DUM bp1 VSS VSS sg13_lv_nmos w=1u l=0.5u
 * The buffers give about 11 uA each, less than Icp, so during a lone UP or DN pulse this 0.6 pF plate supplies the unsteered current and keeps DUM close enough to OUT for a 1 ns pulse.
 XCDUM DUM VSS cap_cmim w=20u l=20u
 
-* wire loads
-Cns0 ns0 VSS 0.5f
-Cns1 ns1 VSS 0.5f
-Cns2 ns2 VSS 0.5f
-Cns3 ns3 VSS 0.5f
-Cnsum nsum VSS 2f
-Cncas ncas VSS 1f
-Cps0 ps0 VSS 0.5f
-Cps1 ps1 VSS 0.5f
-Cps2 ps2 VSS 0.5f
-Cps3 ps3 VSS 0.5f
-Cpsum psum VSS 2f
-Cpcas pcas VSS 1f
-Cupon upon VSS 1.5f
-Cupoff upoff VSS 1.5f
-Cdnon dnon VSS 1.5f
-Cdnoff dnoff VSS 1.5f
-Cdum DUM VSS 2f
-Cbnt bnt VSS 0.5f
-Cbn1 bn1 VSS 0.5f
-Cbpt bpt VSS 0.5f
-Cbp1 bp1 VSS 0.5f
 .ends pump

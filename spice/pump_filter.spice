@@ -38,21 +38,4 @@ XMAIN UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B EN enb vbn IREF_M vbp vcp VCTRL 
 XAUX UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B enx enxb vbn IREF_M vbp vcp cpb VDD VSS pump
 XFILT VCTRL cpb SHARE GEAR PRE VMID fast VDD VSS split_filter
 
-* wire loads
-Ccpb cpb VSS 5f
-Cvbn vbn VSS 4f
-Crm rm VSS 0.5f
-Crx rx VSS 0.5f
-Crp rp VSS 0.5f
-Crq rq VSS 0.5f
-Cvbp vbp VSS 4f
-Cvcp vcp VSS 3f
-Cm0b M0B VSS 3f
-Cm1b M1B VSS 3f
-Cm2b M2B VSS 3f
-Cm3b M3B VSS 3f
-Cenb enb VSS 2f
-Cenxb enxb VSS 1f
-Cenx enx VSS 2f
-Cfast fast VSS 2f
 .ends pump_filter

@@ -3,10 +3,10 @@
 .subckt split_filter CPA CPB SHARE GEAR PRE VMID FAST VDD VSS
 
 * proportional halves
-* Drawn at about 0.21 pF, so that with the pump outputs, the buffer inputs, the switches and the V-to-I gate (or its copy)
-* each half comes to 0.25 pF.
-XCPA CPA VSS cap_cmim w=11.75u l=11.75u
-XCPB CPB VSS cap_cmim w=11.75u l=11.75u
+* Drawn at about 0.165 pF, so that with the pump outputs, the buffer inputs, the switches, the V-to-I gate (or its copy)
+* and the drawn wiring each half comes to 0.25 pF at tt. The extracted wiring adds 32 to 41 fF a half.
+XCPA CPA VSS cap_cmim w=10.5u l=10.5u
+XCPB CPB VSS cap_cmim w=10.5u l=10.5u
 
 * integral halves, 13 pF each in two plates
 XCIA1 CIA VSS cap_cmim w=65.8u l=65.8u
@@ -23,15 +23,17 @@ XDUMMY_V2I dvb CPB dvs VSS sg13_lv_nmos w=10u l=0.26u ng=2
 XDUMMY_RS dvs VSS VSS rppd w=0.5u l=41u b=0
 XDUMMY_DIODE dvb dvb VDD VDD sg13_lv_pmos w=10u l=1u ng=2
 
-* sharing switches, about 1 kOhm so sharing settles in well under 1 ns
-XSAN CPA sh CIA VSS sg13_lv_nmos w=1u l=0.13u
-XSAP CPA shb CIA VDD sg13_lv_pmos w=2u l=0.13u
-XSBN CPB sh CIB VSS sg13_lv_nmos w=1u l=0.13u
-XSBP CPB shb CIB VDD sg13_lv_pmos w=2u l=0.13u
+* sharing switches, about 1.5 kOhm mid-window at ss (1.14 V, 125 C), so sharing settles in about 1 ns there
+* At 1u and 2u they were 9 kOhm at ss, and the extracted loop ran ahead of its model by 21 %.
+XSAN CPA sh CIA VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XSAP CPA shb CIA VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XSBN CPB sh CIB VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XSBP CPB shb CIB VDD sg13_lv_pmos w=12u l=0.13u ng=4
 
-* joining switches, closed in the normal gear
-XJPN CPA fastb CPB VSS sg13_lv_nmos w=1u l=0.13u
-XJPP CPA fast CPB VDD sg13_lv_pmos w=2u l=0.13u
+* joining switches, closed in the normal gear, as strong as the sharing ones so a pulse on Cp_a reaches Cp_b in
+* well under a nanosecond
+XJPN CPA fastb CPB VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XJPP CPA fast CPB VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XJIN CIA fastb CIB VSS sg13_lv_nmos w=0.5u l=0.13u
 XJIP CIA fast CIB VDD sg13_lv_pmos w=1u l=0.13u
 
@@ -62,16 +64,4 @@ XFPR prcb SHARE preb preb VDD VSS sg13g2_dfrbpq_1
 XIGR fastb fast VDD VSS sg13g2_inv_1
 XIPC prc prcb VDD VSS sg13g2_inv_1
 
-* wire loads
-Ccia CIA VSS 10f
-Ccib CIB VSS 10f
-Csh sh VSS 3f
-Cshb shb VSS 3f
-Cpreb preb VSS 2f
-Cfast fast VSS 4f
-Cfastb fastb VSS 2f
-Cprc prc VSS 4f
-Cprcb prcb VSS 4f
-Cdvb dvb VSS 4f
-Cdvs dvs VSS 3f
 .ends split_filter

@@ -251,28 +251,28 @@ double clock_frequency(const std::string& path, double vdd, double from)
     }
 }
 
-std::map<std::string, std::string> pump_filter_ports(const Library& library)
-{
-    const std::vector<std::string> nets = {"up",  "upb",  "dn",    "dnb",    "m0",     "m1",
-                                           "m2",  "m3",   "pump_en", "gear", "pre",    "share",
-                                           "iref_m", "iref_x", "vmid", "vctrl", "vdd", "0"};
-    const Subckt& cell = library.subckts.at("pump_filter");
-    if (cell.ports.size() != nets.size())
-        throw std::runtime_error("pump_filter has " + std::to_string(cell.ports.size()) +
-                                 " ports, the benches expect " + std::to_string(nets.size()));
-    std::map<std::string, std::string> ports;
-    for (size_t i = 0; i < nets.size(); ++i)
-        ports[cell.ports[i]] = nets[i];
-    return ports;
-}
+// The switch driver's flops under the pump_filter instance xpf, named so that they are
+// found in an extracted pump_filter too: the slave latch node (net5 in the kit's flop,
+// which Q follows) and Q. Q high is the fast gear for the gear flop and precharge off
+// for the precharge flop.
+struct SwitchFlop {
+    std::string latch;
+    std::string q;
+};
 
-// Q nets of the switch driver's flops under the pump_filter instance xpf
-std::vector<Placed> switch_flops(const Library& library)
+std::vector<SwitchFlop> switch_flops(const Library& library)
 {
-    const std::vector<Placed> flops = find_instances(library, "pump_filter", "xpf",
-                                                     pump_filter_ports(library), {"sg13g2_df"});
-    if (flops.empty())
-        throw std::runtime_error("no kit flops in pump_filter's switch driver");
+    const std::vector<std::pair<std::string, std::string>> named = {
+        {"xpf.xfilt.xfgr.net5", "xpf.fast"}, {"xpf.xfilt.xfpr.net5", "xpf.xfilt.prcb"}};
+    std::vector<SwitchFlop> flops;
+    for (const auto& [latch, q] : named) {
+        const SwitchFlop flop{resolve_net(library, "pump_filter", latch),
+                              resolve_net(library, "pump_filter", q)};
+        if (flop.latch.empty() || flop.q.empty())
+            throw std::runtime_error("switch driver flop nets " + latch + " and " + q +
+                                     " not found under pump_filter");
+        flops.push_back(flop);
+    }
     return flops;
 }
 
@@ -287,14 +287,12 @@ struct Blocks {
 
 void measure_pump(const Setup& setup, const std::vector<double>& offsets, Blocks& blocks)
 {
-    const std::vector<Placed> flops = switch_flops(setup.library);
+    const std::vector<SwitchFlop> flops = switch_flops(setup.library);
     std::vector<std::pair<std::string, double>> presets;
     std::vector<std::string> outputs;
-    for (const Placed& flop : flops) {
-        // Q follows the slave latch node net5 in the kit's flop; Q high is the fast gear
-        // for the gear flop and precharge off for the precharge flop.
-        presets.push_back({flop.path + ".net5", setup.vdd});
-        outputs.push_back(flop.nets.at(0));
+    for (const SwitchFlop& flop : flops) {
+        presets.push_back({flop.latch, setup.vdd});
+        outputs.push_back(flop.q);
     }
     const SpiceRun run =
         run_deck(setup, "pump",
@@ -312,7 +310,7 @@ void measure_pump(const Setup& setup, const std::vector<double>& offsets, Blocks
             const std::string name = std::string(pulse) + "_m" + std::to_string(m);
             for (size_t f = 0; f < outputs.size(); ++f)
                 if (value("flop" + std::to_string(f) + "_" + name) < 0.5 * setup.vdd)
-                    throw std::runtime_error("pump run: switch driver flop " + flops[f].path +
+                    throw std::runtime_error("pump run: switch driver flop " + flops[f].q +
                                              " did not hold its fast-gear state");
         }
         const std::string suffix = "_m" + std::to_string(m);
@@ -333,19 +331,22 @@ void measure_pump(const Setup& setup, const std::vector<double>& offsets, Blocks
 
 void measure_filter(const Setup& setup, const Options& options, Blocks& blocks)
 {
-    // the named nets must exist, so a renamed filter stops the bench
-    const std::map<std::string, double> farads =
-        net_capacitance(setup.library, "pump_filter", "xpf", pump_filter_ports(setup.library));
-    for (const std::string& net : {options.filter.cpb, options.filter.cia, options.filter.cib})
-        if (!farads.count(net))
-            throw std::runtime_error("filter node " + net + " not found under pump_filter; name "
+    // the named nets must exist, so a renamed filter stops the bench; an extracted
+    // pump_filter names them its own way
+    FilterNets nets = options.filter;
+    for (std::string* net : {&nets.cpb, &nets.cia, &nets.cib}) {
+        const std::string found = resolve_net(setup.library, "pump_filter", *net);
+        if (found.empty())
+            throw std::runtime_error("filter node " + *net + " not found under pump_filter; name "
                                      "the nodes with --filter-nets");
+        *net = found;
+    }
 
     std::vector<std::string> flops;
-    for (const Placed& flop : switch_flops(setup.library))
-        flops.push_back(flop.nets.at(0));
+    for (const SwitchFlop& flop : switch_flops(setup.library))
+        flops.push_back(flop.q);
     const FilterSchedule s;
-    run_deck(setup, "filter", filter_deck(setup.files, options.filter, flops, s, "filter_wave.txt"));
+    run_deck(setup, "filter", filter_deck(setup.files, nets, flops, s, "filter_wave.txt"));
     const Table wave = read_table(setup.work + "/filter_wave.txt", "time");
     for (const std::string& flop : flops)
         if (sample(wave.x, wave.column(flop), s.charge_at) < 0.5 * setup.vdd)
@@ -359,11 +360,11 @@ void measure_filter(const Setup& setup, const Options& options, Blocks& blocks)
     windows.after_to = windows.after_from + s.fit_span;
     windows.at = s.charge_at + 0.5 * s.charge_width;
     blocks.cp_a = step_capacitance(wave.x, wave.column("vctrl"), windows, s.cp_charge);
-    blocks.cp_b = step_capacitance(wave.x, wave.column(options.filter.cpb), windows, s.cp_charge);
-    blocks.ci_a = step_capacitance(wave.x, wave.column(options.filter.cia), windows, s.ci_charge);
-    blocks.ci_b = step_capacitance(wave.x, wave.column(options.filter.cib), windows, s.ci_charge);
-    blocks.equaliser = equaliser_resistance(wave.x, wave.column(options.filter.cia),
-                                            wave.column(options.filter.cib), blocks.ci_a,
+    blocks.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), windows, s.cp_charge);
+    blocks.ci_a = step_capacitance(wave.x, wave.column(nets.cia), windows, s.ci_charge);
+    blocks.ci_b = step_capacitance(wave.x, wave.column(nets.cib), windows, s.ci_charge);
+    blocks.equaliser = equaliser_resistance(wave.x, wave.column(nets.cia),
+                                            wave.column(nets.cib), blocks.ci_a,
                                             blocks.ci_b, s.fit_from, s.fit_to);
     const std::vector<double>& vmid = wave.column("vmid");
     blocks.vmid = sample(wave.x, vmid, s.vmid_step_at - 0.2e-9);

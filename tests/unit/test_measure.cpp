@@ -416,6 +416,15 @@ void test_netlist()
     check(!missing_net(library, "filter", "mid").empty(), "a net needs its instance");
     check(!missing_net(library, "nokit_cell", "xf.mid").empty(), "unknown subcircuit refused");
 
+    check(resolve_net(library, "filter", "xf.xl1.inner") == "xf.xl1.inner", "schematic name kept");
+    check(resolve_net(library, "filter_flat", "xf.xl1.inner") == "xf.xl1_inner",
+          "extracted name joins the levels");
+    check(resolve_net(library, "filter_flat", "xf.mid") == "xf.mid", "top-level net of a flat block");
+    check(resolve_net(library, "filter", "xf.top").empty(), "a port resolves to nothing");
+    check(resolve_net(library, "filter_flat", "xf.xl1.nothing").empty(), "unknown flat net refused");
+    check(resolve_net(library, "filter", "xf.xl9.inner").empty(), "unknown instance refused");
+    check(resolve_net(library, "nokit_cell", "xf.mid").empty(), "unknown subcircuit resolves to nothing");
+
     const std::string text = ".subckt a x\nr1 x 0 1k\n.ends a\n.subckt b y\nr2 y 0 1k\n.ends\n";
     const std::string kept = without_subckts(text, {"a"});
     check(kept.find("r1") == std::string::npos && kept.find("r2") != std::string::npos,

@@ -1,0 +1,106 @@
+* Habsp pump_filter: static phase from equal, aligned UP and DN pulses
+
+.lib cornerMOSlv.lib mos_tt_mismatch
+
+* UP and DN width at VDD/2, the PFD's reset width at tt (pfd bench: 280 ps at ff, 373 ps at ss)
+.param width = 340p
+
+* supplies and references
+vdd vdd 0 {vdd}
+iirm vdd irm 4.3u
+iirx vdd irx 4.3u
+vmids vmids 0 0.55
+rmid vmids vmid 5k
+
+* VCTRL held at mid-window, so the net charge of each cycle lands in vhold
+vhold vhold 0 0.55
+rhold vhold vctrl 100
+
+* aligned UP and DN pulses at 50 MHz
+* UPB and DNB come through buf_1 and UP and DN through buf_2, so the complements are slower, as in the PFD.
+* Complement edges as fast as the true ones gave 36 to 51 ps of static phase on their own.
+vups ups 0 pulse(0 {vdd} 10n 50p 50p {width-50p} 20n)
+vdns dns 0 pulse(0 {vdd} 10n 50p 50p {width-50p} 20n)
+vupbs upbs 0 pulse({vdd} 0 10n 50p 50p {width-50p} 20n)
+vdnbs dnbs 0 pulse({vdd} 0 10n 50p 50p {width-50p} 20n)
+rup ups upr 200
+rdn dns dnr 200
+rupb upbs upbr 200
+rdnb dnbs dnbr 200
+xbup up upr vdd 0 sg13g2_buf_2
+xbdn dn dnr vdd 0 sg13g2_buf_2
+xbupb upb upbr vdd 0 sg13g2_buf_1
+xbdnb dnb dnbr vdd 0 sg13g2_buf_1
+
+* SHARE with 900 MHz timing at M = 9
+vshs shs 0 pulse(0 {vdd} 20n 50p 50p 7.73n 20n)
+rsh shs shr 200
+xbsh share shr vdd 0 sg13g2_buf_2
+
+* precharge released on the first SHARE edge, pumps on, normal gear, M = 9
+* The control lines see the 1 kOhm of a logic output. Held on ideal sources, the extracted coupling to SHARE can stop
+* a run at a SHARE edge with too small a time step (pfd_pump on the drawn pump_filter).
+vpre pres 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
+ven ens 0 pwl(0 0 15n 0 15.05n {vdd})
+vgear gears 0 0
+vm0 m0s 0 {vdd}
+vm1 m1s 0 0
+vm2 m2s 0 0
+vm3 m3s 0 {vdd}
+rpre pres pre 1k
+ren ens en 1k
+rgear gears gear 1k
+rm0 m0s m0 1k
+rm1 m1s m1 1k
+rm2 m2s m2 1k
+rm3 m3s m3 1k
+
+xdut up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 pump_filter
+
+* divider inputs and wires
+cupd up 0 10f
+cdnd dn 0 10f
+cup up 0 8f
+cupb upb 0 8f
+cdn dn 0 8f
+cdnb dnb 0 8f
+
+* V-to-I input on VCTRL, with its source resistor and diode load
+xin din vctrl xs 0 sg13_lv_nmos w=10u l=0.26u ng=2
+xrs xs 0 0 rppd w=0.5u l=41u b=0
+xmp din din vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+cvctrl vctrl 0 5f
+cdin din 0 4f
+cxs xs 0 3f
+
+.control
+set num_threads=1
+save i(vhold) v(up) v(dn) v(vdd)
+
+* The precharge switches leave Ci about 0.15 mV off when PRE is released, and Ci then drains into vhold through the
+* sharing switches with a time constant of 10 cycles at tt and 20 at ss, so the first 30 cycles are left out.
+* The step is held to 10 ps because 20 ps put up to 0.13 fC a cycle of error into the charge, against 0.02 fC at
+* 10 ps (two tt samples, each against a 5 ps run).
+tran 10p 1015n 0 10p
+
+* cycles 30 to 49, edges placed mid-way between the pulse and the SHARE edge
+meas tran qnet integ i(vhold) from=615n to=1015n
+let qcycle = qnet/20
+let signed_ps = qcycle/(9*4.3e-6)*1e12
+let static_phase_ps = abs(signed_ps)
+
+meas tran vsup avg v(vdd) from=1n to=2n
+let half = vsup/2
+meas tran upr when v(up)=half rise=40
+meas tran upf when v(up)=half fall=40
+meas tran dnr when v(dn)=half rise=40
+meas tran dnf when v(dn)=half fall=40
+let wup_ps = (upf - upr)*1e12
+let wdn_ps = (dnf - dnr)*1e12
+echo "UP and DN widths at VDD/2, ps: $&wup_ps $&wdn_ps"
+echo "net charge per cycle into VCTRL, C: $&qcycle"
+echo "signed phase at 38.7 uA, ps: $&signed_ps"
+echo "static_phase_ps = $&static_phase_ps"
+rusage time tranpoints
+.endc
+.end

@@ -190,6 +190,29 @@ These come from earlier netlists (dynamic PFD, PMOS stand-in for the V-to-I gate
 | IREF_M and IREF_X voltage (V) | 0.60 | 0.60 | 0.56 |
 | precharge error at 0.7 us, from 0 V (mV) | 4 to 5 | 8 to 11 | 1 to 2 |
 
+## Layout
+
+The block is drawn by layout/pump_filter.py (`make gds`, then `make layout` for DRC and LVS through signoff). The script asks KLayout's Python for the kit's PCells (nmos, pmos, rhigh, rppd, cmim), takes the standard cells from the kit's GDS, and places and wires everything itself with gdstk. Nothing is routed by a tool. The GDS goes to build/layout/ and is never committed. doc/pump_filter_layout.png is made from it by layout/plot.py (`make layout-plot`).
+
+The transistors sit in six rows under the filter plates:
+
+| row | contents | gates |
+|---|---|---|
+| resistors | the three rhigh of the pump reference and the rppd of the V-to-I copy, laid along x | none |
+| legs_n | every 4 um by 2 um sink leg of both pumps, the three reference legs and the follower tails, one finger each | below |
+| switches_n | NMOS switches, cascodes, steering, followers, filter switches and the V-to-I copy | above (flipped) |
+| logic | the kit cells, each placed over or under the switches it drives | |
+| switches_p | the PMOS counterparts, with the two follower pairs in wells of their own tied to their tails | below |
+| legs_p | every 8 um by 1 um source leg, the PMOS reference and the follower tails | above (flipped) |
+
+The two leg rows put the main and aux pumps on one mirror. Units are placed in pairs outwards from the reference leg in the middle, a main unit on one side and an aux unit on the other, swapping sides from pair to pair, so each binary leg of each pump has its centroid at the middle of the row. A dummy finger closes each end, and substrate or well taps sit every five (NMOS) or seven (PMOS) units, mirrored about the middle.
+
+Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, UPB, DN, DNB, SHARE, the sharing-switch drives and the eight steering-gate drives) get an empty track and an empty trunk slot on each side, and VCTRL, Cp_b and the Ci halves take the bottom of each channel, away from them. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
+
+The filter plates are on Metal5 and TopMetal1 above the rows. The four Ci plates form two columns, Ci_a on the left and Ci_b on the right, each plate reaching its trunk through an island of Metal5 in the gap between the columns. The two reservoirs and the Cp halves lie in a strip above, mirrored about the middle, with Cp_a and Cp_b side by side. All bottom plates are tied to VSS in Metal5. A substrate guard ring surrounds the rows.
+
+The block is 147.5 um by 152.6 um, 0.0225 mm2.
+
 ## Design failures
 
 **Pump current slope was a bench error.** In idc at tt the output current seemed to change by 2.6 % across the window. Ci_a had been precharged to 0.55 V and was still settling through the sharing switch 300 ns later. The bench now precharges VMID to the held VCTRL.
