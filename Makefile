@@ -50,8 +50,9 @@ tuning: blocks
 loop: programs
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
-signoff: programs
+signoff: programs gds
 	signoff run $(SIGNOFF_CONFIG)
+	signoff run signoff/pump_filter.toml
 
 pending:
 	@cat signoff/pending

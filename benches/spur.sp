@@ -11,13 +11,22 @@ Habsp spur: reference spur from the VCTRL ripple in lock, times the ring's gain 
 vsup vdd 0 {vdd}
 vbiasen bias_en 0 {vdd}
 vvcoen vco_en 0 {vdd}
-vpumpen pump_en 0 pwl(0 0 5n 0 5.05n {vdd*pumps})
-vpre pre 0 0
-vgear gear 0 0
-vm0 m0 0 {vdd}
-vm1 m1 0 0
-vm2 m2 0 0
-vm3 m3 0 {vdd}
+* The pump_filter lines have the 1 kOhm of a logic output. Held straight on an ideal source, the extracted
+* coupling to SHARE stopped the run at ss with a time step too small.
+vpumpen pump_ens 0 pwl(0 0 5n 0 5.05n {vdd*pumps})
+vpre pres 0 0
+vgear gears 0 0
+vm0 m0s 0 {vdd}
+vm1 m1s 0 0
+vm2 m2s 0 0
+vm3 m3s 0 {vdd}
+rpumpen pump_ens pump_en 1k
+rpre pres pre 1k
+rgear gears gear 1k
+rm0 m0s m0 1k
+rm1 m1s m1 1k
+rm2 m2s m2 1k
+rm3 m3s m3 1k
 vband0 band0 0 {vdd*(band - 2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 vband2 band2 0 {vdd*(floor(band/4) - 2*floor(band/8))}

@@ -14,35 +14,36 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-Every figure below comes from schematic netlists (kit devices with estimated wire loads) or from the loop model with parameters measured on them; nothing is extracted yet. "ci4" is a whole `bash .ci/run` on a clean clone of commit 944b2e6 with the shared documents beside it and no HOME, on 8 cores; it took 38 minutes. Its verdict was SIGNOFF FAIL for one reason only: the logic fault could not be counted as caught while the logic bench misses a case of its own (see below), and that item was then added to `signoff/pending`; no circuit, bench or model changed after it. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci7" is a whole `bash .ci/run` on a clean clone of commit 6a0f937 with the shared documents beside it and no HOME, on 8 cores; its sign-off of `signoff/habsp.toml` took 54 minutes. ci7 ended red: the spur bench at ss stopped with a time step too small, because its pump_filter control lines sat straight on ideal sources. They now have 1 kOhm each; the spur figures below come from `signoff sim signoff/habsp.toml spur --corner C` on that fix, not from ci7, and `signoff/pump_filter.toml` did not run in ci7. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci4 |
-| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci4 |
-| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci4 |
-| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci4 |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci4 |
-| static_phase_error (at most 200 ps) | 49.3 ps | 64.2 ps | 42.9 ps | schematic, loop bench (settling run and 20 offset samples), ci4 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 0.4 to 37.0 ps | 0.7 to 39.3 ps | 2.7 to 45.8 ps | schematic, pfd_pump bench, ci4 |
-| reference_spur (at most -35 dBc) | -56.0 dBc | -59.0 dBc | -51.3 dBc | schematic, spur bench, ci4 |
-| supply_jitter (at most 25 ps) | 15.4 ps | 28.8 ps, not met | 18.6 ps | schematic, supply bench, ci4 |
-| random_jitter, estimate (at most 12 ps, ss) | 13.5 ps | 11.3 ps | 16.1 ps | model estimate, model bench, ci4 (the row is set at ss only) |
-| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.510 MHz | 1.195 MHz | 1.842 MHz | model, model bench, ci4 |
-| bandwidth_high, largest over M (at most 2.4 MHz) | 1.746 MHz | 1.444 MHz | 2.114 MHz | model, model bench, ci4 |
-| peaking (at most 2.5 dB) | 1.409 dB | 1.703 dB | 1.213 dB | model, model bench, ci4 |
-| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci4 |
-| power at 900 MHz (at most 15 mW, tt) | 4.22 mW | 3.96 mW | 4.88 mW | schematic, loop bench check run, ci4 |
-| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci4 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 51 | 47 | 60 | schematic and behavioural oscillator, loop bench settling run, ci4 |
-| gear_step, stretch (at most 50 ps) | 0.0 ps | 0.2 ps | 0.1 ps | schematic, loop bench settling run with the model's phase per volt, ci4 |
-| model_agreement (at most 20 %) | 7.7 % | 14.6 % | 3.8 % | model against the loop bench's settling run, ci4 |
-| logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci4 |
-| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci4 |
+| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci7 |
+| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci7 |
+| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci7 |
+| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci7 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci7 |
+| static_phase_error (at most 200 ps) | 63.0 ps | 53.6 ps | 54.1 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci7 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 27.2 to 88.6 ps | 3.9 to 81.2 ps | 11.4 to 61.0 ps | extracted pump_filter, pfd_pump bench, ci7 |
+| reference_spur (at most -35 dBc) | -47.8 dBc | -63.3 dBc | -52.7 dBc | extracted pump_filter, spur bench, single runs after ci7 |
+| supply_jitter (at most 25 ps) | 15.4 ps | 28.8 ps, not met | 18.6 ps | schematic, supply bench, ci7 |
+| random_jitter, estimate (at most 12 ps, ss) | | 11.51 ps | | model estimate, model bench, ci7 (the row is set at ss only) |
+| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.461 MHz | 1.171 MHz | 1.757 MHz | model on the extracted pump_filter, model bench, ci7 |
+| bandwidth_high, largest over M (at most 2.4 MHz) | 1.686 MHz | 1.412 MHz | 2.009 MHz | model on the extracted pump_filter, model bench, ci7 |
+| peaking (at most 2.5 dB) | 1.506 dB | 1.780 dB | 1.329 dB | model on the extracted pump_filter, model bench, ci7 |
+| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci7 |
+| power at 900 MHz (at most 15 mW, tt) | 4.23 mW | | | extracted pump_filter, loop bench check run, ci7 |
+| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci7 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 54 | 53 | 60 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci7 |
+| gear_step, stretch (at most 50 ps) | 2.5 ps | 4.5 ps | 1.4 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci7 |
+| model_agreement (at most 20 %) | 13.0 % | 11.2 % | 4.9 % | model against the loop bench's settling run, ci7 |
+| logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci7 |
+| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci7 |
+| pump_filter static_phase_error, 20 samples at tt (at most 200 ps) | 0.3 to 26.8 ps | | | extracted pump_filter alone, `signoff run signoff/pump_filter.toml` on commit 6a0f937 in the working tree (not a clean clone) |
 
-The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate; at ss it splits into 9.1 ps from the ring, 6.5 ps from the V-to-I and bias and 1.5 ps from the pumps. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the parameter files of this commit the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner.
+The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the committed parameter files the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The parameter files in `model/params/` were made on the schematic netlists before the drawing and have not been regenerated. The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner in ci7.
 
-| Loop bench cost (ngspice analysis time, ci4) | tt | ss | ff |
+| Loop bench cost (ngspice analysis time, ci4, before the drawing) | tt | ss | ff |
 |---|---|---|---|
 | settling run, 213 cycles (4.3 us) | 687 s | 744 s | 627 s |
 | check probe, REF edge 0 to 4 ns after edge 1 | 145 s | 134 s | 170 s |
@@ -67,7 +68,7 @@ The oscillator is a three-stage differential ring with symmetric loads. Its tail
 
 ## Blocks
 
-Every analog block is one hand-written SPICE subcircuit in `spice/`, built from sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, rhigh and kit standard cells, with an estimated wire capacitance on each internal net. `spice/habsp.spice` joins them. The control logic is synthesisable SystemVerilog in `rtl/`.
+Every analog block is one hand-written SPICE subcircuit in `spice/`, built from sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, rhigh and kit standard cells. pump_filter is drawn, and every bench simulates its extracted netlist. The other blocks are still schematics with an estimated wire capacitance on each internal net. `spice/habsp.spice` joins them. The control logic is synthesisable SystemVerilog in `rtl/`.
 
 | Block | File | Ports |
 |---|---|---|
@@ -81,7 +82,13 @@ Every analog block is one hand-written SPICE subcircuit in `spice/`, built from 
 | habsp | `spice/habsp.spice` | REF BIAS_EN VCO_EN PUMP_EN DIV_RSTB PRE GEAR BAND0..3 M0..3 CLKOUT DIVM LOCKWIN VDD VSS |
 | habsp_ctrl | `rtl/habsp_ctrl.sv` | ref_clk rst_n reg_write reg_addr reg_wdata reg_rdata divm lockwin bias_en vco_en pump_en div_rstb pre gear band m lock cal_fail |
 
-habsp_ctrl brings the bias and the ring up, finds the band by counting DIVM against REF, closes the loop in the fast gear and returns to the normal gear once frequency and phase are in, and watches LOCKWIN and the count for lock and loss of lock (`doc/logic.md`, with its registers). The design notes of each block, with the failures met on the way, are in `doc/notes/`. The layout of the pumps and filter and the datasheet are not built yet.
+habsp_ctrl brings the bias and the ring up, finds the band by counting DIVM against REF, closes the loop in the fast gear and returns to the normal gear once frequency and phase are in, and watches LOCKWIN and the count for lock and loss of lock (`doc/logic.md`, with its registers). The design notes of each block, with the failures met on the way, are in `doc/notes/`. The datasheet is not built yet.
+
+## Layout
+
+pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the kit's PCells through KLayout's Python and the kit's standard cells, and places and wires them in rows under the filter plates (`make gds`, design notes in `doc/notes/pump_filter.md`). It is 147.5 um by 152.6 um, 0.0225 mm2, within the 0.025 mm2 the plan gives it. The main and aux pump legs share one mirror in common-centroid rows with dummies, the Ci halves are two matched columns of plates, the Cp halves sit side by side, and a substrate ring surrounds the transistors.
+
+![pump_filter layout](doc/pump_filter_layout.png)
 
 ## Verification
 
@@ -98,6 +105,8 @@ habsp_ctrl brings the bias and the ring up, finds the band by counting DIVM agai
 | model | `build/bin/habsp_model_bench` | every block measured at the corner, then the loop model | bandwidth, peaking, lock time, cold start, random jitter estimate |
 | loop | `benches/loop.sh` (the model bench, then `build/bin/habsp_loop`) | the closed loop with habsp_ctrl through d_cosim | settled cycles, static phase, gear step, power, model agreement |
 | logic | `logic/bench.sh` | habsp_ctrl in Icarus (RTL and gates) and around the model | unknown outputs after reset, failed checks |
+
+`signoff/pump_filter.toml` judges the drawn block on its own: zero DRC errors in the kit's deck, an LVS match, capacitance-only extraction, and the row static_phase_error on the extracted block from equal, aligned UP and DN pulses of the PFD's reset width (`benches/pump_filter.sp`, 20 mismatch samples). Its fault drops the TopVia1 of one Ci plate on each side, which LVS must catch.
 
 The loop bench (`doc/loop_bench.md`) uses the specification's two-run replacement at every corner, because a whole transistor loop costs well over 30 minutes a corner. The settling run has the PFD, both pumps, the split filter and the bias as transistors, and the oscillator and divider as one behavioural block fitted to the transistor ring at that corner. It starts with the logic in ACQUIRE and runs through the fast-gear step, the logic's return to the normal gear and LOCK, and the normal-gear step. The check run has every block as transistors, starts with the logic in LOCKED and runs ten reference cycles. habsp_ctrl acts in both runs through ngspice's d_cosim with Icarus, and drives GEAR, PUMP_EN, PRE and DIV_RSTB.
 
@@ -132,5 +141,9 @@ bash .ci/run
 | `sizing-tables CORNER=tt` | makes the gm/ID, switch and inverter delay tables at a corner |
 | `blocks CORNER=tt` | runs the tuning bench (ring, V-to-I, bias, buffers) at a corner |
 | `loop CORNER=tt` | runs the closed transistor loop at a corner |
+| `gds` | draws pump_filter into `build/layout/pump_filter.gds` (installs gdstk from PyPI into `build/python` first) |
+| `layout` | draws pump_filter and runs its DRC and LVS through signoff |
+| `layout-plot` | writes `doc/pump_filter_layout.png` from the GDS |
+| `hold CORNER=tt` | the 256-cycle fast-gear hold of the drawn pump_filter with 20 mismatch samples (outside CI) |
 | `signoff` | runs the whole sign-off |
 | `pending` | prints the open items |

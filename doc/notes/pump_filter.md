@@ -19,7 +19,7 @@ pump_filter (spice/pump_filter.spice) holds the shared bias, two pumps and the f
 
 The filter (spice/split_filter.spice) contains the four cmim plates, the sharing, joining and precharge transmission gates, an always-on weak equaliser between the integral halves, the switch driver, and a copy of the V-to-I input on Cp_b. GEAR and PRE are retimed by two sg13g2_dfrbpq_1 on the rising edge of SHARE. PRE also resets both flops, so it acts without SHARE running.
 
-Each Cp plate is drawn at 11.75 um square (about 0.21 pF). With the pump outputs, the buffer inputs, the switches and the V-to-I input (or its copy) every half comes to 0.25 pF at tt.
+Each Cp plate is drawn at 10.5 um square (about 0.165 pF). With the pump outputs, the buffer inputs, the switches, the V-to-I input (or its copy) and the drawn wiring every half comes to about 0.26 pF at tt in the extracted block.
 
 The copy on Cp_b is the V-to-I input device (sg13_lv_nmos, 10 um by 0.26 um in two fingers) over its rppd source resistor (0.5 um by 41 um), so Cp_b carries the same gate load as Cp_a. Its drain sits on a copy of the V-to-I diode (sg13_lv_pmos, 10 um by 1 um), which puts it at the same voltage as the real drain and gives the gate-drain overlap the same Miller gain. The copy draws what the real input draws (about 10 uA mid-window) from VDD to VSS through its own diode and loads no other node. If the V-to-I input or its diode changes, the copy must change with it.
 
@@ -235,8 +235,16 @@ The block is 147.5 um by 152.6 um, 0.0225 mm2.
 
 **Enable gates shifted the static phase.** With a nor2_1 on XNO, pfd_pump with nominal devices (5 ps steps) gave 8.5 ps at tt, 17.1 ps at ss and 18.3 ps at ff, against 1.8, 2.6 and 12.8 ps before the gating. The NOR turns XNO on through two PMOS in series, so at tt each DN pulse lost about 8 ps more than UP lost in its NAND, and the net charge per cycle went positive. XNO is now driven by a nor2_2, which gives 1.2, 8.8 and 13.9 ps.
 
-**Cp halves were 0.20 pF.** The Cp plates had been drawn at 0.16 pF with the PMOS stand-in on each half, which had more gate capacitance than the real input. With the real loads, kick at tt moved Cp_a by 160.8 mV for 32.4 fC, so each half was about 0.20 pF and the fast-gear step was 152 to 170 mV per ns. The plates are now 11.75 um square, and kick at tt gives 0.249 pF a half.
+**Cp halves were 0.20 pF.** The Cp plates had been drawn at 0.16 pF with the PMOS stand-in on each half, which had more gate capacitance than the real input. With the real loads, kick at tt moved Cp_a by 160.8 mV for 32.4 fC, so each half was about 0.20 pF and the fast-gear step was 152 to 170 mV per ns. The plates were made 11.75 um square, and kick at tt gave 0.249 pF a half on the schematic with its estimated wire loads.
+
+**First floorplan gave 107 ps of static phase.** With the kit cells in one row above all the transistors and a track and trunk for every net, pfd_pump on the extracted block at tt gave 2.9 to 107.4 ps over its 20 samples, against 0.4 to 40.2 ps on the schematic without wire loads (`signoff sim signoff/habsp.toml pfd_pump --corner tt`, with and without `--schematic`). The eight steering-gate nets carried 16 to 27 fF instead of the 1.5 fF estimated, and the trunks of dnoff and upoff ran side by side with 10 fF between them, so an aligned UP and DN pair no longer switched together. In the worst sample, moving that coupling to ground alone gave 58.7 ps, removing the steering nets' capacitance 46.6 ps, and removing that of UP, UPB, DN and DNB 41.2 ps. The kit cells now sit between the switch rows, two rows are flipped so each gate net meets its driver in one channel, and every switching net has an empty track and trunk slot on each side. The steering nets carry 3.2 to 6.9 fF, and pfd_pump on the extracted block gives 2.8 to 44.4 ps at tt, 1.5 to 41.9 ps at ss and 0.7 to 30.7 ps at ff (same command, `--corner tt`, `ss`, `ff`).
+
+**pfd_pump stopped at a SHARE edge.** The first extracted pfd_pump runs ended at 80 ns with a time step too small on the M3 source, in every sample. The control lines were held straight on ideal sources, and the extracted netlist couples them to SHARE and the flops. Each control line now has the 1 kOhm of a logic output, and the runs complete. A reltol of 1e-4 or a chgtol of 1e-16 also let the run through, but would change every bench.
+
+**Drawn wiring added 32 to 41 fF to each Cp half.** With the plates at 11.75 um, the model bench on the extracted block gave Cp_a 0.316 pF at ss against 0.274 pF on the schematic, and with it bandwidth 1.110 to 1.328 MHz, peaking 2.049 dB and a random-jitter estimate of 12.17 ps, over its 12 ps row (`signoff sim signoff/habsp.toml model --corner ss`). Plates of 10.7 um gave back 0.2775 pF, 1.196 to 1.445 MHz, 1.694 dB and 11.29 ps.
+
+**Sharing and joining switches were 9 kOhm at ss.** The loop bench on the extracted block gave model_agreement 20.7 % at ss and 15 % at tt, over and near its 20 % row. In its settling run a 392 ps step in the normal gear moved VCTRL by 60 mV while Cp_b took about 5 ns to follow, and charge went into Ci with a time constant of 2.3 ns, so the ring saw a larger and longer kick than the model, which moves charge at once. The 1 um and 2 um switches, sized for 1 kOhm, were about 9 kOhm mid-window at 1.14 V and 125 C. The sharing and joining switches are now 6 um and 12 um, and the plates 10.5 um. The loop bench then gave model_agreement 11.2 % at ss and 13 % at tt, static phase 53.6 ps at ss and 63 ps at tt, gear_step 4.5 and 2.5 ps (`signoff sim signoff/habsp.toml loop --corner ss`, `--corner tt`). The model bench measured Cp_a at 0.286 pF at ss and 0.267 pF at tt, about 4 % over the schematic's, and the random-jitter estimate at 11.51 ps at ss.
 
 ## Not done
 
-Main/aux matching with mismatch samples and the 256-cycle fast-gear hold with mismatch (design review R6) were not run. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.
+The 256-cycle fast-gear hold with mismatch (design review R6) is in benches/hold.sp and `make hold`, outside CI because a sample takes about 21 CPU minutes. Two tt samples on an earlier drawing, with the 1 um sharing switches, gave 3.1 and 3.2 mV between the halves against the 2 mV aimed at, and it has not been run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.
