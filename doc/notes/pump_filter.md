@@ -211,7 +211,7 @@ Between two rows is a channel of horizontal Metal3 tracks, one per net, which th
 
 The filter plates are on Metal5 and TopMetal1 above the rows. The four Ci plates form two columns, Ci_a on the left and Ci_b on the right, each plate reaching its trunk through an island of Metal5 in the gap between the columns. The two reservoirs and the Cp halves lie in a strip above, mirrored about the middle, with Cp_a and Cp_b side by side. All bottom plates are tied to VSS in Metal5. A substrate guard ring surrounds the rows.
 
-The block is 147.5 um by 152.6 um, 0.0225 mm2.
+Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), and signoff gives pump_filter.area_um2 = 24079 (`signoff run signoff/pump_filter.toml --only drc,lvs,pex`, which passed DRC, LVS and extraction).
 
 ## Design failures
 
