@@ -351,14 +351,25 @@ std::vector<Placed> find_instances(const Library& library, const std::string& su
     return found;
 }
 
-std::string missing_net(const Library& library, const std::string& subckt,
-                        const std::string& net)
+namespace {
+
+// A flattened net name such as xpll.xpump.cpb, lowered and split at its dots
+std::vector<std::string> net_parts(const std::string& net)
 {
     std::vector<std::string> parts;
     std::stringstream in(lower(net));
     std::string part;
     while (std::getline(in, part, '.'))
         parts.push_back(part);
+    return parts;
+}
+
+}  // namespace
+
+std::string missing_net(const Library& library, const std::string& subckt,
+                        const std::string& net)
+{
+    const std::vector<std::string> parts = net_parts(net);
     if (parts.size() < 2)
         return net + " is not a net inside an instance";
     if (!library.has(subckt))
@@ -392,11 +403,7 @@ std::string missing_net(const Library& library, const std::string& subckt,
 
 std::string resolve_net(const Library& library, const std::string& subckt, const std::string& net)
 {
-    std::vector<std::string> parts;
-    std::stringstream in(lower(net));
-    std::string part;
-    while (std::getline(in, part, '.'))
-        parts.push_back(part);
+    const std::vector<std::string> parts = net_parts(net);
     if (parts.size() < 2 || !library.has(subckt))
         return "";
 

@@ -515,7 +515,6 @@ def main():
                 result.append((net, x, snap(y0 + y), side))
         return result
 
-    terminals = []      # (net, x, y, side, row index)
     tracks = {}         # net -> [[y, [x...]], ...]
 
     def channel(bottom, lower, upper, excluded):
@@ -588,7 +587,6 @@ def main():
             lay(level, previous, side_nets(placed_terminals(row, y0, flipped), "bottom"), excluded)
         top.add(gdstk.Reference(row.cell, (0, snap(y0)), x_reflection=flipped))
         found = placed_terminals(row, y0, flipped)
-        terminals += [t + (index,) for t in found]
         previous = side_nets(found, "top")
         level = y0 + high
     excluded, _ = settle(level, previous, {})
