@@ -1,13 +1,19 @@
-Habsp supply: CLKOUT jitter from 10 mVpp of ripple at 20 MHz on the oscillator supply, and static pushing
+Habsp supply: CLKOUT jitter from 10 mVpp of ripple at 20 MHz on the oscillator supply, and static pushing by block
 
+.param ripple_mv = 10
 .csparam vdd_bench = {vdd}
+.csparam ripple_peak = {ripple_mv/2000}
 
 * The oscillator supply feeds bias, v2i, ring and both output buffers. It carries
-* the ripple (vrip) on top of its DC level (vosc). Everything else sits on the clean
-* supply.
+* the ripple (vrip) on top of its DC level (vosc), and each group of blocks hangs
+* below it on a step source of its own (0 V except in the pushing runs). Everything
+* else sits on the clean supply.
 vsup vdd 0 {vdd}
 vosc vdd_dc 0 {vdd}
-vrip vdd_osc vdd_dc sin(0 5m 20meg 0 0 0)
+vrip vdd_osc vdd_dc sin(0 {ripple_mv/2000} 20meg 0 0 0)
+vstep_bias vdd_bias vdd_osc 0
+vstep_core vdd_core vdd_osc 0
+vstep_buf vdd_buf vdd_osc 0
 
 * enables and band code, from kit buffers on the clean supply
 vbiasen_s bias_en_s 0 {vdd}
@@ -29,11 +35,11 @@ rfilt vctl_set vctrl 20k
 cfilt vctrl 0 0.5p
 
 * oscillator chain
-xbias bias_en iref_m iref_x iref_v vbb vmid vdd_osc 0 bias
-xv2i vctrl band0 band1 band2 band3 vbb iref_v vco_en vbn vbp vdd_osc 0 v2i
-xring vbn vbb vbp band0 band1 band2 band3 vco_en p n vdd_osc 0 ring
-xout p n vco_en clkout vdd_osc 0 outbuf
-xck p n vco_en ck vdd_osc 0 outbuf
+xbias bias_en iref_m iref_x iref_v vbb vmid vdd_bias 0 bias
+xv2i vctrl band0 band1 band2 band3 vbb iref_v vco_en vbn vbp vdd_core 0 v2i
+xring vbn vbb vbp band0 band1 band2 band3 vco_en p n vdd_core 0 ring
+xout p n vco_en clkout vdd_buf 0 outbuf
+xck p n vco_en ck vdd_buf 0 outbuf
 
 * next stages: the pumps' diode inputs, the pad load, VMID's filter capacitance
 XMpump_m iref_m iref_m 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -85,14 +91,12 @@ ikick p 0 pwl(0 0 0.1n 0 0.2n 200u 0.4n 200u 0.5n 0)
 .options method=trap
 .control
 set num_threads=1
+set start = `cut -d " " -f1 /proc/uptime`
 let vhalf = vdd_bench/2
 set vth = "$&vhalf"
 let vnom = vdd_bench
 set vone = "$&vnom"
-let vlow = vdd_bench - 0.02
-set vlow = "$&vlow"
-let vhigh = vdd_bench + 0.02
-set vhigh = "$&vhigh"
+set ripple = "$&ripple_peak"
 
 * Values that must outlive a run are kept in set variables, because destroy all
 * removes every vector made after the run started.
@@ -216,41 +220,77 @@ foreach target 600 900
   end
   echo "operating point for $target MHz: band $band, VCTRL $v1 V"
 
-  * static pushing, oscillator supply 20 mV below and above nominal
-  alter vosc dc = $vlow
-  tran 10p 32n
-  meas tran pfirst when v(clkout)=$vth rise=2 td=8n
-  meas tran plast when v(clkout)=$vth rise=14 td=8n
-  let flow = 12/(plast - pfirst)/1e6
-  set flow = "$&flow"
-  destroy all
-  alter vosc dc = $vhigh
-  tran 10p 32n
-  meas tran pfirst when v(clkout)=$vth rise=2 td=8n
-  meas tran plast when v(clkout)=$vth rise=14 td=8n
-  let fhigh = 12/(plast - pfirst)/1e6
-  set fhigh = "$&fhigh"
-  destroy all
-  alter vosc dc = $vone
-  let push = ($fhigh - $flow)/0.04
-  echo "pushing near $target MHz: $flow MHz at $vlow V, $fhigh MHz at $vhigh V"
-  set push$target = "$&push"
+  * static pushing by group
+  * Each group's supply goes 20 mV below and above nominal while the others stay at
+  * nominal, then all three move together for the total.
+  foreach group bias core buf all
+    set flow = 0
+    set fhigh = 0
+    foreach level -0.02 0.02
+      foreach source bias core buf
+        let step = 0
+        strcmp differ $group $source
+        if $differ = 0
+          let step = $level
+        end
+        strcmp differ $group all
+        if $differ = 0
+          let step = $level
+        end
+        alter vstep_$source dc = $&step
+      end
+      tran 10p 32n
+      meas tran pfirst when v(clkout)=$vth rise=2 td=8n
+      meas tran plast when v(clkout)=$vth rise=14 td=8n
+      let fnew = 12/(plast - pfirst)/1e6
+      if $level < 0
+        set flow = "$&fnew"
+      else
+        set fhigh = "$&fnew"
+      end
+      destroy all
+    end
+    let push = ($fhigh - $flow)/0.04
+    echo "pushing near $target MHz, $group: $flow MHz at -20 mV, $fhigh MHz at +20 mV"
+    set push$group$target = "$&push"
+  end
+  alter vstep_bias dc = 0
+  alter vstep_core dc = 0
+  alter vstep_buf dc = 0
 
-  * jitter run: ripple on, divider running, two ripple periods from 15 ns, at least
-  * 200 steps a VCO period
-  alter @vrip[sin] = [ 0 5e-3 20e6 0 0 0 ]
+  * jitter runs: the divider running, the ripple off and then on, from the same
+  * start and at the same band and VCTRL, at least 200 steps a VCO period
   alter @vsupdiv[pwl] = [ 0 0 1e-9 $vone ]
   let tmax = 1/(200*$f1*1e6)
   let tstop = 115e-9 + 3/($f1*1e6)
+  let nedge = floor(100e-9*$f1*1e6 + 0.5) + 1
   set tmax = "$&tmax"
   set tstop = "$&tstop"
+  set nedge = "$&nedge"
+
+  * ripple off: the edges over two ripple periods from 15 ns
+  alter @vrip[sin] = [ 0 0 20e6 0 0 0 ]
   tran $tmax $tstop 0 $tmax
-  let nedge = floor(100e-9*$f1*1e6 + 0.5) + 1
-  let tk = vector(nedge)
+  set offplot = "$curplot"
+  let tk = vector($nedge)
   let k = 0
-  while k < nedge
+  while k < $nedge
     let rise = k + 1
     meas tran tedge when v(clkout)=$vth rise=$&rise td=15n
+    let tk[k] = tedge
+    let k = k + 1
+  end
+
+  * ripple on: the same edges, counted from half a period before the first one
+  let tstart = tk[0] - 0.5/($f1*1e6)
+  set tstart = "$&tstart"
+  alter @vrip[sin] = [ 0 $ripple 20e6 0 0 0 ]
+  tran $tmax $tstop 0 $tmax
+  let tk = vector($nedge)
+  let k = 0
+  while k < $nedge
+    let rise = k + 1
+    meas tran tedge when v(clkout)=$vth rise=$&rise td=$tstart
     let tk[k] = tedge
     let k = k + 1
   end
@@ -258,14 +298,23 @@ foreach target 600 900
   * time interval error against an ideal clock of the same mean period
   * The first and last edges lie two ripple periods apart, so the mean period taken
   * between them carries no part of the modulation. A least-squares line would, and
-  * would read the peak-to-peak low.
-  let idx = vector(nedge)
-  let period = (tk[nedge - 1] - tk[0])/(nedge - 1)
-  let tie = tk - tk[0] - period*idx
+  * would read the peak-to-peak low. The ripple-off edges are subtracted edge by edge,
+  * which removes the ring's start-up drift, and each run's own error is printed too.
+  let idx = vector($nedge)
+  let last = $nedge - 1
+  let shift = tk - {$offplot}.tk
+  let tie = shift - shift[0] - (shift[last] - shift[0])*idx/last
   let dj = (maximum(tie) - minimum(tie))*1e12
-  let fmean = 1/period/1e6
-  echo "jitter near $target MHz: $&nedge edges at $&fmean MHz, TIE $&dj ps peak-to-peak"
+  let tie = tk - tk[0] - (tk[last] - tk[0])*idx/last
+  let djon = (maximum(tie) - minimum(tie))*1e12
+  let tie = {$offplot}.tk - {$offplot}.tk[0] - ({$offplot}.tk[last] - {$offplot}.tk[0])*idx/last
+  let djoff = (maximum(tie) - minimum(tie))*1e12
+  let fmean = last/(tk[last] - tk[0])/1e6
+  echo "jitter near $target MHz: $nedge edges at $&fmean MHz, TIE $&dj ps peak-to-peak"
+  echo "each run alone near $target MHz: ripple on $&djon ps, ripple off $&djoff ps"
   set dj$target = "$&dj"
+  set djon$target = "$&djon"
+  set djoff$target = "$&djoff"
   destroy all
   alter @vrip[sin] = [ 0 0 20e6 0 0 0 ]
   alter @vsupdiv[pwl] = [ 0 0 1e-9 0 ]
@@ -275,11 +324,30 @@ let worst = $dj600
 if $dj900 > $dj600
   let worst = $dj900
 end
-echo "pushing_600_mhz_per_v = $push600"
-echo "pushing_900_mhz_per_v = $push900"
+echo "pushing_600_mhz_per_v = $pushall600"
+echo "pushing_900_mhz_per_v = $pushall900"
+echo "pushing_bias_600_mhz_per_v = $pushbias600"
+echo "pushing_bias_900_mhz_per_v = $pushbias900"
+echo "pushing_ring_v2i_600_mhz_per_v = $pushcore600"
+echo "pushing_ring_v2i_900_mhz_per_v = $pushcore900"
+echo "pushing_buffers_600_mhz_per_v = $pushbuf600"
+echo "pushing_buffers_900_mhz_per_v = $pushbuf900"
+echo "tie_on_run_600_ps = $djon600"
+echo "tie_on_run_900_ps = $djon900"
+echo "tie_off_run_600_ps = $djoff600"
+echo "tie_off_run_900_ps = $djoff900"
 echo "dj_600_ps = $dj600"
 echo "dj_900_ps = $dj900"
 echo "dj_pp_ps = $&worst"
+
+* CPU and wall seconds
+* ngspice's rusage counts wall time on this build, so CPU time is read from the
+* kernel's count for this process (/proc stat, 100 ticks a second).
+rusage time tranpoints
+let cpu = (`cut -d " " -f14 /proc/$$/stat` + `cut -d " " -f15 /proc/$$/stat`)/100
+let wall = `cut -d " " -f1 /proc/uptime` - $start
+echo "cpu_s = $&cpu"
+echo "wall_s = $&wall"
 .endc
 
 .end
