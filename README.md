@@ -101,7 +101,7 @@ pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the k
 | pfd_pump | deck `benches/pfd_pump.sp` | PFD and pump_filter with 20 mismatch samples | net charge per cycle as static phase |
 | divider | deck `benches/divider.sp` | divider at the top and bottom of its clock range | divide errors, SHARE guard, first DIV rise after release |
 | spur | deck `benches/spur.sp` | PFD, pumps and filter in lock, with the ring's measured gain | reference spur |
-| supply | deck `benches/supply.sp` | the oscillator chain with 10 mV pp at 20 MHz on its supply | deterministic jitter and pushing at 600 and 900 MHz |
+| supply | deck `benches/supply.sp` | the oscillator chain with 10 mV pp at 20 MHz on its supply, less the same run without it | deterministic jitter, and pushing of bias, ring with v2i and buffers, at 600 and 900 MHz |
 | model | `build/bin/habsp_model_bench` | every block measured at the corner, then the loop model | bandwidth, peaking, lock time, cold start, random jitter estimate |
 | loop | `benches/loop.sh` (the model bench, then `build/bin/habsp_loop`) | the closed loop with habsp_ctrl through d_cosim | settled cycles, static phase, gear step, power, model agreement |
 | logic | `logic/bench.sh` | habsp_ctrl in Icarus (RTL and gates) and around the model | unknown outputs after reset, failed checks |

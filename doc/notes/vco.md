@@ -66,16 +66,17 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 | band_step_min_pct | 29.8 | 45.8 | 24.2 | at least 10 |
 | divide_errors | 0 | 0 | 0 | 0 |
 | Kvco over the window, all bands (MHz/V) | 167 to 178 | 106 to 130 | 207 to 225 | |
-| Band and VCTRL for 900 MHz | 13, 0.625 V | 12, 0.457 V | 13, 0.572 V | |
-| Kvco of that band (MHz/V) | 171 | 113 | 215 | |
-| Band and VCTRL for 600 MHz | 4, 0.496 V | 3, 0.457 V | 3, 0.633 V | |
-| pushing_600_mhz_per_v | 59.0 | 98.6 | 54.5 | at most 100 |
-| pushing_900_mhz_per_v | 82.7 | 169.4 | 72.0 | at most 100 |
-| dj_600_ps | 17.8 | 15.3 | 24.8 | |
-| dj_900_ps | 16.3 | 31.1 | 21.2 | |
-| dj_pp_ps | 17.8 | 31.1 | 24.8 | at most 25 |
+| Kvco of the earlier 900 MHz band (MHz/V) | 171 | 113 | 215 | |
+| Band and VCTRL for 900 MHz | 14, 0.502 V | 12, 0.550 V | 13, 0.599 V | |
+| Band and VCTRL for 600 MHz | 4, 0.525 V | 3, 0.519 V | 4, 0.481 V | |
+| pushing_600_mhz_per_v | 59.1 | 94.7 | 53.5 | at most 100 |
+| pushing_900_mhz_per_v | 81.2 | 162.7 | 72.4 | at most 100 |
+| dj_600_ps | 11.75 | 13.33 | 12.69 | |
+| dj_900_ps | 13.41 | 22.19 | 12.23 | |
+| dj_pp_ps | 13.41 | 22.19 | 12.69 | at most 25 |
+| dj_pp_ps with the ripple off | 0.10 | 0 | 0 | under 1 (bench check) |
 
-The band and VCTRL rows come from the supply bench's own search. Each supply corner took 506 to 559 s and each tuning corner 539 to 627 s, with other runs on the machine.
+The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
 
 Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches' loads, mean of the runs at 1.18 and 1.22 V):
 
@@ -90,11 +91,48 @@ Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches'
 
 ## The supply bench
 
-benches/supply.sp puts bias, v2i, ring and both buffers on one supply, a DC source with 5 mV peak (10 mVpp) at 20 MHz in series. The band bits and enables come through kit buffers on the clean supply, VCTRL comes through 20 kOhm into 0.5 pF as in the tuning bench, CLKOUT drives 100 fF, and the divider hangs on the second buffer with its own clean supply. For each target (600 and 900 MHz) the deck searches the band at VCTRL = 0.55 V by bisection, takes the nearer of the last band and the one above, and then moves VCTRL by secant steps until the frequency is within 0.3 %. Pushing is the frequency change between the oscillator supply at 20 mV below and above nominal, with the ripple off. The jitter run then turns the ripple and the divider on and runs at 200 steps or more a VCO period. dj is the peak-to-peak time interval error of the CLKOUT rising edges over two ripple periods from 15 ns, against an ideal clock whose period is the mean between the first and last edge. Those two edges lie two ripple periods apart, so the mean period carries no part of the modulation. A least-squares line would. On one period of a 1 ps sine it read 1.50 ps of the 2 ps peak-to-peak, while the endpoint period reads 1.98 ps on two periods sampled 15 times each.
+benches/supply.sp puts bias, v2i, ring and both buffers on the oscillator supply, a DC source with a 20 MHz sine in series (`ripple_mv`, 10 mV peak-to-peak by default). Each group of blocks then hangs below that supply on a series source of its own, which sits at 0 V except in the pushing runs. The groups are bias, the ring with v2i, and the two buffers. The ring and v2i stay together because VBP must sit on the ring's own VDD (a ring against a clean VBP pushes about 1.7 GHz/V). The band bits and enables come through kit buffers on the clean supply, VCTRL comes through 20 kOhm into 0.5 pF as in the tuning bench, CLKOUT drives 100 fF, and the divider hangs on the second buffer with its own clean supply.
+
+For each target (600 and 900 MHz) the deck searches the band at VCTRL = 0.55 V by bisection, takes the nearer of the last band and the one above, and then moves VCTRL by secant steps until the frequency is within 0.3 %. Every run starts from the operating point with the ripple off, and a 60 fC pulse on P starts the ring.
+
+Pushing is the frequency change for 40 mV, with one group's supply 20 mV below and then 20 mV above nominal while the other groups stay at nominal. The total (`pushing_600_mhz_per_v`, `pushing_900_mhz_per_v`) moves all three groups together. The frequency is taken over 12 CLKOUT periods from 8 ns. The ring is still drifting there after its start, but the drift is the same in both runs and drops out of the difference.
+
+The jitter is measured from two runs at the same band and VCTRL, both with the divider running and at least 200 steps a VCO period. The first has the ripple off and the second has it on. We take the CLKOUT rising edges over two ripple periods from 15 ns in the first run, and the same edges in the second run, counted from half a period before the first one so that an edge moved across 15 ns by the ripple cannot break the pairing. The ripple-off edge times are subtracted from the ripple-on ones edge by edge, which removes the ring's start-up drift, and the straight line through the first and last difference is taken out. dj is the peak-to-peak of what remains. The first and last edges lie two ripple periods apart, so that line carries no part of the modulation. A least-squares line would, and on one period of a 1 ps sine it read 1.50 ps of the 2 ps peak-to-peak, while the endpoint line reads 1.98 ps on two periods sampled 15 times each. The bench also prints each run's own error against its endpoint line (`tie_on_run_*`, `tie_off_run_*`). `tie_on_run` is what the bench read before the subtraction, and `tie_off_run` is the drift that the subtraction removes.
+
+With `--at ripple_mv=0` both runs are the same circuit and dj should be zero. It reads 0 at ss and ff and 0.10 ps at tt at 900 MHz, where the second run of the deck does not repeat every time step of the first. That is the bench's numerical floor.
+
+The deck prints its CPU seconds (`cpu_s`) and wall seconds (`wall_s`). ngspice's `rusage` on this build counts wall time as analysis time: a scratch run that shared one core with a busy loop read 6.87 s of analysis time against 3.44 s of CPU time from the kernel. The deck therefore takes its CPU time from the kernel's count for its own process (/proc, user and system time) and its wall time from /proc/uptime. A corner takes 660 to 724 CPU seconds (654 to 734 with the ripple-off runs), against 585 to 634 wall seconds for the old bench. The rise comes from the second jitter run and the six extra pushing runs of each target.
 
 The deck carries .nodeset hints for the bias core and the cascode gates. Without them one operating point after a transient failed outright at tt (band 6 at 0.55 V), after gmin and source stepping.
 
-A corner takes about 10 minutes on a machine shared with other runs (585 to 634 s in the recorded runs), over the 8 minutes we aimed at. The two jitter runs take most of it.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pushing_bias_600_mhz_per_v | 15.1 | 27.7 | 10.0 |
+| pushing_ring_v2i_600_mhz_per_v | 47.8 | 69.7 | 48.9 |
+| pushing_buffers_600_mhz_per_v | -3.7 | -2.8 | -5.3 |
+| pushing_600_mhz_per_v (all together) | 59.1 | 94.7 | 53.5 |
+| pushing_bias_900_mhz_per_v | 23.3 | 41.7 | 15.0 |
+| pushing_ring_v2i_900_mhz_per_v | 60.4 | 122.3 | 61.5 |
+| pushing_buffers_900_mhz_per_v | -2.6 | -1.1 | -4.6 |
+| pushing_900_mhz_per_v (all together) | 81.2 | 162.7 | 72.4 |
+| tie_on_run_600_ps | 14.97 | 15.57 | 18.57 |
+| tie_on_run_900_ps | 15.42 | 28.85 | 16.41 |
+| tie_off_run_600_ps | 7.71 | 5.22 | 14.87 |
+| tie_off_run_900_ps | 4.89 | 16.11 | 9.80 |
+| dj_pp_ps | 13.41 | 22.19 | 12.69 |
+| cpu_s | 695.7 | 660.0 | 723.8 |
+| wall_s | 717.1 | 683.3 | 728.6 |
+
+All figures come from `signoff sim signoff/habsp.toml supply --corner C` on commit 0e06bc8. The three groups add up to the total within 0.4 MHz/V at every point. The buffers' static pushing is small and negative, and it only covers their load on the ring. The change of their delay with their own supply adds to the jitter without moving the ring's frequency, and this bench does not split the jitter by group.
+
+The subtraction was checked against a settled window. A scratch copy of the bench's deck at tt and ss (same search, only the total pushing, commit 0e06bc8) moved both jitter runs to 215 to 315 ns, where the ripple-off run alone reads 1.1 to 1.6 ps. The subtracted figures there agree with the bench's to within 0.07 ps:
+
+| dj (ps) | bench, 15 to 115 ns | scratch, 215 to 315 ns | ripple-on run alone, 215 to 315 ns |
+|---|---|---|---|
+| tt, 600 MHz | 11.75 | 11.78 | 12.15 |
+| tt, 900 MHz | 13.41 | 13.38 | 13.86 |
+| ss, 600 MHz | 13.33 | 13.26 | 13.58 |
+| ss, 900 MHz | 22.19 | 22.15 | 22.48 |
 
 ## The tuning bench
 
@@ -138,9 +176,11 @@ benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8
 3. The pump unit current went from 3.6 to 4.3 uA, which raises the loop's bandwidth at ss from 1.09-1.26 to 1.20-1.44 MHz and suppresses more of the oscillator's noise. A scratch copy of the parameter file with 1.25 times the pump current put the estimate at 10.84 ps, but a scratch pump deck at ss (M = 9) showed the DN current 5.0 % down at VCTRL = 0.30 V at 1.25 times, the edge of the control window's 5 %, so the step is 1.2 times, where the same deck reads 4.8 % at ss and under 4 % at tt and ff. The loop bench's model bench then read 11.3 ps at ss (ring 9.1, V-to-I and bias 6.5, pumps 1.5 ps), with the bandwidth at ff up to 1.84-2.11 MHz against the 2.4 MHz limit.
 The bias now draws about 0.1 mW more.
 
+**The supply bench read the ring's start-up drift as jitter.** The old bench took the TIE of one ripple-on run over 15 to 115 ns. Every run starts from the balanced operating point, and after the ring starts its frequency keeps drifting for some hundred nanoseconds, as the start-up from VCO_EN does since the decoupling went in (see Open points; the node that sets this time has not been probed). The endpoint line takes out the mean period but not the curvature of the drift. With the ripple off the old window reads 4.9 to 16.1 ps (`tie_off_run`), and a window from 215 ns reads 1.1 to 1.6 ps. Waiting out the drift would cost several hundred nanoseconds at 200 steps a period in every jitter run, so the bench now runs the ripple off and on from the same start and subtracts the edges one by one. At ss and 900 MHz the figure went from 28.85 to 22.19 ps. Run: supply bench, tt, ss and ff, on commit 0e06bc8.
+
 ## Open points
 
-The supply jitter row is not met at ss. In run ci4 the supply bench read 15.4, 28.8 and 18.6 ps at tt, ss and ff (ci3, before the bias filter: 17.8, 31.1 and 24.8 ps); at ss the 900 MHz point pushes 163 MHz/V, and the specification's 25 ps is missed there. At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. Before the bias filter the row was missed at ff too: there the static pushing is low (about 55 to 70 MHz/V), but the 20 MHz ripple reached the tail through a path that the decoupling above did not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
+The supply jitter row is met at every corner with the corrected bench (13.41, 22.19 and 12.69 ps at tt, ss and ff on commit 0e06bc8), but at ss only by 2.8 ps. There the 900 MHz point pushes 163 MHz/V against the plan's 100, of which the ring with v2i gives 122 and bias 42. At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. Before the bias filter the old bench also read more than the limit at ff, where the static pushing is low (about 55 to 70 MHz/V) and the 20 MHz ripple reached the tail through a path that the decoupling above did not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Those figures were read with the old window and include its drift. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
 
 The headroom check at ss, 1.14 V, 125 C, band 15 at VCTRL = 0.8 V fails. Every tail device sits below the model's saturation voltage (vdss), as the table below shows (scratch headroom deck). The band mains were sized at tt for gm/ID = 16.5, and the same current needs 69 um instead of 24 um to keep that gm/ID at ss.
 
