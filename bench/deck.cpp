@@ -196,26 +196,27 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
 {
     const double period = 20e-9;
     const double vco_period = period / (2.0 * m);
+    const double ref_edge = 10e-9;
+    const double share_edge = 20e-9;
     const int cycles = 3;
-    const double from = 2.25 * period;
     std::ostringstream deck;
     deck << "Habsp static offset of the PFD and pumps\n";
     includes(deck, files, false);
 
-    deck << "\n* supplies and references\n";
+    deck << "\n* supply and bias as in the top level, the unit currents read in series\n";
     deck << "vdd vdd 0 {vdd}\n";
-    deck << "iirm vdd iref_m 3.6u\n";
-    deck << "iirx vdd iref_x 3.6u\n";
-    // The precharge level is VCTRL's, so sharing with the integral halves carries no charge.
-    deck << "vmids vmids 0 " << number(vctrl) << "\n";
-    deck << "rmid vmids vmid 5k\n";
+    deck << "vbias bias_en 0 {vdd}\n";
+    deck << "xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias\n";
+    deck << "vsirm iref_m irm 0\n";
+    deck << "vsirx iref_x irx 0\n";
+    deck << "xmirv iref_v iref_v 0 0 sg13_lv_nmos w=8u l=1u ng=1\n";
     deck << "vhold vctrl 0 " << number(vctrl) << "\n";
 
     // REF and DIV come from one buffer, so mismatch in the bench cannot skew them.
     deck << "\n* REF and DIV aligned, SHARE as the divider makes it\n";
-    deck << "vclk clk_src 0 pulse(0 {vdd} 10n 50p 50p " << number(0.5 * period - 50e-12) << " "
-         << number(period) << ")\n";
-    deck << "vsh share_src 0 pulse(0 {vdd} 20n 50p 50p "
+    deck << "vclk clk_src 0 pulse(0 {vdd} " << number(ref_edge) << " 50p 50p "
+         << number(0.5 * period - 50e-12) << " " << number(period) << ")\n";
+    deck << "vsh share_src 0 pulse(0 {vdd} " << number(share_edge) << " 50p 50p "
          << number((m - 2) * vco_period - 50e-12) << " " << number(period) << ")\n";
     deck << "rclk clk_src clk_in 200\n";
     deck << "rsh share_src share_in 200\n";
@@ -231,20 +232,40 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
 
     deck << "\n* blocks with the loads of the top level\n";
     deck << "xpfd clk clk en up upb dn dnb vdd 0 pfd\n";
-    deck << "xpf up upb dn dnb m0 m1 m2 m3 en gear pre share iref_m iref_x vmid vctrl vdd 0 "
+    deck << "xpf up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 "
             "pump_filter\n";
     deck << "cup up 0 8f\ncupb upb 0 8f\ncdn dn 0 8f\ncdnb dnb 0 8f\n";
     deck << "cclk clk 0 10f\ncshare share 0 10f\n";
     deck << "cupd up 0 10f\ncdnd dn 0 10f\n";
+    deck << "cirefm iref_m 0 6f\ncirefx iref_x 0 6f\ncirefv iref_v 0 6f\n";
+    deck << "cvbb vbb 0 8f\ncvmid vmid 0 8f\n";
 
+    // Each window runs from 0.5 ns before the pump pulse to 0.5 ns before SHARE rises.
+    // The sharing switches are open there, so the integral halves and their drain after
+    // the precharge stay outside, and the first enabled cycle is already settled.
+    const double first = ref_edge + period - 0.5e-9;
+    const double width = share_edge - ref_edge;
+    const double stop = first + (cycles - 1) * period + width;
     deck << "\n.control\n";
     deck << "set num_threads=1\n";
-    deck << "tran " << number(max_step) << " " << number(from + cycles * period + 1e-9) << " 0 "
+    deck << "save i(vhold) i(vsirm) i(vsirx)\n";
+    deck << "tran " << number(max_step) << " " << number(stop + 0.5e-9) << " 0 "
          << number(max_step) << "\n";
-    deck << "meas tran charge integ i(vhold) from=" << number(from)
-         << " to=" << number(from + cycles * period) << "\n";
+    deck << "let charge = 0\n";
+    for (int k = 0; k < cycles; ++k) {
+        const double from = first + k * period;
+        deck << "meas tran window" << k << " integ i(vhold) from=" << number(from)
+             << " to=" << number(from + width) << "\n";
+        deck << "let charge = charge + window" << k << "\n";
+    }
+    deck << "meas tran irm_avg avg i(vsirm) from=" << number(first) << " to=" << number(stop)
+         << "\n";
+    deck << "meas tran irx_avg avg i(vsirx) from=" << number(first) << " to=" << number(stop)
+         << "\n";
     deck << "let charge_per_cycle = charge / " << cycles << "\n";
+    deck << "let unit_current = (irm_avg + irx_avg) / 2\n";
     deck << "print charge_per_cycle\n";
+    deck << "print unit_current\n";
     deck << "rusage all\n";
     deck << "quit\n";
     deck << ".endc\n";

@@ -103,8 +103,10 @@ std::string loop_deck(const DeckFiles& files, const Schedule& schedule, const Lo
 // the nominal ones
 std::string mismatch_header(const std::string& header, int seed);
 
-// PFD and pump_filter with REF and DIV aligned and VCTRL held by a source. The log
-// holds the net charge per cycle into VCTRL as "charge_per_cycle = value".
+// PFD and pump_filter with REF and DIV aligned, VCTRL held by a source and the pumps fed
+// by the bias block. The log holds the net charge per cycle into VCTRL in the sampling
+// window as "charge_per_cycle = value" and the bias block's unit current as
+// "unit_current = value".
 std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_step);
 
 // Logic outputs in the order of the wrapper's output vector

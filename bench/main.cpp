@@ -43,9 +43,8 @@ const std::vector<std::string> filter_net_names = {"xpll.vctrl", "xpll.xpump.cpb
 const std::string gear_flop = "xpll.xpump.xfilt.xfgr";
 const std::string precharge_flop = "xpll.xpump.xfilt.xfpr";
 
-// Filter halves and pump current as designed at tt, for the gear step and the static
-// phase. The pump current is higher at ss, so dividing a charge by this one overstates
-// the phase there.
+// Filter halves and pump current as designed at tt, for the gear step. The static phase
+// takes the unit current that the offset decks measure at the corner.
 const double cp_half = 0.25e-12;
 const double ci_half = 13e-12;
 const double unit_pump_current = 4.3e-6;
@@ -893,8 +892,11 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     std::vector<double> samples;
     for (size_t i = 3; i < runs.size(); ++i)
         samples.push_back(offset_charge(runs[i]));
+    const double unit_current =
+        named_value(read_text(runs[2].log_path), "unit_current", runs[2].log_path);
+    figure("offset_unit_current_ua", fixed(unit_current * 1e6, 3));
     const PhaseSpread spread = static_phase_spread(figures.loop_phase_ps, nominal, samples,
-                                                   unit_pump_current * schedule.m);
+                                                   unit_current * schedule.m);
     figure("sample_offset_min_ps", fixed(spread.offset_min_ps, 1));
     figure("sample_offset_max_ps", fixed(spread.offset_max_ps, 1));
     figure("static_phase_ps", fixed(spread.worst_ps, 1));

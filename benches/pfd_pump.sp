@@ -1,17 +1,22 @@
 * Habsp pfd_pump: static phase error from PFD and pump mismatch
 
-.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerMOSlv.lib mos_tt
 
-* supplies and references
+* supply and bias, as in the top level
 vdd vdd 0 {vdd}
-iirm vdd irm 3.6u
-iirx vdd irx 3.6u
-vmids vmids 0 0.55
-rmid vmids vmid 5k
+vbiasen bias_en 0 {vdd}
+xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias
+
+* unit currents, read in series with the pump inputs
+vsirm iref_m irm 0
+vsirx iref_x irx 0
+
+* IREF_V into a diode as the V-to-I's input, VBB onto the bias block's own diode
+xmirv iref_v iref_v 0 0 sg13_lv_nmos w=8u l=1u ng=1
 
 * VCTRL held at mid-window, so the charge of each cycle lands in vhold
 * vhold reaches VCTRL through 100 Ohm, so the ideal source does not sit straight on the switched filter node. This moves
-* VCTRL by about 3 mV during a pump pulse, and over a whole cycle the net charge still ends in vhold.
+* VCTRL by about 3 mV during a pump pulse, and Cp hands that charge back to vhold well inside the window.
 vhold vhold 0 0.55
 rhold vhold vctrl 100
 
@@ -55,6 +60,11 @@ cup up 0 8f
 cupb upb 0 8f
 cdn dn 0 8f
 cdnb dnb 0 8f
+cirefm iref_m 0 6f
+cirefx iref_x 0 6f
+cirefv iref_v 0 6f
+cvbb vbb 0 8f
+cvmid vmid 0 8f
 
 * V-to-I input on VCTRL, with its source resistor and diode load
 xin din vctrl xs 0 sg13_lv_nmos w=10u l=0.26u ng=2
@@ -64,15 +74,33 @@ cvctrl vctrl 0 5f
 cdin din 0 4f
 cxs xs 0 3f
 
+* starting values for the bias core, whose start-up circuit also leaves the state with no current
+.nodeset v(xbias.vn)=0.33 v(xbias.vp)={vdd-0.45} v(xbias.vnc)=0.5 v(xbias.vpc)={vdd-0.65}
+
 .control
 set num_threads=1
-tran 20p 110n
-meas tran qnet integ i(vhold) from=45n to=105n
-let qcycle = qnet/3
-echo "charge per cycle into VCTRL, C: $&qcycle"
-* nominal Icp at M = 9
-let icp = 32.4e-6
-let phase = abs(qcycle/icp)*1e12
-echo "static_phase_ps = $&phase"
+save i(vhold) i(vsirm) i(vsirx)
+tran 10p 80n 0 10p
+
+* Sampling windows of the first three enabled cycles, from 0.5 ns before the REF edge to 0.5 ns before SHARE
+* rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside.
+meas tran q1 integ i(vhold) from=29.5n to=39.5n
+meas tran q2 integ i(vhold) from=49.5n to=59.5n
+meas tran q3 integ i(vhold) from=69.5n to=79.5n
+meas tran irm_avg avg i(vsirm) from=29.5n to=79.5n
+meas tran irx_avg avg i(vsirx) from=29.5n to=79.5n
+let charge_fc = (q1 + q2 + q3)/3*1e15
+let unit_current_ua = (irm_avg + irx_avg)/2*1e6
+let signed_phase_ps = charge_fc/(9*unit_current_ua)*1e3
+let static_phase_ps = abs(signed_phase_ps)
+let q1_fc = q1*1e15
+let q2_fc = q2*1e15
+let q3_fc = q3*1e15
+echo "window charge by cycle, fC: $&q1_fc $&q2_fc $&q3_fc"
+echo "charge_fc = $&charge_fc"
+echo "unit_current_ua = $&unit_current_ua"
+echo "signed_phase_ps = $&signed_phase_ps"
+echo "static_phase_ps = $&static_phase_ps"
+rusage time totalcputime
 .endc
 .end

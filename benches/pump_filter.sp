@@ -1,16 +1,24 @@
 * Habsp pump_filter: static phase from equal, aligned UP and DN pulses
 
-.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerMOSlv.lib mos_tt
+
+* The bias block is not a cell of this configuration, so its schematic comes in here.
+.include $ROOT/spice/bias.spice
 
 * UP and DN width at VDD/2, the PFD's reset width at tt (pfd bench: 280 ps at ff, 373 ps at ss)
 .param width = 340p
 
-* supplies and references
+* supply and bias, as in the top level
 vdd vdd 0 {vdd}
-iirm vdd irm 4.3u
-iirx vdd irx 4.3u
-vmids vmids 0 0.55
-rmid vmids vmid 5k
+vbiasen bias_en 0 {vdd}
+xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias
+
+* unit currents, read in series with the pump inputs
+vsirm iref_m irm 0
+vsirx iref_x irx 0
+
+* IREF_V into a diode as the V-to-I's input, VBB onto the bias block's own diode
+xmirv iref_v iref_v 0 0 sg13_lv_nmos w=8u l=1u ng=1
 
 * VCTRL held at mid-window, so the net charge of each cycle lands in vhold
 vhold vhold 0 0.55
@@ -64,6 +72,11 @@ cup up 0 8f
 cupb upb 0 8f
 cdn dn 0 8f
 cdnb dnb 0 8f
+cirefm iref_m 0 6f
+cirefx iref_x 0 6f
+cirefv iref_v 0 6f
+cvbb vbb 0 8f
+cvmid vmid 0 8f
 
 * V-to-I input on VCTRL, with its source resistor and diode load
 xin din vctrl xs 0 sg13_lv_nmos w=10u l=0.26u ng=2
@@ -73,34 +86,45 @@ cvctrl vctrl 0 5f
 cdin din 0 4f
 cxs xs 0 3f
 
+* starting values for the bias core, whose start-up circuit also leaves the state with no current
+.nodeset v(xbias.vn)=0.33 v(xbias.vp)={vdd-0.45} v(xbias.vnc)=0.5 v(xbias.vpc)={vdd-0.65}
+
 .control
 set num_threads=1
-save i(vhold) v(up) v(dn) v(vdd)
+save i(vhold) i(vsirm) i(vsirx) v(up) v(dn) v(vdd)
 
-* The precharge switches leave Ci about 0.15 mV off when PRE is released, and Ci then drains into vhold through the
-* sharing switches with a time constant of 10 cycles at tt and 20 at ss, so the first 30 cycles are left out.
-* The step is held to 10 ps because 20 ps put up to 0.13 fC a cycle of error into the charge, against 0.02 fC at
-* 10 ps (two tt samples, each against a 5 ps run).
-tran 10p 1015n 0 10p
+* The step is held to 10 ps, because 20 ps put up to 0.13 fC a cycle of error into the charge of whole cycles.
+tran 10p 80n 0 10p
 
-* cycles 30 to 49, edges placed mid-way between the pulse and the SHARE edge
-meas tran qnet integ i(vhold) from=615n to=1015n
-let qcycle = qnet/20
-let signed_ps = qcycle/(9*4.3e-6)*1e12
-let static_phase_ps = abs(signed_ps)
+* Sampling windows of the first three enabled cycles, from 0.5 ns before the UP and DN edges to 0.5 ns before SHARE
+* rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside.
+meas tran q1 integ i(vhold) from=29.5n to=39.5n
+meas tran q2 integ i(vhold) from=49.5n to=59.5n
+meas tran q3 integ i(vhold) from=69.5n to=79.5n
+meas tran irm_avg avg i(vsirm) from=29.5n to=79.5n
+meas tran irx_avg avg i(vsirx) from=29.5n to=79.5n
+let charge_fc = (q1 + q2 + q3)/3*1e15
+let unit_current_ua = (irm_avg + irx_avg)/2*1e6
+let signed_phase_ps = charge_fc/(9*unit_current_ua)*1e3
+let static_phase_ps = abs(signed_phase_ps)
+let q1_fc = q1*1e15
+let q2_fc = q2*1e15
+let q3_fc = q3*1e15
 
 meas tran vsup avg v(vdd) from=1n to=2n
 let half = vsup/2
-meas tran upr when v(up)=half rise=40
-meas tran upf when v(up)=half fall=40
-meas tran dnr when v(dn)=half rise=40
-meas tran dnf when v(dn)=half fall=40
+meas tran upr when v(up)=half rise=3
+meas tran upf when v(up)=half fall=3
+meas tran dnr when v(dn)=half rise=3
+meas tran dnf when v(dn)=half fall=3
 let wup_ps = (upf - upr)*1e12
 let wdn_ps = (dnf - dnr)*1e12
 echo "UP and DN widths at VDD/2, ps: $&wup_ps $&wdn_ps"
-echo "net charge per cycle into VCTRL, C: $&qcycle"
-echo "signed phase at 38.7 uA, ps: $&signed_ps"
+echo "window charge by cycle, fC: $&q1_fc $&q2_fc $&q3_fc"
+echo "charge_fc = $&charge_fc"
+echo "unit_current_ua = $&unit_current_ua"
+echo "signed_phase_ps = $&signed_phase_ps"
 echo "static_phase_ps = $&static_phase_ps"
-rusage time tranpoints
+rusage time totalcputime
 .endc
 .end

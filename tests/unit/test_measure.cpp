@@ -10,6 +10,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -285,6 +286,50 @@ void test_named_value()
     throws([] { named_value("a = 1x\n", "a", "log"); }, "garbled value refused");
     throws([] { named_value("a =\n", "a", "log"); }, "empty value refused");
     throws([] { named_value("a = 1\na = 2\n", "a", "log"); }, "name given twice refused");
+}
+
+// Window bounds of one offset deck line, or false when the line is not a window
+bool offset_window(const std::string& line, double& from, double& to)
+{
+    if (line.rfind("meas tran window", 0) != 0)
+        return false;
+    const size_t f = line.find("from=");
+    const size_t t = line.find(" to=");
+    if (f == std::string::npos || t == std::string::npos)
+        throw std::runtime_error("window without bounds: " + line);
+    from = std::stod(line.substr(f + 5, t - f - 5));
+    to = std::stod(line.substr(t + 4));
+    return true;
+}
+
+void test_offset_deck()
+{
+    const DeckFiles files = {"header.spice", "netlist.spice", "", "top.spice"};
+    const std::string deck = offset_deck(files, 9, 0.55, 20e-12);
+
+    // windows from 0.5 ns before each REF edge to 0.5 ns before SHARE rises, from the
+    // first enabled cycle on; at M = 9 SHARE is low from 27.78 ns to 40 ns
+    std::istringstream lines(deck);
+    std::string line;
+    std::vector<std::pair<double, double>> windows;
+    while (std::getline(lines, line)) {
+        double from = 0;
+        double to = 0;
+        if (offset_window(line, from, to))
+            windows.emplace_back(from, to);
+    }
+    check(windows.size() == 3, "three windows");
+    for (size_t k = 0; k < windows.size() && k < 3; ++k) {
+        near(windows[k].first, 29.5e-9 + 20e-9 * k, 1e-15, "window opens 0.5 ns before REF");
+        near(windows[k].second, 39.5e-9 + 20e-9 * k, 1e-15, "window closes 0.5 ns before SHARE");
+    }
+    check(deck.find("xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias") != std::string::npos,
+          "pumps fed from the bias block");
+    check(deck.find("irm irx vmid vctrl") != std::string::npos, "pump inputs behind the meters");
+    check(deck.find("let charge_per_cycle = charge / 3") != std::string::npos, "mean of three windows");
+    check(deck.find("print unit_current") != std::string::npos, "unit current printed");
+    check(deck.find(" 3.6u") == std::string::npos && deck.find(" 4.3u") == std::string::npos,
+          "no fixed pump reference");
 }
 
 void test_mismatch_header()
@@ -679,7 +724,7 @@ int main(int argc, char** argv)
     const std::vector<std::function<void()>> tests = {
         test_edges,         test_phase,          test_settled,      test_mean_phase,
         test_join,          test_static_phase_spread, test_step_response_gap,
-        test_named_value,   test_mismatch_header, test_power,
+        test_named_value,   test_mismatch_header, test_offset_deck, test_power,
         test_frequency,     test_wrdata,         test_log,          test_netlist,
         test_schedule,      test_loop_figures,   test_check_figures, test_clock_counts,
         test_corrections};
