@@ -198,7 +198,7 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
     const double vco_period = period / (2.0 * m);
     const double ref_edge = 10e-9;
     const double share_edge = 20e-9;
-    const int cycles = 3;
+    const int cycles = 2;
     std::ostringstream deck;
     deck << "Habsp static offset of the PFD and pumps\n";
     includes(deck, files, false);
@@ -242,8 +242,9 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
 
     // Each window runs from 0.5 ns before the pump pulse to 0.5 ns before SHARE rises.
     // The sharing switches are open there, so the integral halves and their drain after
-    // the precharge stay outside, and the first enabled cycle is already settled.
-    const double first = ref_edge + period - 0.5e-9;
+    // the precharge stay outside. The first enabled cycle is left out, because its pulse
+    // carried up to 0.17 fC more sink charge at ss than every later one (pfd_pump).
+    const double first = ref_edge + 2 * period - 0.5e-9;
     const double width = share_edge - ref_edge;
     const double stop = first + (cycles - 1) * period + width;
     deck << "\n.control\n";

@@ -82,21 +82,20 @@ set num_threads=1
 save i(vhold) i(vsirm) i(vsirx)
 tran 10p 80n 0 10p
 
-* Sampling windows of the first three enabled cycles, from 0.5 ns before the REF edge to 0.5 ns before SHARE
-* rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside.
-meas tran q1 integ i(vhold) from=29.5n to=39.5n
+* Sampling windows of the second and third enabled cycles, from 0.5 ns before the REF edge to 0.5 ns before SHARE
+* rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside. The first pulse
+* after EN carries up to 0.17 fC more sink charge at ss than every later one, so its cycle is left out.
 meas tran q2 integ i(vhold) from=49.5n to=59.5n
 meas tran q3 integ i(vhold) from=69.5n to=79.5n
-meas tran irm_avg avg i(vsirm) from=29.5n to=79.5n
-meas tran irx_avg avg i(vsirx) from=29.5n to=79.5n
-let charge_fc = (q1 + q2 + q3)/3*1e15
+meas tran irm_avg avg i(vsirm) from=49.5n to=79.5n
+meas tran irx_avg avg i(vsirx) from=49.5n to=79.5n
+let charge_fc = (q2 + q3)/2*1e15
 let unit_current_ua = (irm_avg + irx_avg)/2*1e6
 let signed_phase_ps = charge_fc/(9*unit_current_ua)*1e3
 let static_phase_ps = abs(signed_phase_ps)
-let q1_fc = q1*1e15
 let q2_fc = q2*1e15
 let q3_fc = q3*1e15
-echo "window charge by cycle, fC: $&q1_fc $&q2_fc $&q3_fc"
+echo "window charge of cycles 2 and 3, fC: $&q2_fc $&q3_fc"
 echo "charge_fc = $&charge_fc"
 echo "unit_current_ua = $&unit_current_ua"
 echo "signed_phase_ps = $&signed_phase_ps"

@@ -96,18 +96,17 @@ save i(vhold) i(vsirm) i(vsirx) v(up) v(dn) v(vdd)
 * The step is held to 10 ps, because 20 ps put up to 0.13 fC a cycle of error into the charge of whole cycles.
 tran 10p 80n 0 10p
 
-* Sampling windows of the first three enabled cycles, from 0.5 ns before the UP and DN edges to 0.5 ns before SHARE
-* rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside.
-meas tran q1 integ i(vhold) from=29.5n to=39.5n
+* Sampling windows of the second and third enabled cycles, from 0.5 ns before the UP and DN edges to 0.5 ns before SHARE
+* rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside. The first enabled
+* cycle is left out, because in pfd_pump its pulse carried up to 0.17 fC more sink charge at ss than every later one.
 meas tran q2 integ i(vhold) from=49.5n to=59.5n
 meas tran q3 integ i(vhold) from=69.5n to=79.5n
-meas tran irm_avg avg i(vsirm) from=29.5n to=79.5n
-meas tran irx_avg avg i(vsirx) from=29.5n to=79.5n
-let charge_fc = (q1 + q2 + q3)/3*1e15
+meas tran irm_avg avg i(vsirm) from=49.5n to=79.5n
+meas tran irx_avg avg i(vsirx) from=49.5n to=79.5n
+let charge_fc = (q2 + q3)/2*1e15
 let unit_current_ua = (irm_avg + irx_avg)/2*1e6
 let signed_phase_ps = charge_fc/(9*unit_current_ua)*1e3
 let static_phase_ps = abs(signed_phase_ps)
-let q1_fc = q1*1e15
 let q2_fc = q2*1e15
 let q3_fc = q3*1e15
 
@@ -120,7 +119,7 @@ meas tran dnf when v(dn)=half fall=3
 let wup_ps = (upf - upr)*1e12
 let wdn_ps = (dnf - dnr)*1e12
 echo "UP and DN widths at VDD/2, ps: $&wup_ps $&wdn_ps"
-echo "window charge by cycle, fC: $&q1_fc $&q2_fc $&q3_fc"
+echo "window charge of cycles 2 and 3, fC: $&q2_fc $&q3_fc"
 echo "charge_fc = $&charge_fc"
 echo "unit_current_ua = $&unit_current_ua"
 echo "signed_phase_ps = $&signed_phase_ps"
