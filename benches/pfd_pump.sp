@@ -80,6 +80,9 @@ cxs xs 0 3f
 .control
 set num_threads=1
 save i(vhold) i(vsirm) i(vsirx)
+
+* The step is held to 10 ps. Against 5 ps, the windows at tt read 0.015 fC more sink charge at 10 ps and 0.064 fC
+* more at 20 ps.
 tran 10p 80n 0 10p
 
 * Sampling windows of the second and third enabled cycles, from 0.5 ns before the REF edge to 0.5 ns before SHARE

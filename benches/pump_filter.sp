@@ -93,7 +93,8 @@ cxs xs 0 3f
 set num_threads=1
 save i(vhold) i(vsirm) i(vsirx) v(up) v(dn) v(vdd)
 
-* The step is held to 10 ps, because 20 ps put up to 0.13 fC a cycle of error into the charge of whole cycles.
+* The step is held to 10 ps. Against 5 ps, the pfd_pump windows at tt read 0.015 fC more sink charge at 10 ps and
+* 0.064 fC more at 20 ps.
 tran 10p 80n 0 10p
 
 * Sampling windows of the second and third enabled cycles, from 0.5 ns before the UP and DN edges to 0.5 ns before SHARE

@@ -98,7 +98,7 @@ pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the k
 |---|---|---|---|
 | tuning | deck `benches/tuning.sp` | bias, V-to-I, ring, both buffers and the divider | every band at both window edges, division at M = 6 to 9 |
 | pfd | deck `benches/pfd.sp` | PFD loaded by pump_filter and the divider inputs | reset delay td and skews |
-| pfd_pump | deck `benches/pfd_pump.sp` | PFD and pump_filter with 20 mismatch samples | net charge per cycle as static phase |
+| pfd_pump | deck `benches/pfd_pump.sp` | PFD, pump_filter and bias with 20 mismatch samples | net charge per cycle in the sampling window, as static phase at the measured unit current |
 | divider | deck `benches/divider.sp` | divider at the top and bottom of its clock range | divide errors, SHARE guard, first DIV rise after release |
 | spur | deck `benches/spur.sp` | PFD, pumps and filter in lock, with the ring's measured gain | reference spur |
 | supply | deck `benches/supply.sp` | the oscillator chain with 10 mV pp at 20 MHz on its supply | deterministic jitter and pushing at 600 and 900 MHz |

@@ -98,7 +98,7 @@ The residual of the fast gear at the return is printed beside it and not judged,
 
 ### Static phase with pump mismatch
 
-`static_phase_ps` is the worst over 20 mismatch samples of |loop phase + (sample offset - nominal offset)|, with the signs kept. The loop phase already holds the nominal PFD skew, pump mismatch, switch injection and leakage, so only the sample's difference to the nominal deck is added. Each offset deck drives both PFD inputs from one kit buffer, holds VCTRL at the preset value with a source, precharges the filter to that value, and runs the normal gear at M with SHARE timed as the divider makes it. The net charge into VCTRL over three cycles, per cycle and divided by the pump current at tt (4.3 uA x M; more at ss, so the phase there is overstated), is the phase at which the loop would settle. Excess charge into VCTRL settles the loop with DIV leading, so the offset has the opposite sign to the charge. The samples use the kit's `mos_*_mismatch`, `res_*_mismatch` and `cap_*_mismatch` sections in place of the corner's, with `.option seed=1` to `seed=20`. The nominal deck uses the corner header as signoff gives it.
+`static_phase_ps` is the worst over 20 mismatch samples of |loop phase + (sample offset - nominal offset)|, with the signs kept. The loop phase already holds the nominal PFD skew, pump mismatch, switch injection and leakage, so only the sample's difference to the nominal deck is added. Each offset deck drives both PFD inputs from one kit buffer, holds VCTRL at the preset value with a source, feeds the pumps and VMID from the bias block, and runs the normal gear at M with SHARE timed as the divider makes it. It integrates the net charge into VCTRL in the sampling window, from 0.5 ns before the pump pulse to 0.5 ns before SHARE rises, where the sharing switches keep the integral halves out, over the second and third enabled cycles, and prints it per cycle as `charge_per_cycle`. It also prints `unit_current`, the mean of the currents into IREF_M and IREF_X. The bench divides each charge by M times the nominal deck's unit current (`offset_unit_current_ua`), which gives the phase at which the loop would settle. Excess charge into VCTRL settles the loop with DIV leading, so the offset has the opposite sign to the charge. The samples use the kit's `mos_*_mismatch`, `res_*_mismatch` and `cap_*_mismatch` sections in place of the corner's, with `.option seed=1` to `seed=20`. The nominal deck uses the corner header as signoff gives it.
 
 `sample_offset_min_ps` and `sample_offset_max_ps` give the spread of the sample offsets.
 
@@ -108,7 +108,7 @@ A DIV period that is not 2M CK periods counts in `check_divide_errors`. A cycle 
 
 ## Output
 
-Figures are printed as `name = value` on standard output, and progress goes to standard error. Besides the figures above the bench prints `loop_band`, `loop_vctrl_v`, `loop_f_preset_mhz` and `loop_kvco_mhz_per_v` (the preset and the local oscillator gain), `loop_devices` (transistors and kit devices in `habsp`), and `loop_cycles`, `loop_time_points`, `loop_cpu_s`, `loop_cpu_s_per_us` and the same for `check_`, and `offset_cpu_s` for the 21 offset decks together.
+Figures are printed as `name = value` on standard output, and progress goes to standard error. Besides the figures above the bench prints `loop_band`, `loop_vctrl_v`, `loop_f_preset_mhz` and `loop_kvco_mhz_per_v` (the preset and the local oscillator gain), `loop_devices` (transistors and kit devices in `habsp`), and `loop_cycles`, `loop_time_points`, `loop_cpu_s`, `loop_cpu_s_per_us` and the same for `check_`, and `offset_cpu_s` for the 21 offset decks together, and `offset_unit_current_ua`.
 
 The first line names the blocks that were behavioural, so every figure carries its source. `loop_phase.csv` in the work folder holds cycle, REF time, phase error, VCTRL, GEAR, LOCK and the settled flag of every compared cycle of the settling run, and `check_phase.csv` the cycles of the check run with their CK counts.
 

@@ -80,3 +80,16 @@ With the tuning table fixed, model_error_pct read 24.8 % at tt, 80.2 % at ss and
 ## First compared cycle of the check run outside LOCKWIN
 
 With LOCK held, the check run still started at +1406 ps at tt and +1135 ps at ss, more than one VCO period (1.11 ns), where the issue asks for the first compared cycle inside LOCKWIN. The divider counts 2M CK edges from its release on REF edge 0, and the release falls anywhere within a CK period, so the first phase lies anywhere from the divider's delay to one VCO period after it. The bench now runs a probe of the same deck to 4 ns after REF edge 1 and delays the check run's REF edges from edge 1 on by the phase the probe reads (see the loop bench's description).
+
+## Offset decks at a fixed pump current
+
+The offset decks integrated three whole cycles from 45 ns on, with the pumps fed from ideal 3.6 uA sources, and the bench turned their charge into phase at the fixed 4.3 uA unit. The bias block gives 4.25 uA at tt and 5.31 uA at ss, so the phase at ss came out a quarter too large, and the whole cycles also held the sharing edges. Each offset deck now feeds the pumps and VMID from the bias block, with a 0 V source in series with IREF_M and IREF_X, and integrates the charge into VCTRL in the sampling window of the second and third enabled cycles, from 0.5 ns before the pump pulse to 0.5 ns before SHARE rises. The sharing switches are open there, so the integral halves stay outside. The first enabled cycle is left out for the reason given in the pump and filter notes. The deck prints `unit_current` beside `charge_per_cycle`, and the bench divides the offsets by M times the nominal deck's unit current (`offset_unit_current_ua`).
+
+The nominal decks alone, written by the bench's deck code of commit 638837c with the extracted pump_filter, VCTRL held at 0.55 V and 20 ps steps, and run in plain ngspice, gave these figures. The loop bench itself was not run after the change.
+
+| Nominal offset deck | tt | ss | ff |
+|---|---|---|---|
+| charge_per_cycle (fC) | -1.446 | -0.176 | -0.888 |
+| unit_current (uA) | 4.255 | 5.308 | 3.776 |
+| the charge as phase (ps) | -37.8 | -3.7 | -26.1 |
+| analysis time (s) | 26.9 | 26.8 | 30.6 |

@@ -159,15 +159,54 @@ The figures are the same at M = 6 and 9 and do not depend on UP or DN, so they a
 
 ### Static phase from PFD and pump mismatch (pfd_pump)
 
-benches/pfd_pump.sp holds VCTRL at 0.55 V through 100 Ohm and takes the net charge per cycle over three aligned cycles as a phase at 32.4 uA. signoff runs it with 20 fixed-seed mismatch samples and puts every model library in its mismatch section of the corner. Runs: `signoff sim signoff/habsp.toml pfd_pump --corner C --out build/signoff/pump-pfdpump-C`.
+benches/pfd_pump.sp drives the PFD and the extracted pump_filter with REF and DIV aligned at 50 MHz, M = 9, the normal gear and SHARE with 900 MHz timing. The pumps' references and VMID come from the bias block, as in the top level, and a 0 V source in series with IREF_M and with IREF_X reads the unit current. VCTRL is held at 0.55 V through 100 Ohm, so the net charge of each cycle lands in the holding source.
+
+The bench takes the net charge into VCTRL in the sampling window, from 0.5 ns before the REF edge to 0.5 ns before SHARE rises. The sharing switches are open for the whole window, so Cp is cut off from the integral halves, and the drain of Ci after the precharge, which lasts several cycles, stays outside. The first enabled cycle is left out (see the design failures), and the windows of the second and third cycles are averaged, so a run ends at 80 ns. The phase is that charge over 9 times the unit current measured in the same run, the mean of IREF_M and IREF_X, because both feed one diode in pump_filter. The deck prints static_phase_ps (signed_phase_ps keeps the sign, negative for net sink charge), charge_fc, unit_current_ua, and its CPU and wall seconds as cpu_s and wall_s (ngspice's rusage, read by benches/run_time.py).
+
+Runs: `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump-C`, and the same with `--samples 0` for nominal devices, for C = tt, ss and ff on commit 638837c.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| static_phase_ps over 20 samples, smallest to largest (ps) | 0.43 to 37.0 | 0.67 to 39.3 | 2.67 to 45.8 |
-| net charge per three cycles, range (fC) | -2.16 to 3.60 | -1.19 to 3.82 | -0.58 to 4.45 |
-| samples that stopped | 0 | 0 | 0 |
+| static_phase_ps over 20 samples, smallest to largest (ps) | 20.6 to 60.2 | 0.3 to 39.2 | 12.1 to 41.5 |
+| worst sample | 11 | 4 | 8 |
+| signed_phase_ps with nominal devices (ps) | -38.4 | -4.8 | -26.8 |
+| unit current, nominal devices and over the samples (uA) | 4.255, 4.02 to 4.44 | 5.308, 5.09 to 5.45 | 3.776, 3.52 to 3.99 |
+| cpu_s a sample (s) | 41.3 to 49.4 | 40.8 to 48.7 | 40.1 to 53.5 |
+| 20 samples at -j 2, wall time | 7 min 52 s | 7 min 38 s | 7 min 43 s |
 
-The same deck with nominal devices and 5 ps steps gives 1.2 ps (tt), 8.8 ps (ss) and 13.9 ps (ff). The ss figure is higher than before the enable gating (2.6 ps). It was not trimmed further, because the mismatch samples stay far inside the limit.
+Every sample at tt and ff has net sink charge. At ss, where the nominal offset is smallest, 8 samples have net sink charge and 12 net source charge.
+
+### Static phase of the drawn block (pump_filter bench)
+
+benches/pump_filter.sp serves the row static_phase_error of the drawn block's own configuration. Bench sources give equal, aligned UP and DN pulses of the PFD's reset width at tt (340 ps at VDD/2), through sg13g2_buf_2 for UP and DN and sg13g2_buf_1 for UPB and DNB, so the complements are slower, as in the PFD. M, gear, SHARE, hold, bias, windows and printed figures are those of pfd_pump. The bias block is not a cell of that configuration, so the deck brings in its schematic with `.include $ROOT/spice/bias.spice`, which signoff expands into each run deck.
+
+Runs: `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static_phase_ps over 20 samples, smallest to largest (ps) | 6.6 to 54.8 | 23.2 to 63.7 | 1.5 to 47.8 |
+| worst sample | 20 | 20 | 20 |
+| signed_phase_ps with nominal devices (ps) | -24.2 | -40.4 | -11.3 |
+| unit current, nominal devices (uA) | 4.255 | 5.308 | 3.776 |
+| cpu_s a sample (s) | 35.6 to 41.3 | 36.4 to 47.0 | 35.9 to 49.6 |
+| 20 samples at -j 2, wall time | 6 min 39 s | 7 min 0 s | 7 min 16 s |
+
+The UP and DN widths read 340 ps at every corner, since the pulses come from the bench. With bench pulses in place of the PFD the sign of the nominal offset is the same as in pfd_pump, but its size follows a different corner order, so the PFD's own edges carry part of the pfd_pump figure.
+
+The same block gave 0.3 to 26.8 ps at tt with the earlier bench (`signoff run signoff/pump_filter.toml` on commit 6a0f937). The window of that earlier deck, with its ideal 4.3 uA sources and VMID from 0.55 V through 5 kOhm, reads -0.910 fC a cycle with nominal devices at tt (23.5 ps at 38.7 uA), against -0.928 fC (24.2 ps) with the bias block, so the bench change moves the nominal figure by less than 1 ps. The mismatch samples are not the same draws as before, because the bias block's devices now take their share of the fixed seeds, and its mirror mismatch now splits the current between IREF_M and IREF_X, which sets the NMOS cascode gate. The earlier deck with seed 20, read in the window, gave -1.571 fC (40.6 ps), already above the earlier bench's largest sample, against -2.101 fC (54.8 ps) in the bench. Whether the draws, the split or the earlier bench's whole cycles make the difference was not run down.
+
+### Long runs against the window
+
+Each bench's nominal figure was checked at tt against one long run: the circuit of the bench deck, with nominal devices, run to 1 us at the same 10 ps step in plain ngspice, with the windows of every cycle and the whole cycles after the drain integrated side by side. The decks are those of commit 6a23c98, which differ from the final ones only in their measure lines.
+
+| Run at tt, nominal devices | pfd_pump, fC a cycle | pfd_pump, ps | pump_filter, fC a cycle | pump_filter, ps |
+|---|---|---|---|---|
+| the bench, windows of cycles 2 and 3 (80 ns) | -1.469 | 38.35 | -0.928 | 24.25 |
+| 1 us run, windows of cycles 30 to 49 | -1.458 | 38.06 | -0.919 | 24.00 |
+| 1 us run, whole cycles after the drain (30 to 48 for pfd_pump, 30 to 49 for pump_filter) | -1.468 | 38.33 | -0.929 | 24.26 |
+| bench with the stimulus off (REF and DIV, or UP and DN, held low), windows of cycles 2 and 3 | +0.0035 | 0.09 | +0.0034 | 0.09 |
+
+The unit current read 4.2548 uA in every run. The windows creep by about 0.01 fC (0.2 to 0.3 ps) from cycle 3 to cycle 30 with a time constant of about two cycles, and the whole cycles include the sharing edges, which the windows leave out, so the three figures agree within 0.3 ps. The whole cycles of pump_filter are those of the old bench, 615 to 1015 ns with the edges half way between pulse and SHARE. On the same pfd_pump deck at tt the windows of cycles 2 and 3 read 37.96 ps with 5 ps steps, 38.35 ps with 10 ps and 39.64 ps with 20 ps, so the benches keep 10 ps.
 
 ### Cp_b copy against the V-to-I input
 
@@ -244,6 +283,10 @@ Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), a
 **Drawn wiring added 32 to 41 fF to each Cp half.** With the plates at 11.75 um, the model bench on the extracted block gave Cp_a 0.316 pF at ss against 0.274 pF on the schematic, and with it bandwidth 1.110 to 1.328 MHz, peaking 2.049 dB and a random-jitter estimate of 12.17 ps, over its 12 ps row (`signoff sim signoff/habsp.toml model --corner ss`). Plates of 10.7 um gave back 0.2775 pF, 1.196 to 1.445 MHz, 1.694 dB and 11.29 ps.
 
 **Sharing and joining switches were 9 kOhm at ss.** The loop bench on the extracted block gave model_agreement 20.7 % at ss and 15 % at tt, over and near its 20 % row. In its settling run a 392 ps step in the normal gear moved VCTRL by 60 mV while Cp_b took about 5 ns to follow, and charge went into Ci with a time constant of 2.3 ns, so the ring saw a larger and longer kick than the model, which moves charge at once. The 1 um and 2 um switches, sized for 1 kOhm, were about 9 kOhm mid-window at 1.14 V and 125 C. The sharing and joining switches are now 6 um and 12 um, and the plates 10.5 um. The loop bench then gave model_agreement 11.2 % at ss and 13 % at tt, static phase 53.6 ps at ss and 63 ps at tt, gear_step 4.5 and 2.5 ps (`signoff sim signoff/habsp.toml loop --corner ss`, `--corner tt`). The model bench measured Cp_a at 0.286 pF at ss and 0.267 pF at tt, about 4 % over the schematic's, and the random-jitter estimate at 11.51 ps at ss.
+
+**Static phase benches read the drain of Ci.** pfd_pump integrated whole cycles 2 to 4 after the precharge, while Ci still drained into the held VCTRL through the sharing switches with a time constant of about 2.5 cycles, and fed the pumps from ideal 3.6 uA sources. With nominal devices at tt that deck read 62.5 ps, and its mismatch samples 27.2 to 88.6 ps at tt, 3.9 to 81.2 ps at ss and 11.4 to 61.0 ps at ff (run ci7). The windows of the same deck read -1.472 fC a cycle, 45.4 ps at 32.4 uA, so 17.0 ps of the nominal figure was the drain. Fed from the bias block (4.255 uA at tt), the window charge hardly moves (-1.469 fC), and the phase falls to 38.4 ps because the charge is divided by 38.3 uA and not 32.4 uA. At ss the bias block gives about 5.3 uA, a further quarter. pump_filter.sp waited the drain out with 1015 ns at a 10 ps step, about 9 CPU minutes a sample. Both benches now read the sampling window (see Results) in an 80 ns run.
+
+**First enabled pulse carried more sink charge.** The first window runs averaged the first three enabled cycles. At ss the first window of every pfd_pump sample read 0.12 to 0.22 fC more sink charge than the second, while the second and third agreed within 0.001 fC; at tt and ff the first window differed by 0.02 to 0.03 fC. With VCTRL held at VMID, so that Ci carried no drain at all, the first window at ss (nominal devices) still read 0.16 fC more, and the difference arose in the 1.5 ns after the pulse. The first PFD pulse after EN was 3.9 ps wider on UP and 3.5 ps on DN than the later ones, which accounts for only about 0.02 fC. Which pump node holds the rest was not found. The benches now leave the first enabled cycle out.
 
 ## Not done
 
