@@ -5,6 +5,8 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 SIGNOFF_CONFIG := signoff/habsp.toml
+# Every habsp bench simulates the extracted pump_filter, so each target that runs one needs its GDS.
+GDS := build/layout/pump_filter.gds
 
 # C++ programs: each folder's main.cpp is the program, the other files are its library
 SIZING_LIB := $(filter-out sizing/main.cpp,$(wildcard sizing/*.cpp))
@@ -30,7 +32,7 @@ $(BIN)/test_sizing: tests/unit/test_sizing.cpp $(SIZING_LIB) $(wildcard sizing/*
 
 $(BIN)/test_measure: tests/unit/test_measure.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Ibench -o $@ tests/unit/test_measure.cpp $(BENCH_LIB)
+	$(CXX) $(CXXFLAGS) -pthread -Ibench -o $@ tests/unit/test_measure.cpp $(BENCH_LIB)
 
 unit-tests: $(BIN)/test_sizing $(BIN)/test_measure $(BIN)/test_characterise
 	$(BIN)/test_sizing
@@ -42,15 +44,15 @@ sizing-tables: $(BIN)/habsp_gmid
 	$(BIN)/habsp_gmid build --corner $(CORNER) --out build/sizing/$(CORNER)
 
 # Benches at one corner
-blocks: programs
+blocks: programs $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) tuning --corner $(CORNER) --out build/signoff/blocks-$(CORNER)
 
 tuning: blocks
 
-loop: programs
+loop: programs $(GDS)
 	signoff sim $(SIGNOFF_CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
-signoff: programs gds
+signoff: programs $(GDS)
 	signoff run $(SIGNOFF_CONFIG)
 	signoff run signoff/pump_filter.toml
 
@@ -148,7 +150,7 @@ $(BIN)/habsp_model_bench: bench/programs/model_bench.cpp $(BENCH_LIB) $(wildcard
 
 $(BIN)/test_characterise: tests/unit/test_characterise.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Ibench -o $@ tests/unit/test_characterise.cpp $(BENCH_LIB)
+	$(CXX) $(CXXFLAGS) -pthread -Ibench -o $@ tests/unit/test_characterise.cpp $(BENCH_LIB)
 
 test-characterise: $(BIN)/test_characterise
 	$(BIN)/test_characterise
@@ -177,7 +179,6 @@ logic:
 # layout of pump_filter: gdstk from PyPI into build/, the kit's PCells through KLayout's Python
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_PYTHON := build/python
-GDS := build/layout/pump_filter.gds
 
 .PHONY: gds layout layout-plot hold
 

@@ -795,12 +795,15 @@ std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t 
     for (int m = 6; m <= 9; ++m)
         keys.push_back({"div_first_rise_periods_m" + std::to_string(m), 1});
     keys.push_back({"lockwin_periods", 1});
-    keys.push_back({"noise_offset_hz", offsets});
+    if (offsets > 0)
+        keys.push_back({"noise_offset_hz", offsets});
     for (int m = 6; m <= 9; ++m) {
         const std::string suffix = "_m" + std::to_string(m);
-        keys.push_back({"ring_pn_dbc_hz" + suffix, offsets});
-        keys.push_back({"v2i_pn_dbc_hz" + suffix, offsets});
-        keys.push_back({"pump_noise_a2_hz" + suffix, offsets});
+        if (offsets > 0) {
+            keys.push_back({"ring_pn_dbc_hz" + suffix, offsets});
+            keys.push_back({"v2i_pn_dbc_hz" + suffix, offsets});
+            keys.push_back({"pump_noise_a2_hz" + suffix, offsets});
+        }
         keys.push_back({"vctrl_for_target_v" + suffix, 1});
         keys.push_back({"band_for_target" + suffix, 1});
     }
@@ -819,13 +822,17 @@ std::string format_params(const ParamFile& file)
         if (!seen.insert(entry.key).second)
             throw std::runtime_error("parameter " + entry.key + " given twice");
 
-    auto length_of = [&](const std::string& key) {
+    auto length_of = [&](const std::string& key, bool needed) {
         for (const ParamEntry& entry : file.entries)
             if (entry.key == key)
                 return entry.values.size();
-        throw std::runtime_error("parameter " + key + " missing");
+        if (needed)
+            throw std::runtime_error("parameter " + key + " missing");
+        return size_t(0);
     };
-    const auto keys = required_keys(length_of("vctrl_v"), length_of("noise_offset_hz"));
+    // the noise lists come as a group or not at all, as the loop model reads them
+    const size_t offsets = length_of("noise_offset_hz", false);
+    const auto keys = required_keys(length_of("vctrl_v", true), offsets);
     if (keys.size() != file.entries.size()) {
         for (const ParamEntry& entry : file.entries) {
             bool known = false;
@@ -855,12 +862,14 @@ std::string format_params(const ParamFile& file)
         }
         out << "\n";
     }
-    const std::vector<double>& vctrl = file.get("vctrl_v");
-    const std::vector<double>& offsets = file.get("noise_offset_hz");
-    for (const std::vector<double>* list : {&vctrl, &offsets})
-        for (size_t i = 1; i < list->size(); ++i)
-            if (!((*list)[i] > (*list)[i - 1]))
+    for (const char* key : {"vctrl_v", "noise_offset_hz"}) {
+        if (std::string(key) == "noise_offset_hz" && offsets == 0)
+            continue;
+        const std::vector<double>& list = file.get(key);
+        for (size_t i = 1; i < list.size(); ++i)
+            if (!(list[i] > list[i - 1]))
                 throw std::runtime_error("parameter file: vctrl_v and noise_offset_hz must rise");
+    }
     return out.str();
 }
 

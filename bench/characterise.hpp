@@ -185,7 +185,7 @@ struct ParamFile {
     const std::vector<double>& get(const std::string& key) const;
 };
 
-// Required keys and their list lengths (0 for any length of at least one)
+// Required keys and their list lengths; without noise offsets the noise lists are left out
 std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t offsets);
 
 // Text of the parameter file; throws on a missing, repeated, empty or non-finite key,

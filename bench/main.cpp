@@ -2,13 +2,13 @@
 
 #include "deck.hpp"
 #include "figures.hpp"
+#include "jobs.hpp"
 #include "measure.hpp"
 #include "netlist.hpp"
 #include "ngspice.hpp"
 #include "program.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <cstdlib>
 #include <exception>
@@ -70,6 +70,7 @@ struct Options {
     int samples = 20;
     int jobs = 3;
     std::string model_params;
+    std::string model_bench;
 };
 
 const char* const usage_text =
@@ -98,7 +99,10 @@ const char* const usage_text =
     "  --samples N           mismatch samples of the static phase (default 20)\n"
     "  --jobs N              ngspice runs at once (default 3)\n"
     "  --model-params FILE   run the loop model with this parameter file on the same schedule\n"
-    "                        for model_error_pct and the gear step\n";
+    "                        for model_error_pct and the gear step\n"
+    "  --model-bench PROGRAM measure the blocks with this model bench beside the loop runs, on\n"
+    "                        one of the --jobs, for the parameter file of --model-params (default\n"
+    "                        WORK/model/habsp.params)\n";
 
 std::vector<std::string> split_list(const std::string& text)
 {
@@ -208,6 +212,8 @@ Options parse(int argc, char** argv)
             options.jobs = to_int(value, option);
         } else if (option == "--model-params") {
             options.model_params = value;
+        } else if (option == "--model-bench") {
+            options.model_bench = value;
         } else {
             throw std::runtime_error("unknown option " + option + "\n" + usage_text);
         }
@@ -541,33 +547,6 @@ std::string oscillator_model(const Setup& setup, Tuning& tuning, double max_step
     return model.str();
 }
 
-// ngspice runs in the given order, at most jobs at once, each on one thread
-std::vector<SpiceRun> run_decks(const std::string& folder, const std::vector<std::string>& names,
-                                int jobs)
-{
-    std::vector<SpiceRun> runs(names.size());
-    std::vector<std::exception_ptr> failures(names.size());
-    std::atomic<size_t> next(0);
-    auto worker = [&] {
-        for (size_t i = next++; i < names.size(); i = next++) {
-            try {
-                runs[i] = run_ngspice(folder, names[i] + ".sp", names[i] + ".log");
-            } catch (...) {
-                failures[i] = std::current_exception();
-            }
-        }
-    };
-    std::vector<std::thread> threads;
-    for (int j = 0; j < std::min<int>(jobs, static_cast<int>(names.size())); ++j)
-        threads.emplace_back(worker);
-    for (std::thread& thread : threads)
-        thread.join();
-    for (const std::exception_ptr& failure : failures)
-        if (failure)
-            std::rethrow_exception(failure);
-    return runs;
-}
-
 void print_statistics(const std::string& prefix, const SpiceRun& spice, double simulated)
 {
     if (spice.summary.time_points >= 0)
@@ -680,8 +659,8 @@ struct ModelComparison {
 };
 
 ModelComparison compare_with_model(const Setup& setup, const Options& options,
-                                   const Tuning& tuning, const LoopFigures& figures,
-                                   double join_volts)
+                                   const std::string& model_params, const Tuning& tuning,
+                                   const LoopFigures& figures, double join_volts)
 {
     const Schedule& schedule = options.schedule;
     const std::string program = absolute("build/bin/habsp_model");
@@ -691,7 +670,7 @@ ModelComparison compare_with_model(const Setup& setup, const Options& options,
     const std::string out = setup.work + "/model_schedule.out";
     std::ostringstream command;
     command << std::setprecision(10) << shell_quote(program) << " --params "
-            << shell_quote(absolute(options.model_params)) << " --schedule --m " << schedule.m
+            << shell_quote(absolute(model_params)) << " --schedule --m " << schedule.m
             << " --band " << tuning.band << " --vctrl " << tuning.vctrl << " --start-phase-ps "
             << figures.cycles.front().phase_ps << " --step-ps " << schedule.step * 1e12
             << " --first-step " << schedule.fast_step_cycle() << " --second-step "
@@ -724,12 +703,94 @@ ModelComparison compare_with_model(const Setup& setup, const Options& options,
     return comparison;
 }
 
+// The bench's share of the cores: the model bench on one slot from the start, the
+// tuning and deck preparation on another, then the loop runs on every free slot
+class Cores {
+public:
+    Cores(const Setup& setup, const Options& options) : slots(options.jobs)
+    {
+        params_ = options.model_params;
+        if (!options.model_bench.empty()) {
+            if (params_.empty())
+                params_ = setup.work + "/model/habsp.params";
+            const long ticket = slots.ticket();
+            model_ = std::thread([this, ticket, setup, options] {
+                slots.acquire(ticket);
+                model_ok_ = run_model_bench(setup, options, params_);
+                slots.release();
+            });
+        }
+        slots.acquire(slots.ticket());
+        main_held_ = true;
+    }
+
+    ~Cores()
+    {
+        release_main();
+        if (model_.joinable())
+            model_.join();
+    }
+
+    void release_main()
+    {
+        if (main_held_)
+            slots.release();
+        main_held_ = false;
+    }
+
+    // The parameter file for the comparison, once the model bench has written it; empty
+    // when that bench failed
+    std::string model_params()
+    {
+        if (model_.joinable()) {
+            model_.join();
+            if (!model_ok_)
+                params_.clear();
+        }
+        return params_;
+    }
+
+    Slots slots;
+
+private:
+    static bool run_model_bench(const Setup& setup, const Options& options,
+                                const std::string& params)
+    {
+        const std::string folder = setup.work + "/model";
+        std::string command = shell_quote(options.model_bench) +
+                              " --jobs 1 --loop-only --work " + shell_quote(folder) +
+                              " --params-out " + shell_quote(params);
+        if (environment("SIGNOFF_HEADER").empty())
+            command += " --corner " + shell_quote(options.corner);
+        if (!options.netlist.empty())
+            command += " --netlist " + shell_quote(absolute(options.netlist));
+        command += " > " + shell_quote(folder + "/model_bench.out") + " 2> " +
+                   shell_quote(folder + "/model_bench.err");
+        std::error_code error;
+        fs::create_directories(folder, error);
+        fs::remove(params, error);
+        const int status = std::system(command.c_str());
+        if (status == 0 && fs::exists(params))
+            return true;
+        // The loop figures do not depend on the model, so the loop goes on without it and
+        // model_error_pct is missing from the output.
+        std::cerr << "loop bench: the model bench failed at this corner (see " << folder
+                  << "/model_bench.err); no model comparison\n";
+        return false;
+    }
+
+    std::thread model_;
+    bool model_ok_ = false;
+    bool main_held_ = false;
+    std::string params_;
+};
+
 // The settling run (transistor bias, PFD, pumps and filter, behavioural oscillator and
 // divider fitted here) gives the settling figures, and the check run on transistors alone
 // gives the count, the sign of the correction, LOCK held and the power. The offset decks
 // of the PFD and pumps with mismatch run beside them.
 int run_split(const Setup& setup, const Options& options, Tuning tuning, double max_step,
-              std::ofstream& table)
+              std::ofstream& table, Cores& cores)
 {
     const Schedule& schedule = options.schedule;
     Schedule check = schedule;
@@ -808,42 +869,40 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     fs::remove(setup.work + "/check_wave.txt");
     std::cerr << "settling run, " << fixed(schedule.stop_time() * 1e6, 2)
               << " us, check probe and check run, " << fixed(check.stop_time() * 1e6, 2)
-              << " us, and " << options.samples + 1 << " offset decks, " << options.jobs
-              << " at once, in " << setup.work << "\n";
+              << " us, and " << options.samples + 1 << " offset decks, at most "
+              << cores.slots.count() << " ngspice at once with the model bench, in " << setup.work
+              << "\n";
 
-    // The probe and the check run follow each other on one job, beside the others.
+    // The settling run is the longest chain, so it is queued first, then the probe with
+    // the check run that it places, then the offset decks.
     SpiceRun probe_run;
     double probe_first_phase = 0.0;
     SpiceRun check_spice;
-    std::exception_ptr check_failure;
-    std::thread check_chain([&] {
-        try {
-            probe_run = run_ngspice(setup.work, "check_probe.sp", "check_probe.log");
-            check_run(probe_run, "check probe");
-            const Waveform probe_wave = read_wrdata(setup.work + "/check_probe_wave.txt");
-            probe_first_phase = probe_phase(probe_wave, probe, setup.vdd);
-            check.start_offset = options.check_start_phase - probe_first_phase;
-            check.check();
-            write_file(setup.work + "/check.sp", loop_deck(setup.files, check, check_preset,
-                                                           max_step, "check_wave.txt",
-                                                           transistors));
-            check_spice = run_ngspice(setup.work, "check.sp", "check.log");
-        } catch (...) {
-            check_failure = std::current_exception();
-        }
-    });
-    std::vector<SpiceRun> runs;
-    std::exception_ptr others_failure;
-    try {
-        runs = run_decks(setup.work, names, std::max(1, options.jobs - 1));
-    } catch (...) {
-        others_failure = std::current_exception();
-    }
-    check_chain.join();
-    if (check_failure)
-        std::rethrow_exception(check_failure);
-    if (others_failure)
-        std::rethrow_exception(others_failure);
+    std::vector<SpiceRun> runs(names.size());
+    std::vector<Job> jobs;
+    jobs.push_back({"settling run", [&] {
+                        runs[0] = run_ngspice(setup.work, "settling.sp", "settling.log");
+                    }});
+    jobs.push_back({"check run", [&] {
+                        probe_run = run_ngspice(setup.work, "check_probe.sp", "check_probe.log");
+                        check_run(probe_run, "check probe");
+                        const Waveform probe_wave =
+                            read_wrdata(setup.work + "/check_probe_wave.txt");
+                        probe_first_phase = probe_phase(probe_wave, probe, setup.vdd);
+                        check.start_offset = options.check_start_phase - probe_first_phase;
+                        check.check();
+                        write_file(setup.work + "/check.sp",
+                                   loop_deck(setup.files, check, check_preset, max_step,
+                                             "check_wave.txt", transistors));
+                        check_spice = run_ngspice(setup.work, "check.sp", "check.log");
+                    }});
+    for (size_t i = 1; i < names.size(); ++i)
+        jobs.push_back({names[i], [&, i] {
+                            runs[i] = run_ngspice(setup.work, names[i] + ".sp",
+                                                  names[i] + ".log");
+                        }});
+    cores.release_main();
+    run_jobs(cores.slots, jobs);
     figure("check_probe_phase_ps", fixed(probe_first_phase * 1e12, 1));
     figure("check_probe_cpu_s", fixed(probe_run.summary.analysis_seconds, 1));
     // settling, check, then the offset decks, nominal first
@@ -907,9 +966,10 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
         join_volts = join_step(join.cp_a, join.cp_b, join.ci_a, join.ci_b, cp_half, ci_half);
         figure("gear_join_mv", fixed(join_volts * 1e3, 3));
     }
-    if (!options.model_params.empty()) {
+    const std::string model_params = cores.model_params();
+    if (!model_params.empty()) {
         const ModelComparison model =
-            compare_with_model(setup, options, tuning, figures, join_volts);
+            compare_with_model(setup, options, model_params, tuning, figures, join_volts);
         if (std::isfinite(join_volts))
             figure("gear_step_ps", fixed(model.gear_step_ps, 1));
         figure("model_error_pct", fixed(model.error_pct, 1));
@@ -1000,6 +1060,7 @@ int run(const Options& options)
     std::cout << std::endl;
 
     const long devices = count_devices(setup.library, "habsp");
+    Cores cores(setup, options);
 
     // preset band and VCTRL
     Tuning tuning;
@@ -1019,17 +1080,25 @@ int run(const Options& options)
     if (options.whole)
         return run_whole(setup, options, tuning, max_step);
     std::ofstream table(setup.work + "/tuning.csv", std::ios::app);
-    return run_split(setup, options, tuning, max_step, table);
+    return run_split(setup, options, tuning, max_step, table, cores);
 }
 
 }  // namespace
 
 int main(int argc, char** argv)
 {
+    int status = 1;
     try {
-        return run(parse(argc, argv));
+        status = run(parse(argc, argv));
     } catch (const std::exception& error) {
         std::cerr << "habsp_loop: " << error.what() << "\n";
-        return 1;
     }
+    try {
+        figure("bench_wall_s", fixed(wall_seconds(), 1));
+        figure("bench_cpu_s", fixed(cpu_seconds(), 1));
+    } catch (const std::exception& error) {
+        std::cerr << "habsp_loop: " << error.what() << "\n";
+        status = 1;
+    }
+    return status;
 }

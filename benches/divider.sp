@@ -188,5 +188,8 @@ meas tran qb integ i(vckmeter) from=qb1 to=qb2
 meas tran qc integ i(vckmeter) from=qc1 to=qc2
 let ck_input_ff = (qa + qb + qc)/3/v(VDD)[0]*1e15
 print ck_input_ff
+
+* run cost
+shell sh $ROOT/benches/run_cost.sh
 .endc
 .end

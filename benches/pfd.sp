@@ -112,5 +112,8 @@ echo "pfd_td_ps = $&pfd_td_ps"
 echo "pfd_up_dn_skew_ps = $&pfd_up_dn_skew_ps"
 echo "pfd_complement_skew_ps = $&pfd_complement_skew_ps"
 echo "pfd_min_swing_pct = $&pfd_min_swing_pct"
+
+* run cost
+shell sh $ROOT/benches/run_cost.sh
 .endc
 .end

@@ -375,5 +375,8 @@ let lock_shift_ps = $lockshift*1e12
 let residual_ps = $residual*1e12
 print ref_spur_dbc ref_spur2_dbc ref_ripple_mv ref_ripple_fund_mv ref_ripple_second_mv
 print kvco_mhz_per_v lock_vctrl_v lock_band lock_freq_mhz lock_shift_ps residual_ps
+
+* run cost
+shell sh $ROOT/benches/run_cost.sh
 .endc
 .end

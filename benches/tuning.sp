@@ -213,6 +213,9 @@ echo "fmax_mhz = $fmax"
 echo "overlap_pct = $overlap"
 echo "band_step_min_pct = $step"
 echo "divide_errors = $errors"
+
+* run cost
+shell sh $ROOT/benches/run_cost.sh
 .endc
 
 .end

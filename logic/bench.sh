@@ -26,3 +26,6 @@ failures_line=$(grep -E '^failures = [0-9]+$' "$out/logic_bench.log") ||
 
 echo "$reset_line"
 echo "$failures_line"
+
+# run cost
+sh benches/run_cost.sh $$ || fail "no run cost"

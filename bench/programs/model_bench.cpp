@@ -2,6 +2,7 @@
 
 #include "characterise.hpp"
 #include "deck.hpp"
+#include "jobs.hpp"
 #include "measure.hpp"
 #include "netlist.hpp"
 #include "ngspice.hpp"
@@ -50,6 +51,8 @@ struct Options {
     std::string model;
     std::string regenerate;
     FilterNets filter;
+    int jobs = 3;
+    bool loop_only = false;
 };
 
 const char* const usage_text =
@@ -61,7 +64,9 @@ const char* const usage_text =
     "  --model PROGRAM      the loop model (default habsp_model beside this program)\n"
     "  --filter-nets A,B,C  Cp_b, Ci_a and Ci_b nets under the pump_filter instance xpf\n"
     "                       (default xpf.cpb,xpf.xfilt.cia,xpf.xfilt.cib)\n"
-    "  --regenerate TEXT    command named on the parameter file's first line\n";
+    "  --regenerate TEXT    command named on the parameter file's first line\n"
+    "  --jobs N             ngspice runs at once (default 3)\n"
+    "  --loop-only          what the loop bench reads: no noise runs and no model run\n";
 
 Options parse(int argc, char** argv)
 {
@@ -75,6 +80,10 @@ Options parse(int argc, char** argv)
         if (option == "--help" || option == "-h") {
             std::cout << usage_text;
             std::exit(0);
+        }
+        if (option == "--loop-only") {
+            options.loop_only = true;
+            continue;
         }
         if (i + 1 >= argc)
             throw std::runtime_error("option " + option + " needs a value\n" + usage_text);
@@ -91,6 +100,16 @@ Options parse(int argc, char** argv)
             options.model = value;
         } else if (option == "--regenerate") {
             options.regenerate = value;
+        } else if (option == "--jobs") {
+            size_t used = 0;
+            try {
+                options.jobs = std::stoi(value, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            if (used == 0 || used != value.size() || options.jobs < 1)
+                throw std::runtime_error("--jobs needs a whole number of at least 1, not '" +
+                                         value + "'");
         } else if (option == "--filter-nets") {
             std::vector<std::string> nets;
             std::stringstream in(value);
@@ -115,28 +134,6 @@ double child_cpu_seconds()
         throw std::runtime_error("cannot read the CPU time of the ngspice runs");
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
            1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
-// Two jobs side by side, one ngspice each
-void in_parallel(const std::function<void()>& first, const std::function<void()>& second)
-{
-    std::exception_ptr failure;
-    std::thread worker([&] {
-        try {
-            second();
-        } catch (...) {
-            failure = std::current_exception();
-        }
-    });
-    try {
-        first();
-    } catch (...) {
-        worker.join();
-        throw;
-    }
-    worker.join();
-    if (failure)
-        std::rethrow_exception(failure);
 }
 
 struct Setup {
@@ -418,25 +415,43 @@ void measure_divider(const Setup& setup, Blocks& blocks)
     }
 }
 
-BandTable measure_bands(const Setup& setup)
+// The band table as four decks of four bands, which can run side by side
+const int band_decks = 4;
+
+std::vector<Job> band_jobs(const Setup& setup, BandTable& table)
 {
-    BandTable table;
     table.vctrl = band_points;
     table.hz.assign(16, std::vector<double>(band_points.size(), 0.0));
-    const auto points = band_deck_points(table);
-    run_deck(setup, "bands", band_deck(setup.files, points, setup.vdd, "band_"));
+    const auto parts = split_even(band_deck_points(table), band_decks);
+    std::vector<Job> jobs;
+    for (size_t k = 0; k < parts.size(); ++k) {
+        const std::string name = "bands_" + std::to_string(k);
+        jobs.push_back({name + " run", [&setup, &table, points = parts[k], name] {
+                            const std::string prefix = name + "_";
+                            run_deck(setup, name, band_deck(setup.files, points, setup.vdd, prefix));
+                            for (size_t i = 0; i < points.size(); ++i) {
+                                const size_t band = static_cast<size_t>(points[i].first);
+                                const auto column = std::find(band_points.begin(),
+                                                              band_points.end(), points[i].second);
+                                table.hz[band][static_cast<size_t>(column - band_points.begin())] =
+                                    clock_frequency(setup.work + "/" + prefix +
+                                                        std::to_string(i) + ".txt",
+                                                    setup.vdd, band_run_from);
+                            }
+                        }});
+    }
+    return jobs;
+}
+
+void write_bands(const Setup& setup, const BandTable& table)
+{
     std::ofstream csv(setup.work + "/bands.csv");
     csv << "band,vctrl_v,f_mhz\n";
-    for (size_t i = 0; i < points.size(); ++i) {
-        const double f = clock_frequency(setup.work + "/band_" + std::to_string(i) + ".txt",
-                                         setup.vdd, band_run_from);
-        const size_t band = static_cast<size_t>(points[i].first);
-        const size_t column = i % band_points.size();
-        table.hz[band][column] = f;
-        csv << band << "," << points[i].second << "," << f * 1e-6 << "\n";
-    }
+    for (size_t band = 0; band < table.hz.size(); ++band)
+        for (size_t column = 0; column < table.vctrl.size(); ++column)
+            csv << band << "," << table.vctrl[column] << "," << table.hz[band][column] * 1e-6
+                << "\n";
     table.check();
-    return table;
 }
 
 // The target runs read about 14 periods after band_run_from
@@ -457,10 +472,12 @@ struct Target {
     double slope = 0;
 };
 
-std::map<int, Target> find_targets(const Setup& setup, const BandTable& table)
+// Each M is one job: the table's point, a secant step from a short run there, and with
+// the noise runs a probe that reads the period where the kicks begin
+std::map<int, Target> find_targets(const Setup& setup, const BandTable& table, bool probe, int jobs)
 {
     std::map<int, Target> targets;
-    std::vector<std::pair<int, double>> points;
+    std::vector<Job> work;
     for (int m : ratios) {
         const TargetPoint point = target_point(table, 2.0 * m * ref_hz, window_centre);
         Target& target = targets[m];
@@ -468,31 +485,33 @@ std::map<int, Target> find_targets(const Setup& setup, const BandTable& table)
         target.vctrl = point.vctrl;
         target.first_vctrl = point.vctrl;
         target.slope = point.slope;
-        points.push_back({point.band, point.vctrl});
-    }
-    run_deck(setup, "target", band_deck(setup.files, points, setup.vdd, "target_", probe_stop));
-    points.clear();
-    for (size_t i = 0; i < ratios.size(); ++i) {
-        Target& target = targets[ratios[i]];
-        target.first_hz = clock_frequency(setup.work + "/target_" + std::to_string(i) + ".txt",
-                                          setup.vdd, band_run_from);
-        target.vctrl = secant_step(target.first_vctrl, target.first_hz, target.slope,
-                                   2.0 * ratios[i] * ref_hz);
-        target.vctrl = std::min(std::max(target.vctrl, 0.0), setup.vdd);
-        points.push_back({target.band, target.vctrl});
-    }
+        work.push_back({"target run of M = " + std::to_string(m), [&setup, &target, m, probe] {
+            const std::string tag = "_m" + std::to_string(m);
+            run_deck(setup, "target" + tag,
+                     band_deck(setup.files, {{target.band, target.vctrl}}, setup.vdd,
+                               "target" + tag + "_", probe_stop));
+            target.first_hz = clock_frequency(setup.work + "/target" + tag + "_0.txt", setup.vdd,
+                                              band_run_from);
+            target.vctrl = secant_step(target.first_vctrl, target.first_hz, target.slope,
+                                       2.0 * m * ref_hz);
+            target.vctrl = std::min(std::max(target.vctrl, 0.0), setup.vdd);
+            if (!probe)
+                return;
 
-    // The kicks are placed from this period, read where the kicks begin. A period 1 %
-    // off put every kick of a run at one phase at ss.
-    run_deck(setup, "probe", band_deck(setup.files, points, setup.vdd, "probe_", kick_start));
-    for (size_t i = 0; i < ratios.size(); ++i) {
-        const double f = clock_frequency(setup.work + "/probe_" + std::to_string(i) + ".txt",
-                                         setup.vdd, kick_probe_from);
-        if (!(f > 0))
-            throw std::runtime_error("the ring does not run at the target point of M = " +
-                                     std::to_string(ratios[i]));
-        targets[ratios[i]].period = 1.0 / f;
+            // The kicks are placed from this period, read where the kicks begin. A period
+            // 1 % off put every kick of a run at one phase at ss.
+            run_deck(setup, "probe" + tag,
+                     band_deck(setup.files, {{target.band, target.vctrl}}, setup.vdd,
+                               "probe" + tag + "_", kick_start));
+            const double f = clock_frequency(setup.work + "/probe" + tag + "_0.txt", setup.vdd,
+                                             kick_probe_from);
+            if (!(f > 0))
+                throw std::runtime_error("the ring does not run at the target point of M = " +
+                                         std::to_string(m));
+            target.period = 1.0 / f;
+        }});
     }
+    run_jobs(jobs, work);
     return targets;
 }
 
@@ -507,8 +526,40 @@ struct NoiseResult {
 
 const std::vector<std::string> bias_lines = {"vbn", "vbb", "vbp"};
 
-NoiseResult measure_noise(const Setup& setup, int m, const Target& target,
-                          const std::vector<double>& offsets)
+// Bias line sensitivity, 2 pi df/dI, from a current into each line both ways
+void measure_lines(const Setup& setup, int m, const Target& target, NoiseResult& result)
+{
+    const std::string tag = "m" + std::to_string(m);
+    LinePlan line_plan;
+    line_plan.period = target.period;
+    line_plan.lines = static_cast<int>(bias_lines.size());
+    run_deck(setup, "line_" + tag,
+             line_deck(setup.files, target.band, target.vctrl, bias_lines, line_plan, setup.vdd,
+                       "line_" + tag + ".txt"));
+
+    const Waveform line_wave = read_wrdata(setup.work + "/line_" + tag + ".txt");
+    const auto steps = line_steps(
+        line_plan, rising_edges(line_wave.time, line_wave.column("clkout"), 0.5 * setup.vdd));
+    for (size_t i = 0; i < bias_lines.size(); ++i) {
+        bool uneven = false;
+        try {
+            result.line_sensitivity.push_back(line_sensitivity(steps[i], uneven));
+        } catch (const std::exception& error) {
+            throw std::runtime_error(bias_lines[i] + " at M = " + std::to_string(m) + ": " +
+                                     error.what());
+        }
+        if (uneven)
+            std::cerr << "warning: " << bias_lines[i] << " at M = " << m
+                      << " moves the ring by uneven steps up and down; its sensitivity is the "
+                         "mean of the two\n";
+        result.uneven_lines += uneven ? 1 : 0;
+    }
+}
+
+// The kick run for the ISF, then .noise at the bias points of the cycle; the V-to-I part
+// needs the line sensitivities of measure_lines and comes in line_noise
+void measure_ring_noise(const Setup& setup, int m, const Target& target,
+                        const std::vector<double>& offsets, NoiseResult& result)
 {
     const RingNodes ring = ring_nodes(setup.library, "xring");
     const std::string tag = "m" + std::to_string(m);
@@ -524,14 +575,6 @@ NoiseResult measure_noise(const Setup& setup, int m, const Target& target,
     kick.saved.insert(kick.saved.end(), bias_lines.begin(), bias_lines.end());
     run_deck(setup, "kick_" + tag, kick_deck(setup.files, kick, setup.vdd, "kick_" + tag + ".txt"));
 
-    LinePlan line_plan;
-    line_plan.period = kick.plan.period;
-    line_plan.lines = static_cast<int>(bias_lines.size());
-    run_deck(setup, "line_" + tag,
-             line_deck(setup.files, target.band, target.vctrl, bias_lines, line_plan, setup.vdd,
-                       "line_" + tag + ".txt"));
-
-    NoiseResult result;
     const Table wave = read_table(setup.work + "/kick_" + tag + ".txt", "time");
     std::vector<double> difference(wave.x.size());
     const std::vector<double>& p = wave.column(ring.reference_p);
@@ -556,25 +599,6 @@ NoiseResult measure_noise(const Setup& setup, int m, const Target& target,
     for (size_t k = 0; k < result.output.phase.size(); ++k)
         csv << result.output.phase[k] << "," << result.output.rad_per_coulomb[k] * 1e-15 << ","
             << isf_at(result.tail, result.output.phase[k]) * 1e-15 << "\n";
-
-    // bias line sensitivity, 2 pi df/dI, from a current into the line both ways
-    const Waveform line_wave = read_wrdata(setup.work + "/line_" + tag + ".txt");
-    const auto steps = line_steps(
-        line_plan, rising_edges(line_wave.time, line_wave.column("clkout"), 0.5 * setup.vdd));
-    for (size_t i = 0; i < bias_lines.size(); ++i) {
-        bool uneven = false;
-        try {
-            result.line_sensitivity.push_back(line_sensitivity(steps[i], uneven));
-        } catch (const std::exception& error) {
-            throw std::runtime_error(bias_lines[i] + " at M = " + std::to_string(m) + ": " +
-                                     error.what());
-        }
-        if (uneven)
-            std::cerr << "warning: " << bias_lines[i] << " at M = " << m
-                      << " moves the ring by uneven steps up and down; its sensitivity is the "
-                         "mean of the two\n";
-        result.uneven_lines += uneven ? 1 : 0;
-    }
 
     // bias points: one clean period before the first kick, at the phases of the ISF
     double reference = -1;
@@ -620,7 +644,12 @@ NoiseResult measure_noise(const Setup& setup, int m, const Target& target,
         }
     }
     result.ring_dbc = ring_phase_noise(nodes, offsets);
+}
 
+void line_noise(const Setup& setup, int m, const std::vector<double>& offsets,
+                NoiseResult& result)
+{
+    const std::string tag = "m" + std::to_string(m);
     std::vector<LineNoise> lines;
     for (size_t l = 0; l < bias_lines.size(); ++l) {
         LineNoise line;
@@ -632,7 +661,6 @@ NoiseResult measure_noise(const Setup& setup, int m, const Target& target,
         lines.push_back(line);
     }
     result.v2i_dbc = line_phase_noise(lines, offsets);
-    return result;
 }
 
 std::string model_program(const Options& options)
@@ -665,30 +693,38 @@ int run(const Options& options)
               << ", every block as transistors (schematic); noise figures are estimates"
               << std::endl;
 
-    // bands on one thread, the other blocks on the other
+    // band table and block decks, the long band decks first
     Blocks blocks;
     BandTable table;
-    in_parallel([&] { table = measure_bands(setup); },
-                [&] {
-                    measure_pump(setup, offsets, blocks);
-                    measure_filter(setup, options, blocks);
-                    measure_pfd(setup, blocks);
-                    measure_divider(setup, blocks);
-                });
+    std::vector<Job> jobs = band_jobs(setup, table);
+    jobs.push_back({"pump run", [&] { measure_pump(setup, offsets, blocks); }});
+    jobs.push_back({"filter run", [&] { measure_filter(setup, options, blocks); }});
+    jobs.push_back({"pfd run", [&] { measure_pfd(setup, blocks); }});
+    jobs.push_back({"divider run", [&] { measure_divider(setup, blocks); }});
+    run_jobs(options.jobs, jobs);
+    write_bands(setup, table);
 
-    const std::map<int, Target> targets = find_targets(setup, table);
+    const bool with_noise = !options.loop_only;
+    const std::map<int, Target> targets = find_targets(setup, table, with_noise, options.jobs);
+
+    // Each M has a kick run followed by its noise run, and a line run beside them. The
+    // longer pairs go first.
     std::map<int, NoiseResult> noise;
-    std::map<int, NoiseResult> second_half;
-    in_parallel(
-        [&] {
-            for (int m : {6, 8})
-                noise[m] = measure_noise(setup, m, targets.at(m), offsets);
-        },
-        [&] {
-            for (int m : {7, 9})
-                second_half[m] = measure_noise(setup, m, targets.at(m), offsets);
-        });
-    noise.insert(second_half.begin(), second_half.end());
+    if (with_noise) {
+        for (int m : ratios)
+            noise[m] = NoiseResult();
+        jobs.clear();
+        for (int m : ratios)
+            jobs.push_back({"kick and noise runs of M = " + std::to_string(m), [&, m] {
+                                measure_ring_noise(setup, m, targets.at(m), offsets, noise.at(m));
+                            }});
+        for (int m : ratios)
+            jobs.push_back({"line run of M = " + std::to_string(m),
+                            [&, m] { measure_lines(setup, m, targets.at(m), noise.at(m)); }});
+        run_jobs(options.jobs, jobs);
+        for (int m : ratios)
+            line_noise(setup, m, offsets, noise.at(m));
+    }
     const double ngspice_cpu = child_cpu_seconds() - cpu_start;
 
     // parameter file
@@ -724,12 +760,15 @@ int run(const Options& options)
         file.set("div_first_rise_periods_m" + std::to_string(m),
                  blocks.divider.at(m).first_rise_periods);
     file.set("lockwin_periods", 1.0);
-    file.set("noise_offset_hz", offsets);
+    if (with_noise)
+        file.set("noise_offset_hz", offsets);
     for (int m : ratios) {
         const std::string suffix = "_m" + std::to_string(m);
-        file.set("ring_pn_dbc_hz" + suffix, noise.at(m).ring_dbc);
-        file.set("v2i_pn_dbc_hz" + suffix, noise.at(m).v2i_dbc);
-        file.set("pump_noise_a2_hz" + suffix, blocks.pump_noise.at(m));
+        if (with_noise) {
+            file.set("ring_pn_dbc_hz" + suffix, noise.at(m).ring_dbc);
+            file.set("v2i_pn_dbc_hz" + suffix, noise.at(m).v2i_dbc);
+            file.set("pump_noise_a2_hz" + suffix, blocks.pump_noise.at(m));
+        }
         file.set("vctrl_for_target_v" + suffix, targets.at(m).vctrl);
         file.set("band_for_target" + suffix, targets.at(m).band);
     }
@@ -746,7 +785,8 @@ int run(const Options& options)
         const Target& target = targets.at(m);
         figure("model_band" + suffix, std::to_string(target.band));
         figure("model_vctrl_v" + suffix, fixed(target.vctrl, 4));
-        figure("model_f_mhz" + suffix, fixed(noise.at(m).frequency * 1e-6, 2));
+        if (with_noise)
+            figure("model_f_mhz" + suffix, fixed(noise.at(m).frequency * 1e-6, 2));
         figure("model_kvco_mhz_per_v" + suffix,
                fixed(band_gain(table, target.band, window_low, window_high) * 1e-6, 1));
         figure("model_icp_ua" + suffix, fixed(blocks.up.at(m) * 1e6, 3));
@@ -766,9 +806,8 @@ int run(const Options& options)
     figure("model_td_up_ps", fixed(blocks.td_up * 1e12, 1));
     figure("model_td_dn_ps", fixed(blocks.td_dn * 1e12, 1));
     figure("model_share_guard_periods", fixed(guard, 2));
-    for (int m : ratios) {
+    for (const auto& [m, result] : noise) {
         const std::string suffix = "_m" + std::to_string(m);
-        const NoiseResult& result = noise.at(m);
         const double ring = value_at(offsets, result.ring_dbc, 1e6);
         const double v2i = value_at(offsets, result.v2i_dbc, 1e6);
         const double total = 10.0 * std::log10(std::pow(10.0, ring / 10) + std::pow(10.0, v2i / 10));
@@ -780,6 +819,8 @@ int run(const Options& options)
                fixed(std::sqrt(value_at(offsets, blocks.pump_noise.at(m), 1e6)) * 1e12, 3));
     }
     figure("model_cpu_s", fixed(ngspice_cpu, 1));
+    if (options.loop_only)
+        return 0;
 
     // the loop model on these parameters
     if (!fs::exists(model))
@@ -810,10 +851,18 @@ int run(const Options& options)
 
 int main(int argc, char** argv)
 {
+    int status = 1;
     try {
-        return run(parse(argc, argv));
+        status = run(parse(argc, argv));
     } catch (const std::exception& error) {
         std::cerr << "habsp_model_bench: " << error.what() << "\n";
-        return 1;
     }
+    try {
+        figure("bench_wall_s", fixed(wall_seconds(), 1));
+        figure("bench_cpu_s", fixed(cpu_seconds(), 1));
+    } catch (const std::exception& error) {
+        std::cerr << "habsp_model_bench: " << error.what() << "\n";
+        status = 1;
+    }
+    return status;
 }

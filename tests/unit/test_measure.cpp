@@ -2,12 +2,16 @@
 
 #include "deck.hpp"
 #include "figures.hpp"
+#include "jobs.hpp"
 #include "measure.hpp"
 #include "netlist.hpp"
 #include "ngspice.hpp"
 
+#include <atomic>
 #include <cmath>
 #include <functional>
+#include <mutex>
+#include <thread>
 #include <iostream>
 #include <map>
 #include <stdexcept>
@@ -671,6 +675,102 @@ void test_corrections()
     throws([] { corrections({100, 200}, {0.5, 0.6}, {0.5}, 50.0); }, "unequal lengths refused");
 }
 
+void test_jobs()
+{
+    // at most the width at once, every job run
+    std::atomic<int> running(0);
+    std::atomic<int> most(0);
+    std::atomic<int> done(0);
+    std::vector<Job> jobs;
+    for (int i = 0; i < 9; ++i)
+        jobs.push_back({"job " + std::to_string(i), [&] {
+                            const int now = ++running;
+                            for (int seen = most; now > seen && !most.compare_exchange_weak(seen, now);)
+                                ;
+                            for (int k = 0; k < 2000; ++k)
+                                std::this_thread::yield();
+                            --running;
+                            ++done;
+                        }});
+    run_jobs(2, jobs);
+    check(done == 9, "every job runs");
+    check(most >= 1 && most <= 2, "no more than two jobs at once");
+
+    // one slot: queue order, so the first job queued (the longest chain) starts first
+    std::mutex mutex;
+    std::vector<int> order;
+    jobs.clear();
+    for (int i = 0; i < 6; ++i)
+        jobs.push_back({"job " + std::to_string(i), [&, i] {
+                            std::lock_guard<std::mutex> lock(mutex);
+                            order.push_back(i);
+                        }});
+    run_jobs(1, jobs);
+    check(order == std::vector<int>({0, 1, 2, 3, 4, 5}), "one slot runs the jobs in order");
+
+    // a slot held elsewhere, as the model bench holds one, leaves the others
+    Slots slots(2);
+    slots.acquire(slots.ticket());
+    order.clear();
+    running = 0;
+    most = 0;
+    for (Job& job : jobs) {
+        auto work = job.work;
+        job.work = [&, work] {
+            const int now = ++running;
+            for (int seen = most; now > seen && !most.compare_exchange_weak(seen, now);)
+                ;
+            work();
+            --running;
+        };
+    }
+    run_jobs(slots, jobs);
+    slots.release();
+    check(most == 1, "one free slot of two runs one job at a time");
+    check(order == std::vector<int>({0, 1, 2, 3, 4, 5}), "queue order behind a held slot");
+
+    // the first failure in queue order, named after its job, after every job has run
+    for (bool swapped : {false, true}) {
+        done = 0;
+        const std::string first = swapped ? "check run" : "settling run";
+        const std::string second = swapped ? "settling run" : "check run";
+        std::vector<Job> failing = {
+            {"offset_1", [&] { ++done; }},
+            {first, [&] { ++done; throw std::runtime_error("first"); }},
+            {second, [&] { ++done; throw std::runtime_error("second"); }},
+            {"offset_2", [&] { ++done; }}};
+        std::string message;
+        try {
+            run_jobs(3, failing);
+        } catch (const std::exception& error) {
+            message = error.what();
+        }
+        check(message == first + ": first", "first failure in queue order, named: " + first);
+        check(done == 4, "every job runs despite a failure");
+    }
+    throws([] { Slots none(0); }, "no slot at all fails");
+
+    // even split in order
+    std::vector<int> items;
+    for (int i = 0; i < 80; ++i)
+        items.push_back(i);
+    const auto four = split_even(items, 4);
+    check(four.size() == 4 && four[0].size() == 20 && four[3].size() == 20, "80 items in four");
+    check(four[1].front() == 20 && four[3].back() == 79, "split keeps the order");
+    const auto uneven = split_even(std::vector<int>(10, 0), 4);
+    check(uneven.size() == 4 && uneven[0].size() == 3 && uneven[1].size() == 3 &&
+              uneven[2].size() == 2 && uneven[3].size() == 2,
+          "10 items in four: 3, 3, 2, 2");
+    check(split_even(std::vector<int>(2, 0), 4).size() == 2, "fewer items than parts");
+    check(split_even(std::vector<int>(), 4).empty(), "no items, no parts");
+    check(split_even(items, 0).size() == 1, "zero parts is one part");
+
+    // cost figures
+    const double wall = wall_seconds();
+    check(wall >= 0 && wall_seconds() >= wall, "wall seconds run forward");
+    check(cpu_seconds() >= 0, "CPU seconds readable");
+}
+
 int main(int argc, char** argv)
 {
     if (argc > 1)
@@ -682,7 +782,7 @@ int main(int argc, char** argv)
         test_named_value,   test_mismatch_header, test_power,
         test_frequency,     test_wrdata,         test_log,          test_netlist,
         test_schedule,      test_loop_figures,   test_check_figures, test_clock_counts,
-        test_corrections};
+        test_corrections,   test_jobs};
     for (const auto& test : tests) {
         try {
             test();
