@@ -53,6 +53,8 @@ The rows that are not met are listed with their reasons in `signoff/pending`, to
 | whole transistor loop, projected from the check run | 124 min | 116 min | 105 min |
 | devices in habsp | 634 | 634 | 634 |
 
+Since commit 8afb7e8 the loop bench runs a model bench without noise runs beside its own runs, three ngspice processes at a time with the settling run first, and the benches loop, model, tuning, pfd, spur, divider and logic print their wall and CPU seconds as `bench_wall_s` and `bench_cpu_s` (the decks through `benches/run_cost.sh`, which reads them for the ngspice process from /proc). In `signoff sim signoff/habsp.toml loop --corner tt -j 3` the loop bench took 950 s of wall time against 1566 s on commit 4183ff6, and the bench `model` took 422 s, where the same program had taken 715 s ahead of the old loop bench. Every judged figure came out unchanged. The Run cost sections of the loop bench and model bench documents give the breakdown.
+
 ## How the loop works
 
 The PFD compares rising edges of REF and DIV. DIV comes from a toggle flop after the TSPC divide-by-M, so it is high for exactly M VCO periods. In lock the pump pulses sit around the DIV rising edge, which falls in the sampling phase. The divider also makes SHARE, which is high from the DIV falling edge until two VCO periods before the next DIV rising edge, so every pump pulse of a locked loop lands on Cp alone. GEAR and PRE reach the filter switches through flops clocked at the rising edge of SHARE, when no pump is active.
@@ -103,7 +105,7 @@ pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the k
 | spur | deck `benches/spur.sp` | PFD, pumps and filter in lock, with the ring's measured gain | reference spur |
 | supply | deck `benches/supply.sp` | the oscillator chain with 10 mV pp at 20 MHz on its supply | deterministic jitter and pushing at 600 and 900 MHz |
 | model | `build/bin/habsp_model_bench` | every block measured at the corner, then the loop model | bandwidth, peaking, lock time, cold start, random jitter estimate |
-| loop | `benches/loop.sh` (the model bench, then `build/bin/habsp_loop`) | the closed loop with habsp_ctrl through d_cosim | settled cycles, static phase, gear step, power, model agreement |
+| loop | `benches/loop.sh` (`build/bin/habsp_loop` with the model bench beside it) | the closed loop with habsp_ctrl through d_cosim | settled cycles, static phase, gear step, power, model agreement |
 | logic | `logic/bench.sh` | habsp_ctrl in Icarus (RTL and gates) and around the model | unknown outputs after reset, failed checks |
 
 `signoff/pump_filter.toml` judges the drawn block on its own: zero DRC errors in the kit's deck, an LVS match, capacitance-only extraction, and the row static_phase_error on the extracted block from equal, aligned UP and DN pulses of the PFD's reset width (`benches/pump_filter.sp`, 20 mismatch samples). Its fault drops the TopVia1 of one Ci plate on each side, which LVS must catch.

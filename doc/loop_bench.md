@@ -13,7 +13,7 @@ A whole loop with every block as transistors costs over 1,000 s of ngspice analy
 
 The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input device, with drain and source grounded, stands for its gate load on VCTRL. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
 
-Beside the two loop runs the bench runs 21 short decks of the PFD and pump_filter for the static phase error (see below). The check run and its probe take one of the `--jobs` threads, and the settling run and the offset decks share the others.
+Beside the two loop runs the bench runs 21 short decks of the PFD and pump_filter for the static phase error (see below), and under signoff the model bench for the model comparison. How these share the bench's three ngspice processes is described under Run cost.
 
 ## The logic in the loop
 
@@ -68,7 +68,7 @@ Cycles are counted in REF rising edges from edge 0, on which the logic releases 
 
 The default run has 213 REF edges and lasts 4.3 us. ACQUIRE ends on its first 32-cycle count that lands within one of 64 with LOCKWIN high for 8 cycles, which puts the return near cycle 36, and TRACK then needs LOCKWIN high for 32 cycles, which puts LOCK near cycle 68. The normal-gear step comes at cycle 93, after LOCK, and the bench prints `loop_lock_before_step` to show it. The normal gear needs about 70 cycles after its step before the phase stays within 10 ps, so 120 cycles leave about 30 to 50 settled ones. The loop model, run on this schedule with the plan's numbers (`habsp_model --params tests/cases/model/nominal.params --schedule --start-phase-ps 530 --first-step 13 --second-step 93 --cycles 212`), returns the gear at cycle 37, asserts LOCK at cycle 68 and ends with 46 settled cycles. The transient uses trap with a largest step of 1/50 of the VCO period at 2M x 50 MHz (22 ps at 900 MHz).
 
-The check run has REF edge 0 and ten compared edges, with no step. The logic releases the divider on REF edge 0, and the first DIV edge comes 2M CK edges later. The release falls anywhere within a CK period, so without help the first compared cycle lands anywhere in one VCO period after the divider's own delay: +1406 ps at tt and +1135 ps at ss in the runs before this change, outside or on the edge of LOCKWIN. So the bench first runs a probe, the check deck stopped 4 ns after REF edge 1, reads the phase of that first DIV edge (`check_probe_phase_ps`), and moves REF edges 1 onwards in the check run proper so that its first compared cycle lies at +300 ps (`--check-start-ps`, at most 500 ps). That is well inside LOCKWIN, so the run starts in lock, and large enough that the cycles after it exceed 50 ps and are judged for their correction; started at 0 ps, no cycle was judged. The probe's REF edge 1 turns UP on until that DIV edge comes, so the check run's own first phase differs from the target by the few picoseconds that this moves the edge. The probe and the check run follow each other on one job, beside the settling run and the offset decks, and `check_probe_cpu_s` gives the probe's cost.
+The check run has REF edge 0 and ten compared edges, with no step. The logic releases the divider on REF edge 0, and the first DIV edge comes 2M CK edges later. The release falls anywhere within a CK period, so without help the first compared cycle lands anywhere in one VCO period after the divider's own delay: +1406 ps at tt and +1135 ps at ss in the runs before this change, outside or on the edge of LOCKWIN. So the bench first runs a probe, the check deck stopped 4 ns after REF edge 1, reads the phase of that first DIV edge (`check_probe_phase_ps`), and moves REF edges 1 onwards in the check run proper so that its first compared cycle lies at +300 ps (`--check-start-ps`, at most 500 ps). That is well inside LOCKWIN, so the run starts in lock, and large enough that the cycles after it exceed 50 ps and are judged for their correction; started at 0 ps, no cycle was judged. The probe's REF edge 1 turns UP on until that DIV edge comes, so the check run's own first phase differs from the target by the few picoseconds that this moves the edge. The probe and the check run follow each other on one job, and `check_probe_cpu_s` gives the probe's cost.
 
 ## Measurements
 
@@ -108,7 +108,7 @@ A DIV period that is not 2M CK periods counts in `check_divide_errors`. A cycle 
 
 ## Output
 
-Figures are printed as `name = value` on standard output, and progress goes to standard error. Besides the figures above the bench prints `loop_band`, `loop_vctrl_v`, `loop_f_preset_mhz` and `loop_kvco_mhz_per_v` (the preset and the local oscillator gain), `loop_devices` (transistors and kit devices in `habsp`), and `loop_cycles`, `loop_time_points`, `loop_cpu_s`, `loop_cpu_s_per_us` and the same for `check_`, and `offset_cpu_s` for the 21 offset decks together.
+Figures are printed as `name = value` on standard output, and progress goes to standard error. Besides the figures above the bench prints `loop_band`, `loop_vctrl_v`, `loop_f_preset_mhz` and `loop_kvco_mhz_per_v` (the preset and the local oscillator gain), `loop_devices` (transistors and kit devices in `habsp`), and `loop_cycles`, `loop_time_points`, `loop_cpu_s`, `loop_cpu_s_per_us` and the same for `check_`, and `offset_cpu_s` for the 21 offset decks together. `bench_wall_s` and `bench_cpu_s` give the wall seconds of the whole program and the CPU seconds of the program with every run it made, the model bench included.
 
 The first line names the blocks that were behavioural, so every figure carries its source. `loop_phase.csv` in the work folder holds cycle, REF time, phase error, VCTRL, GEAR, LOCK and the settled flag of every compared cycle of the settling run, and `check_phase.csv` the cycles of the check run with their CK counts.
 
@@ -116,7 +116,38 @@ The program exits with 1 when ngspice or Icarus fails or ngspice prints an error
 
 ### Model agreement
 
-With `--model-params FILE` the bench runs `build/bin/habsp_model --schedule` from the same band, VCTRL, first phase error and steps, and prints `model_error_pct`: the largest gap between the two phase-step responses, as a share of the 0.5 ns step. Each response is taken from its own phase error in the cycle before the step, over the cycles from the fast-gear step to the return and from the normal-gear step to the end. The parameter file must come from the model bench at the same corner. Without the option `model_error_pct` is not printed, and signoff runs the bench without it for now.
+With `--model-params FILE`, or with `--model-bench PROGRAM` (which writes that file), the bench runs `build/bin/habsp_model --schedule` from the same band, VCTRL, first phase error and steps, and prints `model_error_pct`: the largest gap between the two phase-step responses, as a share of the 0.5 ns step. Each response is taken from its own phase error in the cycle before the step, over the cycles from the fast-gear step to the return and from the normal-gear step to the end. The parameter file must come from the model bench at the same corner. Without either option `model_error_pct` is not printed. Under signoff `benches/loop.sh` gives `--model-bench build/bin/habsp_model_bench`, and the model bench then runs at the same corner with `--loop-only`, so it measures the band table and the blocks but makes no noise runs and no model run, which the comparison does not read. When that bench fails, the loop runs on and `model_error_pct` is missing, so its row fails.
+
+## Run cost
+
+The bench may run three ngspice processes at once. They are handed out in a fixed order, so the longest chain starts first:
+
+| Order | Job | Starts |
+|---|---|---|
+| 1 | model bench with `--jobs 1 --loop-only`, one deck at a time | at once |
+| 2 | oscillator runs of the tuning, then the fit of the settling run's oscillator | at once |
+| 3 | settling run | when the tuning is done |
+| 4 | check probe, then the check run it places | when the tuning is done |
+| 5 | the 21 offset decks, nominal first | as slots come free |
+
+The comparison with the model waits for the model bench at the end. At the end of its output the program prints `bench_wall_s`, its own wall time, and `bench_cpu_s`, the CPU time of the program and of every process it waited for (ngspice, Icarus, the model bench and the loop model).
+
+Before this order, `benches/loop.sh` ran the whole model bench (noise runs and model run included) before the loop program. The table compares the two on the same netlists. The runs are `signoff sim signoff/habsp.toml loop --corner C -j 3` on commit 4183ff6 (before) and on commit 8afb7e8 (after). The machine ran other simulations on its other cores during all four runs.
+
+| | tt, before | tt, after | ss, before | ss, after |
+|---|---|---|---|---|
+| model bench, wall (s) | 715 | 506 | 604 | 541 |
+| model bench, CPU (s) | 908 | 491 | 796 | 443 |
+| tuning and oscillator fit, wall (s) | 127 | 128 | 112 | 113 |
+| settling run, analysis (s) | 720 | 761 | 663 | 731 |
+| check probe and check run, analysis (s) | 130, 398 | 121, 398 | 98, 337 | 143, 371 |
+| 21 offset decks, analysis (s) | 570 | 698 | 599 | 552 |
+| whole bench, wall (s) | 1566 | 950 | 1382 | 880 |
+| whole bench, CPU (s) | 2763 | 2389 | 2658 | 2172 |
+
+After the change the model bench runs beside the tuning and the settling run, so its wall time no longer adds to the bench's. Its four band decks take about 410 of its 506 s at tt. It still measures all 16 bands, because the parameter file holds every band and the target band of every M, and the loop model reads the whole table when it starts. Measuring only the bands near the target would save that CPU time but no wall time, and would need a parameter file without the other bands, which the model does not read today. The CPU time before is that of `signoff sim` with its own share, from `/usr/bin/time`, and after it is `bench_cpu_s`. The settling run now starts about 120 s into the bench and is the last to end but for a few offset decks, so at tt the bench could not get below about 890 s with any order of these jobs. At tt the last offset decks ended 56 s after the settling run, because the model bench held its slot until 506 s.
+
+Every judged figure came out the same before and after at both corners. At tt these were `settled_cycles` 54, `static_phase_ps` 63.0, `gear_step_ps` 2.5, `power_mw` 4.225 and `model_error_pct` 13.0, and at ss 53, 53.6, 4.5, 3.969 and 11.2. In each the check run started at +300.5 ps (tt) or +299.0 ps (ss), held LOCK, made no divide error and corrected the right way in all 9 judged cycles. The model bench's parameter file was the same to the last digit at tt, less its noise lists. The analysis times of single runs differ by up to 46 % between the two runs of a corner (the check probe at ss), with the load of the machine.
 
 ## Results
 

@@ -8,7 +8,7 @@ The decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so under signoff the
 
 | Parameter | Deck | How it is measured |
 |---|---|---|
-| `band_<b>_hz` at `vctrl_v` | `bands.sp` | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 80 points (16 bands at 0.1, 0.3, 0.55, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 30 ns. The cascoded ring runs about 0.7 % fast for its first 15 ns after the pulse and settles within 0.05 % by 25 ns (scratch period-versus-time deck, ss, band 12 at 0.55 V); reading from 6 ns put the model's table 0.8 % above the loop bench's at ss, and the model then settled its VCTRL 70 mV below the transistor loop's. A point with fewer than three edges there is written as 0. |
+| `band_<b>_hz` at `vctrl_v` | `bands_0.sp` to `bands_3.sp`, four bands each | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 80 points (16 bands at 0.1, 0.3, 0.55, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 30 ns. The cascoded ring runs about 0.7 % fast for its first 15 ns after the pulse and settles within 0.05 % by 25 ns (scratch period-versus-time deck, ss, band 12 at 0.55 V); reading from 6 ns put the model's table 0.8 % above the loop bench's at ss, and the model then settled its VCTRL 70 mV below the transistor loop's. A point with fewer than three edges there is written as 0. |
 | `icp_up_a_m<M>`, `icp_dn_a_m<M>`, `icp_aux_*` | `pump.sp` | bias and pump_filter, with VCTRL and Cp_b held at 0.55 V by sources, in the fast gear so that both pumps run. The pump current is the current that the hold takes in an operating point with UP (or DN) on. |
 | `pump_noise_a2_hz_m<M>` | `pump.sp` | `.noise` at the operating point with UP and DN both on, reading the current into the VCTRL hold through a unit transresistance. It contains the main pump, its mirror and the bias block behind it. |
 | `cp_a_f`, `cp_b_f`, `ci_a_f`, `ci_b_f` | `filter.sp` | bias, pump_filter (pumps idle, M = 9) and the V-to-I on VCTRL with the ring stopped. PRE clears the switch driver, then one SHARE pulse with GEAR high sets the fast gear, so all four nodes float. 5 fC goes into each Cp half and 260 fC into each Ci half (about 20 mV). The capacitance is the charge over the step between lines fitted 4 ns before and after the charge, which removes the slow leakage drift of a floating node. Every parasitic of the netlist is included. |
@@ -22,7 +22,7 @@ In an operating point the flops of the switch driver take whatever state ngspice
 
 ## Band and VCTRL for each M
 
-For each M the target is 2M x 50 MHz. From the band table we take the band whose interpolated VCTRL lies nearest 0.55 V, using only segments between two running points. A run at that VCTRL (`target.sp`) gives the frequency there, and one secant step with the table's slope gives `vctrl_for_target_v_m<M>`. A second short run at that point (`probe.sp`, 20 ns, read from 12 ns) gives the period from which the kicks below are placed. The kick run then runs the oscillator there, and its measured frequency is printed as `model_f_mhz_m<M>`. Kvco (`model_kvco_mhz_per_v_m<M>`) is the table's slope of that band between 0.30 and 0.80 V.
+For each M the target is 2M x 50 MHz. From the band table we take the band whose interpolated VCTRL lies nearest 0.55 V, using only segments between two running points. A run at that VCTRL (`target_m<M>.sp`) gives the frequency there, and one secant step with the table's slope gives `vctrl_for_target_v_m<M>`. A second run at that point (`probe_m<M>.sp`, read from 180 to 200 ns) gives the period from which the kicks below are placed. The kick run then runs the oscillator there, and its measured frequency is printed as `model_f_mhz_m<M>`. Kvco (`model_kvco_mhz_per_v_m<M>`) is the table's slope of that band between 0.30 and 0.80 V.
 
 ## Noise estimate
 
@@ -67,6 +67,7 @@ Figures go to standard output as `name = value` lines, after a first comment lin
 | `model_pump_noise_1m_pa_rthz_m<M>` | pump output noise at 1 MHz with UP and DN on |
 | `model_cpu_s` | CPU seconds of every ngspice run |
 | `model_total_cpu_s` | the same with the model run |
+| `bench_wall_s`, `bench_cpu_s` | wall seconds of the program, and CPU seconds of the program with every run it made |
 
 The work folder keeps every deck, log and waveform, with `bands.csv` (the band table in MHz) and `isf_m<M>.csv`.
 
@@ -78,7 +79,7 @@ build/bin/habsp_model_bench --corner ss --work build/model-ss
 make model-params
 ```
 
-Outside signoff the program writes a header for `--corner` (tt, ss or ff) and a start-up file with `set num_threads=1`, and includes `spice/CELL.spice` for every block. It runs at most two ngspice processes at a time. The model is taken from `habsp_model` beside the program unless `--model` names another. `make model-params` writes `model/params/tt.params`, `ss.params` and `ff.params`, whose first line names that command. The unit tests are `make test-characterise`.
+Outside signoff the program writes a header for `--corner` (tt, ss or ff) and a start-up file with `set num_threads=1`, and includes `spice/CELL.spice` for every block. It runs at most `--jobs` ngspice processes at a time (3 by default), and `--loop-only` leaves out the noise runs and the model run, as the loop bench asks for. The model is taken from `habsp_model` beside the program unless `--model` names another. `make model-params` writes `model/params/tt.params`, `ss.params` and `ff.params`, whose first line names that command. The unit tests are `make test-characterise`.
 
 ## Results
 
@@ -119,6 +120,26 @@ The kick run of h1 at tt and M = 6 repeated with 200 steps a period, in place of
 
 ## Run cost
 
+The program runs its decks as jobs, at most `--jobs` at once (3 by default, the bench's share of the cores), in three rounds that each wait for the one before:
+
+| Round | Jobs, in the order they start |
+|---|---|
+| band table and blocks | `bands_0.sp` to `bands_3.sp` (20 points each), then `pump.sp`, `filter.sp`, `pfd.sp`, `divider.sp` |
+| targets | `target_m<M>.sp` and its `probe_m<M>.sp` for each M |
+| noise | `kick_m<M>.sp` then `noise_m<M>.sp` for each M, then `line_m<M>.sp` for each M |
+
+Every point of the band table and every target is a run of its own from the operating point, so splitting them over decks leaves the figures as they were. At tt (run below) the first round took 234 s, the targets 63 s, the noise round 122 s, and the model run about 1 s. The band decks took 103 to 135 s each, and the fourth could only start when one of the first three had ended, so the first round is the place to look for more time. The loop bench gives `--loop-only`, which drops the probe and noise rounds and the model run, and `--jobs 1`, because it runs its own decks beside it. The program prints `bench_wall_s` and `bench_cpu_s` last, the CPU time counting the program and every process it waited for.
+
+| At tt | Before | After |
+|---|---|---|
+| wall (s) | 715 | 422 (`bench_wall_s` 419.3) |
+| `model_total_cpu_s` (s) | 908.4 | 900.1 |
+| `model_cpu_s` with `--loop-only --jobs 1`, as in the loop bench (s) | | 490.5 (wall 505.8), and 443.3 at ss (wall 540.9) |
+
+Before is the model bench of commit 4183ff6 with two threads, as `benches/loop.sh` ran it ahead of the loop in `signoff sim signoff/habsp.toml loop --corner tt -j 3`. After is `signoff sim signoff/habsp.toml model --corner tt -j 3` on commit 8afb7e8, and the `--loop-only` row is the model bench inside that commit's loop bench at tt and ss. Every figure of the model rows came out the same (for example `rj_rms_ps` 13.88, `bw_min_mhz` 1.461, `lock_time_us` 1.38), and the parameter file held the same values. The machine ran other simulations on its other cores during both runs.
+
+The runs below come from earlier versions of the program.
+
 | Run | tt | ss | ff |
 |---|---|---|---|
 | h1, `model_cpu_s` (s) | 410.8 | 464.9 | 400.0 |
@@ -149,3 +170,5 @@ The time budget of 10 minutes a corner is met on the netlists of h1 and at ss in
 **The kick run read the start-up as crossings.** With the cascoded ring at tt and M = 6 the differential output of the first stage crossed zero three times in the first 0.1 ns, because the operating point is balanced, and the crossing count refused them as closer than a quarter period. Crossings are now read only from three kick spacings before the first kick.
 
 **Kicks drifting through the cycle on the cascoded ring.** With the cascoded oscillator chain, `make model-params` stopped at ss (M = 8) and ff (M = 6) because the kicks left a quarter of the cycle without a point. The ring's frequency creeps by a few percent over its first 160 ns after start, and kicks placed from a period read before 20 ns drifted through the cycle over the 120 periods of the run. The kicks now start at 200 ns, and their period is read from 180 to 200 ns. The band table is still read early, so it sits up to about 4 % below the settled frequency of the cascoded ring.
+
+**The loop's parameter file stopped at the writer.** The first `--loop-only` run at tt (schematic netlists, outside signoff, one ngspice at a time) measured every block and then stopped with "parameter noise_offset_hz missing", because the writer asked for the noise lists that the loop model's reader has always taken as optional. The writer now takes the noise lists as a group or not at all, as the reader does, and a file with them is written exactly as before.
