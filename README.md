@@ -53,7 +53,7 @@ The rows that are not met are listed with their reasons in `signoff/pending`, to
 | whole transistor loop, projected from the check run | 124 min | 116 min | 105 min |
 | devices in habsp | 634 | 634 | 634 |
 
-Since commit 8afb7e8 the loop bench runs a model bench without noise runs beside its own runs, three ngspice processes at a time with the settling run first, and the benches loop, model, tuning, pfd, spur, divider and logic print their wall and CPU seconds as `bench_wall_s` and `bench_cpu_s` (the decks through `benches/run_cost.sh`, which reads them for the ngspice process from /proc). In `signoff sim signoff/habsp.toml loop --corner tt -j 3` the loop bench took 950 s of wall time against 1566 s on commit 4183ff6, and the bench `model` took 422 s, where the same program had taken 715 s ahead of the old loop bench. Every judged figure came out unchanged. The Run cost sections of the loop bench and model bench documents give the breakdown.
+Since commit 8afb7e8 the loop bench runs a model bench without noise runs beside its own runs, three ngspice processes at a time with the settling run first, and the benches loop, model, tuning, pfd, spur, divider and logic print their wall and CPU seconds as `bench_wall_s` and `bench_cpu_s` (the decks through `benches/run_cost.sh`, which reads them for the ngspice process from /proc). In `signoff sim signoff/habsp.toml loop --corner tt -j 3` the loop bench took 950 s of wall time against 1566 s on commit 4183ff6, and the bench `model` took 422 s, where the same program had taken 715 s ahead of the old loop bench. Every judged figure came out unchanged. The Run cost sections of the loop bench and model bench documents give the breakdown. On the same commit, `signoff sim signoff/habsp.toml BENCH --corner tt` printed a `bench_wall_s` of 462 s for tuning, 417 s for spur, 99 s for divider and 72 s for pfd, each within a second of its `bench_cpu_s`, and 5 s for logic.
 
 ## How the loop works
 
