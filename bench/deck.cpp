@@ -250,7 +250,9 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
     deck << "\n.control\n";
     deck << "set num_threads=1\n";
     deck << "save i(vhold) i(vsirm) i(vsirx)\n";
-    deck << "tran " << number(max_step) << " " << number(stop + 0.5e-9) << " 0 "
+    // The stop time lies half a step off the step grid, because a stop on a whole number of
+    // 20 ps steps ended the nominal deck at tt on a last step of 1e-23 s (time step too small).
+    deck << "tran " << number(max_step) << " " << number(stop + 0.2e-9 + 0.5 * max_step) << " 0 "
          << number(max_step) << "\n";
     deck << "let charge = 0\n";
     for (int k = 0; k < cycles; ++k) {

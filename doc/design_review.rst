@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it by reading
 and arithmetic, and reported only faults they could show with a failing case.
 The plan was changed for each finding. A second reading of the plan later gave
-the cases S1 onwards, and the review of the first closed loop gave V1 to V9.
+the cases S1 onwards, the review of the first closed loop gave V1 to V9, and
+the review of the drawn pump_filter gave W1 to W19.
 The table keeps each finding, what was done about it,
 and the test or run that covers it. "Not run yet" means the part that carries
 the test does not exist yet; those parts are listed in ``signoff/pending``.
@@ -193,6 +194,154 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
        probe of its own first DIV edge, at +300 ps.
      - The divider bench's release_rise_periods at every corner, and the
        loop bench's check run with LOCK held.
+   * - W1
+     - The pumps steer UP and DN through different gate edges, and the PFD's
+       deliberate complement skew that cancelled it broke with the drawn
+       wiring: the nominal PFD and pump offset went from 1.2 ps on the
+       schematic to 45 ps on the extracted block at tt.
+     - high
+     - Both pumps steer alike from a true and complement made at the pump,
+       make-before-break at both edges, and the PFD's skew goes.
+     - Not run yet: the nominal PFD and pump offset within 10 ps at every
+       corner on the redrawn block, and the loop's static phase.
+   * - W2
+     - The model misses the transistor loop's fast gear at tt and a fifth of
+       its normal-gear gain at ss, and settles at 3.5 ps where the loop
+       settles at 49 ps.
+     - high
+     - Find the block measurement that the loop contradicts in each gear,
+       correct the model bench, and give the model the measured PFD and pump
+       offset as charge per cycle.
+     - Not run yet: the row model_gain (loop.gain_ratio) at every corner,
+       with the fast gear's fit printed beside it.
+   * - W3
+     - pfd_pump and pump_filter read charge while Ci still drains after the
+       precharge, at bench bias currents, and the supply bench read the
+       ring's start-up drift (16.4 ps pp at ss with the ripple off).
+     - high
+     - Static phase from the net charge in the sampling window at the bias
+       block's unit current; supply jitter from settled edges or the
+       ripple-on edges less the ripple-off ones.
+     - Each bench's nominal figure against one long run at tt, and the supply
+       bench with the ripple off at every corner. See the run record below.
+   * - W4
+     - Reaching LOCKED clears the failed attempt, so dead pumps near frequency
+       pulse LOCK for ever without CAL_FAIL.
+     - high
+     - A failed attempt is cleared only after LOCKED has held for 4,096
+       cycles.
+     - Not run yet: logic bench cases with dead pumps near the target, each
+       ending in CAL_FAIL.
+   * - W5
+     - The dead-pump cases scale the band table before the search, which then
+       picks another band and undoes the error they set.
+     - medium
+     - The -2.5 % is applied when ACQUIRE starts, and each case prints the
+       error it ran at.
+     - Not run yet: the logic bench's dead-pump cases, and the logic fault
+       judged on a passing row.
+   * - W6
+     - An accepted DIVIDE write changes all four M bits under the running
+       divider.
+     - medium
+     - DIV_RSTB low for one REF cycle on every accepted DIVIDE write.
+     - Not run yet: a logic bench case that rewrites DIVIDE in every state,
+       and a divider bench case that changes M with RSTB pulsed.
+   * - W7
+     - The committed parameter files are older than the drawn block.
+     - medium
+     - Regenerate them, and print the drift of a fresh file against the
+       committed one.
+     - Not run yet: the row model_params_current at every corner.
+   * - W8
+     - The model's held runs start 258 ps off lock at tt and M = 9, by the
+       fraction of a period in the first DIV edge.
+     - medium
+     - Held runs start at the exact phase of the first DIV edge.
+     - Not run yet: a unit test with a fractional first edge.
+   * - W9
+     - The fast-gear hold took the larger of the Cp and Ci half differences,
+       not the capacitance-weighted difference that the join puts on VCTRL,
+       and the join never ran with mismatch samples.
+     - medium
+     - A join bench takes the windowed main and aux charge with 20 mismatch
+       samples, adds the equaliser, and gives the weighted difference after
+       the model's worst acquisition and its phase.
+     - The row fast_gear_hold (join.halves_mv) at every corner with 20
+       samples. See the run record below.
+   * - W10
+     - At ss the tail mains sit below saturation at the 900 MHz point, and
+       the pushing is 152 to 163 MHz/V against the plan's 100.
+     - medium
+     - The lasting remedy is a local regulator, the specification's later
+       work. Until then the supply row is measured right (W3) and the pushing
+       is printed by block.
+     - The supply bench's pushing of bias, ring with V-to-I, and buffers at
+       every corner. The crossings are not run yet.
+   * - W11
+     - Band overlap at ss is 25 % with the largest steps where the band code
+       carries.
+     - medium
+     - Every band leg built from unit legs.
+     - Not run yet: the tuning bench's worst step and smallest overlap with
+       their band pairs at every corner and both crossings.
+   * - W12
+     - CI took about 85 minutes on 8 cores before the flow, faults and
+       crossings are added.
+     - medium
+     - Short static-phase benches, and the loop and model benches measure
+       only what they use and run their decks side by side.
+     - The clean-clone CI time, with each bench's CPU and wall seconds. See
+       the run record below.
+   * - W13
+     - Floorplan items of the drawn pump_filter: Ci halves not a cross-quad,
+       Cp plates far from their switches, SHARE-clocked gates inside the
+       mirror's substrate ring, no decoupling on VCN, vcp and vbp, x1 legs
+       not centred.
+     - low
+     - The redraw that carries W1.
+     - Not run yet: the redrawn block's static phase, join and spur rows.
+   * - W14
+     - The lock-time unit test passes on the stand-in logic with bounds at
+       the limits.
+     - low
+     - A test on the Verilated logic against a lock time worked out by hand.
+     - Not run yet: that unit test.
+   * - W15
+     - A gain fit read from the overshoot before the normal-gear step takes
+       the fast gear's residual as gain.
+     - high
+     - The model starts at the step edge from the transistor run's phase and
+       filter voltages, and its gain is fitted over every later cycle.
+     - Not run yet: the row model_gain.
+   * - W16
+     - bandwidth_high at ff if the transistors had 1.3 to 1.4 times the
+       model's gain.
+     - checked, does not stand
+     - None. The review's fit gives 1.0 at ff.
+     - The row model_gain guards it (not run yet).
+   * - W17
+     - A relative drift row on near-zero parameters (such as a 1.2 ps pump
+       offset) fails correct designs.
+     - medium
+     - params_drift_pct covers only the band table, Kvco, pump currents,
+       capacitances and divider timing.
+     - Not run yet: the row model_params_current.
+   * - W18
+     - Acquisition pulses of 2 to 8 ns drive the pumps into compression,
+       while the join was measured with short pulses only.
+     - medium
+     - The join bench measures pulses of 0.35 to 8 ns of both signs and sums
+       them over the whole of the model's worst acquisition.
+     - The row fast_gear_hold (see W9).
+   * - W19
+     - Dead pumps within 0.017 % of the target still clear the failed
+       attempt, because ACQUIRE, TRACK and 256 LOCKED cycles fit inside the
+       window.
+     - medium
+     - A failed attempt is forgotten only after 4,096 LOCKED cycles.
+     - Not run yet: logic bench cases with dead pumps at 0.01 %, 0.1 % and
+       2 % from the target, each ending in CAL_FAIL within 6,000 cycles.
 
 Run record
 ----------
