@@ -137,6 +137,23 @@ model: $(BIN)/habsp_model
 	@mkdir -p build/model
 	$(BIN)/habsp_model --params $(PARAMS) --step $(STEP) --csv build/model/$(CORNER)-$(STEP).csv
 
+# join bench
+programs: $(BIN)/habsp_join_bench
+unit-tests: join-unit-tests
+
+.PHONY: join-unit-tests
+
+$(BIN)/habsp_join_bench: bench/programs/join_bench.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Ibench -o $@ bench/programs/join_bench.cpp $(BENCH_LIB)
+
+$(BIN)/test_join: tests/unit/test_join.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Ibench -o $@ tests/unit/test_join.cpp $(BENCH_LIB)
+
+join-unit-tests: $(BIN)/test_join
+	$(BIN)/test_join
+
 # model bench
 .PHONY: model-params test-characterise
 

@@ -320,6 +320,9 @@ void Loop::pfd_check()
 
 void Loop::pfd_clear()
 {
+    if (up_ || down_)
+        pulses_.push_back({next_ref_, time_, up_ ? time_ - up_since_ : 0.0,
+                           down_ ? time_ - down_since_ : 0.0, fast_});
     up_ = false;
     down_ = false;
     clear_at_ = never;
@@ -331,6 +334,7 @@ void Loop::ref_rise()
     ref_times_.push_back(time_);
     if (controls_.pump_en && controls_.bias_en && !up_) {
         up_ = true;
+        up_since_ = time_;
         pfd_check();
     }
 
@@ -385,6 +389,7 @@ void Loop::apply_controls()
         // reset holds DIV high, SHARE low and DIVM low
         if (!div_ && controls_.pump_en && controls_.bias_en && !down_) {
             down_ = true;
+            down_since_ = time_;
             pfd_check();
         }
         div_ = true;
@@ -461,6 +466,7 @@ void Loop::divider_event(Event event)
         logic_.divm(true);
         if (controls_.pump_en && controls_.bias_en && !down_) {
             down_ = true;
+            down_since_ = time_;
             pfd_check();
         }
         const double rise = theta_;

@@ -56,6 +56,15 @@ struct JoinRecord {
     double vctrl_after;   // all four nodes joined
 };
 
+// One PFD pulse pair, from the first edge to the reset of both
+struct PulseRecord {
+    int cycle;     // REF edges before the reset
+    double time;   // s, the reset
+    double up;     // s, UP high, 0 without UP
+    double down;   // s, DN high, 0 without DN
+    bool fast;     // filter halves apart, aux pump on
+};
+
 enum Node { node_cp_a = 0, node_cp_b = 1, node_ci_a = 2, node_ci_b = 3 };
 
 class Loop {
@@ -98,6 +107,7 @@ public:
     const std::vector<double>& div_times() const { return div_times_; }
     const std::vector<CycleRecord>& cycles() const { return cycles_; }
     const std::vector<JoinRecord>& joins() const { return joins_; }
+    const std::vector<PulseRecord>& pulses() const { return pulses_; }
     bool record_state = false;
 
 private:
@@ -162,6 +172,8 @@ private:
 
     bool up_ = false;
     bool down_ = false;
+    double up_since_ = 0.0;
+    double down_since_ = 0.0;
     double clear_at_;
 
     int next_ref_ = 0;
@@ -174,6 +186,7 @@ private:
     std::vector<double> div_times_;
     std::vector<CycleRecord> cycles_;
     std::vector<JoinRecord> joins_;
+    std::vector<PulseRecord> pulses_;
 };
 
 }  // namespace model

@@ -7,6 +7,7 @@
 #include "runs.hpp"
 #include "transfer.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <exception>
@@ -29,6 +30,7 @@ const char* const usage_text =
     "  --step phase|frequency  step response of the loop held at its lock point\n"
     "  --schedule              the loop bench's schedule with the logic\n"
     "  --transfer              sampled transfer function against REF phase modulation\n"
+    "  --pulses                PFD pulses of the fast gear in the worst acquisitions, to --csv\n"
     "options:\n"
     "  --m N                   divide ratio M, 6 to 9 (default 9)\n"
     "  --logic NAME            verilated or stand-in (default verilated when built in)\n"
@@ -116,7 +118,8 @@ Options parse(int argc, char** argv)
             std::exit(0);
         } else if (arg == "--params") {
             options.params = value();
-        } else if (arg == "--figures" || arg == "--schedule" || arg == "--transfer") {
+        } else if (arg == "--figures" || arg == "--schedule" || arg == "--transfer" ||
+                   arg == "--pulses") {
             set_mode(arg.substr(2));
         } else if (arg == "--step") {
             set_mode("step");
@@ -524,6 +527,69 @@ int run_schedule(const Params& params, const Options& options)
     return 0;
 }
 
+// Fast-gear pulses --------------------------------------------------------------------
+
+// The acquisitions that part the filter halves most, at M: 2 % either side of the
+// target and half a band step plus one count either side. Every PFD pulse pair of the
+// fast gear up to the join goes to the CSV, with the join as its last row.
+int run_pulses(const Params& params, const Options& options)
+{
+    if (options.csv.empty())
+        usage("--pulses needs --csv FILE");
+    const int band = searched_band(params, options.m);
+    const double residual = search_residual(params, band, options.m);
+    const std::vector<std::pair<std::string, double>> cases = {{"error_plus_2pct", 0.02},
+                                                               {"error_minus_2pct", -0.02},
+                                                               {"band_plus", residual},
+                                                               {"band_minus", -residual}};
+
+    std::ofstream out(options.csv);
+    if (!out)
+        throw ModelError("cannot write " + options.csv);
+    out << "acquisition,kind,cycle,time_ns,up_ns,down_ns\n";
+    for (const auto& [name, error] : cases) {
+        AcquireSetup setup;
+        setup.m = options.m;
+        setup.band = band;
+        setup.vctrl = vctrl_for_error(params, band, options.m, error);
+        setup.knobs = options.knobs;
+        setup.length = 12e-6;
+        setup.seed = options.seed;
+        std::unique_ptr<Controller> logic = logic_for(options);
+        const Acquisition run = acquire(params, *logic, setup);
+        if (run.joins.empty())
+            throw ModelError(name + ": the logic did not return to the normal gear");
+        const JoinRecord& join = run.joins.front();
+
+        int count = 0;
+        double longest = 0.0;
+        for (const PulseRecord& pulse : run.pulses) {
+            if (!pulse.fast || pulse.time > join.time)
+                continue;
+            out << name << ",pulse," << pulse.cycle << "," << std::setprecision(12)
+                << pulse.time * 1e9 << "," << std::setprecision(8) << pulse.up * 1e9 << ","
+                << pulse.down * 1e9 << "\n";
+            longest = std::max(longest, std::fabs(pulse.up - pulse.down));
+            ++count;
+        }
+        out << name << ",join," << join.cycle << "," << std::setprecision(12) << join.time * 1e9
+            << ",0,0\n";
+        if (count == 0)
+            throw ModelError(name + ": no PFD pulse in the fast gear");
+        figure(name + "_vctrl_v", setup.vctrl);
+        figure(name + "_pulses", count);
+        figure(name + "_longest_lead_ns", longest * 1e9);
+        figure(name + "_join_cycle", join.cycle - run.start_cycle);
+        figure(name + "_model_halves_mv", (join.other_half - join.vctrl_before) * 1e3);
+    }
+    if (!out)
+        throw ModelError("failed writing " + options.csv);
+    figure("band", band);
+    figure("band_residual_pct", residual * 100);
+    figure("phase_per_mv_ps", phase_per_volt(params, options.m) * 1e-3 * 1e12);
+    return 0;
+}
+
 // Transfer function check ------------------------------------------------------------
 
 int run_transfer(const Params& params, const Options& options)
@@ -561,6 +627,11 @@ int main(int argc, char** argv)
         const Options options = parse(argc, argv);
         const Params params = read_params(options.params);
         const bool held = options.mode == "step" || options.mode == "transfer";
+        if (options.mode == "pulses")
+            std::cout << "* loop model, logic: " << logic_name(options) << ", parameters: "
+                      << options.params << " (corner " << params.corner << ")" << std::endl;
+        if (options.mode == "pulses")
+            return run_pulses(params, options);
         const std::string logic = held ? "outputs held at the lock point" : logic_name(options);
         std::cout << "* loop model, logic: " << logic << ", parameters: "
                   << options.params << " (corner " << params.corner << ")" << std::endl;

@@ -102,6 +102,7 @@ Acquisition acquire(const Params& params, Controller& logic, const AcquireSetup&
     result.events = loop.events();
     result.cycles = loop.cycles();
     result.joins = loop.joins();
+    result.pulses = loop.pulses();
     result.phases = phase_errors(loop.ref_times(), loop.div_times(), period);
     const Controls last = loop.controls();
     result.band = last.band;

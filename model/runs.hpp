@@ -42,6 +42,7 @@ struct Acquisition {
     std::vector<CycleRecord> cycles;
     std::vector<CyclePhase> phases;
     std::vector<JoinRecord> joins;
+    std::vector<PulseRecord> pulses;
 };
 
 Acquisition acquire(const Params& params, Controller& logic, const AcquireSetup& setup);
