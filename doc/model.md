@@ -140,6 +140,7 @@ Figures go to standard output as `name = value`, progress and per-case detail to
 | `--step phase` or `--step frequency` | the loop held at its lock point (logic outputs held, `--gear normal` or `fast`), a REF phase step of `--size` ps (default 500) or frequency step of `--size` ppm (default 2000) after `--settle` cycles, then `--cycles` cycles. Writes the CSV and prints the peak, the settled cycles and the signed mean phase of those cycles (`static_phase_ps`). |
 | `--schedule` | the loop bench's schedule with the logic: preset band and VCTRL in ACQUIRE, a REF step of `--step-ps` in the fast gear at `--first-step`, the logic's own return to the normal gear, a second step at `--second-step`, `--cycles` in all, counted from the REF edge that releases the divider. Prints the return cycle, the halves at the join, the VCTRL step and its `gear_step_ps`, and with `--join-step-v X` the excursion for a step X measured elsewhere. |
 | `--transfer` | the check below, at `--m` |
+| `--pulses` | the join bench's acquisitions at `--m`: the searched band preset 2 % above and below the target and half a band step plus one count above and below it, each with the logic until it returns the gear. Writes every PFD pulse pair of the fast gear (UP and DN high times up to the reset) and the join of each acquisition to `--csv`, which it needs, and prints pulse counts, the longest lead, the join cycle and the phase per mV at the join (`doc/join_bench.md`). |
 
 The CSV holds cycle, REF time in ns, phase error in ps, VCTRL, the retimed gear and LOCK for every compared cycle. `--up-scale`, `--down-scale`, `--aux-scale`, `--aux-up-scale`, `--cap-a-scale`, `--cap-b-scale` and `--gain` scale the pumps and capacitors in the step and schedule modes. The library also offers `Loop::scale_vco` for a step of the oscillator frequency, which the logic bench can use for its loss-of-lock cases.
 

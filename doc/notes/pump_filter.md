@@ -181,6 +181,21 @@ Gate capacitance at 1 MHz, read from the AC current into the gate of the real v2
 
 The drain of the copy sat within 1 uV of the real drain, and the copy drew 10.2 uA at 0.55 V (tt).
 
+### Halves at the join (join bench, review W9 and W18)
+
+The join bench (`doc/join_bench.md`) measures the charge of the main and aux pumps for pulse pairs of 0.35 to 8 ns of both signs on the extracted block, with the bias block and the V-to-I, and sums it over the loop model's worst acquisitions at M = 9 with the equaliser it measures. Runs: `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 2`, and `--samples 0` for the nominal devices, on commit 1a431ed.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| capacitance-weighted halves at the join, nominal devices (mV) | 0.698 | 2.112 | 0.400 |
+| the same, 20 samples (mV) | 0.160 to 1.731 | 1.257 to 4.370 | 0.097 to 1.203 |
+| phase of the worst sample's VCTRL step (ps) | 16.95 | 35.76 | 12.45 |
+| equaliser, nominal devices (kOhm) | 97.4 | 183.8 | 54.4 |
+
+fast_gear_hold (at most 2 mV) is met at tt and ff and missed at ss by 11 of the 20 samples and by the nominal devices. What sets it at ss is the difference between the main and aux pumps' net charge in an aligned pair, up to 1.66 fC a cycle, over an acquisition that holds the fast gear for 68 cycles, while the equaliser's time constant there (1.35 us) is as long as that fast gear. With nominal devices the aligned pairs alone give 1.02 mV of the 2.11 mV at ss.
+
+One sample of the 256-cycle hold (benches/hold.sp, seed 1, tt) gave -0.631 mV for the halves weighted by 0.25 and 13 pF, and 6.24 mV for its own figure, the larger of the Cp and Ci differences. The join bench's aligned pair for the same seed, summed over 256 cycles with its equaliser, gives -0.720 mV. Its acquisition figure for that seed is 1.298 mV. Two tt samples of the hold on an earlier drawing, with the 1 um sharing switches, had given 3.1 and 3.2 mV for its own figure.
+
 ### Earlier figures
 
 These come from earlier netlists (dynamic PFD, PMOS stand-in for the V-to-I gate) and were not repeated:
@@ -245,6 +260,10 @@ Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), a
 
 **Sharing and joining switches were 9 kOhm at ss.** The loop bench on the extracted block gave model_agreement 20.7 % at ss and 15 % at tt, over and near its 20 % row. In its settling run a 392 ps step in the normal gear moved VCTRL by 60 mV while Cp_b took about 5 ns to follow, and charge went into Ci with a time constant of 2.3 ns, so the ring saw a larger and longer kick than the model, which moves charge at once. The 1 um and 2 um switches, sized for 1 kOhm, were about 9 kOhm mid-window at 1.14 V and 125 C. The sharing and joining switches are now 6 um and 12 um, and the plates 10.5 um. The loop bench then gave model_agreement 11.2 % at ss and 13 % at tt, static phase 53.6 ps at ss and 63 ps at tt, gear_step 4.5 and 2.5 ps (`signoff sim signoff/habsp.toml loop --corner ss`, `--corner tt`). The model bench measured Cp_a at 0.286 pF at ss and 0.267 pF at tt, about 4 % over the schematic's, and the random-jitter estimate at 11.51 ps at ss.
 
+**Join bench took the Cp steps for charge.** The first join bench took each pump's charge as the step of its Cp node over a window that ended 0.5 ns before SHARE rose, times the Cp that the filter deck's known charges give. With nominal devices at tt it put the main half 1.09 mV above the aux half, because Cp_a came out at 266.95 fF and Cp_b at 260.27 fF while the two steps agreed within 0.2 %. The halves themselves said the opposite. After the sharing that follows a 1 ns UP lead, Ci_b had risen 1.4 % more than Ci_a. The Cp steps also move without any pulse: at ss, in the cycle without pulses that follows the 8 ns DN pair, Cp_a fell 5.2 mV (1.5 fC at its capacitance) while the charge of its half moved by 0.11 fC. So part of a Cp step is charge that leaves the plate for the nodes around it during the window and comes back at the sharing, and a small-signal capacitance does not turn a step of up to 0.6 V into charge. The bench now takes the charge from Cp and Ci of each half at both ends of a window that spans the sharing, and with nominal devices at tt gives the main half 0.70 mV below the aux half (`signoff sim signoff/habsp.toml join --corner tt --samples 0`, first version uncommitted, second on commit 1a431ed). The Cp steps are still printed.
+
+**Join deck stopped at a SHARE edge.** The first join deck drove M, PUMP_EN, GEAR and PRE through sg13g2_buf_4 from ideal sources, as the model bench's filter deck does. At tt with nominal devices it stopped at 127.8 ns, at the sixth SHARE falling edge, with a time step too small on the supply of the bench's buffers. These lines now come through 1 kOhm each, as in benches/hold.sp and pfd_pump, and every run of the join bench since has completed.
+
 ## Not done
 
-The 256-cycle fast-gear hold with mismatch (design review R6) is in benches/hold.sp and `make hold`, outside CI because a sample takes about 21 CPU minutes. Two tt samples on an earlier drawing, with the 1 um sharing switches, gave 3.1 and 3.2 mV between the halves against the 2 mV aimed at, and it has not been run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.
+fast_gear_hold is missed at ss (above). The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.

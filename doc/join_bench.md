@@ -1,0 +1,117 @@
+# Join bench
+
+In the fast gear the main pump charges Cp_a (VCTRL) and, through sharing, Ci_a, while the aux pump does the same to Cp_b and Ci_b. When the logic returns to the normal gear, the SHARE edge after GEAR falls joins all four nodes. Each half stands at its charge over its own Cp plus Ci, and VCTRL moves to the mean of the two halves weighted by their capacitance. The join bench finds how far apart the two halves are at that edge after the worst acquisitions of the loop model, with the mismatch of each sample, and prints it as `halves_mv` for the row fast_gear_hold (at most 2 mV at M = 9, 20 samples at tt, ss and ff). The VCTRL step is about half of that figure.
+
+The program is `build/bin/habsp_join_bench` (`bench/programs/join_bench.cpp`, with its measurements in `bench/join.cpp`). signoff runs it as the command bench `join` with pump_filter, bias and v2i in `cell`, once for each corner and sample. The sample's mismatch and the corner come in through `$SIGNOFF_HEADER`, and the extracted pump_filter through `$SIGNOFF_NETLIST`.
+
+## How a run goes
+
+A run takes three steps, one after the other, so a run never has more than one ngspice going and `-j 2` keeps two on the machine.
+
+| Step | What runs | What it gives |
+|---|---|---|
+| acquisitions | `habsp_model --pulses --m 9` on `model/params/CORNER.params` | every PFD pulse pair of the fast gear up to the join, in four acquisitions, and the model's phase per mV at the join |
+| `join.sp` | bias, the extracted pump_filter and the V-to-I (ring stopped), ten cycles of pulse pairs | the charge that the main and aux pumps put into their halves for each pulse pair |
+| `filter.sp` | the model bench's filter deck on the same netlist and sample | Cp_a, Cp_b, Ci_a, Ci_b from known charges, and the equaliser from the rate at which a split between the Ci halves closes |
+
+The bench then sums the charges over each acquisition and reports the worst one.
+
+## Acquisitions
+
+The loop model (`doc/model.md`) runs four acquisitions at M = 9 in the band that the search takes, each with the Verilated habsp_ctrl from ACQUIRE until it returns the gear. VCTRL is preset where that band runs 2 % above and 2 % below the target, and half a band step plus one count above and below it (`search_residual`, the worst that the band search leaves). Every pulse pair that ends while the halves are apart goes into `model_pulses.csv` in the run folder, with the time of the join as the last row of each acquisition. The model's `PulseRecord` keeps UP and DN high times from the first edge to the reset, so the lead of a pair is UP less DN.
+
+| Acquisition | tt | ss | ff |
+|---|---|---|---|
+| band, residual of the search | 14, 2.14 % | 12, 2.17 % | 13, 2.46 % |
+| fast-gear pulses, +2 % and +residual | 36 | 68 | 36 |
+| fast-gear pulses, -2 % and -residual | 36 | 36 | 36 |
+| longest lead, any of the four (ns) | 1.28 | 1.71 | 1.58 |
+| preset VCTRL, lowest to highest (V) | 0.39 to 0.62 | 0.41 to 0.75 | 0.51 to 0.71 |
+| phase per mV at the join (ps) | 19.61 | 16.38 | 20.73 |
+
+At ss the logic holds the fast gear for 68 cycles after a start above the target, against 36 everywhere else. The leads never reach 2 ns, so the 4 and 8 ns pairs of the deck bound the table but are not used by the sums.
+
+## Pulse deck
+
+A pulse pair of width w has its leading signal (UP, or DN for the other sign) high for w and the other signal high for the PFD's reset width td, and both fall together, as the PFD resets them. Its lead is w - td. The aligned pair has both high for td. td is `pfd_td_s` of the corner's committed parameter file (344.3 ps at tt, 376.4 ps at ss, 282.0 ps at ff, measured on the schematic PFD), the width that the model gives its pulses too. The pair listed as 0.35 ns is therefore the aligned one at every corner.
+
+| Cycle | 0 | 1, 2 | 3, 4 | 5, 6 | 7, 8 | 9 |
+|---|---|---|---|---|---|---|
+| pair | aligned | 1 ns, UP then DN leading | 2 ns | 4 ns | 8 ns | none |
+
+The bench sources have 50 ps edges. UP and DN reach the block through 200 Ohm and sg13g2_buf_2, UPB and DNB through 200 Ohm and sg13g2_buf_1 as in the PFD, and SHARE through 200 Ohm and sg13g2_buf_2 with 900 MHz timing at M = 9 (high for 7.78 ns of every 20 ns). M, PUMP_EN, GEAR and PRE come through 1 kOhm each. The bias block supplies IREF_M, IREF_X and VMID, so the pumps run at its unit current. VCTRL carries the V-to-I with VCO_EN low, which keeps its input branch biased, and the top level's 5 fF of wire. No node is held by a source, so Cp moves as it would in the loop, by up to 0.6 V and within 30 mV of either rail in the 8 ns pairs.
+
+PRE is released at 5 ns, and the SHARE edge at 10 ns takes the fast gear and opens the precharge switches, so the halves start equal at VMID. Each leading edge comes 1 ns after SHARE falls, and the 8 ns pair ends 3.2 ns before SHARE rises. Cycles of opposite sign follow each other, so Ci moves by less than 15 mV over the run.
+
+## Charge of a pulse pair
+
+A window runs from 0.5 ns before a cycle's leading edge to 0.5 ns before the next cycle's. At both ends SHARE is low and Cp holds what it took from Ci at the last sharing. The charge of a half is Cp V(Cp) + Ci V(Ci) with the capacitances of `filter.sp`, and the pump's charge in the window is the change of that sum. The equaliser carries charge from one Ci half to the other in the meantime, and the mean of its current at the two ends of the window, times the window, is put back. The step of each Cp node alone, from the start of the window to 0.5 ns before SHARE rises, is printed beside it (`cp_step_*`) and is not used. Charge taken as those steps times Cp gave a result of the wrong sign (see the design failures in the pump_filter notes).
+
+## Halves at the join
+
+The charges of the eight pulse pairs and the aligned one form a table against lead. The bench interpolates it linearly between measured leads, so UP-leading and DN-leading pairs are never mixed, since the aligned pair sits at lead 0. A lead outside the table stops the bench. For each pulse of an acquisition the difference between the halves grows by
+
+    main / (Cp_a + Ci_a) - aux / (Cp_b + Ci_b)
+
+and the equaliser shrinks it between pulses and up to the join with the time constant R Ca Cb / (Ca + Cb), where Ca and Cb are the two halves. The worst acquisition is the one with the largest difference. Its VCTRL step at the join is -difference x Cb / (Ca + Cb), and its phase is that step times the model's largest phase excursion per volt at a join (`model::phase_per_volt`, the figure behind the model's gear step).
+
+## Output
+
+| Figure | Meaning |
+|---|---|
+| `halves_mv` | capacitance-weighted difference between the halves at the join, worst acquisition, magnitude (the row's figure) |
+| `halves_signed_mv` | the same, main half less aux half |
+| `join_step_mv`, `phase_ps` | VCTRL step at the join, and its phase through the model's join figure |
+| `worst_acquisition` | 1 to 4, in the order of the comment lines that name them |
+| `q_main_X_fc`, `q_aux_X_fc`, `q_diff_X_fc` | charge of each pump in the window of pair X (aligned, up1, dn1 ... dn8, idle), and main less aux |
+| `cp_step_main_X_mv`, `cp_step_aux_X_mv` | step of Cp_a and Cp_b while apart from Ci, not used |
+| `cp_a_ff`, `cp_b_ff`, `ci_a_pf`, `ci_b_pf` | the four capacitances from the filter deck |
+| `equaliser_kohm`, `equaliser_tau_us` | equaliser resistance and the time constant of the sum |
+| `phase_per_mv_ps`, `reset_ps` | from the model and the parameter file |
+| `cpu_s`, `wall_s` | the run's own CPU and that of every program it started, and its wall time |
+
+A failed ngspice run, a missing or unparsed line of the model or a waveform file, or a lead beyond the table makes the bench exit with 1.
+
+## Running it
+
+    make programs
+    signoff sim signoff/habsp.toml join --corner tt --samples 20 -j 2
+
+`--samples 0` gives the nominal devices. Outside signoff the program takes `--corner`, `--netlist`, `--work`, `--params` and `--model`, and then simulates the schematics.
+
+## Results
+
+The runs below are `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 2` and the same with `--samples 0` for the nominal devices, on commit 1a431ed, with the extracted pump_filter. The row holds at most 2 mV for every sample.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| halves_mv, nominal devices | 0.698 | 2.112, over | 0.400 |
+| halves_mv, 20 samples, smallest to largest | 0.160 to 1.731 | 1.257 to 4.370, 11 over | 0.097 to 1.203 |
+| worst sample, its acquisition, signed (mV) | 4, 2.14 % below, -1.731 | 19, 2 % above, -4.370 | 7, 2.46 % above, +1.203 |
+| phase of that step (ps) | 16.95 | 35.76 | 12.45 |
+| phase, nominal devices (ps) | 6.84 | 17.29 | 4.14 |
+| main less aux, aligned pair, 20 samples (fC) | -0.68 to +0.34 | -1.66 to +1.09 | -0.56 to +0.37 |
+| main less aux, 1 ns DN lead, 20 samples (fC) | -0.44 to +0.89 | -1.72 to +1.50 | -0.79 to +1.01 |
+| equaliser, 20 samples (kOhm) | 90.3 to 103.1 | 169.7 to 195.6 | 50.9 to 56.9 |
+| CPU a sample, smallest to largest, mean (s) | 67.7 to 77.2, 71.0 | 66.9 to 74.0, 69.9 | 66.3 to 73.3, 69.4 |
+
+fast_gear_hold is met at tt and ff and missed at ss, where even the nominal devices give 2.11 mV. In every aligned pair the worst sample at ss takes 1.66 fC more out of the main half than out of the aux half, which is the difference between the two pumps' own UP and DN mismatch. Over the 68 fast-gear cycles of the acquisition that starts 2 % above the target, that alone leaves 4.94 mV, and the lead-dependent charge takes 0.57 mV back. At ss the equaliser is about 185 kOhm, so its time constant (1.35 us) is as long as that fast gear. With nominal devices at ss the aligned pairs give 1.02 mV and the leads 1.09 mV. These parts come from the same sum with the aligned pair's charge put in for every pulse, and with it taken out.
+
+### Checks
+
+| Check | Result | Run |
+|---|---|---|
+| stimulus off: the cycle without pulses, main and aux charge (fC), 21 runs a corner | tt 0.02 to 0.13 and 0.09 to 0.15, ss 0.08 to 0.17 and 0.16 to 0.21, ff 0.02 to 0.13 and 0.06 to 0.12, against 0.1 to 4.7 fC for an aligned pair and 18.5 to 32.4 fC for a 1 ns lead | the runs above |
+| settled from the first cycle: the aligned pair as the first cycle and again as the second, main less aux | within 0.005 fC | tt, nominal devices, first version of the deck with the aligned pair twice (uncommitted) |
+| largest time step 20 ps against 10 ps, main less aux of every pair | within 0.011 fC (30 and 50 ps move them by up to 0.09 fC); `join.sp` takes 62 s at 20 ps and 116 s at 10 ps | tt, nominal devices, `join.sp` of the runs above rerun by hand |
+| the sum against an independent script | the same halves within 1 uV for the nominal run of each corner and four tt samples, from the printed charges and `model_pulses.csv` | scratch Python, not committed |
+
+The charge in the cycle without pulses is what the 8 ns DN pair before it leaves behind as the pump recovers from the rail, and it is under 0.12 fC apart between the halves.
+
+### Against the 256-cycle hold
+
+One sample of benches/hold.sp at tt (seed 1, `make hold`'s configuration run through `signoff sim build/hold.toml hold --corner tt`, 1133 s of analysis) gave 6.24 mV for its own figure, the larger of the Cp and Ci differences 0.5 ns before the joining edge, and -0.631 mV for the halves weighted by 0.25 and 13 pF. The join bench's sample 1 at tt (seed 1) gives -0.0221 mV a cycle for its aligned pair, and summed over the hold's 256 cycles with its own equaliser that is -0.720 mV, within 0.09 mV of the hold. The two do not run at the same point, since the hold's pumps take ideal 4.3 uA references rather than the bias block and its VCTRL drifts 11.5 mV down over the run. The join bench's own figure for that sample is 1.298 mV, from the acquisition 2.14 % below the target. signoff takes no `--samples 1`, so the hold was started with two samples on one core and the second was stopped.
+
+## Limits of the bench
+
+The pulse pairs all start from Cp at VMID, while the acquisitions run with VCTRL from 0.39 to 0.75 V, where the pumps' UP and DN currents and their compression differ. In the loop an UP lead of more than 2.2 ns begins while SHARE is still high, so less of it lands on Cp alone than in the deck. The acquisitions here never reach that lead.
