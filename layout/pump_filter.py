@@ -162,7 +162,8 @@ def rows():
     main, aux = pump_nets(True), pump_nets(False)
 
     resistors = [Tap("VSS"), Resistor("rhigh", 25, "IREF_M", "vbn"), Resistor("rhigh", 25, "IREF_X", "vbn"),
-                 Resistor("rhigh", 21, "vbp", "vcp"), Resistor("rppd", 41, "dvs", "VSS"), Tap("VSS")]
+                 Resistor("rhigh", 21, "vbp", "vcp"), Resistor("rppd", 41, "dvs", "VSS"), Resistor("rhigh", 10, "CIA", "CIB"),
+                 Tap("VSS")]
 
     nlegs = centroid_row(nleg("rm"),
                          [(nleg("rx"), nleg("rp")), (nleg(main["ns0"]), nleg(aux["ns0"]))] + leg_pairs(nleg),
@@ -186,7 +187,6 @@ def rows():
                   Tap("VSS")]
     nmisc += [nmos(6, 0.13, "VCTRL", "sh", "CIA", 2), nmos(6, 0.13, "cpb", "sh", "CIB", 2),
               nmos(6, 0.13, "VCTRL", "fastb", "cpb", 2), nmos(0.5, 0.13, "CIA", "fastb", "CIB"),
-              nmos(0.15, 2, "CIA", "VDD", "CIB"),
               nmos(0.5, 0.13, "VCTRL", "prc", "VMID"), nmos(0.5, 0.13, "cpb", "prc", "VMID"),
               nmos(2, 0.13, "CIA", "prc", "VMID"), nmos(2, 0.13, "CIB", "prc", "VMID"),
               nmos(10, 0.26, "dvb", "cpb", "dvs", 2), Tap("VSS")]
@@ -201,7 +201,6 @@ def rows():
                   Tap("VDD")]
     pmisc += [pmos(12, 0.13, "VCTRL", "shb", "CIA", 4), pmos(12, 0.13, "cpb", "shb", "CIB", 4),
               pmos(12, 0.13, "VCTRL", "fast", "cpb", 4), pmos(1, 0.13, "CIA", "fast", "CIB"),
-              pmos(0.15, 2, "CIA", "VSS", "CIB"),
               pmos(1, 0.13, "VCTRL", "prcb", "VMID"), pmos(1, 0.13, "cpb", "prcb", "VMID"),
               pmos(4, 0.13, "CIA", "prcb", "VMID"), pmos(4, 0.13, "CIB", "prcb", "VMID"),
               pmos(10, 1, "dvb", "dvb", "VDD", 2), Tap("VDD")]

@@ -38,9 +38,10 @@ XJIN CIA fastb CIB VSS sg13_lv_nmos w=0.5u l=0.13u
 XJIP CIA fast CIB VDD sg13_lv_pmos w=1u l=0.13u
 
 * equaliser between the integral halves
-* Always on, about 150 kOhm (6.5 pF halves, 1 us), so the idle half cannot drift away in a long fast gear. It carries no current while both halves move together.
-XEQN CIA VDD CIB VSS sg13_lv_nmos w=0.15u l=2u
-XEQP CIA VSS CIB VDD sg13_lv_pmos w=0.15u l=2u
+* Always on, about 28 kOhm at tt (0.19 us on the 6.6 pF of the halves in series), so a main and aux mismatch cannot
+* pile up between the halves over a fast gear of 36 to 68 cycles. It carries no current while both halves move
+* together. rhigh rather than a transmission gate, because a weak gate of 0.15 um by 2 um was 184 kOhm at ss.
+XEQ CIA CIB VSS rhigh w=0.5u l=10u b=0
 
 * precharge to VMID
 XRAN CPA prc VMID VSS sg13_lv_nmos w=0.5u l=0.13u
