@@ -162,7 +162,7 @@ def rows():
     main, aux = pump_nets(True), pump_nets(False)
 
     resistors = [Tap("VSS"), Resistor("rhigh", 25, "IREF_M", "vbn"), Resistor("rhigh", 25, "IREF_X", "vbn"),
-                 Resistor("rhigh", 21, "vbp", "vcp"), Resistor("rppd", 41, "dvs", "VSS"), Resistor("rhigh", 10, "CIA", "CIB"),
+                 Resistor("rhigh", 21, "vbp", "vcp"), Resistor("rppd", 41, "dvs", "VSS"), Resistor("rhigh", 4, "CIA", "CIB"),
                  Tap("VSS")]
 
     nlegs = centroid_row(nleg("rm"),

@@ -38,10 +38,10 @@ XJIN CIA fastb CIB VSS sg13_lv_nmos w=0.5u l=0.13u
 XJIP CIA fast CIB VDD sg13_lv_pmos w=1u l=0.13u
 
 * equaliser between the integral halves
-* Always on, about 28 kOhm at tt (0.19 us on the 6.6 pF of the halves in series), so a main and aux mismatch cannot
-* pile up between the halves over a fast gear of 36 to 68 cycles. It carries no current while both halves move
-* together. rhigh rather than a transmission gate, because a weak gate of 0.15 um by 2 um was 184 kOhm at ss.
-XEQ CIA CIB VSS rhigh w=0.5u l=10u b=0
+* Always on, 13 kOhm at ss, so its time constant on the halves in series (about 0.1 us, five cycles) is far shorter
+* than a fast gear of 36 to 68 cycles and a main and aux mismatch cannot pile up between the halves. It carries no
+* current while the halves move together. rhigh, because a 0.15 um by 2 um transmission gate was 184 kOhm at ss.
+XEQ CIA CIB VSS rhigh w=0.5u l=4u b=0
 
 * precharge to VMID
 XRAN CPA prc VMID VSS sg13_lv_nmos w=0.5u l=0.13u
