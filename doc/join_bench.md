@@ -81,37 +81,48 @@ A failed ngspice run, a missing or unparsed line of the model or a waveform file
 
 ## Results
 
-The runs below are `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 2` and the same with `--samples 0` for the nominal devices, on commit 1a431ed, with the extracted pump_filter. The row holds at most 2 mV for every sample.
+The runs below are `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 1` and the same with `--samples 0` for the nominal devices, on commit 56400b3, with the extracted pump_filter and its rhigh equaliser (0.5 um by 4 um). The row holds at most 2 mV for every sample.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| halves_mv, nominal devices | 0.131 | 0.166 | 0.094 |
+| halves_mv, 20 samples, smallest to largest | 0.080 to 0.460 | 0.130 to 0.818 | 0.076 to 0.344 |
+| worst sample, its acquisition, signed (mV) | 19, 2.14 % below, -0.460 | 7, 2.17 % below, -0.818 | 19, 2.46 % below, -0.344 |
+| phase of that step (ps) | 4.51 | 6.70 | 3.56 |
+| phase, nominal devices (ps) | 1.28 | 1.36 | 0.97 |
+| main less aux, aligned pair, 20 samples (fC) | -1.02 to +0.63 | -1.78 to +1.70 | -0.82 to +0.58 |
+| main less aux, 1 ns DN lead, 20 samples (fC) | -1.06 to +1.42 | -2.03 to +2.47 | -1.10 to +1.45 |
+| equaliser, 20 samples (kOhm) | 12.0 to 14.8 | 11.8 to 14.6 | 10.6 to 13.0 |
+| CPU a sample, smallest to largest, mean (s) | 75.3 to 100.3, 82.9 | 70.8 to 102.7, 80.6 | 70.3 to 94.2, 79.4 |
+
+fast_gear_hold is met at every corner. The main and aux pumps still differ by up to 1.78 fC in the net charge of an aligned pair, but the equaliser's time constant on the halves is now about 0.1 us, five cycles, so only the last few cycles before the join count. On commit 1a431ed the equaliser was a 0.15 um by 2 um transmission gate of about 185 kOhm at ss, whose 1.35 us was as long as the 68-cycle fast gear there, and the same runs gave:
+
+| Figure, commit 1a431ed | tt | ss | ff |
+|---|---|---|---|
 | halves_mv, nominal devices | 0.698 | 2.112, over | 0.400 |
 | halves_mv, 20 samples, smallest to largest | 0.160 to 1.731 | 1.257 to 4.370, 11 over | 0.097 to 1.203 |
-| worst sample, its acquisition, signed (mV) | 4, 2.14 % below, -1.731 | 19, 2 % above, -4.370 | 7, 2.46 % above, +1.203 |
-| phase of that step (ps) | 16.95 | 35.76 | 12.45 |
-| phase, nominal devices (ps) | 6.84 | 17.29 | 4.14 |
-| main less aux, aligned pair, 20 samples (fC) | -0.68 to +0.34 | -1.66 to +1.09 | -0.56 to +0.37 |
-| main less aux, 1 ns DN lead, 20 samples (fC) | -0.44 to +0.89 | -1.72 to +1.50 | -0.79 to +1.01 |
 | equaliser, 20 samples (kOhm) | 90.3 to 103.1 | 169.7 to 195.6 | 50.9 to 56.9 |
-| CPU a sample, smallest to largest, mean (s) | 67.7 to 77.2, 71.0 | 66.9 to 74.0, 69.9 | 66.3 to 73.3, 69.4 |
 
-fast_gear_hold is met at tt and ff and missed at ss, where even the nominal devices give 2.11 mV. In every aligned pair the worst sample at ss takes 1.66 fC more out of the main half than out of the aux half, which is the difference between the two pumps' own UP and DN mismatch. Over the 68 fast-gear cycles of the acquisition that starts 2 % above the target, that alone leaves 4.94 mV, and the lead-dependent charge takes 0.57 mV back. At ss the equaliser is about 185 kOhm, so its time constant (1.35 us) is as long as that fast gear. With nominal devices at ss the aligned pairs give 1.02 mV and the leads 1.09 mV. These parts come from the same sum with the aligned pair's charge put in for every pulse, and with it taken out.
+The equaliser and the other attempts on this row are described in the pump_filter notes (Halves at the join).
 
 ### Checks
 
 | Check | Result | Run |
 |---|---|---|
-| stimulus off: the cycle without pulses, main and aux charge (fC), 21 runs a corner | tt 0.02 to 0.13 and 0.09 to 0.15, ss 0.08 to 0.17 and 0.16 to 0.21, ff 0.02 to 0.13 and 0.06 to 0.12, against 0.1 to 4.7 fC for an aligned pair and 18.5 to 32.4 fC for a 1 ns lead | the runs above |
+| stimulus off: the cycle without pulses, main and aux charge (fC), 21 runs a corner | tt 0.02 to 0.13 and 0.09 to 0.15, ss 0.08 to 0.17 and 0.16 to 0.21, ff 0.02 to 0.13 and 0.06 to 0.12, against 0.1 to 4.7 fC for an aligned pair and 18.5 to 32.4 fC for a 1 ns lead | the runs of commit 1a431ed |
 | settled from the first cycle: the aligned pair as the first cycle and again as the second, main less aux | within 0.005 fC | tt, nominal devices, first version of the deck with the aligned pair twice (uncommitted) |
-| largest time step 20 ps against 10 ps, main less aux of every pair | within 0.011 fC (30 and 50 ps move them by up to 0.09 fC); `join.sp` takes 62 s at 20 ps and 116 s at 10 ps | tt, nominal devices, `join.sp` of the runs above rerun by hand |
-| the sum against an independent script | the same halves within 1 uV for the nominal run of each corner and four tt samples, from the printed charges and `model_pulses.csv` | scratch Python, not committed |
+| largest time step 20 ps against 10 ps, main less aux of every pair | within 0.011 fC (30 and 50 ps move them by up to 0.09 fC); `join.sp` takes 62 s at 20 ps and 116 s at 10 ps | tt, nominal devices, `join.sp` of the runs on commit 1a431ed rerun by hand |
+| the sum against an independent script | the same halves within 1 uV for the nominal run of each corner and four tt samples, from the printed charges and `model_pulses.csv` | scratch Python on the runs of commit 1a431ed, not committed |
+| equaliser of 32.6 kOhm against 13.2 kOhm at ss, main less aux of each pair, same seeds | within 0.03 fC for the aligned pair, 0.08 fC for 1 ns leads and 0.29 fC for 8 ns leads | ss, 20 samples on commits d654556 and 56400b3 |
 
 The charge in the cycle without pulses is what the 8 ns DN pair before it leaves behind as the pump recovers from the rail, and it is under 0.12 fC apart between the halves.
 
 ### Against the 256-cycle hold
 
-One sample of benches/hold.sp at tt (seed 1, `make hold`'s configuration run through `signoff sim build/hold.toml hold --corner tt`, 1133 s of analysis) gave 6.24 mV for its own figure, the larger of the Cp and Ci differences 0.5 ns before the joining edge, and -0.631 mV for the halves weighted by 0.25 and 13 pF. The join bench's sample 1 at tt (seed 1) gives -0.0221 mV a cycle for its aligned pair, and summed over the hold's 256 cycles with its own equaliser that is -0.720 mV, within 0.09 mV of the hold. The two do not run at the same point, since the hold's pumps take ideal 4.3 uA references rather than the bias block and its VCTRL drifts 11.5 mV down over the run. The join bench's own figure for that sample is 1.298 mV, from the acquisition 2.14 % below the target. signoff takes no `--samples 1`, so the hold was started with two samples on one core and the second was stopped.
+On commit 1a431ed, with the transmission-gate equaliser, one sample of benches/hold.sp at tt (seed 1, `make hold`'s configuration run through `signoff sim build/hold.toml hold --corner tt`, 1133 s of analysis) gave 6.24 mV for its own figure, the larger of the Cp and Ci differences 0.5 ns before the joining edge, and -0.631 mV for the halves weighted by 0.25 and 13 pF. The join bench's sample 1 at tt (seed 1) gives -0.0221 mV a cycle for its aligned pair, and summed over the hold's 256 cycles with its own equaliser that is -0.720 mV, within 0.09 mV of the hold. The two do not run at the same point, since the hold's pumps take ideal 4.3 uA references rather than the bias block and its VCTRL drifts 11.5 mV down over the run. The join bench's own figure for that sample is 1.298 mV, from the acquisition 2.14 % below the target. signoff takes no `--samples 1`, so the hold was started with two samples on one core and the second was stopped.
 
 ## Limits of the bench
 
 The pulse pairs all start from Cp at VMID, while the acquisitions run with VCTRL from 0.39 to 0.75 V, where the pumps' UP and DN currents and their compression differ. In the loop an UP lead of more than 2.2 ns begins while SHARE is still high, so less of it lands on Cp alone than in the deck. The acquisitions here never reach that lead.
+
+The equaliser's charge in a window is taken from its current at the two ends, while the Ci halves step at the sharing in the middle and then relax with the equaliser's own time constant. With the 13.2 kOhm equaliser (about 0.1 us against 20 ns windows) that moves main less aux by up to 0.03 fC for an aligned pair against the same seeds with 32.6 kOhm (Checks).

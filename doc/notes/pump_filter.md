@@ -17,7 +17,7 @@ A disabled pump therefore sends its source and sink currents into DUM, where the
 
 pump_filter (spice/pump_filter.spice) holds the shared bias, two pumps and the filter. IREF_M and IREF_X each drop about 0.25 V across their own rhigh resistor and then meet on one 7.2 uA diode node. That drop is also the NMOS cascode gate voltage. The main and aux pumps use the same mirror, so the split of current between the two inputs does not matter. The aux pump is enabled by EN and the retimed gear.
 
-The filter (spice/split_filter.spice) contains the four cmim plates, the sharing, joining and precharge transmission gates, an always-on weak equaliser between the integral halves, the switch driver, and a copy of the V-to-I input on Cp_b. GEAR and PRE are retimed by two sg13g2_dfrbpq_1 on the rising edge of SHARE. PRE also resets both flops, so it acts without SHARE running.
+The filter (spice/split_filter.spice) contains the four cmim plates, the sharing, joining and precharge transmission gates, an always-on rhigh equaliser between the integral halves (0.5 um by 4 um, 13 kOhm at ss), the switch driver, and a copy of the V-to-I input on Cp_b. GEAR and PRE are retimed by two sg13g2_dfrbpq_1 on the rising edge of SHARE. PRE also resets both flops, so it acts without SHARE running.
 
 Each Cp plate is drawn at 10.5 um square (about 0.165 pF). With the pump outputs, the buffer inputs, the switches, the V-to-I input (or its copy) and the drawn wiring every half comes to about 0.26 pF at tt in the extracted block.
 
@@ -44,7 +44,7 @@ The PFD that drives the pumps has its own note (PFD: design notes).
 | FAST | retimed gear, high in the fast gear (drives the aux enable) |
 | VDD VSS | supplies |
 
-pump_filter has 214 transistors: 2 x 32 in the pumps and 28 in bias, switches and the V-to-I copy, which are drawn by hand, and 122 in kit cells (the two flops take 64 and the four enable gates of each pump 16). It also has one rppd. The enable gating added 24 transistors to the earlier 190.
+pump_filter has 212 transistors: 2 x 32 in the pumps and 26 in bias, switches and the V-to-I copy, which are drawn by hand, and 122 in kit cells (the two flops take 64 and the four enable gates of each pump 16). It also has four rhigh (three in the pump reference and the equaliser) and one rppd. The enable gating added 24 transistors to the earlier 190, and the rhigh equaliser replaced a transmission gate of two.
 
 ### Sizing queries
 
@@ -183,18 +183,56 @@ The drain of the copy sat within 1 uV of the real drain, and the copy drew 10.2 
 
 ### Halves at the join (join bench, review W9 and W18)
 
-The join bench (`doc/join_bench.md`) measures the charge of the main and aux pumps for pulse pairs of 0.35 to 8 ns of both signs on the extracted block, with the bias block and the V-to-I, and sums it over the loop model's worst acquisitions at M = 9 with the equaliser it measures. Runs: `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 2`, and `--samples 0` for the nominal devices, on commit 1a431ed.
+The join bench (`doc/join_bench.md`) measures the charge of the main and aux pumps for pulse pairs of 0.35 to 8 ns of both signs on the extracted block, with the bias block and the V-to-I, and sums it over the loop model's worst acquisitions at M = 9 with the equaliser it measures. Runs: `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 1` (tt, ss, ff), and `--samples 0` for the nominal devices, on commit 56400b3 (rhigh equaliser of 0.5 um by 4 um).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| capacitance-weighted halves at the join, nominal devices (mV) | 0.698 | 2.112 | 0.400 |
-| the same, 20 samples (mV) | 0.160 to 1.731 | 1.257 to 4.370 | 0.097 to 1.203 |
-| phase of the worst sample's VCTRL step (ps) | 16.95 | 35.76 | 12.45 |
-| equaliser, nominal devices (kOhm) | 97.4 | 183.8 | 54.4 |
+| capacitance-weighted halves at the join, nominal devices (mV) | 0.131 | 0.166 | 0.094 |
+| the same, 20 samples (mV) | 0.080 to 0.460 | 0.130 to 0.818 | 0.076 to 0.344 |
+| phase of the worst sample's VCTRL step (ps) | 4.51 | 6.70 | 3.56 |
+| main less aux, aligned pair, 20 samples (fC) | -1.02 to +0.63 | -1.78 to +1.70 | -0.82 to +0.58 |
+| equaliser, nominal devices (kOhm) | 13.4 | 13.2 | 11.8 |
+| equaliser time constant on the halves, nominal devices (us) | 0.089 | 0.097 | 0.071 |
 
-fast_gear_hold (at most 2 mV) is met at tt and ff and missed at ss by 11 of the 20 samples and by the nominal devices. What sets it at ss is the difference between the main and aux pumps' net charge in an aligned pair, up to 1.66 fC a cycle, over an acquisition that holds the fast gear for 68 cycles, while the equaliser's time constant there (1.35 us) is as long as that fast gear. With nominal devices the aligned pairs alone give 1.02 mV of the 2.11 mV at ss.
+fast_gear_hold (at most 2 mV) is now met at every corner. On commit 1a431ed, with the transmission-gate equaliser, the same runs gave 0.160 to 1.731, 1.257 to 4.370 and 0.097 to 1.203 mV at tt, ss and ff, and 2.112 mV at ss with nominal devices. What is left comes from the main and aux pumps' net charge in an aligned pair, up to 1.8 fC a cycle at ss, which the equaliser now sheds within about five cycles instead of carrying through the fast gear.
 
-One sample of the 256-cycle hold (benches/hold.sp, seed 1, tt) gave -0.631 mV for the halves weighted by 0.25 and 13 pF, and 6.24 mV for its own figure, the larger of the Cp and Ci differences. The join bench's aligned pair for the same seed, summed over 256 cycles with its equaliser, gives -0.720 mV. Its acquisition figure for that seed is 1.298 mV. Two tt samples of the hold on an earlier drawing, with the 1 um sharing switches, had given 3.1 and 3.2 mV for its own figure.
+The equaliser does not disturb the loop. While the halves see the same pulses they move together and no current flows through it. In the join deck at ss with nominal devices the Ci halves never part by more than 0.33 mV, and over the ten cycles the equaliser carries at most 25 nA and under 2 fC in all, against 3 to 166 fC for a pulse pair, so each pump still charges its own half. In the normal gear the joining switches close the Ci halves anyway, and the equaliser only sits across them. The loop model's fast-gear pulses at ss move by under 0.02 ps when its equaliser is set to 13.2 kOhm instead of the 183 kOhm in the committed parameter file (`habsp_model --pulses --m 9` on a copy of model/params/ss.params). The normal-gear benches at tt moved as follows, before on commit 9f6467c and after on commit 56400b3. signoff refuses `--samples 0` for the pump_filter deck, since it asks for the mismatch models, so that bench ran two samples (`signoff sim signoff/pump_filter.toml pump_filter --corner tt --samples 2 -j 1`). The spur bench is `signoff sim signoff/habsp.toml spur --corner tt`.
+
+| Figure at tt | before | after |
+|---|---|---|
+| pump_filter.static_phase_ps, samples 1 and 2 (ps) | 18.481, 41.675 | 18.753, 30.756 |
+| spur: ref_spur_dbc (dBc) | -47.765 | -47.751 |
+| spur: ref_ripple_mv, fundamental and second (mV) | 23.961, 2.300, 0.693 | 24.102, 2.337, 0.700 |
+| spur: lock_vctrl_v (V), lock_band, lock_freq_mhz | 0.50558, 14, 899.96 | 0.50599, 14, 900.02 |
+| spur: lock_shift_ps, residual_ps | -15.443, 6.656 | -15.300, 6.622 |
+
+#### Attempts on fast_gear_hold at ss
+
+Three attempts were made, starting from commit 9f6467c. Each join figure is `signoff sim signoff/habsp.toml join --corner ss --samples 20 -j 1`, or `--samples 0` for the nominal devices.
+
+| Attempt | Change | halves at ss, nominal; 20 samples (mV) | Commit | Kept |
+|---|---|---|---|---|
+| 1 | the transmission gate replaced by an rhigh of 0.5 um by 10 um (32.6 kOhm and 0.24 us at ss) | 0.448; 0.392 to 1.897 | d654556 | shortened in attempt 3 |
+| 2 | the steering-gate nets of the main and aux pumps given the same wire capacitance, in the extracted netlist only | 0.272 (against 0.448); not run | none, the netlist of attempt 1 edited by hand | not drawn |
+| 3 | the rhigh shortened to 0.5 um by 4 um (13.2 kOhm and 0.097 us at ss) | 0.166; 0.130 to 0.818 | 56400b3 | yes |
+
+Attempt 1 met the row at ss with little room, since sample 7 gave -1.897 mV. The time constant of attempt 3 is about five cycles at ss. Both resistors fit in the resistors row, and the block stays at 24079 um2.
+
+Attempt 2 looked for the systematic part of the aligned pair's main less aux charge. With nominal devices at ss it is +0.353 fC on the extracted block and +0.010 fC on the schematic (`--schematic`), so it comes from the drawing. The bench program was then run by hand (`build/bin/habsp_join_bench --corner ss` with the run's header) on copies of the extracted netlist of attempt 1 with groups of wiring capacitors removed:
+
+| Extracted netlist at ss, nominal devices | main less aux, aligned pair (fC) |
+|---|---|
+| as extracted | +0.353 |
+| every wiring capacitor removed | +0.002 |
+| the pumps' own nets left without wiring | +0.079 |
+| the steering-gate nets (upon, upoff, dnon, dnoff of both pumps) left without wiring | -0.002 |
+| the cascode and leg nets left without wiring | +0.341 |
+| the dummy node and follower nets left without wiring | +0.389 |
+| as extracted, with 1.0 fF to ground added on the main upon, 0.31 fF on the aux dnon, 0.60 fF on the aux dnoff and 0.05 fF on the aux upoff | +0.049 |
+
+The steering-gate nets carry 5.93 and 6.93 fF (upon, main and aux), 6.81 and 6.76 fF (upoff), 3.39 and 3.08 fF (dnon) and 3.82 and 3.22 fF (dnoff). The aux UP switch therefore turns on later than the main one and the main DN switch later than the aux one, and at 32.5 uA the 0.35 fC is about 11 ps of pulse width. Matching these loads in the drawing would take the nominal halves at ss from 0.448 to 0.272 mV with the equaliser of attempt 1. It was not drawn, because the channels place every track by net and the loads can only be matched by routing the main and aux nets alike. With the equaliser of attempt 3 the row holds without it.
+
+On commit 1a431ed, with the transmission-gate equaliser, one sample of the 256-cycle hold (benches/hold.sp, seed 1, tt) gave -0.631 mV for the halves weighted by 0.25 and 13 pF, and 6.24 mV for its own figure, the larger of the Cp and Ci differences. The join bench's aligned pair for the same seed, summed over 256 cycles with its equaliser, gives -0.720 mV. Its acquisition figure for that seed is 1.298 mV. Two tt samples of the hold on an earlier drawing, with the 1 um sharing switches, had given 3.1 and 3.2 mV for its own figure.
 
 ### Earlier figures
 
@@ -213,7 +251,7 @@ The transistors sit in six rows under the filter plates:
 
 | row | contents | gates |
 |---|---|---|
-| resistors | the three rhigh of the pump reference and the rppd of the V-to-I copy, laid along x | none |
+| resistors | the three rhigh of the pump reference, the rppd of the V-to-I copy and the rhigh equaliser, laid along x | none |
 | legs_n | every 4 um by 2 um sink leg of both pumps, the three reference legs and the follower tails, one finger each | below |
 | switches_n | NMOS switches, cascodes, steering, followers, filter switches and the V-to-I copy | above (flipped) |
 | logic | the kit cells, each placed over or under the switches it drives | |
@@ -264,6 +302,8 @@ Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), a
 
 **Join deck stopped at a SHARE edge.** The first join deck drove M, PUMP_EN, GEAR and PRE through sg13g2_buf_4 from ideal sources, as the model bench's filter deck does. At tt with nominal devices it stopped at 127.8 ns, at the sixth SHARE falling edge, with a time step too small on the supply of the bench's buffers. These lines now come through 1 kOhm each, as in benches/hold.sp and pfd_pump, and every run of the join bench since has completed.
 
+**fast_gear_hold missed at ss.** The join bench on commit 1a431ed gave 1.257 to 4.370 mV at ss over 20 samples and 2.112 mV with nominal devices, against 2 mV. The equaliser between the Ci halves was a 0.15 um by 2 um transmission gate, about 184 kOhm at 1.14 V and 125 C, and its time constant on the halves (1.35 us) was as long as the 68-cycle fast gear at ss. Each cycle's main and aux difference of an aligned pair (up to 1.66 fC) therefore piled up until the join. The equaliser is now an rhigh of 0.5 um by 4 um, 13.2 kOhm at ss, whose time constant is about 0.1 us (see Halves at the join).
+
 ## Not done
 
-fast_gear_hold is missed at ss (above). The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.
+The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.
