@@ -14,7 +14,7 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci7" is a whole `bash .ci/run` on a clean clone of commit 6a0f937 with the shared documents beside it and no HOME, on 8 cores; its sign-off of `signoff/habsp.toml` took 54 minutes. ci7 ended red: the spur bench at ss stopped with a time step too small, because its pump_filter control lines sat straight on ideal sources. They now have 1 kOhm each; the spur figures below come from `signoff sim signoff/habsp.toml spur --corner C` on that fix, not from ci7, and `signoff/pump_filter.toml` did not run in ci7. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci7" is a whole `bash .ci/run` on a clean clone of commit 6a0f937 with the shared documents beside it and no HOME, on 8 cores. Rows marked "single runs" come from `signoff sim signoff/habsp.toml BENCH --corner C` (with `--samples 20` where the row has samples) on the commit named, not from a clean clone. The static-phase, supply and join benches were rewritten after ci7 to read a window that is settled from the first cycle (see `doc/notes/pump_filter.md`, `doc/notes/vco.md` and `doc/join_bench.md`), and the equaliser between the Ci halves is now an rhigh. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
@@ -24,9 +24,9 @@ pump_filter is drawn, and every figure below that involves it comes from its ext
 | band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci7 |
 | divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci7 |
 | static_phase_error (at most 200 ps) | 63.0 ps | 53.6 ps | 54.1 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci7 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 27.2 to 88.6 ps | 3.9 to 81.2 ps | 11.4 to 61.0 ps | extracted pump_filter, pfd_pump bench, ci7 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 20.6 to 60.2 ps | 0.3 to 39.2 ps | 12.1 to 41.5 ps | extracted pump_filter with the bias block, pfd_pump bench, single runs on 638837c |
 | reference_spur (at most -35 dBc) | -47.8 dBc | -63.3 dBc | -52.7 dBc | extracted pump_filter, spur bench, single runs after ci7 |
-| supply_jitter (at most 25 ps) | 15.4 ps | 28.8 ps, not met | 18.6 ps | schematic, supply bench, ci7 |
+| supply_jitter (at most 25 ps) | 13.41 ps | 22.19 ps | 12.69 ps | schematic, supply bench (ripple-on edges less ripple-off edges), single runs on 0e06bc8 |
 | random_jitter, estimate (at most 12 ps, ss) | | 11.51 ps | | model estimate, model bench, ci7 (the row is set at ss only) |
 | bandwidth_low, smallest over M (at least 0.8 MHz) | 1.461 MHz | 1.171 MHz | 1.757 MHz | model on the extracted pump_filter, model bench, ci7 |
 | bandwidth_high, largest over M (at most 2.4 MHz) | 1.686 MHz | 1.412 MHz | 2.009 MHz | model on the extracted pump_filter, model bench, ci7 |
@@ -36,12 +36,13 @@ pump_filter is drawn, and every figure below that involves it comes from its ext
 | cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci7 |
 | lock_typical and lock_corners, settled cycles (at least 20) | 54 | 53 | 60 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci7 |
 | gear_step, stretch (at most 50 ps) | 2.5 ps | 4.5 ps | 1.4 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci7 |
+| fast_gear_hold, 20 samples (at most 2 mV) | 0.080 to 0.460 mV | 0.130 to 0.818 mV | 0.076 to 0.344 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, single runs on 56400b3 |
 | model_agreement (at most 20 %) | 13.0 % | 11.2 % | 4.9 % | model against the loop bench's settling run, ci7 |
 | logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci7 |
 | logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci7 |
-| pump_filter static_phase_error, 20 samples at tt (at most 200 ps) | 0.3 to 26.8 ps | | | extracted pump_filter alone, `signoff run signoff/pump_filter.toml` on commit 6a0f937 in the working tree (not a clean clone) |
+| pump_filter static_phase_error, 20 samples (at most 200 ps) | 6.6 to 54.8 ps | 23.2 to 63.7 ps | 1.5 to 47.8 ps | extracted pump_filter alone with the bias block, `signoff sim signoff/pump_filter.toml pump_filter`, single runs on 638837c |
 
-The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the committed parameter files the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The parameter files in `model/params/` were made on the schematic netlists before the drawing and have not been regenerated. The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner in ci7.
+The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the committed parameter files the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The parameter files in `model/params/` were made on the schematic netlists before the drawing and have not been regenerated; the join bench reads them for the model's acquisitions. model_gain and model_params_current have no bench yet and are listed as open. The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner in ci7.
 
 | Loop bench cost (ngspice analysis time, ci4, before the drawing) | tt | ss | ff |
 |---|---|---|---|
@@ -52,6 +53,8 @@ The rows that are not met are listed with their reasons in `signoff/pending`, to
 | model bench, before the loop (its own CPU count) | 1124 s | 988 s | 1192 s |
 | whole transistor loop, projected from the check run | 124 min | 116 min | 105 min |
 | devices in habsp | 634 | 634 | 634 |
+
+Each bench now prints its own `bench_wall_s` and `bench_cpu_s` (or `cpu_s` and `wall_s`). The costs at tt from single runs while other simulations shared the machine: loop 950 s wall and 2389 s CPU with at most three ngspice processes (8afb7e8), model 422 s wall (8afb7e8), tuning 463 s, spur 417 s, divider 99 s, pfd 72 s, supply 696 s, pfd_pump 41 to 49 s a sample, pump_filter 36 to 41 s a sample, join 75 to 100 s a sample. A whole CI run on a clean clone with these benches has not been timed yet, and by these figures its simulations take about 24,000 CPU seconds, so it is not yet under 45 minutes on 8 cores.
 
 Since commit 8afb7e8 the loop bench runs a model bench without noise runs beside its own runs, three ngspice processes at a time with the settling run first, and the benches loop, model, tuning, pfd, spur, divider and logic print their wall and CPU seconds as `bench_wall_s` and `bench_cpu_s` (the decks through `benches/run_cost.sh`, which reads them for the ngspice process from /proc). In `signoff sim signoff/habsp.toml loop --corner tt -j 3` the loop bench took 950 s of wall time against 1566 s on commit 4183ff6, and the bench `model` took 422 s, where the same program had taken 715 s ahead of the old loop bench. Every judged figure came out unchanged. The Run cost sections of the loop bench and model bench documents give the breakdown. On the same commit, `signoff sim signoff/habsp.toml BENCH --corner tt` printed a `bench_wall_s` of 462 s for tuning, 417 s for spur, 99 s for divider and 72 s for pfd, each within a second of its `bench_cpu_s`, and 5 s for logic.
 
