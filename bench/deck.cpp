@@ -250,8 +250,13 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
     deck << "\n.control\n";
     deck << "set num_threads=1\n";
     deck << "save i(vhold) i(vsirm) i(vsirx)\n";
-    // The stop time lies half a step off the step grid, because a stop on a whole number of
-    // 20 ps steps ended the nominal deck at tt on a last step of 1e-23 s (time step too small).
+    // The step follows the local truncation error, held tight (trtol 0.03 against ngspice's 7)
+    // and at most max_step. Against a fixed 5 ps step, samples 1 and 13 at tt read -0.5596
+    // and -0.5758 fC a cycle against -0.5542 and -0.5750 fC, where the former fixed 20 ps step
+    // read -0.5039 and -0.6734 fC, in 23 CPU s a deck in place of 40. The stop time lies half a
+    // step off the step grid, because a stop on a whole number of fixed 20 ps steps ended the
+    // nominal deck at tt on a last step of 1e-23 s (time step too small).
+    deck << "option trtol=0.03\n";
     deck << "tran " << number(max_step) << " " << number(stop + 0.2e-9 + 0.5 * max_step) << " 0 "
          << number(max_step) << "\n";
     deck << "let charge = 0\n";

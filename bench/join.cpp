@@ -193,6 +193,10 @@ std::string join_deck(const DeckFiles& files, const JoinSchedule& s, const Filte
     vectors << " v(vctrl) v(" << nets.cpb << ") v(" << nets.cia << ") v(" << nets.cib
             << ") v(share) v(" << fast << ")";
     deck << "save" << vectors.str() << "\n";
+    // The step follows the local truncation error, held tight (trtol 0.03 against ngspice's 7)
+    // and at most max_step, so it is fine through the pulses and the SHARE edges and long
+    // between them, as in the static-phase benches.
+    deck << "option trtol=0.03\n";
     deck << "tran 20p " << number(s.stop()) << " 0 " << number(s.max_step) << "\n";
     deck << "wrdata " << wave << vectors.str() << "\n";
     deck << "rusage time\n";

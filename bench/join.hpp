@@ -26,7 +26,7 @@ struct JoinSchedule {
     double pulse_delay = 1e-9;    // from SHARE falling to the leading edge
     double margin = 0.5e-9;       // windows start and end this long before a leading edge
     double edge = 50e-12;
-    double max_step = 20e-12;
+    double max_step = 200e-12;    // longest step; the truncation error sets the rest
     std::vector<JoinPulse> pulses;
 
     double share_fall(int cycle) const { return first_share + cycle * period + share_high; }

@@ -848,18 +848,19 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
                loop_deck(setup.files, probe, check_preset, max_step, "check_probe_wave.txt",
                          transistors));
 
-    // offset decks, nominal first
+    // offset decks, nominal first, each with its step set by the truncation error up to 200 ps
+    const double offset_max_step = 200e-12;
     std::vector<std::string> names = {"settling", "offset_nominal"};
     DeckFiles offset_files = setup.files;
     write_file(setup.work + "/offset_nominal.sp",
-               offset_deck(offset_files, schedule.m, tuning.vctrl, 20e-12));
+               offset_deck(offset_files, schedule.m, tuning.vctrl, offset_max_step));
     const std::string header = read_text(setup.files.header);
     for (int k = 1; k <= options.samples; ++k) {
         const std::string name = "offset_" + std::to_string(k);
         offset_files.header = setup.work + "/header_" + name + ".spice";
         write_file(offset_files.header, mismatch_header(header, k));
         write_file(setup.work + "/" + name + ".sp",
-                   offset_deck(offset_files, schedule.m, tuning.vctrl, 20e-12));
+                   offset_deck(offset_files, schedule.m, tuning.vctrl, offset_max_step));
         names.push_back(name);
     }
 

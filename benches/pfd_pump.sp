@@ -81,9 +81,13 @@ cxs xs 0 3f
 set num_threads=1
 save i(vhold) i(vsirm) i(vsirx)
 
-* The step is held to 10 ps. Against 5 ps, the windows at tt read 0.015 fC more sink charge at 10 ps and 0.064 fC
-* more at 20 ps.
-tran 10p 80n 0 10p
+* The step follows the local truncation error, held tight (trtol 0.03 against ngspice's 7) and at most 200 ps, so it
+* is fine through the pulses and the SHARE edges and long between them. Against a fixed 5 ps step, the pfd_pump windows
+* read -1.4510 against -1.4458 fC a cycle at tt, and -1.6987 against -1.6964 and -0.4327 against -0.4323 fC in ss
+* samples 1 and 2, where the former fixed 10 ps step read -1.4611, -1.7038 and -0.4411 fC; a run costs 18 to 20 CPU s
+* in place of 46 to 49 at 10 ps.
+option trtol=0.03
+tran 200p 80n 0 200p
 
 * Sampling windows of the second and third enabled cycles, from 0.5 ns before the REF edge to 0.5 ns before SHARE
 * rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside. The first pulse

@@ -53,6 +53,7 @@ struct Options {
     FilterNets filter;
     int jobs = 3;
     bool loop_only = false;
+    std::vector<std::string> noise_corners;  // empty: every corner
 };
 
 const char* const usage_text =
@@ -66,7 +67,8 @@ const char* const usage_text =
     "                       (default xpf.cpb,xpf.xfilt.cia,xpf.xfilt.cib)\n"
     "  --regenerate TEXT    command named on the parameter file's first line\n"
     "  --jobs N             ngspice runs at once (default 3)\n"
-    "  --loop-only          what the loop bench reads: no noise runs and no model run\n";
+    "  --loop-only          what the loop bench reads: no noise runs and no model run\n"
+    "  --noise-corners A,B  run the noise runs only at these corners (default every corner)\n";
 
 Options parse(int argc, char** argv)
 {
@@ -100,6 +102,14 @@ Options parse(int argc, char** argv)
             options.model = value;
         } else if (option == "--regenerate") {
             options.regenerate = value;
+        } else if (option == "--noise-corners") {
+            std::istringstream list(value);
+            std::string corner;
+            while (std::getline(list, corner, ','))
+                if (!corner.empty())
+                    options.noise_corners.push_back(corner);
+            if (options.noise_corners.empty())
+                throw std::runtime_error("--noise-corners needs at least one corner");
         } else if (option == "--jobs") {
             size_t used = 0;
             try {
@@ -704,7 +714,18 @@ int run(const Options& options)
     run_jobs(options.jobs, jobs);
     write_bands(setup, table);
 
-    const bool with_noise = !options.loop_only;
+    // The random_jitter row is set at the slow corner alone, so signoff's run takes the noise
+    // runs there only (--noise-corners ss) and says so at the other corners.
+    const bool noise_here =
+        options.noise_corners.empty() ||
+        std::find(options.noise_corners.begin(), options.noise_corners.end(), setup.corner) !=
+            options.noise_corners.end();
+    const bool with_noise = !options.loop_only && noise_here;
+    if (!options.loop_only && !noise_here)
+        std::cout << "note: no noise runs at " << setup.corner
+                  << ", since --noise-corners names only the corners where a row reads them; "
+                     "no random jitter estimate here"
+                  << std::endl;
     const std::map<int, Target> targets = find_targets(setup, table, with_noise, options.jobs);
 
     // Each M has a kick run followed by its noise run, and a line run beside them. The

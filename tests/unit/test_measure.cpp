@@ -309,7 +309,7 @@ bool offset_window(const std::string& line, double& from, double& to)
 void test_offset_deck()
 {
     const DeckFiles files = {"header.spice", "netlist.spice", "", "top.spice"};
-    const std::string deck = offset_deck(files, 9, 0.55, 20e-12);
+    const std::string deck = offset_deck(files, 9, 0.55, 200e-12);
 
     // windows from 0.5 ns before each REF edge to 0.5 ns before SHARE rises, in the second
     // and third enabled cycles; at M = 9 SHARE is low from 47.78 ns to 60 ns
@@ -334,6 +334,10 @@ void test_offset_deck()
     check(deck.find("print unit_current") != std::string::npos, "unit current printed");
     check(deck.find(" 3.6u") == std::string::npos && deck.find(" 4.3u") == std::string::npos,
           "no fixed pump reference");
+    const size_t tight = deck.find("option trtol=0.03\n");
+    const size_t tran = deck.find("tran 2e-10 ");
+    check(tight != std::string::npos && tran != std::string::npos && tight < tran,
+          "step set by a tight truncation error, at most 200 ps, before the run");
 }
 
 void test_mismatch_header()
