@@ -776,12 +776,23 @@ const std::vector<double>& ParamFile::get(const std::string& key) const
     throw std::runtime_error("parameter " + key + " missing");
 }
 
-std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t offsets)
+std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t offsets,
+                                                          const std::vector<int>& bands,
+                                                          const std::vector<int>& ratios)
 {
     std::vector<std::pair<std::string, size_t>> keys = {
         {"vdd_v", 1}, {"temp_c", 1}, {"ref_hz", 1}, {"vctrl_v", points}};
+    // a file of bands near one target names them and the divide ratios of its targets
+    const bool partial = !bands.empty();
+    if (partial) {
+        if (ratios.empty())
+            throw std::runtime_error("parameter file: bands near a target but no divide ratio");
+        keys.push_back({"bands_measured", bands.size()});
+        keys.push_back({"target_ratios", ratios.size()});
+    }
     for (int b = 0; b < 16; ++b)
-        keys.push_back({"band_" + std::to_string(b) + "_hz", points});
+        if (!partial || std::find(bands.begin(), bands.end(), b) != bands.end())
+            keys.push_back({"band_" + std::to_string(b) + "_hz", points});
     for (int m = 6; m <= 9; ++m) {
         const std::string suffix = "_m" + std::to_string(m);
         keys.push_back({"icp_up_a" + suffix, 1});
@@ -804,8 +815,10 @@ std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t 
             keys.push_back({"v2i_pn_dbc_hz" + suffix, offsets});
             keys.push_back({"pump_noise_a2_hz" + suffix, offsets});
         }
-        keys.push_back({"vctrl_for_target_v" + suffix, 1});
-        keys.push_back({"band_for_target" + suffix, 1});
+        if (!partial || std::find(ratios.begin(), ratios.end(), m) != ratios.end()) {
+            keys.push_back({"vctrl_for_target_v" + suffix, 1});
+            keys.push_back({"band_for_target" + suffix, 1});
+        }
     }
     return keys;
 }
@@ -832,7 +845,16 @@ std::string format_params(const ParamFile& file)
     };
     // the noise lists come as a group or not at all, as the loop model reads them
     const size_t offsets = length_of("noise_offset_hz", false);
-    const auto keys = required_keys(length_of("vctrl_v", true), offsets);
+    std::vector<int> bands;
+    std::vector<int> ratios;
+    for (const ParamEntry& entry : file.entries)
+        for (double value : entry.values) {
+            if (entry.key == "bands_measured")
+                bands.push_back(static_cast<int>(value));
+            if (entry.key == "target_ratios")
+                ratios.push_back(static_cast<int>(value));
+        }
+    const auto keys = required_keys(length_of("vctrl_v", true), offsets, bands, ratios);
     if (keys.size() != file.entries.size()) {
         for (const ParamEntry& entry : file.entries) {
             bool known = false;

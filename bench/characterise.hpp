@@ -186,7 +186,11 @@ struct ParamFile {
 };
 
 // Required keys and their list lengths; without noise offsets the noise lists are left out
-std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t offsets);
+// The keys of a parameter file in their order. bands and ratios, when given, make a file of the
+// bands near one target with the targets of those divide ratios (the loop bench's comparison).
+std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t offsets,
+                                                          const std::vector<int>& bands = {},
+                                                          const std::vector<int>& ratios = {});
 
 // Text of the parameter file; throws on a missing, repeated, empty or non-finite key,
 // or a list of the wrong length

@@ -198,7 +198,7 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
     const double vco_period = period / (2.0 * m);
     const double ref_edge = 10e-9;
     const double share_edge = 20e-9;
-    const int cycles = 2;
+    const int cycles = 1;
     std::ostringstream deck;
     deck << "Habsp static offset of the PFD and pumps\n";
     includes(deck, files, false);
@@ -240,10 +240,12 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
     deck << "cirefm iref_m 0 6f\ncirefx iref_x 0 6f\ncirefv iref_v 0 6f\n";
     deck << "cvbb vbb 0 8f\ncvmid vmid 0 8f\n";
 
-    // Each window runs from 0.5 ns before the pump pulse to 0.5 ns before SHARE rises.
+    // The window runs from 0.5 ns before the pump pulse to 0.5 ns before SHARE rises.
     // The sharing switches are open there, so the integral halves and their drain after
     // the precharge stay outside. The first enabled cycle is left out, because its pulse
-    // carried up to 0.17 fC more sink charge at ss than every later one (pfd_pump).
+    // carried up to 0.17 fC more sink charge at ss than every later one (pfd_pump). In the
+    // 63 offset decks of run ci9 the windows of the second and third cycles differed by at
+    // most 0.042 fC (1.1 ps), so the deck ends after the second.
     const double first = ref_edge + 2 * period - 0.5e-9;
     const double width = share_edge - ref_edge;
     const double stop = first + (cycles - 1) * period + width;

@@ -702,25 +702,31 @@ ModelComparison compare_with_model(const Setup& setup, const Options& options,
     return comparison;
 }
 
-// The bench's share of the cores: the model bench on one slot from the start, the
-// tuning and deck preparation on another, then the loop runs on every free slot
+// The bench's share of the cores: the tuning and deck preparation on one slot, the model
+// bench on another once the tuning has chosen the band, then the loop runs on every free slot
 class Cores {
 public:
-    Cores(const Setup& setup, const Options& options) : slots(options.jobs)
+    Cores(const Options& options) : slots(options.jobs)
     {
-        params_ = options.model_params;
-        if (!options.model_bench.empty()) {
-            if (params_.empty())
-                params_ = setup.work + "/model/habsp.params";
-            const long ticket = slots.ticket();
-            model_ = std::thread([this, ticket, setup, options] {
-                slots.acquire(ticket);
-                model_ok_ = run_model_bench(setup, options, params_);
-                slots.release();
-            });
-        }
         slots.acquire(slots.ticket());
         main_held_ = true;
+    }
+
+    // The model bench measures the bands next to the loop's band and the target of its M,
+    // all that the comparison reads, unless the parameters are given
+    void start_model(const Setup& setup, const Options& options, int band)
+    {
+        params_ = options.model_params;
+        if (options.model_bench.empty())
+            return;
+        if (params_.empty())
+            params_ = setup.work + "/model/habsp.params";
+        const long ticket = slots.ticket();
+        model_ = std::thread([this, ticket, setup, options, band] {
+            slots.acquire(ticket);
+            model_ok_ = run_model_bench(setup, options, params_, band);
+            slots.release();
+        });
     }
 
     ~Cores()
@@ -753,12 +759,13 @@ public:
 
 private:
     static bool run_model_bench(const Setup& setup, const Options& options,
-                                const std::string& params)
+                                const std::string& params, int band)
     {
         const std::string folder = setup.work + "/model";
         std::string command = shell_quote(options.model_bench) +
-                              " --jobs 1 --loop-only --work " + shell_quote(folder) +
-                              " --params-out " + shell_quote(params);
+                              " --jobs 1 --loop-only --loop-band " + std::to_string(band) +
+                              " --loop-m " + std::to_string(options.schedule.m) + " --work " +
+                              shell_quote(folder) + " --params-out " + shell_quote(params);
         if (environment("SIGNOFF_HEADER").empty())
             command += " --corner " + shell_quote(options.corner);
         if (!options.netlist.empty())
@@ -1063,7 +1070,7 @@ int run(const Options& options)
     std::cout << std::endl;
 
     const long devices = count_devices(setup.library, "habsp");
-    Cores cores(setup, options);
+    Cores cores(options);
 
     // preset band and VCTRL
     Tuning tuning;
@@ -1080,6 +1087,7 @@ int run(const Options& options)
     figure("loop_devices", std::to_string(devices));
     if (options.tune_only)
         return 0;
+    cores.start_model(setup, options, tuning.band);
     if (options.whole)
         return run_whole(setup, options, tuning, max_step);
     std::ofstream table(setup.work + "/tuning.csv", std::ios::app);

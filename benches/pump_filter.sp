@@ -99,21 +99,20 @@ save i(vhold) i(vsirm) i(vsirx) v(up) v(dn) v(vdd)
 * samples 1 and 2, where the former fixed 10 ps step read -1.4611, -1.7038 and -0.4411 fC; a run costs 18 to 20 CPU s
 * in place of 46 to 49 at 10 ps.
 option trtol=0.03
-tran 200p 80n 0 200p
+tran 200p 60n 0 200p
 
-* Sampling windows of the second and third enabled cycles, from 0.5 ns before the UP and DN edges to 0.5 ns before SHARE
-* rises. The sharing switches are open there, so Ci and its drain after the precharge stay outside. The first enabled
-* cycle is left out, because in pfd_pump its pulse carried up to 0.17 fC more sink charge at ss than every later one.
+* Sampling window of the second enabled cycle, from 0.5 ns before the UP and DN edges to 0.5 ns before SHARE rises. The
+* sharing switches are open there, so Ci and its drain after the precharge stay outside. The first pulse after EN
+* carries up to 0.17 fC more sink charge at ss than every later one, so its cycle is left out. The windows of the
+* second and third cycles differed by at most 0.006 fC (0.15 ps) in the runs of the step table in the pump and filter
+* notes, so the run ends after the second.
 meas tran q2 integ i(vhold) from=49.5n to=59.5n
-meas tran q3 integ i(vhold) from=69.5n to=79.5n
-meas tran irm_avg avg i(vsirm) from=49.5n to=79.5n
-meas tran irx_avg avg i(vsirx) from=49.5n to=79.5n
-let charge_fc = (q2 + q3)/2*1e15
+meas tran irm_avg avg i(vsirm) from=49.5n to=59.5n
+meas tran irx_avg avg i(vsirx) from=49.5n to=59.5n
+let charge_fc = q2*1e15
 let unit_current_ua = (irm_avg + irx_avg)/2*1e6
 let signed_phase_ps = charge_fc/(9*unit_current_ua)*1e3
 let static_phase_ps = abs(signed_phase_ps)
-let q2_fc = q2*1e15
-let q3_fc = q3*1e15
 
 meas tran vsup avg v(vdd) from=1n to=2n
 let half = vsup/2
@@ -124,7 +123,6 @@ meas tran dnf when v(dn)=half fall=3
 let wup_ps = (upf - upr)*1e12
 let wdn_ps = (dnf - dnr)*1e12
 echo "UP and DN widths at VDD/2, ps: $&wup_ps $&wdn_ps"
-echo "window charge of cycles 2 and 3, fC: $&q2_fc $&q3_fc"
 echo "charge_fc = $&charge_fc"
 echo "unit_current_ua = $&unit_current_ua"
 echo "signed_phase_ps = $&signed_phase_ps"

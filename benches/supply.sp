@@ -222,7 +222,9 @@ foreach target 600 900
 
   * static pushing by group
   * Each group's supply goes 20 mV below and above nominal while the others stay at
-  * nominal, then all three move together for the total.
+  * nominal, then all three move together for the total. The runs take the 16 ps step of
+  * the band search: against 10 ps every pushing figure at tt and ss moved by at most
+  * 0.5 MHz/V (run sv1 in the oscillator notes).
   foreach group bias core buf all
     set flow = 0
     set fhigh = 0
@@ -239,7 +241,7 @@ foreach target 600 900
         end
         alter vstep_$source dc = $&step
       end
-      tran 10p 32n
+      tran 16p 32n
       meas tran pfirst when v(clkout)=$vth rise=2 td=8n
       meas tran plast when v(clkout)=$vth rise=14 td=8n
       let fnew = 12/(plast - pfirst)/1e6
@@ -259,9 +261,10 @@ foreach target 600 900
   alter vstep_buf dc = 0
 
   * jitter runs: the divider running, the ripple off and then on, from the same
-  * start and at the same band and VCTRL, at least 200 steps a VCO period
+  * start and at the same band and VCTRL, at least 100 steps a VCO period (against 200,
+  * dj_pp_ps read 13.49 against 13.41 ps at tt and 22.25 against 22.19 ps at ss, run sv1)
   alter @vsupdiv[pwl] = [ 0 0 1e-9 $vone ]
-  let tmax = 1/(200*$f1*1e6)
+  let tmax = 1/(100*$f1*1e6)
   let tstop = 115e-9 + 3/($f1*1e6)
   let nedge = floor(100e-9*$f1*1e6 + 0.5) + 1
   set tmax = "$&tmax"

@@ -53,7 +53,8 @@ Loop::Loop(const Params& params, Controller& logic, const Knobs& knobs,
     : params_(params), logic_(logic), knobs_(knobs), reference_(reference), random_(seed)
 {
     for (int b = 0; b < band_count; ++b)
-        curves_[b] = TuningCurve(params.vctrl_v, params.band_hz[b]);
+        if (params.has_band(b))
+            curves_[b] = TuningCurve(params.vctrl_v, params.band_hz[b]);
 
     caps_ = {params.cp_a_f * knobs.cap_a, params.cp_b_f * knobs.cap_b,
              params.ci_a_f * knobs.cap_a, params.ci_b_f * knobs.cap_b};
@@ -378,6 +379,9 @@ void Loop::apply_controls()
 
     // bias settling is taken as instantaneous
     const bool running = controls_.vco_en && controls_.bias_en;
+    if (running && !params_.has_band(controls_.band))
+        throw ModelError("the oscillator runs in band " + std::to_string(controls_.band) + ", which " +
+                         params_.source + " does not hold (it holds the bands near one target)");
     if (running && !vco_on_) {
         std::uniform_real_distribution<double> uniform(0.0, 1.0);
         theta_ += start_phase_ >= 0 ? start_phase_ : uniform(random_);

@@ -626,6 +626,9 @@ int main(int argc, char** argv)
     try {
         const Options options = parse(argc, argv);
         const Params params = read_params(options.params);
+        if (!params.whole_table && options.mode != "schedule")
+            throw ModelError(options.params + " holds only the bands near one target, which "
+                             "serves --schedule alone");
         const bool held = options.mode == "step" || options.mode == "transfer";
         if (options.mode == "pulses")
             std::cout << "* loop model, logic: " << logic_name(options) << ", parameters: "

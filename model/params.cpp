@@ -11,6 +11,13 @@ namespace model {
 
 namespace {
 
+std::string value_text(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
 struct Entry {
     std::vector<std::string> tokens;
     int line = 0;
@@ -169,7 +176,36 @@ Params parse_params(const std::string& text, const std::string& source)
     if (params.vctrl_v.size() < 2)
         reader.fail(reader.line_of("vctrl_v"), "'vctrl_v' needs at least two points");
     check_rising(reader, "vctrl_v", params.vctrl_v);
+    // a partial file names its bands and the divide ratios of its targets, both or neither
+    std::array<bool, band_count> measured{};
+    std::array<bool, 10> targeted{};
+    if (reader.has("bands_measured") != reader.has("target_ratios"))
+        throw ModelError(source + ": 'bands_measured' and 'target_ratios' come together");
+    params.whole_table = !reader.has("bands_measured");
+    if (params.whole_table) {
+        measured.fill(true);
+        for (int m = first_m; m <= last_m; ++m)
+            targeted[m] = true;
+    } else {
+        auto whole_numbers = [&](const std::string& key, int low, int high, auto& flags) {
+            for (double value : reader.list(key, 0)) {
+                if (value != std::floor(value) || value < low || value > high)
+                    reader.fail(reader.line_of(key), "'" + key + "' holds " + value_text(value) +
+                                                         ", not a whole number from " +
+                                                         std::to_string(low) + " to " +
+                                                         std::to_string(high));
+                if (flags[static_cast<size_t>(value)])
+                    reader.fail(reader.line_of(key), "'" + key + "' names " + value_text(value) +
+                                                         " twice");
+                flags[static_cast<size_t>(value)] = true;
+            }
+        };
+        whole_numbers("bands_measured", 0, band_count - 1, measured);
+        whole_numbers("target_ratios", first_m, last_m, targeted);
+    }
     for (int b = 0; b < band_count; ++b) {
+        if (!measured[b])
+            continue;
         const std::string key = "band_" + std::to_string(b) + "_hz";
         params.band_hz[b] = reader.list(key, params.vctrl_v.size());
         for (double f : params.band_hz[b])
@@ -185,12 +221,18 @@ Params parse_params(const std::string& text, const std::string& source)
         params.icp_aux_up_a[m] = reader.positive("icp_aux_up_a" + suffix);
         params.icp_aux_dn_a[m] = reader.positive("icp_aux_dn_a" + suffix);
         params.div_first_rise_periods[m] = reader.positive("div_first_rise_periods" + suffix);
+        params.band_for_target[m] = -1;
+        if (!targeted[m])
+            continue;
         params.vctrl_for_target_v[m] = reader.number("vctrl_for_target_v" + suffix);
 
         const std::string band_key = "band_for_target" + suffix;
         const double band = reader.number(band_key);
         if (band != std::floor(band) || band < 0 || band >= band_count)
             reader.fail(reader.line_of(band_key), "'" + band_key + "' must be a band, 0 to 15");
+        if (!measured[static_cast<size_t>(band)])
+            reader.fail(reader.line_of(band_key),
+                        "'" + band_key + "' names a band that 'bands_measured' leaves out");
         params.band_for_target[m] = static_cast<int>(band);
     }
 

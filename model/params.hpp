@@ -33,7 +33,12 @@ struct Params {
     double ref_hz = 0;
 
     std::vector<double> vctrl_v;
-    std::array<std::vector<double>, band_count> band_hz;
+    std::array<std::vector<double>, band_count> band_hz;  // empty where a band was not measured
+
+    // A file of the loop bench holds only the bands near its target and the target of its own
+    // M ('bands_measured' and 'target_ratios'); it serves the schedule run alone. Every other
+    // file holds all 16 bands and the targets of M = 6 to 9.
+    bool whole_table = true;
 
     // indexed by M, entries 0 to 5 unused
     std::array<double, 10> icp_up_a{};
@@ -42,7 +47,7 @@ struct Params {
     std::array<double, 10> icp_aux_dn_a{};
     std::array<double, 10> div_first_rise_periods{};
     std::array<double, 10> vctrl_for_target_v{};
-    std::array<int, 10> band_for_target{};
+    std::array<int, 10> band_for_target{};  // -1 where a partial file has no target for M
 
     double cp_a_f = 0;
     double cp_b_f = 0;
@@ -58,6 +63,10 @@ struct Params {
     bool has_noise = false;
     std::array<NoiseLists, 10> noise;
 
+    bool has_band(int band) const
+    {
+        return band >= 0 && band < band_count && !band_hz[static_cast<size_t>(band)].empty();
+    }
     double ref_period() const { return 1.0 / ref_hz; }
     double target_hz(int m) const { return 2.0 * m * ref_hz; }
 };

@@ -25,6 +25,8 @@ LockPoint lock_point(const Params& params, int m)
 {
     check_m(m);
     const int band = params.band_for_target[m];
+    if (!params.has_band(band))
+        throw ModelError(params.source + " holds no target for M = " + std::to_string(m));
     const TuningCurve curve(params.vctrl_v, params.band_hz[band]);
     const double vctrl = curve.vctrl_for(params.target_hz(m));
     if (!std::isfinite(vctrl))

@@ -54,6 +54,8 @@ struct Options {
     int jobs = 3;
     bool loop_only = false;
     std::vector<std::string> noise_corners;  // empty: every corner
+    int loop_band = -1;                      // with --loop-only: the bands near this one
+    int loop_m = -1;                         // with --loop-only: this divide ratio's target
 };
 
 const char* const usage_text =
@@ -68,7 +70,9 @@ const char* const usage_text =
     "  --regenerate TEXT    command named on the parameter file's first line\n"
     "  --jobs N             ngspice runs at once (default 3)\n"
     "  --loop-only          what the loop bench reads: no noise runs and no model run\n"
-    "  --noise-corners A,B  run the noise runs only at these corners (default every corner)\n";
+    "  --noise-corners A,B  run the noise runs only at these corners (default every corner)\n"
+    "  --loop-band B        with --loop-only and --loop-m: bands B-1 to B+1 and the target of\n"
+    "  --loop-m M           M alone, which is all the loop bench's comparison reads\n";
 
 Options parse(int argc, char** argv)
 {
@@ -102,6 +106,20 @@ Options parse(int argc, char** argv)
             options.model = value;
         } else if (option == "--regenerate") {
             options.regenerate = value;
+        } else if (option == "--loop-band" || option == "--loop-m") {
+            size_t used = 0;
+            int number = -1;
+            try {
+                number = std::stoi(value, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            const bool band = option == "--loop-band";
+            if (used == 0 || used != value.size() || number < (band ? 0 : 6) ||
+                number > (band ? 15 : 9))
+                throw std::runtime_error(option + " takes " + (band ? "a band, 0 to 15" : "M, 6 to 9") +
+                                         ", not '" + value + "'");
+            (band ? options.loop_band : options.loop_m) = number;
         } else if (option == "--noise-corners") {
             std::istringstream list(value);
             std::string corner;
@@ -133,6 +151,10 @@ Options parse(int argc, char** argv)
             throw std::runtime_error("unknown option " + option + "\n" + usage_text);
         }
     }
+    if ((options.loop_band >= 0) != (options.loop_m >= 0))
+        throw std::runtime_error("--loop-band and --loop-m come together");
+    if (options.loop_band >= 0 && !options.loop_only)
+        throw std::runtime_error("--loop-band and --loop-m serve --loop-only alone");
     return options;
 }
 
@@ -428,11 +450,15 @@ void measure_divider(const Setup& setup, Blocks& blocks)
 // The band table as four decks of four bands, which can run side by side
 const int band_decks = 4;
 
-std::vector<Job> band_jobs(const Setup& setup, BandTable& table)
+std::vector<Job> band_jobs(const Setup& setup, BandTable& table, const std::vector<int>& bands)
 {
     table.vctrl = band_points;
     table.hz.assign(16, std::vector<double>(band_points.size(), 0.0));
-    const auto parts = split_even(band_deck_points(table), band_decks);
+    std::vector<std::pair<int, double>> points;
+    for (const auto& point : band_deck_points(table))
+        if (std::find(bands.begin(), bands.end(), point.first) != bands.end())
+            points.push_back(point);
+    const auto parts = split_even(points, std::min(band_decks, static_cast<int>(bands.size())));
     std::vector<Job> jobs;
     for (size_t k = 0; k < parts.size(); ++k) {
         const std::string name = "bands_" + std::to_string(k);
@@ -453,14 +479,15 @@ std::vector<Job> band_jobs(const Setup& setup, BandTable& table)
     return jobs;
 }
 
-void write_bands(const Setup& setup, const BandTable& table)
+void write_bands(const Setup& setup, const BandTable& table, const std::vector<int>& bands)
 {
     std::ofstream csv(setup.work + "/bands.csv");
     csv << "band,vctrl_v,f_mhz\n";
-    for (size_t band = 0; band < table.hz.size(); ++band)
+    for (int band : bands) {
+        const auto& row = table.hz[static_cast<size_t>(band)];
         for (size_t column = 0; column < table.vctrl.size(); ++column)
-            csv << band << "," << table.vctrl[column] << "," << table.hz[band][column] * 1e-6
-                << "\n";
+            csv << band << "," << table.vctrl[column] << "," << row[column] * 1e-6 << "\n";
+    }
     table.check();
 }
 
@@ -484,11 +511,12 @@ struct Target {
 
 // Each M is one job: the table's point, a secant step from a short run there, and with
 // the noise runs a probe that reads the period where the kicks begin
-std::map<int, Target> find_targets(const Setup& setup, const BandTable& table, bool probe, int jobs)
+std::map<int, Target> find_targets(const Setup& setup, const BandTable& table,
+                                   const std::vector<int>& wanted, bool probe, int jobs)
 {
     std::map<int, Target> targets;
     std::vector<Job> work;
-    for (int m : ratios) {
+    for (int m : wanted) {
         const TargetPoint point = target_point(table, 2.0 * m * ref_hz, window_centre);
         Target& target = targets[m];
         target.band = point.band;
@@ -703,16 +731,30 @@ int run(const Options& options)
               << ", every block as transistors (schematic); noise figures are estimates"
               << std::endl;
 
+    // The band table: all 16 bands, or for the loop bench's comparison the bands next to its
+    // own and the target of its M alone, which is all that comparison reads
+    std::vector<int> bands;
+    std::vector<int> target_ratios = ratios;
+    if (options.loop_band >= 0) {
+        for (int band = std::max(0, options.loop_band - 1);
+             band <= std::min(15, options.loop_band + 1); ++band)
+            bands.push_back(band);
+        target_ratios = {options.loop_m};
+    } else {
+        for (int band = 0; band < 16; ++band)
+            bands.push_back(band);
+    }
+
     // band table and block decks, the long band decks first
     Blocks blocks;
     BandTable table;
-    std::vector<Job> jobs = band_jobs(setup, table);
+    std::vector<Job> jobs = band_jobs(setup, table, bands);
     jobs.push_back({"pump run", [&] { measure_pump(setup, offsets, blocks); }});
     jobs.push_back({"filter run", [&] { measure_filter(setup, options, blocks); }});
     jobs.push_back({"pfd run", [&] { measure_pfd(setup, blocks); }});
     jobs.push_back({"divider run", [&] { measure_divider(setup, blocks); }});
     run_jobs(options.jobs, jobs);
-    write_bands(setup, table);
+    write_bands(setup, table, bands);
 
     // The random_jitter row is set at the slow corner alone, so signoff's run takes the noise
     // runs there only (--noise-corners ss) and says so at the other corners.
@@ -726,7 +768,8 @@ int run(const Options& options)
                   << ", since --noise-corners names only the corners where a row reads them; "
                      "no random jitter estimate here"
                   << std::endl;
-    const std::map<int, Target> targets = find_targets(setup, table, with_noise, options.jobs);
+    const std::map<int, Target> targets =
+        find_targets(setup, table, target_ratios, with_noise, options.jobs);
 
     // Each M has a kick run followed by its noise run, and a line run beside them. The
     // longer pairs go first.
@@ -757,7 +800,11 @@ int run(const Options& options)
     file.set("temp_c", setup.temp);
     file.set("ref_hz", ref_hz);
     file.set("vctrl_v", table.vctrl);
-    for (int b = 0; b < 16; ++b)
+    if (options.loop_band >= 0) {
+        file.set("bands_measured", std::vector<double>(bands.begin(), bands.end()));
+        file.set("target_ratios", std::vector<double>(target_ratios.begin(), target_ratios.end()));
+    }
+    for (int b : bands)
         file.set("band_" + std::to_string(b) + "_hz", table.hz[static_cast<size_t>(b)]);
     for (int m : ratios) {
         const std::string suffix = "_m" + std::to_string(m);
@@ -790,8 +837,10 @@ int run(const Options& options)
             file.set("v2i_pn_dbc_hz" + suffix, noise.at(m).v2i_dbc);
             file.set("pump_noise_a2_hz" + suffix, blocks.pump_noise.at(m));
         }
-        file.set("vctrl_for_target_v" + suffix, targets.at(m).vctrl);
-        file.set("band_for_target" + suffix, targets.at(m).band);
+        if (targets.count(m)) {
+            file.set("vctrl_for_target_v" + suffix, targets.at(m).vctrl);
+            file.set("band_for_target" + suffix, targets.at(m).band);
+        }
     }
     const std::string params = options.params_out.empty() ? setup.work + "/habsp.params"
                                                           : absolute(options.params_out);
@@ -803,13 +852,15 @@ int run(const Options& options)
     // measured figures
     for (int m : ratios) {
         const std::string suffix = "_m" + std::to_string(m);
-        const Target& target = targets.at(m);
-        figure("model_band" + suffix, std::to_string(target.band));
-        figure("model_vctrl_v" + suffix, fixed(target.vctrl, 4));
-        if (with_noise)
-            figure("model_f_mhz" + suffix, fixed(noise.at(m).frequency * 1e-6, 2));
-        figure("model_kvco_mhz_per_v" + suffix,
-               fixed(band_gain(table, target.band, window_low, window_high) * 1e-6, 1));
+        if (targets.count(m)) {
+            const Target& target = targets.at(m);
+            figure("model_band" + suffix, std::to_string(target.band));
+            figure("model_vctrl_v" + suffix, fixed(target.vctrl, 4));
+            if (with_noise)
+                figure("model_f_mhz" + suffix, fixed(noise.at(m).frequency * 1e-6, 2));
+            figure("model_kvco_mhz_per_v" + suffix,
+                   fixed(band_gain(table, target.band, window_low, window_high) * 1e-6, 1));
+        }
         figure("model_icp_ua" + suffix, fixed(blocks.up.at(m) * 1e6, 3));
         figure("model_icp_dn_ua" + suffix, fixed(blocks.dn.at(m) * 1e6, 3));
         figure("model_icp_aux_ua" + suffix, fixed(blocks.aux_up.at(m) * 1e6, 3));

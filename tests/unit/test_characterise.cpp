@@ -629,6 +629,39 @@ void test_params()
     for (char c : quiet)
         quiet_lines += c == '\n';
     check(lines == quiet_lines + 13, "the noise group is 13 lines");
+
+    // the bands near one target: bands 13 to 15 and the target of M = 9 alone
+    ParamFile near = full_file(false);
+    std::vector<ParamEntry> kept;
+    for (const ParamEntry& entry : near.entries) {
+        const bool other_band = entry.key.rfind("band_", 0) == 0 &&
+                                entry.key.rfind("band_for_target", 0) != 0 &&
+                                entry.key != "band_13_hz" && entry.key != "band_14_hz" &&
+                                entry.key != "band_15_hz";
+        const bool other_target = entry.key.find("for_target") != std::string::npos &&
+                                  entry.key.find("_m9") == std::string::npos;
+        if (!other_band && !other_target)
+            kept.push_back(entry);
+    }
+    near.entries = kept;
+    throws([&] { format_params(near); }, "a part of the band table without its list fails");
+    near.set("bands_measured", {13, 14, 15});
+    near.set("target_ratios", 9.0);
+    const std::string part = format_params(near);
+    check(part.find("\nvctrl_v = 0.1 0.3 0.55 0.8 1.1\nbands_measured = 13 14 15\ntarget_ratios = 9\n"
+                    "band_13_hz = ") != std::string::npos,
+          "partial file names its bands and ratios before the table");
+    check(part.find("band_12_hz") == std::string::npos &&
+              part.find("band_for_target_m8") == std::string::npos &&
+              part.find("vctrl_for_target_v_m6") == std::string::npos &&
+              part.find("\nband_for_target_m9 = 1.5\n") != std::string::npos,
+          "partial file holds its bands and its target alone");
+    ParamFile near_no_ratio = near;
+    near_no_ratio.entries.erase(std::find_if(
+        near_no_ratio.entries.begin(), near_no_ratio.entries.end(),
+        [](const ParamEntry& entry) { return entry.key == "target_ratios"; }));
+    throws([&] { format_params(near_no_ratio); }, "bands without divide ratios fail");
+
     ParamFile part_noise = full_file(false);
     part_noise.set("ring_pn_dbc_hz_m7", standard_offsets());
     throws([&] { format_params(part_noise); }, "a noise list without offsets fails");

@@ -311,8 +311,8 @@ void test_offset_deck()
     const DeckFiles files = {"header.spice", "netlist.spice", "", "top.spice"};
     const std::string deck = offset_deck(files, 9, 0.55, 200e-12);
 
-    // windows from 0.5 ns before each REF edge to 0.5 ns before SHARE rises, in the second
-    // and third enabled cycles; at M = 9 SHARE is low from 47.78 ns to 60 ns
+    // the window from 0.5 ns before the REF edge to 0.5 ns before SHARE rises, in the second
+    // enabled cycle; at M = 9 SHARE is low from 47.78 ns to 60 ns
     std::istringstream lines(deck);
     std::string line;
     std::vector<std::pair<double, double>> windows;
@@ -322,15 +322,15 @@ void test_offset_deck()
         if (offset_window(line, from, to))
             windows.emplace_back(from, to);
     }
-    check(windows.size() == 2, "two windows");
-    for (size_t k = 0; k < windows.size() && k < 2; ++k) {
+    check(windows.size() == 1, "one window");
+    for (size_t k = 0; k < windows.size() && k < 1; ++k) {
         near(windows[k].first, 49.5e-9 + 20e-9 * k, 1e-15, "window opens 0.5 ns before REF");
         near(windows[k].second, 59.5e-9 + 20e-9 * k, 1e-15, "window closes 0.5 ns before SHARE");
     }
     check(deck.find("xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias") != std::string::npos,
           "pumps fed from the bias block");
     check(deck.find("irm irx vmid vctrl") != std::string::npos, "pump inputs behind the meters");
-    check(deck.find("let charge_per_cycle = charge / 2") != std::string::npos, "mean of two windows");
+    check(deck.find("let charge_per_cycle = charge / 1") != std::string::npos, "one window's charge");
     check(deck.find("print unit_current") != std::string::npos, "unit current printed");
     check(deck.find(" 3.6u") == std::string::npos && deck.find(" 4.3u") == std::string::npos,
           "no fixed pump reference");

@@ -115,6 +115,65 @@ std::string curved_text()
 }
 
 // Parameter file -------------------------------------------------------------
+// The loop bench's file: bands 6 to 8 and the target of M = 9 alone
+std::string partial_text()
+{
+    std::string text = nominal_text();
+    for (int b = 0; b < 16; ++b)
+        if (b < 6 || b > 8)
+            text = with_line(text, "band_" + std::to_string(b) + "_hz", "");
+    for (int m = 6; m <= 8; ++m) {
+        text = with_line(text, "band_for_target_m" + std::to_string(m), "");
+        text = with_line(text, "vctrl_for_target_v_m" + std::to_string(m), "");
+    }
+    return text + "bands_measured = 6 7 8\ntarget_ratios = 9\n";
+}
+
+void test_partial_params()
+{
+    const std::string text = partial_text();
+    const Params params = parse_params(text, "loop.params");
+    check(!params.whole_table, "a file with bands_measured is partial");
+    check(params.has_band(6) && params.has_band(7) && params.has_band(8), "measured bands read");
+    check(!params.has_band(5) && !params.has_band(9) && !params.has_band(-1) && !params.has_band(16),
+          "other bands absent");
+    check(params.band_for_target[9] == 7 && params.band_for_target[6] == -1,
+          "target of M = 9 alone");
+    check(nominal().whole_table, "a file without bands_measured is whole");
+    throws([&] { lock_point(params, 6); }, "no lock point without a target", {"M = 6"});
+    near(lock_point(params, 9).vctrl, lock_point(nominal(), 9).vctrl, 1e-12,
+         "lock point of M = 9 as from the whole file");
+
+    throws([&] { parse_params(with_line(text, "target_ratios", ""), "a.params"); },
+           "bands_measured alone fails", {"come together"});
+    throws([&] { parse_params(with_line(text, "bands_measured", "bands_measured = 7 8"), "a.params"); },
+           "a band key not listed fails", {"band_6_hz"});
+    throws([&] { parse_params(with_line(text, "bands_measured", "bands_measured = 6 7 7"), "a.params"); },
+           "a band named twice fails", {"twice"});
+    throws([&] { parse_params(with_line(text, "bands_measured", "bands_measured = 6 7 16"), "a.params"); },
+           "a band out of range fails", {"0 to 15"});
+    throws([&] { parse_params(with_line(text, "band_for_target_m9", "band_for_target_m9 = 5"), "a.params"); },
+           "a target outside the measured bands fails", {"leaves out"});
+    throws([&] { parse_params(with_line(text, "band_8_hz", ""), "a.params"); },
+           "a listed band missing fails", {"band_8_hz"});
+
+    // the oscillator may not run in a band the file leaves out
+    HeldController held;
+    held.held = {true, true, true, true, false, false, 9, 9, false, false};
+    Reference reference;
+    throws([&] {
+        Loop loop(params, held, Knobs(), reference);
+        loop.run_cycles(2);
+    }, "running in an absent band fails", {"band 9"});
+    held.held.band = 7;
+    Loop loop(params, held, Knobs(), reference);
+    loop.set_start_phase(1.0 - 1e-9);
+    loop.preset_filter(lock_point(params, 9).vctrl);
+    loop.preset_switch_driver(false, false);
+    loop.run_cycles(30);
+    check(loop.div_times().size() >= 28, "the loop runs in a measured band");
+}
+
 
 void test_params()
 {
@@ -581,7 +640,7 @@ int main(int argc, char** argv)
         cases = argv[1];
 
     const std::vector<std::function<void()>> tests = {
-        test_params,         test_tuning,     test_transfer,    test_held_lock,
+        test_params,         test_partial_params, test_tuning,     test_transfer,    test_held_lock,
         test_charge_both,    test_vco_scale,  test_frequency_step, test_modulation,
         test_acquisition,    test_phase_errors, test_lock_time, test_tones,
         test_jitter,         test_worst,      test_gear_step_scale};
