@@ -116,7 +116,7 @@ The program exits with 1 when ngspice or Icarus fails or ngspice prints an error
 
 ### Model agreement
 
-With `--model-params FILE`, or with `--model-bench PROGRAM` (which writes that file), the bench runs `build/bin/habsp_model --schedule` from the same band, VCTRL, first phase error and steps, and prints `model_error_pct`: the largest gap between the two phase-step responses, as a share of the 0.5 ns step. Each response is taken from its own phase error in the cycle before the step, over the cycles from the fast-gear step to the return and from the normal-gear step to the end. The parameter file must come from the model bench at the same corner. Without either option `model_error_pct` is not printed. Under signoff `benches/loop.sh` gives `--model-bench build/bin/habsp_model_bench`, and the model bench then runs at the same corner with `--loop-only`, so it measures the band table and the blocks but makes no noise runs and no model run, which the comparison does not read. When that bench fails, the loop runs on and `model_error_pct` is missing, so its row fails.
+With `--model-params FILE`, or with `--model-bench PROGRAM` (which writes that file), the bench runs `build/bin/habsp_model --schedule` from the same band, VCTRL, first phase error and steps, and prints `model_error_pct`: the largest gap between the two phase-step responses, as a share of the 0.5 ns step. Each response is taken from its own phase error in the cycle before the step, over the cycles from the fast-gear step to the return and from the normal-gear step to the end. The parameter file must come from the model bench at the same corner. Without either option `model_error_pct` is not printed. Under signoff `benches/loop.sh` gives `--model-bench build/bin/habsp_model_bench`, and the model bench then runs at the same corner with `--loop-only`, so it measures the blocks and, with `--loop-band` and `--loop-m`, the five points of the loop's band and the two next to it and the target of the loop's M alone, but makes no noise runs and no model run, which the comparison does not read. Its parameter file names those bands (`bands_measured`) and ratios (`target_ratios`), and the loop model takes such a file for `--schedule` alone and stops if the oscillator would run in a band the file leaves out. When that bench fails, the loop runs on and `model_error_pct` is missing, so its row fails.
 
 ## Run cost
 
@@ -124,8 +124,8 @@ The bench may run three ngspice processes at once. They are handed out in a fixe
 
 | Order | Job | Starts |
 |---|---|---|
-| 1 | model bench with `--jobs 1 --loop-only`, one deck at a time | at once |
-| 2 | oscillator runs of the tuning, then the fit of the settling run's oscillator | at once |
+| 1 | oscillator runs of the tuning, then the fit of the settling run's oscillator | at once |
+| 2 | model bench with `--jobs 1 --loop-only --loop-band B --loop-m M`, one deck at a time | when the tuning has chosen band B |
 | 3 | settling run | when the tuning is done |
 | 4 | check probe, then the check run it places | when the tuning is done |
 | 5 | the 21 offset decks, nominal first | as slots come free |
@@ -145,7 +145,7 @@ Before this order, `benches/loop.sh` ran the whole model bench (noise runs and m
 | whole bench, wall (s) | 1566 | 950 | 1382 | 880 |
 | whole bench, CPU (s) | 2763 | 2389 | 2658 | 2172 |
 
-After the change the model bench runs beside the tuning and the settling run, so its wall time no longer adds to the bench's. Its four band decks take about 410 of its 506 s at tt. It still measures all 16 bands, because the parameter file holds every band and the target band of every M, and the loop model reads the whole table when it starts. Measuring only the bands near the target would save that CPU time but no wall time, and would need a parameter file without the other bands, which the model does not read today. The CPU time before is that of `signoff sim` with its own share, from `/usr/bin/time`, and after it is `bench_cpu_s`. The settling run now starts about 120 s into the bench and is the last to end but for a few offset decks, so at tt the bench could not get below about 890 s with any order of these jobs. At tt the last offset decks ended 56 s after the settling run, because the model bench held its slot until 506 s.
+After the change the model bench runs beside the tuning and the settling run, so its wall time no longer adds to the bench's. Its four band decks take about 410 of its 506 s at tt. It then still measured all 16 bands. Since commit f63cdef it starts when the tuning has chosen the band and measures that band and the two next to it: at tt (`signoff sim signoff/habsp.toml loop --corner tt -j 3` on f63cdef) it took 185 s of CPU against 622 s in run ci9, the 21 offset decks (one window each, see the pump and filter notes) 240 s of analysis time, and the whole bench 888 s of wall time and 1955 s of CPU, with settled_cycles 53, static_phase_ps 73.3, gear_step_ps 1.4, power_mw 4.224 and model_error_pct 12.8, the figures of run ci8 to within 0.2 ps. The CPU time before is that of `signoff sim` with its own share, from `/usr/bin/time`, and after it is `bench_cpu_s`. The settling run now starts about 120 s into the bench and is the last to end but for a few offset decks, so at tt the bench could not get below about 890 s with any order of these jobs. At tt the last offset decks ended 56 s after the settling run, because the model bench held its slot until 506 s.
 
 Every judged figure came out the same before and after at both corners. At tt these were `settled_cycles` 54, `static_phase_ps` 63.0, `gear_step_ps` 2.5, `power_mw` 4.225 and `model_error_pct` 13.0, and at ss 53, 53.6, 4.5, 3.969 and 11.2. In each the check run started at +300.5 ps (tt) or +299.0 ps (ss), held LOCK, made no divide error and corrected the right way in all 9 judged cycles. The model bench's parameter file was the same to the last digit at tt, less its noise lists. The analysis times of single runs differ by up to 46 % between the two runs of a corner (the check probe at ss), with the load of the machine.
 

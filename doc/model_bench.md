@@ -79,7 +79,7 @@ build/bin/habsp_model_bench --corner ss --work build/model-ss
 make model-params
 ```
 
-Outside signoff the program writes a header for `--corner` (tt, ss or ff) and a start-up file with `set num_threads=1`, and includes `spice/CELL.spice` for every block. It runs at most `--jobs` ngspice processes at a time (3 by default), and `--loop-only` leaves out the noise runs and the model run, as the loop bench asks for. The model is taken from `habsp_model` beside the program unless `--model` names another. `make model-params` writes `model/params/tt.params`, `ss.params` and `ff.params`, whose first line names that command. The unit tests are `make test-characterise`.
+Outside signoff the program writes a header for `--corner` (tt, ss or ff) and a start-up file with `set num_threads=1`, and includes `spice/CELL.spice` for every block. It runs at most `--jobs` ngspice processes at a time (3 by default), and `--loop-only` leaves out the noise runs and the model run, as the loop bench asks for. With `--loop-only` the loop bench also gives `--loop-band B --loop-m M`: the band table then holds bands B-1 to B+1 and the targets M alone, and the parameter file names them in `bands_measured` and `target_ratios`. `--noise-corners ss`, as signoff runs the bench, takes the noise runs only at ss, where the specification sets random jitter; at tt and ff the bench prints a note in place of the noise figures. `make model-params` takes the noise runs at every corner. The model is taken from `habsp_model` beside the program unless `--model` names another. `make model-params` writes `model/params/tt.params`, `ss.params` and `ff.params`, whose first line names that command. The unit tests are `make test-characterise`.
 
 ## Results
 

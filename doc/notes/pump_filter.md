@@ -161,7 +161,7 @@ The figures are the same at M = 6 and 9 and do not depend on UP or DN, so they a
 
 benches/pfd_pump.sp drives the PFD and the extracted pump_filter with REF and DIV aligned at 50 MHz, M = 9, the normal gear and SHARE with 900 MHz timing. The pumps' references and VMID come from the bias block, as in the top level, and a 0 V source in series with IREF_M and with IREF_X reads the unit current. VCTRL is held at 0.55 V through 100 Ohm, so the net charge of each cycle lands in the holding source.
 
-The bench takes the net charge into VCTRL in the sampling window, from 0.5 ns before the REF edge to 0.5 ns before SHARE rises. The sharing switches are open for the whole window, so Cp is cut off from the integral halves, and the drain of Ci after the precharge, which lasts several cycles, stays outside. The first enabled cycle is left out (see the design failures), and the windows of the second and third cycles are averaged, so a run ends at 80 ns. The phase is that charge over 9 times the unit current measured in the same run, the mean of IREF_M and IREF_X, because both feed one diode in pump_filter. The deck prints static_phase_ps (signed_phase_ps keeps the sign, negative for net sink charge), charge_fc, unit_current_ua, and its CPU and wall seconds as cpu_s and wall_s (ngspice's rusage, read by benches/run_time.py).
+The bench takes the net charge into VCTRL in the sampling window, from 0.5 ns before the REF edge to 0.5 ns before SHARE rises. The sharing switches are open for the whole window, so Cp is cut off from the integral halves, and the drain of Ci after the precharge, which lasts several cycles, stays outside. The first enabled cycle is left out (see the design failures). The figures in the table below come from the deck of commit 638837c, which averaged the windows of the second and third cycles and ran to 80 ns at a fixed 10 ps step; the deck now reads the second cycle's window alone and ends at 60 ns, with the step set by the truncation error (see Time step of the window benches). The phase is that charge over 9 times the unit current measured in the same run, the mean of IREF_M and IREF_X, because both feed one diode in pump_filter. The deck prints static_phase_ps (signed_phase_ps keeps the sign, negative for net sink charge), charge_fc, unit_current_ua, and its CPU and wall seconds as cpu_s and wall_s (ngspice's rusage, read by benches/run_time.py).
 
 Runs: `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump-C`, and the same with `--samples 0` for nominal devices, for C = tt, ss and ff on commit 638837c.
 
@@ -207,6 +207,23 @@ Each bench's nominal figure was checked at tt against one long run: the circuit 
 | bench with the stimulus off (REF and DIV, or UP and DN, held low), windows of cycles 2 and 3 | +0.0035 | 0.09 | +0.0034 | 0.09 |
 
 The unit current read 4.2548 uA in every run. The windows creep by about 0.01 fC (0.2 to 0.3 ps) from cycle 3 to cycle 30 with a time constant of about two cycles, and the whole cycles include the sharing edges, which the windows leave out, so the three figures agree within 0.3 ps. The whole cycles of pump_filter are those of the old bench, 615 to 1015 ns with the edges half way between pulse and SHARE. On the same pfd_pump deck at tt the windows of cycles 2 and 3 read 37.96 ps with 5 ps steps, 38.35 ps with 10 ps and 39.64 ps with 20 ps, so the benches keep 10 ps.
+
+### Time step of the window benches
+
+**A fixed step paid for the quiet part of every cycle, and its error was not even small.** With `tran 10p 80n 0 10p` every one of the 8000 points cost the same, although the pumps act for under a nanosecond of each 20 ns cycle, and a sample took 46 to 49 CPU s alone and 70 to 90 s with the machine full. The fixed step was not the accurate choice either: in the loop's offset decks (fixed 20 ps) samples 1 and 13 at tt read -0.5039 and -0.6734 fC a cycle, where a fixed 5 ps step gives -0.5542 and -0.5750 fC, so the error moved by 0.1 fC (2.6 ps) from sample to sample. Fix: the decks let ngspice's truncation-error control set the step, held tight with trtol 0.03 (ngspice's default is 7) and capped at 200 ps, so the step is short through the pulses and the SHARE edges and long between them. Runs in plain ngspice on the decks that `signoff sim` wrote (schematic bias and PFD, extracted pump_filter), one thread each:
+
+| Deck and sample | fixed 5 ps | fixed 10 ps (old pfd_pump, pump_filter) | fixed 20 ps (old offset decks) | trtol 0.03, at most 200 ps |
+|---|---|---|---|---|
+| pfd_pump, tt nominal (fC a cycle) | -1.4458 | -1.4611 | -1.5104 | -1.4510 |
+| pfd_pump, ss sample 1 | -1.6964 | -1.7038 | | -1.6987 |
+| pfd_pump, ss sample 2 | -0.4323 | -0.4411 | | -0.4327 |
+| offset deck, tt sample 1 | -0.5542 | -0.5752 | -0.5039 | -0.5596 |
+| offset deck, tt sample 13 | -0.5750 | -0.5936 | -0.6734 | -0.5758 |
+| CPU a run (s) | 92 to 126 | 46 to 61 | 40 | 18 to 25 |
+
+Looser settings cost little less and read further off: trtol 0.1 at most 200 ps read -1.4612 fC at tt but -0.6111 fC in offset sample 1, trtol 0.3 read 0.02 to 0.05 fC more, and a fixed 50 ps step 0.15 fC more. pump_filter's nominal deck at tt reads -0.9098 fC a cycle (23.76 ps) against -0.9217 fC (24.09 ps) with the fixed 10 ps step, and 24.00 ps in the 1 us run above; pfd_pump at ff reads 26.19 ps against 26.53 ps. The join bench's deck takes the same setting: at ss with nominal devices every windowed charge moved by at most 0.06 fC, the largest main and aux difference by at most 0.003 fC, and join.halves_mv read 0.1663 against 0.1657 mV, in 63.5 CPU s against 91.9 s. The loop's settling run did not gain: at tt to 1.2 us it took 265 CPU s as it is (tmax 100 ps), and with trtol 0.03 it was still running after 320 s at tmax 200 ps and 400 ps, so it keeps ngspice's default.
+
+**The third cycle added a quarter of the run and nothing to the figure.** The windows of the second and third enabled cycles differed by at most 0.006 fC in the pfd_pump runs of the table above, and by at most 0.042 fC (1.1 ps at tt) in the 63 offset decks of run ci9 (the loop benches of the clean-clone CI run on commit 9a14350), against static-phase figures of tens of picoseconds and a limit of 200 ps. pfd_pump, pump_filter and the loop's offset decks now read the second cycle's window alone and end at 60 ns. With nominal devices at tt (`signoff sim ... --samples 0`, on commit f63cdef) pfd_pump reads 37.97 ps in 16 CPU s and pump_filter 23.74 ps in 9 s; the loop bench at tt (`signoff sim signoff/habsp.toml loop --corner tt -j 3`, f63cdef) read static_phase_ps 73.3 ps against 73.1 ps in run ci8, with its 21 offset decks taking 240 s of analysis time against 652 s in ci9.
 
 ### Cp_b copy against the V-to-I input
 

@@ -97,11 +97,11 @@ For each target (600 and 900 MHz) the deck searches the band at VCTRL = 0.55 V b
 
 Pushing is the frequency change for 40 mV, with one group's supply 20 mV below and then 20 mV above nominal while the other groups stay at nominal. The total (`pushing_600_mhz_per_v`, `pushing_900_mhz_per_v`) moves all three groups together. The frequency is taken over 12 CLKOUT periods from 8 ns. The ring is still drifting there after its start, but the drift is the same in both runs and drops out of the difference.
 
-The jitter is measured from two runs at the same band and VCTRL, both with the divider running and at least 200 steps a VCO period. The first has the ripple off and the second has it on. We take the CLKOUT rising edges over two ripple periods from 15 ns in the first run, and the same edges in the second run, counted from half a period before the first one so that an edge moved across 15 ns by the ripple cannot break the pairing. The ripple-off edge times are subtracted from the ripple-on ones edge by edge, which removes the ring's start-up drift, and the straight line through the first and last difference is taken out. dj is the peak-to-peak of what remains. The first and last edges lie two ripple periods apart, so that line carries no part of the modulation. A least-squares line would, and on one period of a 1 ps sine it read 1.50 ps of the 2 ps peak-to-peak, while the endpoint line reads 1.98 ps on two periods sampled 15 times each. The bench also prints each run's own error against its endpoint line (`tie_on_run_*`, `tie_off_run_*`). `tie_on_run` is what the bench read before the subtraction, and `tie_off_run` is the drift that the subtraction removes.
+The jitter is measured from two runs at the same band and VCTRL, both with the divider running and at least 100 steps a VCO period. The first has the ripple off and the second has it on. We take the CLKOUT rising edges over two ripple periods from 15 ns in the first run, and the same edges in the second run, counted from half a period before the first one so that an edge moved across 15 ns by the ripple cannot break the pairing. The ripple-off edge times are subtracted from the ripple-on ones edge by edge, which removes the ring's start-up drift, and the straight line through the first and last difference is taken out. dj is the peak-to-peak of what remains. The first and last edges lie two ripple periods apart, so that line carries no part of the modulation. A least-squares line would, and on one period of a 1 ps sine it read 1.50 ps of the 2 ps peak-to-peak, while the endpoint line reads 1.98 ps on two periods sampled 15 times each. The bench also prints each run's own error against its endpoint line (`tie_on_run_*`, `tie_off_run_*`). `tie_on_run` is what the bench read before the subtraction, and `tie_off_run` is the drift that the subtraction removes.
 
-With `--at ripple_mv=0` both runs are the same circuit and dj should be zero. It reads 0 at ss and ff and 0.10 ps at tt at 900 MHz, where the second run of the deck does not repeat every time step of the first. That is the bench's numerical floor.
+With `--at ripple_mv=0` both runs are the same circuit and dj should be zero. It reads 0 at ss and ff and 0.10 ps at tt at 900 MHz, where the second run of the deck does not repeat every time step of the first. That is the bench's numerical floor. With the 100-step runs it read 0.10 ps at tt again (`signoff sim signoff/habsp.toml supply --corner tt --at ripple_mv=0`, 503 CPU s).
 
-The deck prints its CPU seconds (`cpu_s`) and wall seconds (`wall_s`). ngspice's `rusage` on this build counts wall time as analysis time: a scratch run that shared one core with a busy loop read 6.87 s of analysis time against 3.44 s of CPU time from the kernel. The deck therefore takes its CPU time from the kernel's count for its own process (/proc, user and system time) and its wall time from /proc/uptime. A corner takes 660 to 724 CPU seconds (654 to 734 with the ripple-off runs), against 585 to 634 wall seconds for the old bench. The rise comes from the second jitter run and the six extra pushing runs of each target.
+The deck prints its CPU seconds (`cpu_s`) and wall seconds (`wall_s`). ngspice's `rusage` on this build counts wall time as analysis time: a scratch run that shared one core with a busy loop read 6.87 s of analysis time against 3.44 s of CPU time from the kernel. The deck therefore takes its CPU time from the kernel's count for its own process (/proc, user and system time) and its wall time from /proc/uptime. A corner takes 660 to 724 CPU seconds (654 to 734 with the ripple-off runs), against 585 to 634 wall seconds for the old bench. The rise comes from the second jitter run and the six extra pushing runs of each target. Since run sv1 (below) a corner takes about 450 to 500 CPU s alone.
 
 The deck carries .nodeset hints for the bias core and the cascode gates. Without them one operating point after a transient failed outright at tt (band 6 at 0.55 V), after gmin and source stepping.
 
@@ -177,6 +177,8 @@ benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8
 The bias now draws about 0.1 mW more.
 
 **The supply bench read the ring's start-up drift as jitter.** The old bench took the TIE of one ripple-on run over 15 to 115 ns. Every run starts from the balanced operating point, and after the ring starts its frequency keeps drifting for some hundred nanoseconds, as the start-up from VCO_EN does since the decoupling went in (see Open points; the node that sets this time has not been probed). The endpoint line takes out the mean period but not the curvature of the drift. With the ripple off the old window reads 4.9 to 16.1 ps (`tie_off_run`), and a window from 215 ns reads 1.1 to 1.6 ps. Waiting out the drift would cost several hundred nanoseconds at 200 steps a period in every jitter run, so the bench now runs the ripple off and on from the same start and subtracts the edges one by one. At ss and 900 MHz the figure went from 28.85 to 22.19 ps. Run: supply bench, tt, ss and ff, on commit 0e06bc8.
+
+**The supply bench paid for steps that its figures did not need.** In run ci9 the bench took 782 to 817 CPU s a corner, the most of any block bench: two jitter runs of 118 ns at 200 steps a VCO period and eight pushing runs at a fixed 10 ps step for each of the two targets. Run sv1: the decks that ci9 wrote at tt and ss, run in plain ngspice with the pushing runs at the search's 16 ps and the jitter runs at 100 steps a period. dj_pp_ps read 13.49 ps against 13.41 ps at tt and 22.25 against 22.19 ps at ss (dj_600_ps 11.98 against 11.75 and 13.34 against 13.33 ps), every pushing figure moved by at most 0.5 MHz/V (for example 22.80 against 23.28 MHz/V for bias at 900 MHz and tt, 122.03 against 122.28 for ring and V-to-I at ss), and a corner took 454 to 475 CPU s. The bench now runs so.
 
 ## Open points
 
