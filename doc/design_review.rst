@@ -417,3 +417,32 @@ V9, check run in lock
    +589 ps (tt, ss, ff); the check run, placed from it, started at +300 ps,
    held LOCK to the end, counted 18 CK periods in every DIV period and
    corrected the right way in all 9 judged cycles at every corner.
+
+W3, settled windows
+   pfd_pump, pump_filter and the loop's offset decks read the net charge in
+   the sampling window of the second enabled cycle at the bias block's unit
+   current (4.255, 5.308 and 3.776 uA at tt, ss and ff), with the time step
+   set by a tight truncation error (pump and filter notes, Time step of the
+   window benches). Against one 1 us run at tt: pfd_pump 38.35 against
+   38.06 ps and pump_filter 24.25 against 24.00 ps with the earlier two
+   windows; with one window and the new step 37.97 and 23.74 ps (commit
+   f63cdef). In ci10 static_phase_mismatch read 13.9 to 66.6, 0.6 to 58.2
+   and 0.6 to 50.6 ps at tt, ss and ff, and pump_filter's static_phase_error
+   1.0 to 40.6 ps at tt. The supply bench with the ripple off read 0.10 ps
+   at tt (f63cdef; 0.10, 0 and 0 ps at tt, ss and ff on 0e06bc8), and in
+   ci10 dj_pp_ps read 13.49, 22.25 and 12.70 ps.
+
+W9, join
+   The join bench in ci10 gave join.halves_mv of 0.080 to 0.459, 0.131 to
+   0.815 and 0.077 to 0.347 mV over 20 samples at tt, ss and ff. One sample
+   of benches/hold.sp at tt is set against it in the pump and filter notes.
+
+W12, CI time
+   ci9 (clean clone of 9a14350, static-phase, offset and join decks on the
+   truncation-error step, model bench noise runs at ss only, pump_filter's
+   sign-off beside the IP's) took 46.6 minutes; ci10 (clean clone of
+   0bfc947: one window, the loop's model bench near its band, the supply
+   bench's shorter steps) took 48.7 minutes, because up to 23 ngspice
+   processes shared the 8 cores and every bench's CPU seconds rose by 10 to
+   25 %. Not met yet in a recorded clean-clone run; the README's Run cost
+   section gives each bench's cost and the state after commit df12e08.

@@ -14,49 +14,57 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci7" is a whole `bash .ci/run` on a clean clone of commit 6a0f937 with the shared documents beside it and no HOME, on 8 cores. Rows marked "single runs" come from `signoff sim signoff/habsp.toml BENCH --corner C` (with `--samples 20` where the row has samples) on the commit named, not from a clean clone. The static-phase, supply and join benches were rewritten after ci7 to read a window that is settled from the first cycle (see `doc/notes/pump_filter.md`, `doc/notes/vco.md` and `doc/join_bench.md`), and the equaliser between the Ci halves is now an rhigh. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci10" is a whole `bash .ci/run` on a clean clone of commit 0bfc947 with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with every failing item on the pending list, and SIGNOFF PASS for pump_filter), in 48.7 minutes, which is over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci7 |
-| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci7 |
-| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci7 |
-| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci7 |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci7 |
-| static_phase_error (at most 200 ps) | 63.0 ps | 53.6 ps | 54.1 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci7 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 20.6 to 60.2 ps | 0.3 to 39.2 ps | 12.1 to 41.5 ps | extracted pump_filter with the bias block, pfd_pump bench, single runs on 638837c |
-| reference_spur (at most -35 dBc) | -47.8 dBc | -63.3 dBc | -52.7 dBc | extracted pump_filter, spur bench, single runs after ci7 |
-| supply_jitter (at most 25 ps) | 13.41 ps | 22.19 ps | 12.69 ps | schematic, supply bench (ripple-on edges less ripple-off edges), single runs on 0e06bc8 |
-| random_jitter, estimate (at most 12 ps, ss) | | 11.51 ps | | model estimate, model bench, ci7 (the row is set at ss only) |
-| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.461 MHz | 1.171 MHz | 1.757 MHz | model on the extracted pump_filter, model bench, ci7 |
-| bandwidth_high, largest over M (at most 2.4 MHz) | 1.686 MHz | 1.412 MHz | 2.009 MHz | model on the extracted pump_filter, model bench, ci7 |
-| peaking (at most 2.5 dB) | 1.506 dB | 1.780 dB | 1.329 dB | model on the extracted pump_filter, model bench, ci7 |
-| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci7 |
-| power at 900 MHz (at most 15 mW, tt) | 4.23 mW | | | extracted pump_filter, loop bench check run, ci7 |
-| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci7 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 54 | 53 | 60 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci7 |
-| gear_step, stretch (at most 50 ps) | 2.5 ps | 4.5 ps | 1.4 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci7 |
-| fast_gear_hold, 20 samples (at most 2 mV) | 0.080 to 0.460 mV | 0.130 to 0.818 mV | 0.076 to 0.344 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, single runs on 56400b3 |
-| model_agreement (at most 20 %) | 13.0 % | 11.2 % | 4.9 % | model against the loop bench's settling run, ci7 |
-| logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci7 |
-| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci7 |
-| pump_filter static_phase_error, 20 samples (at most 200 ps) | 6.6 to 54.8 ps | 23.2 to 63.7 ps | 1.5 to 47.8 ps | extracted pump_filter alone with the bias block, `signoff sim signoff/pump_filter.toml pump_filter`, single runs on 638837c |
+| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci10 |
+| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci10 |
+| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci10 |
+| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci10 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci10 |
+| static_phase_error (at most 200 ps) | 73.3 ps | 77.6 ps | 62.2 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci10 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 13.9 to 66.6 ps | 0.6 to 58.2 ps | 0.6 to 50.6 ps | extracted pump_filter with the bias block, pfd_pump bench, ci10 |
+| reference_spur (at most -35 dBc) | -47.8 dBc | -63.2 dBc | -52.2 dBc | extracted pump_filter, spur bench, ci10 |
+| supply_jitter (at most 25 ps) | 13.49 ps | 22.25 ps | 12.70 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci10 |
+| random_jitter, estimate (at most 12 ps, ss) | | 11.49 ps | | model estimate, model bench, ci10 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
+| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.464 MHz | 1.173 MHz | 1.760 MHz | model on the extracted pump_filter, model bench, ci10 |
+| bandwidth_high, largest over M (at most 2.4 MHz) | 1.689 MHz | 1.414 MHz | 2.014 MHz | model on the extracted pump_filter, model bench, ci10 |
+| peaking (at most 2.5 dB) | 1.502 dB | 1.776 dB | 1.324 dB | model on the extracted pump_filter, model bench, ci10 |
+| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci10 |
+| power at 900 MHz (at most 15 mW, tt) | 4.224 mW | | | extracted pump_filter, loop bench check run, ci10 |
+| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci10 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 53 | 53 | 61 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci10 |
+| gear_step, stretch (at most 50 ps) | 1.4 ps | 0.2 ps | 1.2 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci10 |
+| fast_gear_hold, 20 samples (at most 2 mV) | 0.080 to 0.459 mV | 0.131 to 0.815 mV | 0.077 to 0.347 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci10 |
+| model_agreement (at most 20 %) | 12.8 % | 11.2 % | 5.0 % | model against the loop bench's settling run, ci10 |
+| model_gain (0.9 to 1.1) | | | | not built yet (pending) |
+| model_params_current (at most 1 %) | | | | not built yet (pending) |
+| logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci10 |
+| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci10 |
+| pump_filter static_phase_error, 20 samples (at most 200 ps) | 1.0 to 40.6 ps | | | extracted pump_filter alone with the bias block, pump_filter sign-off, ci10 (its configuration samples tt) |
 
-The rows that are not met are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the committed parameter files the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The parameter files in `model/params/` were made on the schematic netlists before the drawing and have not been regenerated; the join bench reads them for the model's acquisitions. model_gain and model_params_current have no bench yet and are listed as open. The check run on transistors alone started at +300 ps, inside LOCKWIN, held LOCK, divided every DIV period into exactly 18 CK periods and moved VCTRL the right way in each of its 9 judged cycles at every corner in ci7.
+The rows that are not met or not built are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the committed parameter files the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The parameter files in `model/params/` were made on the schematic netlists before the drawing and have not been regenerated; the join bench reads them for the model's acquisitions.
 
-| Loop bench cost (ngspice analysis time, ci4, before the drawing) | tt | ss | ff |
+The static-phase benches read the charge in the sampling window of one settled cycle, and the supply bench subtracts the ripple-off edges from the ripple-on ones (design review W3, and the pump and filter and oscillator notes). The pump_filter samples of ci10 differ from the single runs of commit 638837c (6.6 to 54.8 ps at tt), which came before the rhigh equaliser between the Ci halves; the equaliser's devices take part in the fixed-seed mismatch draws, and the draws of the other devices were not compared one by one.
+
+### Run cost
+
+Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks, read from /proc because ngspice's `rusage` counts wall time on this build). In ci10 the sign-off of habsp took 2730 s and the whole run 48.7 minutes, over the 45 minutes that CI must keep; the costs of each bench, summed over its samples, were:
+
+| Bench (ci10) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
 |---|---|---|---|
-| settling run, 213 cycles (4.3 us) | 687 s | 744 s | 627 s |
-| check probe, REF edge 0 to 4 ns after edge 1 | 145 s | 134 s | 170 s |
-| check run, 11 cycles | 465 s | 437 s | 395 s |
-| 21 offset decks | 551 s | 605 s | 495 s |
-| model bench, before the loop (its own CPU count) | 1124 s | 988 s | 1192 s |
-| whole transistor loop, projected from the check run | 124 min | 116 min | 105 min |
-| devices in habsp | 634 | 634 | 634 |
+| loop (settling and check runs, 21 offset decks, its model bench) | 2671 / 1897 | 2394 / 1677 | 2881 / 1963 |
+| join, 20 samples | 1465 / 1793 | 1302 / 1307 | 1409 / 1412 |
+| model (noise runs at ss only) | 635 / 404 | 1069 / 642 | 704 / 442 |
+| supply | 690 / 970 | 630 / 889 | 692 / 881 |
+| tuning | 648 / 1064 | 580 / 989 | 665 / 1095 |
+| spur | 547 / 768 | 520 / 733 | 573 / 810 |
+| pfd_pump, 20 samples | 452 / 485 | 554 / 593 | 696 / 732 |
+| pump_filter sign-off, 20 samples | 343 / 370 | | |
+| logic | 3 / 3 | | |
 
-Each bench now prints its own `bench_wall_s` and `bench_cpu_s` (or `cpu_s` and `wall_s`). The costs at tt from single runs while other simulations shared the machine: loop 950 s wall and 2389 s CPU with at most three ngspice processes (8afb7e8), model 422 s wall (8afb7e8), tuning 463 s, spur 417 s, divider 99 s, pfd 72 s, supply 696 s, pfd_pump 41 to 49 s a sample, pump_filter 36 to 41 s a sample, join 75 to 100 s a sample. A whole CI run on a clean clone with these benches has not been timed yet, and by these figures its simulations take about 24,000 CPU seconds, so it is not yet under 45 minutes on 8 cores.
-
-Since commit 8afb7e8 the loop bench runs a model bench without noise runs beside its own runs, three ngspice processes at a time with the settling run first, and the benches loop, model, tuning, pfd, spur, divider and logic print their wall and CPU seconds as `bench_wall_s` and `bench_cpu_s` (the decks through `benches/run_cost.sh`, which reads them for the ngspice process from /proc). In `signoff sim signoff/habsp.toml loop --corner tt -j 3` the loop bench took 950 s of wall time against 1566 s on commit 4183ff6, and the bench `model` took 422 s, where the same program had taken 715 s ahead of the old loop bench. Every judged figure came out unchanged. The Run cost sections of the loop bench and model bench documents give the breakdown. On the same commit, `signoff sim signoff/habsp.toml BENCH --corner tt` printed a `bench_wall_s` of 462 s for tuning, 417 s for spur, 99 s for divider and 72 s for pfd, each within a second of its `bench_cpu_s`, and 5 s for logic.
+CPU time depends on the load: up to 23 ngspice processes shared the 8 cores in ci10, and the same loop bench at tt took 1955 s of CPU and 888 s of wall time run alone with three processes (`signoff sim signoff/habsp.toml loop --corner tt -j 3` on f63cdef). ci10 against ci9 (a clean-clone run of 9a14350 with the fixed-step changes but all 16 bands in the loop's model bench and two windows in the static-phase decks, 46.6 minutes): the loop's offset decks and model bench and the supply bench did less work, but every bench's CPU seconds rose by 10 to 25 % under the heavier load, so the total stayed at about 22,000 CPU seconds. Commit df12e08 runs the loop and model benches on two ngspice processes each and pump_filter's sign-off two runs at a time, so that fewer processes share the cores. It also listed the benches longest first, which changed nothing: signoff starts the benches in the order of the rows that read them in the locked limits file, so the join bench's 60 samples and the model bench start last.
 
 ## How the loop works
 
