@@ -444,5 +444,7 @@ W12, CI time
    0bfc947: one window, the loop's model bench near its band, the supply
    bench's shorter steps) took 48.7 minutes, because up to 23 ngspice
    processes shared the 8 cores and every bench's CPU seconds rose by 10 to
-   25 %. Not met yet in a recorded clean-clone run; the README's Run cost
-   section gives each bench's cost and the state after commit df12e08.
+   25 %. ci11 (clean clone of df12e08: loop and model benches on two
+   ngspice processes each, pump_filter's sign-off two runs at a time) exited
+   0 in 42.6 minutes with the figures of ci10 value for value. The README's
+   Run cost section gives each bench's cost in ci11.

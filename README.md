@@ -14,7 +14,7 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci10" is a whole `bash .ci/run` on a clean clone of commit 0bfc947 with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with every failing item on the pending list, and SIGNOFF PASS for pump_filter), in 48.7 minutes, which is over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci10" is a whole `bash .ci/run` on a clean clone of commit 0bfc947 with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with every failing item on the pending list, and SIGNOFF PASS for pump_filter), in 48.7 minutes, over the 45 minutes that CI must keep. ci11, the same on commit df12e08 (the same product, with fewer ngspice processes at a time), exited 0 in 42.6 minutes with every figure the same as in ci10, value for value (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
@@ -50,19 +50,21 @@ The static-phase benches read the charge in the sampling window of one settled c
 
 ### Run cost
 
-Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks, read from /proc because ngspice's `rusage` counts wall time on this build). In ci10 the sign-off of habsp took 2730 s and the whole run 48.7 minutes, over the 45 minutes that CI must keep; the costs of each bench, summed over its samples, were:
+Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks, read from /proc because ngspice's `rusage` counts wall time on this build). In ci11 (clean clone of df12e08) the sign-off of habsp took 2373 s and the whole run 42.6 minutes, under the 45 minutes that CI must keep; in ci10 it had taken 2730 s and 48.7 minutes. The costs of each bench in ci11, summed over its samples, were:
 
-| Bench (ci10) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
+| Bench (ci11) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
 |---|---|---|---|
-| loop (settling and check runs, 21 offset decks, its model bench) | 2671 / 1897 | 2394 / 1677 | 2881 / 1963 |
-| join, 20 samples | 1465 / 1793 | 1302 / 1307 | 1409 / 1412 |
-| model (noise runs at ss only) | 635 / 404 | 1069 / 642 | 704 / 442 |
-| supply | 690 / 970 | 630 / 889 | 692 / 881 |
-| tuning | 648 / 1064 | 580 / 989 | 665 / 1095 |
-| spur | 547 / 768 | 520 / 733 | 573 / 810 |
-| pfd_pump, 20 samples | 452 / 485 | 554 / 593 | 696 / 732 |
-| pump_filter sign-off, 20 samples | 343 / 370 | | |
-| logic | 3 / 3 | | |
+| loop (settling and check runs, 21 offset decks, its model bench; two processes) | 2278 / 1737 | 2026 / 1554 | 2482 / 1884 |
+| join, 20 samples | 1301 / 1636 | 1188 / 1192 | 1128 / 1131 |
+| model (noise runs at ss only; two processes) | 615 / 505 | 952 / 736 | 667 / 498 |
+| supply | 547 / 744 | 531 / 763 | 642 / 905 |
+| tuning | 569 / 766 | 514 / 711 | 597 / 836 |
+| spur | 438 / 572 | 432 / 561 | 470 / 624 |
+| pfd_pump, 20 samples | 463 / 495 | 376 / 408 | 448 / 486 |
+| pump_filter sign-off, 20 samples | 376 / 407 | | |
+| logic | 2 / 2 | | |
+
+The sign-off's simulations took about 19,000 CPU seconds in ci11 against about 22,000 in ci10, which leaves about 2.4 minutes under the 45-minute mark, not the CPU that the flow, the circuit faults and the crossings of the last issue will need; the join bench and the loop's settling run are the largest pieces left.
 
 CPU time depends on the load: up to 23 ngspice processes shared the 8 cores in ci10, and the same loop bench at tt took 1955 s of CPU and 888 s of wall time run alone with three processes (`signoff sim signoff/habsp.toml loop --corner tt -j 3` on f63cdef). ci10 against ci9 (a clean-clone run of 9a14350 with the fixed-step changes but all 16 bands in the loop's model bench and two windows in the static-phase decks, 46.6 minutes): the loop's offset decks and model bench and the supply bench did less work, but every bench's CPU seconds rose by 10 to 25 % under the heavier load, so the total stayed at about 22,000 CPU seconds. Commit df12e08 runs the loop and model benches on two ngspice processes each and pump_filter's sign-off two runs at a time, so that fewer processes share the cores. It also listed the benches longest first, which changed nothing: signoff starts the benches in the order of the rows that read them in the locked limits file, so the join bench's 60 samples and the model bench start last.
 
