@@ -817,10 +817,92 @@ std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t 
         }
         if (!partial || std::find(ratios.begin(), ratios.end(), m) != ratios.end()) {
             keys.push_back({"vctrl_for_target_v" + suffix, 1});
+            keys.push_back({"pump_offset_c" + suffix, 1});
             keys.push_back({"band_for_target" + suffix, 1});
         }
     }
     return keys;
+}
+
+ParamDrift params_drift(const std::string& fresh, const std::string& committed,
+                        const std::string& committed_source)
+{
+    using Lists = std::map<std::string, std::vector<double>>;
+    auto lists = [](const std::string& text, const std::string& source) {
+        Lists result;
+        for (const auto& [key, value] : parse_figures(text, source)) {
+            if (key == "corner")
+                continue;
+            std::istringstream items(value);
+            std::string item;
+            while (items >> item) {
+                char* end = nullptr;
+                const double number = std::strtod(item.c_str(), &end);
+                if (*end != '\0' || !std::isfinite(number))
+                    throw std::runtime_error(source + ": '" + key + "' holds '" + item +
+                                             "', not a number");
+                result[key].push_back(number);
+            }
+        }
+        return result;
+    };
+    const Lists now = lists(fresh, "the fresh parameter file");
+    const Lists before = lists(committed, committed_source);
+    auto get = [&](const Lists& file, const std::string& key, const std::string& source) {
+        auto found = file.find(key);
+        if (found == file.end() || found->second.empty())
+            throw std::runtime_error(source + " has no '" + key + "'");
+        return found->second;
+    };
+
+    ParamDrift drift;
+    auto compare = [&](const std::string& key, double a, double b) {
+        if (a == 0 && b == 0)
+            return;
+        const double pct = b == 0 ? 100.0 : 100.0 * std::fabs(a - b) / std::fabs(b);
+        if (pct > drift.pct || drift.key.empty()) {
+            drift.pct = pct;
+            drift.key = key;
+        }
+    };
+    auto compare_key = [&](const std::string& key) {
+        const std::vector<double> a = get(now, key, "the fresh parameter file");
+        const std::vector<double> b = get(before, key, committed_source);
+        if (a.size() != b.size())
+            throw std::runtime_error("'" + key + "' has " + std::to_string(a.size()) +
+                                     " values in the fresh file and " + std::to_string(b.size()) +
+                                     " in " + committed_source);
+        for (size_t i = 0; i < a.size(); ++i)
+            compare(a.size() > 1 ? key + "[" + std::to_string(i) + "]" : key, a[i], b[i]);
+    };
+
+    // Oscillator gain at the target of M: the slope of the table's segment around its VCTRL
+    auto kvco = [&](const Lists& file, int m, const std::string& source) {
+        const std::string suffix = "_m" + std::to_string(m);
+        const int band = static_cast<int>(get(file, "band_for_target" + suffix, source).front());
+        const double vctrl = get(file, "vctrl_for_target_v" + suffix, source).front();
+        const std::vector<double> x = get(file, "vctrl_v", source);
+        const std::vector<double> f = get(file, "band_" + std::to_string(band) + "_hz", source);
+        size_t i = 1;
+        while (i + 1 < x.size() && x[i] < vctrl)
+            ++i;
+        return (f[i] - f[i - 1]) / (x[i] - x[i - 1]);
+    };
+
+    compare_key("vctrl_v");
+    for (int band = 0; band < 16; ++band)
+        compare_key("band_" + std::to_string(band) + "_hz");
+    for (int m = 6; m <= 9; ++m) {
+        const std::string suffix = "_m" + std::to_string(m);
+        for (const char* stem : {"icp_up_a", "icp_dn_a", "icp_aux_up_a", "icp_aux_dn_a",
+                                 "div_first_rise_periods"})
+            compare_key(stem + suffix);
+        compare("kvco" + suffix, kvco(now, m, "the fresh parameter file"),
+                kvco(before, m, committed_source));
+    }
+    for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "share_guard_periods"})
+        compare_key(key);
+    return drift;
 }
 
 std::string format_params(const ParamFile& file)

@@ -196,6 +196,17 @@ std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t 
 // or a list of the wrong length
 std::string format_params(const ParamFile& file);
 
+// Largest relative difference between two parameter files over what the logic bench reads:
+// the band table, the oscillator gain at each target, the pump currents, the filter
+// capacitances and the divider's timing. Throws when a key is missing or unreadable.
+struct ParamDrift {
+    double pct = 0;
+    std::string key;
+};
+
+ParamDrift params_drift(const std::string& fresh, const std::string& committed,
+                        const std::string& committed_source);
+
 // "name = value" lines of a program's output; comment (# or *) and blank lines are
 // skipped, and any other line is an error
 std::vector<std::pair<std::string, std::string>> parse_figures(const std::string& text,

@@ -192,13 +192,15 @@ std::string tuning_deck(const DeckFiles& files, const std::vector<Point>& points
     return deck.str();
 }
 
-std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_step)
+std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_step,
+                        const std::vector<double>& skews)
 {
     const double period = 20e-9;
     const double vco_period = period / (2.0 * m);
     const double ref_edge = 10e-9;
     const double share_edge = 20e-9;
-    const int cycles = 1;
+    const bool skewed = !skews.empty();
+    const int cycles = skewed ? static_cast<int>(skews.size()) : 1;
     std::ostringstream deck;
     deck << "Habsp static offset of the PFD and pumps\n";
     includes(deck, files, false);
@@ -212,8 +214,9 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
     deck << "xmirv iref_v iref_v 0 0 sg13_lv_nmos w=8u l=1u ng=1\n";
     deck << "vhold vctrl 0 " << number(vctrl) << "\n";
 
-    // REF and DIV come from one buffer, so mismatch in the bench cannot skew them.
-    deck << "\n* REF and DIV aligned, SHARE as the divider makes it\n";
+    // REF and DIV come from one buffer, so mismatch in the bench cannot skew them. With
+    // skews, DIV comes from an identical second buffer and lags REF by skew k in cycle k + 2.
+    deck << "\n* REF and DIV, SHARE as the divider makes it\n";
     deck << "vclk clk_src 0 pulse(0 {vdd} " << number(ref_edge) << " 50p 50p "
          << number(0.5 * period - 50e-12) << " " << number(period) << ")\n";
     deck << "vsh share_src 0 pulse(0 {vdd} " << number(share_edge) << " 50p 50p "
@@ -222,6 +225,22 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
     deck << "rsh share_src share_in 200\n";
     deck << "xbclk clk clk_in vdd 0 sg13g2_buf_4\n";
     deck << "xbsh share share_in vdd 0 sg13g2_buf_2\n";
+    std::string div = "clk";
+    if (skewed) {
+        div = "div";
+        deck << "vdiv div_src 0 pwl(0 0";
+        for (int k = 0; k < cycles + 2; ++k) {
+            const double delay = k < 2 ? 0.0 : skews[static_cast<size_t>(k - 2)];
+            const double rise = ref_edge + k * period + delay;
+            const double fall = ref_edge + (k + 0.5) * period;
+            deck << "\n+ " << number(rise - 25e-12) << " 0 " << number(rise + 25e-12) << " {vdd} "
+                 << number(fall - 25e-12) << " {vdd} " << number(fall + 25e-12) << " 0";
+        }
+        deck << ")\n";
+        deck << "rdiv div_src div_in 200\n";
+        deck << "xbdiv div div_in vdd 0 sg13g2_buf_4\n";
+        deck << "cdiv div 0 10f\n";
+    }
 
     deck << "\n* precharge released before the first SHARE edge, pumps on, normal gear\n";
     deck << "vpre pre 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)\n";
@@ -231,7 +250,7 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
         deck << "vm" << i << " m" << i << " 0 " << (((m >> i) & 1) ? "{vdd}" : "0") << "\n";
 
     deck << "\n* blocks with the loads of the top level\n";
-    deck << "xpfd clk clk en up upb dn dnb vdd 0 pfd\n";
+    deck << "xpfd clk " << div << " en up upb dn dnb vdd 0 pfd\n";
     deck << "xpf up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 "
             "pump_filter\n";
     deck << "cup up 0 8f\ncupb upb 0 8f\ncdn dn 0 8f\ncdnb dnb 0 8f\n";
@@ -267,6 +286,8 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
         deck << "meas tran window" << k << " integ i(vhold) from=" << number(from)
              << " to=" << number(from + width) << "\n";
         deck << "let charge = charge + window" << k << "\n";
+        if (skewed)
+            deck << "print window" << k << "\n";
     }
     deck << "meas tran irm_avg avg i(vsirm) from=" << number(first) << " to=" << number(stop)
          << "\n";

@@ -106,8 +106,10 @@ std::string mismatch_header(const std::string& header, int seed);
 // PFD and pump_filter with REF and DIV aligned, VCTRL held by a source and the pumps fed
 // by the bias block. The log holds the net charge per cycle into VCTRL in the sampling
 // window as "charge_per_cycle = value" and the bias block's unit current as
-// "unit_current = value".
-std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_step);
+// "unit_current = value". With skews, DIV lags REF by skews[k] in the k-th window, and the
+// log holds each window's charge as "windowK = value" as well.
+std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_step,
+                        const std::vector<double>& skews = {});
 
 // Logic outputs in the order of the wrapper's output vector
 extern const std::vector<std::string> logic_outputs;

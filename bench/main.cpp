@@ -1,5 +1,6 @@
 // Habsp loop bench
 
+#include "characterise.hpp"
 #include "deck.hpp"
 #include "figures.hpp"
 #include "jobs.hpp"
@@ -702,6 +703,82 @@ ModelComparison compare_with_model(const Setup& setup, const Options& options,
     return comparison;
 }
 
+// The loop model restarted at a phase step of the settling run from that run's phase and
+// filter nodes, with its gain fitted by least squares to every later cycle of the gear
+struct GainFitFigures {
+    double gain = 0;
+    double rms_ps = 0;
+    double rms_at_unity_ps = 0;
+    int cycles = 0;
+};
+
+GainFitFigures fit_model_gain(const Setup& setup, const Options& options,
+                              const std::string& model_params, const Tuning& tuning,
+                              const LoopFigures& figures, const Waveform& wave,
+                              const std::vector<std::string>& filter_nets, bool fast)
+{
+    const Schedule& schedule = options.schedule;
+    const int first = fast ? schedule.fast_step_cycle() : schedule.normal_step_cycle();
+    const int last = fast ? figures.return_cycle : schedule.edges() - 1;
+    const std::string tag = fast ? "fast" : "normal";
+    const std::string record = setup.work + "/gain_fit_" + tag + "_record.csv";
+    std::ofstream out(record);
+    out << "cycle,phase_ps\n" << std::setprecision(10);
+    const CyclePhase* start = nullptr;
+    int rows = 0;
+    for (const CyclePhase& cycle : figures.cycles) {
+        if (cycle.cycle < first || cycle.cycle > last)
+            continue;
+        if (!start)
+            start = &cycle;
+        out << cycle.cycle << "," << cycle.phase_ps << "\n";
+        ++rows;
+    }
+    out.close();
+    if (!start || start->cycle != first || rows != last - first + 1)
+        throw std::runtime_error("the settling run lacks cycles " + std::to_string(first) + " to " +
+                                 std::to_string(last) + " for the " + tag + "-gear gain fit");
+
+    // The nodes 0.2 ns before the step cycle's pulse, with SHARE low, and the phase, each
+    // less the same in the settled state at the end of the run (the last cycle's nodes and the
+    // mean phase of the last ten cycles)
+    const CyclePhase& end = figures.cycles.back();
+    auto before_pulse = [&](const CyclePhase& cycle, size_t net) {
+        const double at = std::min(cycle.ref_time, cycle.div_time) - 0.2e-9;
+        return sample(wave.time, wave.column(filter_nets[net]), at);
+    };
+    std::ostringstream volts;
+    volts << std::setprecision(10);
+    for (size_t i = 0; i < filter_nets.size(); ++i)
+        volts << (i ? "," : "") << before_pulse(*start, i) - before_pulse(end, i);
+    if (figures.cycles.size() < 10)
+        throw std::runtime_error("the settling run has fewer than ten cycles");
+    double settled_ps = 0.0;
+    for (size_t i = figures.cycles.size() - 10; i < figures.cycles.size(); ++i)
+        settled_ps += figures.cycles[i].phase_ps / 10.0;
+
+    const std::string program = absolute("build/bin/habsp_model");
+    const std::string out_file = setup.work + "/gain_fit_" + tag + ".out";
+    std::ostringstream command;
+    command << std::setprecision(10) << shell_quote(program) << " --params "
+            << shell_quote(absolute(model_params)) << " --fit-gain " << shell_quote(record)
+            << " --m " << schedule.m << " --band " << tuning.band << " --gear " << tag
+            << " --step-ps " << schedule.step * 1e12 << " --settled-ps " << settled_ps
+            << " --filter-dv " << volts.str() << " --csv "
+            << shell_quote(setup.work + "/gain_fit_" + tag + ".csv") << " > "
+            << shell_quote(out_file) << " 2> " << shell_quote(setup.work + "/gain_fit_" + tag + ".err");
+    if (std::system(command.str().c_str()) != 0)
+        throw std::runtime_error("the " + tag + "-gear gain fit failed (" + setup.work + "/gain_fit_" +
+                                 tag + ".err)");
+    const std::string text = read_text(out_file);
+    GainFitFigures fit;
+    fit.gain = named_value(text, "gain_ratio", out_file);
+    fit.rms_ps = named_value(text, "fit_rms_ps", out_file);
+    fit.rms_at_unity_ps = named_value(text, "fit_rms_at_unity_ps", out_file);
+    fit.cycles = rows;
+    return fit;
+}
+
 // The bench's share of the cores: the tuning and deck preparation on one slot, the model
 // bench on another once the tuning has chosen the band, then the loop runs on every free slot
 class Cores {
@@ -983,6 +1060,31 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
         if (std::isfinite(join_volts))
             figure("gear_step_ps", fixed(model.gear_step_ps, 1));
         figure("model_error_pct", fixed(model.error_pct, 1));
+
+        // gain fits, the normal gear judged and the fast gear printed beside it
+        const GainFitFigures normal = fit_model_gain(setup, options, model_params, tuning, figures,
+                                                     wave, settling_preset.filter_nets, false);
+        figure("gain_ratio", fixed(normal.gain, 3));
+        figure("gain_fit_cycles", std::to_string(normal.cycles));
+        figure("gain_fit_rms_ps", fixed(normal.rms_ps, 2));
+        figure("gain_fit_rms_at_unity_ps", fixed(normal.rms_at_unity_ps, 2));
+        if (figures.return_cycle > schedule.fast_step_cycle() + 10) {
+            try {
+                const GainFitFigures fast = fit_model_gain(setup, options, model_params, tuning,
+                                                           figures, wave, settling_preset.filter_nets,
+                                                           true);
+                figure("fast_gain_ratio", fixed(fast.gain, 3));
+                figure("fast_gain_fit_cycles", std::to_string(fast.cycles));
+                figure("fast_gain_fit_rms_ps", fixed(fast.rms_ps, 2));
+                figure("fast_gain_fit_rms_at_unity_ps", fixed(fast.rms_at_unity_ps, 2));
+            } catch (const std::exception& error) {
+                std::cerr << "habsp_loop: no fast-gear gain fit, which is printed and not judged: "
+                          << error.what() << "\n";
+            }
+        } else {
+            std::cerr << "habsp_loop: the gear returned within 10 cycles of the fast-gear step, "
+                         "too few for its gain fit\n";
+        }
     } else if (std::isfinite(join_volts)) {
         SampledLoop loop;
         loop.icp = unit_pump_current * schedule.m;

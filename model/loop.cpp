@@ -324,9 +324,31 @@ void Loop::pfd_clear()
     if (up_ || down_)
         pulses_.push_back({next_ref_, time_, up_ ? time_ - up_since_ : 0.0,
                            down_ ? time_ - down_since_ : 0.0, fast_});
+    if (up_ && down_ && time_ == clear_at_)
+        inject_offset();
     up_ = false;
     down_ = false;
     clear_at_ = never;
+}
+
+// The measured offset less what the currents already carry over a pulse pair of td each.
+// It scales with the pump gain, so a gain change moves the dynamics and not the settled phase.
+void Loop::inject_offset()
+{
+    const int m = controls_.m;
+    const double carried = (params_.icp_up_a[m] - params_.icp_dn_a[m]) * params_.pfd_td_s;
+    const double charge = knobs_.gain * (params_.pump_offset_c[m] - carried);
+    if (charge == 0.0)
+        return;
+    const Groups groups = groups_of(precharge_, share_, fast_);
+    const int group = groups.find(node_cp_a);
+    double cap = 0.0;
+    for (int n = 0; n < 4; ++n)
+        if (groups.find(n) == group)
+            cap += caps_[n];
+    for (int n = 0; n < 4; ++n)
+        if (groups.find(n) == group)
+            volts_[n] += charge / cap;
 }
 
 void Loop::ref_rise()

@@ -132,6 +132,7 @@ private:
     double rail_time() const;
     std::array<double, 2> pump_currents() const;
     void merge_switches();
+    void inject_offset();
 
     void ref_rise();
     void ref_fall();

@@ -31,6 +31,7 @@ const char* const usage_text =
     "  --schedule              the loop bench's schedule with the logic\n"
     "  --transfer              sampled transfer function against REF phase modulation\n"
     "  --pulses                PFD pulses of the fast gear in the worst acquisitions, to --csv\n"
+    "  --fit-gain FILE         least-squares gain against a record of phase errors (cycle,phase_ps)\n"
     "options:\n"
     "  --m N                   divide ratio M, 6 to 9 (default 9)\n"
     "  --logic NAME            verilated or stand-in (default verilated when built in)\n"
@@ -51,7 +52,13 @@ const char* const usage_text =
     "  --first-step N          cycle of the fast-gear step (default 20)\n"
     "  --second-step N         cycle of the normal-gear step (default 100)\n"
     "  --cycles N              cycles in all (default 250)\n"
-    "  --join-step-v X         also print the phase excursion of a VCTRL step X at the join\n";
+    "  --join-step-v X         also print the phase excursion of a VCTRL step X at the join\n"
+    "fit-gain (the record's first row is the stepped cycle, REF delayed by --step-ps from it on):\n"
+    "  --band B                band of the record (required)\n"
+    "  --settled-ps X          settled phase error of the run that made the record (required)\n"
+    "  --filter-dv A,B,C,D     Cp_a, Cp_b, Ci_a and Ci_b 0.2 ns before that cycle's pulse, less\n"
+    "                          the same in that run's settled state (required)\n"
+    "  --gear normal|fast      gear held through the record (default normal)\n";
 
 struct Options {
     std::string params;
@@ -72,6 +79,9 @@ struct Options {
     int first_step = 20;
     int second_step = 100;
     double join_step_v = std::nan("");
+    std::string record;
+    std::vector<double> filter_dv;
+    double settled_ps = std::nan("");
     Knobs knobs;
 };
 
@@ -173,6 +183,18 @@ Options parse(int argc, char** argv)
             options.knobs.cap_b = number(value(), arg);
         } else if (arg == "--gain") {
             options.knobs.gain = number(value(), arg);
+        } else if (arg == "--fit-gain") {
+            set_mode("fit-gain");
+            options.record = value();
+        } else if (arg == "--filter-dv") {
+            std::istringstream list(value());
+            std::string item;
+            while (std::getline(list, item, ','))
+                options.filter_dv.push_back(number(item, arg));
+            if (options.filter_dv.size() != 4)
+                usage("--filter-dv takes four voltages");
+        } else if (arg == "--settled-ps") {
+            options.settled_ps = number(value(), arg);
         } else if (arg == "--join-step-v") {
             options.join_step_v = number(value(), arg);
         } else {
@@ -590,6 +612,85 @@ int run_pulses(const Params& params, const Options& options)
     return 0;
 }
 
+// Gain fit against another run ---------------------------------------------------------
+
+// cycle,phase_ps rows with a header line, cycles consecutive
+std::vector<std::pair<int, double>> read_record(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw ModelError("cannot read " + path);
+    std::vector<std::pair<int, double>> rows;
+    std::string line;
+    int number_of_line = 0;
+    while (std::getline(in, line)) {
+        ++number_of_line;
+        if (number_of_line == 1 || line.empty())
+            continue;
+        const size_t comma = line.find(',');
+        char* end = nullptr;
+        const long cycle = comma == std::string::npos ? 0 : std::strtol(line.c_str(), &end, 10);
+        const bool cycle_ok = comma != std::string::npos && end == line.c_str() + comma;
+        const std::string phase_text = cycle_ok ? line.substr(comma + 1) : "";
+        const double phase = std::strtod(phase_text.c_str(), &end);
+        if (!cycle_ok || phase_text.empty() || *end != '\0' || !std::isfinite(phase))
+            throw ModelError(path + ":" + std::to_string(number_of_line) + ": not cycle,phase_ps");
+        if (!rows.empty() && cycle != rows.back().first + 1)
+            throw ModelError(path + ":" + std::to_string(number_of_line) + ": cycle " +
+                             std::to_string(cycle) + " does not follow " +
+                             std::to_string(rows.back().first));
+        rows.push_back({static_cast<int>(cycle), phase * 1e-12});
+    }
+    return rows;
+}
+
+int run_fit_gain(const Params& params, const Options& options)
+{
+    if (options.band < 0 || options.filter_dv.size() != 4 || !std::isfinite(options.settled_ps))
+        usage("--fit-gain needs --band, --settled-ps and --filter-dv");
+
+    // The record and the model are each taken from their own settled state, because the
+    // model's lock point lies where its five-point table puts it and its settled phase where
+    // the measured offset puts it.
+    const double settled = settled_phase(params, options.m);
+    const double lock_vctrl = vctrl_for_error(params, options.band, options.m, 0.0);
+    const std::vector<std::pair<int, double>> rows = read_record(options.record);
+    std::vector<double> measured;
+    for (const auto& row : rows)
+        measured.push_back(row.second - options.settled_ps * 1e-12 + settled);
+
+    ReplaySetup setup;
+    setup.m = options.m;
+    setup.band = options.band;
+    setup.fast = options.fast;
+    for (size_t i = 0; i < 4; ++i)
+        setup.volts[i] = lock_vctrl + options.filter_dv[i];
+    setup.first_phase = measured.front();
+    setup.step = options.step_ps * 1e-12;
+    setup.knobs = options.knobs;
+    const GainFit fit = fit_gain(params, setup, measured);
+
+    if (!options.csv.empty()) {
+        const std::vector<double> unity = replay(params, setup, static_cast<int>(measured.size()));
+        setup.knobs.gain *= fit.gain;
+        const std::vector<double> fitted = replay(params, setup, static_cast<int>(measured.size()));
+        std::ofstream out(options.csv);
+        out << "cycle,measured_ps,model_ps,fitted_ps\n";
+        for (size_t k = 0; k < measured.size(); ++k)
+            out << rows[k].first << "," << measured[k] * 1e12 << "," << unity[k] * 1e12 << ","
+                << fitted[k] * 1e12 << "\n";
+        if (!out)
+            throw ModelError("failed writing " + options.csv);
+    }
+    figure("fit_cycles", static_cast<double>(measured.size()));
+    figure("model_settled_phase_ps", settled * 1e12);
+    figure("model_lock_vctrl_v", lock_vctrl);
+    figure("gain_ratio", fit.gain);
+    figure("fit_rms_ps", fit.rms * 1e12);
+    figure("fit_rms_at_unity_ps", fit.rms_at_unity * 1e12);
+    return 0;
+}
+
 // Transfer function check ------------------------------------------------------------
 
 int run_transfer(const Params& params, const Options& options)
@@ -626,10 +727,11 @@ int main(int argc, char** argv)
     try {
         const Options options = parse(argc, argv);
         const Params params = read_params(options.params);
-        if (!params.whole_table && options.mode != "schedule")
+        if (!params.whole_table && options.mode != "schedule" && options.mode != "fit-gain")
             throw ModelError(options.params + " holds only the bands near one target, which "
-                             "serves --schedule alone");
-        const bool held = options.mode == "step" || options.mode == "transfer";
+                             "serves --schedule and --fit-gain alone");
+        const bool held =
+            options.mode == "step" || options.mode == "transfer" || options.mode == "fit-gain";
         if (options.mode == "pulses")
             std::cout << "* loop model, logic: " << logic_name(options) << ", parameters: "
                       << options.params << " (corner " << params.corner << ")" << std::endl;
@@ -644,6 +746,8 @@ int main(int argc, char** argv)
             return run_step(params, options);
         if (options.mode == "schedule")
             return run_schedule(params, options);
+        if (options.mode == "fit-gain")
+            return run_fit_gain(params, options);
         return run_transfer(params, options);
     } catch (const std::exception& error) {
         std::cerr << "habsp_model: " << error.what() << "\n";

@@ -225,6 +225,7 @@ Params parse_params(const std::string& text, const std::string& source)
         if (!targeted[m])
             continue;
         params.vctrl_for_target_v[m] = reader.number("vctrl_for_target_v" + suffix);
+        params.pump_offset_c[m] = reader.number("pump_offset_c" + suffix);
 
         const std::string band_key = "band_for_target" + suffix;
         const double band = reader.number(band_key);

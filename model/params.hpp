@@ -48,6 +48,9 @@ struct Params {
     std::array<double, 10> div_first_rise_periods{};
     std::array<double, 10> vctrl_for_target_v{};
     std::array<int, 10> band_for_target{};  // -1 where a partial file has no target for M
+    // Net charge into VCTRL per cycle of the PFD and main pump with REF and DIV aligned, at
+    // the lock point: skew, mismatch, injection and leakage together
+    std::array<double, 10> pump_offset_c{};
 
     double cp_a_f = 0;
     double cp_b_f = 0;

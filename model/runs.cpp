@@ -120,6 +120,13 @@ Acquisition acquire(const Params& params, Controller& logic, const AcquireSetup&
     return result;
 }
 
+double settled_phase(const Params& params, int m)
+{
+    check_m(m);
+    const double charge = params.pump_offset_c[m];
+    return charge < 0 ? -charge / params.icp_up_a[m] : -charge / params.icp_dn_a[m];
+}
+
 HeldRun run_held(const Params& params, const HeldSetup& setup, int cycles, int step_cycle,
                  double step_volts)
 {
@@ -139,21 +146,129 @@ HeldRun run_held(const Params& params, const HeldSetup& setup, int cycles, int s
     result.reference.period = params.ref_period();
     Loop loop(params, held, setup.knobs, result.reference);
 
-    // the first VCO edge at the release puts the first DIV edge on REF
+    // The divider is released on REF edge 0, and its first DIV edge, a fractional number of
+    // VCO periods later, is moved to the settled phase after REF edge 1 so that the run
+    // starts in lock.
     loop.set_start_phase(1.0 - 1e-9);
     loop.preset_filter(point.vctrl);
     loop.preset_switch_driver(false, setup.fast);
-    if (step_cycle >= 0)
-        loop.on_ref_edge = [&](Loop& run, int k) {
-            if (k == step_cycle)
-                run.step_at_share(step_volts);
-        };
+    loop.on_ref_edge = [&](Loop& run, int k) {
+        if (k == 0)
+            run.place_next_div_rise(run.reference().edge(1) + settled_phase(params, setup.m));
+        if (k == step_cycle)
+            run.step_at_share(step_volts);
+    };
     loop.run_cycles(cycles);
 
     result.phases = phase_errors(loop.ref_times(), loop.div_times(), params.ref_period());
     result.cycles = loop.cycles();
     result.events = loop.events();
     return result;
+}
+
+std::vector<double> replay(const Params& params, const ReplaySetup& setup, int cycles)
+{
+    check_m(setup.m);
+    if (!params.has_band(setup.band))
+        throw ModelError("replay: " + params.source + " does not hold band " +
+                         std::to_string(setup.band));
+    HeldController held;
+    held.held.bias_en = true;
+    held.held.vco_en = true;
+    held.held.pump_en = true;
+    held.held.div_rstb = true;
+    held.held.pre = false;
+    held.held.gear = setup.fast;
+    held.held.band = setup.band;
+    held.held.m = setup.m;
+
+    Reference reference;
+    reference.period = params.ref_period();
+    if (setup.step != 0.0)
+        reference.phase_steps.push_back({1, setup.step});
+    Loop loop(params, held, setup.knobs, reference);
+    loop.set_start_phase(1.0 - 1e-9);
+    loop.preset_filter(setup.volts);
+    loop.preset_switch_driver(false, setup.fast);
+
+    // The divider starts on REF edge 0, and SHARE joins Cp and Ci once before cycle 1, so
+    // the state is put on the nodes again after SHARE falls, 0.2 ns before the pulse.
+    const double first_div = reference.edge(1) + setup.first_phase;
+    loop.on_ref_edge = [&](Loop& run, int k) {
+        if (k == 0)
+            run.place_next_div_rise(first_div);
+    };
+    const double restart = std::min(reference.edge(1), first_div) - 0.2e-9;
+    loop.run_until(restart);
+    loop.preset_filter(setup.volts);
+    loop.place_next_div_rise(first_div);
+    loop.run_until(reference.edge(cycles) + 0.5 * reference.period);
+
+    std::vector<double> phases(static_cast<size_t>(cycles), std::nan(""));
+    for (const CyclePhase& phase : phase_errors(loop.ref_times(), loop.div_times(), reference.period))
+        if (phase.cycle >= 1 && phase.cycle <= cycles)
+            phases[static_cast<size_t>(phase.cycle - 1)] = phase.phase_ps * 1e-12;
+    for (int k = 0; k < cycles; ++k)
+        if (!std::isfinite(phases[static_cast<size_t>(k)]))
+            throw ModelError("replay: cycle " + std::to_string(k + 1) + " has no DIV edge");
+    return phases;
+}
+
+GainFit fit_gain(const Params& params, ReplaySetup setup, const std::vector<double>& measured)
+{
+    if (measured.size() < 10)
+        throw ModelError("fit_gain: a record of " + std::to_string(measured.size()) +
+                         " cycles is too short");
+    const double base = setup.knobs.gain;
+    auto rms_at = [&](double gain) {
+        setup.knobs.gain = base * gain;
+        const std::vector<double> model = replay(params, setup, static_cast<int>(measured.size()));
+        double sum = 0.0;
+        for (size_t k = 1; k < measured.size(); ++k)
+            sum += (model[k] - measured[k]) * (model[k] - measured[k]);
+        return std::sqrt(sum / static_cast<double>(measured.size() - 1));
+    };
+
+    // a grid of log steps for the bracket, then golden sections within it
+    const double low = std::log(0.25);
+    const double high = std::log(4.0);
+    const int points = 41;
+    std::vector<double> grid(points);
+    int best = 0;
+    for (int i = 0; i < points; ++i) {
+        grid[i] = rms_at(std::exp(low + (high - low) * i / (points - 1)));
+        if (grid[i] < grid[best])
+            best = i;
+    }
+    if (best == 0 || best == points - 1)
+        throw ModelError("fit_gain: the best gain lies at the edge of 0.25 to 4");
+    double a = low + (high - low) * (best - 1) / (points - 1);
+    double b = low + (high - low) * (best + 1) / (points - 1);
+    const double ratio = 0.5 * (std::sqrt(5.0) - 1.0);
+    double c = b - ratio * (b - a);
+    double d = a + ratio * (b - a);
+    double fc = rms_at(std::exp(c));
+    double fd = rms_at(std::exp(d));
+    while (b - a > 1e-5) {
+        if (fc < fd) {
+            b = d;
+            d = c;
+            fd = fc;
+            c = b - ratio * (b - a);
+            fc = rms_at(std::exp(c));
+        } else {
+            a = c;
+            c = d;
+            fc = fd;
+            d = a + ratio * (b - a);
+            fd = rms_at(std::exp(d));
+        }
+    }
+    GainFit fit;
+    fit.gain = std::exp(0.5 * (a + b));
+    fit.rms = rms_at(fit.gain);
+    fit.rms_at_unity = rms_at(1.0);
+    return fit;
 }
 
 double measured_magnitude(const Params& params, int m, bool fast, double gain, double hz,

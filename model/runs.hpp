@@ -6,6 +6,7 @@
 #include "params.hpp"
 #include "transfer.hpp"
 
+#include <array>
 #include <limits>
 #include <vector>
 
@@ -63,8 +64,36 @@ struct HeldRun {
     long events = 0;
 };
 
+// Phase error, in s, at which the measured PFD and pump offset nets no charge: UP or DN
+// stays on that much longer than the other
+double settled_phase(const Params& params, int m);
+
 HeldRun run_held(const Params& params, const HeldSetup& setup, int cycles,
                  int step_cycle = -1, double step_volts = 0.0);
+
+// The held loop restarted from a state read off another run: its filter nodes just before
+// the pulse of cycle 1, the phase error of that cycle and a REF step on it. It gives the
+// phase errors of cycles 1 to cycles, in s.
+struct ReplaySetup {
+    int m = 9;
+    int band = 0;
+    bool fast = false;
+    std::array<double, 4> volts{};  // Cp_a, Cp_b, Ci_a, Ci_b
+    double first_phase = 0.0;       // s, of cycle 1, against the stepped REF
+    double step = 0.0;              // s, REF delay from edge 1 on
+    Knobs knobs;
+};
+
+std::vector<double> replay(const Params& params, const ReplaySetup& setup, int cycles);
+
+// Least-squares gain of a replay against a measured record of phase errors (s) from cycle 1
+struct GainFit {
+    double gain = 1.0;
+    double rms = 0.0;          // s, at the fitted gain
+    double rms_at_unity = 0.0; // s, at the measured blocks' gain
+};
+
+GainFit fit_gain(const Params& params, ReplaySetup setup, const std::vector<double>& measured);
 
 // |DIV phase / REF phase| at hz from a sinusoidal REF phase modulation
 double measured_magnitude(const Params& params, int m, bool fast, double gain, double hz,

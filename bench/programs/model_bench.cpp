@@ -50,6 +50,7 @@ struct Options {
     std::string params_out;
     std::string model;
     std::string regenerate;
+    std::string committed;
     FilterNets filter;
     int jobs = 3;
     bool loop_only = false;
@@ -68,6 +69,8 @@ const char* const usage_text =
     "  --filter-nets A,B,C  Cp_b, Ci_a and Ci_b nets under the pump_filter instance xpf\n"
     "                       (default xpf.cpb,xpf.xfilt.cia,xpf.xfilt.cib)\n"
     "  --regenerate TEXT    command named on the parameter file's first line\n"
+    "  --committed FILE     committed parameter file to compare with (default\n"
+    "                       model/params/CORNER.params; not read with --loop-only)\n"
     "  --jobs N             ngspice runs at once (default 3)\n"
     "  --loop-only          what the loop bench reads: no noise runs and no model run\n"
     "  --noise-corners A,B  run the noise runs only at these corners (default every corner)\n"
@@ -106,6 +109,8 @@ Options parse(int argc, char** argv)
             options.model = value;
         } else if (option == "--regenerate") {
             options.regenerate = value;
+        } else if (option == "--committed") {
+            options.committed = value;
         } else if (option == "--loop-band" || option == "--loop-m") {
             size_t used = 0;
             int number = -1;
@@ -771,6 +776,21 @@ int run(const Options& options)
     const std::map<int, Target> targets =
         find_targets(setup, table, target_ratios, with_noise, options.jobs);
 
+    // PFD and pump offset at each target, the loop bench's nominal offset deck
+    std::map<int, double> pump_offset;
+    jobs.clear();
+    for (const auto& [m, target] : targets) {
+        pump_offset[m] = 0.0;
+        jobs.push_back({"offset run of M = " + std::to_string(m), [&, m = m, vctrl = target.vctrl] {
+                            const std::string name = "offset_m" + std::to_string(m);
+                            const SpiceRun spice =
+                                run_deck(setup, name, offset_deck(setup.files, m, vctrl, 200e-12));
+                            pump_offset.at(m) = named_value(read_text(spice.log_path),
+                                                            "charge_per_cycle", spice.log_path);
+                        }});
+    }
+    run_jobs(options.jobs, jobs);
+
     // Each M has a kick run followed by its noise run, and a line run beside them. The
     // longer pairs go first.
     std::map<int, NoiseResult> noise;
@@ -839,6 +859,7 @@ int run(const Options& options)
         }
         if (targets.count(m)) {
             file.set("vctrl_for_target_v" + suffix, targets.at(m).vctrl);
+            file.set("pump_offset_c" + suffix, pump_offset.at(m));
             file.set("band_for_target" + suffix, targets.at(m).band);
         }
     }
@@ -846,8 +867,22 @@ int run(const Options& options)
                                                           : absolute(options.params_out);
     if (fs::path(params).has_parent_path())
         fs::create_directories(fs::path(params).parent_path());
-    write_file(params, format_params(file));
+    const std::string params_text = format_params(file);
+    write_file(params, params_text);
     std::cerr << "parameters in " << params << "\n";
+
+    // the committed file of this corner, which the logic bench reads
+    if (!options.loop_only) {
+        const std::string committed = options.committed.empty()
+                                          ? "model/params/" + setup.corner + ".params"
+                                          : options.committed;
+        if (!fs::exists(committed))
+            throw std::runtime_error("no committed parameter file " + committed +
+                                     " to compare with (make model-params writes it)");
+        const ParamDrift drift = params_drift(params_text, read_text(committed), committed);
+        std::cout << "* largest difference to " << committed << " in " << drift.key << std::endl;
+        figure("params_drift_pct", fixed(drift.pct, 3));
+    }
 
     // measured figures
     for (int m : ratios) {
@@ -860,6 +895,10 @@ int run(const Options& options)
                 figure("model_f_mhz" + suffix, fixed(noise.at(m).frequency * 1e-6, 2));
             figure("model_kvco_mhz_per_v" + suffix,
                    fixed(band_gain(table, target.band, window_low, window_high) * 1e-6, 1));
+            // excess charge into VCTRL settles the loop with DIV leading
+            const double current = 0.5 * (blocks.up.at(m) + blocks.dn.at(m));
+            figure("model_offset_fc" + suffix, fixed(pump_offset.at(m) * 1e15, 4));
+            figure("model_offset_ps" + suffix, fixed(-pump_offset.at(m) / current * 1e12, 1));
         }
         figure("model_icp_ua" + suffix, fixed(blocks.up.at(m) * 1e6, 3));
         figure("model_icp_dn_ua" + suffix, fixed(blocks.dn.at(m) * 1e6, 3));

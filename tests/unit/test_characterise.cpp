@@ -638,7 +638,8 @@ void test_params()
                                 entry.key.rfind("band_for_target", 0) != 0 &&
                                 entry.key != "band_13_hz" && entry.key != "band_14_hz" &&
                                 entry.key != "band_15_hz";
-        const bool other_target = entry.key.find("for_target") != std::string::npos &&
+        const bool other_target = (entry.key.find("for_target") != std::string::npos ||
+                                   entry.key.rfind("pump_offset_c", 0) == 0) &&
                                   entry.key.find("_m9") == std::string::npos;
         if (!other_band && !other_target)
             kept.push_back(entry);
@@ -673,6 +674,39 @@ void test_params()
         if (one_missing.entries[i].key == "v2i_pn_dbc_hz_m8")
             one_missing.entries.erase(one_missing.entries.begin() + static_cast<long>(i));
     throws([&] { format_params(one_missing); }, "one missing noise list fails");
+
+    // drift against a committed file: 2 % on one pump current, then a steeper band 7
+    const std::string base = format_params(full_file());
+    const ParamDrift same = params_drift(base, base, "committed");
+    ::near(same.pct, 0.0, 1e-12, "no drift between equal files");
+    ParamFile pump = full_file();
+    for (ParamEntry& entry : pump.entries)
+        if (entry.key == "icp_dn_a_m7")
+            entry.values = {1.53};
+    const ParamDrift pumped = params_drift(format_params(pump), base, "committed");
+    ::near(pumped.pct, 2.0, 1e-9, "pump current drift");
+    check(pumped.key == "icp_dn_a_m7", "pump current drift names its key");
+    ParamFile steep = full_file();
+    for (ParamEntry& entry : steep.entries) {
+        if (entry.key == "band_7_hz")
+            entry.values = {1.0, 1.2, 1.5, 1.8, 2.1};
+        if (entry.key.rfind("band_for_target", 0) == 0)
+            entry.values = {7};
+        if (entry.key.rfind("vctrl_for_target_v", 0) == 0)
+            entry.values = {0.6};
+    }
+    ParamFile steeper = steep;
+    for (ParamEntry& entry : steeper.entries)
+        if (entry.key == "band_7_hz")
+            entry.values = {1.0, 1.2, 1.5, 1.83, 2.1};
+    const ParamDrift bent = params_drift(format_params(steeper), format_params(steep), "committed");
+    // band 7 at 0.8 V rises 1.7 %, and the slope from 0.55 to 0.8 V by 10 %
+    ::near(bent.pct, 10.0, 1e-6, "oscillator gain drift");
+    check(bent.key == "kvco_m6", "oscillator gain drift names its key");
+    std::string without = base;
+    const size_t line = without.find("\ncp_b_f = ");
+    without.erase(line, without.find('\n', line + 1) - line);
+    throws([&] { params_drift(base, without, "committed"); }, "a committed file without a key fails");
 
     const auto figures = parse_figures(read_text(cases + "/model_good.out"), "model_good.out");
     check(figures.size() == 3, "model figures read");

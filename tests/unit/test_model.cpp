@@ -125,6 +125,7 @@ std::string partial_text()
     for (int m = 6; m <= 8; ++m) {
         text = with_line(text, "band_for_target_m" + std::to_string(m), "");
         text = with_line(text, "vctrl_for_target_v_m" + std::to_string(m), "");
+        text = with_line(text, "pump_offset_c_m" + std::to_string(m), "");
     }
     return text + "bands_measured = 6 7 8\ntarget_ratios = 9\n";
 }
@@ -342,12 +343,96 @@ void test_held_lock()
     const Params late = parse_params(
         with_line(nominal_text(), "div_first_rise_periods_m9", "div_first_rise_periods_m9 = 20"),
         "late.params");
-    const HeldRun delayed = run_held(late, setup, 4);
-    check(!delayed.phases.empty() && delayed.phases.front().cycle == 1, "first DIV edge at REF 1");
+    Loop delayed(late, held, Knobs(), reference);
+    delayed.set_start_phase(1.0 - 1e-9);
+    delayed.preset_filter(lock_point(late, 9).vctrl);
+    delayed.preset_switch_driver(false, false);
+    delayed.run_cycles(4);
+    const std::vector<CyclePhase> first =
+        phase_errors(delayed.ref_times(), delayed.div_times(), late.ref_period());
+    check(!first.empty() && first.front().cycle == 1, "first DIV edge at REF 1");
     // the UP pulse that starts at REF 1 pulls DIV in by about 31 ps before it comes
-    if (!delayed.phases.empty())
-        near(delayed.phases.front().phase_ps, 2e12 / 900e6 - 31.0, 5.0,
+    if (!first.empty())
+        near(first.front().phase_ps, 2e12 / 900e6 - 31.0, 5.0,
              "two extra periods put the first DIV edge 2.19 ns late");
+
+    // A held run starts in lock whatever the fraction of the first DIV edge: 18.4 periods
+    // would otherwise put it 444 ps after REF 1.
+    const Params fraction = parse_params(
+        with_line(nominal_text(), "div_first_rise_periods_m9", "div_first_rise_periods_m9 = 18.4"),
+        "fraction.params");
+    const HeldRun exact = run_held(fraction, setup, 40);
+    check(!exact.phases.empty() && exact.phases.front().cycle == 1,
+          "held run with a fractional first edge: first DIV edge at REF 1");
+    double off = 0.0;
+    for (const CyclePhase& phase : exact.phases)
+        off = std::max(off, std::fabs(phase.phase_ps));
+    near(off, 0.0, 0.01, "held run with a fractional first edge stays at zero phase");
+}
+
+// A measured offset of -1.5 fC a cycle settles DIV late by 1.5 fC over the UP current
+void test_offset()
+{
+    const Params params = parse_params(
+        with_line(nominal_text(), "pump_offset_c_m9", "pump_offset_c_m9 = -1.5e-15"), "offset.params");
+    const double expected = 1.5e-15 / params.icp_up_a[9];
+    near(settled_phase(params, 9) * 1e12, expected * 1e12, 1e-9, "settled phase of the offset");
+
+    HeldSetup setup;
+    setup.m = 9;
+    const HeldRun run = run_held(params, setup, 200);
+    // The pulse pair lifts VCTRL for its own length, so the integral node moves about a
+    // millivolt from the preset and the phase a picosecond from where it starts.
+    check(!run.phases.empty() && run.phases.front().cycle == 1, "held run with an offset runs");
+    if (!run.phases.empty())
+        near(run.phases.front().phase_ps, expected * 1e12, 0.05,
+             "a held run with an offset starts at its settled phase");
+    double worst = 0.0;
+    for (const CyclePhase& phase : run.phases)
+        worst = std::max(worst, std::fabs(phase.phase_ps - expected * 1e12));
+    near(worst, 0.0, 2.0, "a held run with an offset stays near its settled phase");
+
+    // the offset scales with the gain, so the settled phase stays
+    setup.knobs.gain = 1.3;
+    setup.reference.phase_steps.push_back({20, 500e-12});
+    const HeldRun stepped = run_held(params, setup, 400);
+    const std::vector<double> tail = [&] {
+        std::vector<double> values;
+        for (const CyclePhase& phase : stepped.phases)
+            if (phase.cycle >= 380)
+                values.push_back(phase.phase_ps);
+        return values;
+    }();
+    double mean = 0.0;
+    for (double value : tail)
+        mean += value / tail.size();
+    near(mean, expected * 1e12, 0.1, "settled phase after a step at 1.3 times the gain");
+}
+
+// A replay at 1.2 times the gain is fitted back to 1.2 in both gears
+void test_gain_fit()
+{
+    const Params params = parse_params(
+        with_line(nominal_text(), "pump_offset_c_m9", "pump_offset_c_m9 = -1.5e-15"), "offset.params");
+    const LockPoint point = lock_point(params, 9);
+    for (bool fast : {false, true}) {
+        ReplaySetup setup;
+        setup.m = 9;
+        setup.band = point.band;
+        setup.fast = fast;
+        setup.volts = {point.vctrl, point.vctrl, point.vctrl, point.vctrl};
+        setup.first_phase = settled_phase(params, 9) - 500e-12;
+        setup.step = 500e-12;
+        setup.knobs.gain = 1.2;
+        const std::vector<double> record = replay(params, setup, 120);
+        near(record.front(), setup.first_phase, 1e-15, "replay starts at the given phase");
+        setup.knobs.gain = 1.0;
+        const GainFit fit = fit_gain(params, setup, record);
+        const std::string gear = fast ? "fast gear" : "normal gear";
+        near(fit.gain, 1.2, 1e-3, gear + ": gain fitted back");
+        near(fit.rms, 0.0, 0.01e-12, gear + ": no residual at the fitted gain");
+        check(fit.rms_at_unity > 1e-12, gear + ": the unity gain misses the record");
+    }
 }
 
 // A REF edge 500 ps early makes a 500 ps UP pulse on Cp, then shares it with Ci
@@ -640,7 +725,7 @@ int main(int argc, char** argv)
         cases = argv[1];
 
     const std::vector<std::function<void()>> tests = {
-        test_params,         test_partial_params, test_tuning,     test_transfer,    test_held_lock,
+        test_params,         test_partial_params, test_tuning,     test_transfer,    test_held_lock, test_offset, test_gain_fit,
         test_charge_both,    test_vco_scale,  test_frequency_step, test_modulation,
         test_acquisition,    test_phase_errors, test_lock_time, test_tones,
         test_jitter,         test_worst,      test_gear_step_scale};

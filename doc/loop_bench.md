@@ -118,6 +118,18 @@ The program exits with 1 when ngspice or Icarus fails or ngspice prints an error
 
 With `--model-params FILE`, or with `--model-bench PROGRAM` (which writes that file), the bench runs `build/bin/habsp_model --schedule` from the same band, VCTRL, first phase error and steps, and prints `model_error_pct`: the largest gap between the two phase-step responses, as a share of the 0.5 ns step. Each response is taken from its own phase error in the cycle before the step, over the cycles from the fast-gear step to the return and from the normal-gear step to the end. The parameter file must come from the model bench at the same corner. Without either option `model_error_pct` is not printed. Under signoff `benches/loop.sh` gives `--model-bench build/bin/habsp_model_bench`, and the model bench then runs at the same corner with `--loop-only`, so it measures the blocks and, with `--loop-band` and `--loop-m`, the five points of the loop's band and the two next to it and the target of the loop's M alone, but makes no noise runs and no model run, which the comparison does not read. Its parameter file names those bands (`bands_measured`) and ratios (`target_ratios`), and the loop model takes such a file for `--schedule` alone and stops if the oscillator would run in a band the file leaves out. When that bench fails, the loop runs on and `model_error_pct` is missing, so its row fails.
 
+### Gain fit
+
+The model's parameters must give the transistor loop's gain, or the bandwidth and peaking rows judge the wrong loop. After the comparison above the bench restarts the loop model at the normal-gear step from the settling run's own state and fits the model's gain to the transistor response (`habsp_model --fit-gain`). The state is the phase error of the step cycle and the four filter nodes 0.2 ns before its pulse, where SHARE is low, each less the same in the settled state at the end of the run (the last cycle's nodes and the mean phase of the last ten cycles). The model starts from its own settled state plus those differences, because its lock point and its settled phase lie a few millivolts and picoseconds from the loop's (see the loop model's notes). The fit scales both pumps and the offset charge together and minimises the rms phase difference over every cycle from the step to the end of the run.
+
+| Figure | Meaning |
+|---|---|
+| `gain_ratio` | fitted gain over the gain of the measured blocks, normal gear (row model_gain, 0.9 to 1.1) |
+| `gain_fit_cycles`, `gain_fit_rms_ps`, `gain_fit_rms_at_unity_ps` | cycles fitted and the rms difference at the fit and at the measured gain |
+| `fast_gain_ratio`, `fast_gain_fit_*` | the same from the fast-gear step to the gear return, printed and not judged |
+
+The fast-gear fit is taken against the settled state of the normal gear, whose static phase lies a few picoseconds from the fast gear's, and the logic returns the gear about 24 cycles after the step, so its figure is only a guide. When it cannot be made the bench says why on standard error and goes on, while a normal-gear fit that fails stops the bench. `gain_fit_normal.csv` and `gain_fit_fast.csv` in the work folder hold the record, the model at the measured gain and the model at the fitted gain, cycle by cycle.
+
 ## Run cost
 
 The bench may run three ngspice processes at once. They are handed out in a fixed order, so the longest chain starts first:

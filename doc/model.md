@@ -44,6 +44,8 @@ DIVM rises with every DIV edge, so it gives one rising edge per M periods. DIV_R
 
 UP is set by a REF rising edge and DN by a DIV rising edge, and both are cleared `pfd_td_s` after the later of the two. PUMP_EN low holds both cleared. The main pump drives Cp_a with `icp_up_a_m<M>` while UP is high and sinks `icp_dn_a_m<M>` while DN is high. In the fast gear the aux pump drives Cp_b in the same way with its own currents. The currents are taken as constant up to the rails, so the pump's droop outside the 0.30 to 0.80 V window is not modelled.
 
+The transistor PFD and pumps also leave a net charge on VCTRL when REF and DIV are aligned, from their skew, the UP and DN mismatch, switch injection and leakage. The model bench measures it at each target (`pump_offset_c_m<M>`, the loop bench's nominal offset deck), and the model puts it on Cp_a's group at every PFD reset, less the (UP − DN) × td that the two currents already carry. For example, −1.36 fC at tt and M = 9 settles the model with DIV 35 ps late. The offset scales with the `--gain` knob like the pump currents, so a gain change moves the dynamics and not the settled phase.
+
 ## Filter
 
 The four capacitors are Cp_a (which is VCTRL), Cp_b, Ci_a and Ci_b. Each switch that closes joins its nodes at once by charge conservation, because the switches settle in under a nanosecond against at least 7.8 ns of sharing. Between events a group of joined nodes integrates its pump current, the equaliser (`ci_equaliser_ohm`) exchanges charge between the Ci halves whenever they are apart, and precharge pulls everything to `vmid_v` through `vmid_ohm`.
@@ -119,6 +121,7 @@ One `name = value` a line, `#` starts a comment. A missing key, a non-number, a 
 | `ring_pn_dbc_hz_m<M>`, `v2i_pn_dbc_hz_m<M>` | open-loop L(f) from the ring and from the V-to-I and bias |
 | `pump_noise_a2_hz_m<M>` | pump output current noise with UP and DN on |
 | `vctrl_for_target_v_m<M>`, `band_for_target_m<M>` | the lock point at which the noise was taken |
+| `pump_offset_c_m<M>` | net charge into VCTRL per cycle of the PFD and main pump with REF and DIV aligned, at that lock point |
 
 `tests/cases/model/nominal.params` holds the plan's numbers (180 MHz/V in every band, 59 MHz band step, 3.6 uA x M, 0.5 pF and 26 pF, td 300 ps, first DIV rise after 2M periods). It is a test input, not a corner.
 
@@ -140,13 +143,20 @@ Figures go to standard output as `name = value`, progress and per-case detail to
 | `--step phase` or `--step frequency` | the loop held at its lock point (logic outputs held, `--gear normal` or `fast`), a REF phase step of `--size` ps (default 500) or frequency step of `--size` ppm (default 2000) after `--settle` cycles, then `--cycles` cycles. Writes the CSV and prints the peak, the settled cycles and the signed mean phase of those cycles (`static_phase_ps`). |
 | `--schedule` | the loop bench's schedule with the logic: preset band and VCTRL in ACQUIRE, a REF step of `--step-ps` in the fast gear at `--first-step`, the logic's own return to the normal gear, a second step at `--second-step`, `--cycles` in all, counted from the REF edge that releases the divider. Prints the return cycle, the halves at the join, the VCTRL step and its `gear_step_ps`, and with `--join-step-v X` the excursion for a step X measured elsewhere. |
 | `--transfer` | the check below, at `--m` |
+| `--fit-gain FILE` | the held loop restarted from another run's state at a REF step, with its gain fitted by least squares to that run's phase errors (see below) |
 | `--pulses` | the join bench's acquisitions at `--m`: the searched band preset 2 % above and below the target and half a band step plus one count above and below it, each with the logic until it returns the gear. Writes every PFD pulse pair of the fast gear (UP and DN high times up to the reset) and the join of each acquisition to `--csv`, which it needs, and prints pulse counts, the longest lead, the join cycle and the phase per mV at the join (`doc/join_bench.md`). |
 
 The CSV holds cycle, REF time in ns, phase error in ps, VCTRL, the retimed gear and LOCK for every compared cycle. `--up-scale`, `--down-scale`, `--aux-scale`, `--aux-up-scale`, `--cap-a-scale`, `--cap-b-scale` and `--gain` scale the pumps and capacitors in the step and schedule modes. The library also offers `Loop::scale_vco` for a step of the oscillator frequency, which the logic bench can use for its loss-of-lock cases.
 
+## Held runs and the gain fit
+
+A held run (`--step`, the transfer check, the phase per volt of the gear step) holds the logic's outputs at the lock point and releases the divider on REF edge 0. Its first DIV edge falls a fractional number of VCO periods after the release (`div_first_rise_periods_m<M>`, 18.233 at tt and M = 9), so the run moves it to REF edge 1 plus the settled phase of the measured offset, and the loop starts in lock. Before this the run started 258 ps off at tt and was still moving 3 ps a cycle when the step came.
+
+`--fit-gain FILE` restarts the held loop from a state read off another run, which is how the loop bench compares the model with the transistor loop. FILE holds `cycle,phase_ps` rows from the cycle of a REF step to the end of the record. `--filter-dv` gives the four filter nodes 0.2 ns before that cycle's pulse, and `--settled-ps` the phase error, both taken against the settled state of that run. The model starts from its own settled state (the table's lock VCTRL in `--band` and the offset's settled phase) plus those differences, applies the step of `--step-ps` on that cycle, and runs the record's length. Each run is taken against its own settled state because the model's lock point lies where its five-point table puts it (3 mV from the loop bench's oscillator table at tt) and its settled phase where the offset deck puts it. The gain (`--gain` applied to both pumps and the offset) is fitted to minimise the rms difference over every cycle after the first, first on a grid of 41 log steps from 0.25 to 4 and then by golden sections, and `gain_ratio` is printed with the rms residual at the fit and at the measured gain. A unit test fits a replay made at 1.2 times the gain back to 1.2 in both gears.
+
 ## What the model leaves out
 
-The model has no PFD skew, no switch charge injection and no leakage, so its static phase error comes only from UP and DN currents that differ. The pumps keep their current up to the rails, the ring reaches its frequency at once, and DIV and SHARE leave the divider without buffer delay. Each of these shifts the phase by a constant or acts outside lock, so none of them changes the transfer function.
+The model takes the PFD skew, switch charge injection and leakage only as the measured offset charge per cycle, so it does not follow how they change with the phase error. The pumps keep their current up to the rails, the ring reaches its frequency at once, and DIV and SHARE leave the divider without buffer delay. Each of these shifts the phase by a constant or acts outside lock, so none of them changes the transfer function.
 
 ## Check against the sampled transfer function
 
