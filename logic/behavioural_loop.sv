@@ -44,12 +44,11 @@ module behavioural_loop (
                 divm = off_level;
                 @(vco_en);
             end else if (div_rstb !== 1'b1) begin
-                divm = 1'b1;
+                // the divider holds DIVM low in reset and for a while after the release
+                divm = 1'b0;
                 @(div_rstb or vco_en);
-                if (div_rstb === 1'b1 && vco_en === 1'b1) begin
+                if (div_rstb === 1'b1 && vco_en === 1'b1)
                     #(2.0 * half_period_ns() * (release_periods - 0.5));
-                    divm = 1'b0;
-                end
             end else begin
                 if (divm !== 1'b0 && divm !== 1'b1) begin
                     divm = 1'b1;

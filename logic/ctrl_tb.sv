@@ -35,6 +35,7 @@ module ctrl_tb;
     int state_entry_cycle = 0;
     logic [2:0] state_seen = STATE_RESET;
     int div_rstb_low_in_acquire = 0;
+    int m_changes = 0;
 
     task automatic check(input logic condition, input string message);
         if (condition !== 1'b1) begin
@@ -69,6 +70,14 @@ module ctrl_tb;
             check(div_rstb_low_in_acquire == 1, "DIV_RSTB low for more than one cycle of ACQUIRE");
             check(cycle == state_entry_cycle, "DIV_RSTB low after the first cycle of ACQUIRE");
             check(!pump_en && pre, "pumps on during the divider reset");
+        end
+    end
+
+    // M moves only while the divider is held in reset
+    always @(m) begin
+        if (rst_n === 1'b1 && $time > 0) begin
+            check(!div_rstb, "M changed with DIV_RSTB high");
+            if (!div_rstb) m_changes++;
         end
     end
 
@@ -279,6 +288,8 @@ module ctrl_tb;
         wait_state(STATE_LOCKED, 800, cycles);
         check(!cal_fail, "relock after the count restart");
 
+        check(m_changes > 0, "M never changed");
+        $display("ctrl_tb: %0d changes of M, each with DIV_RSTB low", m_changes);
         $display("ctrl_tb: errors = %0d", errors);
         $display("ctrl_tb: end");
         $finish;

@@ -24,6 +24,13 @@ public:
         top_->divm = 0;
         top_->lockwin = 0;
         top_->eval();
+
+        // Verilator takes an asynchronous reset only on an edge, and rst_n is low from the
+        // start, so one REF cycle in reset sets every flop, the falling-edge M flops included.
+        top_->ref_clk = 1;
+        top_->eval();
+        top_->ref_clk = 0;
+        top_->eval();
     }
 
     ~VerilatedLogic() override { top_->final(); }

@@ -5,8 +5,9 @@
 // and drops to the normal gear once frequency and phase are acquired. It
 // watches LOCKWIN and the DIVM count for lock and loss of lock, restarts the
 // search on a failure and gives up with CAL_FAIL on the second failure in a
-// row. DIVM is counted by a Gray counter in its own clock domain and read
-// here through two-flop synchronisers.
+// row, unless LOCKED held for 4,096 cycles in between. DIVM is counted by a
+// Gray counter in its own clock domain and read here through two-flop
+// synchronisers.
 `timescale 1ns / 1ps
 
 module habsp_ctrl (
@@ -64,6 +65,7 @@ module habsp_ctrl (
     localparam int LOCK_LOCKWIN_CYCLES    = 32;
     localparam int UNLOCK_LOCKWIN_CYCLES  = 4;
     localparam int TIMEOUT_CYCLES         = 256;
+    localparam int RECOVERY_CYCLES        = 4096;
 
     // The first ACQUIRE window opens on the DIVM count sampled one REF cycle
     // after the divider release, so the restart of the divider is left out.
@@ -92,8 +94,9 @@ module habsp_ctrl (
     // DIVM counter
     //
     // The counter is held in reset with the divider, because DIVM is only
-    // defined while the ring runs. DIVM stays high for several VCO periods
-    // after DIV_RSTB rises, so the release cannot race a counter edge.
+    // defined while the ring runs. The divider holds DIVM low in reset, and its
+    // first DIVM rise comes two to four VCO periods after the first CK edge
+    // that takes the release, so the release cannot race a counter edge.
     logic       divm_reset_n;
     logic [9:0] divm_count;
     logic [9:0] divm_count_next;
@@ -146,10 +149,11 @@ module habsp_ctrl (
     logic       ctrl_fast_gear_disable;
     logic       ctrl_band_override;
     logic [3:0] ctrl_override_band;
+    logic [3:0] divide;
     logic       divide_error;
 
     logic [2:0] state;
-    logic [8:0] state_timer;
+    logic [11:0] state_timer;
     logic [6:0] window_timer;
     logic       failed_once;
     logic       window_missed;
@@ -270,6 +274,7 @@ module habsp_ctrl (
     logic       enter;
     logic       failure;
     logic       restart;
+    logic       divide_taken;
     logic       window_start;
     logic       window_end;
 
@@ -277,10 +282,10 @@ module habsp_ctrl (
     logic       ctrl_fast_gear_disable_next;
     logic       ctrl_band_override_next;
     logic [3:0] ctrl_override_band_next;
-    logic [3:0] m_next;
+    logic [3:0] divide_next;
     logic       divide_error_next;
 
-    logic [8:0] state_timer_next;
+    logic [11:0] state_timer_next;
     logic [6:0] window_timer_next;
     logic       failed_once_next;
     logic       window_missed_next;
@@ -304,6 +309,7 @@ module habsp_ctrl (
         enter        = 1'b0;
         failure      = 1'b0;
         restart      = 1'b0;
+        divide_taken = 1'b0;
         window_start = 1'b0;
         window_end   = 1'b0;
 
@@ -311,10 +317,10 @@ module habsp_ctrl (
         ctrl_fast_gear_disable_next = ctrl_fast_gear_disable;
         ctrl_band_override_next     = ctrl_band_override;
         ctrl_override_band_next     = ctrl_override_band;
-        m_next                      = m;
+        divide_next                 = divide;
         divide_error_next           = divide_error;
 
-        state_timer_next   = state_timer == 9'h1ff ? state_timer : state_timer + 9'd1;
+        state_timer_next   = &state_timer ? state_timer : state_timer + 12'd1;
         window_timer_next  = window_timer + 7'd1;
         failed_once_next   = failed_once;
         window_missed_next = window_missed;
@@ -343,8 +349,9 @@ module habsp_ctrl (
 
         if (write_divide) begin
             if (divide_value_ok) begin
-                m_next            = wdata_divide;
+                divide_next       = wdata_divide;
                 divide_error_next = 1'b0;
+                divide_taken      = 1'b1;
             end else begin
                 divide_error_next = 1'b1;
             end
@@ -360,14 +367,14 @@ module habsp_ctrl (
             end
 
             STATE_BIAS: begin
-                if (state_timer == 9'(BIAS_CYCLES - 1)) begin
+                if (state_timer == 12'(BIAS_CYCLES - 1)) begin
                     state_next = STATE_START;
                     enter      = 1'b1;
                 end
             end
 
             STATE_START: begin
-                if (state_timer == 9'(START_CYCLES - 1)) begin
+                if (state_timer == 12'(START_CYCLES - 1)) begin
                     state_next = ctrl_band_override ? STATE_ACQUIRE : STATE_SEARCH;
                     enter      = 1'b1;
                 end
@@ -417,15 +424,15 @@ module habsp_ctrl (
             end
 
             STATE_ACQUIRE: begin
-                window_start = state_timer == 9'(ACQUIRE_START_CYCLE);
-                window_end   = state_timer > 9'(ACQUIRE_START_CYCLE) &&
+                window_start = state_timer == 12'(ACQUIRE_START_CYCLE);
+                window_end   = state_timer > 12'(ACQUIRE_START_CYCLE) &&
                                acquire_window_phase == 5'(ACQUIRE_START_CYCLE);
 
                 if (window_end && acquire_hit &&
                     lockwin_high_counted >= 6'(ACQUIRE_LOCKWIN_CYCLES)) begin
                     state_next = STATE_TRACK;
                     enter      = 1'b1;
-                end else if (state_timer == 9'(TIMEOUT_CYCLES - 1)) begin
+                end else if (state_timer == 12'(TIMEOUT_CYCLES - 1)) begin
                     failure = 1'b1;
                 end
             end
@@ -440,16 +447,21 @@ module habsp_ctrl (
 
                 if (state == STATE_TRACK) begin
                     if (lockwin_high_counted >= 6'(LOCK_LOCKWIN_CYCLES)) begin
-                        state_next       = STATE_LOCKED;
-                        enter            = 1'b1;
-                        failed_once_next = 1'b0;
-                    end else if (state_timer == 9'(TIMEOUT_CYCLES - 1)) begin
+                        state_next = STATE_LOCKED;
+                        enter      = 1'b1;
+                    end else if (state_timer == 12'(TIMEOUT_CYCLES - 1)) begin
                         failure = 1'b1;
                     end
                 end else if (lockwin_low_counted >= 3'(UNLOCK_LOCKWIN_CYCLES)) begin
                     state_next = STATE_TRACK;
                     enter      = 1'b1;
                 end
+
+                // A loop with dead pumps near frequency passes LOCKWIN for a
+                // while after each restart, so reaching LOCKED alone must not
+                // forget a failed attempt.
+                if (state == STATE_LOCKED && state_timer == 12'(RECOVERY_CYCLES - 1))
+                    failed_once_next = 1'b0;
 
                 if (window_end && track_missed && window_missed) failure = 1'b1;
             end
@@ -473,7 +485,7 @@ module habsp_ctrl (
             end
         end
 
-        if (write_divide && divide_value_ok &&
+        if (divide_taken &&
             (state == STATE_SEARCH || state == STATE_ACQUIRE ||
              state == STATE_TRACK || state == STATE_LOCKED)) begin
             failed_once_next = 1'b0;
@@ -495,7 +507,7 @@ module habsp_ctrl (
 
         // Entry actions
         if (enter) begin
-            state_timer_next         = 9'd0;
+            state_timer_next         = 12'd0;
             lockwin_high_cycles_next = 6'd0;
             lockwin_low_cycles_next  = 3'd0;
 
@@ -527,14 +539,15 @@ module habsp_ctrl (
     // Outputs for the next cycle
     //
     // PUMP_EN is the complement of PRE in every state. DIV_RSTB is low for the
-    // first cycle of ACQUIRE only and rises on the following REF edge,
-    // together with PUMP_EN, so the PFD first compares the REF edge after that.
+    // first cycle of ACQUIRE and rises on the following REF edge, together
+    // with PUMP_EN, so the PFD first compares the REF edge after that. An
+    // accepted DIVIDE write also holds DIV_RSTB low for the next cycle.
     logic loop_closed_next;
     logic divider_pulse_next;
 
     assign loop_closed_next   = (state_next == STATE_ACQUIRE && !enter) ||
                                 state_next == STATE_TRACK || state_next == STATE_LOCKED;
-    assign divider_pulse_next = state_next == STATE_ACQUIRE && enter;
+    assign divider_pulse_next = (state_next == STATE_ACQUIRE && enter) || divide_taken;
 
     // State registers
     always_ff @(posedge ref_clk or negedge reset_n) begin
@@ -543,11 +556,11 @@ module habsp_ctrl (
             ctrl_fast_gear_disable <= 1'b0;
             ctrl_band_override     <= 1'b0;
             ctrl_override_band     <= 4'd0;
-            m                      <= RESET_DIVIDE;
+            divide                 <= RESET_DIVIDE;
             divide_error           <= 1'b0;
 
             state         <= STATE_RESET;
-            state_timer   <= 9'd0;
+            state_timer   <= 12'd0;
             window_timer  <= 7'd0;
             failed_once   <= 1'b0;
             window_missed <= 1'b0;
@@ -582,7 +595,7 @@ module habsp_ctrl (
             ctrl_fast_gear_disable <= ctrl_fast_gear_disable_next;
             ctrl_band_override     <= ctrl_band_override_next;
             ctrl_override_band     <= ctrl_override_band_next;
-            m                      <= m_next;
+            divide                 <= divide_next;
             divide_error           <= divide_error_next;
 
             state         <= state_next;
@@ -619,12 +632,23 @@ module habsp_ctrl (
         end
     end
 
+    // Divide ratio to the divider
+    //
+    // M is taken from DIVIDE on the falling REF edge, and only while DIV_RSTB
+    // is low. It then changes half a cycle inside the divider reset, clear of
+    // both REF edges at which DIV_RSTB moves, and the divider never runs while
+    // its ratio changes.
+    always_ff @(negedge ref_clk or negedge reset_n) begin
+        if (!reset_n)       m <= RESET_DIVIDE;
+        else if (!div_rstb) m <= divide;
+    end
+
     // Register reads
     always_comb begin
         case (reg_addr)
             ADDR_CTRL:   reg_rdata = {8'd0, ctrl_override_band, 1'b0, ctrl_band_override,
                                       ctrl_fast_gear_disable, ctrl_enable};
-            ADDR_DIVIDE: reg_rdata = {12'd0, m};
+            ADDR_DIVIDE: reg_rdata = {12'd0, divide};
             ADDR_STATUS: reg_rdata = {4'd0, band, 1'b0, state, gear, divide_error, cal_fail, lock};
             ADDR_COUNT:  reg_rdata = {6'd0, count_last};
             default:     reg_rdata = 16'd0;
