@@ -38,6 +38,8 @@ const int cold_start_cycles = 1 + bias_cycles + start_cycles + longest_search_cy
 const int restart_cycles = longest_search_cycles + lock_row_cycles;
 // ACQUIRE may pass on a slow slip of phase, and then TRACK times out instead
 const int dead_pump_cycles = 2 * time_out_cycles + 8;
+// dead pumps near the target: two attempts, each of which may hold LOCK for a while
+const int near_dead_pump_cycles = 6000;
 // the window the step falls in, two whole windows that miss, and the count path
 const int drift_cycles = 3 * track_window + 8;
 const int cal_fail_cycles = 1 + bias_cycles + start_cycles + 2 * longest_search_cycles;
@@ -45,6 +47,7 @@ const int hold_cycles = 5 * track_window;
 
 const double drift = -0.025;
 const int sweep_places = 10;
+const std::vector<double> near_errors = {1e-4, 1e-3, 2e-2, -1e-4, -1e-3, -2e-2};
 
 struct Corner {
     std::string name;
@@ -201,29 +204,38 @@ void self_test()
 
 // Checked logic
 
-// Tally of the two output rules over every call into the logic at one corner
+// Tally of the output rules over every call into the logic at one corner
 struct Watch {
     std::string where;
     long steps = 0;
     long edges = 0;
+    long ratio_changes = 0;
     long precharge_faults = 0;
     long divider_faults = 0;
+    long ratio_faults = 0;
     std::string first_precharge;
     std::string first_divider;
+    std::string first_ratio;
 };
 
 // habsp_ctrl behind the model's interface, checked after every call that can
 // move an output
 class CheckedLogic : public Controller {
 public:
-    explicit CheckedLogic(Watch& watch) : inner_(make_verilated()), watch_(watch) { check(); }
+    explicit CheckedLogic(Watch& watch) : inner_(make_verilated()), watch_(watch)
+    {
+        last_ = inner_->outputs();
+        check();
+    }
 
     int state() const { return state_; }
     Controls actual() const { return inner_->outputs(); }
 
+    // rst_n resets the M flops and DIV_RSTB together, so the ratio rule holds only out of reset
     void set_reset(bool rst_n) override
     {
         inner_->set_reset(rst_n);
+        in_reset_ = !rst_n;
         state_ = status_state(inner_->read(reg_status));
         check();
     }
@@ -236,6 +248,7 @@ public:
             state_ = status_state(inner_->read(reg_status));
             ++watch_.edges;
             check_divider(previous);
+            divide_presented_ = false;
         }
         check();
     }
@@ -252,7 +265,11 @@ public:
         check();
     }
 
-    void write(int address, int data) override { inner_->write(address, data); }
+    void write(int address, int data) override
+    {
+        divide_presented_ = address == reg_divide && data >= first_m && data <= last_m;
+        inner_->write(address, data);
+    }
     int read(int address) override { return inner_->read(address); }
 
     Controls outputs() const override { return inner_->outputs(); }
@@ -269,18 +286,34 @@ private:
                 watch_.first_precharge = watch_.where + ", state " + std::to_string(state_);
             ++watch_.precharge_faults;
         }
+
+        // M may only move while the divider is held in reset, before and after the change
+        if (controls.m != last_.m && !in_reset_) {
+            ++watch_.ratio_changes;
+            if (last_.div_rstb || controls.div_rstb) {
+                if (watch_.ratio_faults == 0)
+                    watch_.first_ratio = watch_.where + ", state " + std::to_string(state_) +
+                                         ", M " + std::to_string(last_.m) + " to " +
+                                         std::to_string(controls.m);
+                ++watch_.ratio_faults;
+            }
+        }
+        last_ = controls;
     }
 
-    // DIV_RSTB is high from START on, except in the first cycle of ACQUIRE
+    // DIV_RSTB is high from START on, except in the first cycle of ACQUIRE and in the
+    // cycle after an accepted DIVIDE write
     void check_divider(int previous)
     {
         if (state_ == state_reset || state_ == state_bias)
             return;
         const bool first_acquire = state_ == state_acquire && previous != state_acquire;
-        if (inner_->outputs().div_rstb == first_acquire) {
+        const bool low = first_acquire || divide_presented_;
+        if (inner_->outputs().div_rstb == low) {
             if (watch_.divider_faults == 0)
                 watch_.first_divider = watch_.where + ", state " + std::to_string(state_) +
-                                       (first_acquire ? ", first ACQUIRE cycle" : "");
+                                       (first_acquire ? ", first ACQUIRE cycle" : "") +
+                                       (divide_presented_ ? ", DIVIDE written" : "");
             ++watch_.divider_faults;
         }
     }
@@ -288,6 +321,9 @@ private:
     std::unique_ptr<Controller> inner_;
     Watch& watch_;
     int state_ = state_reset;
+    Controls last_;
+    bool divide_presented_ = false;
+    bool in_reset_ = true;
 };
 
 // One run of the loop
@@ -306,6 +342,16 @@ Knobs dead_pumps()
     knobs.down = 0.0;
     return knobs;
 }
+
+// One attempt from an entry to ACQUIRE to the next search, FAIL or the end of the run
+struct Attempt {
+    int band = -1;
+    int start_cycle = -1;
+    int end_cycle = -1;
+    size_t first_div = 0;
+    size_t end_div = 0;
+    double error = std::numeric_limits<double>::quiet_NaN();  // from the DIV period it ran at
+};
 
 class Trial {
 public:
@@ -369,21 +415,77 @@ public:
     // moved onto REF two cycles later
     bool preset_on_frequency = false;
 
+    // When set, the ring is scaled at every entry to ACQUIRE, with the divider in
+    // reset, so that the band entered runs at 2M x fref x (1 + acquire_error)
+    bool error_at_acquire = false;
+    double acquire_error = 0.0;
+
+    // Closes the attempt that is still running
+    void finish()
+    {
+        if (!attempts.empty() && attempts.back().end_cycle < 0)
+            close_attempt();
+    }
+
     int enable_cycle = -1;
     int searches = 0;
     bool cal_fail_seen = false;
     bool lock_seen = false;
+    int lock_rises = 0;
+    int longest_lock = 0;  // REF cycles
     std::vector<int> chosen_bands;  // band at each entry to ACQUIRE
     std::vector<int> acquire_cycles;
+    std::vector<Attempt> attempts;
 
 private:
+    static bool closed_loop(int state)
+    {
+        return state == state_acquire || state == state_track || state == state_locked;
+    }
+
+    void close_attempt()
+    {
+        Attempt& attempt = attempts.back();
+        attempt.end_cycle = cycle();
+        attempt.end_div = loop_.div_times().size();
+        const std::vector<double>& rises = loop_.div_times();
+        if (attempt.end_div >= attempt.first_div + 3) {
+            const size_t periods = attempt.end_div - 1 - attempt.first_div;
+            const double mean = (rises[attempt.end_div - 1] - rises[attempt.first_div]) / periods;
+            attempt.error = params_.ref_period() / mean - 1.0;
+        }
+    }
+
     void record()
     {
         const int state = logic_.state();
         const Controls controls = logic_.actual();
+        if (closed_loop(previous_) && !closed_loop(state))
+            close_attempt();
         if (state == state_acquire && previous_ != state_acquire) {
             chosen_bands.push_back(controls.band);
             acquire_cycles.push_back(cycle());
+            if (error_at_acquire) {
+                const double base = TuningCurve(params_.vctrl_v, params_.band_hz[controls.band])
+                                        .frequency(loop_.vctrl());
+                if (!(base > 0))
+                    throw ModelError("band " + std::to_string(controls.band) +
+                                     " does not run at ACQUIRE");
+                loop_.scale_vco((1.0 + acquire_error) * params_.target_hz(controls.m) / base);
+            }
+            Attempt attempt;
+            attempt.band = controls.band;
+            attempt.start_cycle = cycle();
+            attempt.first_div = loop_.div_times().size();
+            attempts.push_back(attempt);
+        }
+        if (controls.lock) {
+            if (lock_run_ == 0)
+                ++lock_rises;
+            ++lock_run_;
+            longest_lock = std::max(longest_lock, lock_run_);
+        } else {
+            lock_run_ = 0;
         }
         if (preset_on_frequency && state == state_acquire && previous_ == state_acquire &&
             cycle() == acquire_cycles.back() + 1) {
@@ -414,6 +516,7 @@ private:
     CheckedLogic logic_;
     Loop loop_;
     int previous_ = state_reset;
+    int lock_run_ = 0;
 };
 
 // Reporting
@@ -604,16 +707,40 @@ void band_zero(const Corner& corner, Watch& watch)
                " (table scaled by " + fixed(scale, 3) + ")");
 }
 
-// Dead pump from the start, with the searched band slow by error at VMID
+std::string percent(double value, int digits)
+{
+    return (value >= 0 ? "+" : "") + fixed(100 * value, digits) + " %";
+}
+
+// Band and measured error of every attempt
+std::string attempt_list(const Trial& trial, int digits)
+{
+    std::string text;
+    for (const Attempt& attempt : trial.attempts)
+        text += (text.empty() ? "" : ", ") + std::string("band ") + std::to_string(attempt.band) +
+                " at " + (std::isfinite(attempt.error) ? percent(attempt.error, digits) : "no DIV edges");
+    return text.empty() ? "no ACQUIRE" : text;
+}
+
+// Every attempt ran at the error it was given, within a tenth of it
+bool errors_as_set(const Trial& trial, double error)
+{
+    for (const Attempt& attempt : trial.attempts)
+        if (!(std::fabs(attempt.error - error) <= 0.1 * std::fabs(error)))
+            return false;
+    return !trial.attempts.empty();
+}
+
+// Dead pumps from the start. The search sees the corner's own table, and the error
+// is applied as each ACQUIRE starts.
 void dead_pump(const Corner& corner, Watch& watch, int m, double error, const std::string& name)
 {
     watch.where = where(corner, name);
     const Params& params = corner.params;
-    const int band = expected_band(params, m, 1.0).nearest;
-    const double f = TuningCurve(params.vctrl_v, params.band_hz[band]).frequency(params.vmid_v);
-    const double scale = (1.0 + error) * params.target_hz(m) / f;
 
-    Trial trial(params, watch, next_seed(), scale, dead_pumps());
+    Trial trial(params, watch, next_seed(), 1.0, dead_pumps());
+    trial.error_at_acquire = true;
+    trial.acquire_error = error;
     trial.bring_up(m);
     const bool acquiring = trial.step_until(
         [&] { return !trial.acquire_cycles.empty(); }, cold_start_cycles);
@@ -624,20 +751,47 @@ void dead_pump(const Corner& corner, Watch& watch, int m, double error, const st
             reaction = trial.cycle() - start;
     }
     trial.step_until([&] { return trial.failed(); }, cal_fail_cycles);
+    trial.finish();
 
-    const bool pass = reaction >= 0 && !trial.lock_seen;
+    const bool as_set = errors_as_set(trial, error);
+    const bool pass = reaction >= 0 && !trial.lock_seen && as_set;
     std::string figure = reaction >= 0 ? "new search " + std::to_string(reaction) +
                                              " cycles after ACQUIRE"
                                        : "no new search in " + std::to_string(dead_pump_cycles) +
                                              " cycles";
     figure += std::string(trial.failed() ? ", then CAL_FAIL" : ", no CAL_FAIL") +
-              (trial.lock_seen ? ", LOCK was set" : "") + ", band " +
-              band_list(trial.chosen_bands);
-    if (!trial.chosen_bands.empty()) {
-        const double off =
-            ideal_count(params, trial.chosen_bands.front(), m, scale) / search_target - 1.0;
-        figure += " (" + std::string(off >= 0 ? "+" : "") + fixed(100 * off, 1) + " % at VMID)";
-    }
+              (trial.lock_seen ? ", LOCK was set" : "") + ", " + attempt_list(trial, 2) +
+              (as_set ? "" : " (set " + percent(error, 2) + ")");
+    report(corner.name, name, pass, figure);
+}
+
+// Dead pumps with the band close to the target. LOCK may come and go, but a failed
+// attempt must not be forgotten, so the second one ends in CAL_FAIL.
+void near_dead_pump(const Corner& corner, Watch& watch, int m, double error)
+{
+    const std::string name = "dead_pump_" + std::string(error > 0 ? "fast_" : "slow_") +
+                             fixed(100 * std::fabs(error), std::fabs(error) < 1e-3   ? 2
+                                                           : std::fabs(error) < 1e-2 ? 1
+                                                                                     : 0) +
+                             "pct_m" + std::to_string(m);
+    watch.where = where(corner, name);
+    const Params& params = corner.params;
+
+    Trial trial(params, watch, next_seed(), 1.0, dead_pumps());
+    trial.error_at_acquire = true;
+    trial.acquire_error = error;
+    trial.bring_up(m);
+    const bool failed = trial.step_until([&] { return trial.failed(); }, near_dead_pump_cycles);
+    const int fail_cycles = trial.cycle() - trial.enable_cycle;
+    trial.finish();
+
+    const bool as_set = errors_as_set(trial, error);
+    const bool pass = failed && as_set && trial.attempts.size() == 2;
+    std::string figure = failed ? "CAL_FAIL " + std::to_string(fail_cycles) + " cycles after enable"
+                                : "no CAL_FAIL in " + std::to_string(near_dead_pump_cycles) + " cycles";
+    figure += ", " + attempt_list(trial, 3) + (as_set ? "" : " (set " + percent(error, 3) + ")") +
+              ", LOCK set " + std::to_string(trial.lock_rises) + " times, longest " +
+              std::to_string(trial.longest_lock) + " cycles";
     report(corner.name, name, pass, figure);
 }
 
@@ -718,10 +872,13 @@ void divide_writes(const Corner& corner, Watch& watch)
         trial.write(reg_divide, second);
         const int write_cycle = trial.cycle();
         const int status = trial.read(reg_status);
+        const bool reset = !trial.outputs().div_rstb;
+        trial.step();
         if (status_state(status) != state_search || (status & 4) || trial.read(reg_divide) != second ||
-            trial.outputs().m != second) {
+            !reset || trial.outputs().m != second) {
             good = false;
-            problem = "valid write gave STATUS " + std::to_string(status);
+            problem = "valid write gave STATUS " + std::to_string(status) +
+                      (reset ? "" : ", DIV_RSTB high") + ", M " + std::to_string(trial.outputs().m);
         } else if (trial.step_until([&] { return trial.locked(); }, restart_cycles)) {
             relock = trial.cycle() - write_cycle;
             const Hold hold = hold_lock(trial, 2 * track_window);
@@ -743,38 +900,130 @@ void divide_writes(const Corner& corner, Watch& watch)
                        : problem);
 }
 
+const char* const state_names[] = {"reset", "bias", "start", "search",
+                                   "acquire", "track", "locked", "fail"};
+
+// Cycles well inside each state; TRACK lasts 32 cycles when the loop locks
+const std::map<int, int> inside_state = {{state_reset, 0},   {state_bias, 20},   {state_start, 10},
+                                         {state_search, 100}, {state_acquire, 5}, {state_track, 5},
+                                         {state_locked, 40},  {state_fail, 20}};
+
+// Band table scale under which every band is too slow, so the logic reaches FAIL
+double fail_scale(const Params& params, int m)
+{
+    double fastest = 0.0;
+    for (const auto& band : params.band_hz)
+        for (double f : band)
+            fastest = std::max(fastest, f);
+    return 0.7 * params.target_hz(m) / fastest;
+}
+
+// An accepted DIVIDE write in one state, from M to 15 - M, so every bit of M changes
+void divide_in_state(const Corner& corner, Watch& watch, int target)
+{
+    const std::string name = std::string("divide_in_") + state_names[target];
+    watch.where = where(corner, name);
+    const Params& params = corner.params;
+    const int first = first_m + target % 4;
+    const int second = 15 - first;
+
+    Trial trial(params, watch, next_seed(), target == state_fail ? fail_scale(params, first) : 1.0);
+    trial.bring_up(first);
+    bool reached = trial.state() == target ||
+                   trial.step_until([&] { return trial.state() == target; },
+                                    cal_fail_cycles + time_out_cycles);
+    if (reached) {
+        trial.step(inside_state.at(target));
+        reached = trial.state() == target;
+    }
+    if (!reached) {
+        report(corner.name, name, false, "state " + std::to_string(target) + " not reached");
+        return;
+    }
+
+    // the write edge, then the edge that releases the divider
+    const size_t bands = trial.chosen_bands.size();
+    trial.write(reg_divide, second);
+    const int write_cycle = trial.cycle();
+    const Controls at_write = trial.outputs();
+    const int state_after = trial.state();
+    trial.step();
+    const Controls released = trial.outputs();
+
+    const bool running = target != state_reset && target != state_bias;
+    const bool restarts = target >= state_search && target <= state_locked;
+    std::string problem;
+    if (at_write.div_rstb)
+        problem = "DIV_RSTB high in the cycle after the write";
+    else if (at_write.m != first)
+        problem = "M changed on the write edge";
+    else if (released.m != second || trial.read(reg_divide) != second)
+        problem = "M " + std::to_string(released.m) + " after the divider reset";
+    else if (running && !released.div_rstb && trial.state() != state_acquire)
+        problem = "DIV_RSTB still low a cycle after the write";
+    else if (restarts && state_after != state_search)
+        problem = "no restart of the search, state " + std::to_string(state_after);
+    else if (!restarts && target != state_reset && state_after != target)
+        problem = "left the state, now " + std::to_string(state_after);
+
+    // FAIL holds until the next enable, which then runs at the new M
+    if (problem.empty() && target == state_fail) {
+        bool held = true;
+        for (int k = 0; k < 2 * track_window; ++k) {
+            trial.step();
+            held = held && trial.failed() && trial.state() == state_fail && !trial.outputs().pump_en;
+        }
+        if (!held)
+            problem = "left FAIL after the write";
+        trial.loop().scale_vco(1.0);
+        trial.write(reg_ctrl, 0);
+        trial.step(2);
+        trial.write(reg_ctrl, ctrl_enable);
+    }
+
+    const bool locked = problem.empty() &&
+                        trial.step_until([&] { return trial.locked(); }, cold_start_cycles);
+    const int lock_cycles = trial.cycle() - write_cycle;
+    Hold hold;
+    if (locked)
+        hold = hold_lock(trial, 2 * track_window);
+    bool band_good = locked && trial.chosen_bands.size() > bands;
+    if (band_good) {
+        const BandChoice expected = expected_band(params, second, 1.0);
+        band_good = search_miss(params, trial.chosen_bands.back(), second, 1.0) <=
+                    search_miss(params, expected.nearest, second, 1.0) + 2.0;
+    }
+    const bool pass = problem.empty() && locked && hold.held && hold.counts_good() && band_good &&
+                      trial.outputs().m == second;
+    std::string figure = "M " + std::to_string(first) + " to " + std::to_string(second);
+    if (!problem.empty())
+        figure += ", " + problem;
+    else if (!locked)
+        figure += ", divider reset for one cycle, no LOCK in " + std::to_string(cold_start_cycles) +
+                  " cycles";
+    else
+        figure += ", divider reset for one cycle, LOCK " + microseconds(params, lock_cycles) +
+                  " after the write, band " + std::to_string(trial.chosen_bands.back()) + ", " +
+                  hold.text();
+    report(corner.name, name, pass, figure);
+}
+
 // Reset asserted in one state, then a clean start
 void reset_in_state(const Corner& corner, Watch& watch, int target)
 {
-    static const char* const names[] = {"reset", "bias", "start", "search",
-                                        "acquire", "track", "locked", "fail"};
-    const std::string name = std::string("reset_in_") + names[target];
+    const std::string name = std::string("reset_in_") + state_names[target];
     watch.where = where(corner, name);
     const Params& params = corner.params;
     const int m = first_m + target % 4;
 
-    // FAIL is reached with a band table far too slow for every band
-    double scale = 1.0;
-    if (target == state_fail) {
-        double fastest = 0.0;
-        for (const auto& band : params.band_hz)
-            for (double f : band)
-                fastest = std::max(fastest, f);
-        scale = 0.7 * params.target_hz(m) / fastest;
-    }
-
-    Trial trial(params, watch, next_seed(), scale);
+    Trial trial(params, watch, next_seed(), target == state_fail ? fail_scale(params, m) : 1.0);
     trial.bring_up(m);
     const int wait = cal_fail_cycles + time_out_cycles;
     bool reached = trial.state() == target ||
                    trial.step_until([&] { return trial.state() == target; }, wait);
 
-    // well inside the state; TRACK lasts 32 cycles when the loop locks
-    const std::map<int, int> inside = {{state_reset, 0}, {state_bias, 20}, {state_start, 10},
-                                       {state_search, 100}, {state_acquire, 5}, {state_track, 5},
-                                       {state_locked, 40}, {state_fail, 20}};
     if (reached) {
-        trial.step(inside.at(target));
+        trial.step(inside_state.at(target));
         reached = trial.state() == target;
     }
     if (!reached) {
@@ -889,6 +1138,10 @@ void output_rules(const Corner& corner, const Watch& watch)
            std::to_string(watch.divider_faults) + " of " + std::to_string(watch.edges) +
                " REF edges with DIV_RSTB wrong" +
                (watch.first_divider.empty() ? "" : ", first in " + watch.first_divider));
+    report(corner.name, "ratio_change_in_reset", watch.ratio_faults == 0 && watch.ratio_changes > 0,
+           std::to_string(watch.ratio_faults) + " of " + std::to_string(watch.ratio_changes) +
+               " changes of M with the divider running" +
+               (watch.first_ratio.empty() ? "" : ", first in " + watch.first_ratio));
 }
 
 void run_corner(const Corner& corner)
@@ -903,9 +1156,14 @@ void run_corner(const Corner& corner)
     for (int m = first_m; m <= last_m; ++m)
         dead_pump(corner, watch, m, drift, "dead_pump_m" + std::to_string(m));
     dead_pump(corner, watch, last_m, -0.01, "dead_pump_1pct_m9");
+    for (int m : {first_m, last_m})
+        for (double error : near_errors)
+            near_dead_pump(corner, watch, m, error);
     for (int m = first_m; m <= last_m; ++m)
         drift_after_lock(corner, watch, m);
     divide_writes(corner, watch);
+    for (int state = state_reset; state <= state_fail; ++state)
+        divide_in_state(corner, watch, state);
     for (int state = state_reset; state <= state_fail; ++state)
         reset_in_state(corner, watch, state);
     for (int m : {first_m, last_m}) {
