@@ -133,6 +133,18 @@ $(BIN)/test_model: tests/unit/test_model.cpp $(MODEL_LIB) $(MODEL_HEADERS)
 model-unit-tests: $(BIN)/test_model
 	$(BIN)/test_model
 
+# lock time on the Verilated logic, not the stand-in
+unit-tests: lock-time-test
+
+.PHONY: lock-time-test
+
+$(BIN)/test_lock_time: tests/unit/test_lock_time.cpp $(MODEL_LIB) $(MODEL_HEADERS) $(MODEL_LOGIC)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_LOGIC_FLAGS) -o $@ tests/unit/test_lock_time.cpp $(MODEL_LIB) $(MODEL_LOGIC_LIBS)
+
+lock-time-test: $(BIN)/test_lock_time
+	$(BIN)/test_lock_time
+
 # one step response at a corner, from the parameter file the model bench writes there
 model: $(BIN)/habsp_model
 	@test -f $(PARAMS) || { echo "model: no parameter file $(PARAMS); the model bench writes it, or give PARAMS=FILE"; exit 1; }
