@@ -2,7 +2,7 @@
 
 habsp_ctrl is the REF-clocked control logic of Habsp. It brings up the bias and the ring, finds the band by counting DIVM against REF, closes the loop in the fast gear, returns to the normal gear once frequency and phase are in, and then watches for loss of lock. It is synthesisable SystemVerilog in one file, `rtl/habsp_ctrl.sv`, with no submodules, so the model and the loop bench can build it from that file alone.
 
-Everything runs on ref_clk (50 MHz) except the DIVM counter. Every output comes straight from a flop, so no glitch reaches the analog. The only combinational output is reg_rdata, which is a plain read multiplexer.
+Everything runs on the rising edge of ref_clk (50 MHz) except the DIVM counter and the four flops that drive M, which take the falling edge. Every output comes straight from a flop, so no glitch reaches the analog. The only combinational output is reg_rdata, which is a plain read multiplexer.
 
 ## Ports
 
@@ -16,7 +16,7 @@ Everything runs on ref_clk (50 MHz) except the DIVM counter. Every output comes 
 | lockwin | in | 1 | LOCKWIN from the divider, asynchronous |
 | bias_en, vco_en, pump_en, div_rstb, pre, gear | out | 1 each | analog controls, gear = 1 is the fast gear |
 | band | out | 4 | band code |
-| m | out | 4 | divide ratio M, the DIVIDE register itself |
+| m | out | 4 | divide ratio M, taken from DIVIDE while DIV_RSTB is low |
 | lock, cal_fail | out | 1 each | LOCK and CAL_FAIL, as in STATUS |
 
 ## States
@@ -42,11 +42,12 @@ The outputs in each state are:
 | BIAS | 1 | 0 | 0 | 1 | 0 | 0 |
 | START, SEARCH | 1 | 1 | 1 | 1 | 0 | 0 |
 | ACQUIRE, first cycle | 1 | 1 | 0 | 1 | 0 | 0 |
+| cycle after an accepted DIVIDE write, from START on | 1 | 1 | 0 | as the state | as the state | as the state |
 | ACQUIRE, later cycles | 1 | 1 | 1 | 0 | 1 | 1 (0 with CTRL fast gear disable) |
 | TRACK, LOCKED | 1 | 1 | 1 | 0 | 1 | 0 |
 | FAIL | 1 | 1 | 1 | 1 | 0 | 0 |
 
-PUMP_EN is the complement of PRE in every state, so the pumps never run into a precharged filter. The divider runs from START on, because the search needs DIVM. The only divider reset after START is the first REF cycle of ACQUIRE. DIV_RSTB and PUMP_EN both rise on the REF edge that ends that cycle, shortly after the edge itself, so the PFD misses that edge and first compares the next REF edge with the first DIV edge. The divider puts that DIV edge 2M VCO periods after its release, which is one REF period on frequency. In FAIL the ring keeps running at the last band, so COUNT and the clock can still be looked at.
+PUMP_EN is the complement of PRE in every state, so the pumps never run into a precharged filter. The divider runs from START on, because the search needs DIVM. After START the divider is reset only in the first REF cycle of ACQUIRE and in the cycle after an accepted DIVIDE write. DIV_RSTB and PUMP_EN both rise on the REF edge that ends that cycle, shortly after the edge itself, so the PFD misses that edge and first compares the next REF edge with the first DIV edge. The divider puts that DIV edge 2M VCO periods after its release, which is one REF period on frequency. In FAIL the ring keeps running at the last band, so COUNT and the clock can still be looked at.
 
 A cold start takes 455 REF cycles (9.1 us) from CTRL.enable to LOCK when the loop pulls in within the first ACQUIRE window. That is one cycle for the CTRL register, 64 cycles of BIAS, 32 of START, 289 of SEARCH, 37 of ACQUIRE and 32 of TRACK (run: ctrl_tb, first cold start at M = 6). A search that has to count band 0 takes 72 cycles more.
 
@@ -85,6 +86,12 @@ ACQUIRE ends at the end of a 32-cycle window whose count is 63 to 65 while LOCKW
 
 TRACK and LOCKED count DIVM over back-to-back 64-cycle windows that carry on across the moves between the two states. LOCKWIN alone cannot see a frequency error of a few percent, and these counts catch it.
 
+## Changing M
+
+M must never change under a running divider. The TSPC counter takes its modulus control from M0 and M3 while it counts, and its reset state depends on M0, so M has to be settled before the release. An accepted DIVIDE write therefore updates the DIVIDE register at the REF edge that takes it and pulls DIV_RSTB low at that same edge for one REF cycle. The M output flops take the new value on the falling REF edge in the middle of that cycle, because they load only while DIV_RSTB is low. M then moves 10 ns after the divider went into reset and 10 ns before the release, clear of both REF edges at which DIV_RSTB moves, so the skew between the M and DIV_RSTB flops cannot put a new M under a running counter. DIV_RSTB rises on the next REF edge, and the first DIV edge follows that release as in ACQUIRE.
+
+In RESET and BIAS DIV_RSTB is low anyway, so M follows DIVIDE half a cycle after the write. A write in START or FAIL resets the divider for one cycle and leaves the state alone. A write in SEARCH, ACQUIRE, TRACK or LOCKED restarts the search, whose first cycle is then the divider reset. The DIVM counter is held in reset with the divider, and the next search window opens seven cycles later, so no count spans the reset.
+
 ## Failures and restarts
 
 Each of these is a failed attempt:
@@ -94,9 +101,11 @@ Each of these is a failed attempt:
 - 256 cycles in TRACK without reaching LOCKED (the count restarts on every entry to TRACK),
 - two TRACK or LOCKED windows in a row that miss 128 by 2 or more.
 
-The first failed attempt restarts the search. The second in a row goes to FAIL and sets CAL_FAIL. Reaching LOCKED clears the attempt count, so a loop that loses lock long after it was locked gets a fresh search. FAIL holds until CTRL.enable is cleared. In ctrl_tb a loop that ran 2.5 % slow after lock restarted the search 160 cycles after the step and went to FAIL after the second attempt (run: ctrl_tb, frequency step after lock).
+The first failed attempt restarts the search. The second in a row goes to FAIL and sets CAL_FAIL. A failed attempt is forgotten only once LOCKED has held for 4,096 REF cycles in a row (81.92 µs), so a loop that loses lock long after it was locked gets a fresh search, while a loop that only passes LOCK on the way does not. FAIL holds until CTRL.enable is cleared.
 
-A valid write to DIVIDE while the logic is in SEARCH, ACQUIRE, TRACK or LOCKED restarts the search at once and clears the attempt count. In the other states the new M simply takes effect, and FAIL still holds until the next enable.
+The long hold is there for a loop with dead pumps near frequency. Its phase slips through the LOCKWIN window at a rate set by the frequency error, and LOCKWIN cannot refuse it while it is inside. For example, at M = 6 and 0.01 % fast the DIV edge moves 2 ps a cycle against a window of ±1.67 ns, so LOCKWIN can stay high for up to 1,667 cycles, which is long enough for ACQUIRE, TRACK and a spell of LOCKED. When the phase leaves the window, TRACK times out and the search restarts. Had reaching LOCKED cleared the attempt, this would repeat for ever with LOCK pulsing. With the 4,096-cycle hold the second attempt ends in CAL_FAIL. The divider release puts the first DIV edge up to about one VCO period late, so the phase can cross the whole window of two VCO periods, and only an error under about 1/(4,165 M) can hold ACQUIRE, TRACK and 4,096 cycles of LOCKED inside it and clear the attempt. That is 0.0027 % at M = 9 and 0.0040 % at M = 6. In ctrl_tb a loop that ran 2.5 % slow after lock restarted the search 160 cycles after the step and went to FAIL after the second attempt (run: ctrl_tb, frequency step after lock).
+
+A valid write to DIVIDE while the logic is in SEARCH, ACQUIRE, TRACK or LOCKED restarts the search at once and clears the attempt count. In the other states the new M takes effect through the divider reset described under Changing M, and FAIL still holds until the next enable.
 
 With CTRL.band override set, START goes straight to ACQUIRE with the override band, and the ring runs at the override band from the entry to START. A restart then goes back to START instead of SEARCH, so the filter is precharged for 32 cycles before the loop closes again.
 
@@ -109,15 +118,17 @@ With CTRL.band override set, START goes straight to ACQUIRE with the override ba
 | STATUS | 2 | read | 0x0800 after reset | [0] LOCK, [1] CAL_FAIL, [2] ERR, [3] GEAR, [6:4] state, [11:8] band in use |
 | COUNT | 3 | read | 0x0000 | [9:0] count of the last window, of any length |
 
-A write to DIVIDE is checked as a whole 16-bit value. Anything but 6 to 9 is refused, leaves DIVIDE as it was and sets ERR. A valid write clears ERR. Writes to STATUS and COUNT are ignored, and unused bits read 0. A register changes at the REF edge that samples reg_write. A valid DIVIDE write restarts the search at that same edge, and a CTRL write acts from the next cycle.
+A write to DIVIDE is checked as a whole 16-bit value. Anything but 6 to 9 is refused, leaves DIVIDE as it was and sets ERR. A valid write clears ERR. Writes to STATUS and COUNT are ignored, and unused bits read 0. A register changes at the REF edge that samples reg_write. A valid DIVIDE write restarts the search (in the states above) and pulls DIV_RSTB low at that same edge, and the M port follows half a cycle later. A CTRL write acts from the next cycle.
 
 ## Clock domain crossings
 
 The Gray counter's output comes straight from flops, so only one bit of the crossing bus changes per DIVM edge. The synchroniser then sees either the old or the new value. This holds only if the bits of the bus reach the first synchroniser flops within one DIVM period of each other. DIVM runs at up to about 230 MHz (the fastest band at ff divided by 6), so the flow must hold the datapath delay from `divm_gray` to `divm_gray_meta` under 4 ns for every bit. The DIVM clock is asynchronous to ref_clk, and every other path between the two domains is false.
 
-The Gray counter is reset by rst_n and also whenever DIV_RSTB is low. DIVM is only defined while the ring runs, and an unclocked or floating DIVM must not leave the counter in a state that a later window would read. The release is safe because the divider holds DIVM high for several VCO periods after DIV_RSTB rises, so no DIVM edge comes near it. The reset of the counter at the start of ACQUIRE makes the Gray value jump to 0 just after a REF edge, a whole cycle before the synchroniser samples it, and no window spans it. That path, from the DIV_RSTB flop through the counter reset to `divm_gray_meta`, is an ordinary REF-domain path and must be timed as one.
+The Gray counter is reset by rst_n and also whenever DIV_RSTB is low. DIVM is only defined while the ring runs, and an unclocked or floating DIVM must not leave the counter in a state that a later window would read. The divider holds DIVM low while RSTB is low, and the release itself makes no DIVM edge. The first DIVM rise comes 2, 3, 3 and 4 VCO periods (M = 6 to 9) after the first falling CK edge that takes the release, so it comes at least two VCO periods after DIV_RSTB rises and cannot race the release of the counter. The reset of the counter at the start of ACQUIRE or after a DIVIDE write makes the Gray value jump to 0 just after a REF edge, a whole cycle before the synchroniser samples it, and no window spans it. That path, from the DIV_RSTB flop through the counter reset to `divm_gray_meta`, is an ordinary REF-domain path and must be timed as one.
 
 LOCKWIN passes through a two-flop synchroniser and is only used as a run of equal samples, so a sample caught on its edge costs at most one cycle.
+
+The M flops run on the falling edge of ref_clk. The paths from `divide` and from the DIV_RSTB flop into them are half-cycle paths (10 ns), and M must settle at the divider within the following 10 ns, before DIV_RSTB rises. Yosys maps them to the kit's rising-edge flop with an inverter on the clock.
 
 ## Reset
 
@@ -137,7 +148,7 @@ These registers take the same values in both presets:
 | `ctrl_enable` | 1 |
 | `ctrl_fast_gear_disable`, `ctrl_band_override` | 0 |
 | `ctrl_override_band` | 0 |
-| `m` | M |
+| `divide`, `m` | M |
 | `divide_error`, `failed_once`, `window_missed` | 0 |
 | `divm_count`, `divm_gray` | 0 |
 | `divm_gray_meta`, `divm_gray_sync`, `divm_total`, `count_last` | 0 |
@@ -152,7 +163,7 @@ These differ:
 | Register | ACQUIRE | LOCKED |
 |---|---|---|
 | `state` | 3'd4 | 3'd6 |
-| `state_timer` | 1 | 0 |
+| `state_timer` (12 bits) | 1 | 0 |
 | `window_timer` | 0 | w, the cycle within the count window (0 to 60) |
 | `count_base` | 0 | (1018 - 2w) mod 1024, so 954 for w = 32 |
 | `gear` | 1 | 0 |
@@ -173,6 +184,6 @@ The ACQUIRE preset stands for the REF edge that releases DIV_RSTB, so the bench 
 
 `logic/ctrl_tb.sv` checks the sequences on the RTL. It runs cold starts at every M with the target at ten places across one band step, and checks that the chosen band is the nearer one within two counts and misses by at most half a step plus one count. It also checks the BIAS, START, ACQUIRE and TRACK durations, the one-cycle divider reset, band 0 and band 15, a target out of reach that ends in FAIL, refused and valid DIVIDE writes, the band override, the fast gear disable, loss of LOCKWIN with the TRACK time-out, and frequency errors after lock that LOCKWIN does and does not see. On every cycle it checks that PUMP_EN is never high with PRE, that GEAR is only high in ACQUIRE, and that no output is X.
 
-`logic/synth.tcl` gives 924 cells, 170 of them flops, and 16,060 um² of cell area with the typical library (run: `make logic-reset`, `build/logic/synth_stat.txt`).
+`logic/synth.tcl` gives 963 cells, 177 of them flops, and 16,572 um² of cell area with the typical library (run: `make logic-reset`, `build/logic/synth_stat.txt`). The 4,096-cycle hold widened `state_timer` from 9 to 12 bits, and the M output added four flops.
 
-The self-checking logic bench around the C++ loop model, the place-and-route flow with its slack, and a run of the logic in the loop bench through d_cosim have not been run yet. Nothing here has been timed.
+`ctrl_tb` also checks that M changes only while DIV_RSTB is low (34 changes in its run, all inside a divider reset). The self-checking bench around the loop model has a document of its own. The place-and-route flow has not been written, so nothing here has been timed, and the loop bench, which runs the logic through d_cosim, was not rerun after the 4,096-cycle hold and the DIVIDE reset were added.

@@ -4,7 +4,13 @@
 
 **ACQUIRE window opened on the divider release.** With the first 32-cycle ACQUIRE window opening on the DIVM count sampled at the release of DIV_RSTB, every ACQUIRE count read 63 instead of 64 in ctrl_tb, at every M. The window then spans the restart of the divider, and the behavioural divider puts its first DIVM rise 1.3 DIVM periods after the release, so one DIVM period of the window carries no edge. The count was still inside 63 to 65, but one more count lost to sampling would have held the loop in ACQUIRE until its time-out. The window now opens on the count sampled one REF cycle after the release, and the counts read 64 (ctrl_tb) and the first TRACK window 128 (preset_check_tb). The return to the normal gear moved one cycle later, to cycle 37 of ACQUIRE. Run: ctrl_tb, cold starts at M = 6 to 9.
 
+**A LOCK pulse forgot the failed attempt.** Reaching LOCKED cleared the flag of a failed attempt, so a loop with dead pumps near frequency locked, drifted out of LOCKWIN, timed out in TRACK and searched again for ever, with LOCK pulsing. On a scratch copy with that rule put back, 15 of the 36 near-target dead-pump cases missed with no CAL_FAIL in 6,000 cycles after three to nine attempts. They were every 0.01 % and 0.1 % fast case at every corner, and the 0.01 % slow cases at tt (M = 6 and 9) and ss (M = 9). A phase window cannot refuse LOCK for long at such errors. The flag is now cleared only after 4,096 REF cycles in a row in LOCKED, which needed `state_timer` widened to 12 bits, and every one of those cases ends in CAL_FAIL after two attempts. Run: `bash logic/bench.sh`, and `habsp_logic_bench` on the scratch copy.
+
+**M changed under a running divider.** An accepted DIVIDE write restarted the search with DIV_RSTB high, so all four M bits changed under the running TSPC counter (9 to 6 flips every bit), and in START and FAIL the new M went straight to the running divider. The loop model's divider takes M afresh at each edge and could not show the fault. An accepted write now holds DIV_RSTB low for the next REF cycle, and the M output flops load DIVIDE on the falling REF edge while DIV_RSTB is low, so M moves 10 ns inside the reset. On a scratch copy without the pulse, 27 cases missed (`divide_writes`, `divide_in_start` to `divide_in_fail`, `divider_reset` and `ratio_change_in_reset` at each corner). The divider itself divides correctly after such a change (ratio_change_errors = 0 in its bench at tt, ss and ff).
+
 ## Test weaknesses
+
+**M flops left unreset in the Verilated logic.** The first bench run with the falling-edge M flops stopped at once with "M must be 6 to 9, not 0". Verilator applies an asynchronous reset only on an edge, and the model holds rst_n low from time 0, so the rising-edge flops took their reset at the first REF edge while the M flops still held Verilator's initial 0 until the first falling edge. Silicon and Icarus do not show this. The Verilated wrapper now runs one REF cycle in reset when it is built.
 
 **Reset test blind to an output flop without reset.** With the lock flop of the gate netlist tied out of reset, the reset test still counted 0 unknown outputs, because REF kept running during reset and the flop loaded a defined 0 on the first edge. The testbench now also checks every output 1 ns after rst_n falls, before any clock edge, and the same altered netlist then gave 2 unknown bits (lock and STATUS.LOCK). Run: scratch copy of the gate netlist with that flop's RESET_B tied high.
 
@@ -16,4 +22,6 @@ Attempt 2 (logic, scratch copy, not adopted): LOCK set after LOCKWIN high for 63
 
 Attempt 3 (divider's LOCKWIN, model only, not adopted): LOCKWIN half a VCO period either side of the DIV edge instead of one (`lockwin_periods = 0.5` in copies of the three parameter files). The logic bench passed all 97 cases. Lock time from `habsp_model --figures`: 2.02 / 2.66 / 2.02 us at tt / ss / ff, because acquisition now takes longer to enter the narrower window, and cold start 9.74 / 9.74 / 9.10 us. In the transistor divider it would need UP and DN sampled on the VCO's falling edges, and at ss the DN pulse in lock (the reset delay, up to 400 ps, plus the static phase of 64 ps) would come within about 90 ps of the window's edge at 900 MHz. Not built, for the same lock-time cost as attempt 2 and that small margin.
 
-With three attempts recorded, the case stays a listed miss in the open items with its best figure (LOCK set, new search 293 cycles after ACQUIRE). Attempt 2 is the candidate to take up again once every other part of the specification is built.
+With three attempts recorded, the case stayed a listed miss in the open items with its best figure (LOCK set, new search 293 cycles after ACQUIRE).
+
+The miss came from the case and not from the logic. The case now searches the table unscaled and applies its −2.5 % with `Loop::scale_vco` as each ACQUIRE starts, so every attempt runs at −2.5 % (measured from the DIV period), and `dead_pump_m9` passes at tt, ss and ff (new search 256 cycles after ACQUIRE, then CAL_FAIL, LOCK never set). A loop with dead pumps that does run near frequency is covered by the near-target cases and the 4,096-cycle hold above. Neither attempt 2 nor attempt 3 is needed, and the 32-cycle LOCK and the one-period LOCKWIN stay. Run: `bash logic/bench.sh` on the committed parameter files.
