@@ -7,17 +7,23 @@ vdd VDD 0 {vdd}
 vddd VDDD 0 {vdd}
 
 * divide ratio; the control block sets it, the clock and the release time of each run
-vm0 M0 0 dc {vdd}
-vm1 M1 0 dc 0
-vm2 M2 0 dc 0
-vm3 M3 0 dc {vdd}
+* the step sources change M inside a second reset in the ratio-change runs, and stay at 0 before them
+vm0 m0base 0 dc {vdd}
+vm1 m1base 0 dc 0
+vm2 m2base 0 dc 0
+vm3 m3base 0 dc {vdd}
+vm0step M0 m0base pwl(0 0 1n 0 1.04n 0)
+vm1step M1 m1base pwl(0 0 1n 0 1.04n 0)
+vm2step M2 m2base pwl(0 0 1n 0 1.04n 0)
+vm3step M3 m3base pwl(0 0 1n 0 1.04n 0)
 
 * clock and reset through kit buffers
 * the divider acts on falling CK edges; RSTB rises half a period before the fourth one
 vck ckin 0 pulse(0 {vdd} {tck0 - tr/2} {tr} {tr} {tlw/2 - tr} {tlw})
 xckbuf ckbuf ckin VDD 0 sg13g2_buf_4
 vckmeter ckbuf CK 0
-vrst rstin 0 pwl(0 0 {tck0 + 3*tlw} 0 {tck0 + 3*tlw + tr} {vdd})
+vrst rstbase 0 pwl(0 0 {tck0 + 3*tlw} 0 {tck0 + 3*tlw + tr} {vdd})
+vrstpulse rstin rstbase pwl(0 0 1n 0 1.04n 0 2n 0 2.04n 0)
 xrstbuf RSTB rstin VDD 0 sg13g2_buf_1
 
 * PFD pulses for the LOCKWIN run at 900 MHz and M = 9; the division runs ignore them
@@ -188,6 +194,117 @@ meas tran qb integ i(vckmeter) from=qb1 to=qb2
 meas tran qc integ i(vckmeter) from=qc1 to=qc2
 let ck_input_ff = (qa + qb + qc)/3/v(VDD)[0]*1e15
 print ck_input_ff
+
+* ratio change: the divider runs at M = a, RSTB is pulled low for one REF period, M moves to b
+* half-way through it, as the logic moves it on the falling REF edge, and RSTB is released.
+* The checks after the release are those of the division runs, at M = b. The reset starts two
+* periods into a count. 20 ns is a whole number of periods at every clock here, so the release
+* comes half a period before a falling CK edge, as in the division runs, and is taken there.
+set ratioerrors = 0
+foreach pair 96 69 78 87
+  let mfrom = floor($pair/10)
+  let mto = $pair - 10*mfrom
+  set ma = "$&mfrom"
+  set mb = "$&mto"
+  foreach fval $fhigh 900e6
+    let per = 1/$fval
+    let ckwave = vector(7)*0
+    let ckwave[1] = $vsup
+    let ckwave[2] = 0.5e-9 - 20e-12
+    let ckwave[3] = 40e-12
+    let ckwave[4] = 40e-12
+    let ckwave[5] = per/2 - 40e-12
+    let ckwave[6] = per
+    alter @vck[pulse] = ckwave
+    let release = 0.5e-9 + 3*per
+    let rstwave = vector(6)*0
+    let rstwave[2] = release
+    let rstwave[4] = release + 40e-12
+    let rstwave[5] = $vsup
+    alter @vrst[pwl] = rstwave
+    let tlow = release + (6*$ma + 2)*per
+    let thigh = tlow + 20e-9
+    let tmove = tlow + 10e-9
+    let pulsewave = vector(10)*0
+    let pulsewave[2] = tlow
+    let pulsewave[4] = tlow + 40e-12
+    let pulsewave[5] = 0 - $vsup
+    let pulsewave[6] = thigh
+    let pulsewave[7] = 0 - $vsup
+    let pulsewave[8] = thigh + 40e-12
+    alter @vrstpulse[pwl] = pulsewave
+    let a0 = $vsup*(($ma eq 7) + ($ma eq 9))
+    let a12 = $vsup*($ma lt 8)
+    let a3 = $vsup*($ma gt 7)
+    let b0 = $vsup*(($mb eq 7) + ($mb eq 9))
+    let b12 = $vsup*($mb lt 8)
+    let b3 = $vsup*($mb gt 7)
+    alter vm0 dc = $&a0
+    alter vm1 dc = $&a12
+    alter vm2 dc = $&a12
+    alter vm3 dc = $&a3
+    let stepwave = vector(6)*0
+    let stepwave[2] = tmove
+    let stepwave[4] = tmove + 40e-12
+    let stepwave[5] = b0 - a0
+    alter @vm0step[pwl] = stepwave
+    let stepwave[5] = b12 - a12
+    alter @vm1step[pwl] = stepwave
+    alter @vm2step[pwl] = stepwave
+    let stepwave[5] = b3 - a3
+    alter @vm3step[pwl] = stepwave
+    let tstop = thigh + (6*$mb + 4)*per
+    let tstep = 0.1*per
+    tran $&tstep $&tstop
+    let fclk = $fval
+    let m = $mb
+    let vt = v(VDD)[0]/2
+
+    * a failed measurement leaves these values, which count as misses
+    let arise1 = 0
+    let arise2 = 0
+    let trl1 = 0
+    let trl = 0
+    let ck1 = 0
+    let fall1 = 0
+    let rise1 = 0
+    let rise2 = 0
+    let rise3 = 0
+    let divm1 = 0
+    let divm4 = 0
+    let divheld = 0
+    let shareheld = $vsup
+    let divmheld = $vsup
+    meas tran trl1 when v(RSTB)=vt rise=1
+    meas tran arise1 when v(DIV)=vt rise=1 from=trl1
+    meas tran arise2 when v(DIV)=vt rise=2 from=trl1
+    meas tran trl when v(RSTB)=vt rise=2
+    let theld = trl - 0.25/$fval
+    meas tran divheld find v(DIV) at=theld
+    meas tran shareheld find v(SHARE) at=theld
+    meas tran divmheld find v(DIVM) at=theld
+    meas tran ck1 when v(CK)=vt fall=1 from=trl
+    meas tran fall1 when v(DIV)=vt fall=1 from=trl
+    meas tran rise1 when v(DIV)=vt rise=1 from=trl
+    meas tran rise2 when v(DIV)=vt rise=2 from=trl
+    meas tran rise3 when v(DIV)=vt rise=3 from=trl
+    meas tran divm1 when v(DIVM)=vt rise=1 from=rise1
+    meas tran divm4 when v(DIVM)=vt rise=4 from=rise1
+    let first = (fall1 - ck1)*fclk
+    let firstrise = (rise1 - ck1)*fclk
+    let bad = (abs((arise2 - arise1)*fclk - 2*$ma) gt 0.25)
+    let bad = bad + (divheld lt vt) + (shareheld gt vt) + (divmheld gt vt)
+    let bad = bad + (first lt m) + (first gt m + 0.9) + (firstrise lt 2*m) + (firstrise gt 2*m + 0.9)
+    let bad = bad + (abs((rise1 - fall1)*fclk - m) gt 0.25)
+    let bad = bad + (abs((rise2 - rise1)*fclk - 2*m) gt 0.25) + (abs((rise3 - rise2)*fclk - 2*m) gt 0.25)
+    let bad = bad + (abs((divm4 - divm1)*fclk - 3*m) gt 0.25)
+    let total = $ratioerrors + bad
+    set ratioerrors = "$&total"
+    echo ratio change f = $fval M = $ma to $mb: first fall after $&first periods, first rise after $&firstrise, misses $&bad
+  end
+end
+let ratio_change_errors = $ratioerrors
+print ratio_change_errors
 
 * run cost
 shell sh $ROOT/benches/run_cost.sh

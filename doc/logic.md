@@ -181,6 +181,9 @@ The ACQUIRE preset stands for the REF edge that releases DIV_RSTB, so the bench 
 | `logic-reset` | reset test on RTL and gates | unknown_outputs = 0 (0 on RTL, 0 on gates, 1296 checks each) |
 | `logic-presets` | both bench presets at M = 6 to 9 | 0 errors |
 | `logic-sequences` | `logic/ctrl_tb.sv` on the behavioural loop | 0 errors |
+| `lock-time-test`, part of `unit-tests` | `tests/unit/test_lock_time.cpp`, the Verilated logic in the loop model | 9 passed, 0 failed |
+
+The lock-time test runs on `tests/cases/model/lock_time.params`, the plan's table with every band 22 MHz faster, so that band 7 runs at exactly 900 MHz at VMID and the first ACQUIRE window reads 64. Its expected times are counted by hand from the state table. LOCK comes 69 cycles (1.380 µs) after the entry to ACQUIRE at M = 6 and 9, which is 37 cycles of ACQUIRE and 32 of TRACK, and 455 cycles (9.100 µs) after CTRL.enable in a cold start at M = 9. The tolerance is 1 ns, and a lost ACQUIRE window would add 640 ns. A scratch copy of the logic that judged its first ACQUIRE window 32 cycles late failed all three lock times (2.66 µs and 10.38 µs).
 
 `logic/ctrl_tb.sv` checks the sequences on the RTL. It runs cold starts at every M with the target at ten places across one band step, and checks that the chosen band is the nearer one within two counts and misses by at most half a step plus one count. It also checks the BIAS, START, ACQUIRE and TRACK durations, the one-cycle divider reset, band 0 and band 15, a target out of reach that ends in FAIL, refused and valid DIVIDE writes, the band override, the fast gear disable, loss of LOCKWIN with the TRACK time-out, and frequency errors after lock that LOCKWIN does and does not see. On every cycle it checks that PUMP_EN is never high with PRE, that GEAR is only high in ACQUIRE, and that no output is X.
 

@@ -96,7 +96,7 @@ The reset inverter now drives seven gates and its wire, about 5.5 fF. The table'
 
 ## Results
 
-The highest clock comes from a scratch sweep with an ideal 50 ps clock straight on CK and 10 fF on each output. A frequency passes when all four ratios divide by 2M for two periods after a release, DIVM has period M, the first DIV fall and rise come M and 2M periods after the first active edge plus under 0.6 ns, and SHARE has a guard of 1.85 to 2.4 periods. The other figures are from benches/divider.sp, run by hand with plain ngspice at each corner.
+The highest clock comes from a scratch sweep with an ideal 50 ps clock straight on CK and 10 fF on each output. A frequency passes when all four ratios divide by 2M for two periods after a release, DIVM has period M, the first DIV fall and rise come M and 2M periods after the first active edge plus under 0.6 ns, and SHARE has a guard of 1.85 to 2.4 periods. The other figures are from benches/divider.sp. They were first run by hand with plain ngspice at each corner, and `signoff sim signoff/habsp.toml divider` at tt, ss and ff with the ratio-change runs added gave the same values to the digits shown.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
@@ -110,14 +110,21 @@ The highest clock comes from a scratch sweep with an ideal 50 ps clock straight 
 | lockwin_in, lockwin_out | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | power_uw at 900 MHz, M = 9 | 116 | 102 | 131 | 1500 at tt |
 | ck_input_ff | 7.2 | 6.8 | 7.5 | under 20 |
+| ratio_change_errors | 0 | 0 | 0 | 0 |
 
 The first rise comes 2M periods plus 0.57 to 0.58 periods after the first active edge at 2.2 GHz (tt), 0.58 at 1.6 GHz (ss) and 0.49 at 2.6 GHz (ff), and plus 0.06 to 0.12 periods at 300 MHz, for every M. At tt the sweep also passes at 2.6, 3.0, 3.25 and 3.75 GHz, but at 3.5 GHz the SHARE guard dips to 1.73 periods for M = 6, 8 and 9. The previous reset shows the same dip at 3.5 GHz (1.77 to 1.96 periods), so the new reset does not cause it. At ss the sweep passes at 2.3 and 2.45 GHz and fails at 2.6 GHz.
+
+After a change of M inside the one-period reset, the first DIV rise came 2M plus 0.57 to 0.58 periods after the first active edge at 2.2 GHz (tt), 0.58 at 1.6 GHz (ss) and 0.49 at 2.6 GHz (ff), and 2M plus 0.25, 0.36 and 0.18 periods at 900 MHz, as after a plain release, for all four changes. No DIV period after the release missed the new 2M.
 
 At 300 MHz, ss (125 C), every ratio divides correctly. DIV, SHARE and DIVM stay within 15 mV of their rails between edges. The retiming stage outputs dip by up to 0.21 V at each clock edge while they hold high, which is the usual TSPC third-stage glitch, and nothing downstream responds to it.
 
 ## Testbench
 
-benches/divider.sp holds RSTB low for three clock periods, releases it and checks division for M = 6 to 9 at a high clock and at 300 MHz. The high clock is the design target of the corner, which the deck reads from the supply: 2.6 GHz at 1.26 V (ff), 1.6 GHz at 1.14 V (ss) and 2.2 GHz otherwise. The last run, at 900 MHz and M = 9, feeds PFD-like UP and DN pulses with REF half a period early, one and a half periods late, half a period late, one and a half periods early, and on time. CK, RSTB, UP and DN come through kit buffers. The divider has a supply of its own for the power figure, and a short run with a 2 ps step gives the CK charge per rising edge. A run takes about two minutes. The bench is not part of signoff's configuration, so it runs by hand with the kit's `.spiceinit` and a header that loads the corner's models, sets `vdd` and the temperature, and includes the kit standard cells and spice/divider.spice.
+benches/divider.sp holds RSTB low for three clock periods, releases it and checks division for M = 6 to 9 at a high clock and at 300 MHz. The high clock is the design target of the corner, which the deck reads from the supply: 2.6 GHz at 1.26 V (ff), 1.6 GHz at 1.14 V (ss) and 2.2 GHz otherwise. The last run, at 900 MHz and M = 9, feeds PFD-like UP and DN pulses with REF half a period early, one and a half periods late, half a period late, one and a half periods early, and on time. CK, RSTB, UP and DN come through kit buffers. The divider has a supply of its own for the power figure, and a short run with a 2 ps step gives the CK charge per rising edge.
+
+Eight ratio-change runs follow, for M going 9 to 6, 6 to 9, 7 to 8 and 8 to 7 (every bit of M changes), each at the corner's high clock and at 900 MHz. The divider is released as in the division runs and counts two DIV periods at the first M. RSTB is then pulled low for 20 ns, one REF period, starting two periods into a count. M moves half-way through that pulse, as the logic moves it on the falling REF edge, and RSTB rises again half a period before a falling CK edge. The run then checks the last DIV period before the reset, the held state a quarter period before the release, and after the release the first DIV fall and rise, two DIV periods and three DIVM periods, all against the new M with the limits of the division runs. Their misses are the figure ratio_change_errors, which no row judges. Each M bit is driven through a step source in series with its DC source and RSTB through a pulse source in series with its PWL, and these sources are zero in every earlier run.
+
+signoff runs the deck as the bench `divider` (`signoff sim signoff/habsp.toml divider --corner tt`), which supplies the header with the corner's models, `vdd`, the temperature, the kit standard cells and spice/divider.spice. A corner takes about 4.9 CPU minutes with the ratio-change runs (tt).
 
 | Figure | Meaning |
 |---|---|
@@ -131,6 +138,7 @@ benches/divider.sp holds RSTB low for three clock periods, releases it and check
 | lockwin_out | LOCKWIN after either case with REF one and a half periods away |
 | power_uw | divider supply power in the 900 MHz run |
 | ck_input_ff | charge into CK per rising edge over VDD |
+| ratio_change_errors | misses of the ratio-change runs: a wrong DIV period before the reset, a wrong held state, and after the release a first fall or rise, DIV period or DIVM span that misses the new M |
 
 ## Behavioural models
 
