@@ -623,8 +623,8 @@ std::string filter_deck(const DeckFiles& files, const FilterNets& nets,
             "* current into VMID\n";
     deck << "iqcpa 0 vctrl " << pulse(s.charge_at, s.charge_width, s.cp_charge) << "\n";
     deck << "iqcpb 0 " << nets.cpb << " " << pulse(s.charge_at, s.charge_width, s.cp_charge) << "\n";
-    deck << "iqcia 0 " << nets.cia << " " << pulse(s.charge_at, s.charge_width, s.ci_charge) << "\n";
-    deck << "iqcib 0 " << nets.cib << " " << pulse(s.charge_at, s.charge_width, s.ci_charge) << "\n";
+    deck << "iqcia 0 " << nets.cia << " " << pulse(s.ci_charge_at, s.charge_width, s.ci_charge) << "\n";
+    deck << "iqcib 0 " << nets.cib << " " << pulse(s.ci_charge_at, s.charge_width, s.ci_charge) << "\n";
     deck << "isplita 0 " << nets.cia << " " << pulse(s.split_at, s.split_width, s.ci_charge) << "\n";
     deck << "isplitb " << nets.cib << " 0 " << pulse(s.split_at, s.split_width, s.ci_charge) << "\n";
     deck << "ivmid 0 vmid pwl(0 0 " << number(s.vmid_step_at) << " 0 "
@@ -803,6 +803,7 @@ std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t 
     for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "ci_equaliser_ohm", "vmid_v",
                             "vmid_ohm", "pfd_td_s", "share_guard_periods"})
         keys.push_back({key, 1});
+    keys.push_back({"pump_skew_s", pump_skews().size()});
     for (int m = 6; m <= 9; ++m)
         keys.push_back({"div_first_rise_periods_m" + std::to_string(m), 1});
     keys.push_back({"lockwin_periods", 1});
@@ -817,11 +818,16 @@ std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t 
         }
         if (!partial || std::find(ratios.begin(), ratios.end(), m) != ratios.end()) {
             keys.push_back({"vctrl_for_target_v" + suffix, 1});
-            keys.push_back({"pump_offset_c" + suffix, 1});
+            keys.push_back({"pump_charge_c" + suffix, pump_skews().size()});
             keys.push_back({"band_for_target" + suffix, 1});
         }
     }
     return keys;
+}
+
+std::vector<double> pump_skews()
+{
+    return {-300e-12, -100e-12, -30e-12, 0.0, 30e-12, 100e-12, 300e-12};
 }
 
 ParamDrift params_drift(const std::string& fresh, const std::string& committed,
@@ -889,6 +895,18 @@ ParamDrift params_drift(const std::string& fresh, const std::string& committed,
         return (f[i] - f[i - 1]) / (x[i] - x[i - 1]);
     };
 
+    // Charge per second of skew through the PFD and pump, between -100 and +100 ps
+    auto charge_gain = [&](const Lists& file, int m, const std::string& source) {
+        const std::vector<double> x = get(file, "pump_skew_s", source);
+        const std::vector<double> q = get(file, "pump_charge_c_m" + std::to_string(m), source);
+        const std::vector<double> skews = pump_skews();
+        if (x.size() != skews.size())
+            throw std::runtime_error(source + ": 'pump_skew_s' does not hold the bench's skews");
+        const size_t low = 1;
+        const size_t high = skews.size() - 2;
+        return (q[high] - q[low]) / (x[high] - x[low]);
+    };
+
     compare_key("vctrl_v");
     for (int band = 0; band < 16; ++band)
         compare_key("band_" + std::to_string(band) + "_hz");
@@ -899,6 +917,8 @@ ParamDrift params_drift(const std::string& fresh, const std::string& committed,
             compare_key(stem + suffix);
         compare("kvco" + suffix, kvco(now, m, "the fresh parameter file"),
                 kvco(before, m, committed_source));
+        compare("charge_gain" + suffix, charge_gain(now, m, "the fresh parameter file"),
+                charge_gain(before, m, committed_source));
     }
     for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "share_guard_periods"})
         compare_key(key);

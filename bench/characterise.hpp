@@ -140,18 +140,22 @@ struct FilterNets {
 };
 
 // Charge steps into the four filter nodes, then a split between the Ci halves
+// The Cp halves take their charge while the Ci halves hold theirs, as a pump pulse in the
+// sampling phase does, so the coupling between the two counts in Cp; the Ci halves take
+// theirs 8 ns later.
 struct FilterSchedule {
     double charge_at = 16e-9;
+    double ci_charge_at = 24e-9;
     double charge_width = 2e-9;
     double settle = 1e-9;
     double fit_span = 4e-9;
-    double split_at = 26e-9;
+    double split_at = 36e-9;
     double split_width = 2e-9;
-    double fit_from = 30e-9;
-    double fit_to = 60e-9;
-    double vmid_step_at = 62e-9;
+    double fit_from = 40e-9;
+    double fit_to = 70e-9;
+    double vmid_step_at = 72e-9;
     double vmid_current = 1e-6;
-    double stop = 70e-9;
+    double stop = 80e-9;
     double cp_charge = 5e-15;
     double ci_charge = 260e-15;
 };
@@ -195,6 +199,9 @@ std::vector<std::pair<std::string, size_t>> required_keys(size_t points, size_t 
 // Text of the parameter file; throws on a missing, repeated, empty or non-finite key,
 // or a list of the wrong length
 std::string format_params(const ParamFile& file);
+
+// REF to DIV skews at which the model bench measures the PFD and pump charge, s
+std::vector<double> pump_skews();
 
 // Largest relative difference between two parameter files over what the logic bench reads:
 // the band table, the oscillator gain at each target, the pump currents, the filter

@@ -231,10 +231,11 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
         deck << "vdiv div_src 0 pwl(0 0";
         for (int k = 0; k < cycles + 2; ++k) {
             const double delay = k < 2 ? 0.0 : skews[static_cast<size_t>(k - 2)];
+            // edges of 50 ps from the same start points as REF's pulse source
             const double rise = ref_edge + k * period + delay;
             const double fall = ref_edge + (k + 0.5) * period;
-            deck << "\n+ " << number(rise - 25e-12) << " 0 " << number(rise + 25e-12) << " {vdd} "
-                 << number(fall - 25e-12) << " {vdd} " << number(fall + 25e-12) << " 0";
+            deck << "\n+ " << number(rise) << " 0 " << number(rise + 50e-12) << " {vdd} "
+                 << number(fall) << " {vdd} " << number(fall + 50e-12) << " 0";
         }
         deck << ")\n";
         deck << "rdiv div_src div_in 200\n";

@@ -331,13 +331,17 @@ void Loop::pfd_clear()
     clear_at_ = never;
 }
 
-// The measured offset less what the currents already carry over a pulse pair of td each.
-// It scales with the pump gain, so a gain change moves the dynamics and not the settled phase.
+// The pulse pair's currents carry Iup (e + td) - Idn td, and the charge table gives what the
+// transistor PFD and pump carry at that skew, so the difference goes onto Cp_a's group at the
+// reset. It scales with the pump gain like the currents.
 void Loop::inject_offset()
 {
     const int m = controls_.m;
-    const double carried = (params_.icp_up_a[m] - params_.icp_dn_a[m]) * params_.pfd_td_s;
-    const double charge = knobs_.gain * (params_.pump_offset_c[m] - carried);
+    const double skew = down_since_ - up_since_;
+    const double td = params_.pfd_td_s;
+    const double carried = params_.icp_up_a[m] * (std::max(skew, 0.0) + td) -
+                           params_.icp_dn_a[m] * (std::max(-skew, 0.0) + td);
+    const double charge = knobs_.gain * (pump_charge(params_, m, skew) - carried);
     if (charge == 0.0)
         return;
     const Groups groups = groups_of(precharge_, share_, fast_);

@@ -213,6 +213,14 @@ Params parse_params(const std::string& text, const std::string& source)
                 reader.fail(reader.line_of(key), "'" + key + "' holds a negative frequency");
     }
 
+    // skews of the pump charge tables
+    params.pump_skew_s = reader.list("pump_skew_s", 0);
+    check_rising(reader, "pump_skew_s", params.pump_skew_s);
+    if (params.pump_skew_s.size() < 3 || params.pump_skew_s.front() >= 0 ||
+        params.pump_skew_s.back() <= 0)
+        reader.fail(reader.line_of("pump_skew_s"),
+                    "'pump_skew_s' needs at least three skews on both sides of zero");
+
     // per divide ratio
     for (int m = first_m; m <= last_m; ++m) {
         const std::string suffix = "_m" + std::to_string(m);
@@ -225,7 +233,7 @@ Params parse_params(const std::string& text, const std::string& source)
         if (!targeted[m])
             continue;
         params.vctrl_for_target_v[m] = reader.number("vctrl_for_target_v" + suffix);
-        params.pump_offset_c[m] = reader.number("pump_offset_c" + suffix);
+        params.pump_charge_c[m] = reader.list("pump_charge_c" + suffix, params.pump_skew_s.size());
 
         const std::string band_key = "band_for_target" + suffix;
         const double band = reader.number(band_key);
@@ -286,6 +294,56 @@ Params parse_params(const std::string& text, const std::string& source)
 
     reader.check_all_used();
     return params;
+}
+
+double pump_charge(const Params& params, int m, double skew)
+{
+    check_m(m);
+    const std::vector<double>& x = params.pump_skew_s;
+    const std::vector<double>& q = params.pump_charge_c[m];
+    if (q.empty() || q.size() != x.size())
+        throw ModelError(params.source + " holds no pump charge table for M = " + std::to_string(m));
+    if (skew <= x.front())
+        return q.front() + params.icp_dn_a[m] * (skew - x.front());
+    if (skew >= x.back())
+        return q.back() + params.icp_up_a[m] * (skew - x.back());
+    size_t i = 1;
+    while (x[i] < skew)
+        ++i;
+    return q[i - 1] + (q[i] - q[i - 1]) * (skew - x[i - 1]) / (x[i] - x[i - 1]);
+}
+
+double settled_phase(const Params& params, int m)
+{
+    // the charge rises with the skew, so the zero lies in one segment or past an end
+    const std::vector<double>& x = params.pump_skew_s;
+    double low = x.front();
+    double high = x.back();
+    while (pump_charge(params, m, low) > 0)
+        low -= 1e-9;
+    while (pump_charge(params, m, high) < 0)
+        high += 1e-9;
+    for (int i = 0; i < 100; ++i) {
+        const double middle = 0.5 * (low + high);
+        (pump_charge(params, m, middle) < 0 ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+double pump_charge_gain(const Params& params, int m)
+{
+    const double at = settled_phase(params, m);
+    const std::vector<double>& x = params.pump_skew_s;
+    size_t i = 1;
+    while (i + 1 < x.size() && x[i] < at)
+        ++i;
+    const double low = std::min(at, x[i - 1]);
+    const double high = std::max(at, x[i]);
+    const double gain = (pump_charge(params, m, high) - pump_charge(params, m, low)) / (high - low);
+    if (!(gain > 0))
+        throw ModelError(params.source + ": the pump charge does not rise with the skew at M = " +
+                         std::to_string(m));
+    return gain;
 }
 
 Params read_params(const std::string& path)

@@ -48,9 +48,10 @@ struct Params {
     std::array<double, 10> div_first_rise_periods{};
     std::array<double, 10> vctrl_for_target_v{};
     std::array<int, 10> band_for_target{};  // -1 where a partial file has no target for M
-    // Net charge into VCTRL per cycle of the PFD and main pump with REF and DIV aligned, at
-    // the lock point: skew, mismatch, injection and leakage together
-    std::array<double, 10> pump_offset_c{};
+    // Net charge into VCTRL per cycle of the PFD and main pump at the lock point, against the
+    // skew of DIV behind REF: skew, mismatch, injection and leakage together
+    std::vector<double> pump_skew_s;
+    std::array<std::vector<double>, 10> pump_charge_c;
 
     double cp_a_f = 0;
     double cp_b_f = 0;
@@ -75,6 +76,16 @@ struct Params {
 };
 
 Params parse_params(const std::string& text, const std::string& source);
+
+// Net charge of the PFD and main pump per cycle at a skew (s, DIV behind REF): the measured
+// table within its range, and beyond it the table's end plus the pump's own current
+double pump_charge(const Params& params, int m, double skew);
+
+// Skew, in s, at which that charge is zero, where the loop settles
+double settled_phase(const Params& params, int m);
+
+// Charge per second of skew at the settled phase, the pump current of the small-signal loop
+double pump_charge_gain(const Params& params, int m);
 Params read_params(const std::string& path);
 
 void check_m(int m);

@@ -120,13 +120,6 @@ Acquisition acquire(const Params& params, Controller& logic, const AcquireSetup&
     return result;
 }
 
-double settled_phase(const Params& params, int m)
-{
-    check_m(m);
-    const double charge = params.pump_offset_c[m];
-    return charge < 0 ? -charge / params.icp_up_a[m] : -charge / params.icp_dn_a[m];
-}
-
 HeldRun run_held(const Params& params, const HeldSetup& setup, int cycles, int step_cycle,
                  double step_volts)
 {

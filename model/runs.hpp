@@ -64,10 +64,6 @@ struct HeldRun {
     long events = 0;
 };
 
-// Phase error, in s, at which the measured PFD and pump offset nets no charge: UP or DN
-// stays on that much longer than the other
-double settled_phase(const Params& params, int m);
-
 HeldRun run_held(const Params& params, const HeldSetup& setup, int cycles,
                  int step_cycle = -1, double step_volts = 0.0);
 

@@ -46,7 +46,7 @@ LoopConstants loop_constants(const Params& params, int m, bool fast_gear, double
     constants.ref_period = params.ref_period();
     constants.f0 = params.target_hz(m);
     constants.kvco = point.kvco;
-    constants.icp = 0.5 * (params.icp_up_a[m] + params.icp_dn_a[m]) * gain;
+    constants.icp = pump_charge_gain(params, m) * gain;
     constants.cp = fast_gear ? params.cp_a_f : params.cp_a_f + params.cp_b_f;
     constants.ci = fast_gear ? params.ci_a_f : params.ci_a_f + params.ci_b_f;
     return constants;

@@ -36,7 +36,7 @@ namespace {
 const std::vector<std::string> cells = {"bias", "pfd",    "pump_filter", "v2i",
                                         "ring", "outbuf", "divider"};
 const std::vector<int> ratios = {6, 7, 8, 9};
-const std::vector<double> band_points = {0.1, 0.3, 0.55, 0.8, 1.1};
+const std::vector<double> band_points = {0.1, 0.3, 0.45, 0.55, 0.65, 0.8, 1.1};
 const double window_low = 0.30;
 const double window_centre = 0.55;
 const double window_high = 0.80;
@@ -395,6 +395,10 @@ void measure_filter(const Setup& setup, const Options& options, Blocks& blocks)
     windows.at = s.charge_at + 0.5 * s.charge_width;
     blocks.cp_a = step_capacitance(wave.x, wave.column("vctrl"), windows, s.cp_charge);
     blocks.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), windows, s.cp_charge);
+    const double shift = s.ci_charge_at - s.charge_at;
+    for (double* edge : {&windows.before_from, &windows.before_to, &windows.after_from,
+                         &windows.after_to, &windows.at})
+        *edge += shift;
     blocks.ci_a = step_capacitance(wave.x, wave.column(nets.cia), windows, s.ci_charge);
     blocks.ci_b = step_capacitance(wave.x, wave.column(nets.cib), windows, s.ci_charge);
     blocks.equaliser = equaliser_resistance(wave.x, wave.column(nets.cia),
@@ -776,17 +780,22 @@ int run(const Options& options)
     const std::map<int, Target> targets =
         find_targets(setup, table, target_ratios, with_noise, options.jobs);
 
-    // PFD and pump offset at each target, the loop bench's nominal offset deck
-    std::map<int, double> pump_offset;
+    // PFD and pump charge against skew at each target: the loop bench's nominal offset deck
+    // with DIV from a second buffer, one window a skew
+    const std::vector<double> skews = pump_skews();
+    std::map<int, std::vector<double>> pump_charge;
     jobs.clear();
     for (const auto& [m, target] : targets) {
-        pump_offset[m] = 0.0;
-        jobs.push_back({"offset run of M = " + std::to_string(m), [&, m = m, vctrl = target.vctrl] {
-                            const std::string name = "offset_m" + std::to_string(m);
-                            const SpiceRun spice =
-                                run_deck(setup, name, offset_deck(setup.files, m, vctrl, 200e-12));
-                            pump_offset.at(m) = named_value(read_text(spice.log_path),
-                                                            "charge_per_cycle", spice.log_path);
+        pump_charge[m] = {};
+        jobs.push_back({"skew run of M = " + std::to_string(m), [&, m = m, vctrl = target.vctrl] {
+                            const std::string name = "skew_m" + std::to_string(m);
+                            const SpiceRun spice = run_deck(
+                                setup, name, offset_deck(setup.files, m, vctrl, 200e-12, skews));
+                            const std::string log = read_text(spice.log_path);
+                            std::vector<double>& charge = pump_charge.at(m);
+                            for (size_t k = 0; k < skews.size(); ++k)
+                                charge.push_back(named_value(log, "window" + std::to_string(k),
+                                                             spice.log_path));
                         }});
     }
     run_jobs(options.jobs, jobs);
@@ -844,6 +853,7 @@ int run(const Options& options)
     // The guard should not depend on M; the smallest one is the one that counts.
     const double guard = least_guard(blocks.divider);
     file.set("share_guard_periods", guard);
+    file.set("pump_skew_s", skews);
     for (int m : ratios)
         file.set("div_first_rise_periods_m" + std::to_string(m),
                  blocks.divider.at(m).first_rise_periods);
@@ -859,7 +869,7 @@ int run(const Options& options)
         }
         if (targets.count(m)) {
             file.set("vctrl_for_target_v" + suffix, targets.at(m).vctrl);
-            file.set("pump_offset_c" + suffix, pump_offset.at(m));
+            file.set("pump_charge_c" + suffix, pump_charge.at(m));
             file.set("band_for_target" + suffix, targets.at(m).band);
         }
     }
@@ -895,10 +905,14 @@ int run(const Options& options)
                 figure("model_f_mhz" + suffix, fixed(noise.at(m).frequency * 1e-6, 2));
             figure("model_kvco_mhz_per_v" + suffix,
                    fixed(band_gain(table, target.band, window_low, window_high) * 1e-6, 1));
-            // excess charge into VCTRL settles the loop with DIV leading
-            const double current = 0.5 * (blocks.up.at(m) + blocks.dn.at(m));
-            figure("model_offset_fc" + suffix, fixed(pump_offset.at(m) * 1e15, 4));
-            figure("model_offset_ps" + suffix, fixed(-pump_offset.at(m) / current * 1e12, 1));
+            // charge with REF and DIV aligned, and per picosecond between -30 and +30 ps
+            const std::vector<double>& charge = pump_charge.at(m);
+            const size_t zero = static_cast<size_t>(
+                std::find(skews.begin(), skews.end(), 0.0) - skews.begin());
+            figure("model_offset_fc" + suffix, fixed(charge.at(zero) * 1e15, 4));
+            figure("model_charge_gain_ua" + suffix,
+                   fixed((charge.at(zero + 1) - charge.at(zero - 1)) /
+                             (skews.at(zero + 1) - skews.at(zero - 1)) * 1e6, 3));
         }
         figure("model_icp_ua" + suffix, fixed(blocks.up.at(m) * 1e6, 3));
         figure("model_icp_dn_ua" + suffix, fixed(blocks.dn.at(m) * 1e6, 3));

@@ -570,6 +570,8 @@ ParamFile full_file(bool noise = true)
             file.set(key.first, {0.1, 0.3, 0.55, 0.8, 1.1});
         else if (key.first == "noise_offset_hz")
             file.set(key.first, offsets);
+        else if (key.first == "pump_skew_s")
+            file.set(key.first, pump_skews());
         else
             file.set(key.first, std::vector<double>(key.second, 1.5));
     }
@@ -639,7 +641,7 @@ void test_params()
                                 entry.key != "band_13_hz" && entry.key != "band_14_hz" &&
                                 entry.key != "band_15_hz";
         const bool other_target = (entry.key.find("for_target") != std::string::npos ||
-                                   entry.key.rfind("pump_offset_c", 0) == 0) &&
+                                   entry.key.rfind("pump_charge_c", 0) == 0) &&
                                   entry.key.find("_m9") == std::string::npos;
         if (!other_band && !other_target)
             kept.push_back(entry);

@@ -125,7 +125,7 @@ std::string partial_text()
     for (int m = 6; m <= 8; ++m) {
         text = with_line(text, "band_for_target_m" + std::to_string(m), "");
         text = with_line(text, "vctrl_for_target_v_m" + std::to_string(m), "");
-        text = with_line(text, "pump_offset_c_m" + std::to_string(m), "");
+        text = with_line(text, "pump_charge_c_m" + std::to_string(m), "");
     }
     return text + "bands_measured = 6 7 8\ntarget_ratios = 9\n";
 }
@@ -370,11 +370,21 @@ void test_held_lock()
     near(off, 0.0, 0.01, "held run with a fractional first edge stays at zero phase");
 }
 
+// The plan's pumps with -1.5 fC of offset at every skew, M = 9
+std::string offset_table()
+{
+    std::ostringstream line;
+    line << "pump_charge_c_m9 =";
+    for (double skew : {-300e-12, -100e-12, -30e-12, 0.0, 30e-12, 100e-12, 300e-12})
+        line << " " << 32.4e-6 * skew - 1.5e-15;
+    return line.str();
+}
+
 // A measured offset of -1.5 fC a cycle settles DIV late by 1.5 fC over the UP current
 void test_offset()
 {
     const Params params = parse_params(
-        with_line(nominal_text(), "pump_offset_c_m9", "pump_offset_c_m9 = -1.5e-15"), "offset.params");
+        with_line(nominal_text(), "pump_charge_c_m9", offset_table()), "offset.params");
     const double expected = 1.5e-15 / params.icp_up_a[9];
     near(settled_phase(params, 9) * 1e12, expected * 1e12, 1e-9, "settled phase of the offset");
 
@@ -413,7 +423,7 @@ void test_offset()
 void test_gain_fit()
 {
     const Params params = parse_params(
-        with_line(nominal_text(), "pump_offset_c_m9", "pump_offset_c_m9 = -1.5e-15"), "offset.params");
+        with_line(nominal_text(), "pump_charge_c_m9", offset_table()), "offset.params");
     const LockPoint point = lock_point(params, 9);
     for (bool fast : {false, true}) {
         ReplaySetup setup;
