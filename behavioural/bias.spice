@@ -6,8 +6,8 @@
 
 * unit currents
 * Each source fades out within 0.1 V of VDD, so an open output does not run away.
-bm VDD IREF_M I=4.3u*bias_on(v(EN))*bias_room(v(VDD)-v(IREF_M))
-bx VDD IREF_X I=4.3u*bias_on(v(EN))*bias_room(v(VDD)-v(IREF_X))
+bm VDD IREF_M I=3.72u*bias_on(v(EN))*bias_room(v(VDD)-v(IREF_M))
+bx VDD IREF_X I=3.72u*bias_on(v(EN))*bias_room(v(VDD)-v(IREF_X))
 bv VDD IREF_V I=10u*bias_on(v(EN))*bias_room(v(VDD)-v(IREF_V))
 
 * voltages

@@ -288,7 +288,7 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
              << " to=" << number(from + width) << "\n";
         deck << "let charge = charge + window" << k << "\n";
         if (skewed)
-            deck << "print window" << k << "\n";
+            deck << "let skew_charge_" << k << " = window" << k << "\nprint skew_charge_" << k << "\n";
     }
     deck << "meas tran irm_avg avg i(vsirm) from=" << number(first) << " to=" << number(stop)
          << "\n";

@@ -107,7 +107,7 @@ std::string mismatch_header(const std::string& header, int seed);
 // by the bias block. The log holds the net charge per cycle into VCTRL in the sampling
 // window as "charge_per_cycle = value" and the bias block's unit current as
 // "unit_current = value". With skews, DIV lags REF by skews[k] in the k-th window, and the
-// log holds each window's charge as "windowK = value" as well.
+// log holds each window's charge as "skew_charge_K = value" as well.
 std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_step,
                         const std::vector<double>& skews = {});
 

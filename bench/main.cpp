@@ -48,7 +48,7 @@ const std::string precharge_flop = "xpll.xpump.xfilt.xfpr";
 // takes the unit current that the offset decks measure at the corner.
 const double cp_half = 0.25e-12;
 const double ci_half = 13e-12;
-const double unit_pump_current = 4.3e-6;
+const double unit_pump_current = 3.72e-6;
 
 struct Options {
     std::string corner = "tt";

@@ -7,8 +7,8 @@
 
 * supplies and references
 vdd vdd 0 {vdd}
-iirm vdd irm 4.3u
-iirx vdd irx 4.3u
+iirm vdd irm 3.72u
+iirx vdd irx 3.72u
 vmids vmids 0 0.55
 rmid vmids vmid 5k
 

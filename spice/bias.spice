@@ -9,7 +9,7 @@ XMoffp vp EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMoffn vn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * constant-gm core, K = 4, about 26 uA a branch at tt (from the pump unit current of
-* 4.3 uA through the 2.6/16 mirror), long L for flicker
+* 4.3 uA through the former 2.6/16 mirror), long L for flicker
 * The core runs four times the current of its first cut, so the outputs mirror it at
 * ratios a quarter as large. Its thermal noise then reaches the 66 uA V-to-I base current
 * 6 dB lower (bias and V-to-I noise on VBN, ss, scratch .noise deck).
@@ -39,16 +39,15 @@ XMsu1 su enb VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
 XMsu2 su vn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMsu3 vp su vn VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
-* pump unit currents, 4.3 uA each at tt
-* 1.2 times the plan's 3.6 uA: the loop model at ss put the random jitter estimate at
-* 10.84 ps instead of 12.49 ps for 1.25 times the pump current (bandwidth 1.09-1.26 to
-* 1.32-1.53 MHz), and the bandwidth at ff stays under 2.4 MHz. At 1.25 times the DN
-* current at ss fell 5.0 % from 0.55 to 0.30 V (scratch pump deck, M = 9), the edge of
-* the control window's 5 %; at 1.2 times it falls 4.8 %.
-XMim bm vp VDD VDD sg13_lv_pmos w=2.6u l=1u ng=1
-XMimc IREF_M vpc bm VDD sg13_lv_pmos w=2.6u l=0.5u ng=1
-XMix bx vp VDD VDD sg13_lv_pmos w=2.6u l=1u ng=1
-XMixc IREF_X vpc bx VDD sg13_lv_pmos w=2.6u l=0.5u ng=1
+* pump unit currents, about 3.7 uA each at tt
+* The PFD and pumps carry 1.2 to 1.35 times their DC current per second of skew near lock,
+* which the loop confirms, so at 4.3 uA the bandwidth reached 2.56 MHz at ff (M = 6). 2.25u
+* in place of 2.6u gives the loop model 1.83-2.20 MHz at ff and 1.46-1.76 MHz at ss, with
+* the random jitter estimate at ss 9.9 ps (parameter files scaled by 0.865).
+XMim bm vp VDD VDD sg13_lv_pmos w=2.25u l=1u ng=1
+XMimc IREF_M vpc bm VDD sg13_lv_pmos w=2.25u l=0.5u ng=1
+XMix bx vp VDD VDD sg13_lv_pmos w=2.25u l=1u ng=1
+XMixc IREF_X vpc bx VDD sg13_lv_pmos w=2.25u l=0.5u ng=1
 
 * V-to-I base current, 60 uA
 * Its gate, and the gate of the band-leg bias below, take vp through a low-pass of about

@@ -794,7 +794,7 @@ int run(const Options& options)
                             const std::string log = read_text(spice.log_path);
                             std::vector<double>& charge = pump_charge.at(m);
                             for (size_t k = 0; k < skews.size(); ++k)
-                                charge.push_back(named_value(log, "window" + std::to_string(k),
+                                charge.push_back(named_value(log, "skew_charge_" + std::to_string(k),
                                                              spice.log_path));
                         }});
     }

@@ -44,7 +44,7 @@ DIVM rises with every DIV edge, so it gives one rising edge per M periods. DIV_R
 
 UP is set by a REF rising edge and DN by a DIV rising edge, and both are cleared `pfd_td_s` after the later of the two. PUMP_EN low holds both cleared. The main pump drives Cp_a with `icp_up_a_m<M>` while UP is high and sinks `icp_dn_a_m<M>` while DN is high. In the fast gear the aux pump drives Cp_b in the same way with its own currents. The currents are taken as constant up to the rails, so the pump's droop outside the 0.30 to 0.80 V window is not modelled.
 
-The transistor PFD and pumps also leave a net charge on VCTRL when REF and DIV are aligned, from their skew, the UP and DN mismatch, switch injection and leakage. The model bench measures it at each target (`pump_offset_c_m<M>`, the loop bench's nominal offset deck), and the model puts it on Cp_a's group at every PFD reset, less the (UP − DN) × td that the two currents already carry. For example, −1.36 fC at tt and M = 9 settles the model with DIV 35 ps late. The offset scales with the `--gain` knob like the pump currents, so a gain change moves the dynamics and not the settled phase.
+The transistor PFD and pumps do not carry the currents times the pulse widths. Their net charge per cycle against the skew of DIV behind REF (`pump_charge_c_m<M>` at the skews of `pump_skew_s`) holds the offset at zero skew from the PFD's skew, the UP and DN mismatch, switch injection and leakage, and near zero it rises faster than the DC currents, because the PFD's width difference moves 1.11 to 1.16 ps per ps of skew and a short pulse carries more than its DC current. At tt and M = 9 that is about 44 uA of charge per second of skew within ±100 ps against 38.5 uA of DC current, and at ss 67 against 47 uA. At each PFD reset the model puts the table's charge at that skew, less what its currents carried, onto Cp_a's group. Beyond the table the charge goes on at the pump's DC current. The correction scales with the `--gain` knob like the currents, so a gain change moves the dynamics and not the settled phase. The fast gear's main pump takes the normal gear's table, which its charge within ±100 ps follows within 7 % (scratch skew decks at tt and ss).
 
 ## Filter
 
@@ -77,7 +77,7 @@ which gives the open loop
 
     G(z) = (Kvco / f0) ((T/2) Icp (1/Cp + 1/(Cp + Ci)) (z − 1) + T Icp / (Cp + Ci)) / (z − 1)²
 
-and H(z) = G/(1 + G) from REF phase to DIV phase. Icp is the mean of UP and DN for M, Kvco is the slope of the band table at the lock point (`band_for_target_m<M>` at the VCTRL where it meets 2M fref). The normal gear uses Cp_a + Cp_b and Ci_a + Ci_b, the fast gear Cp_a and Ci_a with the main pump's current. Bandwidth is the −3 dB frequency of |H(e^(j2πfT))| and peaking its maximum in dB, both searched up to fref/2.
+and H(z) = G/(1 + G) from REF phase to DIV phase. Icp is the slope of the pump charge table at the settled phase, Kvco is the slope of the band table at the lock point (`band_for_target_m<M>` at the VCTRL where it meets 2M fref). The normal gear uses Cp_a + Cp_b and Ci_a + Ci_b, the fast gear Cp_a and Ci_a with the main pump's current. Bandwidth is the −3 dB frequency of |H(e^(j2πfT))| and peaking its maximum in dB, both searched up to fref/2.
 
 ## Measurements
 
@@ -121,9 +121,10 @@ One `name = value` a line, `#` starts a comment. A missing key, a non-number, a 
 | `ring_pn_dbc_hz_m<M>`, `v2i_pn_dbc_hz_m<M>` | open-loop L(f) from the ring and from the V-to-I and bias |
 | `pump_noise_a2_hz_m<M>` | pump output current noise with UP and DN on |
 | `vctrl_for_target_v_m<M>`, `band_for_target_m<M>` | the lock point at which the noise was taken |
-| `pump_offset_c_m<M>` | net charge into VCTRL per cycle of the PFD and main pump with REF and DIV aligned, at that lock point |
+| `pump_skew_s` | rising skews of DIV behind REF, with zero, at which the pump charge is given |
+| `pump_charge_c_m<M>` | net charge into VCTRL per cycle of the PFD and main pump at each skew, at that lock point |
 
-`tests/cases/model/nominal.params` holds the plan's numbers (180 MHz/V in every band, 59 MHz band step, 3.6 uA x M, 0.5 pF and 26 pF, td 300 ps, first DIV rise after 2M periods). It is a test input, not a corner.
+`tests/cases/model/nominal.params` holds the plan's numbers (180 MHz/V in every band, 59 MHz band step, 3.6 uA x M with a charge table of exactly that current, 0.5 pF and 26 pF, td 300 ps, first DIV rise after 2M periods). It is a test input, not a corner.
 
 ## Running it
 
@@ -150,13 +151,13 @@ The CSV holds cycle, REF time in ns, phase error in ps, VCTRL, the retimed gear 
 
 ## Held runs and the gain fit
 
-A held run (`--step`, the transfer check, the phase per volt of the gear step) holds the logic's outputs at the lock point and releases the divider on REF edge 0. Its first DIV edge falls a fractional number of VCO periods after the release (`div_first_rise_periods_m<M>`, 18.233 at tt and M = 9), so the run moves it to REF edge 1 plus the settled phase of the measured offset, and the loop starts in lock. Before this the run started 258 ps off at tt and was still moving 3 ps a cycle when the step came.
+A held run (`--step`, the transfer check, the phase per volt of the gear step) holds the logic's outputs at the lock point and releases the divider on REF edge 0. Its first DIV edge falls a fractional number of VCO periods after the release (`div_first_rise_periods_m<M>`, 18.233 at tt and M = 9), so the run moves it to REF edge 1 plus the settled phase, where the charge table crosses zero, and the loop starts in lock. Before this the run started 258 ps off at tt and was still moving 3 ps a cycle when the step came.
 
-`--fit-gain FILE` restarts the held loop from a state read off another run, which is how the loop bench compares the model with the transistor loop. FILE holds `cycle,phase_ps` rows from the cycle of a REF step to the end of the record. `--filter-dv` gives the four filter nodes 0.2 ns before that cycle's pulse, and `--settled-ps` the phase error, both taken against the settled state of that run. The model starts from its own settled state (the table's lock VCTRL in `--band` and the offset's settled phase) plus those differences, applies the step of `--step-ps` on that cycle, and runs the record's length. Each run is taken against its own settled state because the model's lock point lies where its five-point table puts it (3 mV from the loop bench's oscillator table at tt) and its settled phase where the offset deck puts it. The gain (`--gain` applied to both pumps and the offset) is fitted to minimise the rms difference over every cycle after the first, first on a grid of 41 log steps from 0.25 to 4 and then by golden sections, and `gain_ratio` is printed with the rms residual at the fit and at the measured gain. A unit test fits a replay made at 1.2 times the gain back to 1.2 in both gears.
+`--fit-gain FILE` restarts the held loop from a state read off another run, which is how the loop bench compares the model with the transistor loop. FILE holds `cycle,phase_ps` rows from the cycle of a REF step to the end of the record. `--filter-dv` gives the four filter nodes 0.2 ns before that cycle's pulse, and `--settled-ps` the phase error, both taken against the settled state of that run. The model starts from its own settled state (the table's lock VCTRL in `--band` and the charge table's settled phase) plus those differences, applies the step of `--step-ps` on that cycle, and runs the record's length. Each run is taken against its own settled state because the model's lock point lies where its band table puts it (a few millivolts from the loop bench's oscillator table) and its settled phase where the charge table crosses zero, which is 13 to 21 ps from the loop's (see the loop model's notes). The gain (`--gain` applied to both pumps and the charge table) is fitted to minimise the rms difference over every cycle after the first, first on a grid of 41 log steps from 0.25 to 4 and then by golden sections, and `gain_ratio` is printed with the rms residual at the fit and at the measured gain. A unit test fits a replay made at 1.2 times the gain back to 1.2 in both gears.
 
 ## What the model leaves out
 
-The model takes the PFD skew, switch charge injection and leakage only as the measured offset charge per cycle, so it does not follow how they change with the phase error. The pumps keep their current up to the rails, the ring reaches its frequency at once, and DIV and SHARE leave the divider without buffer delay. Each of these shifts the phase by a constant or acts outside lock, so none of them changes the transfer function.
+The model takes the PFD skew, switch charge injection and leakage only through the measured charge table. It has no step of VCTRL at the SHARE edges (the sharing switches' own injection, −5.4 mV on Cp_a in the fast gear at tt), which moves the fast gear's start, and it joins the normal gear's Ci halves at once where the transistor switch takes tens of nanoseconds. The pumps keep their current up to the rails, the ring reaches its frequency at once, and DIV and SHARE leave the divider without buffer delay. Each of these shifts the phase by a constant or acts outside lock, so none of them changes the transfer function.
 
 ## Check against the sampled transfer function
 

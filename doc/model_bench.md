@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench measures every Habsp block as transistors at one corner, writes the loop model's parameter file from those measurements, and then runs the model on that file. The program is `build/bin/habsp_model_bench`. Signoff runs it as the command bench `model` with every block in `cell`, and `make model-params` runs it outside signoff at tt, ss and ff to write the committed files in `model/params/`. Nothing in the parameter file is typed in from a design note: every figure comes from a run that this program makes at the same corner, except `lockwin_periods` (see below).
+The model bench measures every Habsp block as transistors at one corner, writes the loop model's parameter file from those measurements, and then runs the model on that file. The program is `build/bin/habsp_model_bench`. Signoff runs it as the command bench `model` with every block in `cell`, and `make model-params` runs that same bench through `signoff sim` at tt, ss and ff to write the committed files in `model/params/`, so they come from the drawn and extracted pump_filter as signoff's own runs do. Nothing in the parameter file is typed in from a design note: every figure comes from a run that this program makes at the same corner, except `lockwin_periods` (see below).
 
 The decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so under signoff the corner, the supply and the netlist are the ones that signoff chose. Clocks and control levels reach the blocks through `sg13g2_buf_4` from a separate bench supply, and each block drives its real next stage or the wire loads of the top level.
 
@@ -8,10 +8,11 @@ The decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so under signoff the
 
 | Parameter | Deck | How it is measured |
 |---|---|---|
-| `band_<b>_hz` at `vctrl_v` | `bands_0.sp` to `bands_3.sp`, four bands each | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 80 points (16 bands at 0.1, 0.3, 0.55, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 30 ns. The cascoded ring runs about 0.7 % fast for its first 15 ns after the pulse and settles within 0.05 % by 25 ns (scratch period-versus-time deck, ss, band 12 at 0.55 V); reading from 6 ns put the model's table 0.8 % above the loop bench's at ss, and the model then settled its VCTRL 70 mV below the transistor loop's. A point with fewer than three edges there is written as 0. |
+| `band_<b>_hz` at `vctrl_v` | `bands_0.sp` to `bands_3.sp`, four bands each | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 112 points (16 bands at 0.1, 0.3, 0.45, 0.55, 0.65, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 30 ns. The cascoded ring runs about 0.7 % fast for its first 15 ns after the pulse and settles within 0.05 % by 25 ns (scratch period-versus-time deck, ss, band 12 at 0.55 V); reading from 6 ns put the model's table 0.8 % above the loop bench's at ss, and the model then settled its VCTRL 70 mV below the transistor loop's. A point with fewer than three edges there is written as 0. The model interpolates linearly, and with five points (no 0.45 and 0.65 V) the chord across the curved band put Kvco at the lock point 4.3 % below the transistor chain's at tt and ss and the 900 MHz point 5.5 to 6 mV low (the loop model's notes). |
 | `icp_up_a_m<M>`, `icp_dn_a_m<M>`, `icp_aux_*` | `pump.sp` | bias and pump_filter, with VCTRL and Cp_b held at 0.55 V by sources, in the fast gear so that both pumps run. The pump current is the current that the hold takes in an operating point with UP (or DN) on. |
+| `pump_skew_s`, `pump_charge_c_m<M>` | `skew_m<M>.sp` | the loop bench's nominal offset deck (PFD and pump_filter, VCTRL held at the target's VCTRL, the bias block's current, normal gear) with DIV from a second, identical kit buffer. After two enabled cycles, DIV lags REF by -300, -100, -30, 0, 30, 100 and 300 ps in the next seven, and each cycle's net charge into VCTRL in its sampling window is written. The order of the skews moves no window by more than 0.015 fC (a run with a zero-skew cycle between every two, tt, M = 9). |
 | `pump_noise_a2_hz_m<M>` | `pump.sp` | `.noise` at the operating point with UP and DN both on, reading the current into the VCTRL hold through a unit transresistance. It contains the main pump, its mirror and the bias block behind it. |
-| `cp_a_f`, `cp_b_f`, `ci_a_f`, `ci_b_f` | `filter.sp` | bias, pump_filter (pumps idle, M = 9) and the V-to-I on VCTRL with the ring stopped. PRE clears the switch driver, then one SHARE pulse with GEAR high sets the fast gear, so all four nodes float. 5 fC goes into each Cp half and 260 fC into each Ci half (about 20 mV). The capacitance is the charge over the step between lines fitted 4 ns before and after the charge, which removes the slow leakage drift of a floating node. Every parasitic of the netlist is included. |
+| `cp_a_f`, `cp_b_f`, `ci_a_f`, `ci_b_f` | `filter.sp` | bias, pump_filter (pumps idle, M = 9) and the V-to-I on VCTRL with the ring stopped. PRE clears the switch driver, then one SHARE pulse with GEAR high sets the fast gear, so all four nodes float. 5 fC goes into each Cp half at 16 ns and 260 fC into each Ci half at 24 ns (about 20 mV each). Each Cp half takes its charge while the Ci halves hold theirs, as in the sampling phase of the loop, so the coupling between Cp and Ci counts in Cp. Charged all at once, the steps were equal and hid it, and Cp_a read 4 % low in the fast gear and the joined Cp 7 % low in the normal gear at tt (scratch decks with charge into Cp alone). The capacitance is the charge over the step between lines fitted 4 ns before and after the charge, which removes the slow leakage drift of a floating node. Every parasitic of the netlist is included. |
 | `ci_equaliser_ohm` | `filter.sp` | +260 fC into Ci_a and -260 fC into Ci_b split the halves by about 40 mV. The resistance is that difference over the current that closes it, from the slopes of both halves between 30 and 60 ns. |
 | `vmid_v`, `vmid_ohm` | `filter.sp` | VMID with precharge off, and its rise when 1 uA is injected. |
 | `pfd_td_s` | `pfd.sp` | PFD loaded by pump_filter, with REF and DIV from identical sources and buffers. td is the mean width of UP and DN over the second and third cycle (the first starts from the operating point). |
@@ -58,6 +59,7 @@ Figures go to standard output as `name = value` lines, after a first comment lin
 | `model_band_m<M>`, `model_vctrl_v_m<M>`, `model_f_mhz_m<M>` | band and VCTRL for 2M x 50 MHz, and the frequency measured there |
 | `model_kvco_mhz_per_v_m<M>` | slope of that band over the control window |
 | `model_icp_ua_m<M>`, `model_icp_dn_ua_m<M>`, `model_icp_aux_ua_m<M>` | main UP, main DN and aux UP current |
+| `model_offset_fc_m<M>`, `model_charge_gain_ua_m<M>` | PFD and pump charge with REF and DIV aligned, and its slope between -30 and +30 ps of skew |
 | `model_div_first_rise_periods_m<M>`, `model_share_guard_periods` | divider timing in VCO periods |
 | `model_cp_a_pf`, `model_cp_b_pf`, `model_ci_a_pf`, `model_ci_b_pf` | filter node capacitances |
 | `model_equaliser_kohm`, `model_vmid_v`, `model_vmid_kohm` | equaliser and precharge source |
@@ -65,6 +67,7 @@ Figures go to standard output as `name = value` lines, after a first comment lin
 | `model_l1m_dbc_hz_m<M>`, `model_l1m_ring_dbc_hz_m<M>`, `model_l1m_v2i_dbc_hz_m<M>` | estimated L(1 MHz), total and by source |
 | `model_uneven_lines_m<M>` | bias lines whose sensitivity came from uneven steps |
 | `model_pump_noise_1m_pa_rthz_m<M>` | pump output noise at 1 MHz with UP and DN on |
+| `params_drift_pct` | largest relative difference between the fresh parameter file and the committed one of the corner (`model/params/CORNER.params`, or `--committed FILE`), over every band table point, Kvco at each target (the slope of the table's segment there), the four pump currents, the charge per second of skew between -100 and +100 ps, the four capacitances, the first DIV rise of each M and the SHARE guard. A comment line before it names the quantity. The row model_params_current holds it at 1 %. The offset and the noise lists are left out, since a quantity near zero makes a relative difference unbounded. Not printed with `--loop-only`; a missing committed file stops the bench. |
 | `model_cpu_s` | CPU seconds of every ngspice run |
 | `model_total_cpu_s` | the same with the model run |
 | `bench_wall_s`, `bench_cpu_s` | wall seconds of the program, and CPU seconds of the program with every run it made |
@@ -79,7 +82,7 @@ build/bin/habsp_model_bench --corner ss --work build/model-ss
 make model-params
 ```
 
-Outside signoff the program writes a header for `--corner` (tt, ss or ff) and a start-up file with `set num_threads=1`, and includes `spice/CELL.spice` for every block. It runs at most `--jobs` ngspice processes at a time (3 by default), and `--loop-only` leaves out the noise runs and the model run, as the loop bench asks for. With `--loop-only` the loop bench also gives `--loop-band B --loop-m M`: the band table then holds bands B-1 to B+1 and the targets M alone, and the parameter file names them in `bands_measured` and `target_ratios`. `--noise-corners ss`, as signoff runs the bench, takes the noise runs only at ss, where the specification sets random jitter; at tt and ff the bench prints a note in place of the noise figures. `make model-params` takes the noise runs at every corner. The model is taken from `habsp_model` beside the program unless `--model` names another. `make model-params` writes `model/params/tt.params`, `ss.params` and `ff.params`, whose first line names that command. The unit tests are `make test-characterise`.
+Outside signoff the program writes a header for `--corner` (tt, ss or ff) and a start-up file with `set num_threads=1`, and includes `spice/CELL.spice` for every block. It runs at most `--jobs` ngspice processes at a time (3 by default), and `--loop-only` leaves out the noise runs and the model run, as the loop bench asks for. With `--loop-only` the loop bench also gives `--loop-band B --loop-m M`: the band table then holds bands B-1 to B+1 and the targets M alone, and the parameter file names them in `bands_measured` and `target_ratios`. `--noise-corners ss`, as signoff runs the bench, takes the noise runs only at ss, where the specification sets random jitter; at tt and ff the bench prints a note in place of the noise figures. The model is taken from `habsp_model` beside the program unless `--model` names another. `make model-params` writes `model/params/tt.params`, `ss.params` and `ff.params`, whose first line names that command. It runs the three corners side by side through `signoff sim`, two ngspice processes each, so the files hold the noise lists at ss alone, as signoff's run does. The unit tests are `make test-characterise`.
 
 ## Results
 
