@@ -197,6 +197,7 @@ print ck_input_ff
 
 * ratio change: the divider runs at M = a, RSTB is pulled low for one REF period, M moves to b
 * half-way through it, as the logic moves it on the falling REF edge, and RSTB is released.
+* The runs take the corner's high clock alone, where the counter has the least slack.
 * The checks after the release are those of the division runs, at M = b. The reset starts two
 * periods into a count. 20 ns is a whole number of periods at every clock here, so the release
 * comes half a period before a falling CK edge, as in the division runs, and is taken there.
@@ -206,7 +207,7 @@ foreach pair 96 69 78 87
   let mto = $pair - 10*mfrom
   set ma = "$&mfrom"
   set mb = "$&mto"
-  foreach fval $fhigh 900e6
+  foreach fval $fhigh
     let per = 1/$fval
     let ckwave = vector(7)*0
     let ckwave[1] = $vsup

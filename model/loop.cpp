@@ -333,7 +333,8 @@ void Loop::pfd_clear()
 
 // The pulse pair's currents carry Iup (e + td) - Idn td, and the charge table gives what the
 // transistor PFD and pump carry at that skew, so the difference goes onto Cp_a's group at the
-// reset. It scales with the pump gain like the currents.
+// reset. It scales with the pump gain and with the mean of the UP and DN scales, so dead
+// pumps carry nothing.
 void Loop::inject_offset()
 {
     const int m = controls_.m;
@@ -341,7 +342,8 @@ void Loop::inject_offset()
     const double td = params_.pfd_td_s;
     const double carried = params_.icp_up_a[m] * (std::max(skew, 0.0) + td) -
                            params_.icp_dn_a[m] * (std::max(-skew, 0.0) + td);
-    const double charge = knobs_.gain * (pump_charge(params_, m, skew) - carried);
+    const double scale = knobs_.gain * 0.5 * (knobs_.up + knobs_.down);
+    const double charge = scale * (pump_charge(params_, m, skew) - carried);
     if (charge == 0.0)
         return;
     const Groups groups = groups_of(precharge_, share_, fast_);

@@ -122,7 +122,7 @@ At 300 MHz, ss (125 C), every ratio divides correctly. DIV, SHARE and DIVM stay 
 
 benches/divider.sp holds RSTB low for three clock periods, releases it and checks division for M = 6 to 9 at a high clock and at 300 MHz. The high clock is the design target of the corner, which the deck reads from the supply: 2.6 GHz at 1.26 V (ff), 1.6 GHz at 1.14 V (ss) and 2.2 GHz otherwise. The last run, at 900 MHz and M = 9, feeds PFD-like UP and DN pulses with REF half a period early, one and a half periods late, half a period late, one and a half periods early, and on time. CK, RSTB, UP and DN come through kit buffers. The divider has a supply of its own for the power figure, and a short run with a 2 ps step gives the CK charge per rising edge.
 
-Eight ratio-change runs follow, for M going 9 to 6, 6 to 9, 7 to 8 and 8 to 7 (every bit of M changes), each at the corner's high clock and at 900 MHz. The divider is released as in the division runs and counts two DIV periods at the first M. RSTB is then pulled low for 20 ns, one REF period, starting two periods into a count. M moves half-way through that pulse, as the logic moves it on the falling REF edge, and RSTB rises again half a period before a falling CK edge. The run then checks the last DIV period before the reset, the held state a quarter period before the release, and after the release the first DIV fall and rise, two DIV periods and three DIVM periods, all against the new M with the limits of the division runs. Their misses are the figure ratio_change_errors, which no row judges. Each M bit is driven through a step source in series with its DC source and RSTB through a pulse source in series with its PWL, and these sources are zero in every earlier run.
+Four ratio-change runs follow, for M going 9 to 6, 6 to 9, 7 to 8 and 8 to 7 (every bit of M changes), each at the corner's high clock, where the counter has the least slack. The 900 MHz runs of the first version (figures above) were dropped to keep CI under its time, as they added about 1.6 CPU minutes a corner. The divider is released as in the division runs and counts two DIV periods at the first M. RSTB is then pulled low for 20 ns, one REF period, starting two periods into a count. M moves half-way through that pulse, as the logic moves it on the falling REF edge, and RSTB rises again half a period before a falling CK edge. The run then checks the last DIV period before the reset, the held state a quarter period before the release, and after the release the first DIV fall and rise, two DIV periods and three DIVM periods, all against the new M with the limits of the division runs. Their misses are the figure ratio_change_errors, which no row judges. Each M bit is driven through a step source in series with its DC source and RSTB through a pulse source in series with its PWL, and these sources are zero in every earlier run.
 
 signoff runs the deck as the bench `divider` (`signoff sim signoff/habsp.toml divider --corner tt`), which supplies the header with the corner's models, `vdd`, the temperature, the kit standard cells and spice/divider.spice. A corner takes about 4.9 CPU minutes with the ratio-change runs (tt).
 

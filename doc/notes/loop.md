@@ -93,3 +93,7 @@ The nominal decks alone, written by the bench's deck code of commit 638837c with
 | unit_current (uA) | 4.255 | 5.308 | 3.776 |
 | the charge as phase (ps) | -37.8 | -3.7 | -26.1 |
 | analysis time (s) | 26.9 | 26.8 | 30.6 |
+
+## Bandwidth at ff over its limit once the model had the loop's gain
+
+With the model's gain confirmed by the transistor loop (the loop model's notes), the parameter files of commit eb6c155 put the normal-gear bandwidth at 1.69-1.87 MHz at tt, 1.66-2.02 MHz at ss and 2.11-2.56 MHz at ff, over the specification's 2.4 MHz at ff and M = 6. The cause is the PFD and pump's charge per second of skew near lock, 1.2 to 1.35 times the pumps' DC current, which the earlier model did not have. The pump unit current of the bias block goes from 4.3 to about 3.7 uA (mirror widths 2.25 um in place of 2.6 um). Scaled by the same 0.865, those parameter files give 1.48-1.63, 1.46-1.76 and 1.83-2.20 MHz, peaking at most 1.57 dB and a random jitter estimate of 9.9 ps at ss.

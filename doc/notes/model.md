@@ -29,3 +29,20 @@ With a logic that left the pumps driving VCTRL into a rail, the logic bench stop
 ## A measure split by an ngspice note
 
 After the bias was reworked, the model bench at ss stopped with "pump run: no measure main_dn_m9". The operating point of that step now needed gmin stepping, and ngspice wrote its note on standard error in the middle of the line `measure main_dn_m9 = -4.0545E-05`, which it had buffered on standard output; both went to one log. Every ngspice run of the bench programs now writes standard error to a file of its own (`NAME.log.err`), and the run's summary scans both files for errors. Run: `signoff sim signoff/habsp.toml model --corner ss`, before and after the change.
+
+## Model and transistor loop apart in both gears
+
+The loop bench's settling run and the model parted in both gears. At tt the transistor phase fell from 536 to 37 ps in the fast gear without overshoot, where the model's overshot to −102 ps, and a least-squares fit of the model's gain to the normal-gear step gave 1.05 at tt, 1.25 at ss and 1.0 at ff. The model also settled at 3.5 ps against the loop's 49 ps at tt. Each block measurement was checked by a short scratch run at tt and ss against the settling run at M = 9. Three of them were wrong, and a fourth was the loop bench's own.
+
+| Measurement | Model bench | Transistor | Cause |
+|---|---|---|---|
+| Kvco at the lock point | 171.3 MHz/V at tt, 111.3 at ss | 178.6 and 116.4 (VCTRL steps of ±5 to ±20 mV in the chain) | linear interpolation between 0.30, 0.55 and 0.80 V across a curved band, 4.3 % low at both corners, with the 900 MHz point 5.5 to 6 mV low |
+| charge per second of skew, ±100 ps | 38.5 uA at tt, 47.4 at ss (DC currents) | 44.1 and 67.2 uA | the PFD's width difference moves 1.11 to 1.16 ps per ps of skew, and a short pulse carries more than the pump's DC current; beyond ±300 ps the DC currents hold |
+| Cp in the sampling phase | 0.526 pF joined, 0.266 pF fast, tt | 0.565 and 0.277 pF | the filter deck charged Cp and Ci at once, which hid their coupling |
+| V-to-I load on VCTRL in the settling run | | 20 fF more than the V-to-I itself | the copy of its input device had drain and source grounded |
+
+The PFD and pump offset was missing as well (W1 and W2 of the design review), so the model settled where the UP and DN currents alone put it. The fast gear's start at tt had two more offsets against each other: the model started about 1 MHz fast from the band table's 900 MHz point, and the transistor started slow, because VCTRL steps by −5.4 mV at every SHARE falling edge in the fast gear, which the model does not carry.
+
+The fixes are in the model bench and the settling run. The band table has points at 0.45 and 0.65 V as well. The model carries a table of the PFD and pump's net charge per cycle at skews of −300 to +300 ps, with the offset at zero skew, measured by the loop bench's offset deck with DIV from a second buffer. The filter deck charges each Cp half while the Ci halves hold theirs. The settling run loads VCTRL with a copy of the whole V-to-I input branch. With the parameter files that `make model-params` wrote on commit eb6c155, and the settling runs of `signoff sim signoff/habsp.toml loop --corner C -j 2` on the same commit, `habsp_model --fit-gain` gave gain ratios of 0.987, 1.007 and 0.988 at tt, ss and ff in the normal gear, with 0.7, 3.5 and 1.6 ps rms left at the fit, and 1.005, 1.026 and 0.995 in the fast gear. Those loop runs lost their own comparison, because the inner model bench stopped on a misread line of the new skew deck, so the fits were made by hand from their records, as the loop bench now makes them.
+
+Two differences remain and are not judged. The model settles 13 to 22 ps earlier than the loop (26.7 against 46.9 ps at tt, 4.1 against 26.3 at ss), which the zero-skew charge does not account for, and the normal-gear fit takes each run from its own settled state for that reason. The fast gear still misses the SHARE-edge step, which leaves 10 to 12 ps rms in its fit at tt and ff.
