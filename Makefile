@@ -30,7 +30,7 @@ $(BIN)/test_sizing: tests/unit/test_sizing.cpp $(SIZING_LIB) $(wildcard sizing/*
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isizing -o $@ tests/unit/test_sizing.cpp $(SIZING_LIB)
 
-$(BIN)/test_measure: tests/unit/test_measure.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
+$(BIN)/test_measure: tests/unit/test_measure.cpp tests/unit/checks.hpp $(BENCH_LIB) $(wildcard bench/*.hpp)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -pthread -Ibench -o $@ tests/unit/test_measure.cpp $(BENCH_LIB)
 
@@ -126,7 +126,7 @@ $(BIN)/habsp_model: model/main.cpp $(MODEL_LIB) $(MODEL_HEADERS) $(MODEL_LOGIC)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_LOGIC_FLAGS) -o $@ model/main.cpp $(MODEL_LIB) $(MODEL_LOGIC_LIBS)
 
-$(BIN)/test_model: tests/unit/test_model.cpp $(MODEL_LIB) $(MODEL_HEADERS)
+$(BIN)/test_model: tests/unit/test_model.cpp tests/unit/checks.hpp $(MODEL_LIB) $(MODEL_HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/unit/test_model.cpp $(MODEL_LIB)
 
@@ -138,7 +138,7 @@ unit-tests: lock-time-test
 
 .PHONY: lock-time-test
 
-$(BIN)/test_lock_time: tests/unit/test_lock_time.cpp $(MODEL_LIB) $(MODEL_HEADERS) $(MODEL_LOGIC)
+$(BIN)/test_lock_time: tests/unit/test_lock_time.cpp tests/unit/checks.hpp $(MODEL_LIB) $(MODEL_HEADERS) $(MODEL_LOGIC)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_LOGIC_FLAGS) -o $@ tests/unit/test_lock_time.cpp $(MODEL_LIB) $(MODEL_LOGIC_LIBS)
 
@@ -161,7 +161,7 @@ $(BIN)/habsp_join_bench: bench/programs/join_bench.cpp $(BENCH_LIB) $(wildcard b
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Ibench -o $@ bench/programs/join_bench.cpp $(BENCH_LIB)
 
-$(BIN)/test_join: tests/unit/test_join.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
+$(BIN)/test_join: tests/unit/test_join.cpp tests/unit/checks.hpp $(BENCH_LIB) $(wildcard bench/*.hpp)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Ibench -o $@ tests/unit/test_join.cpp $(BENCH_LIB)
 
@@ -177,7 +177,7 @@ $(BIN)/habsp_model_bench: bench/programs/model_bench.cpp $(BENCH_LIB) $(wildcard
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -pthread -Ibench -o $@ bench/programs/model_bench.cpp $(BENCH_LIB)
 
-$(BIN)/test_characterise: tests/unit/test_characterise.cpp $(BENCH_LIB) $(wildcard bench/*.hpp)
+$(BIN)/test_characterise: tests/unit/test_characterise.cpp tests/unit/checks.hpp $(BENCH_LIB) $(wildcard bench/*.hpp)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -pthread -Ibench -o $@ tests/unit/test_characterise.cpp $(BENCH_LIB)
 

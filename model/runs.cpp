@@ -120,19 +120,27 @@ Acquisition acquire(const Params& params, Controller& logic, const AcquireSetup&
     return result;
 }
 
+// The logic's outputs in lock with the pumps on
+static Controls locked_outputs(int band, int m, bool fast)
+{
+    Controls outputs;
+    outputs.bias_en = true;
+    outputs.vco_en = true;
+    outputs.pump_en = true;
+    outputs.div_rstb = true;
+    outputs.pre = false;
+    outputs.gear = fast;
+    outputs.band = band;
+    outputs.m = m;
+    return outputs;
+}
+
 HeldRun run_held(const Params& params, const HeldSetup& setup, int cycles, int step_cycle,
                  double step_volts)
 {
     const LockPoint point = lock_point(params, setup.m);
     HeldController held;
-    held.held.bias_en = true;
-    held.held.vco_en = true;
-    held.held.pump_en = true;
-    held.held.div_rstb = true;
-    held.held.pre = false;
-    held.held.gear = setup.fast;
-    held.held.band = point.band;
-    held.held.m = setup.m;
+    held.held = locked_outputs(point.band, setup.m, setup.fast);
 
     HeldRun result;
     result.reference = setup.reference;
@@ -166,14 +174,7 @@ std::vector<double> replay(const Params& params, const ReplaySetup& setup, int c
         throw ModelError("replay: " + params.source + " does not hold band " +
                          std::to_string(setup.band));
     HeldController held;
-    held.held.bias_en = true;
-    held.held.vco_en = true;
-    held.held.pump_en = true;
-    held.held.div_rstb = true;
-    held.held.pre = false;
-    held.held.gear = setup.fast;
-    held.held.band = setup.band;
-    held.held.m = setup.m;
+    held.held = locked_outputs(setup.band, setup.m, setup.fast);
 
     Reference reference;
     reference.period = params.ref_period();

@@ -3,6 +3,7 @@
 #include "characterise.hpp"
 #include "netlist.hpp"
 #include "noise.hpp"
+#include "checks.hpp"
 
 #include <cmath>
 #include <functional>
@@ -16,28 +17,8 @@ using namespace habsp;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 const std::string cases = "tests/cases/characterise";
 const double pi = 3.14159265358979323846;
-
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << "\n";
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok)
-        std::cout << "  " << name << ": got " << value << ", expected " << expected << "\n";
-    check(ok, name);
-}
 
 void throws(const std::function<void()>& action, const std::string& name)
 {

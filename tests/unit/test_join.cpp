@@ -1,6 +1,7 @@
 // Known-answer tests of the join bench measurements
 
 #include "join.hpp"
+#include "checks.hpp"
 
 #include <cmath>
 #include <functional>
@@ -13,26 +14,6 @@ using namespace habsp;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << "\n";
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok)
-        std::cout << "  " << name << ": got " << value << ", expected " << expected << "\n";
-    check(ok, name);
-}
 
 void throws(const std::function<void()>& action, const std::string& name)
 {

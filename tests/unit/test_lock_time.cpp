@@ -3,6 +3,7 @@
 #include "controller.hpp"
 #include "params.hpp"
 #include "runs.hpp"
+#include "checks.hpp"
 
 #include <cmath>
 #include <exception>
@@ -14,27 +15,7 @@ using namespace model;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases/model";
-
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << "\n";
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok)
-        std::cout << "  " << name << ": got " << value << ", expected " << expected << "\n";
-    check(ok, name);
-}
 
 std::unique_ptr<Controller> verilated_logic()
 {

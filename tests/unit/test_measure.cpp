@@ -6,6 +6,7 @@
 #include "measure.hpp"
 #include "netlist.hpp"
 #include "ngspice.hpp"
+#include "checks.hpp"
 
 #include <atomic>
 #include <cmath>
@@ -23,27 +24,7 @@ using namespace habsp;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases/measure";
-
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << "\n";
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok)
-        std::cout << "  " << name << ": got " << value << ", expected " << expected << "\n";
-    check(ok, name);
-}
 
 void throws(const std::function<void()>& action, const std::string& name)
 {

@@ -7,6 +7,7 @@
 #include "runs.hpp"
 #include "transfer.hpp"
 #include "tuning.hpp"
+#include "checks.hpp"
 
 #include <cmath>
 #include <complex>
@@ -22,28 +23,8 @@ using namespace model;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases/model";
 const double pi = 3.14159265358979323846;
-
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << "\n";
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok)
-        std::cout << "  " << name << ": got " << value << ", expected " << expected << "\n";
-    check(ok, name);
-}
 
 // The message must hold every part of contains
 void throws(const std::function<void()>& action, const std::string& name,
