@@ -11,7 +11,7 @@ A whole loop with every block as transistors costs over 1,000 s of ngspice analy
 | settling | `settling.sp` | bias, PFD, both pumps and the split filter as transistors, oscillator, buffers and divider as the behavioural block `osc_divider` | ACQUIRE, fast gear | the whole schedule | `settled_cycles`, `loop_phase_ps`, `static_phase_ps`, `gear_step_ps` |
 | check | `check.sp` | every block as transistors (`spice/habsp.spice`) | LOCKED, normal gear | 10 compared cycles, no step | `check_lock_held`, `check_first_phase_ps`, `check_divide_errors`, `check_wrong_corrections`, `power_mw`, `whole_loop_projected_min` |
 
-The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input device, with drain and source grounded, stands for its gate load on VCTRL. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
+The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input branch (input device, source resistor and diode load) stands for its gate load on VCTRL. Until commit eb6c155 the copy was the input device alone with drain and source grounded, which loaded VCTRL with about 20 fF more than the V-to-I does. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
 
 Beside the two loop runs the bench runs 21 short decks of the PFD and pump_filter for the static phase error (see below), and under signoff the model bench for the model comparison. How these share the bench's three ngspice processes is described under Run cost.
 
@@ -92,7 +92,7 @@ When fewer than two cycles are settled, the loop phase is taken over the last te
 
 ### Gear step
 
-The halves are sampled 0.2 ns before the first rising edge of SHARE after GEAR falls at the IP, which is the edge on which the switch driver joins them. Each half would settle to its own charge over its Cp and Ci (0.25 and 13 pF as designed), and the joined filter lies half way between the two, so VCTRL steps by half their difference. For example, halves of 0.500 V and 0.502 V step VCTRL by 1 mV. With `--model-params FILE` the loop model turns that step into the phase excursion it predicts (`habsp_model --schedule --join-step-v`). Without it the bench takes the excursion from the sampled normal-gear loop, cycle by cycle, with the measured oscillator gain, 4.3 uA x M (the pump current at tt) and the designed 0.5 pF and 26 pF. A pump pulse holds Cp at Q/Cp above the integral node for the sampling half of the cycle and leaves Q/(Cp + Ci) on it. At 180 MHz/V and M = 9 this gives 22.7 ps per mV, as the model does with the plan's numbers.
+The halves are sampled 0.2 ns before the first rising edge of SHARE after GEAR falls at the IP, which is the edge on which the switch driver joins them. Each half would settle to its own charge over its Cp and Ci (0.25 and 13 pF as designed), and the joined filter lies half way between the two, so VCTRL steps by half their difference. For example, halves of 0.500 V and 0.502 V step VCTRL by 1 mV. With `--model-params FILE` the loop model turns that step into the phase excursion it predicts (`habsp_model --schedule --join-step-v`). Without it the bench takes the excursion from the sampled normal-gear loop, cycle by cycle, with the measured oscillator gain, 3.72 uA x M (the pump current at tt) and the designed 0.5 pF and 26 pF. A pump pulse holds Cp at Q/Cp above the integral node for the sampling half of the cycle and leaves Q/(Cp + Ci) on it. At 180 MHz/V and M = 9 this gives 22.7 ps per mV, as the model does with the plan's numbers.
 
 The residual of the fast gear at the return is printed beside it and not judged, because the logic returns the gear about 20 cycles after the fast-gear step, before the fast gear has settled.
 
@@ -198,7 +198,7 @@ The figures of the present bench, with the check run placed by its probe and the
 
 | Block | Model |
 |---|---|
-| bias | 4.3 uA into IREF_M and IREF_X, 10 uA into IREF_V, VBB = 0.39 V (the value of the transistor bias at tt) and VMID = 0.55 V through 5 kOhm |
+| bias | 3.72 uA into IREF_M and IREF_X (4.3 uA before the pump current changed), 10 uA into IREF_V, VBB = 0.39 V (the value of the transistor bias at tt) and VMID = 0.55 V through 5 kOhm |
 | pfd | XSPICE flops and gates, reset delay about 300 ps, EN low holds reset |
 | pump_filter | Icp = M x IREF current, Cp halves 0.25 pF, Ci halves 13 pF, 500 Ohm switches, GEAR and PRE taken at the rising edge of SHARE |
 | v2i, ring | quadrature oscillator at 420 MHz + 59 MHz x band + 180 MHz/V x (VCTRL - 0.30 V), P and N between VDD - 0.6 V and VDD |
