@@ -115,20 +115,6 @@ std::vector<std::string> split_list(const std::string& text)
     return items;
 }
 
-int to_int(const std::string& text, const std::string& option)
-{
-    size_t used = 0;
-    int value = 0;
-    try {
-        value = std::stoi(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size())
-        throw std::runtime_error(option + " needs a whole number, not '" + text + "'");
-    return value;
-}
-
 double to_double(const std::string& text, const std::string& option)
 {
     size_t used = 0;
@@ -181,25 +167,25 @@ Options parse(int argc, char** argv)
         } else if (option == "--work") {
             options.work = value;
         } else if (option == "--m") {
-            options.schedule.m = to_int(value, option);
+            options.schedule.m = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--acquire-cycles") {
-            options.schedule.acquire_cycles = to_int(value, option);
+            options.schedule.acquire_cycles = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--lock-cycles") {
-            options.schedule.lock_cycles = to_int(value, option);
+            options.schedule.lock_cycles = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--final-cycles") {
-            options.schedule.final_cycles = to_int(value, option);
+            options.schedule.final_cycles = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--start-ps") {
             options.schedule.start_offset = to_double(value, option) * 1e-12;
         } else if (option == "--step-ps") {
             options.schedule.step = to_double(value, option) * 1e-12;
         } else if (option == "--steps-per-period") {
-            options.steps_per_period = to_int(value, option);
+            options.steps_per_period = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--band") {
-            options.band = to_int(value, option);
+            options.band = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--vctrl") {
             options.vctrl = to_double(value, option);
         } else if (option == "--check-cycles") {
-            options.check_cycles = to_int(value, option);
+            options.check_cycles = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--check-start-ps") {
             options.check_start_phase = to_double(value, option) * 1e-12;
         } else if (option == "--settling-step-ps") {
@@ -207,9 +193,9 @@ Options parse(int argc, char** argv)
         } else if (option == "--ic-nodes") {
             options.filter_nets = split_list(value);
         } else if (option == "--samples") {
-            options.samples = to_int(value, option);
+            options.samples = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--jobs") {
-            options.jobs = to_int(value, option);
+            options.jobs = whole_number(value, option, 0, std::numeric_limits<int>::max());
         } else if (option == "--model-params") {
             options.model_params = value;
         } else if (option == "--model-bench") {

@@ -59,4 +59,19 @@ void check_run(const SpiceRun& run, const std::string& what)
     throw std::runtime_error(message.str());
 }
 
+int whole_number(const std::string& text, const std::string& option, int low, int high)
+{
+    size_t used = 0;
+    int value = 0;
+    try {
+        value = std::stoi(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || value < low || value > high)
+        throw std::runtime_error(option + " takes a whole number from " + std::to_string(low) +
+                                 " to " + std::to_string(high) + ", not '" + text + "'");
+    return value;
+}
+
 }  // namespace habsp

@@ -111,20 +111,10 @@ Options parse(int argc, char** argv)
             options.regenerate = value;
         } else if (option == "--committed") {
             options.committed = value;
-        } else if (option == "--loop-band" || option == "--loop-m") {
-            size_t used = 0;
-            int number = -1;
-            try {
-                number = std::stoi(value, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            const bool band = option == "--loop-band";
-            if (used == 0 || used != value.size() || number < (band ? 0 : 6) ||
-                number > (band ? 15 : 9))
-                throw std::runtime_error(option + " takes " + (band ? "a band, 0 to 15" : "M, 6 to 9") +
-                                         ", not '" + value + "'");
-            (band ? options.loop_band : options.loop_m) = number;
+        } else if (option == "--loop-band") {
+            options.loop_band = whole_number(value, option, 0, 15);
+        } else if (option == "--loop-m") {
+            options.loop_m = whole_number(value, option, 6, 9);
         } else if (option == "--noise-corners") {
             std::istringstream list(value);
             std::string corner;
@@ -134,15 +124,7 @@ Options parse(int argc, char** argv)
             if (options.noise_corners.empty())
                 throw std::runtime_error("--noise-corners needs at least one corner");
         } else if (option == "--jobs") {
-            size_t used = 0;
-            try {
-                options.jobs = std::stoi(value, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used == 0 || used != value.size() || options.jobs < 1)
-                throw std::runtime_error("--jobs needs a whole number of at least 1, not '" +
-                                         value + "'");
+            options.jobs = whole_number(value, option, 1, 64);
         } else if (option == "--filter-nets") {
             std::vector<std::string> nets;
             std::stringstream in(value);
