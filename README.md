@@ -14,59 +14,58 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci10" is a whole `bash .ci/run` on a clean clone of commit 0bfc947 with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with every failing item on the pending list, and SIGNOFF PASS for pump_filter), in 48.7 minutes, over the 45 minutes that CI must keep. ci11, the same on commit df12e08 (the same product, with fewer ngspice processes at a time), exited 0 in 42.6 minutes with every figure the same as in ci10, value for value (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci12" is a whole `bash .ci/run` on a clean clone of commit 6d4e79e with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with only the three flow rows failing, all on the pending list, and SIGNOFF PASS for pump_filter), in 45.3 minutes (2715 s), 15 s over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci10 |
-| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci10 |
-| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci10 |
-| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci10 |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci10 |
-| static_phase_error (at most 200 ps) | 73.3 ps | 77.6 ps | 62.2 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci10 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 13.9 to 66.6 ps | 0.6 to 58.2 ps | 0.6 to 50.6 ps | extracted pump_filter with the bias block, pfd_pump bench, ci10 |
-| reference_spur (at most -35 dBc) | -47.8 dBc | -63.2 dBc | -52.2 dBc | extracted pump_filter, spur bench, ci10 |
-| supply_jitter (at most 25 ps) | 13.49 ps | 22.25 ps | 12.70 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci10 |
-| random_jitter, estimate (at most 12 ps, ss) | | 11.49 ps | | model estimate, model bench, ci10 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
-| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.464 MHz | 1.173 MHz | 1.760 MHz | model on the extracted pump_filter, model bench, ci10 |
-| bandwidth_high, largest over M (at most 2.4 MHz) | 1.689 MHz | 1.414 MHz | 2.014 MHz | model on the extracted pump_filter, model bench, ci10 |
-| peaking (at most 2.5 dB) | 1.502 dB | 1.776 dB | 1.324 dB | model on the extracted pump_filter, model bench, ci10 |
-| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci10 |
-| power at 900 MHz (at most 15 mW, tt) | 4.224 mW | | | extracted pump_filter, loop bench check run, ci10 |
-| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci10 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 53 | 53 | 61 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci10 |
-| gear_step, stretch (at most 50 ps) | 1.4 ps | 0.2 ps | 1.2 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci10 |
-| fast_gear_hold, 20 samples (at most 2 mV) | 0.080 to 0.459 mV | 0.131 to 0.815 mV | 0.077 to 0.347 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci10 |
-| model_agreement (at most 20 %) | 12.8 % | 11.2 % | 5.0 % | model against the loop bench's settling run, ci10 |
-| model_gain (0.9 to 1.1) | | | | not built yet (pending) |
-| model_params_current (at most 1 %) | | | | not built yet (pending) |
-| logic_bench, failed checks (0) | 1, listed miss | | | model with the three corners' parameter files, logic bench, ci10 |
-| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci10 |
-| pump_filter static_phase_error, 20 samples (at most 200 ps) | 1.0 to 40.6 ps | | | extracted pump_filter alone with the bias block, pump_filter sign-off, ci10 (its configuration samples tt) |
+| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci12 |
+| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci12 |
+| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci12 |
+| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci12 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci12 |
+| static_phase_error (at most 200 ps) | 80.7 ps | 74.2 ps | 62.9 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci12 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 18.8 to 74.2 ps | 4.4 to 50.6 ps | 1.2 to 52.0 ps | extracted pump_filter with the bias block, pfd_pump bench, ci12 |
+| reference_spur (at most -35 dBc) | -47.6 dBc | -63.4 dBc | -52.2 dBc | extracted pump_filter, spur bench, ci12 |
+| supply_jitter (at most 25 ps) | 13.54 ps | 22.25 ps | 12.69 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci12 |
+| random_jitter, estimate (at most 12 ps, ss) | | 9.89 ps | | model estimate, model bench, ci12 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
+| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.507 MHz | 1.489 MHz | 1.828 MHz | model on the extracted pump_filter, model bench, ci12 |
+| bandwidth_high, largest over M (at most 2.4 MHz) | 1.669 MHz | 1.761 MHz | 2.256 MHz | model on the extracted pump_filter, model bench, ci12 |
+| peaking (at most 2.5 dB) | 1.545 dB | 1.518 dB | 1.362 dB | model on the extracted pump_filter, model bench, ci12 |
+| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci12 |
+| power at 900 MHz (at most 15 mW, tt) | 4.204 mW | | | extracted pump_filter, loop bench check run, ci12 |
+| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci12 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 49 | 50 | 57 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci12 |
+| gear_step, stretch (at most 50 ps) | 1.3 ps | 0.2 ps | 1.1 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci12 |
+| fast_gear_hold, 20 samples (at most 2 mV) | 0.083 to 0.430 mV | 0.096 to 0.624 mV | 0.069 to 0.320 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci12 |
+| model_agreement (at most 20 %) | 9.2 % | 6.1 % | 6.5 % | model against the loop bench's settling run, ci12 |
+| model_gain (0.9 to 1.1) | 0.987 | 1.013 | 0.982 | model restarted at the settling run's normal-gear step and fitted to it, loop bench, ci12 |
+| model_params_current (at most 1 %) | 0.000 % | 0.000 % | 0.000 % | model bench against `model/params/`, ci12 |
+| logic_bench, failed checks (0) | 0 of 160 | | | model with the three corners' parameter files, logic bench, ci12; signoff's fault (a dropped window rule) makes it fail |
+| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci12 |
+| pump_filter static_phase_error, 20 samples (at most 200 ps) | passed | | | extracted pump_filter alone with the bias block, pump_filter sign-off, ci12 (its configuration samples tt) |
 
-The rows that are not met or not built are listed with their reasons in `signoff/pending`, together with the logic flow rows (no flow script yet). Random jitter is an estimate. The logic bench misses one of its 97 cases, `dead_pump_m9` at tt: with the committed parameter files the case's scaled table puts band 15 0.1 % off, so a loop with dead pumps sits on frequency, LOCK rises, and the logic restarts the search 293 cycles after ACQUIRE, where the case asks that LOCK never rise. Three attempts are recorded in the logic notes; the two that pass the case cost 0.6 us of lock time at ss and are not adopted. The parameter files in `model/params/` were made on the schematic netlists before the drawing and have not been regenerated; the join bench reads them for the model's acquisitions.
+The rows that are not met or not built are listed with their reasons in `signoff/pending`: the logic flow rows (no flow script yet) and the parts of the specification not built yet. Random jitter is an estimate.
 
-The static-phase benches read the charge in the sampling window of one settled cycle, and the supply bench subtracts the ripple-off edges from the ripple-on ones (design review W3, and the pump and filter and oscillator notes). The pump_filter samples of ci10 differ from the single runs of commit 638837c (6.6 to 54.8 ps at tt), which came before the rhigh equaliser between the Ci halves; the equaliser's devices take part in the fixed-seed mismatch draws, and the draws of the other devices were not compared one by one.
+The model's parameters are now the loop's. Fitted to the transistor loop's normal-gear step, the model's gain is 0.98 to 1.01 of the measured blocks' at every corner, where it was 1.05, 1.25 and 1.0 before. Four measurements were wrong: Kvco from a five-point band table (4.3 % low), the pump current taken at DC where the PFD and pumps carry 1.2 to 1.35 times as much charge per second of skew near lock, Cp measured with Ci charged at the same time (4 to 7 % low), and the settling run's V-to-I copy (20 fF too much on VCTRL); the loop model's notes give each. With the corrected gain the bandwidth at ff reached 2.56 MHz, over the 2.4 MHz limit, so the pump unit current went from 4.3 to about 3.7 uA, which moves every pump figure above from those of ci11. The committed parameter files come from the drawn block through `make model-params` at that current.
+
+The static-phase benches read the charge in the sampling window of one settled cycle, and the supply bench subtracts the ripple-off edges from the ripple-on ones (design review W3, and the pump and filter and oscillator notes).
 
 ### Run cost
 
-Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks, read from /proc because ngspice's `rusage` counts wall time on this build). In ci11 (clean clone of df12e08) the sign-off of habsp took 2373 s and the whole run 42.6 minutes, under the 45 minutes that CI must keep; in ci10 it had taken 2730 s and 48.7 minutes. The costs of each bench in ci11, summed over its samples, were:
+Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks, read from /proc because ngspice's `rusage` counts wall time on this build). In ci12 (clean clone of 6d4e79e) the sign-off of habsp took 2520 s and the whole run 45.3 minutes, 15 s over the 45 minutes that CI must keep; ci11 (clean clone of df12e08) had taken 2373 s and 42.6 minutes. The costs of each bench in ci12, summed over its samples, were:
 
-| Bench (ci11) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
+| Bench (ci12) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
 |---|---|---|---|
-| loop (settling and check runs, 21 offset decks, its model bench; two processes) | 2278 / 1737 | 2026 / 1554 | 2482 / 1884 |
-| join, 20 samples | 1301 / 1636 | 1188 / 1192 | 1128 / 1131 |
-| model (noise runs at ss only; two processes) | 615 / 505 | 952 / 736 | 667 / 498 |
-| supply | 547 / 744 | 531 / 763 | 642 / 905 |
-| tuning | 569 / 766 | 514 / 711 | 597 / 836 |
-| spur | 438 / 572 | 432 / 561 | 470 / 624 |
-| pfd_pump, 20 samples | 463 / 495 | 376 / 408 | 448 / 486 |
-| pump_filter sign-off, 20 samples | 376 / 407 | | |
-| logic | 2 / 2 | | |
+| loop (settling and check runs, 21 offset decks, its model bench, the gain fits; two processes) | 2362 / 1838 | 2162 / 1628 | 2492 / 1890 |
+| join, 20 samples | 1134 / 1568 | 1112 / 1270 | 1157 / 1159 |
+| model (noise runs at ss only; two processes) | 917 / 725 | 1234 / 927 | 950 / 684 |
+| supply | 572 / 864 | 546 / 821 | 586 / 883 |
+| tuning | 559 / 786 | 518 / 710 | 587 / 846 |
+| spur | 476 / 643 | 426 / 600 | 479 / 652 |
+| pfd_pump, 20 samples | 447 / 477 | 405 / 437 | 490 / 521 |
+| logic | 3 / 3 | | |
 
-The sign-off's simulations took about 19,000 CPU seconds in ci11 against about 22,000 in ci10, which leaves about 2.4 minutes under the 45-minute mark, not the CPU that the flow, the circuit faults and the crossings of the last issue will need; the join bench and the loop's settling run are the largest pieces left.
-
-CPU time depends on the load: up to 23 ngspice processes shared the 8 cores in ci10, and the same loop bench at tt took 1955 s of CPU and 888 s of wall time run alone with three processes (`signoff sim signoff/habsp.toml loop --corner tt -j 3` on f63cdef). ci10 against ci9 (a clean-clone run of 9a14350 with the fixed-step changes but all 16 bands in the loop's model bench and two windows in the static-phase decks, 46.6 minutes): the loop's offset decks and model bench and the supply bench did less work, but every bench's CPU seconds rose by 10 to 25 % under the heavier load, so the total stayed at about 22,000 CPU seconds. Commit df12e08 runs the loop and model benches on two ngspice processes each and pump_filter's sign-off two runs at a time, so that fewer processes share the cores. It also listed the benches longest first, which changed nothing: signoff starts the benches in the order of the rows that read them in the locked limits file, so the join bench's 60 samples and the model bench start last.
+The sign-off's simulations took about 19,600 CPU seconds in ci12 against about 19,000 in ci11. The model bench grew by about 300 CPU seconds a corner for the two band-table points at 0.45 and 0.65 V and the four charge-against-skew decks (about 60 s each at tt), and the loop bench by about 100 to 150 s for the same in its own model bench. The build and the unit tests took about 2.7 minutes before the sign-off started, of which about 100 s built the unit test programs one after another; they now build side by side. There is no room left under the 45-minute mark for the flow, the circuit faults and the crossings of the next issue: the join bench (about 57 CPU s a sample) and the loop's settling run are the largest pieces.
 
 ## How the loop works
 

@@ -24,7 +24,7 @@ Each row below runs at tt, ss and ff, except band 0, which runs at ff only.
 | `sweep_m6` to `_m9` | cold start with the target at 0.05, 0.15 ... 0.95 of the step above the band just below it (ten runs) | every band chosen misses by at most half a step plus one count, LOCK is reached, and CAL_FAIL stays low |
 | `band0_m6` (ff) | target a quarter step above band 0, so every trial reads fast and band 0 needs its own count | band 0 is chosen and fits, LOCK within 608 cycles, no CAL_FAIL |
 | `dead_pump_m6` to `_m9` | pumps with zero current from the start, and the band that ACQUIRE enters run 2.5 % slow | a new search or CAL_FAIL within 520 cycles of ACQUIRE, LOCK never set, and every attempt measured within a tenth of −2.5 % |
-| `dead_pump_1pct_m9` | as above with the band 1 % slow, which ACQUIRE can accept on a slow phase slip | as above, at −1 % |
+| `dead_pump_1pct_m9` | 256, bands 14/14, CAL_FAIL | 256, bands 12/12, CAL_FAIL | 256, bands 13/13, CAL_FAIL |
 | `dead_pump_fast_0.01pct_m6`, `_0.1pct`, `_2pct`, and `dead_pump_slow_` the same, at M = 6 and 9 | dead pumps with the band that ACQUIRE enters run 0.01, 0.1 or 2 % fast or slow | CAL_FAIL within 6,000 cycles of CTRL.enable after exactly two attempts, each measured within a tenth of its error. LOCK may rise on the way. |
 | `drift_after_lock_m6` to `_m9` | pumps with zero current and the filter preset on frequency where ACQUIRE closes the loop, then f(VCTRL) stepped by −2.5 % after LOCK and 81 more cycles | a new search or CAL_FAIL within 200 cycles of the step |
 | `divide_writes` | in lock at M = 9, DIVIDE written with 0, 5, 10, 15, 0x16, 0x106 and 0xffff, then with 6 | each refused value sets ERR and leaves DIVIDE, M and LOCK as they were. The write of 6 clears ERR, restarts the search at once with DIV_RSTB low, M is 6 a cycle later, and LOCK comes within 511 cycles at M = 6 with the expected band. |
@@ -32,9 +32,9 @@ Each row below runs at tt, ss and ff, except band 0, which runs at ff only.
 | `reset_in_reset` to `reset_in_fail` | rst_n asserted in each of the eight states, held for 8 cycles, released, then a new enable | every output and register at its reset value from the moment rst_n falls (CTRL 0, DIVIDE 9, STATUS 0x0800, COUNT 0, BAND 8, PRE high, the rest low), then LOCK within 608 cycles with the expected band |
 | `unreachable_slow_m6`, `_m9` | table scaled so that its fastest point runs at 0.7 times the target | CAL_FAIL within 819 cycles of CTRL.enable without entering ACQUIRE, then 128 cycles in FAIL with PUMP_EN low and PRE high |
 | `unreachable_fast_m6`, `_m9` | table scaled so that its slowest running point runs at 1.3 times the target | as above |
-| `pumps_off_in_precharge` | PUMP_EN and PRE over every call into the logic in every run at the corner | PUMP_EN is never high while PRE is high |
-| `divider_reset` | DIV_RSTB at every REF edge in every run at the corner | low in the first ACQUIRE cycle and in the cycle after an accepted DIVIDE write, high in every other cycle from START on |
-| `ratio_change_in_reset` | M over every call into the logic in every run at the corner, outside rst_n | M changes only while DIV_RSTB is low, both before and after the change, and changes at least once |
+| `pumps_off_in_precharge` | 0 of 442,519 | 0 of 451,525 | 0 of 449,585 |
+| `divider_reset` | 0 of 68,315 | 0 of 68,544 | 0 of 68,754 |
+| `ratio_change_in_reset` | 0 of 74 | 0 of 74 | 0 of 75 |
 
 The time limits follow from the logic's own timing. The longest search takes 361 cycles (four trials of 72 cycles, band 0's own trial and one cycle to choose), and BIAS and START take 64 and 32 cycles after the cycle that takes CTRL.enable. Adding the specification's 3 µs lock time (150 cycles) gives 608 cycles from enable, or 511 from a restart straight into SEARCH. Two longest searches after enable give 819 cycles to CAL_FAIL. With a dead pump, ACQUIRE normally ends by its 256-cycle time-out. A small error can slip the phase slowly enough for ACQUIRE to pass, and TRACK then times out after another 256 cycles, so we allow both time-outs and 8 cycles. After a frequency step in lock, the window that holds the step may not miss, but the next two must, so we allow three 64-cycle windows and 8 cycles for the count path and the state change.
 
@@ -60,7 +60,7 @@ The program reads `model/params/CORNER.params` for tt, ss and ff unless `--param
 
 ## Results
 
-The bench ran on the committed parameter files of tt, ss and ff (run: `bash logic/bench.sh`, 160 cases, `failures = 0`, 2.8 s). Those files are older than the drawn pump_filter and will be regenerated, so `make logic` must be run again and this table renewed when they change. The cases take no frequencies from the files, so they need no change for a new table. A second run with the plan's numbers in place of tt and ff (`habsp_logic_bench --params tt=tests/cases/model/nominal.params --params ff=tests/cases/model/nominal.params --corners tt,ff`) also gave `failures = 0` over 107 cases, with the 0.01 % fast cases at CAL_FAIL after 3,750 and 2,591 cycles (tt, M = 6 and 9).
+The bench ran on the committed parameter files of tt, ss and ff, regenerated from the drawn pump_filter by `make model-params` on commit 32709e4 (run: `build/bin/habsp_logic_bench` on that commit, 160 cases, `failures = 0`, 3.5 s). `make logic` must be run again and this table renewed when the files change. The cases take no frequencies from the files, so they need no change for a new table. A second run with the plan's numbers in place of tt and ff (`habsp_logic_bench --params tt=tests/cases/model/nominal.params --params ff=tests/cases/model/nominal.params --corners tt,ff`) also gave `failures = 0` over 107 cases, with the 0.01 % fast cases at CAL_FAIL after 3,750 and 2,591 cycles (tt, M = 6 and 9).
 
 The columns hold the figures that each case prints:
 
@@ -84,23 +84,23 @@ Every dead-pump attempt at every corner measured its set error to the printed di
 | `sweep_m6` | 3.7 of 5.2 at 0.45 | 3.2 of 4.6 at 0.45 | 3.7 of 5.1 at 0.45 |
 | `sweep_m7` | 2.9 of 4.3 at 0.45 | 2.9 of 4.2 at 0.45 | 2.5 of 3.8 at 0.45 |
 | `sweep_m8` | 2.3 of 3.1 at 0.55 | 2.4 of 3.2 at 0.55 | 2.4 of 3.6 at 0.45 |
-| `sweep_m9` | 1.9 of 3.1 at 0.45 | 1.9 of 2.8 at 0.55 | 1.9 of 3.1 at 0.45 |
+| `sweep_m9` | 1.9 of 3.1 at 0.45 | 1.9 of 2.8 at 0.55 | 2.7 of 3.1 at 0.65 |
 | `dead_pump_m6` | 256, bands 4/4, CAL_FAIL | 256, bands 3/3, CAL_FAIL | 256, bands 3/3, CAL_FAIL |
 | `dead_pump_m7` | 256, bands 7/7, CAL_FAIL | 256, bands 6/7, CAL_FAIL | 256, bands 6/7, CAL_FAIL |
 | `dead_pump_m8` | 256, bands 10/11, CAL_FAIL | 256, bands 9/10, CAL_FAIL | 256, bands 10/11, CAL_FAIL |
 | `dead_pump_m9` | 256, bands 14/15, CAL_FAIL | 256, bands 12/13, CAL_FAIL | 256, bands 13/14, CAL_FAIL |
 | `dead_pump_1pct_m9` | 256, bands 14/14, CAL_FAIL | 256, bands 12/12, CAL_FAIL | 256, bands 13/13, CAL_FAIL |
-| `dead_pump_fast_0.01pct_m6` | 3646, bands 4/4, LOCK 2x, 1433 | 3988, bands 3/3, LOCK 2x, 1416 | 3800, bands 3/3, LOCK 2x, 1382 |
-| `dead_pump_fast_0.1pct_m6` | 1513, bands 4/4, LOCK 2x, 101 | 1416, bands 3/3, LOCK 2x, 52 | 1467, bands 3/3, LOCK 2x, 75 |
+| `dead_pump_fast_0.01pct_m6` | 3365, bands 4/4, LOCK 2x, 1297 | 4123, bands 3/3, LOCK 2x, 1420 | 3460, bands 3/3, LOCK 2x, 1228 |
+| `dead_pump_fast_0.1pct_m6` | 1401, bands 4/4, LOCK 2x, 57 | 1430, bands 3/3, LOCK 2x, 63 | 1433, bands 3/3, LOCK 2x, 88 |
 | `dead_pump_fast_2pct_m6` | 1187, bands 4/4, no LOCK | 1187, bands 3/3, no LOCK | 1187, bands 3/3, no LOCK |
-| `dead_pump_slow_0.01pct_m6` | 2099, bands 4/4, LOCK 2x, 540 | 1433, bands 3/3, LOCK 1x, 140 | 1187, bands 3/3, no LOCK |
-| `dead_pump_slow_0.1pct_m6` | 1224, bands 4/4, no LOCK | 1187, bands 3/3, no LOCK | 1299, bands 3/3, LOCK 1x, 6 |
+| `dead_pump_slow_0.01pct_m6` | 2379, bands 4/4, LOCK 2x, 531 | 1360, bands 3/3, LOCK 1x, 104 | 2278, bands 3/3, LOCK 2x, 631 |
+| `dead_pump_slow_0.1pct_m6` | 1187, bands 4/4, no LOCK | 1187, bands 3/3, no LOCK | 1224, bands 3/3, no LOCK |
 | `dead_pump_slow_2pct_m6` | 1187, bands 4/4, no LOCK | 1187, bands 3/3, no LOCK | 1187, bands 3/3, no LOCK |
-| `dead_pump_fast_0.01pct_m9` | 2594, bands 14/14, LOCK 2x, 684 | 3361, bands 12/12, LOCK 2x, 859 | 2683, bands 13/13, LOCK 2x, 774 |
-| `dead_pump_fast_0.1pct_m9` | 1388, bands 14/14, LOCK 2x, 34 | 1357, bands 12/12, LOCK 2x, 24 | 1360, bands 13/13, LOCK 2x, 19 |
+| `dead_pump_fast_0.01pct_m9` | 2446, bands 14/14, LOCK 2x, 658 | 3022, bands 12/12, LOCK 2x, 861 | 2353, bands 13/13, LOCK 2x, 557 |
+| `dead_pump_fast_0.1pct_m9` | 1373, bands 14/14, LOCK 2x, 31 | 1379, bands 12/12, LOCK 2x, 45 | 1327, bands 13/13, LOCK 1x, 34 |
 | `dead_pump_fast_2pct_m9` | 1187, bands 14/13, no LOCK | 1187, bands 12/11, no LOCK | 1187, bands 13/12, no LOCK |
-| `dead_pump_slow_0.01pct_m9` | 1744, bands 14/14, LOCK 2x, 352 | 1541, bands 12/12, LOCK 2x, 205 | 1187, bands 13/13, no LOCK |
-| `dead_pump_slow_0.1pct_m9` | 1187, bands 14/14, no LOCK | 1224, bands 12/12, no LOCK | 1224, bands 13/13, no LOCK |
+| `dead_pump_slow_0.01pct_m9` | 1445, bands 14/14, LOCK 1x, 189 | 1324, bands 12/12, LOCK 1x, 31 | 1464, bands 13/13, LOCK 1x, 171 |
+| `dead_pump_slow_0.1pct_m9` | 1224, bands 14/14, no LOCK | 1224, bands 12/12, no LOCK | 1187, bands 13/13, no LOCK |
 | `dead_pump_slow_2pct_m9` | 1187, bands 14/15, no LOCK | 1187, bands 12/13, no LOCK | 1187, bands 13/14, no LOCK |
 | `drift_after_lock_m6` | 143 (LOCK low after 10) | 143 (LOCK low after 10) | 143 (LOCK low after 10) |
 | `drift_after_lock_m7` | 143 (LOCK low after 9) | 143 (LOCK low after 9) | 143 (LOCK low after 9) |
@@ -127,16 +127,16 @@ Every dead-pump attempt at every corner measured its set error to the printed di
 | `unreachable_fast_m6` | 819, pumps off | 819, pumps off | 819, pumps off |
 | `unreachable_slow_m9` | 675, pumps off | 675, pumps off | 675, pumps off |
 | `unreachable_fast_m9` | 819, pumps off | 819, pumps off | 819, pumps off |
-| `pumps_off_in_precharge` | 0 of 446,566 | 0 of 454,730 | 0 of 445,873 |
-| `divider_reset` | 0 of 68,890 | 0 of 69,002 | 0 of 68,235 |
+| `pumps_off_in_precharge` | 0 of 442,519 | 0 of 451,525 | 0 of 449,585 |
+| `divider_reset` | 0 of 68,315 | 0 of 68,544 | 0 of 68,754 |
 | `ratio_change_in_reset` | 0 of 74 | 0 of 74 | 0 of 75 |
 | `band0_m6` | not run (ff only) | not run (ff only) | band 0, 2.4 of 5.8, 10.54 µs |
 
-The cold starts take 455 cycles (9.10 µs), or 527 cycles (10.54 µs) when band 0 has its own trial. The two CAL_FAIL times are exactly two four-trial searches (675 cycles) and two searches with band 0's trial (819 cycles) after BIAS and START. A near-target case that never sees LOCKWIN ends after exactly 1,187 cycles, which is BIAS, START and two attempts of a 289-cycle search and a 256-cycle ACQUIRE time-out. The 0.01 % fast cases at M = 6 are the slowest, with CAL_FAIL after 3,646 to 3,988 cycles and LOCK held for up to 1,433 cycles in one attempt, well short of the 4,096 that would clear it. `divide_in_fail` counts from the write in FAIL, so its time holds the 128 cycles in FAIL and the new enable.
+The cold starts take 455 cycles (9.10 µs), or 527 cycles (10.54 µs) when band 0 has its own trial. The two CAL_FAIL times are exactly two four-trial searches (675 cycles) and two searches with band 0's trial (819 cycles) after BIAS and START. A near-target case that never sees LOCKWIN ends after exactly 1,187 cycles, which is BIAS, START and two attempts of a 289-cycle search and a 256-cycle ACQUIRE time-out. The 0.01 % fast cases at M = 6 are the slowest, with CAL_FAIL after 3,365 to 4,123 cycles and LOCK held for up to 1,420 cycles in one attempt, well short of the 4,096 that would clear it. `divide_in_fail` counts from the write in FAIL, so its time holds the 128 cycles in FAIL and the new enable.
 
 ## Fault
 
-`tests/faults/logic_window_miss_dropped.patch` removes the rule that turns two TRACK or LOCKED windows in a row that miss by 2 or more into a failed attempt. A new search then comes only from the TRACK time-out, once LOCKWIN has dropped, so every `drift_after_lock` case fails with no new search within its 200 cycles. On a scratch copy with the patch applied the bench gave `failures = 12` (the four drift cases at tt, ss and ff) against 0 without it, on the committed files. The reset test still passes on the patched logic (`unknown_outputs = 0`).
+`tests/faults/logic_window_miss_dropped.patch` removes the rule that turns two TRACK or LOCKED windows in a row that miss by 2 or more into a failed attempt. A new search then comes only from the TRACK time-out, once LOCKWIN has dropped, so every `drift_after_lock` case fails with no new search within its 200 cycles. On a scratch copy with the patch applied the bench gave `failures = 12` (the four drift cases at tt, ss and ff) against 0 without it, on the committed files before and after their regeneration (the second on commit 32709e4), and signoff's fault check caught it in ci12. The reset test still passes on the patched logic (`unknown_outputs = 0`).
 
 ## Limits of the bench
 
