@@ -116,7 +116,7 @@ The program exits with 1 when ngspice or Icarus fails or ngspice prints an error
 
 ### Model agreement
 
-With `--model-params FILE`, or with `--model-bench PROGRAM` (which writes that file), the bench runs `build/bin/habsp_model --schedule` from the same band, VCTRL, first phase error and steps, and prints `model_error_pct`: the largest gap between the two phase-step responses, as a share of the 0.5 ns step. Each response is taken from its own phase error in the cycle before the step, over the cycles from the fast-gear step to the return and from the normal-gear step to the end. The parameter file must come from the model bench at the same corner. Without either option `model_error_pct` is not printed. Under signoff `benches/loop.sh` gives `--model-bench build/bin/habsp_model_bench`, and the model bench then runs at the same corner with `--loop-only`, so it measures the blocks and, with `--loop-band` and `--loop-m`, the five points of the loop's band and the two next to it and the target of the loop's M alone, but makes no noise runs and no model run, which the comparison does not read. Its parameter file names those bands (`bands_measured`) and ratios (`target_ratios`), and the loop model takes such a file for `--schedule` alone and stops if the oscillator would run in a band the file leaves out. When that bench fails, the loop runs on and `model_error_pct` is missing, so its row fails.
+With `--model-params FILE`, or with `--model-bench PROGRAM` (which writes that file), the bench runs `build/bin/habsp_model --schedule` from the same band, VCTRL, first phase error and steps, and prints `model_error_pct`: the largest gap between the two phase-step responses, as a share of the 0.5 ns step. Each response is taken from its own phase error in the cycle before the step, over the cycles from the fast-gear step to the return and from the normal-gear step to the end. The parameter file must come from the model bench at the same corner. Without either option `model_error_pct` is not printed. Under signoff `benches/loop.sh` gives `--model-bench build/bin/habsp_model_bench`, and the model bench then runs at the same corner with `--loop-only`, so it measures the blocks and, with `--loop-band` and `--loop-m`, the seven points of the loop's band and the two next to it, and the target of the loop's M with its charge against skew alone, but makes no noise runs and no model run, which the comparison does not read. Its parameter file names those bands (`bands_measured`) and ratios (`target_ratios`), and the loop model takes such a file for `--schedule` and `--fit-gain` alone and stops if the oscillator would run in a band the file leaves out. When that bench fails, the loop runs on and `model_error_pct` and `gain_ratio` are missing, so their rows fail.
 
 ### Gain fit
 
