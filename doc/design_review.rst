@@ -470,5 +470,5 @@ W2, model against the loop
    the fits gave 1.05, 1.25 and 1.0 at tt, ss and ff (the review's run).
    Single loop runs of commit 3b3bfd4 (signoff sim ... loop --corner C -j 2)
    gave 0.987, 1.013 and 0.982 with 0.7, 4.1 and 1.8 ps rms left at the fit,
-   and ci12 the same. The causes and fixes are in the loop model's notes
+   and ci12 and ci13 the same. The causes and fixes are in the loop model's notes
    (Model and transistor loop apart in both gears).

@@ -14,7 +14,7 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci12" is a whole `bash .ci/run` on a clean clone of commit 6d4e79e with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with only the three flow rows failing, all on the pending list, and SIGNOFF PASS for pump_filter), in 45.3 minutes (2715 s), 15 s over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci12" is a whole `bash .ci/run` on a clean clone of commit 6d4e79e with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with only the three flow rows failing, all on the pending list, and SIGNOFF PASS for pump_filter), in 45.3 minutes (2715 s), 15 s over the 45 minutes that CI must keep. ci13, the same on commit fe234ef (the same product, with the unit test programs built side by side and the option parsing and test helpers shared), exited 0 in 41.9 minutes (2515 s) with every figure the same as in ci12, value for value (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ pump_filter is drawn, and every figure below that involves it comes from its ext
 | model_params_current (at most 1 %) | 0.000 % | 0.000 % | 0.000 % | model bench against `model/params/`, ci12 |
 | logic_bench, failed checks (0) | 0 of 160 | | | model with the three corners' parameter files, logic bench, ci12; signoff's fault (a dropped window rule) makes it fail |
 | logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci12 |
-| pump_filter static_phase_error, 20 samples (at most 200 ps) | passed | | | extracted pump_filter alone with the bias block, pump_filter sign-off, ci12 (its configuration samples tt) |
+| pump_filter static_phase_error, 20 samples (at most 200 ps) | 2.1 to 43.8 ps | | | extracted pump_filter alone with the bias block, pump_filter sign-off, ci13 (its configuration samples tt) |
 
 The rows that are not met or not built are listed with their reasons in `signoff/pending`: the logic flow rows (no flow script yet) and the parts of the specification not built yet. Random jitter is an estimate.
 
@@ -65,7 +65,7 @@ Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s
 | pfd_pump, 20 samples | 447 / 477 | 405 / 437 | 490 / 521 |
 | logic | 3 / 3 | | |
 
-The sign-off's simulations took about 19,600 CPU seconds in ci12 against about 19,000 in ci11. The model bench grew by about 300 CPU seconds a corner for the two band-table points at 0.45 and 0.65 V and the four charge-against-skew decks (about 60 s each at tt), and the loop bench by about 100 to 150 s for the same in its own model bench. The build and the unit tests took about 2.7 minutes before the sign-off started, of which about 100 s built the unit test programs one after another; they now build side by side. There is no room left under the 45-minute mark for the flow, the circuit faults and the crossings of the next issue: the join bench (about 57 CPU s a sample) and the loop's settling run are the largest pieces.
+The sign-off's simulations took about 19,600 CPU seconds in ci12 against about 19,000 in ci11. The model bench grew by about 300 CPU seconds a corner for the two band-table points at 0.45 and 0.65 V and the four charge-against-skew decks (about 60 s each at tt), and the loop bench by about 100 to 150 s for the same in its own model bench. The build and the unit tests took about 2.7 minutes before the sign-off started, of which about 100 s built the unit test programs one after another; they now build side by side. ci13 took 41.9 minutes with a sign-off of 2430 s and about 19,100 CPU seconds; the same benches differ by up to 10 % in CPU from run to run with the load. There is no room left under the 45-minute mark for the flow, the circuit faults and the crossings of the next issue: the join bench (about 57 CPU s a sample) and the loop's settling run are the largest pieces.
 
 ## How the loop works
 
