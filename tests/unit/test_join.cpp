@@ -246,14 +246,5 @@ int main()
     const std::vector<std::function<void()>> tests = {test_charge_table, test_halves,
                                                       test_window_charge, test_worst,
                                                       test_model_pulses, test_schedule};
-    for (const auto& test : tests) {
-        try {
-            test();
-        } catch (const std::exception& error) {
-            ++failed;
-            std::cout << "FAIL unexpected exception: " << error.what() << "\n";
-        }
-    }
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests);
 }

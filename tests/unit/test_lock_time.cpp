@@ -78,15 +78,5 @@ int main(int argc, char** argv)
     if (argc > 1)
         cases = argv[1];
 
-    for (auto test : {test_lock_from_acquire, test_cold_start}) {
-        try {
-            test();
-        } catch (const std::exception& error) {
-            ++failed;
-            std::cout << "FAIL unexpected exception: " << error.what() << "\n";
-        }
-    }
-
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return run_tests({test_lock_from_acquire, test_cold_start});
 }

@@ -813,15 +813,5 @@ int main(int argc, char** argv)
         test_frequency,     test_wrdata,         test_log,          test_netlist,
         test_schedule,      test_loop_figures,   test_check_figures, test_clock_counts,
         test_corrections,   test_jobs};
-    for (const auto& test : tests) {
-        try {
-            test();
-        } catch (const std::exception& error) {
-            ++failed;
-            std::cout << "FAIL unexpected exception: " << error.what() << "\n";
-        }
-    }
-
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests);
 }

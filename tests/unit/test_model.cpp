@@ -720,15 +720,5 @@ int main(int argc, char** argv)
         test_charge_both,    test_vco_scale,  test_frequency_step, test_modulation,
         test_acquisition,    test_phase_errors, test_lock_time, test_tones,
         test_jitter,         test_worst,      test_gear_step_scale};
-    for (const auto& test : tests) {
-        try {
-            test();
-        } catch (const std::exception& error) {
-            ++failed;
-            std::cout << "FAIL unexpected exception: " << error.what() << "\n";
-        }
-    }
-
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return run_tests(tests);
 }
