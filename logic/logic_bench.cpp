@@ -403,6 +403,14 @@ public:
         enable(m);
     }
 
+    // The dead-pump cases: the ring scaled to the error at every entry to ACQUIRE
+    void bring_up_with_error(int m, double error)
+    {
+        error_at_acquire = true;
+        acquire_error = error;
+        bring_up(m);
+    }
+
     void enable(int m)
     {
         write(reg_divide, m);
@@ -739,9 +747,7 @@ void dead_pump(const Corner& corner, Watch& watch, int m, double error, const st
     const Params& params = corner.params;
 
     Trial trial(params, watch, next_seed(), 1.0, dead_pumps());
-    trial.error_at_acquire = true;
-    trial.acquire_error = error;
-    trial.bring_up(m);
+    trial.bring_up_with_error(m, error);
     const bool acquiring = trial.step_until(
         [&] { return !trial.acquire_cycles.empty(); }, cold_start_cycles);
     int reaction = -1;
@@ -778,9 +784,7 @@ void near_dead_pump(const Corner& corner, Watch& watch, int m, double error)
     const Params& params = corner.params;
 
     Trial trial(params, watch, next_seed(), 1.0, dead_pumps());
-    trial.error_at_acquire = true;
-    trial.acquire_error = error;
-    trial.bring_up(m);
+    trial.bring_up_with_error(m, error);
     const bool failed = trial.step_until([&] { return trial.failed(); }, near_dead_pump_cycles);
     const int fail_cycles = trial.cycle() - trial.enable_cycle;
     trial.finish();
@@ -918,6 +922,18 @@ double fail_scale(const Params& params, int m)
     return 0.7 * params.target_hz(m) / fastest;
 }
 
+// Steps until the logic is in the target state and some way into it
+bool reach_state(Trial& trial, int target)
+{
+    const bool reached =
+        trial.state() == target ||
+        trial.step_until([&] { return trial.state() == target; }, cal_fail_cycles + time_out_cycles);
+    if (!reached)
+        return false;
+    trial.step(inside_state.at(target));
+    return trial.state() == target;
+}
+
 // An accepted DIVIDE write in one state, from M to 15 - M, so every bit of M changes
 void divide_in_state(const Corner& corner, Watch& watch, int target)
 {
@@ -929,14 +945,7 @@ void divide_in_state(const Corner& corner, Watch& watch, int target)
 
     Trial trial(params, watch, next_seed(), target == state_fail ? fail_scale(params, first) : 1.0);
     trial.bring_up(first);
-    bool reached = trial.state() == target ||
-                   trial.step_until([&] { return trial.state() == target; },
-                                    cal_fail_cycles + time_out_cycles);
-    if (reached) {
-        trial.step(inside_state.at(target));
-        reached = trial.state() == target;
-    }
-    if (!reached) {
+    if (!reach_state(trial, target)) {
         report(corner.name, name, false, "state " + std::to_string(target) + " not reached");
         return;
     }
@@ -1018,15 +1027,7 @@ void reset_in_state(const Corner& corner, Watch& watch, int target)
 
     Trial trial(params, watch, next_seed(), target == state_fail ? fail_scale(params, m) : 1.0);
     trial.bring_up(m);
-    const int wait = cal_fail_cycles + time_out_cycles;
-    bool reached = trial.state() == target ||
-                   trial.step_until([&] { return trial.state() == target; }, wait);
-
-    if (reached) {
-        trial.step(inside_state.at(target));
-        reached = trial.state() == target;
-    }
-    if (!reached) {
+    if (!reach_state(trial, target)) {
         report(corner.name, name, false, "state " + std::to_string(target) + " not reached");
         return;
     }
