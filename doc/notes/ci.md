@@ -1,0 +1,36 @@
+# CI time notes
+
+CI runs `bash .ci/run` on a clean clone with 8 cores and must end within 45 minutes. The cores are busy for the whole sign-off, so its wall time is close to its CPU time over eight, and a cut only helps if it removes CPU seconds. Every bench prints its own CPU and wall seconds (`bench_cpu_s` and `bench_wall_s`, or `cpu_s` and `wall_s` for decks). The CPU time is read from /proc, because ngspice's `rusage` counts wall time on this build. The same bench differs by up to 10 % in CPU from one run to the next with the load, and by up to 25 % when many more processes than cores run at once.
+
+Each run below is a whole `bash .ci/run` on a clean clone with the shared documents beside it and an empty HOME, named by its commit.
+
+| Run | Commit | Minutes | Sign-off (s) | Simulation CPU (s) | What changed |
+|---|---|---|---|---|---|
+| ci9 | 9a14350 | 46.6 | | | static-phase, offset and join decks on the truncation-error step, model bench noise runs at ss only, pump_filter's sign-off beside the IP's |
+| ci10 | 0bfc947 | 48.7 | 2730 | about 22,000 | one window in the static-phase decks, the loop's own model bench near its band, shorter supply steps |
+| ci11 | df12e08 | 42.6 | 2373 | about 19,000 | loop and model benches on two ngspice processes each, pump_filter's sign-off two runs at a time |
+| ci12 | 6d4e79e | 45.3 | 2520 | about 19,600 | model bench with seven band points and the charge-against-skew decks |
+| ci13 | fe234ef | 41.9 | 2430 | about 19,100 | unit test programs built side by side |
+
+## ci10, more processes than cores
+
+ci10 was slower than ci9 although each deck was shorter. Every bench's CPU seconds rose by 10 to 25 % with up to 23 ngspice processes on 8 cores, which ate what the shorter decks saved. signoff starts benches in the order of the locked rows, so the model bench and the join's 60 samples started 28 to 31 minutes into ci10 and ci11, and the order in signoff/habsp.toml does not change that. ci11 gave the loop and model benches two processes each and ran pump_filter's sign-off two runs at a time, which brought the run to 42.6 minutes with ci10's figures value for value.
+
+## Bench costs of ci12
+
+Summed over the samples of each bench, CPU / wall in seconds:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop (settling and check runs, 21 offset decks, its own model bench, the gain fits) | 2362 / 1838 | 2162 / 1628 | 2492 / 1890 |
+| join, 20 samples | 1134 / 1568 | 1112 / 1270 | 1157 / 1159 |
+| model (noise runs at ss only) | 917 / 725 | 1234 / 927 | 950 / 684 |
+| supply | 572 / 864 | 546 / 821 | 586 / 883 |
+| tuning | 559 / 786 | 518 / 710 | 587 / 846 |
+| spur | 476 / 643 | 426 / 600 | 479 / 652 |
+| pfd_pump, 20 samples | 447 / 477 | 405 / 437 | 490 / 521 |
+| logic | 3 / 3 | | |
+
+The model bench grew by about 300 CPU s a corner from ci11 for the two band-table points at 0.45 and 0.65 V and the four charge-against-skew decks (about 60 s each at tt), and the loop bench by 100 to 150 s for the same in its own model bench. The build and unit tests took about 2.7 minutes before the sign-off, of which about 100 s built the unit test programs one after another. ci13 built them side by side.
+
+In ci11 the costs were, CPU / wall in seconds at tt, ss and ff: loop 2278/1737, 2026/1554, 2482/1884; join 1301/1636, 1188/1192, 1128/1131; model 615/505, 952/736, 667/498. The decks took 514 to 642 s each, and pump_filter's 20 samples 376 s.
