@@ -214,6 +214,11 @@ $(BIN)/habsp_logic_bench: logic/logic_bench.cpp $(MODEL_LIB) $(MODEL_HEADERS) $(
 logic:
 	bash logic/bench.sh
 
+# habsp_ctrl through the stock OpenROAD flow, about 11 minutes on two cores
+.PHONY: flow
+flow:
+	bash logic/flow/flow.sh
+
 # layout of pump_filter: gdstk from PyPI into build/, the kit's PCells through KLayout's Python
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_PYTHON := build/python
