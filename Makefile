@@ -214,7 +214,7 @@ $(BIN)/habsp_logic_bench: logic/logic_bench.cpp $(MODEL_LIB) $(MODEL_HEADERS) $(
 logic:
 	bash logic/bench.sh
 
-# habsp_ctrl through the stock OpenROAD flow, about 11 minutes on two cores
+# habsp_ctrl through the stock OpenROAD flow, about five minutes on two cores
 .PHONY: flow
 flow:
 	bash logic/flow/flow.sh

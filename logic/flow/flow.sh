@@ -7,7 +7,8 @@ root=$PWD
 work=$root/build/flow
 results=$work/results/ihp-sg13g2/habsp_ctrl/base
 reports=$work/reports/ihp-sg13g2/habsp_ctrl/base
-sdc=${HABSP_FLOW_SDC:-$root/logic/flow/habsp_ctrl.sdc}
+sdc=$root/logic/flow/habsp_ctrl.sdc
+logs=$work/logs/ihp-sg13g2/habsp_ctrl/base
 
 fail() {
     echo "flow: $*" >&2
@@ -29,11 +30,11 @@ mkdir -p "$work"
 # Stock flow up to the final netlist and its extracted parasitics. The GDS and
 # the flow's own LVS are left out.
 make -C "$FLOW_HOME" --no-print-directory \
-    DESIGN_CONFIG="$root/logic/flow/config.mk" HABSP_ROOT="$root" HABSP_SDC="$sdc" SDC_FILE="$sdc" \
-    WORK_HOME="$work" NUM_CORES=2 "$results/6_final.v" > "$work/flow.log" 2>&1 ||
+    DESIGN_CONFIG="$root/logic/flow/config.mk" HABSP_ROOT="$root" WORK_HOME="$work" NUM_CORES=2 \
+    "$results/6_final.v" > "$work/flow.log" 2>&1 ||
     { tail -n 30 "$work/flow.log" >&2; fail "the stock flow failed, see $work/flow.log"; }
 
-for file in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
+for file in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rpt" "$logs/5_2_route.log"; do
     [ -f "$file" ] || fail "missing $file"
 done
 
@@ -73,8 +74,14 @@ done
 gray_slack=$(figure gray_slack_ns slow)
 release_slack=$(figure release_slack_ns slow)
 
-# Routing violations left by the detailed router, and antenna violations
+# Routing violations left by the detailed router, and antenna violations. The
+# report is empty when the router ends clean, so its count must agree with
+# the router's own last count.
 drc=$(grep -c '^ *violation type:' "$reports/5_route_drc.rpt" || true)
+router_drc=$(sed -n 's/.*DRT-0199\] *Number of violations = \([0-9]*\)\./\1/p' "$logs/5_2_route.log" | tail -n 1)
+[ -n "$router_drc" ] || fail "no violation count in $logs/5_2_route.log"
+[ "$router_drc" -eq "$drc" ] ||
+    fail "the router counts $router_drc violations and $reports/5_route_drc.rpt lists $drc"
 
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
@@ -84,5 +91,5 @@ echo "release_slack_ns = $release_slack"
 echo "cells = $cells"
 echo "area_um2 = $area"
 
-# run cost
+# Run cost
 sh benches/run_cost.sh $$ || fail "no run cost"

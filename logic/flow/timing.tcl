@@ -23,12 +23,14 @@ set sta_preset_clear_arcs_enabled 1
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Worst path of each group of bounded endpoints, or -1 paths where one is missing
-proc bounded_endpoints {label pins} {
+# Worst path into each bounded endpoint from its own source. The source must
+# be given, because the Gray bits also see REF paths through the clear arcs,
+# which would stand in for a dropped DIVM path.
+proc bounded_endpoints {label from pins} {
     set found {}
     set worst ""
     foreach pin $pins {
-        set ends [find_timing_paths -to $pin -path_delay max -group_path_count 1]
+        set ends [find_timing_paths -from $from -to $pin -path_delay max -group_path_count 1]
         if {[llength $ends] == 0} {
             puts "no path to [get_full_name $pin]"
             continue
@@ -51,8 +53,9 @@ if {$corner eq "slow"} {
     report_checks -path_delay max -to [get_pins divm_gray_meta*/D] -format full_clock_expanded
     report_checks -path_delay max -to [all_registers -clock DIVM -async_pins] -format full_clock_expanded
     figure setup_slack_ns [format %.3f [worst_slack -max]]
-    bounded_endpoints gray [get_pins divm_gray_meta*/D]
-    bounded_endpoints release [all_registers -clock DIVM -async_pins]
+    set release_flop [get_fanin -to [get_ports div_rstb] -startpoints_only -only_cells]
+    bounded_endpoints gray [get_clocks DIVM] [get_pins divm_gray_meta*/D]
+    bounded_endpoints release $release_flop [all_registers -clock DIVM -async_pins]
 
     # Size without the fill
     set block [ord::get_db_block]
