@@ -59,6 +59,8 @@ figure() {
 
 setup_slack=$(figure setup_slack_ns slow)
 hold_slack=$(figure hold_slack_ns fast)
+setup_slack_fast=$(figure setup_slack_ns fast)
+hold_slack_slow=$(figure hold_slack_ns slow)
 cells=$(figure cells slow)
 area=$(figure area_um2 slow)
 antennas=$(figure antenna_violations slow)
@@ -86,6 +88,8 @@ router_drc=$(sed -n 's/.*DRT-0199\] *Number of violations = \([0-9]*\)\./\1/p' "
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
 echo "route_violations = $((drc + antennas))"
+echo "setup_slack_fast_ns = $setup_slack_fast"
+echo "hold_slack_slow_ns = $hold_slack_slow"
 echo "gray_slack_ns = $gray_slack"
 echo "release_slack_ns = $release_slack"
 echo "cells = $cells"
@@ -93,3 +97,11 @@ echo "area_um2 = $area"
 
 # Run cost
 sh benches/run_cost.sh $$ || fail "no run cost"
+
+# No row reads setup at the fast corner or hold at the slow one, but neither
+# may be negative either
+for slack in "$setup_slack_fast" "$hold_slack_slow"; do
+    awk -v slack="$slack" 'BEGIN { exit !(slack < 0) }' &&
+        fail "negative slack at the other corner: setup at fast $setup_slack_fast ns, hold at slow $hold_slack_slow ns"
+done
+exit 0

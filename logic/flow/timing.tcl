@@ -48,11 +48,17 @@ proc bounded_endpoints {label from pins} {
     }
 }
 
+# Both checks at both corners. Setup binds at the slow corner and hold at the
+# fast one, and those get the full reports.
+figure setup_slack_ns [format %.3f [worst_slack -max]]
+figure hold_slack_ns [format %.3f [worst_slack -min]]
+
 if {$corner eq "slow"} {
     report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout}
+    report_checks -path_delay min -group_path_count 5 -format end
     report_checks -path_delay max -to [get_pins divm_gray_meta*/D] -format full_clock_expanded
     report_checks -path_delay max -to [all_registers -clock DIVM -async_pins] -format full_clock_expanded
-    figure setup_slack_ns [format %.3f [worst_slack -max]]
+
     set release_flop [get_fanin -to [get_ports div_rstb] -startpoints_only -only_cells]
     bounded_endpoints gray [get_clocks DIVM] [get_pins divm_gray_meta*/D]
     bounded_endpoints release $release_flop [all_registers -clock DIVM -async_pins]
@@ -76,7 +82,7 @@ if {$corner eq "slow"} {
     figure antenna_violations [check_antennas -report_file $::env(HABSP_ANTENNA_REPORT)]
 } else {
     report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout}
-    figure hold_slack_ns [format %.3f [worst_slack -min]]
+    report_checks -path_delay max -group_path_count 5 -format end
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
