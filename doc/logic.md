@@ -122,9 +122,13 @@ A write to DIVIDE is checked as a whole 16-bit value. Anything but 6 to 9 is ref
 
 ## Clock domain crossings
 
-The Gray counter's output comes straight from flops, so only one bit of the crossing bus changes per DIVM edge. The synchroniser then sees either the old or the new value. This holds only if the bits of the bus reach the first synchroniser flops within one DIVM period of each other. DIVM runs at up to about 230 MHz (the fastest band at ff divided by 6), so the flow must hold the datapath delay from `divm_gray` to `divm_gray_meta` under 4 ns for every bit. The DIVM clock is asynchronous to ref_clk, and every other path between the two domains is false.
+The Gray counter's output comes straight from flops, so only one bit of the crossing bus changes per DIVM edge. The synchroniser then sees either the old or the new value. This holds only if the bits of the bus reach the first synchroniser flops within one DIVM period of each other. DIVM runs at up to 174 MHz (the ring's 1,042 MHz at ff in band 15 at 1.1 V, divided by 6), so the SDC bounds every path from the DIVM clock to `divm_gray_meta` by one DIVM period (5.76 ns) and drops the hold check on those paths. Synthesis merges `divm_gray[9]` into `divm_count[9]`, because the top bits of a binary and a Gray count are equal, so bit 9 of the bus leaves the counter's own flop.
+
+REF and DIVM are not put in asynchronous clock groups. OpenSTA drops every path between two such groups, the set_max_delay paths as well, and then reports no path and an infinite slack. Both crossings are therefore constrained by path.
 
 The Gray counter is reset by rst_n and also whenever DIV_RSTB is low. DIVM is only defined while the ring runs, and an unclocked or floating DIVM must not leave the counter in a state that a later window would read. The divider holds DIVM low while RSTB is low, and the release itself makes no DIVM edge. The first DIVM rise comes 2, 3, 3 and 4 VCO periods (M = 6 to 9) after the first falling CK edge that takes the release, so it comes at least two VCO periods after DIV_RSTB rises and cannot race the release of the counter. The reset of the counter at the start of ACQUIRE or after a DIVIDE write makes the Gray value jump to 0 just after a REF edge, a whole cycle before the synchroniser samples it, and no window spans it. That path, from the DIV_RSTB flop through the counter reset to `divm_gray_meta`, is an ordinary REF-domain path and must be timed as one.
+
+The release itself is bounded in the SDC. The path from the DIV_RSTB flop to the reset pins of the 19 DIVM flops left after that merge, with their recovery time, must fit in two VCO periods at 1,042 MHz (1.92 ns). Clock latencies are left out of that bound, because the REF edge and the flop are common to the release and to the DIVM edge that it races. The divider's side also carries the output path, the wires to the divider and back and the DIVM tree, and we leave those as margin.
 
 LOCKWIN passes through a two-flop synchroniser and is only used as a run of equal samples, so a sample caught on its edge costs at most one cycle.
 
@@ -173,6 +177,52 @@ The ACQUIRE preset stands for the REF edge that releases DIV_RSTB, so the bench 
 
 `logic/preset_check_tb.sv` applies both presets with the behavioural ring and divider of `logic/behavioural_loop.sv` at M = 6 to 9 (`make logic-presets`). Its first case starts from a design that was never reset, so any register missing from the lists above would be X. The ACQUIRE preset starts with 0.5 % of frequency error for 10 cycles. It reached TRACK at cycle 37 and LOCKED at cycle 69 after the preset at every M, and the first TRACK window read 128. The LOCKED preset with w = 0, 30 and 60 held LOCK for 300 cycles at every M, every window read 127 to 129, and every first window read 128. No output or reg_rdata bit was X (run: preset_check_tb).
 
+## Place and route
+
+`logic/flow/flow.sh` takes `rtl/habsp_ctrl.sv` through the stock OpenROAD flow for ihp-sg13g2 under $FLOW_HOME, up to the routed database and its OpenRCX parasitics, and then times the result with OpenSTA one corner at a time. It runs as `make flow` and as the bench `flow` of signoff/habsp.toml. The GDS and the flow's own LVS are not made. The settings are in `logic/flow/config.mk`:
+
+- The flow repairs the slow and fast corners together (CORNERS = slow fast), with a hold margin of 50 ps.
+- Timing is repaired after the clock tree in POST_CTS_TCL, which marks the tree as built and reads the SDC again. SDC_FILE is unset by then, so the path comes in HABSP_SDC.
+- The clock tree uses clusters of at most 8 sinks, because Liberty's fanout limit of 8 binds the tree too.
+- Routing tracks are put on the cells' grid (0.48 µm in x and 0.42 µm in y on Metal1 to Metal5), and the fill leaves out the decap cells.
+- Yosys takes the DIVM period for ABC from ABC_CLOCK_PERIOD_IN_PS, because the platform's pattern does not find it in our SDC.
+
+The SDC (`logic/flow/habsp_ctrl.sdc`) holds these constraints:
+
+| Clock or path | Constraint |
+|---|---|
+| REF (ref_clk) | 20 ns |
+| DIVM (divm) | 5.76 ns, the ring's 1,042 MHz over M = 6 |
+| both clocks | 0.1 ns uncertainty, 0.15 ns transition |
+| reg_write, reg_addr, reg_wdata | arrive 0.5 to 8 ns after REF |
+| reg_rdata | 8 ns before the next REF edge |
+| analog controls, M, LOCK, CAL_FAIL | 2 ns left for the wires |
+| rst_n, lockwin | false path, both are synchronised |
+| DIVM to `divm_gray_meta` | at most 5.76 ns, no hold check |
+| DIV_RSTB flop to the DIVM reset pins | at most 1.92 ns with recovery, clock latencies left out, no hold check |
+
+The timing script reads the final database with the slow Liberty (1.08 V, 125 °C) and then with the fast one (1.32 V, −40 °C), with a 5 % derate that slows late paths and speeds up early ones. Clear arcs are enabled, so the reset of the count that reaches `divm_gray_meta` is timed as a REF path. Setup at the slow corner and hold at the fast one go to the rows logic_setup_slack and logic_hold_slack. The script still fails if setup at the fast corner or hold at the slow one is negative. It also fails when no path reaches one of the 10 Gray endpoints from the DIVM clock or one of the 19 reset pins from the DIV_RSTB flop, and when the router's last violation count differs from its DRC report. With REF and DIVM put in asynchronous clock groups (a scratch copy of the SDC, timed on the routed database of the same flow), no path reached any of those 29 endpoints, so the script failed as intended. Note that the Gray bits must be looked up from the DIVM clock alone. With the groups in place, the clear-arc paths from REF still reach all 10 Gray endpoints.
+
+The results of `signoff sim signoff/habsp.toml flow` at commit 3971e45 are:
+
+| Figure | Value |
+|---|---|
+| setup slack, slow corner (`setup_slack_ns`) | 0.599 ns |
+| hold slack, fast corner (`hold_slack_ns`) | 0.060 ns |
+| setup slack, fast corner | 1.373 ns |
+| hold slack, slow corner | 0.112 ns |
+| Gray bits into `divm_gray_meta`, slow corner | 5.345 ns of slack |
+| DIV_RSTB release at the DIVM reset pins, slow corner | 0.599 ns of slack |
+| routing and antenna violations | 0 |
+| cells, fill left out | 1,510 |
+| cell area | 22,970 µm² |
+| die | 282.9 µm square, 38 % of the core used |
+| CPU and wall time | 470 s and 306 s on two cores |
+
+The worst setup path is the release. It leaves the DIV_RSTB flop 0.37 ns after its clock pin, passes the AND with rst_n and one buffer, and reaches the reset pins at 1.01 ns. With 0.31 ns of recovery that leaves 0.60 ns of the 1.92 ns. Counted from the REF edge at the port, the release reaches the pins at 1.61 ns, after 0.60 ns of clock tree. The release therefore needs no retiming in the DIVM domain, and the RTL was not changed for the flow. The worst hold path is `divm_gray_sync[0]` to `divm_total[0]` through one XOR, where the 0.1 ns of clock uncertainty takes most of the margin.
+
+Most of the CPU time is detailed routing (375 of the 470 CPU s above). The router clears all but one violation in four iterations. The last one, a Metal3 spacing violation between the divm pin and a VDD via stack of the core ring at the west edge, takes four more passes over stubborn tiles and about 140 CPU s. Two earlier runs of the flow, at commits dfd3b59 and 0f55efd, gave the same slacks, cells and area and took 435 and 516 CPU s, as the load from other jobs on the machine changed.
+
 ## Verification
 
 | Make target | What it runs | Result |
@@ -181,6 +231,7 @@ The ACQUIRE preset stands for the REF edge that releases DIV_RSTB, so the bench 
 | `logic-reset` | reset test on RTL and gates | unknown_outputs = 0 (0 on RTL, 0 on gates, 1296 checks each) |
 | `logic-presets` | both bench presets at M = 6 to 9 | 0 errors |
 | `logic-sequences` | `logic/ctrl_tb.sv` on the behavioural loop | 0 errors |
+| `flow` | `logic/flow/flow.sh`, the stock OpenROAD flow and timing at slow and fast corners | met, see Place and route |
 | `lock-time-test`, part of `unit-tests` | `tests/unit/test_lock_time.cpp`, the Verilated logic in the loop model | 9 passed, 0 failed |
 
 The lock-time test runs on `tests/cases/model/lock_time.params`, the plan's table with every band 22 MHz faster, so that band 7 runs at exactly 900 MHz at VMID and the first ACQUIRE window reads 64. Its expected times are counted by hand from the state table. LOCK comes 69 cycles (1.380 µs) after the entry to ACQUIRE at M = 6 and 9, which is 37 cycles of ACQUIRE and 32 of TRACK, and 455 cycles (9.100 µs) after CTRL.enable in a cold start at M = 9. The tolerance is 1 ns, and a lost ACQUIRE window would add 640 ns. A scratch copy of the logic that judged its first ACQUIRE window 32 cycles late failed all three lock times (2.66 µs and 10.38 µs).
@@ -189,4 +240,4 @@ The lock-time test runs on `tests/cases/model/lock_time.params`, the plan's tabl
 
 `logic/synth.tcl` gives 963 cells, 177 of them flops, and 16,572 um² of cell area with the typical library (run: `make logic-reset`, `build/logic/synth_stat.txt`). The 4,096-cycle hold widened `state_timer` from 9 to 12 bits, and the M output added four flops.
 
-`ctrl_tb` also checks that M changes only while DIV_RSTB is low (34 changes in its run, all inside a divider reset). The self-checking bench around the loop model has a document of its own. The place-and-route flow has not been written, so nothing here has been timed, and the loop bench, which runs the logic through d_cosim, was not rerun after the 4,096-cycle hold and the DIVIDE reset were added.
+`ctrl_tb` also checks that M changes only while DIV_RSTB is low (34 changes in its run, all inside a divider reset). The self-checking bench around the loop model has a document of its own. The loop bench, which runs the logic through d_cosim, was not rerun after the 4,096-cycle hold and the DIVIDE reset were added.
