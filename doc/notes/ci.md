@@ -34,3 +34,22 @@ Summed over the samples of each bench, CPU / wall in seconds:
 The model bench grew by about 300 CPU s a corner from ci11 for the two band-table points at 0.45 and 0.65 V and the four charge-against-skew decks (about 60 s each at tt), and the loop bench by 100 to 150 s for the same in its own model bench. The build and unit tests took about 2.7 minutes before the sign-off, of which about 100 s built the unit test programs one after another. ci13 built them side by side.
 
 In ci11 the costs were, CPU / wall in seconds at tt, ss and ff: loop 2278/1737, 2026/1554, 2482/1884; join 1301/1636, 1188/1192, 1128/1131; model 615/505, 952/736, 667/498. The decks took 514 to 642 s each, and pump_filter's 20 samples 376 s.
+
+## The flow bench
+
+The flow bench took 470 CPU s and 306 s of wall time in `signoff sim signoff/habsp.toml flow` at commit 3971e45, against about 850 CPU s planned. Detailed routing takes 375 CPU s of that, and about 140 CPU s go to one Metal3 spacing violation between the divm pin and a VDD via stack of the core ring at the west edge.
+
+One cut was tried and not kept. With the pins kept off the left and right edges (PLACE_PINS_ARGS = -exclude left:\* -exclude right:\*), where the ring's via stacks sit at the end of every row, the router finished after four iterations. The run was a scratch copy of `logic/flow/flow.sh` at commit 3971e45 with that one setting, and it moved the readings, so it was not made.
+
+| Figure | Committed | Pins on top and bottom only |
+|---|---|---|
+| setup_slack_ns | 0.599 | 0.604 |
+| hold_slack_ns | 0.060 | 0.058 |
+| route_violations | 0 | 0 |
+| setup slack, fast corner (ns) | 1.373 | 1.371 |
+| hold slack, slow corner (ns) | 0.112 | 0.113 |
+| Gray bits (ns) | 5.345 | 5.324 |
+| DIV_RSTB release (ns) | 0.599 | 0.604 |
+| cells | 1,510 | 1,507 |
+| cell area (µm²) | 22,970 | 22,949 |
+| CPU and wall (s) | 470, 306 | 322, 239 |
