@@ -334,7 +334,8 @@ void Loop::pfd_clear()
 // The pulse pair's currents carry Iup (e + td) - Idn td, and the charge table gives what the
 // transistor PFD and pump carry at that skew, so the difference goes onto Cp_a's group at the
 // reset. It scales with the pump gain and with the mean of the UP and DN scales, so dead
-// pumps carry nothing.
+// pumps carry nothing. In the fast gear the aux pump takes the same pulses, so Cp_b's group
+// gets the same correction in proportion to the aux pump's current.
 void Loop::inject_offset()
 {
     const int m = controls_.m;
@@ -342,12 +343,24 @@ void Loop::inject_offset()
     const double td = params_.pfd_td_s;
     const double carried = params_.icp_up_a[m] * (std::max(skew, 0.0) + td) -
                            params_.icp_dn_a[m] * (std::max(-skew, 0.0) + td);
-    const double scale = knobs_.gain * 0.5 * (knobs_.up + knobs_.down);
-    const double charge = scale * (pump_charge(params_, m, skew) - carried);
+    const double extra = pump_charge(params_, m, skew) - carried;
+    add_charge(node_cp_a, knobs_.gain * 0.5 * (knobs_.up + knobs_.down) * extra);
+
+    if (!fast_)
+        return;
+    const double ratio = (params_.icp_aux_up_a[m] + params_.icp_aux_dn_a[m]) /
+                         (params_.icp_up_a[m] + params_.icp_dn_a[m]);
+    const double aux_scale =
+        knobs_.gain * knobs_.aux * 0.5 * (knobs_.up * knobs_.aux_up + knobs_.down);
+    add_charge(node_cp_b, aux_scale * ratio * extra);
+}
+
+void Loop::add_charge(int node, double charge)
+{
     if (charge == 0.0)
         return;
     const Groups groups = groups_of(precharge_, share_, fast_);
-    const int group = groups.find(node_cp_a);
+    const int group = groups.find(node);
     double cap = 0.0;
     for (int n = 0; n < 4; ++n)
         if (groups.find(n) == group)

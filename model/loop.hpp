@@ -133,6 +133,7 @@ private:
     std::array<double, 2> pump_currents() const;
     void merge_switches();
     void inject_offset();
+    void add_charge(int node, double charge);  // onto the node's group of joined capacitors
 
     void ref_rise();
     void ref_fall();

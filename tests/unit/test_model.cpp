@@ -426,6 +426,38 @@ void test_gain_fit()
     }
 }
 
+// A measured M = 9 table, shaped like the tt corner's: -1.34 fC at zero skew, and
+// about 1.2 times the DC current within 100 ps
+std::string measured_table()
+{
+    return "pump_charge_c_m9 = -1.19e-14 -5.08e-15 -2.52e-15 -1.34e-15 -9e-17 2.59e-15 9.32e-15";
+}
+
+// Matched pumps take the same pulses in the fast gear, so the halves meet at the join
+void test_aux_offset()
+{
+    const Params params = parse_params(
+        with_line(nominal_text(), "pump_charge_c_m9", measured_table()), "measured.params");
+    const int band = searched_band(params, 9);
+    const double residual = search_residual(params, band, 9);
+    for (double sign : {1.0, -1.0}) {
+        AcquireSetup setup;
+        setup.m = 9;
+        setup.band = band;
+        setup.vctrl = vctrl_for_error(params, band, 9, sign * residual);
+        setup.length = 12e-6;
+        std::unique_ptr<Controller> logic = make_stand_in();
+        const Acquisition run = acquire(params, *logic, setup);
+        const std::string side = sign > 0 ? "fast start" : "slow start";
+        check(!run.joins.empty(), side + ": the loop returns to the normal gear");
+        if (run.joins.empty())
+            continue;
+        const JoinRecord& join = run.joins.front();
+        near((join.other_half - join.vctrl_before) * 1e3, 0.0, 0.01,
+             side + ": matched pumps with a measured table leave the halves within 0.01 mV");
+    }
+}
+
 // A REF edge 500 ps early makes a 500 ps UP pulse on Cp, then shares it with Ci
 void test_charge(bool fast, const Knobs& knobs = Knobs())
 {
@@ -717,7 +749,7 @@ int main(int argc, char** argv)
 
     const std::vector<std::function<void()>> tests = {
         test_params,         test_partial_params, test_tuning,     test_transfer,    test_held_lock, test_offset, test_gain_fit,
-        test_charge_both,    test_vco_scale,  test_frequency_step, test_modulation,
+        test_charge_both,    test_aux_offset, test_vco_scale,  test_frequency_step, test_modulation,
         test_acquisition,    test_phase_errors, test_lock_time, test_tones,
         test_jitter,         test_worst,      test_gear_step_scale};
     return run_tests(tests);

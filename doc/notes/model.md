@@ -46,3 +46,15 @@ The PFD and pump offset was missing as well (W1 and W2 of the design review), so
 The fixes are in the model bench and the settling run. The band table has points at 0.45 and 0.65 V as well. The model carries a table of the PFD and pump's net charge per cycle at skews of −300 to +300 ps, with the offset at zero skew, measured by the loop bench's offset deck with DIV from a second buffer. The filter deck charges each Cp half while the Ci halves hold theirs. The settling run loads VCTRL with a copy of the whole V-to-I input branch. With the parameter files that `make model-params` wrote on commit eb6c155, and the settling runs of `signoff sim signoff/habsp.toml loop --corner C -j 2` on the same commit, `habsp_model --fit-gain` gave gain ratios of 0.987, 1.007 and 0.988 at tt, ss and ff in the normal gear, with 0.7, 3.5 and 1.6 ps rms left at the fit, and 1.005, 1.026 and 0.995 in the fast gear. Those loop runs lost their own comparison, because the inner model bench stopped on a misread line of the new skew deck, so the fits were made by hand from their records, as the loop bench now makes them.
 
 Two differences remain and are not judged. The model settles 13 to 22 ps earlier than the loop (26.7 against 46.9 ps at tt, 4.1 against 26.3 at ss), which the zero-skew charge does not account for, and the normal-gear fit takes each run from its own settled state for that reason. The fast gear still misses the SHARE-edge step, which leaves 10 to 12 ps rms in its fit at tt and ff.
+
+## Aux pump without the charge correction
+
+The charge table's correction (the table's charge less what the pump currents carried) went onto Cp_a's group alone. In the fast gear the aux pump takes the same PFD pulses, so with matched pumps the b half missed the correction that the a half got, and the halves parted by up to 0.8 mV at the join. Through the equaliser that also moved Ci_a, so the acquisitions themselves changed: at tt the acquisition from half a band step plus one count above the target held the fast gear until cycle 70 instead of 38. The aux pump's half now gets the same correction, scaled by the aux pump's current against the main pump's and by its own mismatch knobs. The unit test `test_aux_offset` runs matched pumps with a measured table at M = 9 from both sides and needs the halves within 0.01 mV. It failed on the model before the change.
+
+| Figure, committed parameter file of the corner | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `gear_step_ps` (`--figures`) | 10.93 | 4.125 | 9.455 | 5.01 | 5.204 | 3.584 |
+| model halves at the join, largest of the four acquisitions (`--pulses --m 9`, mV) | 0.666 | 0.002 | 0.822 | 0.002 | 0.308 | 0.002 |
+| join cycle of the start half a band step and one count above (`--pulses --m 9`) | 70 | 38 | 70 | 70 | 38 | 38 |
+
+Bandwidth, peaking, lock time and cold start did not move at any corner. Run: `habsp_model` built before and after the change, on `model/params/tt.params`, `ss.params` and `ff.params`.
