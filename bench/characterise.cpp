@@ -920,7 +920,8 @@ ParamDrift params_drift(const std::string& fresh, const std::string& committed,
         compare("charge_gain" + suffix, charge_gain(now, m, "the fresh parameter file"),
                 charge_gain(before, m, committed_source));
     }
-    for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "share_guard_periods"})
+    for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "ci_equaliser_ohm", "pfd_td_s",
+                            "share_guard_periods"})
         compare_key(key);
     return drift;
 }

@@ -686,6 +686,16 @@ void test_params()
     // band 7 at 0.8 V rises 1.7 %, and the slope from 0.55 to 0.8 V by 10 %
     ::near(bent.pct, 10.0, 1e-6, "oscillator gain drift");
     check(bent.key == "kvco_m6", "oscillator gain drift names its key");
+    // the join deck reads the PFD's reset delay and the equaliser, so both count
+    for (const char* key : {"pfd_td_s", "ci_equaliser_ohm"}) {
+        ParamFile moved = full_file();
+        for (ParamEntry& entry : moved.entries)
+            if (entry.key == key)
+                entry.values = {1.5 * 1.04};
+        const ParamDrift shifted = params_drift(format_params(moved), base, "committed");
+        ::near(shifted.pct, 4.0, 1e-9, std::string(key) + " drift");
+        check(shifted.key == key, std::string(key) + " drift names its key");
+    }
     std::string without = base;
     const size_t line = without.find("\ncp_b_f = ");
     without.erase(line, without.find('\n', line + 1) - line);

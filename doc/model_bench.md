@@ -67,7 +67,7 @@ Figures go to standard output as `name = value` lines, after a first comment lin
 | `model_l1m_dbc_hz_m<M>`, `model_l1m_ring_dbc_hz_m<M>`, `model_l1m_v2i_dbc_hz_m<M>` | estimated L(1 MHz), total and by source |
 | `model_uneven_lines_m<M>` | bias lines whose sensitivity came from uneven steps |
 | `model_pump_noise_1m_pa_rthz_m<M>` | pump output noise at 1 MHz with UP and DN on |
-| `params_drift_pct` | largest relative difference between the fresh parameter file and the committed one of the corner (`model/params/CORNER.params`, or `--committed FILE`), over every band table point, Kvco at each target (the slope of the table's segment there), the four pump currents, the charge per second of skew between -100 and +100 ps, the four capacitances, the first DIV rise of each M and the SHARE guard. A comment line before it names the quantity. The row model_params_current holds it at 1 %. The offset and the noise lists are left out, since a quantity near zero makes a relative difference unbounded. Not printed with `--loop-only`; a missing committed file stops the bench. |
+| `params_drift_pct` | largest relative difference between the fresh parameter file and the committed one of the corner (`model/params/CORNER.params`, or `--committed FILE`), over every band table point, Kvco at each target (the slope of the table's segment there), the four pump currents, the charge per second of skew between -100 and +100 ps, the four capacitances, the equaliser, the PFD's reset delay, the first DIV rise of each M and the SHARE guard. The join bench takes its pulse width from the committed reset delay, and the model's acquisitions behind it use the committed equaliser, so a change in either must show here. A comment line before it names the quantity. The row model_params_current holds it at 1 %. The offset and the noise lists are left out, since a quantity near zero makes a relative difference unbounded. Not printed with `--loop-only`; a missing committed file stops the bench. |
 | `model_cpu_s` | CPU seconds of every ngspice run |
 | `model_total_cpu_s` | the same with the model run |
 | `bench_wall_s`, `bench_cpu_s` | wall seconds of the program, and CPU seconds of the program with every run it made |
