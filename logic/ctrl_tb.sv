@@ -159,6 +159,49 @@ module ctrl_tb;
     int start_cycle;
     logic [15:0] value;
 
+    // Cycles from LOCKWIN forced low in LOCKED to the last cycle in LOCKED, as read on the
+    // first loss of lock below
+    int unlock_delay = -1;
+
+    // Stays in LOCKED for exactly locked_cycles, then holds LOCKWIN low until TRACK times out
+    task automatic hold_locked(input int locked_cycles);
+        int stay;
+        stay = 1;
+        while (dut.state == STATE_LOCKED) begin
+            if (stay == locked_cycles - unlock_delay) loop.lockwin_forced = 1'b0;
+            @(negedge ref_clk);
+            if (dut.state == STATE_LOCKED) stay++;
+        end
+        check(stay == locked_cycles, $sformatf("LOCKED held for %0d cycles, not %0d",
+              stay, locked_cycles));
+    endtask
+
+    // A failed attempt, a relock, then LOCKED for locked_cycles and a forced TRACK time-out
+    task automatic fail_after_relock(input int locked_cycles, output logic [2:0] after);
+        power_up(9, 16'h0001);
+        wait_state(STATE_LOCKED, 800, cycles);
+
+        // the first failure, which also gives the unlock delay
+        repeat (100) @(negedge ref_clk);
+        loop.lockwin_forced = 1'b0;
+        unlock_delay = 0;
+        while (dut.state == STATE_LOCKED) begin
+            @(negedge ref_clk);
+            if (dut.state == STATE_LOCKED) unlock_delay++;
+        end
+        wait_state(STATE_SEARCH, 300, cycles);
+        check(!cal_fail, "first failed attempt gave CAL_FAIL");
+        loop.lockwin_forced = 1'b1;
+
+        wait_state(STATE_LOCKED, 800, cycles);
+        hold_locked(locked_cycles);
+        wait_state(STATE_TRACK, 10, cycles);
+        start_cycle = cycle;
+        while (dut.state == STATE_TRACK && cycle - start_cycle < 300) @(negedge ref_clk);
+        after = dut.state;
+        loop.lockwin_forced = 1'b1;
+    endtask
+
     initial begin
         // Cold starts at every M, with the target at ten places across a band step
         for (int divide = 6; divide <= 9; divide++)
@@ -287,6 +330,24 @@ module ctrl_tb;
         loop.loop_error = 0.0;
         wait_state(STATE_LOCKED, 800, cycles);
         check(!cal_fail, "relock after the count restart");
+
+        // LOCKED must hold 4,096 cycles to forget a failed attempt
+        begin : recovery
+            logic [2:0] after;
+            string outcome;
+            fail_after_relock(4095, after);
+            check(after == STATE_FAIL && cal_fail,
+                  $sformatf("4,095 LOCKED cycles forgot the failed attempt (state %0d)", after));
+            outcome = after == STATE_FAIL ? "CAL_FAIL" : "no CAL_FAIL";
+            $display("ctrl_tb: failure, relock, 4,095 LOCKED cycles, TRACK time-out: %s", outcome);
+            fail_after_relock(4096, after);
+            check(after == STATE_SEARCH && !cal_fail,
+                  $sformatf("4,096 LOCKED cycles kept the failed attempt (state %0d)", after));
+            outcome = after == STATE_SEARCH ? "new search" : "no new search";
+            $display("ctrl_tb: failure, relock, 4,096 LOCKED cycles, TRACK time-out: %s", outcome);
+            wait_state(STATE_LOCKED, 800, cycles);
+            check(!cal_fail, "relock after the forgotten attempt");
+        end
 
         check(m_changes > 0, "M never changed");
         $display("ctrl_tb: %0d changes of M, each with DIV_RSTB low", m_changes);

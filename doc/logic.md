@@ -185,7 +185,7 @@ The ACQUIRE preset stands for the REF edge that releases DIV_RSTB, so the bench 
 
 The lock-time test runs on `tests/cases/model/lock_time.params`, the plan's table with every band 22 MHz faster, so that band 7 runs at exactly 900 MHz at VMID and the first ACQUIRE window reads 64. Its expected times are counted by hand from the state table. LOCK comes 69 cycles (1.380 µs) after the entry to ACQUIRE at M = 6 and 9, which is 37 cycles of ACQUIRE and 32 of TRACK, and 455 cycles (9.100 µs) after CTRL.enable in a cold start at M = 9. The tolerance is 1 ns, and a lost ACQUIRE window would add 640 ns. A scratch copy of the logic that judged its first ACQUIRE window 32 cycles late failed all three lock times (2.66 µs and 10.38 µs).
 
-`logic/ctrl_tb.sv` checks the sequences on the RTL. It runs cold starts at every M with the target at ten places across one band step, and checks that the chosen band is the nearer one within two counts and misses by at most half a step plus one count. It also checks the BIAS, START, ACQUIRE and TRACK durations, the one-cycle divider reset, band 0 and band 15, a target out of reach that ends in FAIL, refused and valid DIVIDE writes, the band override, the fast gear disable, loss of LOCKWIN with the TRACK time-out, and frequency errors after lock that LOCKWIN does and does not see. On every cycle it checks that PUMP_EN is never high with PRE, that GEAR is only high in ACQUIRE, and that no output is X.
+`logic/ctrl_tb.sv` checks the sequences on the RTL. It runs cold starts at every M with the target at ten places across one band step, and checks that the chosen band is the nearer one within two counts and misses by at most half a step plus one count. It also checks the BIAS, START, ACQUIRE and TRACK durations, the one-cycle divider reset, band 0 and band 15, a target out of reach that ends in FAIL, refused and valid DIVIDE writes, the band override, the fast gear disable, loss of LOCKWIN with the TRACK time-out, and frequency errors after lock that LOCKWIN does and does not see. Two cases sit on either side of the 4,096-cycle hold. After a failed attempt and a relock, LOCKED holds for exactly 4,095 cycles, and then LOCKWIN is forced low until TRACK times out, which must end in FAIL with CAL_FAIL set. With 4,096 cycles of LOCKED the same time-out must start a new search instead, and the loop must lock again. On every cycle it checks that PUMP_EN is never high with PRE, that GEAR is only high in ACQUIRE, and that no output is X.
 
 `logic/synth.tcl` gives 963 cells, 177 of them flops, and 16,572 um² of cell area with the typical library (run: `make logic-reset`, `build/logic/synth_stat.txt`). The 4,096-cycle hold widened `state_timer` from 9 to 12 bits, and the M output added four flops.
 

@@ -14,6 +14,16 @@
 
 **Reset test blind to an output flop without reset.** With the lock flop of the gate netlist tied out of reset, the reset test still counted 0 unknown outputs, because REF kept running during reset and the flop loaded a defined 0 on the first edge. The testbench now also checks every output 1 ns after rst_n falls, before any clock edge, and the same altered netlist then gave 2 unknown bits (lock and STATUS.LOCK). Run: scratch copy of the gate netlist with that flop's RESET_B tied high.
 
+**The 4,096-cycle hold was untested.** The longest LOCKED stay in any near-target case of the logic bench is 1,420 cycles, so with the line that forgets a failed attempt deleted, or with the hold cut to 1,536 cycles, the logic bench and ctrl_tb still passed. ctrl_tb now has a case on each side of the edge: a failed attempt, a relock, exactly 4,095 cycles of LOCKED and a forced TRACK time-out must end in CAL_FAIL, and the same with 4,096 cycles must start a new search. We ran both changes on scratch copies of `rtl/habsp_ctrl.sv` against ctrl_tb:
+
+| Copy of the logic | ctrl_tb |
+|---|---|
+| as committed | 0 errors, CAL_FAIL after 4,095 cycles, new search after 4,096 |
+| forgetting line deleted | 3 errors: CAL_FAIL after 4,096 cycles, and no relock after it |
+| hold of 1,536 cycles | 1 error: new search after 4,095 cycles |
+
+Run: `make logic-sequences`, and iverilog with the same testbench on each copy.
+
 ## Dead pump at M = 9 and tt locked
 
 After the bias rework (pump current 1.2 times, band table read from 30 ns) the logic bench's `dead_pump_m9` at tt failed: "new search 293 cycles after ACQUIRE, no CAL_FAIL, LOCK was set, band 15/15 (+0.1 % at VMID)". The case scales the oscillator so that the nearest band at VMID, band 14, sits 2.5 % low. At the top of the tt table bands 14 and 15 lie only about 2.7 % apart, so after the scaling band 15 sits 0.1 % off, the search takes it, and a loop with dead pumps is on frequency: LOCKWIN stays high long enough for LOCK, then the phase drifts out and the logic restarts the search. That reaction is what the design review's R2 asks for, but the case also asks that LOCK never rise. One attempt: the case took the band that the scaled search still chooses, which is band 15 at -2.5 %; the search then rejected that band as more than half a step plus one count off and went to CAL_FAIL without ACQUIRE, which the case counts as a miss, and the same happened at ss. That change was taken back, and the case stays as it was, listed as a miss in the open items. Run: `signoff sim signoff/habsp.toml logic` with the parameter files of `make model-params` after the rework.
