@@ -561,6 +561,8 @@ std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
             }
             deck << "destroy all\n";
         }
+        if (offsets.empty())
+            continue;
         deck << "alter vup dc = " << number(vdd) << "\n";
         deck << "alter vupb dc = 0\n";
         deck << "alter vdn dc = " << number(vdd) << "\n";

@@ -127,7 +127,8 @@ const double band_run_from = 30e-9;
 
 // Pump currents (operating points with UP or DN on) and output noise with both on,
 // for M = 6 to 9. Presets are nodes held at a level (the switch driver's latches), and
-// flops are the Q nets of the switch driver, echoed for a check.
+// flops are the Q nets of the switch driver, echoed for a check. With no offsets the
+// deck takes no noise.
 std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
                       const std::vector<std::pair<std::string, double>>& presets,
                       const std::vector<std::string>& flops, const std::vector<double>& offsets,

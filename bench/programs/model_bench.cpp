@@ -339,6 +339,8 @@ void measure_pump(const Setup& setup, const std::vector<double>& offsets, Blocks
             if (!(current > 0))
                 throw std::runtime_error("pump run: a pump current at M = " + std::to_string(m) +
                                          " has the wrong sign or is zero");
+        if (offsets.empty())
+            continue;
         blocks.pump_noise[m] = spectrum_at(
             read_table(setup.work + "/pump_noise_m" + std::to_string(m) + ".txt", "frequency"),
             offsets);
@@ -736,17 +738,6 @@ int run(const Options& options)
             bands.push_back(band);
     }
 
-    // band table and block decks, the long band decks first
-    Blocks blocks;
-    BandTable table;
-    std::vector<Job> jobs = band_jobs(setup, table, bands);
-    jobs.push_back({"pump run", [&] { measure_pump(setup, offsets, blocks); }});
-    jobs.push_back({"filter run", [&] { measure_filter(setup, options, blocks); }});
-    jobs.push_back({"pfd run", [&] { measure_pfd(setup, blocks); }});
-    jobs.push_back({"divider run", [&] { measure_divider(setup, blocks); }});
-    run_jobs(options.jobs, jobs);
-    write_bands(setup, table, bands);
-
     // The random_jitter row is set at the slow corner alone, so signoff's run takes the noise
     // runs there only (--noise-corners ss) and says so at the other corners.
     const bool noise_here =
@@ -754,6 +745,20 @@ int run(const Options& options)
         std::find(options.noise_corners.begin(), options.noise_corners.end(), setup.corner) !=
             options.noise_corners.end();
     const bool with_noise = !options.loop_only && noise_here;
+
+    // band table and block decks, the long band decks first; the pump's noise serves the
+    // noise runs alone
+    Blocks blocks;
+    BandTable table;
+    std::vector<Job> jobs = band_jobs(setup, table, bands);
+    const std::vector<double> pump_offsets = with_noise ? offsets : std::vector<double>();
+    jobs.push_back({"pump run", [&] { measure_pump(setup, pump_offsets, blocks); }});
+    jobs.push_back({"filter run", [&] { measure_filter(setup, options, blocks); }});
+    jobs.push_back({"pfd run", [&] { measure_pfd(setup, blocks); }});
+    jobs.push_back({"divider run", [&] { measure_divider(setup, blocks); }});
+    run_jobs(options.jobs, jobs);
+    write_bands(setup, table, bands);
+
     if (!options.loop_only && !noise_here)
         std::cout << "note: no noise runs at " << setup.corner
                   << ", since --noise-corners names only the corners where a row reads them; "

@@ -386,6 +386,21 @@ void test_isf()
     NoiseDeck short_level = noise;
     short_level.levels[1].pop_back();
     throws([&] { noise_deck(files, short_level, 1.2, "n_"); }, "bias point without every level fails");
+
+    // the pump deck takes its noise only when it is given offsets
+    auto count = [](const std::string& text, const std::string& line) {
+        int found = 0;
+        for (size_t at = text.find("\n" + line); at != std::string::npos;
+             at = text.find("\n" + line, at + 1))
+            ++found;
+        return found;
+    };
+    const std::string pump_noise = pump_deck(files, 1.2, 0.55, {}, {}, standard_offsets(), "pn_m");
+    const std::string pump_quiet = pump_deck(files, 1.2, 0.55, {}, {}, {}, "pn_m");
+    check(count(pump_noise, "noise ") == 4 && count(pump_noise, "op\n") == 8,
+          "pump deck with offsets: noise at each M beside its operating points");
+    check(count(pump_quiet, "noise ") == 0 && count(pump_quiet, "op\n") == 8,
+          "pump deck without offsets: the operating points alone");
 }
 
 // Phase noise combination

@@ -11,7 +11,7 @@ The decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so under signoff the
 | `band_<b>_hz` at `vctrl_v` | `bands_0.sp` to `bands_3.sp`, four bands each | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 112 points (16 bands at 0.1, 0.3, 0.45, 0.55, 0.65, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 30 ns. The cascoded ring runs about 0.7 % fast for its first 15 ns after the pulse and settles within 0.05 % by 25 ns (scratch period-versus-time deck, ss, band 12 at 0.55 V); reading from 6 ns put the model's table 0.8 % above the loop bench's at ss, and the model then settled its VCTRL 70 mV below the transistor loop's. A point with fewer than three edges there is written as 0. The model interpolates linearly, and with five points (no 0.45 and 0.65 V) the chord across the curved band put Kvco at the lock point 4.3 % below the transistor chain's at tt and ss and the 900 MHz point 5.5 to 6 mV low (the loop model's notes). |
 | `icp_up_a_m<M>`, `icp_dn_a_m<M>`, `icp_aux_*` | `pump.sp` | bias and pump_filter, with VCTRL and Cp_b held at 0.55 V by sources, in the fast gear so that both pumps run. The pump current is the current that the hold takes in an operating point with UP (or DN) on. |
 | `pump_skew_s`, `pump_charge_c_m<M>` | `skew_m<M>.sp` | the loop bench's nominal offset deck (PFD and pump_filter, VCTRL held at the target's VCTRL, the bias block's current, normal gear) with DIV from a second, identical kit buffer. After two enabled cycles, DIV lags REF by -300, -100, -30, 0, 30, 100 and 300 ps in the next seven, and each cycle's net charge into VCTRL in its sampling window is written. The order of the skews moves no window by more than 0.015 fC (a run with a zero-skew cycle between every two, tt, M = 9). |
-| `pump_noise_a2_hz_m<M>` | `pump.sp` | `.noise` at the operating point with UP and DN both on, reading the current into the VCTRL hold through a unit transresistance. It contains the main pump, its mirror and the bias block behind it. |
+| `pump_noise_a2_hz_m<M>` | `pump.sp` | `.noise` at the operating point with UP and DN both on, reading the current into the VCTRL hold through a unit transresistance. It contains the main pump, its mirror and the bias block behind it. The deck takes it only at a corner with noise runs. |
 | `cp_a_f`, `cp_b_f`, `ci_a_f`, `ci_b_f` | `filter.sp` | bias, pump_filter (pumps idle, M = 9) and the V-to-I on VCTRL with the ring stopped. PRE clears the switch driver, then one SHARE pulse with GEAR high sets the fast gear, so all four nodes float. 5 fC goes into each Cp half at 16 ns and 260 fC into each Ci half at 24 ns (about 20 mV each). Each Cp half takes its charge while the Ci halves hold theirs, as in the sampling phase of the loop, so the coupling between Cp and Ci counts in Cp. Charged all at once, the steps were equal and hid it, and Cp_a read 4 % low in the fast gear and the joined Cp 7 % low in the normal gear at tt (scratch decks with charge into Cp alone). The capacitance is the charge over the step between lines fitted 4 ns before and after the charge, which removes the slow leakage drift of a floating node. Every parasitic of the netlist is included. |
 | `ci_equaliser_ohm` | `filter.sp` | +260 fC into Ci_a and -260 fC into Ci_b split the halves by about 40 mV. The resistance is that difference over the current that closes it, from the slopes of both halves between 30 and 60 ns. |
 | `vmid_v`, `vmid_ohm` | `filter.sp` | VMID with precharge off, and its rise when 1 uA is injected. |

@@ -34,3 +34,30 @@ Summed over the samples of each bench, CPU / wall in seconds:
 The model bench grew by about 300 CPU s a corner from ci11 for the two band-table points at 0.45 and 0.65 V and the four charge-against-skew decks (about 60 s each at tt), and the loop bench by 100 to 150 s for the same in its own model bench. The build and unit tests took about 2.7 minutes before the sign-off, of which about 100 s built the unit test programs one after another. ci13 built them side by side.
 
 In ci11 the costs were, CPU / wall in seconds at tt, ss and ff: loop 2278/1737, 2026/1554, 2482/1884; join 1301/1636, 1188/1192, 1128/1131; model 615/505, 952/736, 667/498. The decks took 514 to 642 s each, and pump_filter's 20 samples 376 s.
+
+## Model bench
+
+The model bench took 917, 1234 and 950 CPU s at tt, ss and ff in ci12, and its share of the budget is 2,400 summed. Every reading must stay as it was, and that includes `params_drift_pct` at 0.000 %, because `make model-params` commits what this bench writes.
+
+We profiled it with one ngspice process, so that each deck's wall time is close to its CPU time (`bench_wall_s` 1046.5 against `bench_cpu_s` 1044.8 at tt, 1516.0 against 1496.3 at ss). The runs are `signoff sim` of the model bench with `--jobs 1` at tt (with the pump change below, on 5a8d361) and at ss (795f8e6), and the times come from the decks' log files.
+
+| Decks | tt (s) | ss (s) |
+|---|---|---|
+| band table, four decks of 28 points | 709 | 643 |
+| pump, filter, PFD and divider | 91 | 80 |
+| targets, and at ss their probes | 32 | 150 |
+| charge against skew, four decks | 214 | 269 |
+| kick, noise and line runs (ss alone) | | 374 |
+
+The band table is two thirds of the bench at tt. Its readings are far more sensitive than the row's 1 % suggests. The drift takes Kvco as the slope of a 0.1 V segment, so a band point that moves by a few parts per million already prints a drift above 0.000 %, and each point still remembers how it started: a start pulse 15 % larger moved band 15 at 1.1 V by 23 ppm (scratch deck, tt). So every band deck must repeat its numbers exactly, and no change to its steps or its operating point passed.
+
+| Cut tried | CPU before and after | Readings | Kept |
+|---|---|---|---|
+| pump deck without its `.noise` at a corner with no noise runs (tt and ff, and the loop bench's own model bench) | 13.9 to 11.9 s for `pump.sp` at tt | every printed figure and the whole parameter file the same at tt | yes |
+| band decks on KLU in place of Sparse 1.3 | 7.5 to 9.2 s for band 15 at 1.1 V, tt | that point 0.004 ppm lower | no, slower |
+| band decks at twice the largest time step | 7.5 to 6.0 s for the same point | 1007.0 to 1005.0 MHz | no |
+| operating point straight to gmin stepping (`noopiter`), since direct Newton failed at every point of `bands_0.sp` | 168.6 to 151.1 s for `bands_0.sp` (bands 0 to 3) at tt | points up to 0.006 % apart, segment slopes (Kvco) up to 0.15 % | no |
+
+The whole bench at tt read every figure the same with the kept cut, and its parameter file was identical to the one before. Its CPU went from 1102.0 s (two processes, busier machine) to 1044.8 s (one process), a difference that is mostly load. The kept cut saves about 2 s at tt and 2 s at ff, and nothing at ss, where the pump's noise is used.
+
+The bench is therefore still about 3,100 CPU s over the three corners, 700 above its share. The one repeated piece of work left is at ss. Each probe runs the ring to 200 ns to read the period from which the kick run places its kicks and sets its step, and the kick run then simulates the same 200 ns again before its first kick (119 s of probes and about half of the 260 s of kick runs). Merging them would give the kick run a step from another period estimate and so move the noise figures, and it was not tried.
