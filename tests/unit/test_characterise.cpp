@@ -701,7 +701,7 @@ void test_params()
     // band 7 at 0.8 V rises 1.7 %, and the slope from 0.55 to 0.8 V by 10 %
     ::near(bent.pct, 10.0, 1e-6, "oscillator gain drift");
     check(bent.key == "kvco_m6", "oscillator gain drift names its key");
-    // the join deck reads the PFD's reset delay and the equaliser, so both count
+    // the join bench rests on the PFD's reset delay and the equaliser, so both count
     for (const char* key : {"pfd_td_s", "ci_equaliser_ohm"}) {
         ParamFile moved = full_file();
         for (ParamEntry& entry : moved.entries)

@@ -59,4 +59,4 @@ The charge table's correction (the table's charge less what the pump currents ca
 
 Bandwidth, peaking, lock time and cold start did not move at any corner. Run: `habsp_model` built before and after the change, on `model/params/tt.params`, `ss.params` and `ff.params`.
 
-The loop bench at tt after the change (`signoff sim` of the loop bench at tt, one ngspice process, commit 0cefd26) read model_error_pct 11.3 %, where ci12 read 9.2 %. The model before the change, run on the same settling record and parameter file, gives 9.2 % again, so the change alone moves the figure. The largest gap is in the fast gear in both. The model's fast-gear phase now settles 83 ps above its phase before the step, against 72 ps before the change and 26 ps in the transistor loop. In the fast gear the b half reaches VCTRL only through the equaliser between the Ci halves, so that is where the change acts. gear_step_ps of the loop bench stayed at 1.3 ps, and its gear_join_mv reads 0.063 mV, where the model now puts the halves within 0.0001 mV.
+The loop bench at tt after the change (`signoff sim` of the loop bench at tt, one ngspice process, commit 0cefd26) read model_error_pct 11.3 %, where ci12 read 9.2 %. The model before the change, run on the same settling record and parameter file, gives 9.2 % again, so the change alone moves the figure. The largest gap is in the fast gear in both. The model's fast-gear phase now settles 83 ps above its phase before the step, against 72 ps before the change and 26 ps in the transistor loop. In the fast gear the b half reaches VCTRL only through the equaliser between the Ci halves, so that is where the change acts. gear_step_ps of the loop bench stayed at 1.3 ps, and its gear_join_mv reads 0.063 mV, where the model now puts the halves within 0.0001 mV. The join bench takes its acquisitions from the model, and its first two samples at tt read halves_mv 0.1885 and 0.2175 mV against 0.1871 and 0.2160 mV with the model before the change (`signoff sim` of the join bench at tt with two samples, once with each model).
