@@ -127,9 +127,12 @@ The program runs its decks as jobs, at most `--jobs` at once (3 by default, the 
 
 | Round | Jobs, in the order they start |
 |---|---|
-| band table and blocks | `bands_0.sp` to `bands_3.sp` (20 points each), then `pump.sp`, `filter.sp`, `pfd.sp`, `divider.sp` |
+| band table and blocks | `bands_0.sp` to `bands_3.sp` (28 points each), then `pump.sp`, `filter.sp`, `pfd.sp`, `divider.sp` |
 | targets | `target_m<M>.sp` and its `probe_m<M>.sp` for each M |
+| charge against skew | `skew_m<M>.sp` for each M |
 | noise | `kick_m<M>.sp` then `noise_m<M>.sp` for each M, then `line_m<M>.sp` for each M |
+
+With one process the band table takes 709 of the bench's 1045 CPU s at tt and 643 of 1496 s at ss, the skew decks 214 and 269 s, and the noise runs with their probes 493 s at ss. Each band point must repeat its numbers exactly, because the drift row reads Kvco from 0.1 V segments, so neither the time step nor the operating point of the band decks can change. The CI notes give the profile and every cut tried.
 
 Every point of the band table and every target is a run of its own from the operating point, so splitting them over decks leaves the figures as they were. At tt (run below) the first round took 234 s, the targets 63 s, the noise round 122 s, and the model run about 1 s. The band decks took 103 to 135 s each, and the fourth could only start when one of the first three had ended, so the first round is the place to look for more time. The loop bench gives `--loop-only`, which drops the probe and noise rounds and the model run, and `--jobs 1`, because it runs its own decks beside it. The program prints `bench_wall_s` and `bench_cpu_s` last, the CPU time counting the program and every process it waited for.
 
