@@ -561,6 +561,8 @@ std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
             }
             deck << "destroy all\n";
         }
+        if (offsets.empty())
+            continue;
         deck << "alter vup dc = " << number(vdd) << "\n";
         deck << "alter vupb dc = 0\n";
         deck << "alter vdn dc = " << number(vdd) << "\n";
@@ -920,7 +922,8 @@ ParamDrift params_drift(const std::string& fresh, const std::string& committed,
         compare("charge_gain" + suffix, charge_gain(now, m, "the fresh parameter file"),
                 charge_gain(before, m, committed_source));
     }
-    for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "share_guard_periods"})
+    for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "ci_equaliser_ohm", "pfd_td_s",
+                            "share_guard_periods"})
         compare_key(key);
     return drift;
 }

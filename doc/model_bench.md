@@ -11,7 +11,7 @@ The decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so under signoff the
 | `band_<b>_hz` at `vctrl_v` | `bands_0.sp` to `bands_3.sp`, four bands each | bias, v2i, ring and both outbufs with the pad and divider-clock loads. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Each of the 112 points (16 bands at 0.1, 0.3, 0.45, 0.55, 0.65, 0.8 and 1.1 V) starts from the operating point, where the ring sits balanced, and a 60 fC pulse on P starts it. The frequency is taken from the CLKOUT rising edges after 30 ns. The cascoded ring runs about 0.7 % fast for its first 15 ns after the pulse and settles within 0.05 % by 25 ns (scratch period-versus-time deck, ss, band 12 at 0.55 V); reading from 6 ns put the model's table 0.8 % above the loop bench's at ss, and the model then settled its VCTRL 70 mV below the transistor loop's. A point with fewer than three edges there is written as 0. The model interpolates linearly, and with five points (no 0.45 and 0.65 V) the chord across the curved band put Kvco at the lock point 4.3 % below the transistor chain's at tt and ss and the 900 MHz point 5.5 to 6 mV low (the loop model's notes). |
 | `icp_up_a_m<M>`, `icp_dn_a_m<M>`, `icp_aux_*` | `pump.sp` | bias and pump_filter, with VCTRL and Cp_b held at 0.55 V by sources, in the fast gear so that both pumps run. The pump current is the current that the hold takes in an operating point with UP (or DN) on. |
 | `pump_skew_s`, `pump_charge_c_m<M>` | `skew_m<M>.sp` | the loop bench's nominal offset deck (PFD and pump_filter, VCTRL held at the target's VCTRL, the bias block's current, normal gear) with DIV from a second, identical kit buffer. After two enabled cycles, DIV lags REF by -300, -100, -30, 0, 30, 100 and 300 ps in the next seven, and each cycle's net charge into VCTRL in its sampling window is written. The order of the skews moves no window by more than 0.015 fC (a run with a zero-skew cycle between every two, tt, M = 9). |
-| `pump_noise_a2_hz_m<M>` | `pump.sp` | `.noise` at the operating point with UP and DN both on, reading the current into the VCTRL hold through a unit transresistance. It contains the main pump, its mirror and the bias block behind it. |
+| `pump_noise_a2_hz_m<M>` | `pump.sp` | `.noise` at the operating point with UP and DN both on, reading the current into the VCTRL hold through a unit transresistance. It contains the main pump, its mirror and the bias block behind it. The deck takes it only at a corner with noise runs. |
 | `cp_a_f`, `cp_b_f`, `ci_a_f`, `ci_b_f` | `filter.sp` | bias, pump_filter (pumps idle, M = 9) and the V-to-I on VCTRL with the ring stopped. PRE clears the switch driver, then one SHARE pulse with GEAR high sets the fast gear, so all four nodes float. 5 fC goes into each Cp half at 16 ns and 260 fC into each Ci half at 24 ns (about 20 mV each). Each Cp half takes its charge while the Ci halves hold theirs, as in the sampling phase of the loop, so the coupling between Cp and Ci counts in Cp. Charged all at once, the steps were equal and hid it, and Cp_a read 4 % low in the fast gear and the joined Cp 7 % low in the normal gear at tt (scratch decks with charge into Cp alone). The capacitance is the charge over the step between lines fitted 4 ns before and after the charge, which removes the slow leakage drift of a floating node. Every parasitic of the netlist is included. |
 | `ci_equaliser_ohm` | `filter.sp` | +260 fC into Ci_a and -260 fC into Ci_b split the halves by about 40 mV. The resistance is that difference over the current that closes it, from the slopes of both halves between 30 and 60 ns. |
 | `vmid_v`, `vmid_ohm` | `filter.sp` | VMID with precharge off, and its rise when 1 uA is injected. |
@@ -67,7 +67,7 @@ Figures go to standard output as `name = value` lines, after a first comment lin
 | `model_l1m_dbc_hz_m<M>`, `model_l1m_ring_dbc_hz_m<M>`, `model_l1m_v2i_dbc_hz_m<M>` | estimated L(1 MHz), total and by source |
 | `model_uneven_lines_m<M>` | bias lines whose sensitivity came from uneven steps |
 | `model_pump_noise_1m_pa_rthz_m<M>` | pump output noise at 1 MHz with UP and DN on |
-| `params_drift_pct` | largest relative difference between the fresh parameter file and the committed one of the corner (`model/params/CORNER.params`, or `--committed FILE`), over every band table point, Kvco at each target (the slope of the table's segment there), the four pump currents, the charge per second of skew between -100 and +100 ps, the four capacitances, the first DIV rise of each M and the SHARE guard. A comment line before it names the quantity. The row model_params_current holds it at 1 %. The offset and the noise lists are left out, since a quantity near zero makes a relative difference unbounded. Not printed with `--loop-only`; a missing committed file stops the bench. |
+| `params_drift_pct` | largest relative difference between the fresh parameter file and the committed one of the corner (`model/params/CORNER.params`, or `--committed FILE`), over every band table point, Kvco at each target (the slope of the table's segment there), the four pump currents, the charge per second of skew between -100 and +100 ps, the four capacitances, the equaliser, the PFD's reset delay, the first DIV rise of each M and the SHARE guard. The join bench takes its pulse width from the committed reset delay, and the model's acquisitions behind it use the committed equaliser, so a change in either must show here. A comment line before it names the quantity. The row model_params_current holds it at 1 %. The offset and the noise lists are left out, since a quantity near zero makes a relative difference unbounded. Not printed with `--loop-only`; a missing committed file stops the bench. |
 | `model_cpu_s` | CPU seconds of every ngspice run |
 | `model_total_cpu_s` | the same with the model run |
 | `bench_wall_s`, `bench_cpu_s` | wall seconds of the program, and CPU seconds of the program with every run it made |
@@ -127,9 +127,12 @@ The program runs its decks as jobs, at most `--jobs` at once (3 by default, the 
 
 | Round | Jobs, in the order they start |
 |---|---|
-| band table and blocks | `bands_0.sp` to `bands_3.sp` (20 points each), then `pump.sp`, `filter.sp`, `pfd.sp`, `divider.sp` |
+| band table and blocks | `bands_0.sp` to `bands_3.sp` (28 points each), then `pump.sp`, `filter.sp`, `pfd.sp`, `divider.sp` |
 | targets | `target_m<M>.sp` and its `probe_m<M>.sp` for each M |
+| charge against skew | `skew_m<M>.sp` for each M |
 | noise | `kick_m<M>.sp` then `noise_m<M>.sp` for each M, then `line_m<M>.sp` for each M |
+
+With one process the band table takes 709 of the bench's 1045 CPU s at tt and 643 of 1496 s at ss, the skew decks 214 and 269 s, and the noise runs with their probes 493 s at ss. Each band point must repeat its numbers exactly, because the drift row reads Kvco from 0.1 V segments, so neither the time step nor the operating point of the band decks can change. The CI notes give the profile and every cut tried.
 
 Every point of the band table and every target is a run of its own from the operating point, so splitting them over decks leaves the figures as they were. At tt (run below) the first round took 234 s, the targets 63 s, the noise round 122 s, and the model run about 1 s. The band decks took 103 to 135 s each, and the fourth could only start when one of the first three had ended, so the first round is the place to look for more time. The loop bench gives `--loop-only`, which drops the probe and noise rounds and the model run, and `--jobs 1`, because it runs its own decks beside it. The program prints `bench_wall_s` and `bench_cpu_s` last, the CPU time counting the program and every process it waited for.
 
