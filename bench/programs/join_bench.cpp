@@ -232,6 +232,18 @@ struct Filter {
     double equaliser = 0;
 };
 
+// Fit windows around a known charge that starts at the given time
+StepWindows step_windows(const FilterSchedule& s, double at)
+{
+    StepWindows windows;
+    windows.before_to = at - 0.1e-9;
+    windows.before_from = windows.before_to - s.fit_span;
+    windows.after_from = at + s.charge_width + s.settle;
+    windows.after_to = windows.after_from + s.fit_span;
+    windows.at = at + 0.5 * s.charge_width;
+    return windows;
+}
+
 Filter measure_filter(const Setup& setup, const FilterNets& nets, const std::string& fast)
 {
     const FilterSchedule s;
@@ -240,17 +252,22 @@ Filter measure_filter(const Setup& setup, const FilterNets& nets, const std::str
     if (sample(wave.x, wave.column(fast), s.charge_at) < 0.5 * setup.vdd)
         throw std::runtime_error("filter run: the filter is not in the fast gear");
 
-    StepWindows windows;
-    windows.before_to = s.charge_at - 0.1e-9;
-    windows.before_from = windows.before_to - s.fit_span;
-    windows.after_from = s.charge_at + s.charge_width + s.settle;
-    windows.after_to = windows.after_from + s.fit_span;
-    windows.at = s.charge_at + 0.5 * s.charge_width;
+    // Cp and Ci take their charges 8 ns apart, so each pair is read around its own.
+    const StepWindows cp_windows = step_windows(s, s.charge_at);
+    const StepWindows ci_windows = step_windows(s, s.ci_charge_at);
     Filter filter;
-    filter.caps.cp_a = step_capacitance(wave.x, wave.column("vctrl"), windows, s.cp_charge);
-    filter.caps.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), windows, s.cp_charge);
-    filter.caps.ci_a = step_capacitance(wave.x, wave.column(nets.cia), windows, s.ci_charge);
-    filter.caps.ci_b = step_capacitance(wave.x, wave.column(nets.cib), windows, s.ci_charge);
+    filter.caps.cp_a = step_capacitance(wave.x, wave.column("vctrl"), cp_windows, s.cp_charge);
+    filter.caps.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), cp_windows, s.cp_charge);
+    filter.caps.ci_a = step_capacitance(wave.x, wave.column(nets.cia), ci_windows, s.ci_charge);
+    filter.caps.ci_b = step_capacitance(wave.x, wave.column(nets.cib), ci_windows, s.ci_charge);
+
+    // The halves hardly move with a wrong Ci, so a misread one must stop the run here.
+    for (double cp : {filter.caps.cp_a, filter.caps.cp_b})
+        if (!(cp > 0.1e-12 && cp < 1e-12))
+            throw std::runtime_error("filter run: a Cp half reads " + fixed(cp * 1e15, 1) + " fF");
+    for (double ci : {filter.caps.ci_a, filter.caps.ci_b})
+        if (!(ci > 5e-12 && ci < 50e-12))
+            throw std::runtime_error("filter run: a Ci half reads " + fixed(ci * 1e12, 2) + " pF");
     filter.equaliser = equaliser_resistance(wave.x, wave.column(nets.cia), wave.column(nets.cib),
                                             filter.caps.ci_a, filter.caps.ci_b, s.fit_from,
                                             s.fit_to);
