@@ -629,7 +629,7 @@ std::string filter_deck(const DeckFiles& files, const FilterNets& nets,
     deck << "isplitb " << nets.cib << " 0 " << pulse(s.split_at, s.split_width, s.ci_charge) << "\n";
     deck << "ivmid 0 vmid pwl(0 0 " << number(s.vmid_step_at) << " 0 "
          << number(s.vmid_step_at + 0.1e-9) << " " << number(s.vmid_current) << ")\n";
-    deck << ".options method=trap\n";
+    deck << ".options method=trap" << (s.klu ? " klu" : "") << "\n";
 
     control_start(deck);
     std::ostringstream vectors;

@@ -158,6 +158,7 @@ struct FilterSchedule {
     double stop = 80e-9;
     double cp_charge = 5e-15;
     double ci_charge = 260e-15;
+    bool klu = false;  // KLU in place of the default sparse solver
 };
 
 std::string filter_deck(const DeckFiles& files, const FilterNets& nets,

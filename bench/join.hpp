@@ -11,11 +11,12 @@ namespace habsp {
 
 // One cycle of the join deck. The leading signal (UP for sign +1, DN for -1) is high
 // for width and the other for the PFD's reset width, and both fall together, as the
-// PFD resets them. Sign 0 with a width is the aligned pair, both high for the reset
-// width; width 0 is a cycle without pulses.
+// PFD resets them. Sign 0 is the aligned pair, both high for the reset width. A cycle
+// that is not measured runs in the deck and stays out of the charge table.
 struct JoinPulse {
     int sign = 0;
     double width = 0;  // s
+    bool measured = true;
 };
 
 struct JoinSchedule {
@@ -41,9 +42,11 @@ struct JoinSchedule {
     void check() const;
 };
 
-// The aligned pair, then 1, 2, 4 and 8 ns with UP and with DN leading, then a cycle
-// without pulses
-JoinSchedule standard_join_schedule(double reset);
+// An aligned pair that is not measured, then the aligned pair and pairs of 1, 2 and 4 ns
+// with UP and with DN leading, up to the first width whose lead reaches longest_lead.
+// The first pulse after the SHARE edge that enables the aux pump carries extra sink
+// charge, so the measured aligned pair is the second, as in the static-phase decks.
+JoinSchedule standard_join_schedule(double reset, double longest_lead);
 
 // bias, pump_filter as xpf in the fast gear at M = 9, the V-to-I on VCTRL with the ring
 // stopped; UP, DN and SHARE from bench sources through kit buffers. fast is the gear
@@ -103,6 +106,9 @@ struct ModelAcquisition {
 // The model's pulse file: acquisition,kind,cycle,time_ns,up_ns,down_ns with kind pulse
 // or join, each acquisition ending in its join
 std::vector<ModelAcquisition> parse_model_pulses(const std::string& text, const std::string& source);
+
+// Largest |UP - DN| over every pulse of the acquisitions, s
+double longest_lead(const std::vector<ModelAcquisition>& acquisitions);
 
 // Capacitance-weighted difference between the halves at the join, main (a) less aux
 // (b), in V. Each pulse pair adds main / (Cp_a + Ci_a) - aux / (Cp_b + Ci_b), and the

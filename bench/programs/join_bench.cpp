@@ -246,7 +246,11 @@ StepWindows step_windows(const FilterSchedule& s, double at)
 
 Filter measure_filter(const Setup& setup, const FilterNets& nets, const std::string& fast)
 {
-    const FilterSchedule s;
+    // The run ends after the equaliser fit, because the VMID step that follows serves the
+    // model bench alone.
+    FilterSchedule s;
+    s.stop = s.fit_to + 0.5e-9;
+    s.klu = true;
     run_deck(setup, "filter", filter_deck(setup.files, nets, {fast}, s, "filter_wave.txt"));
     const Table wave = read_table(setup.work + "/filter_wave.txt", "time");
     if (sample(wave.x, wave.column(fast), s.charge_at) < 0.5 * setup.vdd)
@@ -313,8 +317,8 @@ PulseRun measure_pulses(const Setup& setup, const JoinSchedule& schedule, const 
 
 std::string pulse_label(const JoinPulse& pulse)
 {
-    if (pulse.width == 0)
-        return "idle";
+    if (!pulse.measured)
+        return "first";
     if (pulse.sign == 0)
         return "aligned";
     const int ns = static_cast<int>(std::lround(pulse.width * 1e9));
@@ -341,15 +345,15 @@ int run(const Options& options)
         *name = net(setup.library, *name);
     const std::string fast = net(setup.library, "xpf.fast");
 
+    const double longest = longest_lead(model_run.acquisitions);
+    const JoinSchedule schedule = standard_join_schedule(reset, longest);
+
     // one ngspice at a time, so two samples side by side use two cores
-    const JoinSchedule schedule = standard_join_schedule(reset);
     const PulseRun pulses = measure_pulses(setup, schedule, nets, fast);
     const Filter filter = measure_filter(setup, nets, fast);
 
-    // charge of every pulse pair; the cycle without pulses is the check without stimulus
+    // charge of every pulse pair, the first printed and left out of the table
     std::vector<ChargePoint> points;
-    ChargePoint idle;
-    bool idle_found = false;
     for (size_t k = 0; k < schedule.pulses.size(); ++k) {
         const ChargePoint point =
             window_charge(pulses.bounds[k], pulses.bounds[k + 1], filter.caps, filter.equaliser,
@@ -360,15 +364,9 @@ int run(const Options& options)
         figure("q_main_" + label + "_fc", fixed(point.main * 1e15, 3));
         figure("q_aux_" + label + "_fc", fixed(point.aux * 1e15, 3));
         figure("q_diff_" + label + "_fc", fixed((point.main - point.aux) * 1e15, 4));
-        if (schedule.pulses[k].width == 0) {
-            idle = point;
-            idle_found = true;
-        } else {
+        if (schedule.pulses[k].measured)
             points.push_back(point);
-        }
     }
-    if (!idle_found || points.size() + 1 != schedule.pulses.size())
-        throw std::runtime_error("join run: the schedule needs exactly one cycle without pulses");
     const ChargeTable table(points);
 
     // the acquisitions
@@ -390,6 +388,7 @@ int run(const Options& options)
     figure("join_step_mv", fixed(step * 1e3, 4));
     figure("phase_ps", fixed(std::fabs(step) * 1e3 * model_run.phase_per_mv_ps, 3));
     figure("phase_per_mv_ps", fixed(model_run.phase_per_mv_ps, 3));
+    figure("longest_lead_ns", fixed(longest * 1e9, 3));
     figure("reset_ps", fixed(reset * 1e12, 1));
     figure("cp_a_ff", fixed(filter.caps.cp_a * 1e15, 2));
     figure("cp_b_ff", fixed(filter.caps.cp_b * 1e15, 2));

@@ -220,23 +220,52 @@ void test_model_pulses()
            "pulse file with neither UP nor DN");
 }
 
+void test_longest_lead()
+{
+    const std::vector<ModelAcquisition> runs = {
+        acquisition({0.2 * ns, -1.3 * ns, 0.0}, 20 * ns, 5 * ns),
+        acquisition({0.9 * ns, 0.1 * ns}, 20 * ns, 5 * ns)};
+    near(longest_lead(runs), 1.3 * ns, 1e-18, "longest lead, either sign");
+    near(longest_lead({}), 0.0, 1e-18, "longest lead of no acquisitions");
+}
+
 void test_schedule()
 {
-    const JoinSchedule s = standard_join_schedule(0.34e-9);
-    check(s.pulses.size() == 10, "schedule, aligned, eight leads and an idle cycle");
-    near(s.lead(0), 0.0, 1e-18, "schedule, aligned lead");
-    near(s.lead(1), 1e-9 - 0.34e-9, 1e-18, "schedule, UP lead is width less reset");
-    near(s.lead(2), -(1e-9 - 0.34e-9), 1e-18, "schedule, DN lead negative");
-    near(s.lead(8), -(8e-9 - 0.34e-9), 1e-18, "schedule, longest DN lead");
+    const JoinSchedule s = standard_join_schedule(0.34e-9, 1.71e-9);
+    check(s.pulses.size() == 8, "schedule, two aligned pairs and six leads");
+    check(!s.pulses[0].measured, "schedule, first aligned pair not measured");
+    for (size_t k = 1; k < s.pulses.size(); ++k)
+        check(s.pulses[k].measured, "schedule, cycle " + std::to_string(k) + " measured");
+    near(s.lead(0), 0.0, 1e-18, "schedule, first pair aligned");
+    near(s.lead(1), 0.0, 1e-18, "schedule, aligned lead");
+    near(s.lead(2), 1e-9 - 0.34e-9, 1e-18, "schedule, UP lead is width less reset");
+    near(s.lead(3), -(1e-9 - 0.34e-9), 1e-18, "schedule, DN lead negative");
+    near(s.lead(7), -(4e-9 - 0.34e-9), 1e-18, "schedule, longest DN lead");
     check(s.window_to(3) == s.window_from(4), "schedule, windows follow on");
-    check(s.pulse_start(7) + 8e-9 < s.share_rise(7), "schedule, 8 ns pulse ends before SHARE rises");
+    check(s.pulse_start(6) + 4e-9 < s.share_rise(6), "schedule, 4 ns pulse ends before SHARE rises");
     check(s.window_from(0) > s.share_fall(0), "schedule, window starts with SHARE low");
     JoinSchedule wide = s;
-    wide.pulses[1].width = 12e-9;
+    wide.pulses[2].width = 12e-9;
     throws([&] { wide.check(); }, "schedule, pulse into SHARE");
     JoinSchedule narrow = s;
-    narrow.pulses[1].width = 0.2e-9;
+    narrow.pulses[2].width = 0.2e-9;
     throws([&] { narrow.check(); }, "schedule, leading pulse under the reset width");
+    JoinSchedule empty = s;
+    empty.pulses[3].width = 0;
+    throws([&] { empty.check(); }, "schedule, cycle without a pulse");
+    JoinSchedule late = s;
+    late.pulses[4].measured = false;
+    throws([&] { late.check(); }, "schedule, a later cycle not measured");
+
+    // leading pairs up to the first that reaches the longest lead
+    auto cycles = [](double longest) {
+        return standard_join_schedule(0.34e-9, longest).pulses.size();
+    };
+    check(cycles(1.28e-9) == 6, "schedule, 2 ns reaches 1.28 ns");
+    check(cycles(1.6599e-9) == 6, "schedule, 2 ns just reaches");
+    check(cycles(1.6601e-9) == 8, "schedule, 4 ns past 2 ns");
+    check(cycles(0.3e-9) == 4, "schedule, 1 ns alone");
+    check(cycles(5e-9) == 8, "schedule, every pair past 4 ns");
 }
 
 }  // namespace
@@ -245,6 +274,7 @@ int main()
 {
     const std::vector<std::function<void()>> tests = {test_charge_table, test_halves,
                                                       test_window_charge, test_worst,
-                                                      test_model_pulses, test_schedule};
+                                                      test_model_pulses, test_longest_lead,
+                                                      test_schedule};
     return run_tests(tests);
 }
