@@ -1,11 +1,12 @@
 * Habsp pfd: reset delay, skews and dead zone, loaded as in the loop
 
-* supplies and pump references
+* supply and bias, as in the top level
 vdd vdd 0 {vdd}
-iirm vdd irm 3.6u
-iirx vdd irx 3.6u
-vmids vmids 0 0.55
-rmid vmids vmid 5k
+vbiasen bias_en 0 {vdd}
+xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias
+
+* IREF_V into a diode as the V-to-I's input, VBB onto the bias block's own diode
+xmirv iref_v iref_v 0 0 sg13_lv_nmos w=8u l=1u ng=1
 
 * REF and DIV aligned at 50 MHz, SHARE with 900 MHz timing at M = 9
 vrefs refs 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
@@ -29,7 +30,7 @@ vm3 m3 0 {vdd}
 
 * blocks
 xpfd ref div en up upb dn dnb vdd 0 pfd
-xpf up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 pump_filter
+xpf up upb dn dnb m0 m1 m2 m3 en gear pre share iref_m iref_x vmid vctrl vdd 0 pump_filter
 
 * divider inputs and output wires
 cupd up 0 10f
@@ -38,6 +39,11 @@ cup up 0 8f
 cupb upb 0 8f
 cdn dn 0 8f
 cdnb dnb 0 8f
+cirefm iref_m 0 6f
+cirefx iref_x 0 6f
+cirefv iref_v 0 6f
+cvbb vbb 0 8f
+cvmid vmid 0 8f
 
 * V-to-I input on VCTRL, with its source resistor and diode load
 xin din vctrl xs 0 sg13_lv_nmos w=10u l=0.26u ng=2
@@ -46,6 +52,9 @@ xmp din din vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 cvctrl vctrl 0 5f
 cdin din 0 4f
 cxs xs 0 3f
+
+* starting values for the bias core, whose start-up circuit also leaves the state with no current
+.nodeset v(xbias.vn)=0.33 v(xbias.vp)={vdd-0.45} v(xbias.vnc)=0.5 v(xbias.vpc)={vdd-0.65}
 
 .control
 set num_threads=1
