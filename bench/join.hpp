@@ -44,7 +44,7 @@ struct JoinSchedule {
 
 // An aligned pair that is not measured, then the aligned pair and pairs of 1, 2 and 4 ns
 // with UP and with DN leading, up to the first width whose lead reaches longest_lead.
-// The first pulse after the SHARE edge that enables the aux pump carries extra sink
+// The first pulse after the SHARE edge that enables the aux pump can carry extra sink
 // charge, so the measured aligned pair is the second, as in the static-phase decks.
 JoinSchedule standard_join_schedule(double reset, double longest_lead);
 

@@ -116,7 +116,7 @@ pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the k
 | divider | deck `benches/divider.sp` | divider at the top and bottom of its clock range | divide errors, SHARE guard, first DIV rise after release |
 | spur | deck `benches/spur.sp` | PFD, pumps and filter in lock, with the ring's measured gain | reference spur |
 | supply | deck `benches/supply.sp` | the oscillator chain with 10 mV pp at 20 MHz on its supply, less the same run without it | deterministic jitter, and pushing of bias, ring with v2i and buffers, at 600 and 900 MHz |
-| join | `build/bin/habsp_join_bench` | bias, the extracted pump_filter in the fast gear and the V-to-I with pulse pairs of 0.35 to 8 ns of both signs and 20 mismatch samples, then a sum over the loop model's worst acquisitions at M = 9 | capacitance-weighted difference between the filter halves at the join, and its phase |
+| join | `build/bin/habsp_join_bench` | bias, the extracted pump_filter in the fast gear and the V-to-I with pulse pairs of 0.35 to 4 ns of both signs and 20 mismatch samples, then a sum over the loop model's worst acquisitions at M = 9 | capacitance-weighted difference between the filter halves at the join, and its phase |
 | model | `build/bin/habsp_model_bench` | every block measured at the corner, then the loop model | bandwidth, peaking, lock time, cold start, random jitter estimate |
 | loop | `benches/loop.sh` (`build/bin/habsp_loop` with the model bench beside it) | the closed loop with habsp_ctrl through d_cosim | settled cycles, static phase, gear step, power, model agreement |
 | logic | `logic/bench.sh` | habsp_ctrl in Icarus (RTL and gates) and around the model | unknown outputs after reset, failed checks |

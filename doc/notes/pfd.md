@@ -62,6 +62,8 @@ The pfd bench (benches/pfd.sp) drives REF and DIV through sg13g2_buf_2 from 200 
 
 Every output reaches full swing with aligned inputs, so the pumps turn fully on before the clear and there is no dead zone. The limits for these figures are td of 250 to 400 ps and 20 ps for both skews. No row judges this bench.
 
+The bench now feeds the pumps and VMID from the bias block, as in the top level, where it had ideal 3.6 uA sources and 0.55 V through 5 kOhm (design review X7). At tt the two decks gave the same figures: pfd_td_ps 341.52, pfd_up_dn_skew_ps 6.68, pfd_complement_skew_ps 41.86 and pfd_min_swing_pct 100.16, and only the lowest UPB and DNB levels moved, by 5 uV or less. The deck with the bias block costs 111.8 CPU s against 91.9 s. Runs: `signoff sim signoff/habsp.toml pfd --corner tt -j 1` on commits 19a07a4 and d3ec7a3. Note that both runs read a complement skew of 41.86 ps, over the 20 ps limit and far from the 8.5 ps in the table above, which is older than the drawn pump_filter. That was not looked into here.
+
 With the pumps, the PFD and the extracted pump_filter give a nominal static phase of -38.4 ps at tt, -4.8 ps at ss and -26.8 ps at ff, all from net sink charge (pfd_pump bench with nominal devices, net charge in the sampling window at the bias block's unit current, commit 638837c). A 1 us run at tt reads the same within 0.3 ps. The bench, its mismatch samples and that check are described in the pump and filter notes.
 
 A scratch run at ss and ff with DIV at 41.7 MHz against a 50 MHz REF (24 ns period) and EN pulsed low for 15 ns showed UP growing by 4 ns a cycle and held across REF low phases, DN at td, no pulse while EN was low, and the first pulse after EN on the next REF edge.

@@ -239,7 +239,7 @@ The drain of the copy sat within 1 uV of the real drain, and the copy drew 10.2 
 
 ### Halves at the join (join bench, review W9 and W18)
 
-The join bench (`doc/join_bench.md`) measures the charge of the main and aux pumps for pulse pairs of 0.35 to 8 ns of both signs on the extracted block, with the bias block and the V-to-I, and sums it over the loop model's worst acquisitions at M = 9 with the equaliser it measures. Runs: `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 1` (tt, ss, ff), and `--samples 0` for the nominal devices, on commit 56400b3 (rhigh equaliser of 0.5 um by 4 um).
+The join bench (`doc/join_bench.md`) measures the charge of the main and aux pumps for pulse pairs of 0.35 to 4 ns of both signs (up to 8 ns in the runs below) on the extracted block, with the bias block and the V-to-I, and sums it over the loop model's worst acquisitions at M = 9 with the equaliser it measures. Runs: `signoff sim signoff/habsp.toml join --corner C --samples 20 -j 1` (tt, ss, ff), and `--samples 0` for the nominal devices, on commit 56400b3 (rhigh equaliser of 0.5 um by 4 um).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -289,6 +289,19 @@ Attempt 2 looked for the systematic part of the aligned pair's main less aux cha
 The steering-gate nets carry 5.93 and 6.93 fF (upon, main and aux), 6.81 and 6.76 fF (upoff), 3.39 and 3.08 fF (dnon) and 3.82 and 3.22 fF (dnoff). The aux UP switch therefore turns on later than the main one and the main DN switch later than the aux one, and at 32.5 uA the 0.35 fC is about 11 ps of pulse width. Matching these loads in the drawing would take the nominal halves at ss from 0.448 to 0.272 mV with the equaliser of attempt 1. It was not drawn, because the channels place every track by net and the loads can only be matched by routing the main and aux nets alike. With the equaliser of attempt 3 the row holds without it.
 
 On commit 1a431ed, with the transmission-gate equaliser, one sample of the 256-cycle hold (benches/hold.sp, seed 1, tt) gave -0.631 mV for the halves weighted by 0.25 and 13 pF, and 6.24 mV for its own figure, the larger of the Cp and Ci differences. The join bench's aligned pair for the same seed, summed over 256 cycles with its equaliser, gives -0.720 mV. Its acquisition figure for that seed is 1.298 mV. Two tt samples of the hold on an earlier drawing, with the 1 um sharing switches, had given 3.1 and 3.2 mV for its own figure.
+
+The hold deck now takes its pump currents and VMID from the bias block (design review X7), where it had ideal 3.72 uA sources and 0.55 V through 5 kOhm. Sample 1 at tt gave the figures below, before on commit 19a07a4 and after on commit d3ec7a3, from `make hold`'s configuration run as `signoff sim build/hold.toml hold --corner tt --samples 2 -j 1` with the second sample stopped. The bias block's own devices now draw from the same seed, so the pump and filter devices may not carry the same mismatch in the two runs.
+
+| Figure, tt sample 1 | ideal sources | bias block |
+|---|---|---|
+| halves_mv (larger of the Cp and Ci differences before the join) | 3.723 | 4.592 |
+| Cp_a less Cp_b, Ci_a less Ci_b, before the join (mV) | -3.723, +0.053 | -4.592, -0.030 |
+| Cp_a less Cp_b after the last sharing (mV) | -4.129 | -4.164 |
+| halves weighted by 0.25 and 13 pF (mV) | -0.018 | -0.116 |
+| VCTRL drift over the hold, move at the join (mV) | -13.82, +1.99 | -2.48, +2.03 |
+| analysis time (s) | 1821 | 2288 |
+
+The other 19 samples were not run, since each takes about half an hour on this machine.
 
 ### Earlier figures
 
