@@ -232,25 +232,46 @@ struct Filter {
     double equaliser = 0;
 };
 
+// Fit windows around a known charge that starts at the given time
+StepWindows step_windows(const FilterSchedule& s, double at)
+{
+    StepWindows windows;
+    windows.before_to = at - 0.1e-9;
+    windows.before_from = windows.before_to - s.fit_span;
+    windows.after_from = at + s.charge_width + s.settle;
+    windows.after_to = windows.after_from + s.fit_span;
+    windows.at = at + 0.5 * s.charge_width;
+    return windows;
+}
+
 Filter measure_filter(const Setup& setup, const FilterNets& nets, const std::string& fast)
 {
-    const FilterSchedule s;
+    // The run ends after the equaliser fit, because the VMID step that follows serves the
+    // model bench alone.
+    FilterSchedule s;
+    s.stop = s.fit_to + 0.5e-9;
+    s.klu = true;
     run_deck(setup, "filter", filter_deck(setup.files, nets, {fast}, s, "filter_wave.txt"));
     const Table wave = read_table(setup.work + "/filter_wave.txt", "time");
     if (sample(wave.x, wave.column(fast), s.charge_at) < 0.5 * setup.vdd)
         throw std::runtime_error("filter run: the filter is not in the fast gear");
 
-    StepWindows windows;
-    windows.before_to = s.charge_at - 0.1e-9;
-    windows.before_from = windows.before_to - s.fit_span;
-    windows.after_from = s.charge_at + s.charge_width + s.settle;
-    windows.after_to = windows.after_from + s.fit_span;
-    windows.at = s.charge_at + 0.5 * s.charge_width;
+    // Cp and Ci take their charges 8 ns apart, so each pair is read around its own.
+    const StepWindows cp_windows = step_windows(s, s.charge_at);
+    const StepWindows ci_windows = step_windows(s, s.ci_charge_at);
     Filter filter;
-    filter.caps.cp_a = step_capacitance(wave.x, wave.column("vctrl"), windows, s.cp_charge);
-    filter.caps.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), windows, s.cp_charge);
-    filter.caps.ci_a = step_capacitance(wave.x, wave.column(nets.cia), windows, s.ci_charge);
-    filter.caps.ci_b = step_capacitance(wave.x, wave.column(nets.cib), windows, s.ci_charge);
+    filter.caps.cp_a = step_capacitance(wave.x, wave.column("vctrl"), cp_windows, s.cp_charge);
+    filter.caps.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), cp_windows, s.cp_charge);
+    filter.caps.ci_a = step_capacitance(wave.x, wave.column(nets.cia), ci_windows, s.ci_charge);
+    filter.caps.ci_b = step_capacitance(wave.x, wave.column(nets.cib), ci_windows, s.ci_charge);
+
+    // The halves hardly move with a wrong Ci, so a misread one must stop the run here.
+    for (double cp : {filter.caps.cp_a, filter.caps.cp_b})
+        if (!(cp > 0.1e-12 && cp < 1e-12))
+            throw std::runtime_error("filter run: a Cp half reads " + fixed(cp * 1e15, 1) + " fF");
+    for (double ci : {filter.caps.ci_a, filter.caps.ci_b})
+        if (!(ci > 5e-12 && ci < 50e-12))
+            throw std::runtime_error("filter run: a Ci half reads " + fixed(ci * 1e12, 2) + " pF");
     filter.equaliser = equaliser_resistance(wave.x, wave.column(nets.cia), wave.column(nets.cib),
                                             filter.caps.ci_a, filter.caps.ci_b, s.fit_from,
                                             s.fit_to);
@@ -296,8 +317,8 @@ PulseRun measure_pulses(const Setup& setup, const JoinSchedule& schedule, const 
 
 std::string pulse_label(const JoinPulse& pulse)
 {
-    if (pulse.width == 0)
-        return "idle";
+    if (!pulse.measured)
+        return "first";
     if (pulse.sign == 0)
         return "aligned";
     const int ns = static_cast<int>(std::lround(pulse.width * 1e9));
@@ -324,15 +345,15 @@ int run(const Options& options)
         *name = net(setup.library, *name);
     const std::string fast = net(setup.library, "xpf.fast");
 
+    const double longest = longest_lead(model_run.acquisitions);
+    const JoinSchedule schedule = standard_join_schedule(reset, longest);
+
     // one ngspice at a time, so two samples side by side use two cores
-    const JoinSchedule schedule = standard_join_schedule(reset);
     const PulseRun pulses = measure_pulses(setup, schedule, nets, fast);
     const Filter filter = measure_filter(setup, nets, fast);
 
-    // charge of every pulse pair; the cycle without pulses is the check without stimulus
+    // charge of every pulse pair, the first printed and left out of the table
     std::vector<ChargePoint> points;
-    ChargePoint idle;
-    bool idle_found = false;
     for (size_t k = 0; k < schedule.pulses.size(); ++k) {
         const ChargePoint point =
             window_charge(pulses.bounds[k], pulses.bounds[k + 1], filter.caps, filter.equaliser,
@@ -343,15 +364,9 @@ int run(const Options& options)
         figure("q_main_" + label + "_fc", fixed(point.main * 1e15, 3));
         figure("q_aux_" + label + "_fc", fixed(point.aux * 1e15, 3));
         figure("q_diff_" + label + "_fc", fixed((point.main - point.aux) * 1e15, 4));
-        if (schedule.pulses[k].width == 0) {
-            idle = point;
-            idle_found = true;
-        } else {
+        if (schedule.pulses[k].measured)
             points.push_back(point);
-        }
     }
-    if (!idle_found || points.size() + 1 != schedule.pulses.size())
-        throw std::runtime_error("join run: the schedule needs exactly one cycle without pulses");
     const ChargeTable table(points);
 
     // the acquisitions
@@ -373,6 +388,7 @@ int run(const Options& options)
     figure("join_step_mv", fixed(step * 1e3, 4));
     figure("phase_ps", fixed(std::fabs(step) * 1e3 * model_run.phase_per_mv_ps, 3));
     figure("phase_per_mv_ps", fixed(model_run.phase_per_mv_ps, 3));
+    figure("longest_lead_ns", fixed(longest * 1e9, 3));
     figure("reset_ps", fixed(reset * 1e12, 1));
     figure("cp_a_ff", fixed(filter.caps.cp_a * 1e15, 2));
     figure("cp_b_ff", fixed(filter.caps.cp_b * 1e15, 2));
