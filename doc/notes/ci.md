@@ -56,7 +56,7 @@ One cut was tried and not kept. With the pins kept off the left and right edges 
 
 ## Model bench
 
-The model bench took 917, 1234 and 950 CPU s at tt, ss and ff in ci12, and its share of the budget is 2,400 summed. Every reading must stay as it was, and that includes `params_drift_pct` at 0.000 %, because `make model-params` commits what this bench writes.
+The model bench took 917, 1234 and 950 CPU s at tt, ss and ff in ci12, and its share of the budget is 2,400 summed. In the first round below every reading had to stay as it was, `params_drift_pct` at 0.000 % included. The second round allows a reading to move within the accuracy of its own method, and the parameter files are then regenerated with `make model-params`.
 
 We profiled it with one ngspice process, so that each deck's wall time is close to its CPU time (`bench_wall_s` 1046.5 against `bench_cpu_s` 1044.8 at tt, 1516.0 against 1496.3 at ss). The runs are `signoff sim` of the model bench with `--jobs 1` at tt (with the pump change below, on 5a8d361) and at ss (795f8e6), and the times come from the decks' log files.
 
@@ -80,3 +80,39 @@ The band table is two thirds of the bench at tt. Its readings are far more sensi
 The whole bench at tt read every figure the same with the kept cut, and its parameter file was identical to the one before. Its CPU went from 1102.0 s (two processes, busier machine) to 1044.8 s (one process), a difference that is mostly load. The kept cut saves about 2 s at tt and 2 s at ff, and nothing at ss, where the pump's noise is used.
 
 The bench is therefore still about 3,100 CPU s over the three corners, 700 above its share. The one repeated piece of work left is at ss. Each probe runs the ring to 200 ns to read the period from which the kick run places its kicks and sets its step, and the kick run then simulates the same 200 ns again before its first kick (119 s of probes and about half of the 260 s of kick runs). Merging them would give the kick run a step from another period estimate and so move the noise figures, and it was not tried.
+
+### Second round, readings within their method's accuracy
+
+A cut may now move a reading by much less than the method's own error, judged against a finer run (half the step, twice the settling, or the old setting for an operating point). The band points and the drift row's Kvco (the 0.1 V segment around each target's VCTRL) must move by well under 0.1 %, and the loop figures by well under one unit of their last printed digit.
+
+The tt run of the model bench on 2fd4e71 (`signoff sim signoff/habsp.toml model --corner tt -j 2`, build/runs/model-tt-head) printed every figure and the band table exactly as the profile's tt run. Its CPU was 1063.1 s. We measured the band reading's own error with scratch decks cut from its band deck, for bands 4 and 7 at 0.45, 0.55 and 0.65 V, which hold the segments of M = 6 and 7.
+
+| Finer run | Band points | Kvco of the four 0.1 V segments |
+|---|---|---|
+| half the step | +621 to +703 ppm | -0.09 to +0.27 % |
+| reading from 60 ns instead of 30 ns | -149 to -261 ppm | -0.09 to +0.17 % |
+
+So one 0.1 V segment is known to about 0.2 %, while the bar for a cut is well under 0.1 %. The segment takes the difference of two points only 3 % apart, and any change to how a point starts or settles shows up in it many times over.
+
+| Cut tried | CPU | Band points, worst of 112 | Drift row's Kvco (M = 6 to 9) | Kept |
+|---|---|---|---|---|
+| band reading from 20 ns instead of 30 ns | about a quarter of the band table, from the run length | 618 ppm at tt, 1058 ppm at ss | up to 0.80 % at tt, 0.70 % at ss | no |
+| reading from 25 ns | about 13 % | 352 ppm at tt, 360 ppm at ss | up to 0.22 % at tt, 0.42 % at ss | no |
+| reading from 27 ns | about 8 % | 234 ppm at tt | up to 0.35 % at tt, 0.41 % at ss | no |
+| band table's decks straight to gmin stepping (`noopiter`), target and probe runs as before | not shown, see below | 58.5 ppm at tt, 2.3 ppm at ss | 0.001 % or less at tt and ss | no, the skew decks moved |
+
+The window rows are read from the wave files of build/runs/model-tt-head and of the profile's ss run, since a run that stops earlier follows the same path up to its end. We checked this on band 4 at 0.55 V, where a run to 160 ns gave 603.8444 MHz over the table's window, the table's value.
+
+With `noopiter`, 36 of the 112 points at tt moved at all, and the worst non-target segment (band 2 from 0.45 V) by -0.154 %. The whole bench at tt (build/runs/model-tt-gmin) then printed `params_drift_pct` 0.059 %, `bw_min_mhz` 1.504 against 1.507, `peaking_db` 1.547 against 1.545, `fast_bw_min_mhz` 2.949 against 2.956, `fast_peaking_db` 0.9102 against 0.9086, `gear_step_ps` 4.123 against 4.125, charge gains up to 1.0 % apart and offsets up to 0.023 fC apart. lock_time, cold_start and bandwidth_high stayed. None of this comes from the band points of the targets, which did not move. The target VCTRL moved by 8 nV (0.5296731859 to 0.5296731938 V for M = 6), and the charge-against-skew deck answers that with a different run of time steps.
+
+| skew_m6.sp at tt, plain ngspice | -30 ps (fC) | 0 ps (fC) | +30 ps (fC) | charge gain (uA) | CPU (s) |
+|---|---|---|---|---|---|
+| as written, 200 ps cap | -1.86985 | -1.06559 | -0.21279 | 27.618 | 56.8 |
+| held VCTRL 8 nV higher | -1.88682 | -1.06653 | -0.21279 | 27.900 | 54.2 |
+| 100 ps cap | -1.87916 | -1.06730 | -0.21828 | 27.681 | 56.2 |
+
+The charge gain is taken from the two points at ±30 ps, and the point at -30 ps moves by 0.017 fC for a change that no real circuit would notice. The skew decks therefore carry about 1 % of numerical noise in the charge gain, and a few tenths of a percent in the bandwidth, so any cut that changes the target VCTRL in its last digits moves the loop figures by more than their last printed digit. The CPU of the four `noopiter` decks was 743.5 s beside the other helpers' runs, more than the profile's 709 s for the unchanged decks on a quieter machine, so no saving could be shown without a side-by-side run. The first round measured 168.6 to 151.1 s for bands_0.
+
+We checked that ngspice 45 accepts a new PWL for a current source between `stop` and `resume` (scratch RC deck, the new pulse arrived after the resume). The ss probe could then be folded into the kick run, which would stop just before the first kick, read the period and place the kicks. It was not tried, because it places the kicks from another period estimate and so moves random_jitter.
+
+The bench stays at about 3,100 CPU s over the three corners. Under this round's bars no cut of the band table was found, and the skew decks' noise would first have to fall well below the loop figures' last digit before any cut upstream of them can pass.
