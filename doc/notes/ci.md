@@ -85,7 +85,7 @@ The bench is therefore still about 3,100 CPU s over the three corners, 700 above
 
 A cut may now move a reading by much less than the method's own error, judged against a finer run (half the step, twice the settling, or the old setting for an operating point). The band points and the drift row's Kvco (the 0.1 V segment around each target's VCTRL) must move by well under 0.1 %, and the loop figures by well under one unit of their last printed digit.
 
-The tt run of the model bench on 2fd4e71 (`signoff sim signoff/habsp.toml model --corner tt -j 2`, build/runs/model-tt-head) printed every figure and the band table exactly as the profile's tt run. Its CPU was 1063.1 s. We measured the band reading's own error with scratch decks cut from its band deck, for bands 4 and 7 at 0.45, 0.55 and 0.65 V, which hold the segments of M = 6 and 7.
+The tt run of the model bench on 2fd4e71 (`signoff sim signoff/habsp.toml model --corner tt -j 2`, build/runs/model-tt-head) printed every figure and the band table exactly as the first round's base run at tt (build/runs/model-tt-base). Its CPU was 1063.1 s. We measured the band reading's own error with scratch decks cut from its band deck, for bands 4 and 7 at 0.45, 0.55 and 0.65 V, which hold the segments of M = 6 and 7.
 
 | Finer run | Band points | Kvco of the four 0.1 V segments |
 |---|---|---|
@@ -101,7 +101,7 @@ So one 0.1 V segment is known to about 0.2 %, while the bar for a cut is well un
 | reading from 27 ns | about 8 % | 234 ppm at tt | up to 0.35 % at tt, 0.41 % at ss | no |
 | band table's decks straight to gmin stepping (`noopiter`), target and probe runs as before | not shown, see below | 58.5 ppm at tt, 2.3 ppm at ss | 0.001 % or less at tt and ss | no, the skew decks moved |
 
-The window rows are read from the wave files of build/runs/model-tt-head and of the profile's ss run, since a run that stops earlier follows the same path up to its end. We checked this on band 4 at 0.55 V, where a run to 160 ns gave 603.8444 MHz over the table's window, the table's value.
+The window rows are read from the wave files of build/runs/model-tt-head and of the first round's base run at ss (build/runs/model-ss-base), since a run that stops earlier follows the same path up to its end. We checked this on band 4 at 0.55 V, where a run to 160 ns gave 603.8444 MHz over the table's window, the table's value.
 
 With `noopiter`, 36 of the 112 points at tt moved at all, and the worst non-target segment (band 2 from 0.45 V) by -0.154 %. The whole bench at tt (build/runs/model-tt-gmin) then printed `params_drift_pct` 0.059 %, `bw_min_mhz` 1.504 against 1.507, `peaking_db` 1.547 against 1.545, `fast_bw_min_mhz` 2.949 against 2.956, `fast_peaking_db` 0.9102 against 0.9086, `gear_step_ps` 4.123 against 4.125, charge gains up to 1.0 % apart and offsets up to 0.023 fC apart. lock_time, cold_start and bandwidth_high stayed. None of this comes from the band points of the targets, which did not move. The target VCTRL moved by 8 nV (0.5296731859 to 0.5296731938 V for M = 6), and the charge-against-skew deck answers that with a different run of time steps.
 
@@ -111,7 +111,7 @@ With `noopiter`, 36 of the 112 points at tt moved at all, and the worst non-targ
 | held VCTRL 8 nV higher | -1.88682 | -1.06653 | -0.21279 | 27.900 | 54.2 |
 | 100 ps cap | -1.87916 | -1.06730 | -0.21828 | 27.681 | 56.2 |
 
-The charge gain is taken from the two points at ±30 ps, and the point at -30 ps moves by 0.017 fC for a change that no real circuit would notice. The skew decks therefore carry about 1 % of numerical noise in the charge gain, and a few tenths of a percent in the bandwidth, so any cut that changes the target VCTRL in its last digits moves the loop figures by more than their last printed digit. The CPU of the four `noopiter` decks was 743.5 s beside the other helpers' runs, more than the profile's 709 s for the unchanged decks on a quieter machine, so no saving could be shown without a side-by-side run. The first round measured 168.6 to 151.1 s for bands_0.
+The charge gain is taken from the two points at ±30 ps, and the point at -30 ps moves by 0.017 fC for a change that no real circuit would notice. The skew decks therefore carry about 1 % of numerical noise in the charge gain, and a few tenths of a percent in the bandwidth, so any cut that changes the target VCTRL in its last digits moves the loop figures by more than their last printed digit. The CPU of the four `noopiter` decks was 743.5 s beside the other helpers' runs, more than the first round's 709 s for the unchanged decks with one process, so no saving could be shown without a side-by-side run. The first round measured 168.6 to 151.1 s for bands_0.
 
 We checked that ngspice 45 accepts a new PWL for a current source between `stop` and `resume` (scratch RC deck, the new pulse arrived after the resume). The ss probe could then be folded into the kick run, which would stop just before the first kick, read the period and place the kicks. It was not tried, because it places the kicks from another period estimate and so moves random_jitter.
 
