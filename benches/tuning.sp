@@ -123,6 +123,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   if $band = 0
     set fmin = "$lo"
+    set fmin_top = "$hi"
   end
   if $band = 15
     set fmax = "$hi"
@@ -149,9 +150,24 @@ end
 * divider at both ends of the range: band 0 with VCTRL at 0 V, band 15 with VCTRL at VDD
 * Three DIV periods are timed against the CK period measured between them, and a period
 * that is not 2M clock periods to within half a period counts as an error.
+* Each run stops 8M + 4 CK periods after the reset at the slowest clock that the frequency
+* runs allow (band 0 extrapolated to 0 V, band 15 at 0.8 V). The step still comes from a low
+* guess of the period, so the edges are exactly those of the old, longer runs. A run that
+* misses an edge is repeated at the old stop time.
+let slowest = $fmin - 0.6*($fmin_top - $fmin)
+if slowest < 0.5*$fmin
+  let slowest = 0.5*$fmin
+end
+set fslow0 = "$&slowest"
+set fslow15 = "$fmax"
 set errors = 0
+set divider_fail = 0
 alter @vsupdiv[pwl] = [ 0 0 1e-9 $vone ]
 foreach end 0 15
+  set fslow = "$fslow0"
+  if $end = 15
+    set fslow = "$fslow15"
+  end
   let level = ($end/15)*$vone
   alter vband0 dc = $&level
   alter vband1 dc = $&level
@@ -173,19 +189,46 @@ foreach end 0 15
     alter vm3 dc = $&level
 
     let fguess = 0.8*(450e6 + 50e6*$end)
-    let tstop = 14e-9 + 2*$m*5.2/fguess
+    let tlong = 14e-9 + 2*$m*5.2/fguess
+    let tstop = 12.1e-9 + (8*$m + 4)/($fslow*1e6)
+    if tstop > tlong
+      let tstop = tlong
+    end
     let tstep = 1/(60*fguess)
+    set tlong = "$&tlong"
     set tstop = "$&tstop"
     set tstep = "$&tstep"
     let cycles = 6*$m + 1
     set cycles = "$&cycles"
-    tran $tstep $tstop
-    meas tran div1 when v(div)=$vth rise=1 td=12n
-    meas tran div2 when v(div)=$vth rise=2 td=12n
-    meas tran div3 when v(div)=$vth rise=3 td=12n
-    meas tran div4 when v(div)=$vth rise=4 td=12n
-    meas tran ck_first when v(ck)=$vth rise=1 td=div1
-    meas tran ck_last when v(ck)=$vth rise=$cycles td=div1
+    set tries = 0
+    while $tries < 2
+      tran $tstep $tstop
+      let div4 = -1
+      let ck_last = -1
+      meas tran div1 when v(div)=$vth rise=1 td=12n
+      meas tran div2 when v(div)=$vth rise=2 td=12n
+      meas tran div3 when v(div)=$vth rise=3 td=12n
+      meas tran div4 when v(div)=$vth rise=4 td=12n
+      meas tran ck_first when v(ck)=$vth rise=1 td=div1
+      if div4 > 0
+        meas tran ck_last when v(ck)=$vth rise=$cycles td=div1
+      end
+      if ck_last > 0
+        break
+      end
+      destroy all
+      let count = $tries + 1
+      set tries = "$&count"
+      if $tries = 1
+        echo "divider at band $end, M = $m: an edge fell after $tstop s, run again to $tlong s"
+        set tstop = "$tlong"
+      end
+    end
+    if $tries = 2
+      echo "error: the divider run at band $end, M = $m missed an edge at the old stop time"
+      set divider_fail = 1
+      continue
+    end
     let tck = (ck_last - ck_first)/(6*$m)
     let miss = 0
     let gap = abs((div2 - div1)/tck - 2*$m)
@@ -212,7 +255,9 @@ echo "fmin_mhz = $fmin"
 echo "fmax_mhz = $fmax"
 echo "overlap_pct = $overlap"
 echo "band_step_min_pct = $step"
-echo "divide_errors = $errors"
+if $divider_fail = 0
+  echo "divide_errors = $errors"
+end
 
 * run cost
 shell sh $ROOT/benches/run_cost.sh
