@@ -203,14 +203,15 @@ foreach end 0 15
     set tries = 0
     while $tries < 2
       tran $tstep $tstop
+      let div1 = -1
       let div4 = -1
       let ck_last = -1
       meas tran div1 when v(div)=$vth rise=1 td=12n
       meas tran div2 when v(div)=$vth rise=2 td=12n
       meas tran div3 when v(div)=$vth rise=3 td=12n
       meas tran div4 when v(div)=$vth rise=4 td=12n
-      meas tran ck_first when v(ck)=$vth rise=1 td=div1
       if div4 > 0
+        meas tran ck_first when v(ck)=$vth rise=1 td=div1
         meas tran ck_last when v(ck)=$vth rise=$cycles td=div1
       end
       if ck_last > 0
