@@ -102,6 +102,7 @@ set ripple = "$&ripple_peak"
 * removes every vector made after the run started.
 
 * ripple off for the search and the pushing runs
+set fband8 = 0
 alter @vrip[sin] = [ 0 0 20e6 0 0 0 ]
 
 foreach target 600 900
@@ -116,25 +117,67 @@ foreach target 600 900
   while $lo < $hi
     let mid = floor(($lo + $hi + 1)/2)
     set mid = "$&mid"
-    let bit3 = floor($mid/8)
-    let bit2 = floor(($mid - 8*bit3)/4)
-    let bit1 = floor(($mid - 8*bit3 - 4*bit2)/2)
-    let bit0 = $mid - 8*bit3 - 4*bit2 - 2*bit1
-    let level = bit0*$vone
-    alter vband0 dc = $&level
-    let level = bit1*$vone
-    alter vband1 dc = $&level
-    let level = bit2*$vone
-    alter vband2 dc = $&level
-    let level = bit3*$vone
-    alter vband3 dc = $&level
-    tran 16p 32n
-    meas tran sfirst when v(clkout)=$vth rise=2 td=8n
-    meas tran slast when v(clkout)=$vth rise=10 td=8n
-    let fmid = 8/(slast - sfirst)/1e6
-    set fmid = "$&fmid"
-    destroy all
-    echo "search for $target MHz: band $mid at 0.55 V runs at $fmid MHz"
+
+    * Every search starts at band 8, so the second target takes it from the first.
+    set cached = 0
+    if $mid = 8
+      if $fband8 > 0
+        set cached = 1
+        set fmid = "$fband8"
+        echo "search for $target MHz: band 8 at 0.55 V runs at $fmid MHz (from the first search)"
+      end
+    end
+
+    if $cached = 0
+      let bit3 = floor($mid/8)
+      let bit2 = floor(($mid - 8*bit3)/4)
+      let bit1 = floor(($mid - 8*bit3 - 4*bit2)/2)
+      let bit0 = $mid - 8*bit3 - 4*bit2 - 2*bit1
+      let level = bit0*$vone
+      alter vband0 dc = $&level
+      let level = bit1*$vone
+      alter vband1 dc = $&level
+      let level = bit2*$vone
+      alter vband2 dc = $&level
+      let level = bit3*$vone
+      alter vband3 dc = $&level
+
+      * A band is at least as fast as the highest band below it that has run, so the
+      * run stops 10.5 periods of that band after 8 ns.
+      set tstop = 32e-9
+      if $flo > 0
+        let tbound = 8e-9 + 10.5/($flo*1e6)
+        if tbound < $tstop
+          set tstop = "$&tbound"
+        end
+      end
+      set tries = 0
+      while $tries < 2
+        tran 16p $tstop
+        let slast = -1
+        meas tran sfirst when v(clkout)=$vth rise=2 td=8n
+        meas tran slast when v(clkout)=$vth rise=10 td=8n
+        if slast > 0
+          break
+        end
+        destroy all
+        let count = $tries + 1
+        set tries = "$&count"
+        echo "search for $target MHz: band $mid ended before its tenth edge at $tstop s"
+        set tstop = 32e-9
+      end
+      if $tries = 2
+        echo "error: the band search run missed its edges"
+        quit 1
+      end
+      let fmid = 8/(slast - sfirst)/1e6
+      set fmid = "$&fmid"
+      destroy all
+      echo "search for $target MHz: band $mid at 0.55 V runs at $fmid MHz"
+      if $mid = 8
+        set fband8 = "$fmid"
+      end
+    end
     if $fmid > $target
       let next = $mid - 1
       set hi = "$&next"
@@ -208,9 +251,39 @@ foreach target 600 900
       set v1 = "$&next"
     end
     alter vctl dc = $v1
-    tran 12p 32n
-    meas tran sfirst when v(clkout)=$vth rise=2 td=8n
-    meas tran slast when v(clkout)=$vth rise=10 td=8n
+
+    * The secant step aims at the target, so the run stops 10.5 periods after 8 ns at 0.9
+    * of the lower of the target and the last frequency.
+    let fbound = $target
+    if $f1 > 0
+      if $f1 < $target
+        let fbound = $f1
+      end
+    end
+    let tbound = 8e-9 + 10.5/(0.9*fbound*1e6)
+    set tstop = 32e-9
+    if tbound < $tstop
+      set tstop = "$&tbound"
+    end
+    set tries = 0
+    while $tries < 2
+      tran 12p $tstop
+      let slast = -1
+      meas tran sfirst when v(clkout)=$vth rise=2 td=8n
+      meas tran slast when v(clkout)=$vth rise=10 td=8n
+      if slast > 0
+        break
+      end
+      destroy all
+      let count = $tries + 1
+      set tries = "$&count"
+      echo "search for $target MHz: the run at $v1 V ended before its tenth edge at $tstop s"
+      set tstop = 32e-9
+    end
+    if $tries = 2
+      echo "error: the VCTRL search run missed its edges"
+      quit 1
+    end
     let fnew = 8/(slast - sfirst)/1e6
     set f1 = "$&fnew"
     destroy all
@@ -225,7 +298,14 @@ foreach target 600 900
   * nominal, then all three move together for the total. The runs take the 16 ps step of
   * the band search: against 10 ps every pushing figure at tt and ss moved by at most
   * 0.5 MHz/V (run sv1 in the oscillator notes).
+  * The supply steps move the frequency by well under 3 %, so each run stops 14.5 periods
+  * after 8 ns at 0.97 of the operating frequency.
   foreach group bias core buf all
+    let tbound = 8e-9 + 14.5/(0.97*$f1*1e6)
+    set tstop_push = 32e-9
+    if tbound < $tstop_push
+      set tstop_push = "$&tbound"
+    end
     set flow = 0
     set fhigh = 0
     foreach level -0.02 0.02
@@ -241,9 +321,25 @@ foreach target 600 900
         end
         alter vstep_$source dc = $&step
       end
-      tran 16p 32n
-      meas tran pfirst when v(clkout)=$vth rise=2 td=8n
-      meas tran plast when v(clkout)=$vth rise=14 td=8n
+      set tries = 0
+      while $tries < 2
+        tran 16p $tstop_push
+        let plast = -1
+        meas tran pfirst when v(clkout)=$vth rise=2 td=8n
+        meas tran plast when v(clkout)=$vth rise=14 td=8n
+        if plast > 0
+          break
+        end
+        destroy all
+        let count = $tries + 1
+        set tries = "$&count"
+        echo "pushing near $target MHz, $group: the run ended before its fourteenth edge at $tstop_push s"
+        set tstop_push = 32e-9
+      end
+      if $tries = 2
+        echo "error: the pushing run missed its edges"
+        quit 1
+      end
       let fnew = 12/(plast - pfirst)/1e6
       if $level < 0
         set flow = "$&fnew"
