@@ -151,9 +151,9 @@ end
 * Three DIV periods are timed against the CK period measured between them, and a period
 * that is not 2M clock periods to within half a period counts as an error.
 * Each run stops 8M + 4 CK periods after the reset at the slowest clock that the frequency
-* runs allow (band 0 extrapolated to 0 V, band 15 at 0.8 V). The step still comes from a low
-* guess of the period, so the edges are exactly those of the old, longer runs. A run that
-* misses an edge is repeated at the old stop time.
+* runs allow (band 0 extrapolated to 0 V, band 15 at 0.8 V). The step comes from a low guess
+* of the period and not from the stop time, so the edges do not depend on where the run
+* stops. A run that misses an edge runs again to 14 ns + 10.4 M periods of that guess.
 let slowest = $fmin - 0.6*($fmin_top - $fmin)
 if slowest < 0.5*$fmin
   let slowest = 0.5*$fmin
