@@ -2,7 +2,7 @@
 
 The tuning, supply, spur and pfd_pump decks were profiled at tt and cut where a cut leaves every printed figure as it was. The only cuts that met that bar stop a run sooner after its last measured edge, with the same step, or drop a run whose result the deck already has. Both leave the time points before the stop untouched, so the figures come out equal to the last digit. Every other cut we tried either moved a figure or saved too little to pay for its code, and each is recorded below.
 
-Each bench was run before and after with `signoff sim signoff/habsp.toml BENCH --corner C -j 1`. The before-runs used a copy of commit da83e4f, and the after-runs the decks as committed with the cut (tuning as in 419f3d3, supply as in 8fcc15b). CPU is the bench's own `bench_cpu_s` or `cpu_s`. The split by run comes from polling the ngspice process's CPU time in /proc as the log grew. The machine was shared with other jobs, and CPU moved a lot with the load. The tuning deck of 419f3d3 took 519.6 s in one run at tt and 568.4 s in the next, with the same figures. We therefore also give the sum of ngspice's data rows over every transient of the deck, which is the number of time points and does not depend on the load. The trials that were not kept ran single transients in plain ngspice on the decks that signoff wrote for the before-runs at tt.
+Each bench was run before and after with `signoff sim signoff/habsp.toml BENCH --corner C -j 1`. The before-runs used a copy of commit da83e4f, and the after-runs the decks with the code of the commits that made the cut (tuning 85527be and 419f3d3, which differ only where a run misses an edge, and supply 8fcc15b). CPU is the bench's own `bench_cpu_s` or `cpu_s`. The split by run comes from polling the ngspice process's CPU time in /proc as the log grew. The machine was shared with other jobs, and CPU moved a lot with the load. The tuning deck with the cut took 519.6 s in one run at tt (85527be) and 568.4 s in the next (419f3d3), with the same figures. We therefore also give the sum of ngspice's data rows over every transient of the deck, which is the number of time points and does not depend on the load. The trials that were not kept ran single transients in plain ngspice on the decks that signoff wrote for the before-runs at tt.
 
 | Bench | Corner | CPU before (s) | CPU after (s) | Time points before | Time points after | Figures |
 |---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ Each bench was run before and after with `signoff sim signoff/habsp.toml BENCH -
 | supply | ss | 656.3 | 528.6 | 87126 | 78628 | equal, every meas value in the log too |
 | supply | ff | not run | 611.9 | not run | 84696 | agree with ci12 to the digits the README gives (dj_pp 12.685 ps), no run missed an edge |
 | spur | tt | 539.8 | no cut | 31972 | | |
-| pfd_pump | | not run | no cut | | | |
+| pfd_pump | tt | 306.5 (`cpu_s`, 20 samples) | no cut | | | |
 
 This leaves every bench above its share of the CI budget (tuning 1,000 s and supply 1,100 s summed over the three corners, spur 900 s and pfd_pump 1,000 s). The cuts that would reach it all move figures, by the amounts in the tables below.
 
@@ -71,3 +71,5 @@ A sample runs 60 ns with a step held by the truncation error (trtol 0.03, at mos
 | Cut | CPU (s), one sample | Figures, sample 1 at tt | Kept |
 |---|---|---|---|
 | `option klu` | 16.5 to 15.0 | static_phase_ps 53.8265 to 53.818, 1470 to 1468 time points | no |
+
+The deck's `cpu_s` is ngspice's analysis time, which counts wall time on this build. We checked whether it overstates the bench's cost by adding `run_cost.sh` to a copy of the deck for one run at tt with two samples at a time (`-j 2`). Over the 20 samples `cpu_s` summed to 324 s, and the kernel's CPU count for the whole processes to 346 s, since the latter includes loading the netlist and models. The static phase of every sample was that of a run of da83e4f (18.825 to 74.156 ps), which took 306 s of `cpu_s`. So the figure does not overstate the cost when the samples have cores to themselves, and the deck was left as it was.
