@@ -266,18 +266,20 @@ echo "lock point: band $bsel, VCTRL $vlock V, $flock Hz"
 * linear in the shift, so the Fourier terms and the drift of the two runs are interpolated to
 * the shift where the drift is zero, which is lock. The drift is taken from VCTRL averaged
 * over the last two VCO periods of the sharing phase, where Cp and Ci agree, at both ends of
-* a two-period window from 68.5 to 108.5 ns. The pump pulses need steps of 10 ps (20 ps reads
+* a two-period window from 48.5 to 88.5 ns. The pump pulses need steps of 10 ps (20 ps reads
 * the fundamental 6 % low), and the 2 ps output grid keeps the sums accurate.
+* A window two periods later reads the spur 0.002 dB higher at tt, against 0.018 dB between
+* 10 ps and 5 ps steps. A window two periods earlier would read 0.009 dB lower.
 alterparam vset = $vlock
 alterparam band = $bsel
 alterparam pumps = 1
 set shift = 0
-set tw0 = 68.5e-9
-set tw1 = 108.5e-9
+set tw0 = 48.5e-9
+set tw1 = 88.5e-9
 foreach run 1 2
   alterparam refshift = $shift
   reset
-  tran 2p 110n 0 10p
+  tran 2p 90n 0 10p
   linearize v(vctrl)
   let dt = time[1] - time[0]
   let span = $tw1 - $tw0

@@ -154,6 +154,8 @@ end
 * runs allow (band 0 extrapolated to 0 V, band 15 at 0.8 V). The step comes from a low guess
 * of the period and not from the stop time, so the edges do not depend on where the run
 * stops. A run that misses an edge runs again to 14 ns + 10.4 M periods of that guess.
+* At 40 steps a period of the guess every DIV period at M = 9 lies within 0.008 CK periods of
+* 2M at tt, against 0.002 with 120 steps, where the limit is half a period.
 let slowest = $fmin - 0.6*($fmin_top - $fmin)
 if slowest < 0.5*$fmin
   let slowest = 0.5*$fmin
@@ -194,7 +196,7 @@ foreach end 0 15
     if tstop > tlong
       let tstop = tlong
     end
-    let tstep = 1/(60*fguess)
+    let tstep = 1/(40*fguess)
     set tlong = "$&tlong"
     set tstop = "$&tstop"
     set tstep = "$&tstep"

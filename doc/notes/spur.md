@@ -21,7 +21,7 @@ The deck runs in three steps at each corner, with M = 9 and the normal gear.
 
 1. Lock point. The pumps are off and all four filter nodes start at a preset voltage through `.ic`, so the ring runs at that VCTRL. The first run checks that every filter node starts at its preset. A binary search over the band code finds the highest band at or under 900 MHz at 0.55 V, and the nearer of it and the band above is taken. Two secant steps then give the VCTRL for 900 MHz in that band.
 2. Kvco. Two runs at the lock VCTRL plus and minus 10 mV give the CLKOUT frequency over 16 periods after 8 ns, and Kvco is the frequency step over the difference of the VCTRL averages in the same intervals.
-3. Ripple. Two runs with the pumps on, the first with REF and DIV aligned and the second with REF shifted by the first run's drift times (Cp + Ci) / Icp at their nominal 26.5 pF and 32.4 uA. In each run the drift is taken from VCTRL averaged over the last two VCO periods of the sharing phase at 66.3 to 68.5 ns and 106.3 to 108.5 ns. V1 and V2 are Fourier terms over the two periods between those points, with the drift removed. The pump charge is linear in the shift, so the Fourier terms of the two runs are interpolated to the shift where the drift is zero. The same steps run first on a test signal (2 mV at 50 MHz, 0.4 mV at 100 MHz and a ramp), and the deck stops with an error if any reading is 3 % off in total, or if any measurement failed.
+3. Ripple. Two runs with the pumps on, the first with REF and DIV aligned and the second with REF shifted by the first run's drift times (Cp + Ci) / Icp at their nominal 26.5 pF and 32.4 uA. In each run the drift is taken from VCTRL averaged over the last two VCO periods of the sharing phase at 46.3 to 48.5 ns and 86.3 to 88.5 ns, and the runs stop at 90 ns. V1 and V2 are Fourier terms over the two periods between those points, with the drift removed. The pump charge is linear in the shift, so the Fourier terms of the two runs are interpolated to the shift where the drift is zero. The same steps run first on a test signal (2 mV at 50 MHz, 0.4 mV at 100 MHz and a ramp), and the deck stops with an error if any reading is 3 % off in total, or if any measurement failed.
 
 REF, DIV and SHARE come from pulse sources through 200 Ohm and sg13g2_buf_2. DIV is high for 10 ns, and SHARE falls 2.22 ns (two VCO periods) before DIV rises, as the divider makes it. CLKOUT carries its 100 fF, CK the divider's 7 fF input, UP and DN 2 fF for the divider's sample inputs, and every net the top level's wire load.
 

@@ -180,6 +180,10 @@ The bias now draws about 0.1 mW more.
 
 **The supply bench paid for steps that its figures did not need.** In run ci9 the bench took 782 to 817 CPU s a corner, the most of any block bench: two jitter runs of 118 ns at 200 steps a VCO period and eight pushing runs at a fixed 10 ps step for each of the two targets. Run sv1: the decks that ci9 wrote at tt and ss, run in plain ngspice with the pushing runs at the search's 16 ps and the jitter runs at 100 steps a period. dj_pp_ps read 13.49 ps against 13.41 ps at tt and 22.25 against 22.19 ps at ss (dj_600_ps 11.98 against 11.75 and 13.34 against 13.33 ps), every pushing figure moved by at most 0.5 MHz/V (for example 22.80 against 23.28 MHz/V for bias at 900 MHz and tt, 122.03 against 122.28 for ring and V-to-I at ss), and a corner took 454 to 475 CPU s. The bench now runs so.
 
+**The tuning bench reads fmax about 1 MHz high.** Every frequency run starts from the balanced operating point and a kick on P. When the ring starts, the mean of the tail node in stage 1 rises by 86 mV (band 15 at 0.8 V, tt), and some of that step still reaches VBB, which is 1.16 mV above its operating point 2 to 4 ns after the kick. VBB then relaxes with a time constant of about 3 ns. The band mains sit close to weak inversion, so the ring's current follows VBB closely, and the period is still growing between 8 ns and the fifth edge of the window. In a 160-step run of band 15 at 0.8 V the period grows from 1.0212 ns at 7.8 ns to 1.0249 ns at 13.9 ns and settles at 1.0257 ns after 25 ns. We held VBB at its operating point with an ideal source in a scratch copy, and the period then settled by about 10 ns (1.0256 ns at 7.8 ns and 1.0259 ns from 11 ns on, 80 steps). Holding VBP instead changed nothing, so VBB alone carries the drift. The effect on the figures comes from the 160-step reference run in the CI notes (CI cost of the deck benches, tuning). Read in the bench's window, fmax is 976.52 MHz at 160 steps and 976.02 MHz at the bench's 80 steps, against 974.97 MHz after 30 ns, and fmin is 408.55 and 408.31 MHz against 408.10 MHz.
+
+We tried to start each run from a settled state instead. A snapshot of every node of a settled run (band 15 at 0.8 V, taken at a CLKOUT edge near 38 ns), given to the same point as `.ic` without the kick, runs at 1.0263 ns from the first period to the last (80 steps). The same snapshot given to band 14 at 0.8 V drifts for longer than the kick start does (1.0569 to 1.0544 ns over 25 ns), and given to band 0 at 0.3 V it starts at 1.58 ns and is still at 2.24 ns after 37 ns. ngspice reads `.ic` only from the netlist, so every one of the 32 points would need a snapshot of its own, taken from a settled run of that same point, which is the wait we wanted to avoid. The error therefore stays. It reads fmax high, towards passing, by about 1 MHz against a margin of 75 MHz. Runs: scratch probe, hold and snapshot decks in plain ngspice, on the circuit that signoff wrote for the tuning bench at tt (commits da83e4f and 419f3d3, whose decks differ only in the divider runs).
+
 ## Open points
 
 The supply jitter row is met at every corner with the corrected bench (13.41, 22.19 and 12.69 ps at tt, ss and ff on commit 0e06bc8), but at ss only by 2.8 ps. There the 900 MHz point pushes 163 MHz/V against the plan's 100, of which the ring with v2i gives 122 and bias 42. At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. Before the bias filter the old bench also read more than the limit at ff, where the static pushing is low (about 55 to 70 MHz/V) and the 20 MHz ripple reached the tail through a path that the decoupling above did not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Those figures were read with the old window and include its drift. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
