@@ -31,6 +31,15 @@ A second round judged the remaining candidates as the window benches' step table
 | pfd_pump | `option klu` | no | sample 3 moves 0.071 ps toward the limit where the method is 0.105 ps off |
 | supply | none run | | the jitter runs at 100 steps a period already read dj_pp 0.06 ps above 200 steps at ss (22.25 against 22.19 ps, margin 2.75 ps), and the step from 200 to 100 raised it at tt and ss alike |
 
+The second round's signoff runs give these sums over tt, ss and ff, against the shares in the CI budget. The spur run at tt took more CPU than the first round's before-run although its time points fell by 13 %, so the load moved it. The ripple runs are about 60 % of a spur corner and lost 18 % of their time points, which takes about 11 % off the bench.
+
+| Bench | tt (s) | ss (s) | ff (s) | Sum (s) | Share (s) |
+|---|---|---|---|---|---|
+| tuning | 442.9 | 376.0 | 443.2 | 1,262 | 1,000 |
+| spur | 548.5 | 402.1 | 464.8 | 1,415 (about 1,230 from ci12's 1,381 less 11 %) | 900 |
+| supply | 579.1 | 528.6 | 611.9 | 1,720 (first round, unchanged) | 1,100 |
+| pfd_pump | 306.5 (`cpu_s`, first round) | not run | not run | 1,100 to 1,340 (unchanged) | 1,000 |
+
 ## tuning
 
 Before the cut, the 32 frequency runs took 223 s and the eight divider runs 363 s (35 to 61 s each, the longest at band 0 and M = 9). A divider run used to stop at 14 ns + 10.4 M periods of a low guess of the clock (274 ns at band 0 and M = 9), while its last measured edge, the (6M + 1)th CK edge after the first DIV edge, comes about 8M + 1.5 CK periods after the reset (199 ns there).
@@ -73,7 +82,7 @@ The divider runs were judged on band 0 at VCTRL = 0 V and band 15 at VCTRL = VDD
 
 The CK frequency in the divider runs only scales the gaps and is not a row's figure. The 40-step gaps are at most 0.007 periods against 0.5, so the count cannot move, and band 15 saves about a quarter of its time.
 
-`signoff sim signoff/habsp.toml tuning --corner tt -j 1` with the 40-step divider runs read fmin 408.314 MHz, fmax 976.018 MHz, overlap 54.6744 %, band step 29.0617 % and 0 divide errors, as before, with CK 388.45 to 388.50 MHz at band 0 and 1006.67 to 1006.73 MHz at band 15. The divider runs took 25039 time points against 35788, the bench 52553 against 63302, and bench_cpu_s was 442.9 s against 519.6 and 568.4 s in the first round's two runs. At ff every figure and divide_errors equalled the first round's after-run (fmin 404.55 MHz, fmax 996.66 MHz, overlap 62.372 %, band step 23.959 %, 0 errors), with CK at 1044.90 to 1045.01 MHz at band 15, in 54083 time points against 64756 and 443.2 CPU s against 537.0 s. TUNING_SS_RESULT
+`signoff sim signoff/habsp.toml tuning --corner tt -j 1` with the 40-step divider runs read fmin 408.314 MHz, fmax 976.018 MHz, overlap 54.6744 %, band step 29.0617 % and 0 divide errors, as before, with CK 388.45 to 388.50 MHz at band 0 and 1006.67 to 1006.73 MHz at band 15. The divider runs took 25039 time points against 35788, the bench 52553 against 63302, and bench_cpu_s was 442.9 s against 519.6 and 568.4 s in the first round's two runs. At ff every figure and divide_errors equalled the first round's after-run (fmin 404.55 MHz, fmax 996.66 MHz, overlap 62.372 %, band step 23.959 %, 0 errors), with CK at 1044.90 to 1045.01 MHz at band 15, in 54083 time points against 64756 and 443.2 CPU s against 537.0 s. At ss the figures again equalled the first round's (fmin 460.81 MHz, fmax 1006.9 MHz, overlap 24.958 %, band step 44.079 %, 0 errors), with CK at 1014.10 to 1014.34 MHz at band 15, in 49551 time points against 59529 and 376.0 CPU s against 446.8 s.
 
 ## supply
 
