@@ -23,7 +23,7 @@ A second round judged the remaining candidates as the window benches' step table
 
 | Bench | Candidate | Kept | Reason |
 |---|---|---|---|
-| tuning | frequency runs at 65, 50 or 40 steps a period of the low guess, against 80 | no | overlap and band step move by 0.3 to 0.8 points where the method is 0.1 to 0.2 points off, and at 40 steps fmax moves toward its limit by more than the method's error |
+| tuning | frequency runs at 65, 50 or 40 steps a period of the low guess, against 80 | no | at 65 and 50 steps the band step or the overlap moves by 0.6 or 0.8 points where the method is 0.1 to 0.2 points off, and at 40 steps fmax moves toward its limit by more than the method's error |
 | tuning | divider runs at 40 steps a period of the low guess, against 60 | yes | divide_errors stays 0, and the DIV periods stay within 0.008 CK periods of 2M against a limit of 0.5 |
 | tuning | start from a settled state (`.ic`) in place of the kick | no | works only with a snapshot of the same point, see below |
 | spur | ripple window two reference cycles earlier (runs to 90 ns) | yes | ref_spur_dbc moves 0.002 dB, against 0.018 dB between the 10 ps step and 5 ps |
@@ -70,7 +70,7 @@ The frequency part of the deck (the 32 frequency runs, without the divider) ran 
 | 50 steps | 407.796 | 975.113 | 55.486 | 29.398 | 20042 | 188.3 |
 | 40 steps | 407.792 | 974.338 | 54.788 | 29.170 | 17512 | 200.8 |
 
-The bench reads fmax 1.05 MHz above the reference, mostly from the start-up drift, and a coarser step reads lower, so fmax alone would allow 50 steps. The overlap and the band step are minima over the 15 band pairs, and a coarser step moves them by 0.3 to 0.8 points where the bench is 0.20 and 0.13 points off. Pair by pair the bench is up to 0.88 points off in overlap and 1.05 in band step at 80 steps, and up to 1.38 and 1.62 at 50. None of the three settings was kept, and at 40 steps fmax would also move toward its limit by 1.68 MHz, more than the bench's 1.05 MHz error. The saving at 50 steps would have been 27 % of the frequency runs' time points, about 60 s a corner.
+The bench reads fmax 1.05 MHz above the reference, mostly from the start-up drift, and a coarser step reads lower, so fmax alone would allow 50 steps. The overlap and the band step are minima over the 15 band pairs, and where the bench is 0.20 and 0.13 points off, 65 steps move the band step by 0.60 points and 50 steps the overlap by 0.81 points. Pair by pair the bench is up to 0.88 points off in overlap and 1.05 in band step at 80 steps, and up to 1.38 and 1.62 at 50. None of the three settings was kept, and at 40 steps fmax would also move toward its limit by 1.68 MHz, more than the bench's 1.05 MHz error. The saving at 50 steps would have been 27 % of the frequency runs' time points, about 60 s a corner.
 
 The divider runs were judged on band 0 at VCTRL = 0 V and band 15 at VCTRL = VDD, M = 9, in plain ngspice. Each gap is a DIV period less 2M, in CK periods, and a gap over 0.5 counts as an error.
 
