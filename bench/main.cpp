@@ -44,11 +44,9 @@ const std::vector<std::string> filter_net_names = {"xpll.vctrl", "xpll.xpump.cpb
 const std::string gear_flop = "xpll.xpump.xfilt.xfgr";
 const std::string precharge_flop = "xpll.xpump.xfilt.xfpr";
 
-// Filter halves and pump current as designed at tt, for the gear step. The static phase
-// takes the unit current that the offset decks measure at the corner.
+// Filter halves as designed, for the gear step
 const double cp_half = 0.25e-12;
 const double ci_half = 13e-12;
-const double unit_pump_current = 3.72e-6;
 
 struct Options {
     std::string corner = "tt";
@@ -1024,6 +1022,9 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
         samples.push_back(offset_charge(runs[i]));
     const double unit_current =
         named_value(read_text(runs[2].log_path), "unit_current", runs[2].log_path);
+    if (!(unit_current > 0))
+        throw std::runtime_error("the nominal offset deck read no unit current (" +
+                                 runs[2].log_path + ")");
     figure("offset_unit_current_ua", fixed(unit_current * 1e6, 3));
     const PhaseSpread spread = static_phase_spread(figures.loop_phase_ps, nominal, samples,
                                                    unit_current * schedule.m);
@@ -1072,8 +1073,9 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
                          "too few for its gain fit\n";
         }
     } else if (std::isfinite(join_volts)) {
+        // The sampled loop takes the unit current of the nominal offset deck at this corner.
         SampledLoop loop;
-        loop.icp = unit_pump_current * schedule.m;
+        loop.icp = unit_current * schedule.m;
         loop.kvco = tuning.kvco;
         loop.cp = 2 * cp_half;
         loop.ci = 2 * ci_half;

@@ -92,7 +92,7 @@ When fewer than two cycles are settled, the loop phase is taken over the last te
 
 ### Gear step
 
-The halves are sampled 0.2 ns before the first rising edge of SHARE after GEAR falls at the IP, which is the edge on which the switch driver joins them. Each half would settle to its own charge over its Cp and Ci (0.25 and 13 pF as designed), and the joined filter lies half way between the two, so VCTRL steps by half their difference. For example, halves of 0.500 V and 0.502 V step VCTRL by 1 mV. With `--model-params FILE` the loop model turns that step into the phase excursion it predicts (`habsp_model --schedule --join-step-v`). Without it the bench takes the excursion from the sampled normal-gear loop, cycle by cycle, with the measured oscillator gain, 3.72 uA x M (the pump current at tt) and the designed 0.5 pF and 26 pF. A pump pulse holds Cp at Q/Cp above the integral node for the sampling half of the cycle and leaves Q/(Cp + Ci) on it. At 180 MHz/V and M = 9 this gives 22.7 ps per mV, as the model does with the plan's numbers.
+The halves are sampled 0.2 ns before the first rising edge of SHARE after GEAR falls at the IP, which is the edge on which the switch driver joins them. Each half would settle to its own charge over its Cp and Ci (0.25 and 13 pF as designed), and the joined filter lies half way between the two, so VCTRL steps by half their difference. For example, halves of 0.500 V and 0.502 V step VCTRL by 1 mV. With `--model-params FILE` the loop model turns that step into the phase excursion it predicts (`habsp_model --schedule --join-step-v`). Without it the bench takes the excursion from the sampled normal-gear loop, cycle by cycle, with the measured oscillator gain, M times the unit current that the nominal offset deck reads at the corner (`offset_unit_current_ua`) and the designed 0.5 pF and 26 pF. A pump pulse holds Cp at Q/Cp above the integral node for the sampling half of the cycle and leaves Q/(Cp + Ci) on it. At 180 MHz/V and M = 9 this gives 22.7 ps per mV, as the model does with the plan's numbers.
 
 The residual of the fast gear at the return is printed beside it and not judged, because the logic returns the gear about 20 cycles after the fast-gear step, before the fast gear has settled.
 

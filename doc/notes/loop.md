@@ -97,3 +97,7 @@ The nominal decks alone, written by the bench's deck code of commit 638837c with
 ## Bandwidth at ff over its limit once the model had the loop's gain
 
 With the model's gain confirmed by the transistor loop (the loop model's notes), the parameter files of commit eb6c155 put the normal-gear bandwidth at 1.69-1.87 MHz at tt, 1.66-2.02 MHz at ss and 2.11-2.56 MHz at ff, over the specification's 2.4 MHz at ff and M = 6. The cause is the PFD and pump's charge per second of skew near lock, 1.2 to 1.35 times the pumps' DC current, which the earlier model did not have. The pump unit current of the bias block goes from 4.3 to about 3.7 uA (mirror widths 2.25 um in place of 2.6 um). Scaled by the same 0.865, those parameter files give 1.48-1.63, 1.46-1.76 and 1.83-2.20 MHz, peaking at most 1.57 dB and a random jitter estimate of 9.9 ps at ss.
+
+## Sampled-loop gear step at a fixed pump current
+
+When the model bench fails, the bench turns the join step into a phase excursion with the sampled normal-gear loop. That loop took a fixed 3.72 uA unit current, while the bias block gives 4.66 uA at ss. It now takes the unit current that the nominal offset deck reads at the corner (`offset_unit_current_ua`). At tt the change is too small to see: from the settling waveform of `signoff sim signoff/habsp.toml loop --corner tt` on commit da83e4f (join step 0.063 mV, unit current 3.722 uA, gain 170.4 MHz/V), the sampled loop gives 1.371 ps at 3.72 uA and 1.370 ps at 3.722 uA, both printed as 1.4 ps. The bench prints the model's figure there (1.3 ps), since its model bench ran.
