@@ -48,6 +48,11 @@ const std::string precharge_flop = "xpll.xpump.xfilt.xfpr";
 const double cp_half = 0.25e-12;
 const double ci_half = 13e-12;
 
+// The check run releases the divider 30 ns in, where the tuning runs begin to read the
+// ring, and not at the settling run's 60 ns, a wait that its probe and the run itself
+// would each simulate.
+const double check_first_edge = tuning_from;
+
 struct Options {
     std::string corner = "tt";
     std::string netlist;
@@ -64,7 +69,7 @@ struct Options {
     // Phase of the check run's first compared cycle: inside LOCKWIN, and large enough
     // that the cycles after it are judged for their correction (over 50 ps)
     double check_start_phase = 300e-12;
-    double settling_step = 100e-12;
+    double settling_step = 200e-12;
     int samples = 20;
     int jobs = 3;
     std::string model_params;
@@ -93,7 +98,7 @@ const char* const usage_text =
     "                        settling run and the transistor check run\n"
     "  --check-cycles N      compared cycles of the transistor check run (default 10)\n"
     "  --check-start-ps X    phase of the check run's first compared cycle (default 300)\n"
-    "  --settling-step-ps X  largest time step of the settling run (default 100)\n"
+    "  --settling-step-ps X  largest time step of the settling run (default 200)\n"
     "  --samples N           mismatch samples of the static phase (default 20)\n"
     "  --jobs N              ngspice runs at once (default 3)\n"
     "  --model-params FILE   run the loop model with this parameter file on the same schedule\n"
@@ -861,6 +866,7 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
 {
     const Schedule& schedule = options.schedule;
     Schedule check = schedule;
+    check.first_edge = check_first_edge;
     check.check_cycles = options.check_cycles;
     check.start_offset = 0.0;
     check.check();

@@ -11,7 +11,7 @@ A whole loop with every block as transistors costs over 1,000 s of ngspice analy
 | settling | `settling.sp` | bias, PFD, both pumps and the split filter as transistors, oscillator, buffers and divider as the behavioural block `osc_divider` | ACQUIRE, fast gear | the whole schedule | `settled_cycles`, `loop_phase_ps`, `static_phase_ps`, `gear_step_ps` |
 | check | `check.sp` | every block as transistors (`spice/habsp.spice`) | LOCKED, normal gear | 10 compared cycles, no step | `check_lock_held`, `check_first_phase_ps`, `check_divide_errors`, `check_wrong_corrections`, `power_mw`, `whole_loop_projected_min` |
 
-The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 100 ps (`--settling-step-ps`). A copy of the V-to-I input branch (input device, source resistor and diode load) stands for its gate load on VCTRL. Until commit eb6c155 the copy was the input device alone with drain and source grounded, which loaded VCTRL with about 20 fF more than the V-to-I does. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
+The behavioural oscillator is a `d_osc` whose frequency table is the transistor ring's f(VCTRL), measured by this program in the chosen band at the same corner (the preset points and six more from 0.1 to 1.1 V). Its clock stays digital and drives the behavioural divider directly, so the analog time step follows the pumps and the filter, and the settling run uses a largest step of 200 ps (`--settling-step-ps`). Between the pump pulses and the sharing edges the filter holds, and there that largest step sets the time points. A copy of the V-to-I input branch (input device, source resistor and diode load) stands for its gate load on VCTRL. Until commit eb6c155 the copy was the input device alone with drain and source grounded, which loaded VCTRL with about 20 fF more than the V-to-I does. The top level of this run is `behavioural/habsp_settling.spice`, with the ports of `habsp`.
 
 Beside the two loop runs the bench runs 21 short decks of the PFD and pump_filter for the static phase error (see below), and under signoff the model bench for the model comparison. How these share the bench's three ngspice processes is described under Run cost.
 
@@ -28,7 +28,7 @@ habsp_ctrl runs in Icarus inside ngspice (`d_cosim` with `simulation="ivlng"`). 
 
 Every bridge delay is set in the deck (1 ps, with 1 ps for d_cosim) because XSPICE defaults to 1 ns. The logic's outputs only take their preset levels a few picoseconds into the transient, so the operating point holds the IP's control inputs at those levels by `.ic`. Without this the whole IP found no operating point in the check run at tt, with BIAS_EN low.
 
-Both presets hold the divider in reset and the pumps off until REF edge 0, the first REF edge of the run at 60 ns. On that edge the logic raises DIV_RSTB and PUMP_EN, as it does one cycle into ACQUIRE. PUMP_EN comes up after REF has risen, so the PFD first compares REF edge 1 with the first DIV edge. The divider puts that edge 2M VCO periods after its release, so the first compared cycle lags by the release delay plus the wait for the next VCO edge (0.1 to 1.2 ns).
+Both presets hold the divider in reset and the pumps off until REF edge 0, the first REF edge of the run, at 60 ns in the settling run and 30 ns in the check run and its probe. On that edge the logic raises DIV_RSTB and PUMP_EN, as it does one cycle into ACQUIRE. PUMP_EN comes up after REF has risen, so the PFD first compares REF edge 1 with the first DIV edge. The divider puts that edge 2M VCO periods after its release, so the first compared cycle lags by the release delay plus the wait for the next VCO edge (0.1 to 1.2 ns).
 
 | Preset | Registers | Outputs |
 |---|---|---|
@@ -68,7 +68,7 @@ Cycles are counted in REF rising edges from edge 0, on which the logic releases 
 
 The default run has 213 REF edges and lasts 4.3 us. ACQUIRE ends on its first 32-cycle count that lands within one of 64 with LOCKWIN high for 8 cycles, which puts the return near cycle 36, and TRACK then needs LOCKWIN high for 32 cycles, which puts LOCK near cycle 68. The normal-gear step comes at cycle 93, after LOCK, and the bench prints `loop_lock_before_step` to show it. The normal gear needs about 70 cycles after its step before the phase stays within 10 ps, so 120 cycles leave about 30 to 50 settled ones. The loop model, run on this schedule with the plan's numbers (`habsp_model --params tests/cases/model/nominal.params --schedule --start-phase-ps 530 --first-step 13 --second-step 93 --cycles 212`), returns the gear at cycle 37, asserts LOCK at cycle 68 and ends with 46 settled cycles. The transient uses trap with a largest step of 1/50 of the VCO period at 2M x 50 MHz (22 ps at 900 MHz).
 
-The check run has REF edge 0 and ten compared edges, with no step. The logic releases the divider on REF edge 0, and the first DIV edge comes 2M CK edges later. The release falls anywhere within a CK period, so without help the first compared cycle lands anywhere in one VCO period after the divider's own delay: +1406 ps at tt and +1135 ps at ss in the runs before this change, outside or on the edge of LOCKWIN. So the bench first runs a probe, the check deck stopped 4 ns after REF edge 1, reads the phase of that first DIV edge (`check_probe_phase_ps`), and moves REF edges 1 onwards in the check run proper so that its first compared cycle lies at +300 ps (`--check-start-ps`, at most 500 ps). That is well inside LOCKWIN, so the run starts in lock, and large enough that the cycles after it exceed 50 ps and are judged for their correction; started at 0 ps, no cycle was judged. The probe's REF edge 1 turns UP on until that DIV edge comes, so the check run's own first phase differs from the target by the few picoseconds that this moves the edge. The probe and the check run follow each other on one job, and `check_probe_cpu_s` gives the probe's cost.
+The check run has REF edge 0 and ten compared edges, with no step. Its REF edge 0 comes at 30 ns, where the tuning runs begin to read the ring's frequency, since the probe and the run would each simulate a longer wait for the ring. The logic releases the divider on REF edge 0, and the first DIV edge comes 2M CK edges later. The release falls anywhere within a CK period, so without help the first compared cycle lands anywhere in one VCO period after the divider's own delay: +1406 ps at tt and +1135 ps at ss in the runs before this change, outside or on the edge of LOCKWIN. So the bench first runs a probe, the check deck stopped 4 ns after REF edge 1, reads the phase of that first DIV edge (`check_probe_phase_ps`), and moves REF edges 1 onwards in the check run proper so that its first compared cycle lies at +300 ps (`--check-start-ps`, at most 500 ps). That is well inside LOCKWIN, so the run starts in lock, and large enough that the cycles after it exceed 50 ps and are judged for their correction; started at 0 ps, no cycle was judged. The probe's REF edge 1 turns UP on until that DIV edge comes, so the check run's own first phase differs from the target by the few picoseconds that this moves the edge. The probe and the check run follow each other on one job, and `check_probe_cpu_s` gives the probe's cost.
 
 ## Measurements
 
