@@ -47,7 +47,7 @@ Going from 100 to 95 ps moves settled_cycles by one, loop_phase_ps and static_ph
 
 | Cut | CPU saving at tt | Kept | Figures, old against new |
 |---|---|---|---|
-| settling run's largest step 100 to 200 ps | about 190 s (1055.4 s at 95 ps against 861.7 s, standalone) | yes | within the grid noise above |
+| settling run's largest step 100 to 200 ps | about 190 s at tt (1055.4 s at 95 ps against 861.7 s, standalone) and 111 s at ss | yes | within the grid noise above, at tt and ss |
 | settling run's largest step 100 to 400 ps | about 250 s (801.7 s, standalone) | no | static_phase_ps 80.5 and the gain fits' residuals outside the grid noise |
 | check run and probe released at 30 ns in place of 60 ns, where the tuning runs begin to read the ring | 8,517 check and 8,635 probe iterations fewer at tt (10 % and 35 %), about 60 s each, and 125 s at ss | yes | see below |
 | model bench's divider run at its own M alone | about 35 s of its 48.6 s | no, not made | the SHARE guard is least at M = 6 (2.0219 periods against 2.0318 at M = 9, divider waveforms of the before run), so the model's parameter file would change |
@@ -96,8 +96,22 @@ Every other figure of the after run equals the before run: loop_f_preset_mhz 899
 | whole_loop_projected_min | 156.3 | 152.3 |
 | bench_wall_s, bench_cpu_s | 1497.7, 2616.7 | 1244.0, 2379.9 |
 
-The settling figures are those of the standalone 200 ps run, value for value. The whole bench was not run at ss or ff, and the settling run's larger step was not tried there.
+The settling figures are those of the standalone 200 ps run, value for value. The whole bench was not run at ss or ff.
+
+At ss the settling deck was written by a scratch copy of the bench's tuning and settling code (the bench's own ss header, the after run's netlist, band 12 at 0.5834 V) with both largest steps, and the two decks ran side by side. The model bench and the offset decks were not run there, so the figures that need them are missing.
+
+| Figure at ss | 100 ps | 200 ps |
+|---|---|---|
+| CPU (s) | 1085.1 | 973.8 |
+| time points, iterations | 83,826, 240,160 | 67,243, 211,361 |
+| loop_first_phase_ps | 489.3 | 489.1 |
+| gear_return_cycle, lock_cycle, settled_cycles | 36, 68, 50 | 36, 68, 50 |
+| loop_phase_ps | 27.246 | 27.366 |
+| gear_join_mv | 0.013 | 0.013 |
+| gear_residual_ps | -1.6 | -2.3 |
+
+The loop phase moves by 0.12 ps and the residual by 0.7 ps, about what the finer grid moved them at tt.
 
 ### What is left
 
-By the standalone runs the two cuts take about 300 CPU s a corner off the bench. `bench_cpu_s` fell by 237 s, but the two runs saw different load. In the after run the bench took 2,380 CPU s at tt, against a target of about 1,330 a corner. What remains is the settling run (877 s), the check run and its probe (650 s), the offset decks (355 s), the model bench (335 s) and the tuning (163 s). No further cut that keeps every figure was found in the step control or in work done twice, so the target is not met by this bench.
+By the standalone runs the two cuts take about 310 CPU s off the bench at tt and 240 s at ss. `bench_cpu_s` fell by 237 s, but the two runs saw different load. In the after run the bench took 2,380 CPU s at tt, against a target of about 1,330 a corner. What remains is the settling run (877 s), the check run and its probe (650 s), the offset decks (355 s), the model bench (335 s) and the tuning (163 s). No further cut that keeps every figure was found in the step control or in work done twice, so the target is not met by this bench.
