@@ -561,6 +561,8 @@ std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
             }
             deck << "destroy all\n";
         }
+        if (offsets.empty())
+            continue;
         deck << "alter vup dc = " << number(vdd) << "\n";
         deck << "alter vupb dc = 0\n";
         deck << "alter vdn dc = " << number(vdd) << "\n";
@@ -629,7 +631,7 @@ std::string filter_deck(const DeckFiles& files, const FilterNets& nets,
     deck << "isplitb " << nets.cib << " 0 " << pulse(s.split_at, s.split_width, s.ci_charge) << "\n";
     deck << "ivmid 0 vmid pwl(0 0 " << number(s.vmid_step_at) << " 0 "
          << number(s.vmid_step_at + 0.1e-9) << " " << number(s.vmid_current) << ")\n";
-    deck << ".options method=trap\n";
+    deck << ".options method=trap" << (s.klu ? " klu" : "") << "\n";
 
     control_start(deck);
     std::ostringstream vectors;
@@ -920,7 +922,8 @@ ParamDrift params_drift(const std::string& fresh, const std::string& committed,
         compare("charge_gain" + suffix, charge_gain(now, m, "the fresh parameter file"),
                 charge_gain(before, m, committed_source));
     }
-    for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "share_guard_periods"})
+    for (const char* key : {"cp_a_f", "cp_b_f", "ci_a_f", "ci_b_f", "ci_equaliser_ohm", "pfd_td_s",
+                            "share_guard_periods"})
         compare_key(key);
     return drift;
 }

@@ -386,6 +386,21 @@ void test_isf()
     NoiseDeck short_level = noise;
     short_level.levels[1].pop_back();
     throws([&] { noise_deck(files, short_level, 1.2, "n_"); }, "bias point without every level fails");
+
+    // the pump deck takes its noise only when it is given offsets
+    auto count = [](const std::string& text, const std::string& line) {
+        int found = 0;
+        for (size_t at = text.find("\n" + line); at != std::string::npos;
+             at = text.find("\n" + line, at + 1))
+            ++found;
+        return found;
+    };
+    const std::string pump_noise = pump_deck(files, 1.2, 0.55, {}, {}, standard_offsets(), "pn_m");
+    const std::string pump_quiet = pump_deck(files, 1.2, 0.55, {}, {}, {}, "pn_m");
+    check(count(pump_noise, "noise ") == 4 && count(pump_noise, "op\n") == 8,
+          "pump deck with offsets: noise at each M beside its operating points");
+    check(count(pump_quiet, "noise ") == 0 && count(pump_quiet, "op\n") == 8,
+          "pump deck without offsets: the operating points alone");
 }
 
 // Phase noise combination
@@ -686,6 +701,16 @@ void test_params()
     // band 7 at 0.8 V rises 1.7 %, and the slope from 0.55 to 0.8 V by 10 %
     ::near(bent.pct, 10.0, 1e-6, "oscillator gain drift");
     check(bent.key == "kvco_m6", "oscillator gain drift names its key");
+    // the join bench rests on the PFD's reset delay and the equaliser, so both count
+    for (const char* key : {"pfd_td_s", "ci_equaliser_ohm"}) {
+        ParamFile moved = full_file();
+        for (ParamEntry& entry : moved.entries)
+            if (entry.key == key)
+                entry.values = {1.5 * 1.04};
+        const ParamDrift shifted = params_drift(format_params(moved), base, "committed");
+        ::near(shifted.pct, 4.0, 1e-9, std::string(key) + " drift");
+        check(shifted.key == key, std::string(key) + " drift names its key");
+    }
     std::string without = base;
     const size_t line = without.find("\ncp_b_f = ");
     without.erase(line, without.find('\n', line + 1) - line);
