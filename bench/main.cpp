@@ -44,11 +44,14 @@ const std::vector<std::string> filter_net_names = {"xpll.vctrl", "xpll.xpump.cpb
 const std::string gear_flop = "xpll.xpump.xfilt.xfgr";
 const std::string precharge_flop = "xpll.xpump.xfilt.xfpr";
 
-// Filter halves and pump current as designed at tt, for the gear step. The static phase
-// takes the unit current that the offset decks measure at the corner.
+// Filter halves as designed, for the gear step
 const double cp_half = 0.25e-12;
 const double ci_half = 13e-12;
-const double unit_pump_current = 3.72e-6;
+
+// The check run releases the divider 30 ns in, where the tuning runs begin to read the
+// ring, and not at the settling run's 60 ns, a wait that its probe and the run itself
+// would each simulate.
+const double check_first_edge = tuning_from;
 
 struct Options {
     std::string corner = "tt";
@@ -66,7 +69,7 @@ struct Options {
     // Phase of the check run's first compared cycle: inside LOCKWIN, and large enough
     // that the cycles after it are judged for their correction (over 50 ps)
     double check_start_phase = 300e-12;
-    double settling_step = 100e-12;
+    double settling_step = 200e-12;
     int samples = 20;
     int jobs = 3;
     std::string model_params;
@@ -95,7 +98,7 @@ const char* const usage_text =
     "                        settling run and the transistor check run\n"
     "  --check-cycles N      compared cycles of the transistor check run (default 10)\n"
     "  --check-start-ps X    phase of the check run's first compared cycle (default 300)\n"
-    "  --settling-step-ps X  largest time step of the settling run (default 100)\n"
+    "  --settling-step-ps X  largest time step of the settling run (default 200)\n"
     "  --samples N           mismatch samples of the static phase (default 20)\n"
     "  --jobs N              ngspice runs at once (default 3)\n"
     "  --model-params FILE   run the loop model with this parameter file on the same schedule\n"
@@ -863,6 +866,7 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
 {
     const Schedule& schedule = options.schedule;
     Schedule check = schedule;
+    check.first_edge = check_first_edge;
     check.check_cycles = options.check_cycles;
     check.start_offset = 0.0;
     check.check();
@@ -1024,6 +1028,9 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
         samples.push_back(offset_charge(runs[i]));
     const double unit_current =
         named_value(read_text(runs[2].log_path), "unit_current", runs[2].log_path);
+    if (!(unit_current > 0))
+        throw std::runtime_error("the nominal offset deck read no unit current (" +
+                                 runs[2].log_path + ")");
     figure("offset_unit_current_ua", fixed(unit_current * 1e6, 3));
     const PhaseSpread spread = static_phase_spread(figures.loop_phase_ps, nominal, samples,
                                                    unit_current * schedule.m);
@@ -1072,8 +1079,9 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
                          "too few for its gain fit\n";
         }
     } else if (std::isfinite(join_volts)) {
+        // The sampled loop takes the unit current of the nominal offset deck at this corner.
         SampledLoop loop;
-        loop.icp = unit_pump_current * schedule.m;
+        loop.icp = unit_current * schedule.m;
         loop.kvco = tuning.kvco;
         loop.cp = 2 * cp_half;
         loop.ci = 2 * ci_half;
