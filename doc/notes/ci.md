@@ -350,6 +350,7 @@ Going from 100 to 95 ps moves settled_cycles by one, loop_phase_ps and static_ph
 | model bench's divider run at its own M alone | about 35 s of its 48.6 s | no, not made | the SHARE guard is least at M = 6 (2.0219 periods against 2.0318 at M = 9, divider waveforms of the before run), so the model's parameter file would change |
 | the band runs once, for the tuning and the model bench | up to about 180 s | no, not made | the two decks differ (VCTRL from a source and read from 30 to 60 ns, against VCTRL through 20 kOhm and 0.5 pF and read from 30 ns over a few periods), so sharing either table moves the d_osc table or the model's |
 | the 21 offset decks in fewer ngspice processes | under 2 s a deck | no, not made | each deck spends 18.0 of its 22.5 CPU s in the transient (nominal deck at tt, run alone), so little is left to share |
+| the committed parameter file of the corner (`--model-params model/params/tt.params`) in place of the loop's own model bench | 285 s in `bench_cpu_s` at tt (2,176.5 against 1,891.8, branch loopcut at f33fd48 against aefbd8c) | no | every figure the same to the last digit, but the project's known traps keep benches from sharing results, so each bench measures what it needs itself |
 
 With the check run released at 30 ns, the check figures of the after run are these. The check run's own phases drift by up to 4 ps more over its ten cycles (235.7 against 240.0 ps in the last cycle), because the ring is 30 ns younger when the divider is released.
 
