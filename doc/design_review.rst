@@ -6,7 +6,8 @@ specification and the plan. They worked concrete cases through it by reading
 and arithmetic, and reported only faults they could show with a failing case.
 The plan was changed for each finding. A second reading of the plan later gave
 the cases S1 onwards, the review of the first closed loop gave V1 to V9, and
-the review of the drawn pump_filter gave W1 to W19.
+the review of the drawn pump_filter gave W1 to W19, and the fourth round,
+after the settled benches and the model against the loop, gave X1 to X15.
 The table keeps each finding, what was done about it,
 and the test or run that covers it. "Not run yet" means the part that carries
 the test does not exist yet; those parts are listed in ``signoff/pending``.
@@ -358,6 +359,154 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - Logic bench cases with dead pumps at 0.01 %, 0.1 % and 2 % above and
        below the target, at M = 6 and 9 and every corner: each ends in
        CAL_FAIL within 6,000 cycles in ci12 (logic bench notes).
+   * - X1
+     - bandwidth_low, bandwidth_high and peaking take the pump gain as the
+       slope of the charge table's segment that holds the settled phase,
+       which sits where the slope changes (ff, M = 6: 1.36 Icp above
+       14.6 ps, 1.00 below). The event-driven loop under REF phase
+       modulation differs from the transfer function by up to 14.4 % (ff,
+       M = 6) against the plan's 3 %.
+     - high
+     - The charge table at steps of at most 5 ps within 30 ps of the
+       settled phase, the gain as the local slope there, and a modulation
+       of a few picoseconds.
+     - Not run yet: the modulation check on each committed parameter file,
+       every M and both gears, as a unit test, with the symmetric pumps.
+   * - X2
+     - The model adds the measured charge correction to the main pump's
+       half only, so matched pumps part the halves by 0.42 mV at the join
+       and give a 4.3 to 6.3 ps gear step at tt.
+     - medium
+     - The aux pump takes the same correction, in proportion to its
+       current.
+     - test_aux_offset (unit test): matched pumps with a measured table
+       leave the halves within 0.01 mV, and failed before the fix. The
+       model's gear step at tt went from 10.93 to 4.13 ps (model notes).
+   * - X3
+     - With the line that forgets a failed attempt deleted, or the hold cut
+       to 1,536 cycles, the logic bench and ctrl_tb still pass.
+     - medium
+     - None in the design.
+     - ctrl_tb, run in CI: 4,095 LOCKED cycles after a failure and a forced
+       TRACK time-out give CAL_FAIL, 4,096 give a new search. With the
+       rule deleted ctrl_tb reads 3 errors, with 1,536 cycles 1 error
+       (scratch copies, logic notes).
+   * - X4
+     - The static-phase benches divide the window charge by M times the DC
+       unit current while the PFD and pumps carry 1.16 to 1.56 times that
+       per second of skew near lock, and the loop bench adds offset samples
+       on that scale to a settled phase on the true one.
+     - medium
+     - The loop bench converts its offset samples through the measured
+       slope at its corner and M. pfd_pump and pump_filter keep the row's
+       definition and print the slope-based phase beside it.
+     - Not run yet: the loop bench's figures at every corner, with the
+       symmetric pumps.
+   * - X5
+     - params_drift_pct leaves out pfd_td_s and ci_equaliser_ohm, which
+       the join deck reads.
+     - low
+     - Both are in the drift.
+     - The drift's unit test, and the row model_params_current, 0.000 % at
+       tt and ss on commit 795f8e6 (model bench).
+   * - X6
+     - The join's aligned pair is measured on the first pulse after the
+       SHARE edge that enables the aux pump, which carries extra sink
+       charge at ss.
+     - low
+     - One aligned pair before the measured one.
+     - The row fast_gear_hold: 0.0893 to 0.4500 mV at tt (join bench,
+       commit 2fc6c19, 20 samples), where the first aligned pair differs
+       from the second by under 0.01 fC.
+   * - X7
+     - A 3.72 uA fallback unit current in the bench programs, and ideal
+       pump currents in the hold and PFD decks.
+     - low
+     - The bias block everywhere, and the unit current of the nominal
+       offset deck at the corner.
+     - The pfd bench at tt reads the same reset delay (341.52 ps) and skews.
+       `make hold` at tt was run for its first sample alone (halves
+       3.723 mV before and 4.592 mV after, on another draw of the bias
+       devices); its 20 samples take about 30 minutes each and were not
+       run. The loop bench's sampled loop at tt gives
+       1.370 ps at the measured 3.722 uA against 1.371 ps at 3.72 uA, on
+       the same settling record (loop bench notes).
+   * - X8
+     - No room in CI for the flow, pump_filter's new samples and the
+       circuit faults.
+     - medium
+     - The sign-off's simulations cut to at most 15,000 CPU s with the
+       flow and the new samples, each cut checked against the old figure.
+     - Not met yet. Run ci15 (clean clone of 96592be) took 46.2 minutes
+       and about 20,700 CPU s of simulation with the flow and pump_filter's
+       60 samples, against the 15,000 asked for. The cuts kept (join bench
+       about 30 %, tuning about 20 %, loop settling and check runs about
+       10 %) and those tried and not kept are in the CI notes.
+   * - X9
+     - The forgetting gap of W19 was written without the divider's release
+       lateness: about 1/(4,165 M), 0.0027 % at M = 9 and 0.0040 % at
+       M = 6.
+     - low
+     - The plan and W19 now say so.
+     - The logic bench's near-target cases at 0.01 %, 0 failures in
+       ci15.
+   * - X10
+     - Supply jitter is 1.6 to 1.8 times what static pushing predicts
+       (22.2 ps read at ss against 14.4 ps), so dynamic pushing at 20 MHz
+       leaves 2.8 ps of margin at ss.
+     - medium
+     - The specification's local regulator for the ring, once the
+       specification stands.
+     - Not run yet: the supply bench with the ripple on one group of
+       blocks at a time at ss, in the sweeps.
+   * - X11
+     - Asynchronous clock groups between REF and DIVM would drop the Gray
+       count's bound and the release of DIV_RSTB from OpenSTA's timing.
+     - high
+     - No clock groups. The Gray bits are bounded by one DIVM period at
+       1,042/6 MHz with no hold check, the release by about two VCO
+       periods, and the flow script fails if it finds no path to those
+       endpoints.
+     - The flow bench (commit 3971e45): the Gray bits reach all 10
+       synchroniser endpoints with 5.345 ns of slack and the release all
+       19 reset pins with 0.599 ns, and with the clock groups put back in
+       a scratch copy of the SDC the script stops on all 29 endpoints.
+       logic_setup_slack reads 0.599 ns, logic_hold_slack 0.060 ns and
+       logic_route 0 violations.
+   * - X12
+     - The named savings cannot hold CI under 45 minutes with the flow,
+       the new samples and the circuit faults.
+     - high
+     - A budget of 15,000 CPU s for the sign-off with the flow and the new
+       samples, met before the circuit faults land.
+     - Not met yet, see X8.
+   * - X13
+     - The suggested circuit faults leave every row met, and the gain's
+       span at ff and M = 6 decides bandwidth_high.
+     - high
+     - Faults on drawn blocks patch the layout script and the schematic
+       together, each shown failing its row, and the gain from the fine
+       table (X1).
+     - Not run yet: signoff's fault report with the two circuit faults.
+   * - X14
+     - Crossings, sweeps, the datasheet and the fine charge table were
+       planned before the pump repair, which would make them stale.
+     - medium
+     - The order of the work: the flow and CI room, then the pump repair,
+       then the gain and the faults, then the crossings and datasheet.
+     - None, an order of work.
+   * - X15
+     - The model samples LOCKWIN one VCO period each side of the DIV rise,
+       a constant the model bench writes without measuring. In the settling
+       runs that the review read, a -474 ps step at ss dropped LOCK for
+       32 cycles, so the window on the late-REF side is narrower than
+       0.47 ns there.
+     - medium
+     - The divider bench finds both edges of the window at 600 and
+       900 MHz at every corner, and the model samples there.
+     - Not run yet: lock_time and model_params_current on the measured
+       window.
+
 
 Run record
 ----------

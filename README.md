@@ -14,58 +14,61 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci12" is a whole `bash .ci/run` on a clean clone of commit 6d4e79e with the shared documents beside it and HOME set to an empty folder, on 8 cores. It exited 0 (SIGNOFF OPEN for habsp, with only the three flow rows failing, all on the pending list, and SIGNOFF PASS for pump_filter), in 45.3 minutes (2715 s), 15 s over the 45 minutes that CI must keep. ci13, the same on commit fe234ef (the same product, with the unit test programs built side by side and the option parsing and test helpers shared), exited 0 in 41.9 minutes (2515 s) with every figure the same as in ci12, value for value (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci15" is a whole `bash .ci/run` on a clean clone of commit 96592be with the shared documents beside it and no HOME, on 8 cores. It exited 0 with SIGNOFF PASS for habsp and for pump_filter, in 46.2 minutes (2773 s), 1.2 minutes over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci12 |
-| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci12 |
-| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci12 |
-| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci12 |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci12 |
-| static_phase_error (at most 200 ps) | 80.7 ps | 74.2 ps | 62.9 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci12 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 18.8 to 74.2 ps | 4.4 to 50.6 ps | 1.2 to 52.0 ps | extracted pump_filter with the bias block, pfd_pump bench, ci12 |
-| reference_spur (at most -35 dBc) | -47.6 dBc | -63.4 dBc | -52.2 dBc | extracted pump_filter, spur bench, ci12 |
-| supply_jitter (at most 25 ps) | 13.54 ps | 22.25 ps | 12.69 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci12 |
-| random_jitter, estimate (at most 12 ps, ss) | | 9.89 ps | | model estimate, model bench, ci12 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
-| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.507 MHz | 1.489 MHz | 1.828 MHz | model on the extracted pump_filter, model bench, ci12 |
-| bandwidth_high, largest over M (at most 2.4 MHz) | 1.669 MHz | 1.761 MHz | 2.256 MHz | model on the extracted pump_filter, model bench, ci12 |
-| peaking (at most 2.5 dB) | 1.545 dB | 1.518 dB | 1.362 dB | model on the extracted pump_filter, model bench, ci12 |
-| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci12 |
-| power at 900 MHz (at most 15 mW, tt) | 4.204 mW | | | extracted pump_filter, loop bench check run, ci12 |
-| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci12 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 49 | 50 | 57 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci12 |
-| gear_step, stretch (at most 50 ps) | 1.3 ps | 0.2 ps | 1.1 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci12 |
-| fast_gear_hold, 20 samples (at most 2 mV) | 0.083 to 0.430 mV | 0.096 to 0.624 mV | 0.069 to 0.320 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci12 |
-| model_agreement (at most 20 %) | 9.2 % | 6.1 % | 6.5 % | model against the loop bench's settling run, ci12 |
-| model_gain (0.9 to 1.1) | 0.987 | 1.013 | 0.982 | model restarted at the settling run's normal-gear step and fitted to it, loop bench, ci12 |
-| model_params_current (at most 1 %) | 0.000 % | 0.000 % | 0.000 % | model bench against `model/params/`, ci12 |
-| logic_bench, failed checks (0) | 0 of 160 | | | model with the three corners' parameter files, logic bench, ci12; signoff's fault (a dropped window rule) makes it fail |
-| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci12 |
-| pump_filter static_phase_error, 20 samples (at most 200 ps) | 2.1 to 43.8 ps | | | extracted pump_filter alone with the bias block, pump_filter sign-off, ci13 (its configuration samples tt) |
+| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci15 |
+| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci15 |
+| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci15 |
+| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci15 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci15 |
+| static_phase_error (at most 200 ps) | 80.6 ps | 73.8 ps | 63.2 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci15 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 18.8 to 74.2 ps | 4.4 to 50.6 ps | 1.2 to 52.0 ps | extracted pump_filter with the bias block, pfd_pump bench, ci15 |
+| reference_spur (at most -35 dBc) | -47.6 dBc | -63.4 dBc | -52.2 dBc | extracted pump_filter, spur bench, ci15 |
+| supply_jitter (at most 25 ps) | 13.54 ps | 22.25 ps | 12.69 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci15 |
+| random_jitter, estimate (at most 12 ps, ss) | | 9.89 ps | | model estimate, model bench, ci15 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
+| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.507 MHz | 1.489 MHz | 1.828 MHz | model on the extracted pump_filter, model bench, ci15 |
+| bandwidth_high, largest over M (at most 2.4 MHz) | 1.669 MHz | 1.761 MHz | 2.256 MHz | model on the extracted pump_filter, model bench, ci15 |
+| peaking (at most 2.5 dB) | 1.545 dB | 1.518 dB | 1.362 dB | model on the extracted pump_filter, model bench, ci15 |
+| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci15 |
+| power at 900 MHz (at most 15 mW, tt) | 4.204 mW | | | extracted pump_filter, loop bench check run, ci15 |
+| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci15 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 49 | 50 | 57 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci15 |
+| gear_step, stretch (at most 50 ps) | 1.2 ps | 0.2 ps | 1.1 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci15 |
+| fast_gear_hold, 20 samples (at most 2 mV) | 0.090 to 0.451 mV | 0.101 to 0.649 mV | 0.076 to 0.333 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci15 |
+| model_agreement (at most 20 %) | 11.7 % | 7.7 % | 8.0 % | model against the loop bench's settling run, ci15 |
+| model_gain (0.9 to 1.1) | 0.988 | 1.016 | 0.983 | model restarted at the settling run's normal-gear step and fitted to it, loop bench, ci15 |
+| model_params_current (at most 1 %) | 0.000 % | 0.000 % | 0.000 % | model bench against `model/params/`, ci15 |
+| logic_bench, failed checks (0) | 0 of 160 | | | model with the three corners' parameter files, logic bench, ci15; signoff's fault (a dropped window rule) makes it fail |
+| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci15 |
+| pump_filter static_phase_error, 20 samples (at most 200 ps) | 2.1 to 43.8 ps | 8.6 to 55.5 ps | 0.9 to 32.4 ps | extracted pump_filter alone with the bias block, pump_filter sign-off, ci15 |
+| logic_setup_slack, slow corner with a 5 % derate (at least 0) | 0.599 ns | | | habsp_ctrl routed by the stock OpenROAD flow, flow bench, ci15 |
+| logic_hold_slack, fast corner with a 5 % derate (at least 0) | 0.060 ns | | | the same, ci15 |
+| logic_route, routing and antenna violations (0) | 0 | | | the same, ci15 |
 
-The rows that are not met or not built are listed with their reasons in `signoff/pending`: the logic flow rows (no flow script yet) and the parts of the specification not built yet. Random jitter is an estimate.
+Every row of the specification is met at every corner it is set at. The parts of the specification not built yet (the datasheet, the sweeps, the crossings and the two circuit faults) and the open design items are listed with their reasons in `signoff/pending`. Random jitter is an estimate.
 
-The model's parameters are now the loop's. Fitted to the transistor loop's normal-gear step, the model's gain is 0.98 to 1.01 of the measured blocks' at every corner, where it was 1.05, 1.25 and 1.0 before. Four measurements were wrong: Kvco from a five-point band table (4.3 % low), the pump current taken at DC where the PFD and pumps carry 1.2 to 1.35 times as much charge per second of skew near lock, Cp measured with Ci charged at the same time (4 to 7 % low), and the settling run's V-to-I copy (20 fF too much on VCTRL); the loop model's notes give each. With the corrected gain the bandwidth at ff reached 2.56 MHz, over the 2.4 MHz limit, so the pump unit current went from 4.3 to about 3.7 uA, which moves every pump figure above from those of ci11. The committed parameter files come from the drawn block through `make model-params` at that current.
-
-The static-phase benches read the charge in the sampling window of one settled cycle, and the supply bench subtracts the ripple-off edges from the ripple-on ones (design review W3, and the pump and filter and oscillator notes).
+The static-phase benches read the charge in the sampling window of one settled cycle, and the supply bench subtracts the ripple-off edges from the ripple-on ones (design review W3, and the pump and filter and oscillator notes). The history of earlier figures, the CI runs before this one and their costs are in `doc/notes/ci.md` and the notes of each block.
 
 ### Run cost
 
-Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks, read from /proc because ngspice's `rusage` counts wall time on this build). In ci12 (clean clone of 6d4e79e) the sign-off of habsp took 2520 s and the whole run 45.3 minutes, 15 s over the 45 minutes that CI must keep; ci11 (clean clone of df12e08) had taken 2373 s and 42.6 minutes. The costs of each bench in ci12, summed over its samples, were:
+Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks). The costs of ci15, summed over each bench's samples, were:
 
-| Bench (ci12) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
+| Bench (ci15) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
 |---|---|---|---|
-| loop (settling and check runs, 21 offset decks, its model bench, the gain fits; two processes) | 2362 / 1838 | 2162 / 1628 | 2492 / 1890 |
-| join, 20 samples | 1134 / 1568 | 1112 / 1270 | 1157 / 1159 |
-| model (noise runs at ss only; two processes) | 917 / 725 | 1234 / 927 | 950 / 684 |
-| supply | 572 / 864 | 546 / 821 | 586 / 883 |
-| tuning | 559 / 786 | 518 / 710 | 587 / 846 |
-| spur | 476 / 643 | 426 / 600 | 479 / 652 |
-| pfd_pump, 20 samples | 447 / 477 | 405 / 437 | 490 / 521 |
-| logic | 3 / 3 | | |
+| loop (settling and check runs, 21 offset decks, its own model bench, the gain fits; two processes) | 2423 / 1839 | 2190 / 1655 | 2566 / 1975 |
+| model (noise runs at ss only; two processes) | 1005 / 767 | 1389 / 1027 | 1094 / 825 |
+| join, 20 samples | 789 / 1181 | 849 / 1105 | 785 / 908 |
+| supply | 591 / 820 | 575 / 833 | 610 / 909 |
+| spur | 535 / 735 | 482 / 686 | 562 / 792 |
+| tuning | 445 / 663 | 356 / 551 | 467 / 719 |
+| pfd_pump, 20 samples (ngspice analysis time) | 442 | 454 | 581 |
+| pump_filter, 20 samples (ngspice analysis time) | 326 | 333 | 408 |
+| flow (slow and fast timing in one run) | 409 / 243 | | |
+| logic | 3 / 6 | | |
 
-The sign-off's simulations took about 19,600 CPU seconds in ci12 against about 19,000 in ci11. The model bench grew by about 300 CPU seconds a corner for the two band-table points at 0.45 and 0.65 V and the four charge-against-skew decks (about 60 s each at tt), and the loop bench by about 100 to 150 s for the same in its own model bench. The build and the unit tests took about 2.7 minutes before the sign-off started, of which about 100 s built the unit test programs one after another; they now build side by side. ci13 took 41.9 minutes with a sign-off of 2430 s and about 19,100 CPU seconds; the same benches differ by up to 10 % in CPU from run to run with the load. There is no room left under the 45-minute mark for the flow, the circuit faults and the crossings of the next issue: the join bench (about 57 CPU s a sample) and the loop's settling run are the largest pieces.
+The sign-off's simulations took about 20,700 CPU s by these counts, with a load of 10 to 13 processes on the 8 cores for most of the run, which inflates every figure by 10 to 25 % against a bench run alone. That is well above the 15,000 CPU s that would leave room for the two circuit faults (design review X8 and X12), and the run took 46.2 minutes. The cuts made and tried for each bench, each with its check against the old figure, are in `doc/notes/ci.md`.
 
 ## How the loop works
 
@@ -120,6 +123,7 @@ pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the k
 | model | `build/bin/habsp_model_bench` | every block measured at the corner, then the loop model | bandwidth, peaking, lock time, cold start, random jitter estimate |
 | loop | `benches/loop.sh` (`build/bin/habsp_loop` with the model bench beside it) | the closed loop with habsp_ctrl through d_cosim | settled cycles, static phase, gear step, power, model agreement |
 | logic | `logic/bench.sh` | habsp_ctrl in Icarus (RTL and gates) and around the model | unknown outputs after reset, failed checks |
+| flow | `logic/flow/flow.sh` | habsp_ctrl through the stock OpenROAD flow for ihp-sg13g2 with `logic/flow/habsp_ctrl.sdc`, then OpenSTA on the routed netlist with the slow and the fast Liberty | setup and hold slack with a 5 % derate, the two crossings' slack, routing and antenna violations, cells, area |
 
 `signoff/pump_filter.toml` judges the drawn block on its own: zero DRC errors in the kit's deck, an LVS match, capacitance-only extraction, and the row static_phase_error on the extracted block from equal, aligned UP and DN pulses of the PFD's reset width (`benches/pump_filter.sp`, 20 mismatch samples). Its fault drops the TopVia1 of one Ci plate on each side, which LVS must catch.
 
@@ -152,6 +156,8 @@ bash .ci/run
 | `model CORNER=ss STEP=phase` | runs the loop model's phase-step response from `model/params/CORNER.params` |
 | `model-params` | runs the model bench through `signoff sim` at tt, ss and ff, side by side, and writes `model/params/` |
 | `logic` | runs the logic bench (reset test and the bench around the model) |
+| `logic-sequences` | runs ctrl_tb, habsp_ctrl's own sequences in Icarus, as CI does |
+| `flow` | takes habsp_ctrl through the stock OpenROAD flow and times it at the slow and fast corners (about five minutes on two cores) |
 | `rtl-lint` | Verilator lint of habsp_ctrl |
 | `sizing-tables CORNER=tt` | makes the gm/ID, switch and inverter delay tables at a corner |
 | `blocks CORNER=tt` | runs the tuning bench (ring, V-to-I, bias, buffers) at a corner |

@@ -2,7 +2,7 @@
 
 CI runs `bash .ci/run` on a clean clone with 8 cores and must end within 45 minutes. The cores are busy for the whole sign-off, so its wall time is close to its CPU time over eight, and a cut only helps if it removes CPU seconds. Every bench prints its own CPU and wall seconds (`bench_cpu_s` and `bench_wall_s`, or `cpu_s` and `wall_s` for decks). The CPU time is read from /proc, because ngspice's `rusage` counts wall time on this build. The same bench differs by up to 10 % in CPU from one run to the next with the load, and by up to 25 % when many more processes than cores run at once.
 
-Each run below is a whole `bash .ci/run` on a clean clone with the shared documents beside it and an empty HOME, named by its commit.
+The fourth review round names a run ci14 that is not recorded here. Each run below is a whole `bash .ci/run` on a clean clone with the shared documents beside it and an empty HOME, named by its commit.
 
 | Run | Commit | Minutes | Sign-off (s) | Simulation CPU (s) | What changed |
 |---|---|---|---|---|---|
@@ -11,6 +11,11 @@ Each run below is a whole `bash .ci/run` on a clean clone with the shared docume
 | ci11 | df12e08 | 42.6 | 2373 | about 19,000 | loop and model benches on two ngspice processes each, pump_filter's sign-off two runs at a time |
 | ci12 | 6d4e79e | 45.3 | 2520 | about 19,600 | model bench with seven band points and the charge-against-skew decks |
 | ci13 | fe234ef | 41.9 | 2430 | about 19,100 | unit test programs built side by side |
+| ci15 | 96592be | 46.2 | 2682 | about 20,700 | the flow bench, pump_filter at ss and ff, ctrl_tb in CI; the join, tuning, supply, spur and loop cuts below; model X2 |
+
+## ci15, the flow and pump_filter's new samples
+
+ci15 added the flow bench (409 CPU s, 243 s of wall time on two cores), pump_filter's samples at ss and ff (about 740 CPU s of analysis time) and ctrl_tb (2 s), and carried the cuts of the sections below. The join bench fell from 3,403 CPU s over the three corners in ci12 to 2,423, and the tuning bench from 1,664 to 1,268. The loop, model, supply and spur benches read about as much as in ci12 or more, because the run had 10 to 13 processes on the 8 cores for most of its length (the loop's settling and check runs are about 300 CPU s shorter a corner when run alone, see Loop bench). The sign-off of habsp took 2,682 s and the whole run 46.2 minutes, 1.2 minutes over the 45 that CI must keep, and the sign-off's simulations about 20,700 CPU s against the 15,000 that would leave room for the circuit faults. The model bench's band table (about 700 CPU s a corner) and the loop's settling and check runs (about 1,300 a corner) are the largest pieces left, and no cut of them that keeps every reading has been found yet.
 
 ## ci10, more processes than cores
 
