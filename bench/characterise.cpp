@@ -576,6 +576,17 @@ std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
     return deck.str();
 }
 
+StepWindows step_windows(const FilterSchedule& schedule, double at)
+{
+    StepWindows windows;
+    windows.before_to = at - 0.1e-9;
+    windows.before_from = windows.before_to - schedule.fit_span;
+    windows.after_from = at + schedule.charge_width + schedule.settle;
+    windows.after_to = windows.after_from + schedule.fit_span;
+    windows.at = at + 0.5 * schedule.charge_width;
+    return windows;
+}
+
 std::string filter_deck(const DeckFiles& files, const FilterNets& nets,
                         const std::vector<std::string>& flops, const FilterSchedule& s,
                         const std::string& wave)

@@ -162,6 +162,9 @@ struct FilterSchedule {
     bool klu = false;  // KLU in place of the default sparse solver
 };
 
+// Fit windows of step_capacitance around a charge of the schedule that starts at at
+StepWindows step_windows(const FilterSchedule& schedule, double at);
+
 std::string filter_deck(const DeckFiles& files, const FilterNets& nets,
                         const std::vector<std::string>& flops, const FilterSchedule& schedule,
                         const std::string& wave);

@@ -232,18 +232,6 @@ struct Filter {
     double equaliser = 0;
 };
 
-// Fit windows around a known charge that starts at the given time
-StepWindows step_windows(const FilterSchedule& s, double at)
-{
-    StepWindows windows;
-    windows.before_to = at - 0.1e-9;
-    windows.before_from = windows.before_to - s.fit_span;
-    windows.after_from = at + s.charge_width + s.settle;
-    windows.after_to = windows.after_from + s.fit_span;
-    windows.at = at + 0.5 * s.charge_width;
-    return windows;
-}
-
 Filter measure_filter(const Setup& setup, const FilterNets& nets, const std::string& fast)
 {
     // The run ends after the equaliser fit, because the VMID step that follows serves the

@@ -371,20 +371,12 @@ void measure_filter(const Setup& setup, const Options& options, Blocks& blocks)
             throw std::runtime_error("filter run: flop output " + flop +
                                      " is low, so the filter is not in the fast gear");
 
-    StepWindows windows;
-    windows.before_to = s.charge_at - 0.1e-9;
-    windows.before_from = windows.before_to - s.fit_span;
-    windows.after_from = s.charge_at + s.charge_width + s.settle;
-    windows.after_to = windows.after_from + s.fit_span;
-    windows.at = s.charge_at + 0.5 * s.charge_width;
-    blocks.cp_a = step_capacitance(wave.x, wave.column("vctrl"), windows, s.cp_charge);
-    blocks.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), windows, s.cp_charge);
-    const double shift = s.ci_charge_at - s.charge_at;
-    for (double* edge : {&windows.before_from, &windows.before_to, &windows.after_from,
-                         &windows.after_to, &windows.at})
-        *edge += shift;
-    blocks.ci_a = step_capacitance(wave.x, wave.column(nets.cia), windows, s.ci_charge);
-    blocks.ci_b = step_capacitance(wave.x, wave.column(nets.cib), windows, s.ci_charge);
+    const StepWindows cp_windows = step_windows(s, s.charge_at);
+    const StepWindows ci_windows = step_windows(s, s.ci_charge_at);
+    blocks.cp_a = step_capacitance(wave.x, wave.column("vctrl"), cp_windows, s.cp_charge);
+    blocks.cp_b = step_capacitance(wave.x, wave.column(nets.cpb), cp_windows, s.cp_charge);
+    blocks.ci_a = step_capacitance(wave.x, wave.column(nets.cia), ci_windows, s.ci_charge);
+    blocks.ci_b = step_capacitance(wave.x, wave.column(nets.cib), ci_windows, s.ci_charge);
     blocks.equaliser = equaliser_resistance(wave.x, wave.column(nets.cia),
                                             wave.column(nets.cib), blocks.ci_a,
                                             blocks.ci_b, s.fit_from, s.fit_to);
