@@ -12,8 +12,8 @@ xbias BIAS_EN iref_m iref_x iref_v vbb vmid VDD VSS bias
 riref_v iref_v VSS 100k
 
 * phase detector and pumps
-xpfd REF div PUMP_EN up upb dn dnb VDD VSS pfd
-xpump up upb dn dnb M0 M1 M2 M3 PUMP_EN GEAR PRE share iref_m iref_x vmid vctrl VDD VSS pump_filter
+xpfd REF div PUMP_EN up dn VDD VSS pfd
+xpump up dn M0 M1 M2 M3 PUMP_EN GEAR PRE share iref_m iref_x vmid vctrl VDD VSS pump_filter
 
 * V-to-I input load
 xin_copy din_copy vctrl xs_copy VSS sg13_lv_nmos w=10u l=0.26u ng=2
@@ -26,9 +26,7 @@ rclkout CLKOUT VSS 1meg
 
 * wire loads as in the top level
 cup up VSS 8f
-cupb upb VSS 8f
 cdn dn VSS 8f
-cdnb dnb VSS 8f
 cdiv div VSS 10f
 cshare share VSS 10f
 cvctrl vctrl VSS 5f

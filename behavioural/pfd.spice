@@ -1,6 +1,6 @@
 * Behavioural PFD
 
-.subckt pfd REF DIV EN UP UPB DN DNB VDD VSS
+.subckt pfd REF DIV EN UP DN VDD VSS
 
 * inputs
 ain [REF DIV EN] [ref_d div_d en_d] pfd_in
@@ -9,8 +9,8 @@ ain [REF DIV EN] [ref_d div_d en_d] pfd_in
 * tristate flops
 aone one pfd_one
 .model pfd_one d_pullup
-aup one ref_d NULL reset up_q up_qb pfd_ff
-adn one div_d NULL reset dn_q dn_qb pfd_ff
+aup one ref_d NULL reset up_q NULL pfd_ff
+adn one div_d NULL reset dn_q NULL pfd_ff
 .model pfd_ff d_dff(clk_delay=40p set_delay=40p reset_delay=40p ic=0 rise_delay=1p fall_delay=1p)
 
 * reset path
@@ -23,12 +23,10 @@ areset [both en_n] reset pfd_or
 .model pfd_or d_or(rise_delay=5p fall_delay=5p)
 
 * outputs
-aout [up_q up_qb dn_q dn_qb] [up_o upb_o dn_o dnb_o] pfd_out
+aout [up_q dn_q] [up_o dn_o] pfd_out
 .model pfd_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)
 rup up_o UP 200
-rupb upb_o UPB 200
 rdn dn_o DN 200
-rdnb dnb_o DNB 200
 
 * budget supply current (0.1 mW)
 ibudget VDD VSS {0.1m/vdd}

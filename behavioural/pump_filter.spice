@@ -1,6 +1,6 @@
 * Behavioural pumps and split sampled filter
 
-.subckt pump_filter UP UPB DN DNB M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS
+.subckt pump_filter UP DN M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS
 .func pf_on(x) {0.5*(1+tanh((x-vdd/2)/0.05))}
 .func pf_room(x) {0.5*(1+tanh((x-0.1)/0.02))}
 .param gon=2m
@@ -52,8 +52,8 @@ bpre_ia ci_a VMID I=gon*v(pre_on)*v(ci_a,VMID)
 bpre_ib ci_b VMID I=gon*v(pre_on)*v(ci_b,VMID)
 
 * input loads
-cupb UPB VSS 2f
-cdnb DNB VSS 2f
+cup UP VSS 2f
+cdn DN VSS 2f
 
 * budget supply current (pumps, PFD and filter share 0.5 mW)
 ibudget VDD VSS {0.4m/vdd}

@@ -517,9 +517,9 @@ std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
     deck << "vbias bias_en 0 {vdd}\n";
     deck << "\n* bias and pump_filter, controls through kit buffers\n";
     deck << "xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias\n";
-    deck << "xpf up upb dn dnb m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
+    deck << "xpf up dn m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
             "pump_filter\n";
-    for (const char* net : {"up", "upb", "dn", "dnb", "m0", "m1", "m2", "m3"})
+    for (const char* net : {"up", "dn", "m0", "m1", "m2", "m3"})
         buffered(deck, net, "dc 0");
     buffered(deck, "pump_en", "dc {vdd}");
     buffered(deck, "gear", "dc {vdd}");
@@ -546,9 +546,7 @@ std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
         for (int pulse = 0; pulse < 2; ++pulse) {
             const bool up = pulse == 0;
             deck << "alter vup dc = " << (up ? number(vdd) : "0") << "\n";
-            deck << "alter vupb dc = " << (up ? "0" : number(vdd)) << "\n";
             deck << "alter vdn dc = " << (up ? "0" : number(vdd)) << "\n";
-            deck << "alter vdnb dc = " << (up ? number(vdd) : "0") << "\n";
             deck << "op\n";
             const std::string name = std::string(up ? "up" : "dn") + "_m" + std::to_string(m);
             deck << "let main = i(vhcpa)\n";
@@ -564,9 +562,7 @@ std::string pump_deck(const DeckFiles& files, double vdd, double vctrl,
         if (offsets.empty())
             continue;
         deck << "alter vup dc = " << number(vdd) << "\n";
-        deck << "alter vupb dc = 0\n";
         deck << "alter vdn dc = " << number(vdd) << "\n";
-        deck << "alter vdnb dc = 0\n";
         deck << "noise v(scpa) vhcpa " << decade_sweep(offsets) << "\n";
         deck << "setplot noise1\n";
         deck << "wrdata " << prefix << m << ".txt onoise_spectrum\n";
@@ -611,7 +607,7 @@ std::string filter_deck(const DeckFiles& files, const FilterNets& nets,
     deck << "vvco vco_en 0 0\n";
     deck << "\n* bias, pump_filter and the V-to-I on VCTRL (ring stopped)\n";
     deck << "xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias\n";
-    deck << "xpf up upb dn dnb m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
+    deck << "xpf up dn m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
             "pump_filter\n";
     deck << "xv2i vctrl band0 band1 band2 band3 vbb iref_v vco_en vbn vbp vdd 0 v2i\n";
     deck << "cwvctrl vctrl 0 5f\n";
@@ -627,7 +623,7 @@ std::string filter_deck(const DeckFiles& files, const FilterNets& nets,
             "* high sets the fast gear and opens the precharge switches\n";
     for (const char* net : {"up", "dn", "m1", "m2"})
         buffered(deck, net, "dc 0");
-    for (const char* net : {"upb", "dnb", "m0", "m3", "pump_en", "gear"})
+    for (const char* net : {"m0", "m3", "pump_en", "gear"})
         buffered(deck, net, "dc {vdd}");
     buffered(deck, "pre", "pwl(0 {vdd} 3n {vdd} 3.1n 0)");
     buffered(deck, "share", "pwl(0 0 5n 0 5.1n {vdd} 9n {vdd} 9.1n 0)");
@@ -684,9 +680,9 @@ std::string pfd_deck(const DeckFiles& files, const std::string& wave)
     deck << "vdiv div_res 0 " << edges.str() << "\n";
     deck << "xbdiv div div_in vbench 0 sg13g2_buf_4\n";
     deck << "\n* PFD loaded by pump_filter (precharged, M = 9) and the divider's sample inputs\n";
-    deck << "xpfd ref div pump_en up upb dn dnb vdd 0 pfd\n";
+    deck << "xpfd ref div pump_en up dn vdd 0 pfd\n";
     deck << "xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias\n";
-    deck << "xpf up upb dn dnb m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
+    deck << "xpf up dn m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
             "pump_filter\n";
     for (const char* net : {"m1", "m2", "gear", "share"})
         buffered(deck, net, "dc 0");
@@ -695,9 +691,7 @@ std::string pfd_deck(const DeckFiles& files, const std::string& wave)
     deck << "cvctrl vctrl 0 5f\n";
     deck << "rirefv iref_v 0 5k\n";
     deck << "cup up 0 10f\n";
-    deck << "cupb upb 0 8f\n";
     deck << "cdn dn 0 10f\n";
-    deck << "cdnb dnb 0 8f\n";
     deck << "cdiv div 0 10f\n";
     deck << ".options method=trap\n";
 

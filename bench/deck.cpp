@@ -251,10 +251,10 @@ std::string offset_deck(const DeckFiles& files, int m, double vctrl, double max_
         deck << "vm" << i << " m" << i << " 0 " << (((m >> i) & 1) ? "{vdd}" : "0") << "\n";
 
     deck << "\n* blocks with the loads of the top level\n";
-    deck << "xpfd clk " << div << " en up upb dn dnb vdd 0 pfd\n";
-    deck << "xpf up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 "
+    deck << "xpfd clk " << div << " en up dn vdd 0 pfd\n";
+    deck << "xpf up dn m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 "
             "pump_filter\n";
-    deck << "cup up 0 8f\ncupb upb 0 8f\ncdn dn 0 8f\ncdnb dnb 0 8f\n";
+    deck << "cup up 0 8f\ncdn dn 0 8f\n";
     deck << "cclk clk 0 10f\ncshare share 0 10f\n";
     deck << "cupd up 0 10f\ncdnd dn 0 10f\n";
     deck << "cirefm iref_m 0 6f\ncirefx iref_x 0 6f\ncirefv iref_v 0 6f\n";

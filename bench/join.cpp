@@ -6,7 +6,6 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
-#include <tuple>
 
 namespace habsp {
 
@@ -34,11 +33,10 @@ double parse_number(const std::string& text, const std::string& where)
 }
 
 // PWL of a signal that is high over each [start, end], 50 % points on the times
-std::string pulse_train(const std::vector<std::pair<double, double>>& highs, double edge,
-                        bool inverted)
+std::string pulse_train(const std::vector<std::pair<double, double>>& highs, double edge)
 {
-    const std::string low = inverted ? "{vdd}" : "0";
-    const std::string high = inverted ? "0" : "{vdd}";
+    const std::string low = "0";
+    const std::string high = "{vdd}";
     std::ostringstream out;
     out << "pwl(0 " << low;
     for (const auto& [start, end] : highs)
@@ -135,7 +133,7 @@ std::string join_deck(const DeckFiles& files, const JoinSchedule& s, const Filte
 
     deck << "\n* bias, pump_filter and the V-to-I on VCTRL (ring stopped)\n";
     deck << "xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias\n";
-    deck << "xpf up upb dn dnb m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
+    deck << "xpf up dn m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 "
             "pump_filter\n";
     deck << "xv2i vctrl band0 band1 band2 band3 vbb iref_v vco_en vbn vbp vdd 0 v2i\n";
     for (int b = 0; b < 4; ++b)
@@ -144,7 +142,7 @@ std::string join_deck(const DeckFiles& files, const JoinSchedule& s, const Filte
     deck << "\n* wire loads as in the top level\n";
     deck << "cwvctrl vctrl 0 5f\ncwvmid vmid 0 8f\ncwirefv iref_v 0 6f\ncwvbn vbn 0 6f\n"
             "cwvbp vbp 0 6f\ncwvbb vbb 0 8f\ncwirefm iref_m 0 6f\ncwirefx iref_x 0 6f\n"
-            "cwup up 0 8f\ncwupb upb 0 8f\ncwdn dn 0 8f\ncwdnb dnb 0 8f\ncwshare share 0 10f\n";
+            "cwup up 0 8f\ncwdn dn 0 8f\ncwshare share 0 10f\n";
 
     // The control lines see the 1 kOhm of a logic output. Held on ideal sources or kit
     // buffers, the extracted coupling to SHARE stopped the run at a SHARE edge with too
@@ -171,18 +169,13 @@ std::string join_deck(const DeckFiles& files, const JoinSchedule& s, const Filte
     deck << "rshare share_src share_in 200\n";
     deck << "xbshare share share_in vdd 0 sg13g2_buf_2\n";
 
-    deck << "\n* UP and DN, one pair a cycle, complements through the slower buf_1 as in the PFD\n";
-    const std::vector<std::tuple<std::string, const std::vector<std::pair<double, double>>*, bool,
-                                 std::string>>
-        lines = {{"up", &up, false, "sg13g2_buf_2"},
-                 {"upb", &up, true, "sg13g2_buf_1"},
-                 {"dn", &down, false, "sg13g2_buf_2"},
-                 {"dnb", &down, true, "sg13g2_buf_1"}};
-    for (const auto& [net, highs, inverted, cell] : lines) {
-        deck << "v" << net << " " << net << "_src 0 " << pulse_train(*highs, s.edge, inverted)
-             << "\n";
+    deck << "\n* UP and DN, one pair a cycle\n";
+    const std::vector<std::pair<std::string, const std::vector<std::pair<double, double>>*>> lines = {
+        {"up", &up}, {"dn", &down}};
+    for (const auto& [net, highs] : lines) {
+        deck << "v" << net << " " << net << "_src 0 " << pulse_train(*highs, s.edge) << "\n";
         deck << "r" << net << " " << net << "_src " << net << "_in 200\n";
-        deck << "xb" << net << " " << net << " " << net << "_in vdd 0 " << cell << "\n";
+        deck << "xb" << net << " " << net << " " << net << "_in vdd 0 sg13g2_buf_2\n";
     }
     // KLU in place of ngspice's default sparse solver takes about a sixth off the run and
     // moves no pump's charge by more than 0.003 fC.

@@ -16,19 +16,13 @@ xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias
 * IREF_V into a diode as the V-to-I's input, VBB onto the bias block's own diode
 xmirv iref_v iref_v 0 0 sg13_lv_nmos w=8u l=1u ng=1
 
-* aligned UP and DN pulses at 50 MHz, complements through the slower buf_1 as in the PFD
+* aligned UP and DN pulses at 50 MHz
 vups ups 0 pulse(0 {vdd} 10n 50p 50p {width-50p} 20n)
 vdns dns 0 pulse(0 {vdd} 10n 50p 50p {width-50p} 20n)
-vupbs upbs 0 pulse({vdd} 0 10n 50p 50p {width-50p} 20n)
-vdnbs dnbs 0 pulse({vdd} 0 10n 50p 50p {width-50p} 20n)
 rup ups upr 200
 rdn dns dnr 200
-rupb upbs upbr 200
-rdnb dnbs dnbr 200
 xbup up upr vdd 0 sg13g2_buf_2
 xbdn dn dnr vdd 0 sg13g2_buf_2
-xbupb upb upbr vdd 0 sg13g2_buf_1
-xbdnb dnb dnbr vdd 0 sg13g2_buf_1
 
 * SHARE with 900 MHz timing at M = 9
 vshs shs 0 pulse(0 {vdd} 20n 50p 50p 7.73n 20n)
@@ -58,15 +52,13 @@ rm3 m3s m3 1k
 * VCTRL is left free, as in the locked loop, so each half integrates its own pump's net charge and only the
 * difference between the main and aux pumps parts the halves. A source on VCTRL would pin the main half and
 * charge the whole aux offset to the idle half.
-xdut up upb dn dnb m0 m1 m2 m3 en gear pre share iref_m iref_x vmid vctrl vdd 0 pump_filter
+xdut up dn m0 m1 m2 m3 en gear pre share iref_m iref_x vmid vctrl vdd 0 pump_filter
 
 * divider inputs and wires
 cupd up 0 10f
 cdnd dn 0 10f
 cup up 0 8f
-cupb upb 0 8f
 cdn dn 0 8f
-cdnb dnb 0 8f
 cirefm iref_m 0 6f
 cirefx iref_x 0 6f
 cirefv iref_v 0 6f

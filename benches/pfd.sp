@@ -29,16 +29,14 @@ vm2 m2 0 0
 vm3 m3 0 {vdd}
 
 * blocks
-xpfd ref div en up upb dn dnb vdd 0 pfd
-xpf up upb dn dnb m0 m1 m2 m3 en gear pre share iref_m iref_x vmid vctrl vdd 0 pump_filter
+xpfd ref div en up dn vdd 0 pfd
+xpf up dn m0 m1 m2 m3 en gear pre share iref_m iref_x vmid vctrl vdd 0 pump_filter
 
 * divider inputs and output wires
 cupd up 0 10f
 cdnd dn 0 10f
 cup up 0 8f
-cupb upb 0 8f
 cdn dn 0 8f
-cdnb dnb 0 8f
 cirefm iref_m 0 6f
 cirefx iref_x 0 6f
 cirefv iref_v 0 6f
@@ -67,24 +65,14 @@ meas tran upr1 when v(up)=half rise=2
 meas tran upf1 when v(up)=half fall=2
 meas tran dnr1 when v(dn)=half rise=2
 meas tran dnf1 when v(dn)=half fall=2
-meas tran ubf1 when v(upb)=half fall=2
-meas tran ubr1 when v(upb)=half rise=2
-meas tran dbf1 when v(dnb)=half fall=2
-meas tran dbr1 when v(dnb)=half rise=2
 meas tran upr2 when v(up)=half rise=3
 meas tran upf2 when v(up)=half fall=3
 meas tran dnr2 when v(dn)=half rise=3
 meas tran dnf2 when v(dn)=half fall=3
-meas tran ubf2 when v(upb)=half fall=3
-meas tran ubr2 when v(upb)=half rise=3
-meas tran dbf2 when v(dnb)=half fall=3
-meas tran dbr2 when v(dnb)=half rise=3
 
 * full swing of every output during the aligned pulses
 meas tran upmax max v(up) from=29n to=32n
 meas tran dnmax max v(dn) from=29n to=32n
-meas tran ubmin min v(upb) from=29n to=32n
-meas tran dbmin min v(dnb) from=29n to=32n
 
 let td1 = (upf1 - upr1)*1e12
 let td2 = (upf2 - upr2)*1e12
@@ -98,28 +86,14 @@ let skew[2] = abs(upr2 - dnr2)*1e12
 let skew[3] = abs(upf2 - dnf2)*1e12
 let pfd_up_dn_skew_ps = vecmax(skew)
 
-let comp = vector(8)
-let comp[0] = abs(upr1 - ubf1)*1e12
-let comp[1] = abs(upf1 - ubr1)*1e12
-let comp[2] = abs(dnr1 - dbf1)*1e12
-let comp[3] = abs(dnf1 - dbr1)*1e12
-let comp[4] = abs(upr2 - ubf2)*1e12
-let comp[5] = abs(upf2 - ubr2)*1e12
-let comp[6] = abs(dnr2 - dbf2)*1e12
-let comp[7] = abs(dnf2 - dbr2)*1e12
-let pfd_complement_skew_ps = vecmax(comp)
-
-let swing = vector(4)
+let swing = vector(2)
 let swing[0] = upmax/vsup
 let swing[1] = dnmax/vsup
-let swing[2] = 1 - ubmin/vsup
-let swing[3] = 1 - dbmin/vsup
 let pfd_min_swing_pct = vecmin(swing)*100
 
 echo "UP width, first pair: $&td1 ps, second pair: $&td2 ps; DN width: $&tdd ps"
 echo "pfd_td_ps = $&pfd_td_ps"
 echo "pfd_up_dn_skew_ps = $&pfd_up_dn_skew_ps"
-echo "pfd_complement_skew_ps = $&pfd_complement_skew_ps"
 echo "pfd_min_swing_pct = $&pfd_min_swing_pct"
 
 * run cost

@@ -50,16 +50,14 @@ rm2 m2s m2 1k
 rm3 m3s m3 1k
 
 * blocks
-xpfd ref div en up upb dn dnb vdd 0 pfd
-xpf up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 pump_filter
+xpfd ref div en up dn vdd 0 pfd
+xpf up dn m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 pump_filter
 
 * divider inputs and wires
 cupd up 0 10f
 cdnd dn 0 10f
 cup up 0 8f
-cupb upb 0 8f
 cdn dn 0 8f
-cdnb dnb 0 8f
 cirefm iref_m 0 6f
 cirefx iref_x 0 6f
 cirefv iref_v 0 6f

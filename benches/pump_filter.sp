@@ -25,20 +25,12 @@ vhold vhold 0 0.55
 rhold vhold vctrl 100
 
 * aligned UP and DN pulses at 50 MHz
-* UPB and DNB come through buf_1 and UP and DN through buf_2, so the complements are slower, as in the PFD.
-* Complement edges as fast as the true ones gave 36 to 51 ps of static phase on their own.
 vups ups 0 pulse(0 {vdd} 10n 50p 50p {width-50p} 20n)
 vdns dns 0 pulse(0 {vdd} 10n 50p 50p {width-50p} 20n)
-vupbs upbs 0 pulse({vdd} 0 10n 50p 50p {width-50p} 20n)
-vdnbs dnbs 0 pulse({vdd} 0 10n 50p 50p {width-50p} 20n)
 rup ups upr 200
 rdn dns dnr 200
-rupb upbs upbr 200
-rdnb dnbs dnbr 200
 xbup up upr vdd 0 sg13g2_buf_2
 xbdn dn dnr vdd 0 sg13g2_buf_2
-xbupb upb upbr vdd 0 sg13g2_buf_1
-xbdnb dnb dnbr vdd 0 sg13g2_buf_1
 
 * SHARE with 900 MHz timing at M = 9
 vshs shs 0 pulse(0 {vdd} 20n 50p 50p 7.73n 20n)
@@ -63,15 +55,13 @@ rm1 m1s m1 1k
 rm2 m2s m2 1k
 rm3 m3s m3 1k
 
-xdut up upb dn dnb m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 pump_filter
+xdut up dn m0 m1 m2 m3 en gear pre share irm irx vmid vctrl vdd 0 pump_filter
 
 * divider inputs and wires
 cupd up 0 10f
 cdnd dn 0 10f
 cup up 0 8f
-cupb upb 0 8f
 cdn dn 0 8f
-cdnb dnb 0 8f
 cirefm iref_m 0 6f
 cirefx iref_x 0 6f
 cirefv iref_v 0 6f

@@ -47,8 +47,8 @@ xbsh share shr vdd 0 sg13g2_buf_2
 
 * blocks, connected as in the top level
 xbias bias_en iref_m iref_x iref_v vbb vmid vdd 0 bias
-xpfd ref div pump_en up upb dn dnb vdd 0 pfd
-xpf up upb dn dnb m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 pump_filter
+xpfd ref div pump_en up dn vdd 0 pfd
+xpf up dn m0 m1 m2 m3 pump_en gear pre share iref_m iref_x vmid vctrl vdd 0 pump_filter
 xv2i vctrl band0 band1 band2 band3 vbb iref_v vco_en vbn vbp vdd 0 v2i
 xring vbn vbb vbp band0 band1 band2 band3 vco_en p n vdd 0 ring
 xout p n vco_en clkout vdd 0 outbuf
@@ -62,9 +62,7 @@ cdnin dn 0 2f
 
 * wire loads, as in the top level
 cup up 0 8f
-cupb upb 0 8f
 cdn dn 0 8f
-cdnb dnb 0 8f
 cdiv div 0 10f
 cshare share 0 10f
 cvctrl vctrl 0 5f

@@ -35,14 +35,14 @@ WELL_GAP = 3.0       # between n-wells on different nets
 MARGIN = 0.9         # from a row's via pads to its nearest track
 PLATE_GAP = 4.0      # between filter plates, room for one island on each side
 
-PORTS = ["UP", "UPB", "DN", "DNB", "M0", "M1", "M2", "M3", "EN", "GEAR", "PRE", "SHARE",
+PORTS = ["UP", "DN", "M0", "M1", "M2", "M3", "EN", "GEAR", "PRE", "SHARE",
          "IREF_M", "IREF_X", "VMID", "VCTRL", "VDD", "VSS"]
 
 # kept at the bottom of each channel, away from the switching nets
 QUIET = ["VCTRL", "cpb", "CIA", "CIB", "vbn", "IREF_M", "IREF_X", "vbp", "vcp", "VMID"]
 # toggle every reference cycle: an empty track and trunk slot on each side
-SWITCHING = {"UP", "UPB", "DN", "DNB", "SHARE", "sh", "shb"} | {
-    side + net for side in ("m_", "x_") for net in ("upon", "upoff", "dnon", "dnoff")}
+SWITCHING = {"UP", "DN", "SHARE", "sh", "shb"} | {
+    side + net for side in ("m_", "x_") for net in ("ub", "ut", "upon", "upoff", "db", "dnon", "dnoff")}
 
 
 def snap(value):
@@ -103,12 +103,12 @@ def pmos(w, l, d, g, s, ng=1, body="VDD"):
 
 def pump_nets(main):
     if main:
-        names = dict(out="VCTRL", en="EN", enb="enb")
+        names = dict(out="VCTRL", en="EN")
     else:
-        names = dict(out="cpb", en="enx", enb="enxb")
+        names = dict(out="cpb", en="enx")
     prefix = "m_" if main else "x_"
     for local in ("ns0", "ns1", "ns2", "ns3", "nsum", "ncas", "dnon", "dnoff", "dum", "ps0", "ps1", "ps2",
-                  "ps3", "psum", "pcas", "upon", "upoff", "bnt", "bn1", "bpt", "bp1"):
+                  "ps3", "psum", "pcas", "ub", "ut", "upon", "upoff", "db", "bnt", "bn1", "bpt", "bp1"):
         names[local] = prefix + local
     return names
 
@@ -216,14 +216,18 @@ def rows():
 STD_PINS = {
     "sg13g2_inv_1": {"A": (0.465, 1.685, "top"), "Y": (0.97, 2.6, "top")},
     "sg13g2_nand2_1": {"A": (1.435, 1.685, "top"), "B": (0.475, 1.685, "top"), "Y": (0.96, 2.6, "top")},
+    "sg13g2_nand2_2": {"A": (1.92, 2.1, "top"), "B": (0.96, 1.665, "top"), "Y": (1.44, 2.4, "top")},
+    "sg13g2_inv_2": {"A": (0.445, 1.685, "top"), "Y": (1.3, 1.685, "top")},
+    "sg13g2_nand3_1": {"A": (1.95, 1.695, "top"), "B": (1.03, 1.695, "top"), "C": (0.475, 1.695, "top"),
+                       "Y": (1.94, 0.93, "bottom")},
     "sg13g2_nor2_1": {"A": (0.515, 1.685, "top"), "B": (1.475, 1.685, "top"), "Y": (1.02, 0.9, "top")},
     "sg13g2_nor2_2": {"A": (0.94, 1.685, "top"), "B": (1.96, 1.685, "top"), "Y": (0.935, 0.9, "bottom")},
     "sg13g2_dfrbpq_1": {"D": (0.43, 1.5, "top"), "RESET_B": (2.45, 1.74, "top"), "CLK": (6.72, 1.68, "top"),
                         "Q": (12.5, 2.6, "top")},
 }
 # an output that leaves downwards needs a via point low in the cell
-LOW_PINS = {("sg13g2_nand2_1", "Y"): (1.47, 0.85)}
-STD_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_nor2_2": 2.88,
+LOW_PINS = {("sg13g2_nand2_1", "Y"): (1.47, 0.85), ("sg13g2_nand2_2", "Y"): (2.01, 1.2)}
+STD_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nand2_1": 1.92, "sg13g2_nand3_1": 2.4, "sg13g2_nand2_2": 2.88, "sg13g2_inv_2": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_nor2_2": 2.88,
              "sg13g2_dfrbpq_1": 12.96, "sg13g2_fill_2": 0.96, "sg13g2_fill_1": 0.48}
 STD_HEIGHT = 3.78
 SITE = 0.48
@@ -234,14 +238,16 @@ def std_cells():
     cells = []
     for k in range(4):
         cells.append(("sg13g2_inv_1", {"A": f"M{k}", "Y": f"M{k}B"}, {"A": "bottom"}))
-    cells += [("sg13g2_inv_1", {"A": "EN", "Y": "enb"}, {}),
-              ("sg13g2_nand2_1", {"A": "EN", "B": "fast", "Y": "enxb"}, {}),
+    cells += [("sg13g2_nand2_1", {"A": "EN", "B": "fast", "Y": "enxb"}, {}),
               ("sg13g2_inv_1", {"A": "enxb", "Y": "enx"}, {})]
     for p in (main, aux):
-        cells += [("sg13g2_nand2_1", {"A": "UP", "B": p["en"], "Y": p["upon"]}, {}),
-                  ("sg13g2_nor2_1", {"A": p["enb"], "B": "UPB", "Y": p["upoff"]}, {}),
-                  ("sg13g2_nor2_2", {"A": p["enb"], "B": "DNB", "Y": p["dnon"]}, {}),
-                  ("sg13g2_nand2_1", {"A": "DN", "B": p["en"], "Y": p["dnoff"]}, {"Y": "bottom"})]
+        cells += [("sg13g2_nand2_2", {"A": p["en"], "B": "UP", "Y": p["ub"]}, {}),
+                  ("sg13g2_inv_2", {"A": p["ub"], "Y": p["ut"]}, {}),
+                  ("sg13g2_nor2_2", {"A": p["ut"], "B": p["upoff"], "Y": p["upon"]}, {}),
+                  ("sg13g2_nor2_2", {"A": p["ub"], "B": p["upon"], "Y": p["upoff"]}, {}),
+                  ("sg13g2_nand2_2", {"A": "DN", "B": p["en"], "Y": p["db"]}, {}),
+                  ("sg13g2_nand2_1", {"A": p["dnoff"], "B": p["db"], "Y": p["dnon"]}, {"Y": "bottom"}),
+                  ("sg13g2_nand2_2", {"A": p["dnon"], "B": "DN", "Y": p["dnoff"]}, {"Y": "bottom"})]
     cells += [("sg13g2_inv_1", {"A": "SHARE", "Y": "shb"}, {}), ("sg13g2_inv_1", {"A": "shb", "Y": "sh"}, {}),
               ("sg13g2_inv_1", {"A": "PRE", "Y": "preb"}, {}),
               ("sg13g2_dfrbpq_1", {"CLK": "SHARE", "D": "GEAR", "RESET_B": "preb", "Q": "fast"}, {}),
@@ -484,16 +490,28 @@ def main():
         for net, x, _, _ in row.terminals:
             device_x.setdefault(net, []).append(x)
 
-    def wanted(entry):
+    cell_list = std_cells()
+
+    def wanted(entry, depth=0):
         name, pins, _ = entry
         output = pins.get("Y", pins.get("Q"))
-        for net in [output] + list(pins.values()):
+        if output in device_x:
+            return sum(device_x[output]) / len(device_x[output])
+        # a gate that drives only other gates goes beside the gates it drives
+        if depth < 4:
+            readers = [other for other in cell_list if other is not entry and output in
+                       [net for pin, net in other[1].items() if pin not in ("Y", "Q")]]
+            spots = [wanted(other, depth + 1) for other in readers]
+            spots = [x for x in spots if x is not None]
+            if spots:
+                return sum(spots) / len(spots)
+        for net in pins.values():
             if net in device_x:
                 return sum(device_x[net]) / len(device_x[net])
-        return 0.0
+        return None if depth else 0.0
 
     logic = built[3][0]
-    logic.standard(std_cells(), wanted)
+    logic.standard(cell_list, wanted)
     for row, _ in built:
         library.add(row.cell)
 

@@ -7,8 +7,8 @@
 xbias BIAS_EN iref_m iref_x iref_v vbb vmid VDD VSS bias
 
 * phase detector and pumps
-xpfd REF div PUMP_EN up upb dn dnb VDD VSS pfd
-xpump up upb dn dnb M0 M1 M2 M3 PUMP_EN GEAR PRE share iref_m iref_x vmid vctrl VDD VSS pump_filter
+xpfd REF div PUMP_EN up dn VDD VSS pfd
+xpump up dn M0 M1 M2 M3 PUMP_EN GEAR PRE share iref_m iref_x vmid vctrl VDD VSS pump_filter
 
 * oscillator
 xv2i vctrl BAND0 BAND1 BAND2 BAND3 vbb iref_v VCO_EN vbn vbp VDD VSS v2i
@@ -22,9 +22,7 @@ xdiv ck M0 M1 M2 M3 DIV_RSTB up dn div DIVM share LOCKWIN VDD VSS divider
 * wire loads
 * the long runs are PFD to pump, divider to PFD and filter, and the ring outputs to both buffers
 cup up VSS 8f
-cupb upb VSS 8f
 cdn dn VSS 8f
-cdnb dnb VSS 8f
 cdiv div VSS 10f
 cshare share VSS 10f
 cvctrl vctrl VSS 5f

@@ -1,6 +1,6 @@
 * Habsp phase-frequency detector
 
-.subckt pfd REF DIV EN UP UPB DN DNB VDD VSS
+.subckt pfd REF DIV EN UP DN VDD VSS
 
 * Each half has an arm latch (au, abu) that is set while its input is low, and an output latch (qu, qbu) that is set by
 * the rising edge of an armed input. UP and DN come from qbu and qbd. When both halves are set, clrb clears both latches,
@@ -27,7 +27,7 @@ XNSU2 nsu1 au nsu2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNSU3 nsu2 clrb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * REF output latch
-* qbu drives the UP pass gate and the UPB path, so its NAND is larger than in the DIV half, which sees less load
+* qbu's NAND is larger than qbd's, as sized when qbu also drove a UPB path. The pump offset was set with it in place.
 XPQU1 qu sbu VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPQU2 qu qbu VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNQU1 qu sbu nqu VSS sg13_lv_nmos w=1u l=0.13u
@@ -86,29 +86,17 @@ XNS2 ns EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNCL clrb rs VSS VSS sg13_lv_nmos w=3u l=0.13u
 XPCL clrb rs VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* UP and UPB
-* UP goes through a pass gate and one inverter, UPB through two inverters, so the crossings of each pair line up.
-* The output inverters are sized for their loads (UP 27 fF, UPB 17 fF, DN 22 fF, DNB 12 fF). UPB and DNB are kept
-* slower than UP and DN on purpose. With complement edges as fast as the true ones, the pumps showed a static phase
-* offset of 36 to 51 ps.
+* UP and DN
+* Each output goes through a pass gate and one inverter.
 XNTU qbu VDD tu VSS sg13_lv_nmos w=0.65u l=0.13u
 XPTU qbu VSS tu VDD sg13_lv_pmos w=1.5u l=0.13u
 XNOU UP tu VSS VSS sg13_lv_nmos w=1.8u l=0.13u
 XPOU UP tu VDD VDD sg13_lv_pmos w=3.6u l=0.13u
-XNGU gu qbu VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPGU gu qbu VDD VDD sg13_lv_pmos w=2u l=0.13u
-XNBU UPB gu VSS VSS sg13_lv_nmos w=0.55u l=0.13u
-XPBU UPB gu VDD VDD sg13_lv_pmos w=1.1u l=0.13u
 
-* DN and DNB
 XNTD qbd VDD td VSS sg13_lv_nmos w=0.6u l=0.13u
 XPTD qbd VSS td VDD sg13_lv_pmos w=1.5u l=0.13u
 XNOD DN td VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 XPOD DN td VDD VDD sg13_lv_pmos w=3.2u l=0.13u
-XNGD gd qbd VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XPGD gd qbd VDD VDD sg13_lv_pmos w=1.6u l=0.13u
-XNBD DNB gd VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XPBD DNB gd VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 
 * wire loads
 Cau au VSS 0.8f
@@ -123,7 +111,6 @@ Cnsu2 nsu2 VSS 0.3f
 Cnqu nqu VSS 0.3f
 Cnru nru VSS 0.3f
 Ctu tu VSS 1f
-Cgu gu VSS 1f
 Cad ad VSS 0.8f
 Cabd abd VSS 0.8f
 Csbd sbd VSS 0.8f
@@ -136,7 +123,6 @@ Cnsd2 nsd2 VSS 0.3f
 Cnqd nqd VSS 0.3f
 Cnrd nrd VSS 0.3f
 Ctd td VSS 1f
-Cgd gd VSS 1f
 Cnc1 nc1 VSS 0.5f
 Cnc2 nc2 VSS 0.5f
 Crd rd VSS 1f

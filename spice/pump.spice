@@ -1,6 +1,6 @@
 * Habsp current-steering charge pump
 
-.subckt pump UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B EN ENB VBN VCN VBP VCP OUT VDD VSS
+.subckt pump UP DN M0 M1 M2 M3 M0B M1B M2B M3B EN VBN VCN VBP VCP OUT VDD VSS
 
 * sizes come from ngspice gm/ID sweeps of sg13_lv_nmos and sg13_lv_pmos at tt, ss and ff
 
@@ -36,16 +36,26 @@ XPC pcas VCP psum VDD sg13_lv_pmos w=24u l=0.25u ng=8
 XPO OUT upon pcas VDD sg13_lv_pmos w=3u l=0.13u ng=2
 XPD DUM upoff pcas VDD sg13_lv_pmos w=3u l=0.13u ng=2
 
-* enable gating
-* A disabled pump keeps its legs and cascodes running and steers both currents into DUM, so EN never moves VBN, VBP
-* or VCP, which the two pumps share. Every switch gate is one kit gate away from the PFD, with the pulse on the faster
-* input (A of the NAND, B of the NOR).
-* XGDO is a nor2_2 because the series PMOS of a nor2_1 turns XNO on late and trims each DN pulse by about 8 ps more
-* than the NAND trims UP, which showed up as static phase error.
-XGUO upon UP EN VDD VSS sg13g2_nand2_1
-XGUD upoff ENB UPB VDD VSS sg13g2_nor2_1
-XGDO dnon ENB DNB VDD VSS sg13g2_nor2_2
-XGDD dnoff DN EN VDD VSS sg13g2_nand2_1
+* steering logic
+* Each side makes its own complement from its one PFD output, and its two switch gates form a cross-coupled pair, so
+* the dummy switch opens only after the OUT switch has closed and closes before it opens, at both edges. The gates are
+* _2 cells because the drawn steering nets carry 6 to 15 fF of wire, and with _1 cells the chain outlasted the 340 ps
+* PFD pulse, so XPD never opened at tt. XGUB (UP on its slower input B) and XGDO (_1) are the offset trim, set on the
+* extracted block at tt, ss and ff.
+
+* source side, a NOR pair
+* A disabled pump holds ub high, which parks the source current in DUM.
+XGUB ub EN UP VDD VSS sg13g2_nand2_2
+XGUT ut ub VDD VSS sg13g2_inv_2
+XGUO upon ut upoff VDD VSS sg13g2_nor2_2
+XGUD upoff ub upon VDD VSS sg13g2_nor2_2
+
+* sink side, a NAND pair
+* EN reaches only db. DN low always resets the pair to XND on, so a pump disabled during a DN pulse keeps XNO on
+* until that pulse ends.
+XGDB db DN EN VDD VSS sg13g2_nand2_2
+XGDO dnon dnoff db VDD VSS sg13g2_nand2_1
+XGDD dnoff dnon DN VDD VSS sg13g2_nand2_2
 
 * dummy-node buffer
 * Two 5T followers in parallel, NMOS and PMOS input, so that one of them has headroom anywhere from 0.3 to 0.8 V

@@ -3,7 +3,7 @@
 .include pump.spice
 .include split_filter.spice
 
-.subckt pump_filter UP UPB DN DNB M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS
+.subckt pump_filter UP DN M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS
 
 * pump reference
 * IREF_M and IREF_X each drop about 0.2 V on their own rhigh resistor and then meet on one 7.2 uA diode node, VBN. Both pumps hang off this single mirror, so their currents do not depend on how the bias block splits its output.
@@ -29,13 +29,12 @@ XIM2 M2B M2 VDD VSS sg13g2_inv_1
 XIM3 M3B M3 VDD VSS sg13g2_inv_1
 
 * pump enables, the aux pump only in the fast gear
-XIEN enb EN VDD VSS sg13g2_inv_1
 XNAX enxb EN fast VDD VSS sg13g2_nand2_1
 XIAX enx enxb VDD VSS sg13g2_inv_1
 
 * pumps and filter
-XMAIN UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B EN enb vbn IREF_M vbp vcp VCTRL VDD VSS pump
-XAUX UP UPB DN DNB M0 M1 M2 M3 M0B M1B M2B M3B enx enxb vbn IREF_M vbp vcp cpb VDD VSS pump
+XMAIN UP DN M0 M1 M2 M3 M0B M1B M2B M3B EN vbn IREF_M vbp vcp VCTRL VDD VSS pump
+XAUX UP DN M0 M1 M2 M3 M0B M1B M2B M3B enx vbn IREF_M vbp vcp cpb VDD VSS pump
 XFILT VCTRL cpb SHARE GEAR PRE VMID fast VDD VSS split_filter
 
 .ends pump_filter

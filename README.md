@@ -89,8 +89,8 @@ Every analog block is one hand-written SPICE subcircuit in `spice/`, built from 
 
 | Block | File | Ports |
 |---|---|---|
-| pfd | `spice/pfd.spice` | REF DIV EN UP UPB DN DNB VDD VSS |
-| pump_filter | `spice/pump_filter.spice` (with `pump.spice` and `split_filter.spice`) | UP UPB DN DNB M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS |
+| pfd | `spice/pfd.spice` | REF DIV EN UP DN VDD VSS |
+| pump_filter | `spice/pump_filter.spice` (with `pump.spice` and `split_filter.spice`) | UP DN M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS |
 | v2i | `spice/v2i.spice` | VCTRL BAND0 BAND1 BAND2 BAND3 VBB IREF EN VBN VBP VDD VSS |
 | ring | `spice/ring.spice` | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS |
 | divider | `spice/divider.spice` | CK M0 M1 M2 M3 RSTB UP DN DIV DIVM SHARE LOCKWIN VDD VSS |

@@ -43,7 +43,7 @@ The leading pairs go on only until one reaches the longest lead of the acquisiti
 
 The aux pump starts on the SHARE edge that takes the fast gear. In the static-phase decks the first pulse after an enable carries up to 0.22 fC more sink charge at ss (design review, fourth round, X6), so here too the aligned pair is measured in the second cycle, and the first cycle's charges are printed as `first` and left out of the table. In this deck the two aligned pairs differ by under 0.01 fC (Checks).
 
-The bench sources have 50 ps edges. UP and DN reach the block through 200 Ohm and sg13g2_buf_2, UPB and DNB through 200 Ohm and sg13g2_buf_1 as in the PFD, and SHARE through 200 Ohm and sg13g2_buf_2 with 900 MHz timing at M = 9 (high for 7.78 ns of every 20 ns). M, PUMP_EN, GEAR and PRE come through 1 kOhm each. The bias block supplies IREF_M, IREF_X and VMID, so the pumps run at its unit current. VCTRL carries the V-to-I with VCO_EN low, which keeps its input branch biased, and the top level's 5 fF of wire. No node is held by a source, so Cp moves as it would in the loop, by up to 0.2 V in the 2 ns pairs and 0.4 V in the 4 ns pairs.
+The bench sources have 50 ps edges. UP and DN reach the block through 200 Ohm and sg13g2_buf_2, and SHARE through 200 Ohm and sg13g2_buf_2 with 900 MHz timing at M = 9 (high for 7.78 ns of every 20 ns). M, PUMP_EN, GEAR and PRE come through 1 kOhm each. The bias block supplies IREF_M, IREF_X and VMID, so the pumps run at its unit current. VCTRL carries the V-to-I with VCO_EN low, which keeps its input branch biased, and the top level's 5 fF of wire. No node is held by a source, so Cp moves as it would in the loop, by up to 0.2 V in the 2 ns pairs and 0.4 V in the 4 ns pairs.
 
 PRE is released at 5 ns, and the SHARE edge at 10 ns takes the fast gear and opens the precharge switches, so the halves start equal at VMID. Each leading edge comes 1 ns after SHARE falls, and the 4 ns pair ends 7.2 ns before SHARE rises. Cycles of opposite sign follow each other, so Ci moves by less than 15 mV over the run.
 

@@ -8,8 +8,8 @@ The PFD (spice/pfd.spice) is a static NAND tristate detector. Each input has two
 |---|---|
 | REF, DIV | rising edges compared |
 | EN | low holds the PFD reset (UP and DN low) |
-| UP, UPB | REF leads, and its complement (to the source steering of both pumps and to the divider) |
-| DN, DNB | DIV leads, and its complement (to the sink steering of both pumps and to the divider) |
+| UP | REF leads (to the source steering of both pumps and to the divider) |
+| DN | DIV leads (to the sink steering of both pumps and to the divider) |
 | VDD, VSS | supplies |
 
 ### Reset delay
@@ -26,9 +26,9 @@ With this arrangement td moves by a factor of 1.33 from ff to ss (pfd bench).
 
 ### Outputs
 
-UP comes from qbu through a pass gate (always on) and one inverter, and UPB comes through two inverters. The pass gate's delay stands in for the first inverter, so the crossings of UP and UPB line up. The loads are not equal. UP carries the source steering gates of both pumps (6 um of PMOS) with the divider input and wire (about 27 fF), UPB carries 17 fF, DN 22 fF and DNB 12 fF. The output inverters are sized for these loads, and in the REF half the pass gate and the qbu NAND are scaled with the UP inverter, so that both halves have the same delay to their outputs.
+UP comes from qbu through a pass gate (always on) and one inverter, and DN from qbd in the same way. The PFD has no complement outputs. Each pump makes its own from UP and DN, so no offset depends on the skew between a true and a complement wire (pump and filter notes, Design). UP carries one sg13g2_nand2_2 input in each pump, and DN two, with the divider input and wire on both. The output inverters and the pass gates keep the sizes they had for the earlier loads (UP 27 fF, DN 22 fF), and in the REF half the pass gate and the qbu NAND are still scaled with the UP inverter.
 
-The PFD has 71 transistors (one of them the capacitor on rd) and one rhigh, against 60 and one rhigh in the dynamic PFD it replaced.
+The PFD has 63 transistors (one of them the capacitor on rd) and one rhigh, against 60 and one rhigh in the dynamic PFD it replaced.
 
 ## Sizing
 
@@ -37,34 +37,32 @@ The sizes come from the inverter delay table and the gm/ID tables of build/sizin
 | Query | Answer | Sized |
 |---|---|---|
 | `habsp_gmid delay --wn 1 --load 10f --corner tt` (and ss, ff) | tphl 37.7 ps tt, 54.5 ps ss, 27.0 ps ff | gate spread of 2.0 from ff to ss, so td must be set by an RC |
-| `habsp_gmid point --type pmos --l 0.13 --gmid 5 --w 2.5 --corner tt` | Cgg/W 1.462 fF/um | UP and UPB loads (pump steering PMOS, 6 um in all) |
-| `habsp_gmid point --type nmos --l 0.13 --gmid 5 --w 1.2 --corner tt` | Cgg/W 1.759 fF/um | DN and DNB loads (pump steering NMOS, 2.4 um in all) |
+| `habsp_gmid point --type pmos --l 0.13 --gmid 5 --w 2.5 --corner tt` | Cgg/W 1.462 fF/um | UP load of the earlier pumps (steering PMOS, 6 um in all) |
+| `habsp_gmid point --type nmos --l 0.13 --gmid 5 --w 1.2 --corner tt` | Cgg/W 1.759 fF/um | DN load of the earlier pumps (steering NMOS, 2.4 um in all) |
 | `habsp_gmid point --type nmos --l 1 --gmid 5 --w 1.2 --corner tt` (and ss, ff) | Cgg/W 8.98 fF/um tt, 8.34 ss, 9.57 ff | XCRD, about 9 fF on rd, larger at ff |
 | `habsp_gmid delay --wn 1.8 --load 27f --corner tt` | tplh 41.8 ps, tphl 44.2 ps, trise 63.0 ps | UP inverter XNOU/XPOU |
 | `habsp_gmid delay --wn 1.6 --load 22f --corner tt` | tplh 39.8 ps, tphl 42.6 ps, trise 58.7 ps | DN inverter XNOD/XPOD |
-| `habsp_gmid delay --wn 1.5 --load 17f --corner tt` | tplh 35.8 ps, tphl 38.8 ps | first UPB inverter, later made smaller |
-| `habsp_gmid delay --wn 0.9 --load 12f --corner tt` | tplh 39.4 ps, tphl 43.4 ps | first DNB inverter, later made smaller |
 | `habsp_gmid delay --wn 3 --load 20f --corner tt` (and ss, ff) | tphl 29.9 ps tt, 42.9 ps ss, 21.5 ps ff | clrb driver XNCL (twelve gate inputs) |
 
-The output inverters were then trimmed in the pfd bench for the skews below, and rhigh was set in the same bench for td. The UPB and DNB inverters were finally made smaller (0.55 um and 0.4 um NMOS) for the reason given under the design failures.
+The output inverters were then trimmed in the pfd bench for the skews below, and rhigh was set in the same bench for td.
 
 ## Results
 
-The pfd bench (benches/pfd.sp) drives REF and DIV through sg13g2_buf_2 from 200 Ohm sources, aligned at 50 MHz. The PFD is loaded by pump_filter (M = 9, normal gear, SHARE with 900 MHz timing, the V-to-I input on VCTRL) and by 10 fF of divider input and 8 fF of wire on UP and DN (8 fF on UPB and DNB). Skews are taken at VDD/2 on the second and third aligned edges. The run is `signoff sim signoff/habsp.toml pfd --corner C --out build/signoff/pfd-C` for C = tt, ss, ff.
+The pfd bench (benches/pfd.sp) drives REF and DIV through sg13g2_buf_2 from 200 Ohm sources, aligned at 50 MHz. The PFD is loaded by the extracted pump_filter (M = 9, normal gear, SHARE with 900 MHz timing, the V-to-I input on VCTRL, pumps and VMID fed from the bias block) and by 10 fF of divider input and 8 fF of wire on UP and DN. Skews are taken at VDD/2 on the second and third aligned edges. The run is `signoff sim signoff/habsp.toml pfd --corner tt -j 1` on the pumps branch, with the steering of the pump and filter notes.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| pfd_td_ps (UP and DN width, aligned inputs) | 341.7 | 372.8 | 279.9 |
-| UP width, DN width (ps) | 340.2, 344.5 | 371.3, 375.7 | 279.0, 281.9 |
-| pfd_up_dn_skew_ps (worst of rising and falling) | 5.6 | 7.3 | 4.1 |
-| pfd_complement_skew_ps (worst of UP/UPB and DN/DNB) | 8.5 | 11.2 | 6.4 |
-| pfd_min_swing_pct (smallest peak of UP, DN, UPB and DNB) | 102.1 | 102.0 | 102.1 |
+| Figure | tt |
+|---|---|
+| pfd_td_ps (UP and DN width, aligned inputs) | 343.5 |
+| UP width, DN width (ps) | 343, 345 |
+| pfd_up_dn_skew_ps (worst of rising and falling) | 19.1 |
+| pfd_min_swing_pct (smaller peak of UP and DN) | 101.2 |
+| bench_cpu_s | 107.1 |
 
-Every output reaches full swing with aligned inputs, so the pumps turn fully on before the clear and there is no dead zone. The limits for these figures are td of 250 to 400 ps and 20 ps for both skews. No row judges this bench.
+Both outputs reach full swing with aligned inputs, so the pumps turn fully on before the clear and there is no dead zone. The limits for these figures are td of 250 to 400 ps and 20 ps of skew. No row judges this bench. DN now lags UP by 17 ps on the rising and 19 ps on the falling edge, because DN carries two gate inputs in each pump and UP one. The skew moves both edges of DN alike, so it is a shift and not a change of width, and the pump offset below was trimmed with it in place. The skew is close to its 20 ps limit, and widening the DN inverter would bring it down, but that was not run here. The ss and ff columns were not rerun.
 
-The bench now feeds the pumps and VMID from the bias block, as in the top level, where it had ideal 3.6 uA sources and 0.55 V through 5 kOhm (design review X7). At tt the two decks gave the same figures: pfd_td_ps 341.52, pfd_up_dn_skew_ps 6.68, pfd_complement_skew_ps 41.86 and pfd_min_swing_pct 100.16, and only the lowest UPB and DNB levels moved, by 5 uV or less. The deck with the bias block costs 111.8 CPU s against 91.9 s. Runs: `signoff sim signoff/habsp.toml pfd --corner tt -j 1` on commits 19a07a4 and d3ec7a3. Note that both runs read a complement skew of 41.86 ps, over the 20 ps limit and far from the 8.5 ps in the table above, which is older than the drawn pump_filter. That was not looked into here.
+With the pumps, the PFD and the extracted pump_filter give a nominal static phase (signed_phase_ps) of -1.8 ps at tt, +7.8 ps at ss and +6.1 ps at ff (pfd_pump bench with nominal devices, `--samples 0`). The bench, its mismatch samples and the trim behind these figures are described in the pump and filter notes.
 
-With the pumps, the PFD and the extracted pump_filter give a nominal static phase of -38.4 ps at tt, -4.8 ps at ss and -26.8 ps at ff, all from net sink charge (pfd_pump bench with nominal devices, net charge in the sampling window at the bias block's unit current, commit 638837c). A 1 us run at tt reads the same within 0.3 ps. The bench, its mismatch samples and that check are described in the pump and filter notes.
+Earlier figures, with the UPB and DNB outputs and the schematic pumps (same bench, tt, ss, ff): pfd_td_ps 341.7, 372.8 and 279.9, pfd_up_dn_skew_ps 5.6, 7.3 and 4.1, and a complement skew of 8.5, 11.2 and 6.4 ps. With the drawn pump_filter and the bias block the complement skew read 41.86 ps at tt (commit d3ec7a3).
 
 A scratch run at ss and ff with DIV at 41.7 MHz against a 50 MHz REF (24 ns period) and EN pulsed low for 15 ns showed UP growing by 4 ns a cycle and held across REF low phases, DN at td, no pulse while EN was low, and the first pulse after EN on the next REF edge.
 
@@ -80,7 +78,7 @@ A scratch run at ss and ff with DIV at 41.7 MHz against a 50 MHz REF (24 ns peri
 
 **UP/DN skew of 27 ps at ss.** Widening the UP inverter to 2.5 um (and narrowing the DN inverter to 1.3 um) made UP later, not earlier, because the pass gate hands the inverter's gate capacitance to qbu and the qbu NAND slowed. qbu fell 7 ps after qbd at tt. The pass gate and the qbu NAND of the REF half were scaled up with the UP inverter instead (pass gate 0.65/1.5 um, qbu NAND 2.5 um PMOS and 1.8 um NMOS).
 
-**Static phase offset of 36 to 51 ps from fast complement edges.** The first full set of pfd_pump samples with the static PFD read 12.6 to 81.1 ps at tt, 30.5 to 96.4 ps at ss and 9.0 to 74.3 ps at ff, against 0.1 to 47.7 ps with the dynamic PFD. The same deck with nominal devices and 5 ps steps gave 3.2 ps with the dynamic PFD at tt, and 37.8 ps (tt), 51.3 ps (ss) and 36.4 ps (ff) with the static one. Swapping the filter netlists between the two runs changed nothing, so the PFD caused it. The sink on-time exceeded the source on-time at the pumps' switch thresholds by much the same amount in both (10 ps and 14 ps at tt), but the static PFD's UPB and DNB edges were about twice as fast. With the UPB and DNB inverters cut from 1.5 and 0.9 um to 0.55 and 0.4 um (NMOS), and the inverters before them widened to keep the crossings aligned, the nominal deck gave 1.8 ps at tt, 2.6 ps at ss and 12.8 ps at ff (5 ps steps). We did not find out which pump node turns the edge rate into charge.
+**Complement skew as an offset trim (design review W1).** The earlier pumps drove the source OUT switch from UP and its dummy from UPB, but the sink OUT switch from DNB and its dummy from DN, so the make-before-break overlap fell on UP's leading edge and on DN's trailing edge. Any change in complement skew became net charge. The PFD kept UPB and DNB slow on purpose to cancel this (inverters cut to 0.55 and 0.4 um NMOS), which held on the schematic (1.2 ps at tt) but not with the drawn wiring. The nominal PFD and pump offset on the extracted block read -43.8 ps at tt (pfd_pump, `--samples 0`, commit b24b61d), and the 20 samples of run ci15 18.8 to 74.2 ps. The complement outputs are gone, and each pump now makes its own complement from UP or DN, with a cross-coupled pair on each side (pump and filter notes).
 
 ## Earlier dynamic PFD
 

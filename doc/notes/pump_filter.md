@@ -4,16 +4,33 @@
 
 Each pump (spice/pump.spice) has binary sink and source legs (x1, x2, x4, x8 of 3.6 uA) behind a shared cascode, with current steering between OUT and a dummy node DUM. DUM is held at OUT by two 5T followers in parallel (NMOS and PMOS input, so one of them has headroom anywhere in the window) and by a 0.6 pF reservoir plate.
 
-The legs and cascodes of both pumps run all the time. EN only decides where the currents go. Each of the four steering switches is driven by one kit gate that combines its PFD signal with EN or ENB:
+The legs and cascodes of both pumps run all the time. EN only decides where the currents go. Each pump takes one PFD output a side and makes the complement it needs itself, so the source and sink steer alike and no offset hangs on the skew or load of a complement wire from the PFD. On each side the two switch gates are a cross-coupled pair of kit gates:
 
 | switch | drives | gate | enabled | disabled |
 |---|---|---|---|---|
-| XPO | source current into OUT | sg13g2_nand2_1 (UP, EN) | on while UP | off |
-| XPD | source current into DUM | sg13g2_nor2_1 (ENB, UPB) | on while not UP | on |
-| XNO | sink current from OUT | sg13g2_nor2_2 (ENB, DNB) | on while DN | off |
-| XND | sink current from DUM | sg13g2_nand2_1 (DN, EN) | on while not DN | on |
+| XPO | source current into OUT | upon = sg13g2_nor2_2 (ut, upoff) | on while UP | off |
+| XPD | source current into DUM | upoff = sg13g2_nor2_2 (ub, upon) | on while not UP | on |
+| XNO | sink current from OUT | dnon = sg13g2_nand2_1 (dnoff, db) | on while DN | off |
+| XND | sink current from DUM | dnoff = sg13g2_nand2_2 (dnon, DN) | on while not DN | on |
 
-A disabled pump therefore sends its source and sink currents into DUM, where they cancel, and turning it on or off moves none of the bias nodes that the two pumps share (VBN, VBP, VCP). The PFD pulse enters on the faster input of each gate (A of the NAND, B of the NOR), and every switch sits one gate away from the PFD, so the UP and DN paths keep the same depth. XNO gets the double-strength NOR because the series PMOS of the smaller one turned XNO on late and cut DN pulses short (see the design failures). The cascode gates are tied straight to VCN and VCP.
+ub is sg13g2_nand2_2 (EN, UP) and ut its sg13g2_inv_2, and db is sg13g2_nand2_2 (DN, EN). Because upoff can rise only while upon is low, and upon only while upoff is low, the dummy switch opens only after the OUT switch has closed and closes again before the OUT switch opens. The NAND pair on the sink side does the same for XNO and XND. So the make-before-break overlap falls on both edges of both pulses, and source and sink go through the same kind of sequence. At tt with nominal devices, for example, XPO turns on 181 ps after UP rises and XPD turns off 114 ps later, and when UP falls XPD turns on again 117 ps before XPO turns off. The DN side shows 124 ps, 88 ps and 90 ps for the same steps (half-supply crossings in the pfd_pump deck on the extracted block).
+
+A disabled pump holds ub and db high. The NOR pair then keeps upon high and upoff low, and the NAND pair keeps dnon low and dnoff high, so both currents go into DUM, where they cancel, and turning a pump on or off moves none of the bias nodes that the two pumps share (VBN, VBP, VCP). EN reaches the sink side through db alone. DN low always resets the NAND pair, so a pump disabled in the middle of a DN pulse keeps XNO on until that pulse ends. The aux enable changes only at a SHARE edge, when no pulse is running. The cascode gates are tied straight to VCN and VCP.
+
+The gates are _2 cells because the drawn steering nets carry 6 to 15 fF of wire. With _1 cells the chain from UP to upoff took longer than the 340 ps PFD pulse at tt, so XPD never opened (see the design failures). Two choices trim the offset: UP enters ub on its slower input (B), and dnon is a _1 cell. They were picked from the runs in the table below on the extracted block.
+
+| variant (from the all-_2 set) | tt | ss | ff |
+|---|---|---|---|
+| all _2, UP and DN on input A (ps) | -2.9 | -13.6 | +2.6 |
+| db as nand2_1 | +23.1 | +21.9 | +24.9 |
+| db as nand2_1, ut as inv_1 | -3.5 | -18.9 | +6.5 |
+| DN on the slower input of db | -0.9 | -10.3 | +3.5 |
+| dnon as nand2_1 | -1.4 | +10.1 | +6.2 |
+| dnoff as nand2_1 | +7.8 | +27.0 | -0.4 |
+| ub as nand2_1 | -29.6 | -86.6 | -15.2 |
+| dnon as nand2_1, UP on the slower input of ub (chosen) | -1.8 | +7.8 | +6.1 |
+
+Each figure is signed_phase_ps of pfd_pump with nominal devices (`signoff sim signoff/habsp.toml pfd_pump --corner C --samples 0 -j 1`, after `make gds` with that variant, uncommitted working states of the pumps branch). The chosen set is the committed one.
 
 pump_filter (spice/pump_filter.spice) holds the shared bias, two pumps and the filter. IREF_M and IREF_X each drop about 0.25 V across their own rhigh resistor and then meet on one 7.2 uA diode node. That drop is also the NMOS cascode gate voltage. The main and aux pumps use the same mirror, so the split of current between the two inputs does not matter. The aux pump is enabled by EN and the retimed gear.
 
@@ -27,9 +44,9 @@ The PFD that drives the pumps has its own note (PFD: design notes).
 
 | pump port | meaning |
 |---|---|
-| UP UPB DN DNB | steering inputs from the PFD |
+| UP DN | steering inputs from the PFD |
 | M0..M3, M0B..M3B | leg selects and their complements |
-| EN ENB | pump enable and complement |
+| EN | pump enable |
 | VBN | NMOS mirror gate (the 7.2 uA diode node) |
 | VCN | NMOS cascode gate (IREF_M) |
 | VBP VCP | PMOS mirror and cascode gates |
@@ -44,11 +61,11 @@ The PFD that drives the pumps has its own note (PFD: design notes).
 | FAST | retimed gear, high in the fast gear (drives the aux enable) |
 | VDD VSS | supplies |
 
-pump_filter has 212 transistors: 2 x 32 in the pumps and 26 in bias, switches and the V-to-I copy, which are drawn by hand, and 122 in kit cells (the two flops take 64 and the four enable gates of each pump 16). It also has four rhigh (three in the pump reference and the equaliser) and one rppd. The enable gating added 24 transistors to the earlier 190, and the rhigh equaliser replaced a transmission gate of two.
+pump_filter has 230 transistors: 2 x 32 in the pumps and 26 in bias, switches and the V-to-I copy, which are drawn by hand, and 140 in kit cells (the two flops take 64 and the seven steering gates of each pump 26). It also has four rhigh (three in the pump reference and the equaliser) and one rppd. Making the complements in the pumps added 18 transistors to the earlier 212.
 
 ### Sizing queries
 
-The enable gates are kit cells, and no device of our own was resized. The delay that a gate adds to each steering edge was read from the gm/ID inverter table, for an inverter the size of the gates' NMOS with the steering switch gate and its wire as the load:
+The steering gates are kit cells, and no device of our own was resized. For the earlier single enable gates the gm/ID inverter table gave 15 to 50 ps a gate, for an inverter the size of the gates' NMOS with the steering switch gate and its estimated wire as the load:
 
 | query | tt | ss | ff |
 |---|---|---|---|
@@ -56,7 +73,7 @@ The enable gates are kit cells, and no device of our own was resized. The delay 
 | `habsp_gmid delay --wn 0.74 --load 4f --corner C` (XND), tpd / tplh / tphl (ps) | 28.1 / 26.3 / 29.8 | 40.3 / 37.6 / 43.0 | 19.9 / 18.6 / 21.2 |
 | `habsp_gmid delay --wn 1.48 --load 4f --corner C` (XNO), tpd / tplh / tphl (ps) | 22.4 / 21.0 / 23.8 | 32.0 / 30.1 / 33.9 | 15.9 / 14.9 / 17.0 |
 
-The gates delay the pump pulses by 15 to 50 ps. That only adds to the margin between the sharing switch opening and the first pump pulse (see the SHARE timing below). The table models an inverter, so it does not show the slower rise of a NOR through its series PMOS. That was found in simulation.
+On the extracted block the _1 cells of the new steering took 60 to 120 ps a gate with the slow PFD edges and the drawn wire, far above the table, so the strengths were chosen in simulation instead (see Design). The OUT switches now close 90 to 260 ps after the PFD edge, which still leaves more than 1.5 ns between the sharing switches opening and the first pump pulse (see the SHARE timing below).
 
 ## Results
 
@@ -178,7 +195,7 @@ Every sample at tt and ff has net sink charge. At ss, where the nominal offset i
 
 ### Static phase of the drawn block (pump_filter bench)
 
-benches/pump_filter.sp serves the row static_phase_error of the drawn block's own configuration. Bench sources give equal, aligned UP and DN pulses of the PFD's reset width at tt (340 ps at VDD/2), through sg13g2_buf_2 for UP and DN and sg13g2_buf_1 for UPB and DNB, so the complements are slower, as in the PFD. M, gear, SHARE, hold, bias, windows and printed figures are those of pfd_pump. The bias block is not a cell of that configuration, so the deck brings in its schematic with `.include $ROOT/spice/bias.spice`, which signoff expands into each run deck.
+benches/pump_filter.sp serves the row static_phase_error of the drawn block's own configuration. Bench sources give equal, aligned UP and DN pulses of the PFD's reset width at tt (340 ps at VDD/2), through sg13g2_buf_2. M, gear, SHARE, hold, bias, windows and printed figures are those of pfd_pump. The bias block is not a cell of that configuration, so the deck brings in its schematic with `.include $ROOT/spice/bias.spice`, which signoff expands into each run deck.
 
 Runs: `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
 
@@ -323,13 +340,13 @@ The transistors sit in six rows under the filter plates:
 | resistors | the three rhigh of the pump reference, the rppd of the V-to-I copy and the rhigh equaliser, laid along x | none |
 | legs_n | every 4 um by 2 um sink leg of both pumps, the three reference legs and the follower tails, one finger each | below |
 | switches_n | NMOS switches, cascodes, steering, followers, filter switches and the V-to-I copy | above (flipped) |
-| logic | the kit cells, each placed over or under the switches it drives | |
+| logic | the kit cells, each placed over or under the switches it drives, or beside the gates it drives when it drives no transistor of a row | |
 | switches_p | the PMOS counterparts, with the two follower pairs in wells of their own tied to their tails | below |
 | legs_p | every 8 um by 1 um source leg, the PMOS reference and the follower tails | above (flipped) |
 
 The two leg rows put the main and aux pumps on one mirror. Units are placed in pairs outwards from the reference leg in the middle, a main unit on one side and an aux unit on the other, swapping sides from pair to pair, so each binary leg of each pump has its centroid at the middle of the row. A dummy finger closes each end, and substrate or well taps sit every five (NMOS) or seven (PMOS) units, mirrored about the middle.
 
-Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, UPB, DN, DNB, SHARE, the sharing-switch drives and the eight steering-gate drives) get an empty track and an empty trunk slot on each side, and VCTRL, Cp_b and the Ci halves take the bottom of each channel, away from them. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
+Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, DN, SHARE, the sharing-switch drives and the fourteen steering nets of the two pumps) get an empty track and an empty trunk slot on each side, and VCTRL, Cp_b and the Ci halves take the bottom of each channel, away from them. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
 
 The filter plates are on Metal5 and TopMetal1 above the rows. The four Ci plates form two columns, Ci_a on the left and Ci_b on the right, each plate reaching its trunk through an island of Metal5 in the gap between the columns. The two reservoirs and the Cp halves lie in a strip above, mirrored about the middle, with Cp_a and Cp_b side by side. All bottom plates are tied to VSS in Metal5. A substrate guard ring surrounds the rows.
 
@@ -376,6 +393,10 @@ Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), a
 **Join deck stopped at a SHARE edge.** The first join deck drove M, PUMP_EN, GEAR and PRE through sg13g2_buf_4 from ideal sources, as the model bench's filter deck does. At tt with nominal devices it stopped at 127.8 ns, at the sixth SHARE falling edge, with a time step too small on the supply of the bench's buffers. These lines now come through 1 kOhm each, as in benches/hold.sp and pfd_pump, and every run of the join bench since has completed.
 
 **fast_gear_hold missed at ss.** The join bench on commit 1a431ed gave 1.257 to 4.370 mV at ss over 20 samples and 2.112 mV with nominal devices, against 2 mV. The equaliser between the Ci halves was a 0.15 um by 2 um transmission gate, about 184 kOhm at 1.14 V and 125 C, and its time constant on the halves (1.35 us) was as long as the 68-cycle fast gear at ss. Each cycle's main and aux difference of an aligned pair (up to 1.66 fC) therefore piled up until the join. The equaliser is now an rhigh of 0.5 um by 4 um, 13.2 kOhm at ss, whose time constant is about 0.1 us (see Halves at the join).
+
+**Steering skew broke with the drawn wiring (design review W1).** The pumps used to take UP, UPB, DN and DNB from the PFD, with the overlap on UP's leading edge and on DN's trailing edge, and the PFD held its complements slow to cancel the difference (PFD: design notes, design failures). On the extracted block the nominal offset was -43.8 ps at tt (pfd_pump, `--samples 0`, commit b24b61d). Each pump now makes its own complements, with a cross-coupled pair of gates on each side (see Design).
+
+**Kit _1 cells were too slow for the cross-coupled steering.** The first version of the new steering used _1 cells throughout (a nand3_1 for dnoff, with EN on its third input). On the extracted block each gate took 60 to 120 ps, and at tt upon fell only 310 ps after UP rose, when UP was already falling. upoff never rose, so XPD stayed on beside XPO, and dnoff fell only to 0.55 V. pfd_pump with nominal devices read -116.7 ps at tt, and -103.9 ps once the gates that drive only other gates were placed beside the gates they drive (they had gone to the left end of the row). With _2 cells, and EN taken to db alone, the same run read -2.9 ps.
 
 ## Not done
 
