@@ -13,7 +13,7 @@ The legs and cascodes of both pumps run all the time. EN only decides where the 
 | XNO | sink current from OUT | dnon = sg13g2_nand2_1 (dnoff, db) | on while DN | off |
 | XND | sink current from DUM | dnoff = sg13g2_nand2_2 (dnon, DN) | on while not DN | on |
 
-ub is sg13g2_nand2_2 (EN, UP) and ut its sg13g2_inv_2, and db is sg13g2_nand2_2 (DN, EN). Because upoff can rise only while upon is low, and upon only while upoff is low, the dummy switch opens only after the OUT switch has closed and closes again before the OUT switch opens. The NAND pair on the sink side does the same for XNO and XND. So the make-before-break overlap falls on both edges of both pulses, and source and sink go through the same kind of sequence. At tt with nominal devices, for example, XPO turns on 181 ps after UP rises and XPD turns off 114 ps later, and when UP falls XPD turns on again 117 ps before XPO turns off. The DN side shows 124 ps, 88 ps and 90 ps for the same steps (half-supply crossings in the pfd_pump deck on the extracted block).
+ub is sg13g2_nand2_2 (EN, UP) and ut its sg13g2_inv_2, and db is sg13g2_nand2_2 (DN, EN). Because upoff can rise only while upon is low, and upon only while upoff is low, the dummy switch opens only after the OUT switch has closed and closes again before the OUT switch opens. The NAND pair on the sink side does the same for XNO and XND. So the make-before-break overlap falls on both edges of both pulses, and source and sink go through the same kind of sequence. At tt with nominal devices, for example, XPO turns on 185 ps after UP rises and XPD turns off 117 ps later, and when UP falls XPD turns on again 121 ps before XPO turns off. The DN side shows 138 ps, 86 ps and 124 ps for the same steps (half-supply crossings in the pfd_pump deck on the extracted block).
 
 A disabled pump holds ub and db high. The NOR pair then keeps upon high and upoff low, and the NAND pair keeps dnon low and dnoff high, so both currents go into DUM, where they cancel, and turning a pump on or off moves none of the bias nodes that the two pumps share (VBN, VBP, VCP). EN reaches the sink side through db alone. DN low always resets the NAND pair, so a pump disabled in the middle of a DN pulse keeps XNO on until that pulse ends. The aux enable changes only at a SHARE edge, when no pulse is running. The cascode gates are tied straight to VCN and VCP.
 
@@ -180,24 +180,32 @@ benches/pfd_pump.sp drives the PFD and the extracted pump_filter with REF and DI
 
 The bench takes the net charge into VCTRL in the sampling window, from 0.5 ns before the REF edge to 0.5 ns before SHARE rises. The sharing switches are open for the whole window, so Cp is cut off from the integral halves, and the drain of Ci after the precharge, which lasts several cycles, stays outside. The first enabled cycle is left out (see the design failures). The figures in the table below come from the deck of commit 638837c, which averaged the windows of the second and third cycles and ran to 80 ns at a fixed 10 ps step; the deck now reads the second cycle's window alone and ends at 60 ns, with the step set by the truncation error (see Time step of the window benches). The phase is that charge over 9 times the unit current measured in the same run, the mean of IREF_M and IREF_X, because both feed one diode in pump_filter. The deck prints static_phase_ps (signed_phase_ps keeps the sign, negative for net sink charge), charge_fc, unit_current_ua, and its CPU and wall seconds as cpu_s and wall_s (ngspice's rusage, read by benches/run_time.py).
 
-Runs: `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump-C`, and the same with `--samples 0` for nominal devices, for C = tt, ss and ff on commit 638837c.
+With the pumps' own complements (see Design) the runs are `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump-C`, and the same with `--samples 0 -j 1` for nominal devices, for C = tt, ss and ff on commit c3ca55d, after `make gds`.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static_phase_ps over 20 samples, smallest to largest (ps) | 2.6 to 32.3 | 2.2 to 41.8 | 2.0 to 22.9 |
+| signed_phase_ps over 20 samples (ps) | -32.3 to +16.0 | -35.4 to +41.8 | -22.8 to +22.9 |
+| worst sample | 2 | 6 | 1 |
+| signed_phase_ps with nominal devices (ps) | -1.8 | +7.8 | +6.1 |
+| unit current, nominal devices and over the samples (uA) | 3.722, 3.52 to 3.88 | 4.664, 4.46 to 4.81 | 3.313, 3.09 to 3.50 |
+| cpu_s a sample (s) | 14.2 to 24.3 | 12.9 to 17.8 | 15.4 to 18.7 |
+
+The samples now fall on both sides of zero at every corner. The same deck on commit b24b61d, with the PFD's UPB and DNB, read -43.8 ps with nominal devices at tt, and run ci15 gave 18.8 to 74.2 ps at tt, 4.4 to 50.6 ps at ss and 1.2 to 52.0 ps at ff over its samples.
+
+The figures below come from the deck of commit 638837c (earlier pumps, the earlier deck described above):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | static_phase_ps over 20 samples, smallest to largest (ps) | 20.6 to 60.2 | 0.3 to 39.2 | 12.1 to 41.5 |
-| worst sample | 11 | 4 | 8 |
 | signed_phase_ps with nominal devices (ps) | -38.4 | -4.8 | -26.8 |
-| unit current, nominal devices and over the samples (uA) | 4.255, 4.02 to 4.44 | 5.308, 5.09 to 5.45 | 3.776, 3.52 to 3.99 |
-| cpu_s a sample (s) | 41.3 to 49.4 | 40.8 to 48.7 | 40.1 to 53.5 |
-| 20 samples at -j 2, wall time | 7 min 52 s | 7 min 38 s | 7 min 43 s |
-
-Every sample at tt and ff has net sink charge. At ss, where the nominal offset is smallest, 8 samples have net sink charge and 12 net source charge.
+| unit current, nominal devices (uA) | 4.255 | 5.308 | 3.776 |
 
 ### Static phase of the drawn block (pump_filter bench)
 
 benches/pump_filter.sp serves the row static_phase_error of the drawn block's own configuration. Bench sources give equal, aligned UP and DN pulses of the PFD's reset width at tt (340 ps at VDD/2), through sg13g2_buf_2. M, gear, SHARE, hold, bias, windows and printed figures are those of pfd_pump. The bias block is not a cell of that configuration, so the deck brings in its schematic with `.include $ROOT/spice/bias.spice`, which signoff expands into each run deck.
 
-Runs: `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
+With the pumps' own complements, the nominal devices give signed_phase_ps of +3.8 ps at tt, +29.2 ps at ss and +14.1 ps at ff (`signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 0 -j 1`, commit c3ca55d). Its 20-sample runs were not repeated. The table below is from the earlier pumps, with runs `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
