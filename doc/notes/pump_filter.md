@@ -287,6 +287,21 @@ The equaliser does not disturb the loop. While the halves see the same pulses th
 | spur: lock_vctrl_v (V), lock_band, lock_freq_mhz | 0.50558, 14, 899.96 | 0.50599, 14, 900.02 |
 | spur: lock_shift_ps, residual_ps | -15.443, 6.656 | -15.300, 6.622 |
 
+#### With the pumps' own complements
+
+The join bench on commit f89dc7f gives fast_gear_hold of 0.142 to 0.463 mV at tt over its 20 samples (`signoff sim signoff/habsp.toml join --corner tt -j 2`), against 0.090 to 0.451 mV in run ci15. The bench prints main less aux (q_diff) for each pulse pair. As a share of the main pump's charge it reads as follows, with a negative figure where the aux pump delivers more:
+
+| pair | nominal devices, this commit (%) | nominal devices, commit b24b61d (%) | 20 samples, this commit (%) |
+|---|---|---|---|
+| UP leads by 1 ns | -2.2 | -1.3 | -5.4 to +1.8 |
+| DN leads by 1 ns | -2.8 | -2.0 | -8.0 to +2.8 |
+| UP leads by 2 ns | -1.4 | -0.9 | -3.2 to +0.8 |
+| DN leads by 2 ns | -1.3 | -1.3 | -4.0 to +2.2 |
+
+The nominal runs are `--samples 0`, the one on commit b24b61d from a plain export of that commit with its own `make gds`. With nominal devices the aux pump delivers 0.45 to 0.71 fC more than the main pump in every pair, before and after the change, so the main and aux pumps do not match within 1 % at 1 ns leads in either version. The steering made it about 0.2 fC worse at 1 ns. The cause (the unmatched wiring of the two pumps' steering nets or the two Cp nodes) was not run down, and only tt was run.
+
+The spur bench on commit c3ca55d gives ref_spur_dbc of -42.5 dBc at tt (`signoff sim signoff/habsp.toml spur --corner tt -j 1`, 505 CPU s), against -47.6 dBc in run ci15. The ss and ff corners were not run.
+
 #### Attempts on fast_gear_hold at ss
 
 Three attempts were made, starting from commit 9f6467c. Each join figure is `signoff sim signoff/habsp.toml join --corner ss --samples 20 -j 1`, or `--samples 0` for the nominal devices.
@@ -408,4 +423,4 @@ Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), a
 
 ## Not done
 
-The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.
+The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. With the new steering, the main and aux pumps differ by 1.3 to 2.8 % with nominal devices at tt (Halves at the join), the 20-sample runs of the pump_filter bench were not repeated, and join and spur were run at tt alone.
