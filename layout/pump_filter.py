@@ -218,16 +218,13 @@ STD_PINS = {
     "sg13g2_nand2_1": {"A": (1.435, 1.685, "top"), "B": (0.475, 1.685, "top"), "Y": (0.96, 2.6, "top")},
     "sg13g2_nand2_2": {"A": (1.92, 2.1, "top"), "B": (0.96, 1.665, "top"), "Y": (1.44, 2.4, "top")},
     "sg13g2_inv_2": {"A": (0.445, 1.685, "top"), "Y": (1.3, 1.685, "top")},
-    "sg13g2_nand3_1": {"A": (1.95, 1.695, "top"), "B": (1.03, 1.695, "top"), "C": (0.475, 1.695, "top"),
-                       "Y": (1.94, 0.93, "bottom")},
-    "sg13g2_nor2_1": {"A": (0.515, 1.685, "top"), "B": (1.475, 1.685, "top"), "Y": (1.02, 0.9, "top")},
     "sg13g2_nor2_2": {"A": (0.94, 1.685, "top"), "B": (1.96, 1.685, "top"), "Y": (0.935, 0.9, "bottom")},
     "sg13g2_dfrbpq_1": {"D": (0.43, 1.5, "top"), "RESET_B": (2.45, 1.74, "top"), "CLK": (6.72, 1.68, "top"),
                         "Q": (12.5, 2.6, "top")},
 }
 # an output that leaves downwards needs a via point low in the cell
 LOW_PINS = {("sg13g2_nand2_1", "Y"): (1.47, 0.85), ("sg13g2_nand2_2", "Y"): (2.01, 1.2)}
-STD_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nand2_1": 1.92, "sg13g2_nand3_1": 2.4, "sg13g2_nand2_2": 2.88, "sg13g2_inv_2": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_nor2_2": 2.88,
+STD_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_inv_2": 1.92, "sg13g2_nand2_1": 1.92, "sg13g2_nand2_2": 2.88, "sg13g2_nor2_2": 2.88,
              "sg13g2_dfrbpq_1": 12.96, "sg13g2_fill_2": 0.96, "sg13g2_fill_1": 0.48}
 STD_HEIGHT = 3.78
 SITE = 0.48
