@@ -27,7 +27,6 @@ XNSU2 nsu1 au nsu2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XNSU3 nsu2 clrb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * REF output latch
-* qbu's NAND is larger than qbd's, as sized when qbu also drove a UPB path. The pump offset was set with it in place.
 XPQU1 qu sbu VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPQU2 qu qbu VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNQU1 qu sbu nqu VSS sg13_lv_nmos w=1u l=0.13u
@@ -60,10 +59,10 @@ XPQD1 qd sbd VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPQD2 qd qbd VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNQD1 qd sbd nqd VSS sg13_lv_nmos w=1u l=0.13u
 XNQD2 nqd qbd VSS VSS sg13_lv_nmos w=1u l=0.13u
-XPRD1 qbd clrb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPRD1 qbd clrb VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 XPRD2 qbd qd VDD VDD sg13_lv_pmos w=1u l=0.13u
-XNRD1 qbd clrb nrd VSS sg13_lv_nmos w=1.5u l=0.13u
-XNRD2 nrd qd VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XNRD1 qbd clrb nrd VSS sg13_lv_nmos w=1.8u l=0.13u
+XNRD2 nrd qd VSS VSS sg13_lv_nmos w=1.8u l=0.13u
 
 * reset delay
 * rd falls through rhigh once both qu and qd are high, and rises through the PMOS as soon as either has cleared, so the
@@ -87,16 +86,17 @@ XNCL clrb rs VSS VSS sg13_lv_nmos w=3u l=0.13u
 XPCL clrb rs VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * UP and DN
-* Each output goes through a pass gate and one inverter.
+* Each output goes through a pass gate and one inverter. Both halves are sized alike, with the DN inverter wider
+* because DN drives two gate inputs in each pump and UP one.
 XNTU qbu VDD tu VSS sg13_lv_nmos w=0.65u l=0.13u
 XPTU qbu VSS tu VDD sg13_lv_pmos w=1.5u l=0.13u
 XNOU UP tu VSS VSS sg13_lv_nmos w=1.8u l=0.13u
 XPOU UP tu VDD VDD sg13_lv_pmos w=3.6u l=0.13u
 
-XNTD qbd VDD td VSS sg13_lv_nmos w=0.6u l=0.13u
+XNTD qbd VDD td VSS sg13_lv_nmos w=0.65u l=0.13u
 XPTD qbd VSS td VDD sg13_lv_pmos w=1.5u l=0.13u
-XNOD DN td VSS VSS sg13_lv_nmos w=1.6u l=0.13u
-XPOD DN td VDD VDD sg13_lv_pmos w=3.2u l=0.13u
+XNOD DN td VSS VSS sg13_lv_nmos w=2.2u l=0.13u
+XPOD DN td VDD VDD sg13_lv_pmos w=4.4u l=0.13u
 
 * wire loads
 Cau au VSS 0.8f
