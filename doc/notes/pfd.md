@@ -26,7 +26,7 @@ With this arrangement td moves by a factor of 1.33 from ff to ss (pfd bench).
 
 ### Outputs
 
-UP comes from qbu through a pass gate (always on) and one inverter, and DN from qbd in the same way. The PFD has no complement outputs. Each pump makes its own from UP and DN, so no offset depends on the skew between a true and a complement wire (pump and filter notes, Design). UP carries one sg13g2_nand2_2 input in each pump, and DN two, with the divider input and wire on both. The output inverters and the pass gates keep the sizes they had for the earlier loads (UP 27 fF, DN 22 fF), and in the REF half the pass gate and the qbu NAND are still scaled with the UP inverter.
+UP comes from qbu through a pass gate (always on) and one inverter, and DN from qbd in the same way. The PFD has no complement outputs. Each pump makes its own from UP and DN, so no offset depends on the skew between a true and a complement wire (pump and filter notes, Design). UP carries one sg13g2_nand2_2 input in each pump, and DN two, with the divider input and wire on both. The DIV half now has the pass gate and qbd NAND of the REF half, and its output inverter is wider (2.2 um NMOS and 4.4 um PMOS against 1.8 and 3.6 um for UP), because DN carries twice the gate load. With the earlier DIV half (1.6 um inverter, smaller pass gate and NAND), DN lagged UP by up to 19.1 ps at tt, 26.0 ps at ss and 14.5 ps at ff (pfd bench, commit c3ca55d).
 
 The PFD has 63 transistors (one of them the capacitor on rd) and one rhigh, against 60 and one rhigh in the dynamic PFD it replaced.
 
@@ -48,19 +48,19 @@ The output inverters were then trimmed in the pfd bench for the skews below, and
 
 ## Results
 
-The pfd bench (benches/pfd.sp) drives REF and DIV through sg13g2_buf_2 from 200 Ohm sources, aligned at 50 MHz. The PFD is loaded by the extracted pump_filter (M = 9, normal gear, SHARE with 900 MHz timing, the V-to-I input on VCTRL, pumps and VMID fed from the bias block) and by 10 fF of divider input and 8 fF of wire on UP and DN. Skews are taken at VDD/2 on the second and third aligned edges. The run is `signoff sim signoff/habsp.toml pfd --corner tt -j 1` on the pumps branch, with the steering of the pump and filter notes.
+The pfd bench (benches/pfd.sp) drives REF and DIV through sg13g2_buf_2 from 200 Ohm sources, aligned at 50 MHz. The PFD is loaded by the extracted pump_filter (M = 9, normal gear, SHARE with 900 MHz timing, the V-to-I input on VCTRL, pumps and VMID fed from the bias block) and by 10 fF of divider input and 8 fF of wire on UP and DN. Skews are taken at VDD/2 on the second and third aligned edges. The runs are `signoff sim signoff/habsp.toml pfd --corner C -j 1` on commit 6bb1023 (ss on its netlists before a comment change).
 
-| Figure | tt |
-|---|---|
-| pfd_td_ps (UP and DN width, aligned inputs) | 343.5 |
-| UP width, DN width (ps) | 343, 345 |
-| pfd_up_dn_skew_ps (worst of rising and falling) | 19.1 |
-| pfd_min_swing_pct (smaller peak of UP and DN) | 101.2 |
-| bench_cpu_s | 107.1 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pfd_td_ps (UP and DN width, aligned inputs) | 345.7 | 378.1 | 284.0 |
+| UP width, DN width (ps) | 345, 346 | 378, 378 | 284, 285 |
+| pfd_up_dn_skew_ps (worst of rising and falling) | 9.8 | 12.6 | 7.5 |
+| pfd_min_swing_pct (smaller peak of UP and DN) | 101.6 | 101.6 | 101.9 |
+| bench_cpu_s | 108.3 | 110.0 | 96.7 |
 
-Both outputs reach full swing with aligned inputs, so the pumps turn fully on before the clear and there is no dead zone. The limits for these figures are td of 250 to 400 ps and 20 ps of skew. No row judges this bench. DN now lags UP by 17 ps on the rising and 19 ps on the falling edge, because DN carries two gate inputs in each pump and UP one. The skew moves both edges of DN alike, so it is a shift and not a change of width, and the pump offset below was trimmed with it in place. The skew is close to its 20 ps limit, and widening the DN inverter would bring it down, but that was not run here. The ss and ff columns were not rerun.
+Both outputs reach full swing with aligned inputs, so the pumps turn fully on before the clear and there is no dead zone. The limits for these figures are td of 250 to 400 ps and 20 ps of skew. No row judges this bench. DN lags UP by 7 to 13 ps, a shift of both edges rather than a change of width.
 
-With the pumps, the PFD and the extracted pump_filter give a nominal static phase (signed_phase_ps) of -1.8 ps at tt, +7.8 ps at ss and +6.1 ps at ff (pfd_pump bench with nominal devices, `--samples 0`). The bench, its mismatch samples and the trim behind these figures are described in the pump and filter notes.
+With the pumps, the PFD and the extracted pump_filter give a nominal static phase (signed_phase_ps) of -2.3 ps at tt, -1.6 ps at ss and +7.3 ps at ff (pfd_pump bench with nominal devices, `--samples 0`, commit 6bb1023). The bench, its mismatch samples and the trim behind these figures are described in the pump and filter notes.
 
 Earlier figures, with the UPB and DNB outputs and the schematic pumps (same bench, tt, ss, ff): pfd_td_ps 341.7, 372.8 and 279.9, pfd_up_dn_skew_ps 5.6, 7.3 and 4.1, and a complement skew of 8.5, 11.2 and 6.4 ps. With the drawn pump_filter and the bias block the complement skew read 41.86 ps at tt (commit d3ec7a3).
 

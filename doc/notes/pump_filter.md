@@ -13,7 +13,7 @@ The legs and cascodes of both pumps run all the time. EN only decides where the 
 | XNO | sink current from OUT | dnon = sg13g2_nand2_1 (dnoff, db) | on while DN | off |
 | XND | sink current from DUM | dnoff = sg13g2_nand2_2 (dnon, DN) | on while not DN | on |
 
-ub is sg13g2_nand2_2 (EN, UP) and ut its sg13g2_inv_2, and db is sg13g2_nand2_2 (DN, EN). Because upoff can rise only while upon is low, and upon only while upoff is low, the dummy switch opens only after the OUT switch has closed and closes again before the OUT switch opens. The NAND pair on the sink side does the same for XNO and XND. So the make-before-break overlap falls on both edges of both pulses, and source and sink go through the same kind of sequence. At tt with nominal devices, for example, XPO turns on 185 ps after UP rises and XPD turns off 117 ps later, and when UP falls XPD turns on again 121 ps before XPO turns off. The DN side shows 138 ps, 86 ps and 124 ps for the same steps (half-supply crossings in the pfd_pump deck on the extracted block).
+ub is sg13g2_nand2_2 (EN, UP) and ut its sg13g2_inv_2, and db is sg13g2_nand2_2 (DN, EN). Because upoff can rise only while upon is low, and upon only while upoff is low, the dummy switch opens only after the OUT switch has closed and closes again before the OUT switch opens. The NAND pair on the sink side does the same for XNO and XND. So the make-before-break overlap falls on both edges of both pulses, and source and sink go through the same kind of sequence. At tt with nominal devices, for example, XPO turns on 185 ps after UP rises and XPD turns off 117 ps later, and when UP falls XPD turns on again 121 ps before XPO turns off. The DN side shows 138 ps, 86 ps and 124 ps for the same steps (half-supply crossings in the pfd_pump deck on the extracted block, commit c3ca55d).
 
 A disabled pump holds ub and db high. The NOR pair then keeps upon high and upoff low, and the NAND pair keeps dnon low and dnoff high, so both currents go into DUM, where they cancel, and turning a pump on or off moves none of the bias nodes that the two pumps share (VBN, VBP, VCP). EN reaches the sink side through db alone. DN low always resets the NAND pair, so a pump disabled in the middle of a DN pulse keeps XNO on until that pulse ends. The aux enable changes only at a SHARE edge, when no pulse is running. The cascode gates are tied straight to VCN and VCP.
 
@@ -29,8 +29,9 @@ The gates are _2 cells because the drawn steering nets carry 6 to 15 fF of wire.
 | dnoff as nand2_1 | +7.8 | +27.0 | -0.4 |
 | ub as nand2_1 | -29.6 | -86.6 | -15.2 |
 | dnon as nand2_1, UP on the slower input of ub (chosen) | -1.8 | +7.8 | +6.1 |
+| the same, with the PFD's DIV half resized (committed) | -2.3 | -1.6 | +7.3 |
 
-Each figure is signed_phase_ps of pfd_pump with nominal devices (`signoff sim signoff/habsp.toml pfd_pump --corner C --samples 0 -j 1`, after `make gds` with that variant, uncommitted working states of the pumps branch). The chosen set is the committed one.
+Each figure is signed_phase_ps of pfd_pump with nominal devices (`signoff sim signoff/habsp.toml pfd_pump --corner C --samples 0 -j 1`, after `make gds` with that variant, uncommitted working states of the pumps branch). The chosen set is the committed one, and the last row is with the PFD of commit 6bb1023.
 
 pump_filter (spice/pump_filter.spice) holds the shared bias, two pumps and the filter. IREF_M and IREF_X each drop about 0.25 V across their own rhigh resistor and then meet on one 7.2 uA diode node. That drop is also the NMOS cascode gate voltage. The main and aux pumps use the same mirror, so the split of current between the two inputs does not matter. The aux pump is enabled by EN and the retimed gear.
 
@@ -180,18 +181,18 @@ benches/pfd_pump.sp drives the PFD and the extracted pump_filter with REF and DI
 
 The bench takes the net charge into VCTRL in the sampling window, from 0.5 ns before the REF edge to 0.5 ns before SHARE rises. The sharing switches are open for the whole window, so Cp is cut off from the integral halves, and the drain of Ci after the precharge, which lasts several cycles, stays outside. The first enabled cycle is left out (see the design failures). The figures in the table below come from the deck of commit 638837c, which averaged the windows of the second and third cycles and ran to 80 ns at a fixed 10 ps step; the deck now reads the second cycle's window alone and ends at 60 ns, with the step set by the truncation error (see Time step of the window benches). The phase is that charge over 9 times the unit current measured in the same run, the mean of IREF_M and IREF_X, because both feed one diode in pump_filter. The deck prints static_phase_ps (signed_phase_ps keeps the sign, negative for net sink charge), charge_fc, unit_current_ua, and its CPU and wall seconds as cpu_s and wall_s (ngspice's rusage, read by benches/run_time.py).
 
-With the pumps' own complements (see Design) the runs are `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump-C`, and the same with `--samples 0 -j 1` for nominal devices, for C = tt, ss and ff on commit c3ca55d, after `make gds`.
+With the pumps' own complements (see Design) and the PFD's DIV half sized as its REF half (PFD: design notes), the runs are `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump2-C` on commit 6bb1023, and the same with `--samples 0 -j 1` for nominal devices, for C = tt, ss and ff, after `make gds`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| static_phase_ps over 20 samples, smallest to largest (ps) | 2.6 to 32.3 | 2.2 to 41.8 | 2.0 to 22.9 |
-| signed_phase_ps over 20 samples (ps) | -32.3 to +16.0 | -35.4 to +41.8 | -22.8 to +22.9 |
-| worst sample | 2 | 6 | 1 |
-| signed_phase_ps with nominal devices (ps) | -1.8 | +7.8 | +6.1 |
-| unit current, nominal devices and over the samples (uA) | 3.722, 3.52 to 3.88 | 4.664, 4.46 to 4.81 | 3.313, 3.09 to 3.50 |
-| cpu_s a sample (s) | 14.2 to 24.3 | 12.9 to 17.8 | 15.4 to 18.7 |
+| static_phase_ps over 20 samples, smallest to largest (ps) | 1.7 to 29.9 | 1.3 to 41.7 | 0.7 to 24.2 |
+| signed_phase_ps over 20 samples (ps) | -29.9 to +16.6 | -41.7 to +27.6 | -20.0 to +24.2 |
+| worst sample | 2 | 3 | 8 |
+| signed_phase_ps with nominal devices (ps) | -2.3 | -1.6 | +7.3 |
+| unit current over the samples (uA) | 3.52 to 3.88 | 4.46 to 4.81 | 3.09 to 3.50 |
+| cpu_s a sample (s) | 13.9 to 23.9 | 14.8 to 24.0 | 16.2 to 26.6 |
 
-The samples now fall on both sides of zero at every corner. The same deck on commit b24b61d, with the PFD's UPB and DNB, read -43.8 ps with nominal devices at tt, and run ci15 gave 18.8 to 74.2 ps at tt, 4.4 to 50.6 ps at ss and 1.2 to 52.0 ps at ff over its samples.
+The samples fall on both sides of zero at every corner. Before the PFD's DIV half was resized (commit c3ca55d, same commands) the nominal figures were -1.8, +7.8 and +6.1 ps and the samples 2.6 to 32.3, 2.2 to 41.8 and 2.0 to 22.9 ps. The same deck on commit b24b61d, with the PFD's UPB and DNB, read -43.8 ps with nominal devices at tt, and run ci15 gave 18.8 to 74.2 ps at tt, 4.4 to 50.6 ps at ss and 1.2 to 52.0 ps at ff over its samples.
 
 The figures below come from the deck of commit 638837c (earlier pumps, the earlier deck described above):
 
@@ -289,7 +290,7 @@ The equaliser does not disturb the loop. While the halves see the same pulses th
 
 #### With the pumps' own complements
 
-The join bench on commit f89dc7f gives fast_gear_hold of 0.142 to 0.463 mV at tt over its 20 samples (`signoff sim signoff/habsp.toml join --corner tt -j 2`), against 0.090 to 0.451 mV in run ci15. The bench prints main less aux (q_diff) for each pulse pair. As a share of the main pump's charge it reads as follows, with a negative figure where the aux pump delivers more:
+The join bench (which has no PFD) on commit f89dc7f gives fast_gear_hold of 0.142 to 0.463 mV at tt over its 20 samples (`signoff sim signoff/habsp.toml join --corner tt -j 2`), against 0.090 to 0.451 mV in run ci15. The bench prints main less aux (q_diff) for each pulse pair. As a share of the main pump's charge it reads as follows, with a negative figure where the aux pump delivers more:
 
 | pair | nominal devices, this commit (%) | nominal devices, commit b24b61d (%) | 20 samples, this commit (%) |
 |---|---|---|---|
@@ -300,7 +301,7 @@ The join bench on commit f89dc7f gives fast_gear_hold of 0.142 to 0.463 mV at tt
 
 The nominal runs are `--samples 0`, the one on commit b24b61d from a plain export of that commit with its own `make gds`. With nominal devices the aux pump delivers 0.45 to 0.71 fC more than the main pump in every pair, before and after the change, so the main and aux pumps do not match within 1 % at 1 ns leads in either version. The steering made it about 0.2 fC worse at 1 ns. The cause (the unmatched wiring of the two pumps' steering nets or the two Cp nodes) was not run down, and only tt was run.
 
-The spur bench on commit c3ca55d gives ref_spur_dbc of -42.5 dBc at tt (`signoff sim signoff/habsp.toml spur --corner tt -j 1`, 505 CPU s), against -47.6 dBc in run ci15. The ss and ff corners were not run.
+The spur bench gives ref_spur_dbc of -42.4 dBc at tt on commit 6bb1023 and -42.5 dBc on commit c3ca55d (`signoff sim signoff/habsp.toml spur --corner tt -j 1`, 544 and 505 CPU s), against -47.6 dBc in run ci15. The ss and ff corners were not run.
 
 #### Attempts on fast_gear_hold at ss
 
