@@ -315,7 +315,7 @@ std::string loop_deck(const DeckFiles& files, const Schedule& schedule, const Lo
     deck << "Habsp closed loop\n";
     includes(deck, files, true);
     deck << variant.extra;
-    deck << ".option method=trap\n";
+    deck << ".option method=trap" << (variant.klu ? " klu" : "") << "\n";
 
     deck << "\n* schedule\n";
     deck << ".param loop_m=" << schedule.m << " loop_band=" << preset.band

@@ -93,6 +93,7 @@ struct LoopVariant {
     std::string extra;                        // deck lines such as models and includes
     std::vector<std::string> extra_vectors;   // saved after loop_vectors
     std::string logic;                        // compiled logic wrapper (.vvp) for d_cosim
+    bool klu = false;                         // KLU in place of the default sparse solver
 };
 
 std::string loop_deck(const DeckFiles& files, const Schedule& schedule, const LoopPreset& preset,

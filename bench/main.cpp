@@ -908,6 +908,10 @@ int run_split(const Setup& setup, const Options& options, Tuning tuning, double 
     // pulse on its P node starts it, as in the tuning runs, long before REF edge 0.
     transistors.extra = "ikick xpll.p 0 pwl(0 0 0.1n 0 0.2n 200u 0.4n 200u 0.5n 0)\n";
     transistors.extra_vectors = {"v(xpll.ck)"};
+    // KLU takes about a quarter off the check run and its probe with the same counts and
+    // power. The settling run keeps the sparse solver, because KLU moved its phase figures
+    // by as much as the time grid does.
+    transistors.klu = true;
     transistors.logic = build_logic(setup, "check_logic", "preset_locked", tuning.band, check.m);
     // The divider's first DIV edge comes 2M CK edges after its release, and the release
     // falls anywhere within a CK period, so the first phase lies anywhere in one VCO

@@ -418,3 +418,59 @@ The loop phase moves by 0.12 ps and the residual by 0.7 ps, about what the finer
 ### What is left
 
 By the standalone runs the two cuts take about 310 CPU s off the bench at tt and 240 s at ss. `bench_cpu_s` fell by 237 s, but the two runs saw different load. In the after run the bench took 2,380 CPU s at tt, against a target of about 1,330 a corner. What remains is the settling run (877 s), the check run and its probe (650 s), the offset decks (355 s), the model bench (335 s) and the tuning (163 s). No further cut that keeps every figure was found in the step control or in work done twice, so the target is not met by this bench.
+
+## Third round
+
+The third round tried KLU in place of ngspice's sparse solver in the loop bench's three transistor-level runs. Both runs are `signoff sim signoff/habsp.toml loop --corner tt -j 2` on b24b61d, the before run as committed (build/runs/loop-tt-base) and the after run with `.option method=trap klu` in the settling deck, the check probe and the check run (build/runs/loop-tt-klu). Each ran with two ngspice processes beside other helpers' jobs (load 3 to 7 on 8 cores). The decks were not run again alone in plain ngspice, so the analysis times below carry the load. The factor and solve times are the part KLU replaces, and the load time is the device evaluation, which KLU does not touch. The offset decks, which did not change, read 306.9 s before and 270.3 s after, so the load moved the after run about 12 % in its favour.
+
+| Run | Time points | Iterations | Analysis (s) | Factor and solve (s) | Load (s) |
+|---|---|---|---|---|---|
+| settling, sparse | 70,496 | 225,717 | 797.7 | 139.0 | 627.0 |
+| settling, KLU | 70,510 | 226,051 | 662.0 | 40.6 | 584.2 |
+| check, sparse | 19,810 | 73,469 | 498.0 | 112.8 | 355.7 |
+| check, KLU | 19,844 | 73,503 | 362.7 | 19.9 | 314.8 |
+| check probe, sparse | 4,417 | 16,119 | 109.1 | 22.4 | 71.4 |
+| check probe, KLU | 4,453 | 16,231 | 92.0 | 4.4 | 71.5 |
+
+By the factor and solve times alone, KLU saves about 98 s in the settling run and about 111 s in the check run and its probe at tt. The whole bench read `bench_cpu_s` 2,261.4 before and 1,888.1 after.
+
+### Settling figures
+
+The settling figures were judged against the time grid's noise in the loop section (How far the settling figures move with the time grid), where going from a 100 ps to a 95 ps largest step moved each figure by the amount in the last column. The before run's settling figures equal the 200 ps column there, so that circuit and that reference still hold. The values with more digits come from the bench's own figure code run on the two waveforms (a scratch program, not committed).
+
+| Figure | Sparse | KLU | Change | 100 to 95 ps |
+|---|---|---|---|---|
+| loop_first_phase_ps | 536.155 | 536.147 | -0.008 | -0.9 |
+| settled_cycles | 49 | 49 | 0 | 1 |
+| loop_phase_ps | 54.793 | 54.707 | -0.086 | +0.088 |
+| static_phase_ps | 80.607 | 80.521 | -0.086 | +0.087 |
+| gear_step_ps | 1.2 | 1.2 | | 0.002 |
+| model_error_pct | 11.7 | 11.7 | | 0.52 |
+| gain_ratio | 0.988 | 0.988 | | 0.000 |
+| gain_fit_rms_ps, at unity | 0.87, 1.29 | 0.90, 1.35 | +0.03, +0.06 | +0.13, +0.04 |
+| fast_gain_ratio | 1.013 | 1.016 | +0.003 | +0.002 |
+| fast_gain_fit_rms_ps, at unity | 6.51, 6.70 | 6.61, 6.90 | +0.10, +0.20 | +0.11, +0.16 |
+| gear_residual_ps | 24.638 | 24.668 | +0.030 | -1.4 |
+| gear_return_cycle, lock_cycle, gear_join_mv | 36, 68, 0.0625 | 36, 68, 0.0626 | | the same |
+
+The judged figures stay inside the grid noise, but the loop phase and the static phase move by as much as the noise (0.086 against 0.087 ps, away from the 95 ps reference), and the normal gear's fit residual at unity and the fast gear's ratio and residuals move by more. KLU perturbs the settling run by about what a change of time grid does rather than by much less, so the settling run keeps the sparse solver. Note that the fast gear's residuals in the grid table came with an older model parameter file (10.88 ps at 100 ps against 6.51 ps today), so that column is only a guide for them.
+
+### Check figures
+
+| Figure | Sparse | KLU |
+|---|---|---|
+| check_probe_phase_ps | 1533.3 | 1533.4 |
+| check_first_phase_ps | 300.7 | 300.4 |
+| check_lock_held, check_divide_errors | 1, 0 | 1, 0 |
+| check_corrections, check_wrong_corrections | 9, 0 | 9, 0 |
+| power_mw | 4.204 | 4.204 |
+
+The probe phase is where the divider's release fell in a VCO period, and the check run places its first compared cycle at 300 ps from it, so the 0.3 ps in check_first_phase_ps is placement and not a reading. Every count and the power held, so the check run and its probe now run on KLU. At ss the probe on KLU took 3,967 time points, 14,379 iterations and 57.7 s, but the ss run was stopped before its check run ended and no sparse run at ss was made, so the cut was judged at tt alone.
+
+### Cuts of this round
+
+| Cut | Time points, before and after (tt) | CPU before and after (tt) | Figures | Kept |
+|---|---|---|---|---|
+| KLU in the check run and its probe | 24,227 and 24,297 | 607.1 and 454.7 s analysis, 135.2 and 24.3 s factor and solve | every count and the power the same, first phase 300.7 to 300.4 ps | yes |
+| KLU in the settling run | 70,496 and 70,510 | 797.7 and 662.0 s analysis, 139.0 and 40.6 s factor and solve | phase figures moved by the grid noise, fit residuals by more | no |
+| KLU in the spur deck's ripple runs and the supply deck's jitter runs | | | | not tried |
