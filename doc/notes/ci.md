@@ -474,3 +474,5 @@ The probe phase is where the divider's release fell in a VCO period, and the che
 | KLU in the check run and its probe | 24,227 and 24,297 | 607.1 and 454.7 s analysis, 135.2 and 24.3 s factor and solve | every count and the power the same, first phase 300.7 to 300.4 ps | yes |
 | KLU in the settling run | 70,496 and 70,510 | 797.7 and 662.0 s analysis, 139.0 and 40.6 s factor and solve | phase figures moved by the grid noise, fit residuals by more | no |
 | KLU in the spur deck's ripple runs and the supply deck's jitter runs | | | | not tried |
+
+The bench with the kept cut (commit 1572368, `signoff sim signoff/habsp.toml loop --corner tt -j 2`, build/runs/loop-tt-final) printed every settling figure as the before run and every check figure as the KLU run above. The check run took 19,844 time points and 347.3 s of analysis, the probe 4,453 and 80.0 s, and the unchanged settling run 756.7 s against 797.7 s before, which is the load. `bench_cpu_s` was 1,952.8 against 2,261.4.
