@@ -73,9 +73,15 @@ let vhigh = vdd_bench
 set vone = "$&vhigh"
 
 set overlap = 1e9
+set overlap_pair = -1
 set step = 1e9
+set step_max = -1e9
+set step_max_pair = -1
+set tail_mains = ( xmf xmband0 xmband1 xmband2 xmband3 )
 set lo_prev = 0
 set hi_prev = 0
+let flo_table = vector(16)
+let fhi_table = vector(16)
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
@@ -120,6 +126,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 
   echo "band $band: $lo MHz at 0.30 V, $hi MHz at 0.80 V"
+  let flo_table[$band] = $lo
+  let fhi_table[$band] = $hi
 
   if $band = 0
     set fmin = "$lo"
@@ -134,17 +142,89 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let width = $hi_prev - $lo_prev
     let ovl = ($hi_prev - $lo)/width*100
     let stp = (($hi + $lo) - ($hi_prev + $lo_prev))/2/width*100
+    let below = $band - 1
+    echo "bands $&below and $band: step $&stp %, overlap $&ovl %"
     let worst = $overlap
     if ovl < worst
       set overlap = "$&ovl"
+      set overlap_pair = "$&below"
     end
     let worst = $step
     if stp < worst
       set step = "$&stp"
     end
+    let worst = $step_max
+    if stp > worst
+      set step_max = "$&stp"
+      set step_max_pair = "$&below"
+    end
   end
   set lo_prev = "$lo"
   set hi_prev = "$hi"
+end
+
+* tail headroom, band 15 at the top of the window and the 900 MHz point
+* The 900 MHz point is the band whose centre lies nearest 900 MHz, at the VCTRL that the
+* straight line through its two window edges gives. The margin is VDS - VDSAT of every tail
+* main that conducts in the three stages, fine main and band units, at the balanced
+* operating point. A band leg that is switched off has its drain near 0 V and is left out.
+let target = 900
+let nearest = 1e9
+let point_band = 0
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let miss = abs((flo_table[$band] + fhi_table[$band])/2 - target)
+  if miss < nearest
+    let nearest = miss
+    let point_band = $band
+  end
+end
+set point_band = "$&point_band"
+let point_lo = flo_table[$point_band]
+let point_hi = fhi_table[$point_band]
+let point_vctrl = 0.3 + 0.5*(target - point_lo)/(point_hi - point_lo)
+set point_vctrl = "$&point_vctrl"
+
+foreach point 15 900
+  let code = 15
+  alter vctl dc = 0.8
+  if $point = 900
+    let code = $point_band
+    alter vctl dc = $point_vctrl
+  end
+  let bit3 = floor(code/8)
+  let bit2 = floor((code - 8*bit3)/4)
+  let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
+  let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+  let level = bit0*$vone
+  alter vband0 dc = $&level
+  let level = bit1*$vone
+  alter vband1 dc = $&level
+  let level = bit2*$vone
+  alter vband2 dc = $&level
+  let level = bit3*$vone
+  alter vband3 dc = $&level
+  op
+  let margin_min = 1e3
+  foreach stage 1 2 3
+    foreach device $tail_mains
+      let current = @n.xring.xs{$stage}.{$device}.nsg13_lv_nmos[ids]
+      let margin = (@n.xring.xs{$stage}.{$device}.nsg13_lv_nmos[vds] - @n.xring.xs{$stage}.{$device}.nsg13_lv_nmos[vdss])*1e3
+      if current > 1e-6
+        if $stage = 1
+          echo "tail main $device at point $point: $&margin mV over VDSAT"
+        end
+        if margin < margin_min
+          let margin_min = margin
+        end
+      end
+    end
+  end
+  if $point = 15
+    set margin_band15 = "$&margin_min"
+  else
+    set margin_900 = "$&margin_min"
+  end
+  destroy all
 end
 
 * divider at both ends of the range: band 0 with VCTRL at 0 V, band 15 with VCTRL at VDD
@@ -258,6 +338,13 @@ echo "fmin_mhz = $fmin"
 echo "fmax_mhz = $fmax"
 echo "overlap_pct = $overlap"
 echo "band_step_min_pct = $step"
+echo "band_step_max_pct = $step_max"
+echo "band_step_max_pair = $step_max_pair"
+echo "overlap_min_pair = $overlap_pair"
+echo "tail_margin_band15_mv = $margin_band15"
+echo "tail_point_900_band = $point_band"
+echo "tail_point_900_vctrl_v = $point_vctrl"
+echo "tail_margin_900_mv = $margin_900"
 if $divider_fail = 0
   echo "divide_errors = $errors"
 end
