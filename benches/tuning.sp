@@ -77,7 +77,8 @@ set overlap_pair = -1
 set step = 1e9
 set step_max = -1e9
 set step_max_pair = -1
-set tail_mains = ( xmf xmband0 xmband1 xmband2 xmband3 )
+set tail_mains = ( xmf xleg0.xmmain xleg1a.xmmain xleg1b.xmmain xleg2a.xmmain xleg2b.xmmain xleg2c.xmmain xleg2d.xmmain )
+set tail_mains = ( $tail_mains xleg3a.xmmain xleg3b.xmmain xleg3c.xmmain xleg3d.xmmain xleg3e.xmmain xleg3f.xmmain xleg3g.xmmain xleg3h.xmmain )
 set lo_prev = 0
 set hi_prev = 0
 let flo_table = vector(16)

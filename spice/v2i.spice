@@ -48,23 +48,26 @@ XCbp VBP VDD cap_cmim w=40u l=40u
 
 * replica half stage, every device 1/8 of the ring's
 * Each tail leg has its own cascode, as in the ring, and the band switches sit above
-* the cascodes.
+* the cascodes. The band legs repeat one unit leg, as the ring's do.
 XMrin VBP VDD rt VSS sg13_lv_nmos w=5u l=0.26u ng=1
 XMrl VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=1
 XMrf f VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3
 XMrfc rt vcasc f VSS sg13_lv_nmos w=9u l=0.26u ng=1
-XMrb0 r0 VBB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
-XMrc0 q0 vcasc r0 VSS sg13_lv_nmos w=0.75u l=0.26u ng=1
-XMrs0 rt BAND0 q0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMrb1 r1 VBB VSS VSS sg13_lv_nmos w=6u l=1u ng=1
-XMrc1 q1 vcasc r1 VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
-XMrs1 rt BAND1 q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMrb2 r2 VBB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
-XMrc2 q2 vcasc r2 VSS sg13_lv_nmos w=3u l=0.26u ng=1
-XMrs2 rt BAND2 q2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMrb3 r3 VBB VSS VSS sg13_lv_nmos w=24u l=1u ng=3
-XMrc3 q3 vcasc r3 VSS sg13_lv_nmos w=6u l=0.26u ng=1
-XMrs3 rt BAND3 q3 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xleg0 rt BAND0 vcasc VBB VSS replica_leg
+xleg1a rt BAND1 vcasc VBB VSS replica_leg
+xleg1b rt BAND1 vcasc VBB VSS replica_leg
+xleg2a rt BAND2 vcasc VBB VSS replica_leg
+xleg2b rt BAND2 vcasc VBB VSS replica_leg
+xleg2c rt BAND2 vcasc VBB VSS replica_leg
+xleg2d rt BAND2 vcasc VBB VSS replica_leg
+xleg3a rt BAND3 vcasc VBB VSS replica_leg
+xleg3b rt BAND3 vcasc VBB VSS replica_leg
+xleg3c rt BAND3 vcasc VBB VSS replica_leg
+xleg3d rt BAND3 vcasc VBB VSS replica_leg
+xleg3e rt BAND3 vcasc VBB VSS replica_leg
+xleg3f rt BAND3 vcasc VBB VSS replica_leg
+xleg3g rt BAND3 vcasc VBB VSS replica_leg
+xleg3h rt BAND3 vcasc VBB VSS replica_leg
 
 * wire loads
 cenb enb VSS 2f
@@ -78,12 +81,13 @@ cvcasc vcasc VSS 6f
 csu su VSS 1f
 crt rt VSS 4f
 cf f VSS 2f
-cr0 r0 VSS 1f
-cr1 r1 VSS 1f
-cr2 r2 VSS 1f
-cr3 r3 VSS 2f
-cq0 q0 VSS 1f
-cq1 q1 VSS 1f
-cq2 q2 VSS 1f
-cq3 q3 VSS 1f
 .ends v2i
+
+.subckt replica_leg RT BAND VCASC VBB VSS
+XMmain r VBB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+XMcasc q VCASC r VSS sg13_lv_nmos w=0.75u l=0.26u ng=1
+XMswitch RT BAND q VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+cr r VSS 1f
+cq q VSS 1f
+.ends replica_leg
