@@ -44,6 +44,8 @@ XCvc vcasc VSS cap_cmim w=40u l=40u
 * at 20 MHz. Supply ripple reaches VBN through IREF and the mirror.
 XCbn1 VBN VSS cap_cmim w=70u l=70u
 XCbn2 VBN VSS cap_cmim w=70u l=70u
+* XCbp and the replica must return to the ring's own VDD and VSS straps, because a
+* difference between those supplies pushes the ring at about 1.7 GHz/V.
 XCbp VBP VDD cap_cmim w=40u l=40u
 
 * replica half stage, every device 1/8 of the ring's

@@ -1,12 +1,12 @@
 # Oscillator chain
 
-The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/8 scale that copies the ring's tail legs and their cascodes. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
+The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is one unit leg (`band_leg`, a 24 um main under a 6 um cascode) placed 1, 2, 4 or 8 times, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/8 scale that copies the ring's tail legs and their cascodes, built from a replica unit (`replica_leg`) in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
 
 | Block | Ports | Devices |
 |---|---|---|
 | bias | EN IREF_M IREF_X IREF_V VBB VMID VDD VSS | 29 transistors, 3 rppd, 1 cap_cmim |
-| v2i | VCTRL BAND0 BAND1 BAND2 BAND3 VBB IREF EN VBN VBP VDD VSS | 33 transistors, 2 rppd, 4 cap_cmim |
-| ring | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS | 79 transistors, 5 cap_cmim |
+| v2i | VCTRL BAND0 BAND1 BAND2 BAND3 VBB IREF EN VBN VBP VDD VSS | 66 transistors, 2 rppd, 4 cap_cmim |
+| ring | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS | 166 transistors, 5 cap_cmim |
 | outbuf | P N EN OUT VDD VSS | 12 transistors |
 
 ## Supply rejection
@@ -15,10 +15,12 @@ The first cut pushed about 600 MHz/V. Half came from bias currents that rose wit
 
 - The bias core and all of its PMOS outputs are cascoded (vnc and vpc), with each diode taken across its cascode. IREF_V moved 52 %/V with VDD before and about 8 %/V after (scratch DC sweeps of bias alone, tt).
 - The V-to-I mirror output is cascoded from VBP, which sits one load VSG below VDD.
-- Each ring tail leg is a 1 um main device under a 0.26 um cascode. The band cascodes get their gates from four small drivers that pass vcasc when the bit is set and pull to 0 V otherwise, so the band switch costs no extra headroom.
+- Each ring tail leg is a 1 um main device under a 0.26 um cascode. The band cascodes get their gates from small drivers (`band_gate`) that pass vcasc when the bit is set and pull to 0 V otherwise, so the band switch costs no extra headroom. There is one driver for each unit leg, shared by the three stages, 15 in all.
 - vcasc comes from a band-unit sink (cascoded by vcasc itself, with a start-up), a long PMOS mirror and two stacked diodes. It moves under 10 mV/V with VDD. v2i has its own copy for the replica.
 
 Static pushing only covers part of the supply jitter. At 20 MHz the tail nodes drag vcasc through the cascodes' Cgd, and ripple reaches VBN through IREF and the mirror, so vcasc (14.7 pF in the ring, 2.4 pF in v2i), VBN (14.7 pF) and VBB (7.3 pF) are decoupled to VSS, and VBP (2.4 pF) to VDD. These capacitors add about 41 pF of cap_cmim.
+
+VBP's decoupling capacitor (XCbp) and the replica must return to the ring's own VDD and VSS straps, and the layout must give them no separate strap. VBP sets the loads' gate voltage against VDD, so any difference between the replica's supply and the ring's acts directly on the loads, and the ring alone against a clean VBP pushes about 1.7 GHz/V.
 
 The fine mirror ratio is 15:10 and the old per-band mirror legs are gone. With cascoded tails the frequency is close to linear in tail current, and the per-band legs made Kvco rise by a third from band 0 to band 15.
 
@@ -28,8 +30,8 @@ The new devices were sized from the gm/ID tables (`build/bin/habsp_gmid`, tables
 
 | Query | Answer | Device |
 |---|---|---|
-| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (XMband0, 24 um / 1 um), VBB diode at two units, replica band mains at 1/8 |
-| `width --type nmos --l 0.26 --gmid 15 --id 33u --vds 0.3` | W 6.36 um, VGS 399 mV, VDSAT 145 mV, gm/gds 15.4 | band unit cascode and switch (XMsw0, 6 um) |
+| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (XMmain in band_leg, 24 um / 1 um), VBB diode at two units, replica band mains at 1/8 |
+| `width --type nmos --l 0.26 --gmid 15 --id 33u --vds 0.3` | W 6.36 um, VGS 399 mV, VDSAT 145 mV, gm/gds 15.4 | band unit cascode and switch (XMcasc in band_leg, 6 um) |
 | `width --type nmos --l 1 --gmid 16.5 --id 280u --vds 0.3` | W 206.5 um, VGS 292 mV, VDSAT 137 mV | fine leg main (XMf, 192 um), fine diode XMd at 1/4 |
 | `width --type nmos --l 0.26 --gmid 16.5 --id 280u --vds 0.3` | W 72.2 um, VGS 372 mV, gm/gds 15.7 | fine leg cascode (XMfc, 72 um) |
 | `width --type nmos --l 0.26 --gmid 12 --id 400u --vds 0.3` | W 39.0 um, VGS 424 mV, VDSAT 160 mV | input pair (XM1, XM2, 40 um) |
