@@ -48,13 +48,15 @@ XCbn2 VBN VSS cap_cmim w=70u l=70u
 * difference between those supplies pushes the ring at about 1.7 GHz/V.
 XCbp VBP VDD cap_cmim w=40u l=40u
 
-* replica half stage, every device 1/8 of the ring's
+* replica half stage, every device 1/4 of the ring's
 * Each tail leg has its own cascode, as in the ring, and the band switches sit above
 * the cascodes. The band legs repeat one unit leg, as the ring's do.
-XMrin VBP VDD rt VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMrl VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=1
-XMrf f VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3
-XMrfc rt vcasc f VSS sg13_lv_nmos w=9u l=0.26u ng=1
+* At 1/8 the unit leg's 0.75 um cascode fingers tracked the ring poorly, and the
+* ring with v2i pushed 160 MHz/V at ss in band 12 against 122 with the old legs.
+XMrin VBP VDD rt VSS sg13_lv_nmos w=10u l=0.26u ng=1
+XMrl VBP VBP VDD VDD sg13_lv_pmos w=16u l=0.26u ng=2
+XMrf f VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=5
+XMrfc rt vcasc f VSS sg13_lv_nmos w=18u l=0.26u ng=2
 xleg0 rt BAND0 vcasc VBB VSS replica_leg
 xleg1a rt BAND1 vcasc VBB VSS replica_leg
 xleg1b rt BAND1 vcasc VBB VSS replica_leg
@@ -86,9 +88,9 @@ cf f VSS 2f
 .ends v2i
 
 .subckt replica_leg RT BAND VCASC VBB VSS
-XMmain r VBB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
-XMcasc q VCASC r VSS sg13_lv_nmos w=0.75u l=0.26u ng=1
-XMswitch RT BAND q VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMmain r VBB VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XMcasc q VCASC r VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
+XMswitch RT BAND q VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 cr r VSS 1f
 cq q VSS 1f

@@ -81,7 +81,7 @@ The PFD compares rising edges of REF and DIV. DIV comes from a toggle flop after
 | Ci | 26 pF | 13 pF |
 | Equivalent resistance Tref/(2 Cp) | 20 kOhm | 40 kOhm |
 
-The oscillator is a three-stage differential ring with symmetric loads. Its tail is a fine leg driven by the V-to-I and four binary band legs, so the 16 bands tile the range and the loop tunes within one band over the control window of 0.30 to 0.80 V.
+The oscillator is a three-stage differential ring with symmetric loads. Its tail is a fine leg driven by the V-to-I and four binary band legs, each built from one unit leg repeated, so the 16 bands tile the range in even steps and the loop tunes within one band over the control window of 0.30 to 0.80 V.
 
 ## Blocks
 

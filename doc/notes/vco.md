@@ -62,10 +62,10 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| fmin_mhz (band 0, 0.3 V) | 412.2 | 466.6 | 408.2 | at most 600 |
-| fmax_mhz (band 15, 0.8 V) | 984.3 | 1018.1 | 1004.5 | at least 900 |
-| overlap_pct | 54.3 | 23.5 | 62.1 | at least 20 |
-| band_step_min_pct | 29.8 | 45.8 | 24.2 | at least 10 |
+| fmin_mhz (band 0, 0.3 V) | 409.3 | 462.3 | 404.8 | at most 600 |
+| fmax_mhz (band 15, 0.8 V) | 951.3 | 969.1 | 985.6 | at least 900 |
+| overlap_pct | 60.1 | 45.0 | 62.6 | at least 20 |
+| band_step_min_pct | 36.6 | 48.7 | 33.7 | at least 10 |
 | divide_errors | 0 | 0 | 0 | 0 |
 | Kvco over the window, all bands (MHz/V) | 167 to 178 | 106 to 130 | 207 to 225 | |
 | Kvco of the earlier 900 MHz band (MHz/V) | 171 | 113 | 215 | |
@@ -78,7 +78,7 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 | dj_pp_ps | 13.41 | 22.19 | 12.69 | at most 25 |
 | dj_pp_ps with the ripple off | 0.10 | 0 | 0 | under 1 (bench check) |
 
-The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
+The tuning rows come from the tuning bench on commit 2a6294a, with the band legs built from one unit (see Even bands below). The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
 
 Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches' loads, mean of the runs at 1.18 and 1.22 V):
 
@@ -90,6 +90,50 @@ Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches'
 | outbuf pair (CLKOUT 100 fF, divider clock 28 fF) | 1.31 | 3 |
 | bias | 0.26 | 0.5 |
 | chain total | 3.83 | |
+
+## Even bands
+
+Each band leg is now the unit leg placed 1, 2, 4 or 8 times, in the ring and in the replica, and each unit leg has its own cascode gate driver. Before, the x1, x2, x4 and x8 legs were single devices of 3, 5, 10 and 20 fingers, so the wider legs gave slightly more than their share, and the step was largest where the code carries. The table gives the tuning bench before the change (commit 9379829, the bench's new figures on the old circuit) and after it (commit 2a6294a). Both ran as `signoff sim signoff/habsp.toml tuning --corner tt,ss,ff -j 2`. A band pair is named by its lower band, so 7 stands for bands 7 and 8.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| fmin_mhz | 408.3 | 409.3 | 460.8 | 462.3 | 404.5 | 404.8 |
+| fmax_mhz | 976.0 | 951.3 | 1006.9 | 969.1 | 996.7 | 985.6 |
+| overlap_pct | 54.7 | 60.1 | 25.0 | 45.0 | 62.4 | 62.6 |
+| overlap_min_pair | 1 | 0 | 7 | 0 | 1 | 14 |
+| band_step_min_pct | 29.1 | 36.6 | 44.1 | 48.7 | 24.0 | 33.7 |
+| band_step_max_pct | 45.4 | 39.5 | 75.7 | 54.5 | 38.0 | 36.4 |
+| band_step_max_pair | 1 | 0 | 7 | 0 | 1 | 14 |
+| divide_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| tail_margin_band15_mv | 22.0 | 25.2 | -63.8 | -62.7 | 66.6 | 67.5 |
+| tail_point_900_band | 14 | 14 | 12 | 13 | 13 | 13 |
+| tail_point_900_vctrl_v | 0.496 | 0.628 | 0.539 | 0.624 | 0.608 | 0.620 |
+| tail_margin_900_mv | 23.2 | 26.3 | -55.2 | -60.0 | 72.9 | 71.9 |
+| bench_cpu_s | 428.4 | 661.0 | 355.6 | 535.6 | 481.7 | 761.9 |
+
+Every step now lies within 3 points of the others at each corner (36.6 to 39.5 % at tt, 48.7 to 54.5 % at ss, 33.7 to 36.4 % at ff), and the steps shrink smoothly towards the top bands. Before, at tt, the steps into an even band (1 to 2, 3 to 4) read 37 to 45 % against 29 to 40 % for the others, and at ss the step from 7 to 8 read 75.7 %. The figures before agree with run ci15 to the digits that the README gives.
+
+fmax fell by 25 to 38 MHz, because the old x2 to x8 legs, and at ss the x8 leg's gate line (see Design failures), gave more current than their share. The lowest margin on range_high is now 51 MHz at tt.
+
+The unit legs and drivers cost CPU time. The ring went from 78 to 166 transistors and v2i from 33 to 66. The bench's own CPU figures above rose by half, but the machine carried a load of about 2 during the runs before and about 5 during those after, and the number of time points was the same within 1 %. A scratch copy of the tuning deck at ss with bands 12 to 15 alone, run in turn on the old and new cells, took 51.8 and 54.4 CPU s on the old cells and 63.3 and 69.3 s on the new, so the circuit itself adds about a quarter. Every bench that simulates the ring will slow by about as much.
+
+The supply bench at ss on commit a30c403 (`signoff sim signoff/habsp.toml supply --corner ss -j 1`, whose circuit is that of 2a6294a) reads 23.38 ps of supply jitter against 22.25 ps in run ci15. The 900 MHz point moved from band 12 at 0.55 V to band 13 at 0.592 V, and its pushing rose from 162.7 to 220.6 MHz/V, of which the ring with v2i gives 180.7 (122.3 before) and bias 39.6.
+
+| Figure (supply bench, ss) | ci15 | a30c403 |
+|---|---|---|
+| pushing_600_mhz_per_v | 94.7 | 95.8 |
+| pushing_ring_v2i_600_mhz_per_v | 69.7 | 70.9 |
+| pushing_900_mhz_per_v | 162.7 | 220.6 |
+| pushing_ring_v2i_900_mhz_per_v | 122.3 | 180.7 |
+| pushing_bias_900_mhz_per_v | 41.7 | 39.6 |
+| dj_600_ps | 13.33 | 13.48 |
+| dj_900_ps | 22.25 | 23.38 |
+| dj_pp_ps | 22.25 | 23.38 |
+| cpu_s | | 682.8 |
+
+PUSHING_NOTE
+
+The band table changed, so the committed model parameter files (model/params) no longer match the circuit and must be made again. The loop and model benches were not run on this change.
 
 ## The supply bench
 
