@@ -285,14 +285,22 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
        work. Until then the supply row is measured right (W3) and the pushing
        is printed by block.
      - The supply bench's pushing of bias, ring with V-to-I, and buffers at
-       every corner. The crossings are not run yet.
+       every corner, and the tuning bench's tail margin in band 15 and at
+       the 900 MHz point (tail_margin_band15_mv, tail_margin_900_mv) at
+       every corner. The margin stays negative at ss. The crossings are not
+       run yet.
    * - W11
      - Band overlap at ss is 25 % with the largest steps where the band code
        carries.
      - medium
-     - Every band leg built from unit legs.
-     - Not run yet: the tuning bench's worst step and smallest overlap with
-       their band pairs at every corner and both crossings.
+     - Every band leg, in the ring and in the replica, is one unit leg
+       repeated, and every unit leg has its own cascode gate driver. The
+       replica went to a quarter of the ring to keep the pushing at ss.
+     - The tuning bench's worst step and smallest overlap with their band
+       pairs (band_step_max_pct, band_step_max_pair, overlap_min_pair) at
+       every corner. The smallest overlap at ss went from 25.0 % to
+       44.7 %, and the supply jitter at ss from 22.25 to 17.33 ps. The
+       crossings are not run yet.
    * - W12
      - CI took about 85 minutes on 8 cores before the flow, faults and
        crossings are added.

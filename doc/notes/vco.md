@@ -1,6 +1,6 @@
 # Oscillator chain
 
-The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is one unit leg (`band_leg`, a 24 um main under a 6 um cascode) placed 1, 2, 4 or 8 times, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/8 scale that copies the ring's tail legs and their cascodes, built from a replica unit (`replica_leg`) in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
+The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is one unit leg (`band_leg`, a 24 um main under a 6 um cascode) placed 1, 2, 4 or 8 times, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/4 scale that copies the ring's tail legs and their cascodes, built from a replica unit (`replica_leg`) in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
 
 | Block | Ports | Devices |
 |---|---|---|
@@ -30,7 +30,7 @@ The new devices were sized from the gm/ID tables (`build/bin/habsp_gmid`, tables
 
 | Query | Answer | Device |
 |---|---|---|
-| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (XMmain in band_leg, 24 um / 1 um), VBB diode at two units, replica band mains at 1/8 |
+| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (XMmain in band_leg, 24 um / 1 um), VBB diode at two units, replica band mains at 1/4 |
 | `width --type nmos --l 0.26 --gmid 15 --id 33u --vds 0.3` | W 6.36 um, VGS 399 mV, VDSAT 145 mV, gm/gds 15.4 | band unit cascode and switch (XMcasc in band_leg, 6 um) |
 | `width --type nmos --l 1 --gmid 16.5 --id 280u --vds 0.3` | W 206.5 um, VGS 292 mV, VDSAT 137 mV | fine leg main (XMf, 192 um), fine diode XMd at 1/4 |
 | `width --type nmos --l 0.26 --gmid 16.5 --id 280u --vds 0.3` | W 72.2 um, VGS 372 mV, gm/gds 15.7 | fine leg cascode (XMfc, 72 um) |
@@ -62,10 +62,10 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| fmin_mhz (band 0, 0.3 V) | 409.3 | 462.3 | 404.8 | at most 600 |
-| fmax_mhz (band 15, 0.8 V) | 951.3 | 969.1 | 985.6 | at least 900 |
-| overlap_pct | 60.1 | 45.0 | 62.6 | at least 20 |
-| band_step_min_pct | 36.6 | 48.7 | 33.7 | at least 10 |
+| fmin_mhz (band 0, 0.3 V) | 415.4 | 469.0 | 406.5 | at most 600 |
+| fmax_mhz (band 15, 0.8 V) | 948.9 | 984.5 | 960.7 | at least 900 |
+| overlap_pct | 62.9 | 44.7 | 70.5 | at least 20 |
+| band_step_min_pct | 29.1 | 45.3 | 22.7 | at least 10 |
 | divide_errors | 0 | 0 | 0 | 0 |
 | Kvco over the window, all bands (MHz/V) | 167 to 178 | 106 to 130 | 207 to 225 | |
 | Kvco of the earlier 900 MHz band (MHz/V) | 171 | 113 | 215 | |
@@ -78,7 +78,7 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 | dj_pp_ps | 13.41 | 22.19 | 12.69 | at most 25 |
 | dj_pp_ps with the ripple off | 0.10 | 0 | 0 | under 1 (bench check) |
 
-The tuning rows come from the tuning bench on commit 2a6294a, with the band legs built from one unit (see Even bands below). The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
+The tuning rows come from the tuning bench on commit 059950b, with the band legs built from one unit and the replica at a quarter of the ring (see Even bands below). The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
 
 Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches' loads, mean of the runs at 1.18 and 1.22 V):
 
@@ -113,7 +113,7 @@ Each band leg is now the unit leg placed 1, 2, 4 or 8 times, in the ring and in 
 
 Every step now lies within 3 points of the others at each corner (36.6 to 39.5 % at tt, 48.7 to 54.5 % at ss, 33.7 to 36.4 % at ff), and the steps shrink smoothly towards the top bands. Before, at tt, the steps into an even band (1 to 2, 3 to 4) read 37 to 45 % against 29 to 40 % for the others, and at ss the step from 7 to 8 read 75.7 %. The figures before agree with run ci15 to the digits that the README gives.
 
-fmax fell by 25 to 38 MHz, because the old x2 to x8 legs, and at ss the x8 leg's gate line (see Design failures), gave more current than their share. The lowest margin on range_high is now 51 MHz at tt.
+fmax fell by 25 to 38 MHz, because the old x2 to x8 legs, and at ss the x8 leg's gate line (see Design failures), gave more current than their share. On that commit the lowest margin on range_high was 51 MHz at tt.
 
 The unit legs and drivers cost CPU time. The ring went from 78 to 166 transistors and v2i from 33 to 66. The bench's own CPU figures above rose by half, but the machine carried a load of about 2 during the runs before and about 5 during those after, and the number of time points was the same within 1 %. A scratch copy of the tuning deck at ss with bands 12 to 15 alone, run in turn on the old and new cells, took 51.8 and 54.4 CPU s on the old cells and 63.3 and 69.3 s on the new, so the circuit itself adds about a quarter. Every bench that simulates the ring will slow by about as much.
 
@@ -131,7 +131,43 @@ The supply bench at ss on commit a30c403 (`signoff sim signoff/habsp.toml supply
 | dj_pp_ps | 22.25 | 23.38 |
 | cpu_s | | 682.8 |
 
-PUSHING_NOTE
+We traced the rise to the replica. A scratch copy of the supply deck at ss ran the core pushing alone (ring and v2i, 40 mV) in band 12 at 0.55 V on mixed cells:
+
+| Cells (scratch pushing deck, ss, band 12, 0.55 V) | Frequency (MHz) | Pushing (MHz/V) |
+|---|---|---|
+| ring and v2i of 9379829 | 899.3 | 122 |
+| ring of 2a6294a, v2i of 9379829 | 883.0 | 116 |
+| ring with unit legs and the old gate drivers, v2i of 2a6294a | 869.4 | 161 |
+| ring and v2i of 2a6294a | 865.7 | 160 |
+| the same with the replica switches at 0.4 or 0.3 um | 865.7 | 161 |
+| the same with the replica at 1/4 of the ring | 878.1 | 123 |
+
+The ring's unit legs do not raise the pushing, and the replica's eighth-scale unit (a 3 um main under a 0.75 um cascode) does. At 1/8 the unit's cascode is a single 0.75 um finger, where the old x8 replica leg had the ring unit's own geometry, and it tracks the ring's cascodes poorly. The replica is now a quarter of the ring (unit leg 6 um under 1.5 um, switch 1.2 um), commit 059950b, which doubles its current (about 0.1 mW more at 900 MHz, estimated, not simulated).
+
+The quarter-scale replica moved the band table again. The table gives the tuning bench (`signoff sim signoff/habsp.toml tuning --corner C -j 1`) and the supply bench at ss (`signoff sim signoff/habsp.toml supply --corner ss -j 1`) on commit 059950b.
+
+| Figure (059950b) | tt | ss | ff |
+|---|---|---|---|
+| fmin_mhz | 415.4 | 469.0 | 406.5 |
+| fmax_mhz | 948.9 | 984.5 | 960.7 |
+| overlap_pct (pair) | 62.9 (0) | 44.7 (0) | 70.5 (0) |
+| band_step_min_pct | 29.1 | 45.3 | 22.7 |
+| band_step_max_pct (pair) | 37.2 (0) | 54.2 (0) | 29.6 (0) |
+| divide_errors | 0 | 0 | 0 |
+| tail_margin_band15_mv | 29.0 | -56.7 | 68.6 |
+| 900 MHz point (band, VCTRL) | 15, 0.521 V | 13, 0.512 V | 15, 0.529 V |
+| tail_margin_900_mv | 29.8 | -54.6 | 73.4 |
+| bench_cpu_s | 761.3 | 481.4 | 759.8 |
+| pushing_ring_v2i_900_mhz_per_v | | 129.8 | |
+| pushing_bias_900_mhz_per_v | | 41.4 | |
+| pushing_900_mhz_per_v | | 169.8 | |
+| pushing_600_mhz_per_v | | 91.2 | |
+| dj_600_ps | | 12.48 | |
+| dj_900_ps | | 17.33 | |
+| dj_pp_ps | | 17.33 | |
+| supply cpu_s | | 688.5 | |
+
+At ss the steps fall smoothly from 54.2 % (bands 0 and 1) to 45.3 % (bands 14 and 15), and at tt from 37.2 to 29.1 %. The supply bench found the 900 MHz point in band 13 at 0.523 V, and its jitter fell from 22.25 ps in run ci15 to 17.33 ps, although the total static pushing there (169.8 MHz/V) is close to the old 162.7. We did not look into where the jitter went, and the supply bench was not run at tt or ff.
 
 The band table changed, so the committed model parameter files (model/params) no longer match the circuit and must be made again. The loop and model benches were not run on this change.
 
@@ -184,7 +220,13 @@ The subtraction was checked against a settled window. A scratch copy of the benc
 
 benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8 V. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Every point starts from the settled operating point with VCO_EN high, where the ring sits balanced, and a 60 fC current pulse on P starts it. The frequency is taken from four CLKOUT periods after 8 ns, with a time step of at least 50 points a cycle. The divider hangs on the second output buffer, and divide_errors counts DIV periods that are not 2M CK periods at M = 6 to 9, with band 0 at VCTRL = 0 V and band 15 at VCTRL = VDD. The intermediate `meas` results (lo_first, lo_last, hi_first, hi_last) also appear in the log, and no row judges them.
 
+For every pair of adjacent bands the bench logs the step between the band centres and the overlap, each as a share of the lower band's width. Besides the smallest overlap and step it prints the largest step (`band_step_max_pct`), and the pairs of the largest step and the smallest overlap (`band_step_max_pair`, `overlap_min_pair`), each named by its lower band.
+
+After the band runs the bench takes two operating points and prints the smallest VDS - VDSAT over the tail mains of the three stages that carry current (fine mains and band unit mains). The first is band 15 at VCTRL = 0.8 V (`tail_margin_band15_mv`). The second is the 900 MHz point (`tail_margin_900_mv`), taken in the band whose centre lies nearest 900 MHz, at the VCTRL that a straight line through that band's two edges gives (`tail_point_900_band`, `tail_point_900_vctrl_v`). These are balanced operating points, not the running ring. In the scratch headroom deck below, the mean over a cycle sat 5 to 13 mV above the operating point for the mains. The margin is printed at every corner, and the headroom check reads it at ss.
+
 ## Design failures
+
+**The band step was uneven where the code carries.** At ss the smallest overlap was 25.0 %, between bands 7 and 8, where the other pairs had 37 to 54 % (tuning bench, commit 9379829). The binary legs were single devices of 3, 5, 10 and 20 fingers (8 um fingers in x1, 9.6 um in the others), the switches had 1, 2, 3 and 5 fingers, and the replica's switches were 0.6, 1, 1.6 and 3 um, so the larger legs gave more than their share. Each bit's cascode gate line also had a single 0.5 um driver whatever its load. The ring's swing reaches that line through the cascodes' Cgd and rectifies to a level above vcasc, so with 24 cascode gates on one driver g3 sat at 0.569 V against 0.549 V on g0 (ss, bands 6 to 9 at 0.8 V). At ss the band mains sit below saturation, and those 20 mV raised the x8 leg's current. Every band leg is now one unit leg repeated, in the ring and in the replica, and every unit leg has a gate driver of its own. With the unit legs and the old drivers the step from 7 to 8 at ss fell from 75.7 to 60.3 % (overlap 39.0 %), and with the drivers as well to 50.3 % (overlap 48.9 %). Runs: tuning bench at ss on 9379829 and 2a6294a, the same bench on 2a6294a's legs with the old drivers, and a scratch copy of the tuning deck that logs the gate lines' averages.
 
 **The first ring latched.** Both outputs of every stage sat still. Each stage was wired non-inverting from P to P, so the loop of three stages had no net inversion. Swapping the pair's drains made each stage invert. Run: scratch ring deck with ideal tail currents, tt.
 
@@ -234,7 +276,7 @@ We tried to start each run from a settled state instead. A snapshot of every nod
 
 The supply jitter row is met at every corner with the corrected bench (13.41, 22.19 and 12.69 ps at tt, ss and ff on commit 0e06bc8), but at ss only by 2.8 ps. There the 900 MHz point pushes 163 MHz/V against the plan's 100, of which the ring with v2i gives 122 and bias 42. At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. Before the bias filter the old bench also read more than the limit at ff, where the static pushing is low (about 55 to 70 MHz/V) and the 20 MHz ripple reached the tail through a path that the decoupling above did not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Those figures were read with the old window and include its drift. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
 
-The headroom check at ss, 1.14 V, 125 C, band 15 at VCTRL = 0.8 V fails. Every tail device sits below the model's saturation voltage (vdss), as the table below shows (scratch headroom deck). The band mains were sized at tt for gm/ID = 16.5, and the same current needs 69 um instead of 24 um to keep that gm/ID at ss.
+The headroom check at ss, 1.14 V, 125 C fails. The tuning bench now prints it (see Even bands): on commit 059950b the tail mains sit 56.7 mV under saturation in band 15 at 0.8 V and 54.6 mV at the 900 MHz point (band 13, 0.512 V), at the balanced operating point. The table below comes from an older scratch deck on the circuit before the unit legs, in band 15 at VCTRL = 0.8 V. Every tail device sits below the model's saturation voltage (vdss). The band mains were sized at tt for gm/ID = 16.5, and the same current needs 69 um instead of 24 um to keep that gm/ID at ss.
 
 | Device (stage 1) | VDS at the balanced operating point (V) | vdss (V) | Margin (V) | Margin, mean over the running cycle (V) | Margin, lowest in the cycle (V) |
 |---|---|---|---|---|---|
