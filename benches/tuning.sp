@@ -77,8 +77,7 @@ set overlap_pair = -1
 set step = 1e9
 set step_max = -1e9
 set step_max_pair = -1
-set tail_mains = ( xmf xleg0.xmmain xleg1a.xmmain xleg1b.xmmain xleg2a.xmmain xleg2b.xmmain xleg2c.xmmain xleg2d.xmmain )
-set tail_mains = ( $tail_mains xleg3a.xmmain xleg3b.xmmain xleg3c.xmmain xleg3d.xmmain xleg3e.xmmain xleg3f.xmmain xleg3g.xmmain xleg3h.xmmain )
+set tail_mains = ( xmf xmband0 xmband1 xmband2 xmband3 )
 set lo_prev = 0
 set hi_prev = 0
 let flo_table = vector(16)
@@ -167,7 +166,7 @@ end
 * tail headroom, band 15 at the top of the window and the 900 MHz point
 * The 900 MHz point is the band whose centre lies nearest 900 MHz, at the VCTRL that the
 * straight line through its two window edges gives. The margin is VDS - VDSAT of every tail
-* main that conducts in the three stages, fine main and band units, at the balanced
+* main that conducts in the three stages, fine main and band mains, at the balanced
 * operating point. A band leg that is switched off has its drain near 0 V and is left out.
 let target = 900
 let nearest = 1e9

@@ -49,23 +49,20 @@ XMi3p b3n BAND3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMi3n b3n BAND3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * The ring's swing reaches each gate line through the cascodes' Cgd and rectifies to a
-* level above vcasc that grows with the load per driver. Every unit leg has a driver of
-* its own, shared by the three stages, so every line sits at the same level.
-xgate0 g0 BAND0 b0n vcasc VSS band_gate
-xgate1a g1 BAND1 b1n vcasc VSS band_gate
-xgate1b g1 BAND1 b1n vcasc VSS band_gate
-xgate2a g2 BAND2 b2n vcasc VSS band_gate
-xgate2b g2 BAND2 b2n vcasc VSS band_gate
-xgate2c g2 BAND2 b2n vcasc VSS band_gate
-xgate2d g2 BAND2 b2n vcasc VSS band_gate
-xgate3a g3 BAND3 b3n vcasc VSS band_gate
-xgate3b g3 BAND3 b3n vcasc VSS band_gate
-xgate3c g3 BAND3 b3n vcasc VSS band_gate
-xgate3d g3 BAND3 b3n vcasc VSS band_gate
-xgate3e g3 BAND3 b3n vcasc VSS band_gate
-xgate3f g3 BAND3 b3n vcasc VSS band_gate
-xgate3g g3 BAND3 b3n vcasc VSS band_gate
-xgate3h g3 BAND3 b3n vcasc VSS band_gate
+* level above vcasc that grows with the load per driver. Each line's driver is the unit
+* driver scaled with its leg, so every line sits at the same level.
+* x1: unit driver
+XMg0 g0 BAND0 vcasc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMg0off g0 b0n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* x2: two unit drivers as fingers
+XMg1 g1 BAND1 vcasc VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XMg1off g1 b1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
+* x4: four unit drivers as fingers
+XMg2 g2 BAND2 vcasc VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XMg2off g2 b2n VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4
+* x8: eight unit drivers as fingers
+XMg3 g3 BAND3 vcasc VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XMg3off g3 b3n VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
 
 * Holds stage 1 out of balance while stopped, so the ring starts the same way every
 * time. It is weak (about 20 uA) because it works against a diode load.
@@ -117,41 +114,29 @@ XCl OUTP OUTN cap_cmim w=5u l=5u
 XMf f VBN VSS VSS sg13_lv_nmos w=192u l=1u ng=20
 XMfc tail VCASC f VSS sg13_lv_nmos w=72u l=0.26u ng=8
 
-* band legs x1 x2 x4 x8, unit 33 uA, half the bias diode
-* Every leg is the unit repeated, so the step is the same where the band code carries.
-xleg0 tail G0 VBB VSS band_leg
-xleg1a tail G1 VBB VSS band_leg
-xleg1b tail G1 VBB VSS band_leg
-xleg2a tail G2 VBB VSS band_leg
-xleg2b tail G2 VBB VSS band_leg
-xleg2c tail G2 VBB VSS band_leg
-xleg2d tail G2 VBB VSS band_leg
-xleg3a tail G3 VBB VSS band_leg
-xleg3b tail G3 VBB VSS band_leg
-xleg3c tail G3 VBB VSS band_leg
-xleg3d tail G3 VBB VSS band_leg
-xleg3e tail G3 VBB VSS band_leg
-xleg3f tail G3 VBB VSS band_leg
-xleg3g tail G3 VBB VSS band_leg
-xleg3h tail G3 VBB VSS band_leg
+* band legs, unit 33 uA (24 um main in 8 um fingers under a 6 um cascode)
+* The cascode doubles as the band switch, with its gate at vcasc or at 0 V. The units of
+* a leg share one t node, where they sit at the same voltage anyway.
+* x1: one unit leg
+XMband0 t0 VBB VSS VSS sg13_lv_nmos w=24u l=1u ng=3
+XMsw0 tail G0 t0 VSS sg13_lv_nmos w=6u l=0.26u ng=1
+* x2: two unit legs as fingers of one device pair
+XMband1 t1 VBB VSS VSS sg13_lv_nmos w=48u l=1u ng=6
+XMsw1 tail G1 t1 VSS sg13_lv_nmos w=12u l=0.26u ng=2
+* x4: four unit legs as fingers of one device pair
+XMband2 t2 VBB VSS VSS sg13_lv_nmos w=96u l=1u ng=12
+XMsw2 tail G2 t2 VSS sg13_lv_nmos w=24u l=0.26u ng=4
+* x8: eight unit legs as fingers of one device pair
+XMband3 t3 VBB VSS VSS sg13_lv_nmos w=192u l=1u ng=24
+XMsw3 tail G3 t3 VSS sg13_lv_nmos w=48u l=0.26u ng=8
 
 * wire loads
 cop OUTP VSS 4f
 con OUTN VSS 4f
 ctail tail VSS 10f
 cf f VSS 4f
+ct0 t0 VSS 2f
+ct1 t1 VSS 4f
+ct2 t2 VSS 8f
+ct3 t3 VSS 16f
 .ends ring_stage
-
-.subckt band_gate G BAND BANDN VCASC VSS
-XMpass G BAND VCASC VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMoff G BANDN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-.ends band_gate
-
-.subckt band_leg TAIL G VBB VSS
-
-* The switch is the leg's cascode, with its gate at vcasc or at 0 V.
-XMmain t VBB VSS VSS sg13_lv_nmos w=24u l=1u ng=3
-XMcasc TAIL G t VSS sg13_lv_nmos w=6u l=0.26u ng=1
-
-ct t VSS 2f
-.ends band_leg

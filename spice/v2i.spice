@@ -50,28 +50,30 @@ XCbp VBP VDD cap_cmim w=40u l=40u
 
 * replica half stage, every device 1/4 of the ring's
 * Each tail leg has its own cascode, as in the ring, and the band switches sit above
-* the cascodes. The band legs repeat one unit leg, as the ring's do.
+* the cascodes. The band legs are built from a unit leg (6 um main under a 1.5 um
+* cascode and a 1.2 um switch) as the ring's are.
 * At 1/8 the unit leg's 0.75 um cascode fingers tracked the ring poorly, and the
 * ring with v2i pushed 160 MHz/V at ss in band 12 against 122 with the old legs.
 XMrin VBP VDD rt VSS sg13_lv_nmos w=10u l=0.26u ng=1
 XMrl VBP VBP VDD VDD sg13_lv_pmos w=16u l=0.26u ng=2
 XMrf f VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=5
 XMrfc rt vcasc f VSS sg13_lv_nmos w=18u l=0.26u ng=2
-xleg0 rt BAND0 vcasc VBB VSS replica_leg
-xleg1a rt BAND1 vcasc VBB VSS replica_leg
-xleg1b rt BAND1 vcasc VBB VSS replica_leg
-xleg2a rt BAND2 vcasc VBB VSS replica_leg
-xleg2b rt BAND2 vcasc VBB VSS replica_leg
-xleg2c rt BAND2 vcasc VBB VSS replica_leg
-xleg2d rt BAND2 vcasc VBB VSS replica_leg
-xleg3a rt BAND3 vcasc VBB VSS replica_leg
-xleg3b rt BAND3 vcasc VBB VSS replica_leg
-xleg3c rt BAND3 vcasc VBB VSS replica_leg
-xleg3d rt BAND3 vcasc VBB VSS replica_leg
-xleg3e rt BAND3 vcasc VBB VSS replica_leg
-xleg3f rt BAND3 vcasc VBB VSS replica_leg
-xleg3g rt BAND3 vcasc VBB VSS replica_leg
-xleg3h rt BAND3 vcasc VBB VSS replica_leg
+* x1: one unit leg
+XMrb0 r0 VBB VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XMrc0 q0 vcasc r0 VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
+XMrs0 rt BAND0 q0 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+* x2: two unit legs as fingers of one device stack
+XMrb1 r1 VBB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
+XMrc1 q1 vcasc r1 VSS sg13_lv_nmos w=3u l=0.26u ng=2
+XMrs1 rt BAND1 q1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
+* x4: four unit legs as fingers of one device stack
+XMrb2 r2 VBB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
+XMrc2 q2 vcasc r2 VSS sg13_lv_nmos w=6u l=0.26u ng=4
+XMrs2 rt BAND2 q2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=4
+* x8: eight unit legs as fingers of one device stack
+XMrb3 r3 VBB VSS VSS sg13_lv_nmos w=48u l=1u ng=8
+XMrc3 q3 vcasc r3 VSS sg13_lv_nmos w=12u l=0.26u ng=8
+XMrs3 rt BAND3 q3 VSS sg13_lv_nmos w=9.6u l=0.13u ng=8
 
 * wire loads
 cenb enb VSS 2f
@@ -85,13 +87,12 @@ cvcasc vcasc VSS 6f
 csu su VSS 1f
 crt rt VSS 4f
 cf f VSS 2f
+cr0 r0 VSS 1f
+cr1 r1 VSS 2f
+cr2 r2 VSS 4f
+cr3 r3 VSS 8f
+cq0 q0 VSS 1f
+cq1 q1 VSS 2f
+cq2 q2 VSS 4f
+cq3 q3 VSS 8f
 .ends v2i
-
-.subckt replica_leg RT BAND VCASC VBB VSS
-XMmain r VBB VSS VSS sg13_lv_nmos w=6u l=1u ng=1
-XMcasc q VCASC r VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
-XMswitch RT BAND q VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-
-cr r VSS 1f
-cq q VSS 1f
-.ends replica_leg
