@@ -1,12 +1,12 @@
 # Oscillator chain
 
-The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is one unit leg (`band_leg`, a 24 um main under a 6 um cascode) placed 1, 2, 4 or 8 times, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/4 scale that copies the ring's tail legs and their cascodes, built from a replica unit (`replica_leg`) in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
+The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is 1, 2, 4 or 8 unit legs (a 24 um main in 8 um fingers under a 6 um cascode), drawn as one device pair whose fingers are the unit's, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/4 scale that copies the ring's tail legs and their cascodes, built from a replica unit leg in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
 
 | Block | Ports | Devices |
 |---|---|---|
 | bias | EN IREF_M IREF_X IREF_V VBB VMID VDD VSS | 29 transistors, 3 rppd, 1 cap_cmim |
-| v2i | VCTRL BAND0 BAND1 BAND2 BAND3 VBB IREF EN VBN VBP VDD VSS | 66 transistors, 2 rppd, 4 cap_cmim |
-| ring | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS | 166 transistors, 5 cap_cmim |
+| v2i | VCTRL BAND0 BAND1 BAND2 BAND3 VBB IREF EN VBN VBP VDD VSS | 33 transistors, 2 rppd, 4 cap_cmim |
+| ring | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS | 78 transistors, 5 cap_cmim |
 | outbuf | P N EN OUT VDD VSS | 12 transistors |
 
 ## Supply rejection
@@ -15,7 +15,7 @@ The first cut pushed about 600 MHz/V. Half came from bias currents that rose wit
 
 - The bias core and all of its PMOS outputs are cascoded (vnc and vpc), with each diode taken across its cascode. IREF_V moved 52 %/V with VDD before and about 8 %/V after (scratch DC sweeps of bias alone, tt).
 - The V-to-I mirror output is cascoded from VBP, which sits one load VSG below VDD.
-- Each ring tail leg is a 1 um main device under a 0.26 um cascode. The band cascodes get their gates from small drivers (`band_gate`) that pass vcasc when the bit is set and pull to 0 V otherwise, so the band switch costs no extra headroom. There is one driver for each unit leg, shared by the three stages, 15 in all.
+- Each ring tail leg is a 1 um main device under a 0.26 um cascode. The band cascodes get their gates from small drivers that pass vcasc when the bit is set and pull to 0 V otherwise, so the band switch costs no extra headroom. Each band line has one driver, shared by the three stages and sized 1, 2, 4 or 8 times the unit driver in fingers.
 - vcasc comes from a band-unit sink (cascoded by vcasc itself, with a start-up), a long PMOS mirror and two stacked diodes. It moves under 10 mV/V with VDD. v2i has its own copy for the replica.
 
 Static pushing only covers part of the supply jitter. At 20 MHz the tail nodes drag vcasc through the cascodes' Cgd, and ripple reaches VBN through IREF and the mirror, so vcasc (14.7 pF in the ring, 2.4 pF in v2i), VBN (14.7 pF) and VBB (7.3 pF) are decoupled to VSS, and VBP (2.4 pF) to VDD. These capacitors add about 41 pF of cap_cmim.
@@ -30,8 +30,8 @@ The new devices were sized from the gm/ID tables (`build/bin/habsp_gmid`, tables
 
 | Query | Answer | Device |
 |---|---|---|
-| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (XMmain in band_leg, 24 um / 1 um), VBB diode at two units, replica band mains at 1/4 |
-| `width --type nmos --l 0.26 --gmid 15 --id 33u --vds 0.3` | W 6.36 um, VGS 399 mV, VDSAT 145 mV, gm/gds 15.4 | band unit cascode and switch (XMcasc in band_leg, 6 um) |
+| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (24 um / 1 um, XMband0 and the fingers of XMband1 to XMband3), VBB diode at two units, replica band mains at 1/4 |
+| `width --type nmos --l 0.26 --gmid 15 --id 33u --vds 0.3` | W 6.36 um, VGS 399 mV, VDSAT 145 mV, gm/gds 15.4 | band unit cascode and switch (6 um, XMsw0 and the fingers of XMsw1 to XMsw3) |
 | `width --type nmos --l 1 --gmid 16.5 --id 280u --vds 0.3` | W 206.5 um, VGS 292 mV, VDSAT 137 mV | fine leg main (XMf, 192 um), fine diode XMd at 1/4 |
 | `width --type nmos --l 0.26 --gmid 16.5 --id 280u --vds 0.3` | W 72.2 um, VGS 372 mV, gm/gds 15.7 | fine leg cascode (XMfc, 72 um) |
 | `width --type nmos --l 0.26 --gmid 12 --id 400u --vds 0.3` | W 39.0 um, VGS 424 mV, VDSAT 160 mV | input pair (XM1, XM2, 40 um) |
@@ -62,10 +62,10 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| fmin_mhz (band 0, 0.3 V) | 415.4 | 469.0 | 406.5 | at most 600 |
-| fmax_mhz (band 15, 0.8 V) | 948.9 | 984.5 | 960.7 | at least 900 |
-| overlap_pct | 62.9 | 44.7 | 70.5 | at least 20 |
-| band_step_min_pct | 29.1 | 45.3 | 22.7 | at least 10 |
+| fmin_mhz (band 0, 0.3 V) | 411.9 | 467.0 | 402.6 | at most 600 |
+| fmax_mhz (band 15, 0.8 V) | 948.8 | 982.2 | 961.2 | at least 900 |
+| overlap_pct | 62.5 | 45.0 | 70.1 | at least 20 |
+| band_step_min_pct | 29.4 | 45.5 | 22.9 | at least 10 |
 | divide_errors | 0 | 0 | 0 | 0 |
 | Kvco over the window, all bands (MHz/V) | 167 to 178 | 106 to 130 | 207 to 225 | |
 | Kvco of the earlier 900 MHz band (MHz/V) | 171 | 113 | 215 | |
@@ -78,7 +78,7 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 | dj_pp_ps | 13.41 | 22.19 | 12.69 | at most 25 |
 | dj_pp_ps with the ripple off | 0.10 | 0 | 0 | under 1 (bench check) |
 
-The tuning rows come from the tuning bench on commit 059950b, with the band legs built from one unit and the replica at a quarter of the ring (see Even bands below). The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
+The tuning rows come from the tuning bench on commit 1ed7599, with the band legs drawn as fingers of the unit leg and the replica at a quarter of the ring (see Even bands below). The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
 
 Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches' loads, mean of the runs at 1.18 and 1.22 V):
 
@@ -168,6 +168,31 @@ The quarter-scale replica moved the band table again. The table gives the tuning
 | supply cpu_s | | 688.5 | |
 
 At ss the steps fall smoothly from 54.2 % (bands 0 and 1) to 45.3 % (bands 14 and 15), and at tt from 37.2 to 29.1 %. The supply bench found the 900 MHz point in band 13 at 0.523 V, and its jitter fell from 22.25 ps in run ci15 to 17.33 ps, although the total static pushing there (169.8 MHz/V) is close to the old 162.7. We did not look into where the jitter went, and the supply bench was not run at tt or ff.
+
+The unit legs first went in as repeated instances (one instance per unit leg and per unit gate driver), which put 166 transistors in the ring and 66 in v2i and made every bench that simulates the ring about a quarter slower. Since commit 1ed7599 each xk leg is one device pair whose fingers are exactly the unit's (for example x4 is a 96 um main in 12 fingers under a 24 um cascode in 4 fingers), the replica legs are drawn the same way, and each band line has one gate driver of k unit fingers. The ring is back to 78 transistors and v2i to 33. The table gives the tuning bench (`signoff sim signoff/habsp.toml tuning --corner C -j 1`, three corners side by side) and the supply bench at ss (`signoff sim signoff/habsp.toml supply --corner ss -j 1`, at the same time) on commit 1ed7599, against the runs on 059950b above.
+
+| Figure | tt 059950b | tt 1ed7599 | ss 059950b | ss 1ed7599 | ff 059950b | ff 1ed7599 |
+|---|---|---|---|---|---|---|
+| fmin_mhz | 415.4 | 411.9 | 469.0 | 467.0 | 406.5 | 402.6 |
+| fmax_mhz | 948.9 | 948.8 | 984.5 | 982.2 | 960.7 | 961.2 |
+| overlap_pct (pair) | 62.9 (0) | 62.5 (0) | 44.7 (0) | 45.0 (0) | 70.5 (0) | 70.1 (0) |
+| band_step_min_pct | 29.1 | 29.4 | 45.3 | 45.5 | 22.7 | 22.9 |
+| band_step_max_pct (pair) | 37.2 (0) | 37.6 (0) | 54.2 (0) | 54.6 (0) | 29.6 (0) | 30.1 (0) |
+| divide_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| tail_margin_band15_mv | 29.0 | 29.0 | -56.7 | -56.7 | 68.6 | 68.6 |
+| 900 MHz point (band, VCTRL) | 15, 0.521 V | 15, 0.520 V | 13, 0.512 V | 13, 0.530 V | 15, 0.529 V | 15, 0.525 V |
+| tail_margin_900_mv | 29.8 | 29.8 | -54.6 | -54.6 | 73.4 | 73.5 |
+| bench_cpu_s | 761.3 | 440.2 | 481.4 | 367.6 | 759.8 | 493.3 |
+| pushing_ring_v2i_900_mhz_per_v | | | 129.8 | 125.4 | | |
+| pushing_bias_900_mhz_per_v | | | 41.4 | 41.6 | | |
+| pushing_900_mhz_per_v | | | 169.8 | 165.4 | | |
+| pushing_600_mhz_per_v | | | 91.2 | 90.7 | | |
+| dj_600_ps | | | 12.48 | 12.17 | | |
+| dj_900_ps | | | 17.33 | 16.41 | | |
+| dj_pp_ps | | | 17.33 | 16.41 | | |
+| supply cpu_s | | | 688.5 | 487.7 | | |
+
+Every row is still met. The steps, overlaps and tail margins moved by less than the bench's error pair by pair (about 1 point, see the CI notes on the tuning bench). fmin did not. It fell by 2.0 to 3.9 MHz, where the bench reads fmin within about 0.5 MHz of its settled reference, and fmax at ss fell by 2.3 MHz. The shift is largest in band 0 and shrinks towards band 15, so it comes from the legs that are switched off. A scratch copy of the tuning deck at tt with band 0 alone read 411.889 MHz with the new ring and either v2i, and 415.359 MHz with the old cells, so the ring causes it and the replica does not. We expect it is the kit's junction areas. With as and ad left unset, the model shares the inner source and drain regions of a multi-finger device, so the fingered cascodes put less drain area on the tail node than separate units. This was not checked further. The bench CPU figures above are not comparable one to one because the machine's load differed.
 
 The band table changed, so the committed model parameter files (model/params) no longer match the circuit and must be made again. The loop and model benches were not run on this change.
 
