@@ -41,20 +41,28 @@ XMsu3 cn su VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 * band cascode gates, vcasc when the bit is set and 0 V otherwise
 XMi0p b0n BAND0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMi0n b0n BAND0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMg0 g0 BAND0 vcasc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMg0off g0 b0n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMi1p b1n BAND1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMi1n b1n BAND1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMg1 g1 BAND1 vcasc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMg1off g1 b1n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMi2p b2n BAND2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMi2n b2n BAND2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMg2 g2 BAND2 vcasc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMg2off g2 b2n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMi3p b3n BAND3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMi3n b3n BAND3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMg3 g3 BAND3 vcasc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMg3off g3 b3n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* The ring's swing reaches each gate line through the cascodes' Cgd and rectifies to a
+* level above vcasc that grows with the load per driver. Each line's driver is the unit
+* driver scaled with its leg, so every line sits at the same level.
+* x1: unit driver
+XMg0 g0 BAND0 vcasc VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMg0off g0 b0n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* x2: two unit drivers as fingers
+XMg1 g1 BAND1 vcasc VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XMg1off g1 b1n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
+* x4: four unit drivers as fingers
+XMg2 g2 BAND2 vcasc VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XMg2off g2 b2n VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4
+* x8: eight unit drivers as fingers
+XMg3 g3 BAND3 vcasc VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XMg3off g3 b3n VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8
 
 * Holds stage 1 out of balance while stopped, so the ring starts the same way every
 * time. It is weak (about 20 uA) because it works against a diode load.
@@ -77,9 +85,9 @@ cb1n b1n VSS 1f
 cb2n b2n VSS 1f
 cb3n b3n VSS 1f
 cg0 g0 VSS 6f
-cg1 g1 VSS 6f
-cg2 g2 VSS 6f
-cg3 g3 VSS 6f
+cg1 g1 VSS 12f
+cg2 g2 VSS 24f
+cg3 g3 VSS 48f
 cp1 p1 VSS 4f
 cn1 n1 VSS 4f
 cp2 p2 VSS 4f
@@ -106,16 +114,21 @@ XCl OUTP OUTN cap_cmim w=5u l=5u
 XMf f VBN VSS VSS sg13_lv_nmos w=192u l=1u ng=20
 XMfc tail VCASC f VSS sg13_lv_nmos w=72u l=0.26u ng=8
 
-* band legs x1 x2 x4 x8, unit 33 uA, half the bias diode
-* Each switch is the cascode of its leg, with its gate at vcasc or at 0 V.
+* band legs, unit 33 uA (24 um main in 8 um fingers under a 6 um cascode)
+* The cascode doubles as the band switch, with its gate at vcasc or at 0 V. The units of
+* a leg share one t node, where they sit at the same voltage anyway.
+* x1: one unit leg
 XMband0 t0 VBB VSS VSS sg13_lv_nmos w=24u l=1u ng=3
 XMsw0 tail G0 t0 VSS sg13_lv_nmos w=6u l=0.26u ng=1
-XMband1 t1 VBB VSS VSS sg13_lv_nmos w=48u l=1u ng=5
+* x2: two unit legs as fingers of one device pair
+XMband1 t1 VBB VSS VSS sg13_lv_nmos w=48u l=1u ng=6
 XMsw1 tail G1 t1 VSS sg13_lv_nmos w=12u l=0.26u ng=2
-XMband2 t2 VBB VSS VSS sg13_lv_nmos w=96u l=1u ng=10
-XMsw2 tail G2 t2 VSS sg13_lv_nmos w=24u l=0.26u ng=3
-XMband3 t3 VBB VSS VSS sg13_lv_nmos w=192u l=1u ng=20
-XMsw3 tail G3 t3 VSS sg13_lv_nmos w=48u l=0.26u ng=5
+* x4: four unit legs as fingers of one device pair
+XMband2 t2 VBB VSS VSS sg13_lv_nmos w=96u l=1u ng=12
+XMsw2 tail G2 t2 VSS sg13_lv_nmos w=24u l=0.26u ng=4
+* x8: eight unit legs as fingers of one device pair
+XMband3 t3 VBB VSS VSS sg13_lv_nmos w=192u l=1u ng=24
+XMsw3 tail G3 t3 VSS sg13_lv_nmos w=48u l=0.26u ng=8
 
 * wire loads
 cop OUTP VSS 4f
@@ -123,7 +136,7 @@ con OUTN VSS 4f
 ctail tail VSS 10f
 cf f VSS 4f
 ct0 t0 VSS 2f
-ct1 t1 VSS 3f
-ct2 t2 VSS 4f
-ct3 t3 VSS 6f
+ct1 t1 VSS 4f
+ct2 t2 VSS 8f
+ct3 t3 VSS 16f
 .ends ring_stage

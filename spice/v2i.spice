@@ -44,27 +44,36 @@ XCvc vcasc VSS cap_cmim w=40u l=40u
 * at 20 MHz. Supply ripple reaches VBN through IREF and the mirror.
 XCbn1 VBN VSS cap_cmim w=70u l=70u
 XCbn2 VBN VSS cap_cmim w=70u l=70u
+* XCbp and the replica must return to the ring's own VDD and VSS straps, because a
+* difference between those supplies pushes the ring at about 1.7 GHz/V.
 XCbp VBP VDD cap_cmim w=40u l=40u
 
-* replica half stage, every device 1/8 of the ring's
+* replica half stage, every device 1/4 of the ring's
 * Each tail leg has its own cascode, as in the ring, and the band switches sit above
-* the cascodes.
-XMrin VBP VDD rt VSS sg13_lv_nmos w=5u l=0.26u ng=1
-XMrl VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=1
-XMrf f VBN VSS VSS sg13_lv_nmos w=24u l=1u ng=3
-XMrfc rt vcasc f VSS sg13_lv_nmos w=9u l=0.26u ng=1
-XMrb0 r0 VBB VSS VSS sg13_lv_nmos w=3u l=1u ng=1
-XMrc0 q0 vcasc r0 VSS sg13_lv_nmos w=0.75u l=0.26u ng=1
-XMrs0 rt BAND0 q0 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMrb1 r1 VBB VSS VSS sg13_lv_nmos w=6u l=1u ng=1
-XMrc1 q1 vcasc r1 VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
-XMrs1 rt BAND1 q1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMrb2 r2 VBB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
-XMrc2 q2 vcasc r2 VSS sg13_lv_nmos w=3u l=0.26u ng=1
-XMrs2 rt BAND2 q2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMrb3 r3 VBB VSS VSS sg13_lv_nmos w=24u l=1u ng=3
-XMrc3 q3 vcasc r3 VSS sg13_lv_nmos w=6u l=0.26u ng=1
-XMrs3 rt BAND3 q3 VSS sg13_lv_nmos w=3u l=0.13u ng=1
+* the cascodes. The band legs are built from a unit leg (6 um main under a 1.5 um
+* cascode and a 1.2 um switch) as the ring's are.
+* At 1/8 the unit leg's 0.75 um cascode fingers tracked the ring poorly, and the
+* ring with v2i pushed 160 MHz/V at ss in band 12 against 122 with the old legs.
+XMrin VBP VDD rt VSS sg13_lv_nmos w=10u l=0.26u ng=1
+XMrl VBP VBP VDD VDD sg13_lv_pmos w=16u l=0.26u ng=2
+XMrf f VBN VSS VSS sg13_lv_nmos w=48u l=1u ng=5
+XMrfc rt vcasc f VSS sg13_lv_nmos w=18u l=0.26u ng=2
+* x1: one unit leg
+XMrb0 r0 VBB VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XMrc0 q0 vcasc r0 VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
+XMrs0 rt BAND0 q0 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+* x2: two unit legs as fingers of one device stack
+XMrb1 r1 VBB VSS VSS sg13_lv_nmos w=12u l=1u ng=2
+XMrc1 q1 vcasc r1 VSS sg13_lv_nmos w=3u l=0.26u ng=2
+XMrs1 rt BAND1 q1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
+* x4: four unit legs as fingers of one device stack
+XMrb2 r2 VBB VSS VSS sg13_lv_nmos w=24u l=1u ng=4
+XMrc2 q2 vcasc r2 VSS sg13_lv_nmos w=6u l=0.26u ng=4
+XMrs2 rt BAND2 q2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=4
+* x8: eight unit legs as fingers of one device stack
+XMrb3 r3 VBB VSS VSS sg13_lv_nmos w=48u l=1u ng=8
+XMrc3 q3 vcasc r3 VSS sg13_lv_nmos w=12u l=0.26u ng=8
+XMrs3 rt BAND3 q3 VSS sg13_lv_nmos w=9.6u l=0.13u ng=8
 
 * wire loads
 cenb enb VSS 2f
@@ -79,11 +88,11 @@ csu su VSS 1f
 crt rt VSS 4f
 cf f VSS 2f
 cr0 r0 VSS 1f
-cr1 r1 VSS 1f
-cr2 r2 VSS 1f
-cr3 r3 VSS 2f
+cr1 r1 VSS 2f
+cr2 r2 VSS 4f
+cr3 r3 VSS 8f
 cq0 q0 VSS 1f
-cq1 q1 VSS 1f
-cq2 q2 VSS 1f
-cq3 q3 VSS 1f
+cq1 q1 VSS 2f
+cq2 q2 VSS 4f
+cq3 q3 VSS 8f
 .ends v2i
