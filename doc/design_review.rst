@@ -203,8 +203,10 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - high
      - Both pumps steer alike from a true and complement made at the pump,
        make-before-break at both edges, and the PFD's skew goes.
-     - Not run yet: the nominal PFD and pump offset within 10 ps at every
-       corner on the redrawn block, and the loop's static phase.
+     - The nominal PFD and pump offset on the extracted block (not yet
+       redrawn, see W13): -2.3, -1.6 and +7.3 ps at tt, ss and ff
+       (pfd_pump with nominal devices, commit 6bb1023), against -43.8 ps at
+       tt before. The loop's static phase is in the run record below.
    * - W2
      - The model misses the transistor loop's fast gear at tt and a fifth of
        its normal-gear gain at ss, and settles at 3.5 ps where the loop
@@ -293,14 +295,15 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - Band overlap at ss is 25 % with the largest steps where the band code
        carries.
      - medium
-     - Every band leg, in the ring and in the replica, is one unit leg
-       repeated, and every unit leg has its own cascode gate driver. The
-       replica went to a quarter of the ring to keep the pushing at ss.
+     - Every band leg, in the ring and in the replica, is the unit leg in
+       k fingers of one device pair, and every band line's cascode gate
+       driver is the unit driver in k fingers. The replica went to a quarter
+       of the ring to keep the pushing at ss.
      - The tuning bench's worst step and smallest overlap with their band
        pairs (band_step_max_pct, band_step_max_pair, overlap_min_pair) at
        every corner. The smallest overlap at ss went from 25.0 % to
-       44.7 %, and the supply jitter at ss from 22.25 to 17.33 ps. The
-       crossings are not run yet.
+       45.0 %, and the supply jitter at ss from 22.25 to 16.41 ps (tuning
+       and supply at ss on commit 1ed7599). The crossings are not run yet.
    * - W12
      - CI took about 85 minutes on 8 cores before the flow, faults and
        crossings are added.
@@ -315,7 +318,9 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
        mirror's substrate ring, no decoupling on VCN, vcp and vbp, x1 legs
        not centred.
      - low
-     - The redraw that carries W1.
+     - The redraw. W1's new steering gates went into the present
+       floorplan's standard-cell row first, and the redraw is not done yet
+       (the pending row pump_redraw).
      - Not run yet: the redrawn block's static phase, join and spur rows.
    * - W14
      - The lock-time unit test passes on the stand-in logic with bounds at

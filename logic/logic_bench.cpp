@@ -772,7 +772,10 @@ void dead_pump(const Corner& corner, Watch& watch, int m, double error, const st
 }
 
 // Dead pumps with the band close to the target. LOCK may come and go, but a failed
-// attempt must not be forgotten, so the second one ends in CAL_FAIL.
+// attempt must not be forgotten, so the second one ends in CAL_FAIL. The second attempt
+// may fail at its search's band check, before ACQUIRE, when the error it carries from the
+// first is more than half a step plus one count there; a forgotten failure shows as a
+// third search.
 void near_dead_pump(const Corner& corner, Watch& watch, int m, double error)
 {
     const std::string name = "dead_pump_" + std::string(error > 0 ? "fast_" : "slow_") +
@@ -790,10 +793,11 @@ void near_dead_pump(const Corner& corner, Watch& watch, int m, double error)
     trial.finish();
 
     const bool as_set = errors_as_set(trial, error);
-    const bool pass = failed && as_set && trial.attempts.size() == 2;
+    const bool pass = failed && as_set && trial.searches == 2;
     std::string figure = failed ? "CAL_FAIL " + std::to_string(fail_cycles) + " cycles after enable"
                                 : "no CAL_FAIL in " + std::to_string(near_dead_pump_cycles) + " cycles";
-    figure += ", " + attempt_list(trial, 3) + (as_set ? "" : " (set " + percent(error, 3) + ")") +
+    figure += ", " + std::to_string(trial.searches) + " searches, " + attempt_list(trial, 3) +
+              (as_set ? "" : " (set " + percent(error, 3) + ")") +
               ", LOCK set " + std::to_string(trial.lock_rises) + " times, longest " +
               std::to_string(trial.longest_lock) + " cycles";
     report(corner.name, name, pass, figure);
