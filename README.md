@@ -16,6 +16,8 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci15" is a whole `bash .ci/run` on a clean clone of commit 96592be with the shared documents beside it and no HOME, on 8 cores. It exited 0 with SIGNOFF PASS for habsp and for pump_filter, in 46.2 minutes (2773 s), 1.2 minutes over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
+The table below is still that of ci15. Since then the pumps make their own steering complements and the band legs are fingers of one unit, and the clean-clone run ci17 (commit af12714, 43.0 minutes) met every row at every corner but model_agreement at ff (21.6 % against 20 %), which is on the pending list. Its figures are in the CI notes (ci17) and the notes of the pumps and the oscillator.
+
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
 | range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci15 |

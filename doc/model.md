@@ -44,7 +44,7 @@ DIVM rises with every DIV edge, so it gives one rising edge per M periods. DIV_R
 
 UP is set by a REF rising edge and DN by a DIV rising edge, and both are cleared `pfd_td_s` after the later of the two. PUMP_EN low holds both cleared. The main pump drives Cp_a with `icp_up_a_m<M>` while UP is high and sinks `icp_dn_a_m<M>` while DN is high. In the fast gear the aux pump drives Cp_b in the same way with its own currents. The currents are taken as constant up to the rails, so the pump's droop outside the 0.30 to 0.80 V window is not modelled.
 
-The transistor PFD and pumps do not carry the currents times the pulse widths. Their net charge per cycle against the skew of DIV behind REF (`pump_charge_c_m<M>` at the skews of `pump_skew_s`) holds the offset at zero skew from the PFD's skew, the UP and DN mismatch, switch injection and leakage, and near zero it rises faster than the DC currents, because the PFD's width difference moves 1.11 to 1.16 ps per ps of skew and a short pulse carries more than its DC current. At M = 9 the committed files give 38.3 uA of charge per second of skew between −100 and +100 ps against 33.6 uA of DC current at tt, 59.1 against 42.0 uA at ss and 32.9 against 30.1 uA at ff, and −1.35, −0.17 and −0.78 fC at zero skew. At each PFD reset the model puts the table's charge at that skew, less what its currents carried, onto Cp_a's group. In the fast gear the aux pump takes the same pulses, so the same correction, scaled by the aux pump's current against the main pump's, goes onto Cp_b's group as well. Matched pumps then leave the halves together at the join. Beyond the table the charge goes on at the pump's DC current. The correction scales with the `--gain` knob like the currents, and with the mismatch knobs of the pump it belongs to, so a gain change moves the dynamics and not the settled phase. The fast gear's main pump takes the normal gear's table, which its charge within ±100 ps follows within 7 % (scratch skew decks at tt and ss).
+The transistor PFD and pumps do not carry the currents times the pulse widths. Their net charge per cycle against the skew of DIV behind REF (`pump_charge_c_m<M>` at the skews of `pump_skew_s`) holds the offset at zero skew from the PFD's skew, the UP and DN mismatch, switch injection and leakage, and near zero it rises faster than the DC currents, because the PFD's width difference moves 1.11 to 1.16 ps per ps of skew and a short pulse carries more than its DC current. At M = 9 the committed files (commit af12714, with the pumps making their own complements) give 38.4 uA of charge per second of skew between −100 and +100 ps against 33.7 uA of DC current at tt, 63.4 against 42.0 uA at ss and 32.4 against 30.1 uA at ff, and +0.17, +0.20 and +0.40 fC at zero skew (−1.35, −0.17 and −0.78 fC with the PFD's complements before). At each PFD reset the model puts the table's charge at that skew, less what its currents carried, onto Cp_a's group. In the fast gear the aux pump takes the same pulses, so the same correction, scaled by the aux pump's current against the main pump's, goes onto Cp_b's group as well. Matched pumps then leave the halves together at the join. Beyond the table the charge goes on at the pump's DC current. The correction scales with the `--gain` knob like the currents, and with the mismatch knobs of the pump it belongs to, so a gain change moves the dynamics and not the settled phase. The fast gear's main pump takes the normal gear's table, which its charge within ±100 ps follows within 7 % (scratch skew decks at tt and ss).
 
 ## Filter
 

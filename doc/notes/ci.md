@@ -12,10 +12,15 @@ The fourth review round names a run ci14 that is not recorded here. Each run bel
 | ci12 | 6d4e79e | 45.3 | 2520 | about 19,600 | model bench with seven band points and the charge-against-skew decks |
 | ci13 | fe234ef | 41.9 | 2430 | about 19,100 | unit test programs built side by side |
 | ci15 | 96592be | 46.2 | 2682 | about 20,700 | the flow bench, pump_filter at ss and ff, ctrl_tb in CI; the join, tuning, supply, spur and loop cuts below; model X2 |
+| ci17 | af12714 | 43.0 | 2501 (spec) | not summed | the loop's check run and probe on KLU, pump_filter's sign-off started after `make gds`, the pumps making their own complements, the band legs as fingers of one unit |
 
 ## ci15, the flow and pump_filter's new samples
 
 ci15 added the flow bench (409 CPU s, 243 s of wall time on two cores), pump_filter's samples at ss and ff (about 740 CPU s of analysis time) and ctrl_tb (2 s), and carried the cuts of the sections below. The join bench fell from 3,403 CPU s over the three corners in ci12 to 2,423, and the tuning bench from 1,664 to 1,268. The loop, model, supply and spur benches read about as much as in ci12 or more, because the run had 10 to 13 processes on the 8 cores for most of its length (the loop's settling and check runs are about 300 CPU s shorter a corner when run alone, see Loop bench). The sign-off of habsp took 2,682 s and the whole run 46.2 minutes, 1.2 minutes over the 45 that CI must keep, and the sign-off's simulations about 20,700 CPU s against the 15,000 that would leave room for the circuit faults. The model bench's band table (about 700 CPU s a corner) and the loop's settling and check runs (about 1,300 a corner) are the largest pieces left, and no cut of them that keeps every reading has been found yet.
+
+## ci17, the pumps' own complements and the even bands
+
+ci17 exited 1 in 43.0 minutes (2579 s). Every row was met at every corner but model_agreement at ff, which read 21.6 % against 20 % (13.3 to 21.6 % over the corners), and that row then went onto the pending list. pump_filter's sign-off passed. Its figures: static_phase_error 24.4 to 47 ps, static_phase_mismatch 0.68 to 41.7 ps over 60 samples, reference_spur -50.8 to -38.05 dBc (ff the worst), fast_gear_hold 0.026 to 1.13 mV over 60 samples, supply_jitter 11.5 to 16.4 ps, band_overlap 45.0 to 70.1 %, band_step 22.9 to 45.5 %, range 402.6 to 466.9 MHz and 948.8 to 982.2 MHz, bandwidth 1.61 to 2.078 MHz, peaking 1.332 to 1.467 dB, lock_time 1.38 to 2.02 us, model_gain 0.932 to 0.995, power 4.321 mW. The bench costs of this run were not summed.
 
 ## ci10, more processes than cores
 

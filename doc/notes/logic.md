@@ -24,6 +24,8 @@
 
 Run: `make logic-sequences`, and iverilog with the same testbench on each copy.
 
+**A near-target case counted attempts at ACQUIRE only.** With the parameter files of the even bands and the pumps' own complements (commit af12714), `dead_pump_slow_2pct_m9` at tt failed: "CAL_FAIL 931 cycles after enable, band 15 at -2.000 %". Band 15 is the top band at tt, and the error that the first attempt applies stays on the oscillator, so the second search found band 15 more than half a step plus one count off and went to CAL_FAIL from its band check, before a second ACQUIRE. The logic counts that as the second failed attempt, as the plan's rule says, but the case asked for exactly two ACQUIREs. The case now asks for CAL_FAIL after exactly two searches, because a forgotten failure shows as a third search, and prints the number of searches. Every one of the 36 near-target cases passes with two searches. Run: `signoff sim signoff/habsp.toml logic` on af12714.
+
 ## Dead pump at M = 9 and tt locked
 
 After the bias rework (pump current 1.2 times, band table read from 30 ns) the logic bench's `dead_pump_m9` at tt failed: "new search 293 cycles after ACQUIRE, no CAL_FAIL, LOCK was set, band 15/15 (+0.1 % at VMID)". The case scales the oscillator so that the nearest band at VMID, band 14, sits 2.5 % low. At the top of the tt table bands 14 and 15 lie only about 2.7 % apart, so after the scaling band 15 sits 0.1 % off, the search takes it, and a loop with dead pumps is on frequency: LOCKWIN stays high long enough for LOCK, then the phase drifts out and the logic restarts the search. That reaction is what the design review's R2 asks for, but the case also asks that LOCK never rise. One attempt: the case took the band that the scaled search still chooses, which is band 15 at -2.5 %; the search then rejected that band as more than half a step plus one count off and went to CAL_FAIL without ACQUIRE, which the case counts as a miss, and the same happened at ss. That change was taken back, and the case stays as it was, listed as a miss in the open items. Run: `signoff sim signoff/habsp.toml logic` with the parameter files of `make model-params` after the rework.
