@@ -30,7 +30,7 @@ mkdir -p "$work"
 # Stock flow up to the final netlist and its extracted parasitics. The GDS and
 # the flow's own LVS are left out.
 make -C "$FLOW_HOME" --no-print-directory \
-    DESIGN_CONFIG="$root/logic/flow/config.mk" HABSP_ROOT="$root" WORK_HOME="$work" NUM_CORES=2 \
+    DESIGN_CONFIG="$root/logic/flow/config.mk" HABSP_ROOT="$root" WORK_HOME="$work" NUM_CORES=8 \
     "$results/6_final.v" > "$work/flow.log" 2>&1 ||
     { tail -n 30 "$work/flow.log" >&2; fail "the stock flow failed, see $work/flow.log"; }
 

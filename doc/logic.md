@@ -223,6 +223,8 @@ The worst setup path is the release. It leaves the DIV_RSTB flop 0.37 ns after i
 
 Most of the CPU time is detailed routing (375 of the 470 CPU s above). The router clears all but one violation in four iterations. The last one, a Metal3 spacing violation between the divm pin and a VDD via stack of the core ring at the west edge, takes four more passes over stubborn tiles and about 140 CPU s. Two earlier runs of the flow, at commits dfd3b59 and 0f55efd, gave the same slacks, cells and area and took 435 and 516 CPU s, as the load from other jobs on the machine changed.
 
+The flow runs on eight threads (`NUM_CORES=8`). signoff starts the flow bench after every other bench of habsp, because its rows come last in the locked limits file, so in CI it runs nearly alone and two threads left six cores idle for about four minutes at the end of the run (run ci17). With eight threads, `bash logic/flow/flow.sh` on commit ebca1ae gave every figure of the table above to the last digit, with 541.6 CPU s and 177.6 s of wall time beside two other helpers' simulations, against 398.7 CPU s and 236 s on two threads in ci17. Detailed routing took 110 s of wall time at 319 % of a core, against 174 s at 180 %.
+
 ## Verification
 
 | Make target | What it runs | Result |
