@@ -159,7 +159,7 @@ bash .ci/run
 | `model-params` | runs the model bench through `signoff sim` at tt, ss and ff, side by side, and writes `model/params/` |
 | `logic` | runs the logic bench (reset test and the bench around the model) |
 | `logic-sequences` | runs ctrl_tb, habsp_ctrl's own sequences in Icarus, as CI does |
-| `flow` | takes habsp_ctrl through the stock OpenROAD flow and times it at the slow and fast corners (about five minutes on two cores) |
+| `flow` | takes habsp_ctrl through the stock OpenROAD flow and times it at the slow and fast corners (about three minutes on eight threads) |
 | `rtl-lint` | Verilator lint of habsp_ctrl |
 | `sizing-tables CORNER=tt` | makes the gm/ID, switch and inverter delay tables at a corner |
 | `blocks CORNER=tt` | runs the tuning bench (ring, V-to-I, bias, buffers) at a corner |
