@@ -39,7 +39,7 @@ PORTS = ["UP", "UPB", "DN", "DNB", "M0", "M1", "M2", "M3", "EN", "GEAR", "PRE", 
          "IREF_M", "IREF_X", "VMID", "VCTRL", "VDD", "VSS"]
 
 # kept at the bottom of each channel, away from the switching nets
-QUIET = ["VCTRL", "cpb", "CIA", "CIB", "vbn", "IREF_M", "IREF_X", "vbp", "vcp", "VMID"]
+QUIET = ["VCTRL", "CIA", "vbn", "IREF_M", "IREF_X", "vbp", "vcp", "VMID", "CIB", "cpb"]
 # toggle every reference cycle: an empty track and trunk slot on each side
 SWITCHING = {"UP", "UPB", "DN", "DNB", "SHARE", "sh", "shb"} | {
     side + net for side in ("m_", "x_") for net in ("upon", "upoff", "dnon", "dnoff")}
@@ -113,9 +113,9 @@ def pump_nets(main):
     return names
 
 
-# unit legs of both pumps and the references on one mirror, centroid at the middle of the row
-def centroid_row(centre, pairs, dummy):
-    slots = [centre]
+# unit legs of both pumps and the references on one mirror, pairs placed outwards from the middle of the row
+def centroid_row(pairs, dummy):
+    slots = []
     for left, right in pairs:
         slots = [left] + slots + [right]
     return [dummy] + slots + [dummy]
@@ -155,6 +155,8 @@ def tapped(items, net, every):
             result.append(item)
         return result
 
+    if len(items) % 2 == 0:
+        return outward(items[:centre][::-1])[::-1] + outward(items[centre:])
     return outward(items[:centre][::-1])[::-1] + [items[centre]] + outward(items[centre + 1:])
 
 
@@ -165,13 +167,15 @@ def rows():
                  Resistor("rhigh", 21, "vbp", "vcp"), Resistor("rppd", 41, "dvs", "VSS"), Resistor("rhigh", 4, "CIA", "CIB"),
                  Tap("VSS")]
 
-    nlegs = centroid_row(nleg("rm"),
-                         [(nleg("rx"), nleg("rp")), (nleg(main["ns0"]), nleg(aux["ns0"]))] + leg_pairs(nleg),
-                         nmos(4, 2, "VSS", "VSS", "VSS"))
+    # The x1 legs take the two middle slots, aux on the left and main on the right as in every later pair, so each
+    # pump's legs sit half a pitch off the middle on its own side. The single reference legs rp and rq pair with a dummy.
+    ndummy = nmos(4, 2, "VSS", "VSS", "VSS")
+    nlegs = centroid_row([(nleg(aux["ns0"]), nleg(main["ns0"])), (nleg("rm"), nleg("rx")), (nleg("rp"), ndummy)]
+                         + leg_pairs(nleg), ndummy)
     nlegs = [Tap("VSS")] + tapped(nlegs, "VSS", 5) + [Tap("VSS")]
 
-    plegs = centroid_row(pleg("rq"), [(pleg(main["ps0"]), pleg(aux["ps0"]))] + leg_pairs(pleg),
-                         pmos(8, 1, "VDD", "VDD", "VDD"))
+    pdummy = pmos(8, 1, "VDD", "VDD", "VDD")
+    plegs = centroid_row([(pleg(aux["ps0"]), pleg(main["ps0"])), (pleg("rq"), pdummy)] + leg_pairs(pleg), pdummy)
     plegs = [Tap("VDD")] + tapped(plegs, "VDD", 7) + [Tap("VDD")]
 
     nmisc = [Tap("VSS"),
@@ -447,19 +451,22 @@ def main():
     resistors, nlegs, nmisc, pmisc, plegs = rows()
 
     class Cap:
-        def __init__(self, size):
-            self.size = size
+        def __init__(self, width, length=None):
+            self.width = width
+            self.length = width if length is None else length
 
         def key(self):
-            return f"cmim_{self.size:g}".replace(".", "p")
+            return f"cmim_{self.width:g}x{self.length:g}".replace(".", "p")
 
         def pcell(self):
-            return "cmim", {"w": f"{self.size:g}u", "l": f"{self.size:g}u"}
+            return "cmim", {"w": f"{self.width:g}u", "l": f"{self.length:g}u"}
 
-    caps = {"ci": 65.8, "cp": 10.5, "cdum": 20.0}
+    # Ci plates are wider than tall, the area of a 65.8 um square, so the plates fit the width of the rows
+    ci_width, ci_length = 70.0, 61.85
+    caps = {"cp": 10.5, "cdum": 20.0}
     every = [i for r in (resistors, nlegs, nmisc, pmisc, plegs) for i in r if isinstance(i, (Mos, Resistor))]
     pcell_path = os.path.join(folder, "pump_filter_pcells.gds")
-    shapes = make_pcells(every + [Cap(s) for s in caps.values()], pcell_path)
+    shapes = make_pcells(every + [Cap(ci_width, ci_length)] + [Cap(s) for s in caps.values()], pcell_path)
 
     library = gdstk.Library("habsp", unit=1e-6, precision=1e-9)
     standard = gdstk.read_rawcells(STDCELL_GDS)
@@ -615,27 +622,29 @@ def main():
         raise RuntimeError("no free trunk slot")
 
     guarded = set()
-    # the filter plates: Ci halves as two columns over the rows
-    plate = caps["ci"] + 1.2
+    # Ci halves as a cross-quad, the small plates in a band between the lower and upper pairs
+    plate = ci_width + 1.2
+    plate_height = ci_length + 1.2
     left = 0.0
     column_b = left + plate + PLATE_GAP
     bottom = -3.0
-    ci_plates = [("CIA", left, bottom + plate + PLATE_GAP), ("CIA", left, bottom),
-                 ("CIB", column_b, bottom + plate + PLATE_GAP), ("CIB", column_b, bottom)]
+    band_y = bottom + plate_height + PLATE_GAP
+    upper_y = band_y + caps["cdum"] + 1.2 + PLATE_GAP
+    # the first plate of each half fixes its trunk: CIA at the left of the middle gap, CIB at the right
+    ci_plates = [("CIA", left, bottom), ("CIB", column_b, bottom), ("CIB", left, upper_y), ("CIA", column_b, upper_y)]
     for net, x0, y0 in ci_plates:
-        top.add(gdstk.Reference(Cap(caps["ci"]).key(), (snap(x0 + 0.6), snap(y0 + 0.6))))
+        top.add(gdstk.Reference(Cap(ci_width, ci_length).key(), (snap(x0 + 0.6), snap(y0 + 0.6))))
 
-    # small plates mirrored about the middle: reservoir, Cp_a, Cp_b, reservoir, the islands in the outer gaps
-    strip_y = bottom + 2 * plate + PLATE_GAP + PLATE_GAP
+    # reservoir, Cp_a, Cp_b, reservoir, mirrored about the middle and over the filter switches
     outer_gap = PLATE_GAP + 2.0
     small = [("m_dum", caps["cdum"], +1), ("VCTRL", caps["cp"], -1), ("cpb", caps["cp"], +1),
              ("x_dum", caps["cdum"], -1)]
-    strip_width = sum(size + 1.2 for _, size, _ in small) + 2 * outer_gap + PLATE_GAP
-    x = left + (2 * plate + PLATE_GAP - strip_width) / 2
+    band_width = sum(size + 1.2 for _, size, _ in small) + 2 * outer_gap + PLATE_GAP
+    x = left + (2 * plate + PLATE_GAP - band_width) / 2
     small_plates = []
     for k, (net, size, side) in enumerate(small):
-        top.add(gdstk.Reference(Cap(size).key(), (snap(x + 0.6), snap(strip_y + 0.6))))
-        small_plates.append((net, x, strip_y, size, side))
+        top.add(gdstk.Reference(Cap(size).key(), (snap(x + 0.6), snap(band_y + 0.6))))
+        small_plates.append((net, x, band_y, size, side))
         x += size + 1.2 + (PLATE_GAP if k == 1 else outer_gap)
 
     # each top plate drops through an island of Metal5 beside its own bottom plate
@@ -653,25 +662,23 @@ def main():
         box(top, TOPMETAL1, plate_tm1_edge, y - 1.0, tv_x + direction * 0.63, y + 1.0)
         cap_pads.append((net, via4_x, y))
 
-    ci_size = caps["ci"]
+    # islands of the two halves sit 16 um apart in y, so a top plate's Metal5 and TopMetal1 never meet the other half's
     for net, x0, y0 in ci_plates:
-        centre_y = y0 + plate / 2
-        if net == "CIA":
-            island(net, x0 + plate, centre_y + 8.0, +1, x0 + 0.6 + ci_size - 0.205 - 0.5)
+        offset = 8.0 if net == "CIA" else -8.0
+        centre_y = y0 + plate_height / 2 + offset
+        if x0 == left:
+            island(net, x0 + plate, centre_y, +1, x0 + 0.6 + ci_width - 0.205 - 0.5)
         else:
-            island(net, x0, centre_y - 8.0, -1, x0 + 0.6 + 0.205 + 0.5)
+            island(net, x0, centre_y, -1, x0 + 0.6 + 0.205 + 0.5)
     for net, x0, y0, size, side in small_plates:
         if side > 0:
             island(net, x0 + size + 1.2, y0 + (size + 1.2) / 2, +1, x0 + 0.6 + size - 0.205 - 0.5)
         else:
             island(net, x0, y0 + (size + 1.2) / 2, -1, x0 + 0.6 + 0.205 + 0.5)
 
-    # bottom plates all on VSS: one cross between the four Ci plates, the strip tied to the corner plate
-    box(top, METAL5, left + 20, bottom + plate - 0.1, column_b + 47, bottom + plate + PLATE_GAP + 0.1)
-    first = small_plates[0]
-    box(top, METAL5, first[1] + 5, strip_y - PLATE_GAP - 0.1, first[1] + 15, strip_y + 0.1)
-    for (_, x0, y0, size, _), following in zip(small_plates, small_plates[1:]):
-        box(top, METAL5, x0 + size + 1.1, y0 + 1.0, following[1] + 0.1, y0 + 3.0)
+    # bottom plates all on VSS: a bar along each gap of the band ties the band to both Ci pairs
+    for gap_bottom in (band_y - PLATE_GAP, upper_y - PLATE_GAP):
+        box(top, METAL5, left + 20, gap_bottom - 0.1, column_b + 47, gap_bottom + PLATE_GAP + 0.1)
 
     # substrate guard ring around the pumps and the rest of the rows
     ring_left, ring_bottom = -2.0, -2.0

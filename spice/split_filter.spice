@@ -8,11 +8,11 @@
 XCPA CPA VSS cap_cmim w=10.5u l=10.5u
 XCPB CPB VSS cap_cmim w=10.5u l=10.5u
 
-* integral halves, 13 pF each in two plates
-XCIA1 CIA VSS cap_cmim w=65.8u l=65.8u
-XCIA2 CIA VSS cap_cmim w=65.8u l=65.8u
-XCIB1 CIB VSS cap_cmim w=65.8u l=65.8u
-XCIB2 CIB VSS cap_cmim w=65.8u l=65.8u
+* integral halves, 13 pF each in two plates, each of the area of a 65.8 um square
+XCIA1 CIA VSS cap_cmim w=70u l=61.85u
+XCIA2 CIA VSS cap_cmim w=70u l=61.85u
+XCIB1 CIB VSS cap_cmim w=70u l=61.85u
+XCIB2 CIB VSS cap_cmim w=70u l=61.85u
 
 * V-to-I load copy on CPB
 * A copy of the V-to-I input device XIN with its rppd source resistor, so CPB carries the same gate capacitance as CPA.
