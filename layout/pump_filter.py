@@ -177,6 +177,8 @@ def rows():
     pdummy = pmos(8, 1, "VDD", "VDD", "VDD")
     plegs = centroid_row([(pleg(aux["ps0"]), pleg(main["ps0"])), (pleg("rq"), pdummy)] + leg_pairs(pleg), pdummy)
     plegs = [Tap("VDD")] + tapped(plegs, "VDD", 7) + [Tap("VDD")]
+    plegs += ([pmos(10, 2, "VDD", "vcp", "VDD", 2) for _ in range(4)]
+              + [pmos(10, 2, "VDD", "vbp", "VDD", 2) for _ in range(2)] + [Tap("VDD")])
 
     nmisc = [Tap("VSS"),
              nmos(1.3, 0.35, "vbn", "IREF_M", "rm"), nmos(1.3, 0.35, "vbn", "IREF_M", "rx"),
@@ -194,6 +196,7 @@ def rows():
               nmos(0.5, 0.13, "VCTRL", "prc", "VMID"), nmos(0.5, 0.13, "cpb", "prc", "VMID"),
               nmos(2, 0.13, "CIA", "prc", "VMID"), nmos(2, 0.13, "CIB", "prc", "VMID"),
               nmos(10, 0.26, "dvb", "cpb", "dvs", 2), Tap("VSS")]
+    nmisc += [nmos(10, 2, "VSS", "IREF_M", "VSS", 2) for _ in range(4)] + [Tap("VSS")]
 
     pmisc = [Tap("VDD"), pmos(2.7, 0.25, "vbp", "vcp", "rq")]
     for p in (main, aux):
@@ -231,6 +234,7 @@ STD_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92
              "sg13g2_dfrbpq_1": 12.96, "sg13g2_fill_2": 0.96, "sg13g2_fill_1": 0.48}
 STD_HEIGHT = 3.78
 SITE = 0.48
+RING_CLEAR = 1.8     # from a ring's outer edge to the cells inside, past their n-well
 
 
 def std_cells():
@@ -390,10 +394,28 @@ class Row:
             box(cell, NWELL, x0 - 0.5, -0.9, x1 + 0.5, top + 0.5)
 
     # cells placed near the devices their outputs drive, the gaps filled so rails and wells run through
-    def standard(self, cells, wanted):
+    def standard(self, groups, wanted):
         cell = self.cell
-        order = sorted(cells, key=lambda c: wanted(c))
-        x = 2 * STD_WIDTH["sg13g2_fill_2"]
+        x = 0.0
+        for cells, ringed in groups:
+            start = x + (2 * RING_CLEAR if ringed else 0.0)
+            start = -(-start // SITE) * SITE
+            # cells outside a ring are packed from the left, so the ring starts as close to the pumps as it can
+            place = wanted if ringed else (lambda c: 0.0)
+            end = self.cell_group(sorted(cells, key=lambda c: wanted(c)), start, place)
+            x = end
+            if ringed:
+                x0, x1 = start - RING_CLEAR, end + RING_CLEAR
+                guard_ring(cell, x0, -1.3, x1, STD_HEIGHT + 1.6)
+                for ring_x in (x0 + 0.3, x1 - 0.3):
+                    square(cell, VIA1, ring_x, -1.0, VIA)
+                    self.terminal("VSS", ring_x, -1.0, "bottom")
+                x = x1 + RING_CLEAR
+        self.width = x
+
+    def cell_group(self, order, origin, wanted):
+        cell = self.cell
+        x = origin + 2 * STD_WIDTH["sg13g2_fill_2"]
         placed = []
         for name, pins, sides in order:
             target = wanted((name, pins, sides)) - STD_WIDTH[name] / 2
@@ -401,7 +423,7 @@ class Row:
             placed.append((name, pins, sides, start))
             x = start + STD_WIDTH[name]
         end = x + 2 * STD_WIDTH["sg13g2_fill_2"]
-        cursor = 0.0
+        cursor = origin
         for name, pins, sides, start in placed + [(None, None, None, end)]:
             while start - cursor > 1e-6:
                 filler = "sg13g2_fill_2" if start - cursor >= 0.96 - 1e-6 else "sg13g2_fill_1"
@@ -419,12 +441,29 @@ class Row:
                 self.terminal(net, start + px, py, side)
             cursor = start + STD_WIDTH[name]
         # rails, through the fillers at both ends
-        for x_vdd, x_vss in ((0.25, 0.7), (end - 0.7, end - 0.25)):
+        for x_vdd, x_vss in ((origin + 0.25, origin + 0.7), (end - 0.7, end - 0.25)):
             square(cell, VIA1, x_vdd, STD_HEIGHT, VIA)
             self.terminal("VDD", x_vdd, STD_HEIGHT, "top")
             square(cell, VIA1, x_vss, 0, VIA)
             self.terminal("VSS", x_vss, 0, "bottom")
-        self.width = end
+        return end
+
+
+def guard_ring(cell, x0, y0, x1, y1):
+    """Substrate ties in Activ, pSD and Metal1 around a rectangle"""
+    for left, bottom, right, top in ((x0, y0, x1, y0 + 0.6), (x0, y1 - 0.6, x1, y1),
+                                     (x0, y0, x0 + 0.6, y1), (x1 - 0.6, y0, x1, y1)):
+        box(cell, ACTIV, left, bottom, right, top)
+        box(cell, PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+        box(cell, METAL1, left + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
+        along_x = right - left > top - bottom
+        length = (right - left) if along_x else (top - bottom)
+        for k in range(int((length - 1.2) / 0.72)):
+            offset = 0.68 + k * 0.72
+            if along_x:
+                square(cell, CONT, left + offset, (bottom + top) / 2, 0.16)
+            else:
+                square(cell, CONT, (left + right) / 2, bottom + offset, 0.16)
 
 
 def with_isolation(nets):
@@ -500,7 +539,12 @@ def main():
         return 0.0
 
     logic = built[3][0]
-    logic.standard(std_cells(), wanted)
+    # The steering gates, the SHARE-clocked flops and the switch drivers toggle every cycle, so they sit in a substrate
+    # ring of their own at the right of the row, which leaves them room to grow towards the end of the row.
+    static = {"M0B", "M1B", "M2B", "M3B"}
+    cells = std_cells()
+    logic.standard([([c for c in cells if c[1].get("Y") in static], False),
+                    ([c for c in cells if c[1].get("Y") not in static], True)], wanted)
     for row, _ in built:
         library.add(row.cell)
 
@@ -684,21 +728,7 @@ def main():
     ring_left, ring_bottom = -2.0, -2.0
     ring_right = width + 1.4
     ring_top = max(e[0] for entries in tracks.values() for e in entries) + 1.2
-    for x0, y0, x1, y1 in ((ring_left, ring_bottom, ring_right, ring_bottom + 0.6),
-                           (ring_left, ring_top - 0.6, ring_right, ring_top),
-                           (ring_left, ring_bottom, ring_left + 0.6, ring_top),
-                           (ring_right - 0.6, ring_bottom, ring_right, ring_top)):
-        box(top, ACTIV, x0, y0, x1, y1)
-        box(top, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-        box(top, METAL1, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-        along_x = x1 - x0 > y1 - y0
-        length = (x1 - x0) if along_x else (y1 - y0)
-        for k in range(int((length - 1.2) / 0.72)):
-            offset = 0.68 + k * 0.72
-            if along_x:
-                square(top, CONT, x0 + offset, (y0 + y1) / 2, 0.16)
-            else:
-                square(top, CONT, (x0 + x1) / 2, y0 + offset, 0.16)
+    guard_ring(top, ring_left, ring_bottom, ring_right, ring_top)
     ring_y = ring_bottom + 0.3
 
     # trunks: one M4 column for every net on more than one track or on a plate

@@ -22,6 +22,24 @@ XRRP vbp vcp VSS rhigh w=0.5u l=21u b=0
 XRPQ vbp vcp rq VDD sg13_lv_pmos w=2.7u l=0.25u
 XRPR rq vbp VDD VDD sg13_lv_pmos w=8u l=1u
 
+* bias decoupling, MOS gates of 10 um by 2 um, each about 0.23 pF at its node's bias at tt
+* VCN: the two NMOS cascode gates and the reference cascodes come to about 0.13 pF, and the leg select edges kick it
+* through XNC. Four gates (0.93 pF) make the node seven times stiffer.
+XDCN1 VSS IREF_M VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+XDCN2 VSS IREF_M VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+XDCN3 VSS IREF_M VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+XDCN4 VSS IREF_M VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+* vcp: the PMOS cascode gates and wiring come to about 0.18 pF, and the enable edges spiked it by up to 0.33 mV.
+* Four gates (0.96 pF) to VDD make it six times stiffer.
+XDCP1 VDD vcp VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XDCP2 VDD vcp VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XDCP3 VDD vcp VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XDCP4 VDD vcp VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+* vbp: the source legs' own gates already hold it to VDD with about 4 pF, so two gates (0.43 pF) only add the local
+* charge next to the reference that the other two nodes get.
+XDBP1 VDD vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XDBP2 VDD vbp VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+
 * leg select complements
 XIM0 M0B M0 VDD VSS sg13g2_inv_1
 XIM1 M1B M1 VDD VSS sg13g2_inv_1
