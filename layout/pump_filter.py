@@ -167,8 +167,8 @@ def rows():
                  Resistor("rhigh", 21, "vbp", "vcp"), Resistor("rppd", 41, "dvs", "VSS"), Resistor("rhigh", 4, "CIA", "CIB"),
                  Tap("VSS")]
 
-    # The x1 legs take the two middle slots, aux on the left and main on the right as in every later pair, so each
-    # pump's legs sit half a pitch off the middle on its own side. The single reference legs rp and rq pair with a dummy.
+    # The x1 legs take the two middle slots, aux on the left and main on the right, where the centroids of the other
+    # legs of each pump lie half a pitch off the middle. The single reference legs rp and rq pair with a dummy.
     ndummy = nmos(4, 2, "VSS", "VSS", "VSS")
     nlegs = centroid_row([(nleg(aux["ns0"]), nleg(main["ns0"])), (nleg("rm"), nleg("rx")), (nleg("rp"), ndummy)]
                          + leg_pairs(nleg), ndummy)

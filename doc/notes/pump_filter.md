@@ -44,7 +44,7 @@ The PFD that drives the pumps has its own note (PFD: design notes).
 | FAST | retimed gear, high in the fast gear (drives the aux enable) |
 | VDD VSS | supplies |
 
-pump_filter has 212 transistors: 2 x 32 in the pumps and 26 in bias, switches and the V-to-I copy, which are drawn by hand, and 122 in kit cells (the two flops take 64 and the four enable gates of each pump 16). It also has four rhigh (three in the pump reference and the equaliser) and one rppd. The enable gating added 24 transistors to the earlier 190, and the rhigh equaliser replaced a transmission gate of two.
+pump_filter has 212 transistors: 2 x 32 in the pumps and 26 in bias, switches and the V-to-I copy, which are drawn by hand, and 122 in kit cells (the two flops take 64 and the four enable gates of each pump 16). It also has four rhigh (three in the pump reference and the equaliser) and one rppd. The enable gating added 24 transistors to the earlier 190, and the rhigh equaliser replaced a transmission gate of two. The redraw of design review W13 added ten MOS gates as bias decoupling (see Bias decoupling), so the schematic now has 222 transistors.
 
 ### Sizing queries
 
@@ -322,18 +322,69 @@ The transistors sit in six rows under the filter plates:
 |---|---|---|
 | resistors | the three rhigh of the pump reference, the rppd of the V-to-I copy and the rhigh equaliser, laid along x | none |
 | legs_n | every 4 um by 2 um sink leg of both pumps, the three reference legs and the follower tails, one finger each | below |
-| switches_n | NMOS switches, cascodes, steering, followers, filter switches and the V-to-I copy | above (flipped) |
+| switches_n | NMOS switches, cascodes, steering, followers, filter switches, the V-to-I copy and the VCN decoupling | above (flipped) |
 | logic | the kit cells, each placed over or under the switches it drives | |
 | switches_p | the PMOS counterparts, with the two follower pairs in wells of their own tied to their tails | below |
-| legs_p | every 8 um by 1 um source leg, the PMOS reference and the follower tails | above (flipped) |
+| legs_p | every 8 um by 1 um source leg, the PMOS reference, the follower tails and the vcp and vbp decoupling | above (flipped) |
 
-The two leg rows put the main and aux pumps on one mirror. Units are placed in pairs outwards from the reference leg in the middle, a main unit on one side and an aux unit on the other, swapping sides from pair to pair, so each binary leg of each pump has its centroid at the middle of the row. A dummy finger closes each end, and substrate or well taps sit every five (NMOS) or seven (PMOS) units, mirrored about the middle.
+The two leg rows put the main and aux pumps on one mirror. Units are placed in pairs outwards from the middle of the row, a main unit on one side and an aux unit on the other, swapping sides from pair to pair. The x1 legs take the two middle slots, aux on the left and main on the right. Because the main unit of each later leg is on the left in its first pair and on the right in its second, the x2, x4 and x8 legs and the x1 leg of the main pump all have their centroid half a pitch right of the middle, and those of the aux pump half a pitch left. A single unit cannot sit closer than that. In legs_n the IREF_M and IREF_X reference legs form the next pair and the PMOS reference leg rp pairs with a dummy, and in legs_p the reference leg rq pairs with a dummy. A dummy finger closes each end, and substrate or well taps sit every five (NMOS) or seven (PMOS) units, mirrored about the middle.
 
-Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, UPB, DN, DNB, SHARE, the sharing-switch drives and the eight steering-gate drives) get an empty track and an empty trunk slot on each side, and VCTRL, Cp_b and the Ci halves take the bottom of each channel, away from them. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
+Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, UPB, DN, DNB, SHARE, the sharing-switch drives and the eight steering-gate drives) get an empty track and an empty trunk slot on each side. The quiet nets take the bottom of each channel in the order VCTRL, Ci_a, the bias nets, VMID, Ci_b, Cp_b, so VCTRL and Cp_b never run on neighbouring tracks. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
 
-The filter plates are on Metal5 and TopMetal1 above the rows. The four Ci plates form two columns, Ci_a on the left and Ci_b on the right, each plate reaching its trunk through an island of Metal5 in the gap between the columns. The two reservoirs and the Cp halves lie in a strip above, mirrored about the middle, with Cp_a and Cp_b side by side. All bottom plates are tied to VSS in Metal5. A substrate guard ring surrounds the rows.
+The logic row holds two groups. The leg-select inverters sit at its left end. Every other cell (the pump enables, the steering gates, the SHARE inverters and the two SHARE-clocked flops with their inverters) sits in a substrate ring of its own, each cell near the switches it drives. These cells toggle every reference cycle, and the ring keeps their substrate current away from the mirror legs. The ring closes 1.8 um outside the cells and ends the row, so a longer list of cells only moves the right side of the ring. The row is 88.7 um long and the widest row is 149.8 um, which leaves about 60 um for more cells.
 
-Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), and signoff gives pump_filter.area_um2 = 24079 (`signoff run signoff/pump_filter.toml --only drc,lvs,pex`, which passed DRC, LVS and extraction).
+The filter plates are on Metal5 and TopMetal1 above the rows. The four Ci plates form a cross-quad, Ci_a at the lower left and upper right and Ci_b at the upper left and lower right, so both halves have their centroid at the middle. Each plate is 70 um by 61.85 um, the area of the earlier 65.8 um square, and reaches its trunk through an island of Metal5 in the gap between the columns. A band between the lower and upper pair holds the two reservoirs and the two Cp plates, mirrored about the middle, with Cp_a and Cp_b side by side over the sharing and joining switches. All bottom plates are tied to VSS by a Metal5 bar along each side of the band. A substrate guard ring surrounds the rows.
+
+signoff gives pump_filter.area_um2 = 23795 (`signoff run signoff/pump_filter.toml --only drc,lvs,pex`, which passed DRC, LVS and extraction on commit bbe429f).
+
+### Bias decoupling
+
+VCN, vcp and vbp are decoupled with MOS gates of 10 um by 2 um in two fingers. Each gives about 0.23 pF at its node's bias at tt (0.233 pF for an NMOS gate at 0.58 V, 0.241 pF and 0.217 pF for a PMOS gate at 0.45 V and 0.70 V, from an AC run at 1 MHz in plain ngspice).
+
+| node | decoupling | to | reason |
+|---|---|---|---|
+| VCN (IREF_M) | four NMOS gates, 0.93 pF | VSS | The cascode and reference cascode gates come to about 0.13 pF, and the leg select edges kick the node through XNC. The decoupling makes it about seven times stiffer. |
+| vcp | four PMOS gates, 0.96 pF | VDD | The source cascode gates and their wiring come to about 0.18 pF, and the enable edges spiked vcp by up to 0.33 mV (Enable edges). The decoupling makes it about six times stiffer. |
+| vbp | two PMOS gates, 0.43 pF | VDD | The source legs' own gates already hold vbp to VDD with about 4 pF, so a tenth more is enough. |
+
+The enable-edge run was not repeated with the decoupling. Note that the VCN decoupling also slows the start of the pump reference. At the bias block's 4.3 uA it takes about 0.15 us to charge 0.93 pF to 0.6 V.
+
+### Redraw (design review W13)
+
+The redraw moved the Ci plates into a cross-quad, put the Cp plates and reservoirs in a band over the filter switches (they were in a strip above the Ci plates, and VCTRL and Cp_b reached them over 125 um trunks), moved VCTRL and Cp_b off neighbouring tracks, put the x1 legs in the two middle slots (the main one had been two pitches left of the middle and the aux one two right), put the fast-switching kit cells in a ring of their own and added the bias decoupling. The extracted wiring capacitance changed as follows (sums of the extracted capacitors on each net at tt, read from the extracted netlist before, commit b24b61d, and after, commit bbe429f):
+
+| net | before (fF) | after (fF) |
+|---|---|---|
+| VCTRL to Cp_b | 18.99 | 8.65 |
+| VCTRL, all | 75.56 | 71.31 |
+| Cp_b, all | 84.35 | 92.38 |
+| upon, main and aux | 5.87, 6.86 | 5.51, 7.24 |
+| upoff, main and aux | 6.78, 6.72 | 7.41, 7.06 |
+| dnon, main and aux | 3.35, 3.04 | 3.62, 3.18 |
+| dnoff, main and aux | 3.78, 3.15 | 4.01, 3.29 |
+
+Cp_b now carries 21 fF more wiring than VCTRL, against 9 fF before. Most of the rise is Cp_b's track beside Ci_b (22 fF against 11 fF) and the VCN decoupling's track (9.3 fF). Ci barely moves within a cycle, so this coupling acts as capacitance on Cp_b, and the join bench reads Cp_b 15.6 fF (5.5 %) above Cp_a, against 4.2 fF before, and both halves above the 0.26 pF they were sized for.
+
+The benches on the extracted block at tt, before on commit b24b61d and after on commit bbe429f, each `signoff sim signoff/habsp.toml BENCH --corner tt -j 1`:
+
+| Figure at tt | before | after |
+|---|---|---|
+| pfd_pump: static_phase_ps over 20 samples (ps) | 18.83 to 74.16 | 4.19 to 74.15 |
+| pfd_pump: worst sample | 20 | 15 |
+| pfd_pump: cpu_s a sample (s) | 12.3 to 24.2 | 11.9 to 13.9 |
+| join: fast_gear_hold over 20 samples (mV) | 0.090 to 0.451 | 0.018 to 0.326 |
+| join: main less aux, aligned pair, 20 samples (fC) | -0.957 to +0.575 | -0.735 to +0.339 |
+| join: Cp_a and Cp_b, sample 1 (fF) | 275.95, 280.15 | 283.14, 298.78 |
+| join: cpu_s a sample (s) | 33.1 to 46.1 | 29.5 to 37.6 |
+| spur: ref_spur_dbc, ref_spur2_dbc (dBc) | -47.62, -63.98 | -57.30, -69.63 |
+| spur: ref_ripple_mv, fundamental and second (mV) | 24.33, 2.352, 0.715 | 21.22, 0.776, 0.375 |
+| spur: lock_vctrl_v (V), lock_band, lock_freq_mhz | 0.5056, 14, 899.99 | 0.5054, 14, 900.02 |
+| spur: lock_shift_ps, residual_ps | -20.85, 4.94 | -32.06, 6.94 |
+| spur: bench_cpu_s (s) | 522.9 | 344.7 |
+
+The pfd_pump cpu figures before were taken with another helper's benches on the machine.
+
+The block's own sign-off ran once in full after the redraw (`signoff run signoff/pump_filter.toml -j 1` on commit bbe429f, 12 min wall, 715 CPU s) and passed: DRC, LVS, extraction, the layout fault (ci_plate_via_dropped still applies unchanged and fails LVS), and static_phase_error over 20 samples at each corner, 10.0 to 54.1 ps at tt, 16.5 to 57.2 ps at ss and 2.4 to 49.1 ps at ff, in 8.3 to 14.0 CPU s a sample. That row was not run on commit b24b61d, so it has no figure from before the redraw on the same deck.
 
 ## Design failures
 
@@ -379,4 +430,4 @@ Its drawn shapes span 147.5 um by 152.6 um (0.0225 mm2, as the script prints), a
 
 ## Not done
 
-The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed.
+The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. After the redraw only tt was run for pfd_pump, join and spur, and the loop and model benches were not run. Cp_b carries 21 fF more wiring than VCTRL, and the x2, x4 and x8 legs of each pump still sit half a pitch off the middle of their row, the main pump's to the right.
