@@ -16,6 +16,8 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci15" is a whole `bash .ci/run` on a clean clone of commit 96592be with the shared documents beside it and no HOME, on 8 cores. It exited 0 with SIGNOFF PASS for habsp and for pump_filter, in 46.2 minutes (2773 s), 1.2 minutes over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
+The table below is still that of ci15. Since then the pumps make their own steering complements and the band legs are fingers of one unit, and the clean-clone run ci17 (commit af12714, 43.0 minutes) met every row at every corner but model_agreement at ff (21.6 % against 20 %), which is on the pending list. Its figures are in the CI notes (ci17) and the notes of the pumps and the oscillator.
+
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
 | range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci15 |
@@ -81,7 +83,7 @@ The PFD compares rising edges of REF and DIV. DIV comes from a toggle flop after
 | Ci | 26 pF | 13 pF |
 | Equivalent resistance Tref/(2 Cp) | 20 kOhm | 40 kOhm |
 
-The oscillator is a three-stage differential ring with symmetric loads. Its tail is a fine leg driven by the V-to-I and four binary band legs, so the 16 bands tile the range and the loop tunes within one band over the control window of 0.30 to 0.80 V.
+The oscillator is a three-stage differential ring with symmetric loads. Its tail is a fine leg driven by the V-to-I and four binary band legs, each built from one unit leg repeated, so the 16 bands tile the range in even steps and the loop tunes within one band over the control window of 0.30 to 0.80 V.
 
 ## Blocks
 
@@ -89,8 +91,8 @@ Every analog block is one hand-written SPICE subcircuit in `spice/`, built from 
 
 | Block | File | Ports |
 |---|---|---|
-| pfd | `spice/pfd.spice` | REF DIV EN UP UPB DN DNB VDD VSS |
-| pump_filter | `spice/pump_filter.spice` (with `pump.spice` and `split_filter.spice`) | UP UPB DN DNB M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS |
+| pfd | `spice/pfd.spice` | REF DIV EN UP DN VDD VSS |
+| pump_filter | `spice/pump_filter.spice` (with `pump.spice` and `split_filter.spice`) | UP DN M0 M1 M2 M3 EN GEAR PRE SHARE IREF_M IREF_X VMID VCTRL VDD VSS |
 | v2i | `spice/v2i.spice` | VCTRL BAND0 BAND1 BAND2 BAND3 VBB IREF EN VBN VBP VDD VSS |
 | ring | `spice/ring.spice` | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS |
 | divider | `spice/divider.spice` | CK M0 M1 M2 M3 RSTB UP DN DIV DIVM SHARE LOCKWIN VDD VSS |

@@ -4,16 +4,34 @@
 
 Each pump (spice/pump.spice) has binary sink and source legs (x1, x2, x4, x8 of 3.6 uA) behind a shared cascode, with current steering between OUT and a dummy node DUM. DUM is held at OUT by two 5T followers in parallel (NMOS and PMOS input, so one of them has headroom anywhere in the window) and by a 0.6 pF reservoir plate.
 
-The legs and cascodes of both pumps run all the time. EN only decides where the currents go. Each of the four steering switches is driven by one kit gate that combines its PFD signal with EN or ENB:
+The legs and cascodes of both pumps run all the time. EN only decides where the currents go. Each pump takes one PFD output a side and makes the complement it needs itself, so the source and sink steer alike and no offset hangs on the skew or load of a complement wire from the PFD. On each side the two switch gates are a cross-coupled pair of kit gates:
 
 | switch | drives | gate | enabled | disabled |
 |---|---|---|---|---|
-| XPO | source current into OUT | sg13g2_nand2_1 (UP, EN) | on while UP | off |
-| XPD | source current into DUM | sg13g2_nor2_1 (ENB, UPB) | on while not UP | on |
-| XNO | sink current from OUT | sg13g2_nor2_2 (ENB, DNB) | on while DN | off |
-| XND | sink current from DUM | sg13g2_nand2_1 (DN, EN) | on while not DN | on |
+| XPO | source current into OUT | upon = sg13g2_nor2_2 (ut, upoff) | on while UP | off |
+| XPD | source current into DUM | upoff = sg13g2_nor2_2 (ub, upon) | on while not UP | on |
+| XNO | sink current from OUT | dnon = sg13g2_nand2_1 (dnoff, db) | on while DN | off |
+| XND | sink current from DUM | dnoff = sg13g2_nand2_2 (dnon, DN) | on while not DN | on |
 
-A disabled pump therefore sends its source and sink currents into DUM, where they cancel, and turning it on or off moves none of the bias nodes that the two pumps share (VBN, VBP, VCP). The PFD pulse enters on the faster input of each gate (A of the NAND, B of the NOR), and every switch sits one gate away from the PFD, so the UP and DN paths keep the same depth. XNO gets the double-strength NOR because the series PMOS of the smaller one turned XNO on late and cut DN pulses short (see the design failures). The cascode gates are tied straight to VCN and VCP.
+ub is sg13g2_nand2_2 (EN, UP) and ut its sg13g2_inv_2, and db is sg13g2_nand2_2 (DN, EN). Because upoff can rise only while upon is low, and upon only while upoff is low, the dummy switch opens only after the OUT switch has closed and closes again before the OUT switch opens. The NAND pair on the sink side does the same for XNO and XND. So the make-before-break overlap falls on both edges of both pulses, and source and sink go through the same kind of sequence. At tt with nominal devices, for example, XPO turns on 185 ps after UP rises and XPD turns off 117 ps later, and when UP falls XPD turns on again 121 ps before XPO turns off. The DN side shows 138 ps, 86 ps and 124 ps for the same steps (half-supply crossings in the pfd_pump deck on the extracted block, commit c3ca55d).
+
+A disabled pump holds ub and db high. The NOR pair then keeps upon high and upoff low, and the NAND pair keeps dnon low and dnoff high, so both currents go into DUM, where they cancel, and turning a pump on or off moves none of the bias nodes that the two pumps share (VBN, VBP, VCP). EN reaches the sink side through db alone. DN low always resets the NAND pair, so a pump disabled in the middle of a DN pulse keeps XNO on until that pulse ends. The aux enable changes only at a SHARE edge, when no pulse is running. The cascode gates are tied straight to VCN and VCP.
+
+The gates are _2 cells because the drawn steering nets carry 6 to 15 fF of wire. With _1 cells the chain from UP to upoff took longer than the 340 ps PFD pulse at tt, so XPD never opened (see the design failures). Two choices trim the offset: UP enters ub on its slower input (B), and dnon is a _1 cell. They were picked from the runs in the table below on the extracted block.
+
+| variant (from the all-_2 set) | tt | ss | ff |
+|---|---|---|---|
+| all _2, UP and DN on input A (ps) | -2.9 | -13.6 | +2.6 |
+| db as nand2_1 | +23.1 | +21.9 | +24.9 |
+| db as nand2_1, ut as inv_1 | -3.5 | -18.9 | +6.5 |
+| DN on the slower input of db | -0.9 | -10.3 | +3.5 |
+| dnon as nand2_1 | -1.4 | +10.1 | +6.2 |
+| dnoff as nand2_1 | +7.8 | +27.0 | -0.4 |
+| ub as nand2_1 | -29.6 | -86.6 | -15.2 |
+| dnon as nand2_1, UP on the slower input of ub (chosen) | -1.8 | +7.8 | +6.1 |
+| the same, with the PFD's DIV half resized (committed) | -2.3 | -1.6 | +7.3 |
+
+Each figure is signed_phase_ps of pfd_pump with nominal devices (`signoff sim signoff/habsp.toml pfd_pump --corner C --samples 0 -j 1`, after `make gds` with that variant, uncommitted working states of the pumps branch). The chosen set is the committed one, and the last row is with the PFD of commit 6bb1023.
 
 pump_filter (spice/pump_filter.spice) holds the shared bias, two pumps and the filter. IREF_M and IREF_X each drop about 0.25 V across their own rhigh resistor and then meet on one 7.2 uA diode node. That drop is also the NMOS cascode gate voltage. The main and aux pumps use the same mirror, so the split of current between the two inputs does not matter. The aux pump is enabled by EN and the retimed gear.
 
@@ -27,9 +45,9 @@ The PFD that drives the pumps has its own note (PFD: design notes).
 
 | pump port | meaning |
 |---|---|
-| UP UPB DN DNB | steering inputs from the PFD |
+| UP DN | steering inputs from the PFD |
 | M0..M3, M0B..M3B | leg selects and their complements |
-| EN ENB | pump enable and complement |
+| EN | pump enable |
 | VBN | NMOS mirror gate (the 7.2 uA diode node) |
 | VCN | NMOS cascode gate (IREF_M) |
 | VBP VCP | PMOS mirror and cascode gates |
@@ -44,11 +62,11 @@ The PFD that drives the pumps has its own note (PFD: design notes).
 | FAST | retimed gear, high in the fast gear (drives the aux enable) |
 | VDD VSS | supplies |
 
-pump_filter has 212 transistors: 2 x 32 in the pumps and 26 in bias, switches and the V-to-I copy, which are drawn by hand, and 122 in kit cells (the two flops take 64 and the four enable gates of each pump 16). It also has four rhigh (three in the pump reference and the equaliser) and one rppd. The enable gating added 24 transistors to the earlier 190, and the rhigh equaliser replaced a transmission gate of two. The redraw of design review W13 added ten MOS gates as bias decoupling (see Bias decoupling), so the schematic now has 222 transistors.
+pump_filter has 240 transistors: 2 x 32 in the pumps and 36 in bias, switches, the V-to-I copy and the bias decoupling, which are drawn by hand, and 140 in kit cells (the two flops take 64 and the seven steering gates of each pump 26). It also has four rhigh (three in the pump reference and the equaliser) and one rppd. Making the complements in the pumps added 18 transistors to the earlier 212, and the bias decoupling of the redraw (see Bias decoupling) added ten MOS gates.
 
 ### Sizing queries
 
-The enable gates are kit cells, and no device of our own was resized. The delay that a gate adds to each steering edge was read from the gm/ID inverter table, for an inverter the size of the gates' NMOS with the steering switch gate and its wire as the load:
+The steering gates are kit cells, and no device of our own was resized. For the earlier single enable gates the gm/ID inverter table gave 15 to 50 ps a gate, for an inverter the size of the gates' NMOS with the steering switch gate and its estimated wire as the load:
 
 | query | tt | ss | ff |
 |---|---|---|---|
@@ -56,7 +74,7 @@ The enable gates are kit cells, and no device of our own was resized. The delay 
 | `habsp_gmid delay --wn 0.74 --load 4f --corner C` (XND), tpd / tplh / tphl (ps) | 28.1 / 26.3 / 29.8 | 40.3 / 37.6 / 43.0 | 19.9 / 18.6 / 21.2 |
 | `habsp_gmid delay --wn 1.48 --load 4f --corner C` (XNO), tpd / tplh / tphl (ps) | 22.4 / 21.0 / 23.8 | 32.0 / 30.1 / 33.9 | 15.9 / 14.9 / 17.0 |
 
-The gates delay the pump pulses by 15 to 50 ps. That only adds to the margin between the sharing switch opening and the first pump pulse (see the SHARE timing below). The table models an inverter, so it does not show the slower rise of a NOR through its series PMOS. That was found in simulation.
+On the extracted block the _1 cells of the new steering took 60 to 120 ps a gate with the slow PFD edges and the drawn wire, far above the table, so the strengths were chosen in simulation instead (see Design). The OUT switches now close 90 to 260 ps after the PFD edge, which still leaves more than 1.5 ns between the sharing switches opening and the first pump pulse (see the SHARE timing below).
 
 ## Results
 
@@ -163,24 +181,32 @@ benches/pfd_pump.sp drives the PFD and the extracted pump_filter with REF and DI
 
 The bench takes the net charge into VCTRL in the sampling window, from 0.5 ns before the REF edge to 0.5 ns before SHARE rises. The sharing switches are open for the whole window, so Cp is cut off from the integral halves, and the drain of Ci after the precharge, which lasts several cycles, stays outside. The first enabled cycle is left out (see the design failures). The figures in the table below come from the deck of commit 638837c, which averaged the windows of the second and third cycles and ran to 80 ns at a fixed 10 ps step; the deck now reads the second cycle's window alone and ends at 60 ns, with the step set by the truncation error (see Time step of the window benches). The phase is that charge over 9 times the unit current measured in the same run, the mean of IREF_M and IREF_X, because both feed one diode in pump_filter. The deck prints static_phase_ps (signed_phase_ps keeps the sign, negative for net sink charge), charge_fc, unit_current_ua, and its CPU and wall seconds as cpu_s and wall_s (ngspice's rusage, read by benches/run_time.py).
 
-Runs: `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump-C`, and the same with `--samples 0` for nominal devices, for C = tt, ss and ff on commit 638837c.
+With the pumps' own complements (see Design) and the PFD's DIV half sized as its REF half (PFD: design notes), the runs are `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 20 -j 2 --out build/signoff/pfd_pump2-C` on commit 6bb1023, and the same with `--samples 0 -j 1` for nominal devices, for C = tt, ss and ff, after `make gds`.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static_phase_ps over 20 samples, smallest to largest (ps) | 1.7 to 29.9 | 1.3 to 41.7 | 0.7 to 24.2 |
+| signed_phase_ps over 20 samples (ps) | -29.9 to +16.6 | -41.7 to +27.6 | -20.0 to +24.2 |
+| worst sample | 2 | 3 | 8 |
+| signed_phase_ps with nominal devices (ps) | -2.3 | -1.6 | +7.3 |
+| unit current over the samples (uA) | 3.52 to 3.88 | 4.46 to 4.81 | 3.09 to 3.50 |
+| cpu_s a sample (s) | 13.9 to 23.9 | 14.8 to 24.0 | 16.2 to 26.6 |
+
+The samples fall on both sides of zero at every corner. Before the PFD's DIV half was resized (commit c3ca55d, same commands) the nominal figures were -1.8, +7.8 and +6.1 ps and the samples 2.6 to 32.3, 2.2 to 41.8 and 2.0 to 22.9 ps. The same deck on commit b24b61d, with the PFD's UPB and DNB, read -43.8 ps with nominal devices at tt, and run ci15 gave 18.8 to 74.2 ps at tt, 4.4 to 50.6 ps at ss and 1.2 to 52.0 ps at ff over its samples.
+
+The figures below come from the deck of commit 638837c (earlier pumps, the earlier deck described above):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | static_phase_ps over 20 samples, smallest to largest (ps) | 20.6 to 60.2 | 0.3 to 39.2 | 12.1 to 41.5 |
-| worst sample | 11 | 4 | 8 |
 | signed_phase_ps with nominal devices (ps) | -38.4 | -4.8 | -26.8 |
-| unit current, nominal devices and over the samples (uA) | 4.255, 4.02 to 4.44 | 5.308, 5.09 to 5.45 | 3.776, 3.52 to 3.99 |
-| cpu_s a sample (s) | 41.3 to 49.4 | 40.8 to 48.7 | 40.1 to 53.5 |
-| 20 samples at -j 2, wall time | 7 min 52 s | 7 min 38 s | 7 min 43 s |
-
-Every sample at tt and ff has net sink charge. At ss, where the nominal offset is smallest, 8 samples have net sink charge and 12 net source charge.
+| unit current, nominal devices (uA) | 4.255 | 5.308 | 3.776 |
 
 ### Static phase of the drawn block (pump_filter bench)
 
-benches/pump_filter.sp serves the row static_phase_error of the drawn block's own configuration. Bench sources give equal, aligned UP and DN pulses of the PFD's reset width at tt (340 ps at VDD/2), through sg13g2_buf_2 for UP and DN and sg13g2_buf_1 for UPB and DNB, so the complements are slower, as in the PFD. M, gear, SHARE, hold, bias, windows and printed figures are those of pfd_pump. The bias block is not a cell of that configuration, so the deck brings in its schematic with `.include $ROOT/spice/bias.spice`, which signoff expands into each run deck.
+benches/pump_filter.sp serves the row static_phase_error of the drawn block's own configuration. Bench sources give equal, aligned UP and DN pulses of the PFD's reset width at tt (340 ps at VDD/2), through sg13g2_buf_2. M, gear, SHARE, hold, bias, windows and printed figures are those of pfd_pump. The bias block is not a cell of that configuration, so the deck brings in its schematic with `.include $ROOT/spice/bias.spice`, which signoff expands into each run deck.
 
-Runs: `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
+With the pumps' own complements, the nominal devices give signed_phase_ps of +3.8 ps at tt, +29.2 ps at ss and +14.1 ps at ff (`signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 0 -j 1`, commit c3ca55d). Its 20-sample runs were not repeated. The table below is from the earlier pumps, with runs `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -262,6 +288,21 @@ The equaliser does not disturb the loop. While the halves see the same pulses th
 | spur: lock_vctrl_v (V), lock_band, lock_freq_mhz | 0.50558, 14, 899.96 | 0.50599, 14, 900.02 |
 | spur: lock_shift_ps, residual_ps | -15.443, 6.656 | -15.300, 6.622 |
 
+#### With the pumps' own complements
+
+The join bench (which has no PFD) on commit f89dc7f gives fast_gear_hold of 0.142 to 0.463 mV at tt over its 20 samples (`signoff sim signoff/habsp.toml join --corner tt -j 2`), against 0.090 to 0.451 mV in run ci15. The bench prints main less aux (q_diff) for each pulse pair. As a share of the main pump's charge it reads as follows, with a negative figure where the aux pump delivers more:
+
+| pair | nominal devices, this commit (%) | nominal devices, commit b24b61d (%) | 20 samples, this commit (%) |
+|---|---|---|---|
+| UP leads by 1 ns | -2.2 | -1.3 | -5.4 to +1.8 |
+| DN leads by 1 ns | -2.8 | -2.0 | -8.0 to +2.8 |
+| UP leads by 2 ns | -1.4 | -0.9 | -3.2 to +0.8 |
+| DN leads by 2 ns | -1.3 | -1.3 | -4.0 to +2.2 |
+
+The nominal runs are `--samples 0`, the one on commit b24b61d from a plain export of that commit with its own `make gds`. With nominal devices the aux pump delivers 0.45 to 0.71 fC more than the main pump in every pair, before and after the change, so the main and aux pumps do not match within 1 % at 1 ns leads in either version. The steering made it about 0.2 fC worse at 1 ns. The cause (the unmatched wiring of the two pumps' steering nets or the two Cp nodes) was not run down, and only tt was run.
+
+The spur bench gives ref_spur_dbc of -42.4 dBc at tt on commit 6bb1023 and -42.5 dBc on commit c3ca55d (`signoff sim signoff/habsp.toml spur --corner tt -j 1`, 544 and 505 CPU s), against -47.6 dBc in run ci15. The ss and ff corners were not run.
+
 #### Attempts on fast_gear_hold at ss
 
 Three attempts were made, starting from commit 9f6467c. Each join figure is `signoff sim signoff/habsp.toml join --corner ss --samples 20 -j 1`, or `--samples 0` for the nominal devices.
@@ -323,13 +364,13 @@ The transistors sit in six rows under the filter plates:
 | resistors | the three rhigh of the pump reference, the rppd of the V-to-I copy and the rhigh equaliser, laid along x | none |
 | legs_n | every 4 um by 2 um sink leg of both pumps, the three reference legs and the follower tails, one finger each | below |
 | switches_n | NMOS switches, cascodes, steering, followers, filter switches, the V-to-I copy and the VCN decoupling | above (flipped) |
-| logic | the kit cells, each placed over or under the switches it drives | |
+| logic | the kit cells, each placed over or under the switches it drives, or beside the gates it drives when it drives no transistor of a row | |
 | switches_p | the PMOS counterparts, with the two follower pairs in wells of their own tied to their tails | below |
 | legs_p | every 8 um by 1 um source leg, the PMOS reference, the follower tails and the vcp and vbp decoupling | above (flipped) |
 
 The two leg rows put the main and aux pumps on one mirror. Units are placed in pairs outwards from the middle of the row, a main unit on one side and an aux unit on the other, swapping sides from pair to pair. The x1 legs take the two middle slots, aux on the left and main on the right. Because the main unit of each later leg is on the left in its first pair and on the right in its second, the x2, x4 and x8 legs and the x1 leg of the main pump all have their centroid half a pitch right of the middle, and those of the aux pump half a pitch left. A single unit cannot sit closer than that. In legs_n the IREF_M and IREF_X reference legs form the next pair and the PMOS reference leg rp pairs with a dummy, and in legs_p the reference leg rq pairs with a dummy. A dummy finger closes each end, and substrate or well taps sit every five (NMOS) or seven (PMOS) units, mirrored about the middle.
 
-Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, UPB, DN, DNB, SHARE, the sharing-switch drives and the eight steering-gate drives) get an empty track and an empty trunk slot on each side. The quiet nets take the bottom of each channel in the order VCTRL, Ci_a, the bias nets, VMID, Ci_b, Cp_b, so VCTRL and Cp_b never run on neighbouring tracks. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
+Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, DN, SHARE, the sharing-switch drives and the fourteen steering nets of the two pumps) get an empty track and an empty trunk slot on each side. The quiet nets take the bottom of each channel in the order VCTRL, Ci_a, the bias nets, VMID, Ci_b, Cp_b, so VCTRL and Cp_b never run on neighbouring tracks. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
 
 The logic row holds two groups. The leg-select inverters sit at its left end. Every other cell (the pump enables, the steering gates, the SHARE inverters and the two SHARE-clocked flops with their inverters) sits in a substrate ring of its own, each cell near the switches it drives. These cells toggle every reference cycle, and the ring keeps their substrate current away from the mirror legs. The ring closes 1.8 um outside the cells and ends the row, so a longer list of cells only moves the right side of the ring. The row is 88.7 um long and the widest row is 149.8 um, which leaves about 60 um for more cells.
 
@@ -428,6 +469,10 @@ The block's own sign-off ran once in full after the redraw (`signoff run signoff
 
 **fast_gear_hold missed at ss.** The join bench on commit 1a431ed gave 1.257 to 4.370 mV at ss over 20 samples and 2.112 mV with nominal devices, against 2 mV. The equaliser between the Ci halves was a 0.15 um by 2 um transmission gate, about 184 kOhm at 1.14 V and 125 C, and its time constant on the halves (1.35 us) was as long as the 68-cycle fast gear at ss. Each cycle's main and aux difference of an aligned pair (up to 1.66 fC) therefore piled up until the join. The equaliser is now an rhigh of 0.5 um by 4 um, 13.2 kOhm at ss, whose time constant is about 0.1 us (see Halves at the join).
 
+**Steering skew broke with the drawn wiring (design review W1).** The pumps used to take UP, UPB, DN and DNB from the PFD, with the overlap on UP's leading edge and on DN's trailing edge, and the PFD held its complements slow to cancel the difference (PFD: design notes, design failures). On the extracted block the nominal offset was -43.8 ps at tt (pfd_pump, `--samples 0`, commit b24b61d). Each pump now makes its own complements, with a cross-coupled pair of gates on each side (see Design).
+
+**Kit _1 cells were too slow for the cross-coupled steering.** The first version of the new steering used _1 cells throughout (a nand3_1 for dnoff, with EN on its third input). On the extracted block each gate took 60 to 120 ps, and at tt upon fell only 310 ps after UP rose, when UP was already falling. upoff never rose, so XPD stayed on beside XPO, and dnoff fell only to 0.55 V. pfd_pump with nominal devices read -116.7 ps at tt, and -103.9 ps once the gates that drive only other gates were placed beside the gates they drive (they had gone to the left end of the row). With _2 cells, and EN taken to db alone, the same run read -2.9 ps.
+
 ## Not done
 
-The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. After the redraw only tt was run for pfd_pump, join and spur, and the loop and model benches were not run. Cp_b carries 21 fF more wiring than VCTRL, and the x2, x4 and x8 legs of each pump still sit half a pitch off the middle of their row, the main pump's to the right.
+The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. With the new steering, the main and aux pumps differ by 1.3 to 2.8 % with nominal devices at tt (Halves at the join), the 20-sample runs of the pump_filter bench were not repeated, and join and spur were run at tt alone.

@@ -1,12 +1,12 @@
 # Oscillator chain
 
-The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/8 scale that copies the ring's tail legs and their cascodes. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
+The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is 1, 2, 4 or 8 unit legs (a 24 um main in 8 um fingers under a 6 um cascode), drawn as one device pair whose fingers are the unit's, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/4 scale that copies the ring's tail legs and their cascodes, built from a replica unit leg in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
 
 | Block | Ports | Devices |
 |---|---|---|
 | bias | EN IREF_M IREF_X IREF_V VBB VMID VDD VSS | 29 transistors, 3 rppd, 1 cap_cmim |
 | v2i | VCTRL BAND0 BAND1 BAND2 BAND3 VBB IREF EN VBN VBP VDD VSS | 33 transistors, 2 rppd, 4 cap_cmim |
-| ring | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS | 79 transistors, 5 cap_cmim |
+| ring | VBN VBB VBP BAND0 BAND1 BAND2 BAND3 EN P N VDD VSS | 78 transistors, 5 cap_cmim |
 | outbuf | P N EN OUT VDD VSS | 12 transistors |
 
 ## Supply rejection
@@ -15,10 +15,12 @@ The first cut pushed about 600 MHz/V. Half came from bias currents that rose wit
 
 - The bias core and all of its PMOS outputs are cascoded (vnc and vpc), with each diode taken across its cascode. IREF_V moved 52 %/V with VDD before and about 8 %/V after (scratch DC sweeps of bias alone, tt).
 - The V-to-I mirror output is cascoded from VBP, which sits one load VSG below VDD.
-- Each ring tail leg is a 1 um main device under a 0.26 um cascode. The band cascodes get their gates from four small drivers that pass vcasc when the bit is set and pull to 0 V otherwise, so the band switch costs no extra headroom.
+- Each ring tail leg is a 1 um main device under a 0.26 um cascode. The band cascodes get their gates from small drivers that pass vcasc when the bit is set and pull to 0 V otherwise, so the band switch costs no extra headroom. Each band line has one driver, shared by the three stages and sized 1, 2, 4 or 8 times the unit driver in fingers.
 - vcasc comes from a band-unit sink (cascoded by vcasc itself, with a start-up), a long PMOS mirror and two stacked diodes. It moves under 10 mV/V with VDD. v2i has its own copy for the replica.
 
 Static pushing only covers part of the supply jitter. At 20 MHz the tail nodes drag vcasc through the cascodes' Cgd, and ripple reaches VBN through IREF and the mirror, so vcasc (14.7 pF in the ring, 2.4 pF in v2i), VBN (14.7 pF) and VBB (7.3 pF) are decoupled to VSS, and VBP (2.4 pF) to VDD. These capacitors add about 41 pF of cap_cmim.
+
+VBP's decoupling capacitor (XCbp) and the replica must return to the ring's own VDD and VSS straps, and the layout must give them no separate strap. VBP sets the loads' gate voltage against VDD, so any difference between the replica's supply and the ring's acts directly on the loads, and the ring alone against a clean VBP pushes about 1.7 GHz/V.
 
 The fine mirror ratio is 15:10 and the old per-band mirror legs are gone. With cascoded tails the frequency is close to linear in tail current, and the per-band legs made Kvco rise by a third from band 0 to band 15.
 
@@ -28,8 +30,8 @@ The new devices were sized from the gm/ID tables (`build/bin/habsp_gmid`, tables
 
 | Query | Answer | Device |
 |---|---|---|
-| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (XMband0, 24 um / 1 um), VBB diode at two units, replica band mains at 1/8 |
-| `width --type nmos --l 0.26 --gmid 15 --id 33u --vds 0.3` | W 6.36 um, VGS 399 mV, VDSAT 145 mV, gm/gds 15.4 | band unit cascode and switch (XMsw0, 6 um) |
+| `width --type nmos --l 1 --gmid 16.5 --id 33u --vds 0.3` | W 24.48 um, VGS 296 mV, VDSAT 137 mV, gm/gds 24.4 | band unit main (24 um / 1 um, XMband0 and the fingers of XMband1 to XMband3), VBB diode at two units, replica band mains at 1/4 |
+| `width --type nmos --l 0.26 --gmid 15 --id 33u --vds 0.3` | W 6.36 um, VGS 399 mV, VDSAT 145 mV, gm/gds 15.4 | band unit cascode and switch (6 um, XMsw0 and the fingers of XMsw1 to XMsw3) |
 | `width --type nmos --l 1 --gmid 16.5 --id 280u --vds 0.3` | W 206.5 um, VGS 292 mV, VDSAT 137 mV | fine leg main (XMf, 192 um), fine diode XMd at 1/4 |
 | `width --type nmos --l 0.26 --gmid 16.5 --id 280u --vds 0.3` | W 72.2 um, VGS 372 mV, gm/gds 15.7 | fine leg cascode (XMfc, 72 um) |
 | `width --type nmos --l 0.26 --gmid 12 --id 400u --vds 0.3` | W 39.0 um, VGS 424 mV, VDSAT 160 mV | input pair (XM1, XM2, 40 um) |
@@ -60,10 +62,10 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| fmin_mhz (band 0, 0.3 V) | 412.2 | 466.6 | 408.2 | at most 600 |
-| fmax_mhz (band 15, 0.8 V) | 984.3 | 1018.1 | 1004.5 | at least 900 |
-| overlap_pct | 54.3 | 23.5 | 62.1 | at least 20 |
-| band_step_min_pct | 29.8 | 45.8 | 24.2 | at least 10 |
+| fmin_mhz (band 0, 0.3 V) | 411.9 | 467.0 | 402.6 | at most 600 |
+| fmax_mhz (band 15, 0.8 V) | 948.8 | 982.2 | 961.2 | at least 900 |
+| overlap_pct | 62.5 | 45.0 | 70.1 | at least 20 |
+| band_step_min_pct | 29.4 | 45.5 | 22.9 | at least 10 |
 | divide_errors | 0 | 0 | 0 | 0 |
 | Kvco over the window, all bands (MHz/V) | 167 to 178 | 106 to 130 | 207 to 225 | |
 | Kvco of the earlier 900 MHz band (MHz/V) | 171 | 113 | 215 | |
@@ -76,7 +78,7 @@ All figures are schematic runs. The tuning rows come from `signoff sim signoff/h
 | dj_pp_ps | 13.41 | 22.19 | 12.69 | at most 25 |
 | dj_pp_ps with the ripple off | 0.10 | 0 | 0 | under 1 (bench check) |
 
-The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
+The tuning rows come from the tuning bench on commit 1ed7599, with the band legs drawn as fingers of the unit leg and the replica at a quarter of the ring (see Even bands below). The band, VCTRL, pushing and jitter rows come from the supply bench on commit 0e06bc8 (`signoff sim signoff/habsp.toml supply --corner C`, and with `--at ripple_mv=0` for the ripple-off row). The Kvco rows were not rerun with this bench. The second is for the 900 MHz bands that the supply bench found before the bias filter (13 at 0.625 V at tt, 12 at 0.457 V at ss, 13 at 0.572 V at ff). A supply corner takes 660 to 724 CPU seconds (`cpu_s`) and 683 to 729 wall seconds (`wall_s`), and each tuning corner took 539 to 627 s, with other runs on the machine.
 
 Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches' loads, mean of the runs at 1.18 and 1.22 V):
 
@@ -88,6 +90,111 @@ Power at 900 MHz, tt (band 13 at 0.625 V, scratch pushing deck with the benches'
 | outbuf pair (CLKOUT 100 fF, divider clock 28 fF) | 1.31 | 3 |
 | bias | 0.26 | 0.5 |
 | chain total | 3.83 | |
+
+## Even bands
+
+Each band leg is now the unit leg placed 1, 2, 4 or 8 times, in the ring and in the replica, and each unit leg has its own cascode gate driver. Before, the x1, x2, x4 and x8 legs were single devices of 3, 5, 10 and 20 fingers, so the wider legs gave slightly more than their share, and the step was largest where the code carries. The table gives the tuning bench before the change (commit 9379829, the bench's new figures on the old circuit) and after it (commit 2a6294a). Both ran as `signoff sim signoff/habsp.toml tuning --corner tt,ss,ff -j 2`. A band pair is named by its lower band, so 7 stands for bands 7 and 8.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| fmin_mhz | 408.3 | 409.3 | 460.8 | 462.3 | 404.5 | 404.8 |
+| fmax_mhz | 976.0 | 951.3 | 1006.9 | 969.1 | 996.7 | 985.6 |
+| overlap_pct | 54.7 | 60.1 | 25.0 | 45.0 | 62.4 | 62.6 |
+| overlap_min_pair | 1 | 0 | 7 | 0 | 1 | 14 |
+| band_step_min_pct | 29.1 | 36.6 | 44.1 | 48.7 | 24.0 | 33.7 |
+| band_step_max_pct | 45.4 | 39.5 | 75.7 | 54.5 | 38.0 | 36.4 |
+| band_step_max_pair | 1 | 0 | 7 | 0 | 1 | 14 |
+| divide_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| tail_margin_band15_mv | 22.0 | 25.2 | -63.8 | -62.7 | 66.6 | 67.5 |
+| tail_point_900_band | 14 | 14 | 12 | 13 | 13 | 13 |
+| tail_point_900_vctrl_v | 0.496 | 0.628 | 0.539 | 0.624 | 0.608 | 0.620 |
+| tail_margin_900_mv | 23.2 | 26.3 | -55.2 | -60.0 | 72.9 | 71.9 |
+| bench_cpu_s | 428.4 | 661.0 | 355.6 | 535.6 | 481.7 | 761.9 |
+
+Every step now lies within 3 points of the others at each corner (36.6 to 39.5 % at tt, 48.7 to 54.5 % at ss, 33.7 to 36.4 % at ff), and the steps shrink smoothly towards the top bands. Before, at tt, the steps into an even band (1 to 2, 3 to 4) read 37 to 45 % against 29 to 40 % for the others, and at ss the step from 7 to 8 read 75.7 %. The figures before agree with run ci15 to the digits that the README gives.
+
+fmax fell by 25 to 38 MHz, because the old x2 to x8 legs, and at ss the x8 leg's gate line (see Design failures), gave more current than their share. On that commit the lowest margin on range_high was 51 MHz at tt.
+
+The unit legs and drivers cost CPU time. The ring went from 78 to 166 transistors and v2i from 33 to 66. The bench's own CPU figures above rose by half, but the machine carried a load of about 2 during the runs before and about 5 during those after, and the number of time points was the same within 1 %. A scratch copy of the tuning deck at ss with bands 12 to 15 alone, run in turn on the old and new cells, took 51.8 and 54.4 CPU s on the old cells and 63.3 and 69.3 s on the new, so the circuit itself adds about a quarter. Every bench that simulates the ring will slow by about as much.
+
+The supply bench at ss on commit a30c403 (`signoff sim signoff/habsp.toml supply --corner ss -j 1`, whose circuit is that of 2a6294a) reads 23.38 ps of supply jitter against 22.25 ps in run ci15. The 900 MHz point moved from band 12 at 0.55 V to band 13 at 0.592 V, and its pushing rose from 162.7 to 220.6 MHz/V, of which the ring with v2i gives 180.7 (122.3 before) and bias 39.6.
+
+| Figure (supply bench, ss) | ci15 | a30c403 |
+|---|---|---|
+| pushing_600_mhz_per_v | 94.7 | 95.8 |
+| pushing_ring_v2i_600_mhz_per_v | 69.7 | 70.9 |
+| pushing_900_mhz_per_v | 162.7 | 220.6 |
+| pushing_ring_v2i_900_mhz_per_v | 122.3 | 180.7 |
+| pushing_bias_900_mhz_per_v | 41.7 | 39.6 |
+| dj_600_ps | 13.33 | 13.48 |
+| dj_900_ps | 22.25 | 23.38 |
+| dj_pp_ps | 22.25 | 23.38 |
+| cpu_s | | 682.8 |
+
+We traced the rise to the replica. A scratch copy of the supply deck at ss ran the core pushing alone (ring and v2i, 40 mV) in band 12 at 0.55 V on mixed cells:
+
+| Cells (scratch pushing deck, ss, band 12, 0.55 V) | Frequency (MHz) | Pushing (MHz/V) |
+|---|---|---|
+| ring and v2i of 9379829 | 899.3 | 122 |
+| ring of 2a6294a, v2i of 9379829 | 883.0 | 116 |
+| ring with unit legs and the old gate drivers, v2i of 2a6294a | 869.4 | 161 |
+| ring and v2i of 2a6294a | 865.7 | 160 |
+| the same with the replica switches at 0.4 or 0.3 um | 865.7 | 161 |
+| the same with the replica at 1/4 of the ring | 878.1 | 123 |
+
+The ring's unit legs do not raise the pushing, and the replica's eighth-scale unit (a 3 um main under a 0.75 um cascode) does. At 1/8 the unit's cascode is a single 0.75 um finger, where the old x8 replica leg had the ring unit's own geometry, and it tracks the ring's cascodes poorly. The replica is now a quarter of the ring (unit leg 6 um under 1.5 um, switch 1.2 um), commit 059950b, which doubles its current (about 0.1 mW more at 900 MHz, estimated, not simulated).
+
+The quarter-scale replica moved the band table again. The table gives the tuning bench (`signoff sim signoff/habsp.toml tuning --corner C -j 1`) and the supply bench at ss (`signoff sim signoff/habsp.toml supply --corner ss -j 1`) on commit 059950b.
+
+| Figure (059950b) | tt | ss | ff |
+|---|---|---|---|
+| fmin_mhz | 415.4 | 469.0 | 406.5 |
+| fmax_mhz | 948.9 | 984.5 | 960.7 |
+| overlap_pct (pair) | 62.9 (0) | 44.7 (0) | 70.5 (0) |
+| band_step_min_pct | 29.1 | 45.3 | 22.7 |
+| band_step_max_pct (pair) | 37.2 (0) | 54.2 (0) | 29.6 (0) |
+| divide_errors | 0 | 0 | 0 |
+| tail_margin_band15_mv | 29.0 | -56.7 | 68.6 |
+| 900 MHz point (band, VCTRL) | 15, 0.521 V | 13, 0.512 V | 15, 0.529 V |
+| tail_margin_900_mv | 29.8 | -54.6 | 73.4 |
+| bench_cpu_s | 761.3 | 481.4 | 759.8 |
+| pushing_ring_v2i_900_mhz_per_v | | 129.8 | |
+| pushing_bias_900_mhz_per_v | | 41.4 | |
+| pushing_900_mhz_per_v | | 169.8 | |
+| pushing_600_mhz_per_v | | 91.2 | |
+| dj_600_ps | | 12.48 | |
+| dj_900_ps | | 17.33 | |
+| dj_pp_ps | | 17.33 | |
+| supply cpu_s | | 688.5 | |
+
+At ss the steps fall smoothly from 54.2 % (bands 0 and 1) to 45.3 % (bands 14 and 15), and at tt from 37.2 to 29.1 %. The supply bench found the 900 MHz point in band 13 at 0.523 V, and its jitter fell from 22.25 ps in run ci15 to 17.33 ps, although the total static pushing there (169.8 MHz/V) is close to the old 162.7. We did not look into where the jitter went, and the supply bench was not run at tt or ff.
+
+The unit legs first went in as repeated instances (one instance per unit leg and per unit gate driver), which put 166 transistors in the ring and 66 in v2i and made every bench that simulates the ring about a quarter slower. Since commit 1ed7599 each xk leg is one device pair whose fingers are exactly the unit's (for example x4 is a 96 um main in 12 fingers under a 24 um cascode in 4 fingers), the replica legs are drawn the same way, and each band line has one gate driver of k unit fingers. The ring is back to 78 transistors and v2i to 33. The table gives the tuning bench (`signoff sim signoff/habsp.toml tuning --corner C -j 1`, three corners side by side) and the supply bench at ss (`signoff sim signoff/habsp.toml supply --corner ss -j 1`, at the same time) on commit 1ed7599, against the runs on 059950b above.
+
+| Figure | tt 059950b | tt 1ed7599 | ss 059950b | ss 1ed7599 | ff 059950b | ff 1ed7599 |
+|---|---|---|---|---|---|---|
+| fmin_mhz | 415.4 | 411.9 | 469.0 | 467.0 | 406.5 | 402.6 |
+| fmax_mhz | 948.9 | 948.8 | 984.5 | 982.2 | 960.7 | 961.2 |
+| overlap_pct (pair) | 62.9 (0) | 62.5 (0) | 44.7 (0) | 45.0 (0) | 70.5 (0) | 70.1 (0) |
+| band_step_min_pct | 29.1 | 29.4 | 45.3 | 45.5 | 22.7 | 22.9 |
+| band_step_max_pct (pair) | 37.2 (0) | 37.6 (0) | 54.2 (0) | 54.6 (0) | 29.6 (0) | 30.1 (0) |
+| divide_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| tail_margin_band15_mv | 29.0 | 29.0 | -56.7 | -56.7 | 68.6 | 68.6 |
+| 900 MHz point (band, VCTRL) | 15, 0.521 V | 15, 0.520 V | 13, 0.512 V | 13, 0.530 V | 15, 0.529 V | 15, 0.525 V |
+| tail_margin_900_mv | 29.8 | 29.8 | -54.6 | -54.6 | 73.4 | 73.5 |
+| bench_cpu_s | 761.3 | 440.2 | 481.4 | 367.6 | 759.8 | 493.3 |
+| pushing_ring_v2i_900_mhz_per_v | | | 129.8 | 125.4 | | |
+| pushing_bias_900_mhz_per_v | | | 41.4 | 41.6 | | |
+| pushing_900_mhz_per_v | | | 169.8 | 165.4 | | |
+| pushing_600_mhz_per_v | | | 91.2 | 90.7 | | |
+| dj_600_ps | | | 12.48 | 12.17 | | |
+| dj_900_ps | | | 17.33 | 16.41 | | |
+| dj_pp_ps | | | 17.33 | 16.41 | | |
+| supply cpu_s | | | 688.5 | 487.7 | | |
+
+Every row is still met. The steps, overlaps and tail margins moved by less than the bench's error pair by pair (about 1 point, see the CI notes on the tuning bench). fmin did not. It fell by 2.0 to 3.9 MHz, where the bench reads fmin within about 0.5 MHz of its settled reference, and fmax at ss fell by 2.3 MHz. The shift is largest in band 0 and shrinks towards band 15, so it comes from the legs that are switched off. A scratch copy of the tuning deck at tt with band 0 alone read 411.889 MHz with the new ring and either v2i, and 415.359 MHz with the old cells, so the ring causes it and the replica does not. We expect it is the kit's junction areas. With as and ad left unset, the model shares the inner source and drain regions of a multi-finger device, so the fingered cascodes put less drain area on the tail node than separate units. This was not checked further. The bench CPU figures above are not comparable one to one because the machine's load differed.
+
+The band table changed, so the committed model parameter files (model/params) no longer match the circuit and must be made again. The loop and model benches were not run on this change.
 
 ## The supply bench
 
@@ -138,7 +245,13 @@ The subtraction was checked against a settled window. A scratch copy of the benc
 
 benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8 V. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Every point starts from the settled operating point with VCO_EN high, where the ring sits balanced, and a 60 fC current pulse on P starts it. The frequency is taken from four CLKOUT periods after 8 ns, with a time step of at least 50 points a cycle. The divider hangs on the second output buffer, and divide_errors counts DIV periods that are not 2M CK periods at M = 6 to 9, with band 0 at VCTRL = 0 V and band 15 at VCTRL = VDD. The intermediate `meas` results (lo_first, lo_last, hi_first, hi_last) also appear in the log, and no row judges them.
 
+For every pair of adjacent bands the bench logs the step between the band centres and the overlap, each as a share of the lower band's width. Besides the smallest overlap and step it prints the largest step (`band_step_max_pct`), and the pairs of the largest step and the smallest overlap (`band_step_max_pair`, `overlap_min_pair`), each named by its lower band.
+
+After the band runs the bench takes two operating points and prints the smallest VDS - VDSAT over the tail mains of the three stages that carry current (fine mains and band unit mains). The first is band 15 at VCTRL = 0.8 V (`tail_margin_band15_mv`). The second is the 900 MHz point (`tail_margin_900_mv`), taken in the band whose centre lies nearest 900 MHz, at the VCTRL that a straight line through that band's two edges gives (`tail_point_900_band`, `tail_point_900_vctrl_v`). These are balanced operating points, not the running ring. In the scratch headroom deck below, the mean over a cycle sat 5 to 13 mV above the operating point for the mains. The margin is printed at every corner, and the headroom check reads it at ss.
+
 ## Design failures
+
+**The band step was uneven where the code carries.** At ss the smallest overlap was 25.0 %, between bands 7 and 8, where the other pairs had 37 to 54 % (tuning bench, commit 9379829). The binary legs were single devices of 3, 5, 10 and 20 fingers (8 um fingers in x1, 9.6 um in the others), the switches had 1, 2, 3 and 5 fingers, and the replica's switches were 0.6, 1, 1.6 and 3 um, so the larger legs gave more than their share. Each bit's cascode gate line also had a single 0.5 um driver whatever its load. The ring's swing reaches that line through the cascodes' Cgd and rectifies to a level above vcasc, so with 24 cascode gates on one driver g3 sat at 0.569 V against 0.549 V on g0 (ss, bands 6 to 9 at 0.8 V). At ss the band mains sit below saturation, and those 20 mV raised the x8 leg's current. Every band leg is now one unit leg repeated, in the ring and in the replica, and every unit leg has a gate driver of its own. With the unit legs and the old drivers the step from 7 to 8 at ss fell from 75.7 to 60.3 % (overlap 39.0 %), and with the drivers as well to 50.3 % (overlap 48.9 %). Runs: tuning bench at ss on 9379829 and 2a6294a, the same bench on 2a6294a's legs with the old drivers, and a scratch copy of the tuning deck that logs the gate lines' averages.
 
 **The first ring latched.** Both outputs of every stage sat still. Each stage was wired non-inverting from P to P, so the loop of three stages had no net inversion. Swapping the pair's drains made each stage invert. Run: scratch ring deck with ideal tail currents, tt.
 
@@ -188,7 +301,7 @@ We tried to start each run from a settled state instead. A snapshot of every nod
 
 The supply jitter row is met at every corner with the corrected bench (13.41, 22.19 and 12.69 ps at tt, ss and ff on commit 0e06bc8), but at ss only by 2.8 ps. There the 900 MHz point pushes 163 MHz/V against the plan's 100, of which the ring with v2i gives 122 and bias 42. At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. Before the bias filter the old bench also read more than the limit at ff, where the static pushing is low (about 55 to 70 MHz/V) and the 20 MHz ripple reached the tail through a path that the decoupling above did not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Those figures were read with the old window and include its drift. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
 
-The headroom check at ss, 1.14 V, 125 C, band 15 at VCTRL = 0.8 V fails. Every tail device sits below the model's saturation voltage (vdss), as the table below shows (scratch headroom deck). The band mains were sized at tt for gm/ID = 16.5, and the same current needs 69 um instead of 24 um to keep that gm/ID at ss.
+The headroom check at ss, 1.14 V, 125 C fails. The tuning bench now prints it (see Even bands): on commit 059950b the tail mains sit 56.7 mV under saturation in band 15 at 0.8 V and 54.6 mV at the 900 MHz point (band 13, 0.512 V), at the balanced operating point. The table below comes from an older scratch deck on the circuit before the unit legs, in band 15 at VCTRL = 0.8 V. Every tail device sits below the model's saturation voltage (vdss). The band mains were sized at tt for gm/ID = 16.5, and the same current needs 69 um instead of 24 um to keep that gm/ID at ss.
 
 | Device (stage 1) | VDS at the balanced operating point (V) | vdss (V) | Margin (V) | Margin, mean over the running cycle (V) | Margin, lowest in the cycle (V) |
 |---|---|---|---|---|---|
