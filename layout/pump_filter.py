@@ -43,6 +43,10 @@ QUIET = ["VCTRL", "CIA", "vbn", "IREF_M", "IREF_X", "vbp", "vcp", "VMID", "CIB",
 # toggle every reference cycle: an empty track and trunk slot on each side
 SWITCHING = {"UP", "DN", "SHARE", "sh", "shb"} | {
     side + net for side in ("m_", "x_") for net in ("ub", "ut", "upon", "upoff", "db", "dnon", "dnoff")}
+# quiet nets with an empty track on each side, except beside the net given
+# Cp_b's tracks run on past its devices to its trunk, so Cp_b is spaced from Ci_b as well, which keeps it within 1 %
+# of Cp_a with the V-to-I wire on VCTRL.
+SPACED = {"VCTRL": "CIA", "cpb": None}
 
 
 def snap(value):
@@ -477,8 +481,10 @@ def with_isolation(nets):
     for net in quiet + rest:
         if net in SWITCHING and result and result[-1] is not None:
             result.append(None)
+        if net in SPACED and result and result[-1] not in (None, SPACED[net]):
+            result.append(None)
         result.append(net)
-        if net in SWITCHING:
+        if net in SWITCHING or net in SPACED:
             result.append(None)
     while result and result[-1] is None:
         result.pop()
