@@ -40,7 +40,7 @@ PORTS = ["UP", "DN", "M0", "M1", "M2", "M3", "EN", "GEAR", "PRE", "SHARE",
 
 # kept at the bottom of each channel, away from the switching nets
 QUIET = ["VCTRL", "CIA", "vbn", "IREF_M", "IREF_X", "vbp", "vcp", "VMID", "CIB", "cpb"]
-# toggle every reference cycle: an empty track and trunk slot on each side
+# toggle every reference cycle: an empty track on each side, and two empty trunk slots from the next switching trunk
 SWITCHING = {"UP", "DN", "SHARE", "sh", "shb"} | {
     side + net for side in ("m_", "x_") for net in ("ub", "ut", "upon", "upoff", "db", "dnon", "dnoff")}
 # quiet nets with an empty track on each side, except beside the net given
@@ -663,10 +663,10 @@ def main():
     lay(level, previous, {}, excluded)
     width = max(row.width for row, _ in built)
 
-    # trunks on M4; a switching net keeps the slots beside it empty
+    # trunks on M4; a switching net keeps `spacing` slots to the next switching trunk empty
     taken = set()
 
-    def free_slot(x, direction=0, guard=False):
+    def free_slot(x, direction=0, spacing=0):
         if direction > 0:
             k = int(-(-x // PITCH))
             candidates = (k + step for step in range(4000))
@@ -677,10 +677,11 @@ def main():
             k = int(round(x / PITCH))
             candidates = (k + sign * step for step in range(4000) for sign in (1, -1))
         for candidate in candidates:
-            needed = {candidate - 1, candidate, candidate + 1} if guard else {candidate}
-            if candidate > 1 and not needed & taken and candidate - 1 not in guarded and candidate + 1 not in guarded:
+            needed = {candidate - 1, candidate, candidate + 1} if spacing else {candidate}
+            near = set(range(candidate - max(spacing, 1), candidate + max(spacing, 1) + 1))
+            if candidate > 1 and not needed & taken and not near & guarded:
                 taken.add(candidate)
-                if guard:
+                if spacing:
                     guarded.add(candidate)
                 return round(candidate * PITCH, 3)
         raise RuntimeError("no free trunk slot")
@@ -763,7 +764,10 @@ def main():
         else:
             xs = sorted(x for _, found in entries for x in found)
             # VSS comes up under a Ci plate, where it also ties the bottom plates
-            x = free_slot(30.0 if net == "VSS" else xs[len(xs) // 2], guard=net in SWITCHING)
+            # The sink pair's trunks keep three empty slots between them, because the coupling within a cross-coupled
+            # pair moves the PFD and pump offset, and with one slot between them it read -11.7 ps at tt.
+            spacing = 3 if net[2:] in ("dnon", "dnoff") else 2 if net in SWITCHING else 0
+            x = free_slot(30.0 if net == "VSS" else xs[len(xs) // 2], spacing=spacing)
         ys = [e[0] for e in entries] + [p[2] for p in pads]
         if net == "VSS":
             ys += [bottom + 10.0, ring_y]
