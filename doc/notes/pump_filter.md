@@ -206,7 +206,7 @@ The figures below come from the deck of commit 638837c (earlier pumps, the earli
 
 benches/pump_filter.sp serves the row static_phase_error of the drawn block's own configuration. Bench sources give equal, aligned UP and DN pulses of the PFD's reset width at tt (340 ps at VDD/2), through sg13g2_buf_2. M, gear, SHARE, hold, bias, windows and printed figures are those of pfd_pump. The bias block is not a cell of that configuration, so the deck brings in its schematic with `.include $ROOT/spice/bias.spice`, which signoff expands into each run deck.
 
-With the pumps' own complements, the nominal devices give signed_phase_ps of +3.8 ps at tt, +29.2 ps at ss and +14.1 ps at ff (`signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 0 -j 1`, commit c3ca55d). Its 20-sample runs were not repeated. The table below is from the earlier pumps, with runs `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
+With the pumps' own complements, the nominal devices give signed_phase_ps of +3.8 ps at tt, +29.2 ps at ss and +14.1 ps at ff (`signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 0 -j 1`, commit c3ca55d). Its 20-sample runs on that drawing were not repeated, and those on the redrawn block are under Redraw (design review W13). The table below is from the earlier pumps, with runs `signoff sim signoff/pump_filter.toml pump_filter --corner C --samples 20 -j 2 --out build/signoff/pump_filter-C`, and the same with `--samples 0`, for C = tt, ss and ff on commit 638837c, after `make gds`.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -370,13 +370,13 @@ The transistors sit in six rows under the filter plates:
 
 The two leg rows put the main and aux pumps on one mirror. Units are placed in pairs outwards from the middle of the row, a main unit on one side and an aux unit on the other, swapping sides from pair to pair. The x1 legs take the two middle slots, aux on the left and main on the right. Because the main unit of each later leg is on the left in its first pair and on the right in its second, the x2, x4 and x8 legs and the x1 leg of the main pump all have their centroid half a pitch right of the middle, and those of the aux pump half a pitch left. A single unit cannot sit closer than that. In legs_n the IREF_M and IREF_X reference legs form the next pair and the PMOS reference leg rp pairs with a dummy, and in legs_p the reference leg rq pairs with a dummy. A dummy finger closes each end, and substrate or well taps sit every five (NMOS) or seven (PMOS) units, mirrored about the middle.
 
-Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, DN, SHARE, the sharing-switch drives and the fourteen steering nets of the two pumps) get an empty track and an empty trunk slot on each side. The quiet nets take the bottom of each channel in the order VCTRL, Ci_a, the bias nets, VMID, Ci_b, Cp_b, so VCTRL and Cp_b never run on neighbouring tracks. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
+Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, DN, SHARE, the sharing-switch drives and the fourteen steering nets of the two pumps) get an empty track on each side, and two empty trunk slots separate any two of their trunks. The trunks of dnon and dnoff, the sink side's cross-coupled pair, keep three (see Redraw). The quiet nets take the bottom of each channel in the order VCTRL, Ci_a, the bias nets, VMID, Ci_b, Cp_b. VCTRL and Cp_b also get an empty track on each side, except that VCTRL keeps Ci_a beside it, so the two never run on neighbouring tracks and Cp_b carries no more wiring than it needs. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
 
-The logic row holds two groups. The leg-select inverters sit at its left end. Every other cell (the pump enables, the steering gates, the SHARE inverters and the two SHARE-clocked flops with their inverters) sits in a substrate ring of its own, each cell near the switches it drives. These cells toggle every reference cycle, and the ring keeps their substrate current away from the mirror legs. The ring closes 1.8 um outside the cells and ends the row, so a longer list of cells only moves the right side of the ring. The row is 88.7 um long and the widest row is 149.8 um, which leaves about 60 um for more cells.
+The logic row holds two groups. The leg-select inverters sit at its left end. Every other cell (the pump enables, the steering gates, the SHARE inverters and the two SHARE-clocked flops with their inverters) sits in a substrate ring of its own, each cell near the switches it drives. These cells toggle every reference cycle, and the ring keeps their substrate current away from the mirror legs. The ring closes 1.8 um outside the cells and ends the row, so a longer list of cells only moves the right side of the ring. The row is 98.6 um long and the widest row is 149.8 um, which leaves about 50 um for more cells.
 
 The filter plates are on Metal5 and TopMetal1 above the rows. The four Ci plates form a cross-quad, Ci_a at the lower left and upper right and Ci_b at the upper left and lower right, so both halves have their centroid at the middle. Each plate is 70 um by 61.85 um, the area of the earlier 65.8 um square, and reaches its trunk through an island of Metal5 in the gap between the columns. A band between the lower and upper pair holds the two reservoirs and the two Cp plates, mirrored about the middle, with Cp_a and Cp_b side by side over the sharing and joining switches. All bottom plates are tied to VSS by a Metal5 bar along each side of the band. A substrate guard ring surrounds the rows.
 
-signoff gives pump_filter.area_um2 = 23795 (`signoff run signoff/pump_filter.toml --only drc,lvs,pex`, which passed DRC, LVS and extraction on commit bbe429f).
+The block takes 23795 um2 (pump_filter.area_um2, see Redraw).
 
 ### Bias decoupling
 
@@ -388,44 +388,93 @@ VCN, vcp and vbp are decoupled with MOS gates of 10 um by 2 um in two fingers. E
 | vcp | four PMOS gates, 0.96 pF | VDD | The source cascode gates and their wiring come to about 0.18 pF, and the enable edges spiked vcp by up to 0.33 mV (Enable edges). The decoupling makes it about six times stiffer. |
 | vbp | two PMOS gates, 0.43 pF | VDD | The source legs' own gates already hold vbp to VDD with about 4 pF, so a tenth more is enough. |
 
-The enable-edge run was not repeated with the decoupling. Note that the VCN decoupling also slows the start of the pump reference. At the bias block's 4.3 uA it takes about 0.15 us to charge 0.93 pF to 0.6 V.
+The enable-edge run was not repeated with the decoupling. Removing the decoupling from the extracted netlist moves the nominal PFD and pump offset by +3.1 to +4.7 ps (see Redraw). Note that the VCN decoupling also slows the start of the pump reference. At the bias block's 4.3 uA it takes about 0.15 us to charge 0.93 pF to 0.6 V.
 
 ### Redraw (design review W13)
 
-The redraw moved the Ci plates into a cross-quad, put the Cp plates and reservoirs in a band over the filter switches (they were in a strip above the Ci plates, and VCTRL and Cp_b reached them over 125 um trunks), moved VCTRL and Cp_b off neighbouring tracks, put the x1 legs in the two middle slots (the main one had been two pitches left of the middle and the aux one two right), put the fast-switching kit cells in a ring of their own and added the bias decoupling. The extracted wiring capacitance changed as follows (sums of the extracted capacitors on each net at tt, read from the extracted netlist before, commit b24b61d, and after, commit bbe429f):
+The redraw moved the Ci plates into a cross-quad, put the Cp plates and reservoirs in a band over the filter switches (they were in a strip above the Ci plates, and VCTRL and Cp_b reached them over 125 um trunks), moved VCTRL and Cp_b off neighbouring tracks, put the x1 legs in the two middle slots (the main one had been two pitches left of the middle and the aux one two right), put the cells that toggle every cycle in a substrate ring of their own and added the bias decoupling. It was first drawn on the pumps that took UPB and DNB from the PFD (commit bbe429f) and then merged with the pumps that make their own complements (commit c8cbb4e). The merge kept main's pump circuits and cell lists and the redrawn floorplan, so the seven steering gates of each pump sit in the ring with the aux enable, the SHARE inverters and the two SHARE-clocked flops.
 
-| net | before (fF) | after (fF) |
+#### Wiring of VCTRL and Cp_b
+
+On the first redraw Cp_b carried 21 fF more wiring than VCTRL. Its trunk sits beside the outer edge of its plate, about 20 um past the last device on Cp_b, so its tracks run further than VCTRL's, and they ran beside Ci_b, the VCN decoupling's track and a VSS or VDD track. Ci barely moves within a cycle, so the coupling to it acts as capacitance on Cp_b. On the merge the join bench read Cp_b 15.5 fF (5.4 %) above Cp_a at tt with nominal devices. VCTRL and Cp_b now get an empty track on each side, except that VCTRL keeps Ci_a beside it. That leaves Cp_b about 7 fF more wiring than VCTRL, which the 5 fF wire that the join bench puts on VCTRL for the route to the V-to-I roughly balances.
+
+The sums of the extracted capacitors on each net at tt, read from the extracted netlist of each commit, are:
+
+| net (fF) | b24b61d | bbe429f | c8cbb4e | e129ac4 |
+|---|---|---|---|---|
+| VCTRL, all | 75.56 | 71.31 | 73.16 | 65.93 |
+| Cp_b, all | 84.35 | 92.38 | 94.12 | 72.70 |
+| VCTRL to Cp_b | 18.99 | 8.65 | 8.65 | 8.81 |
+| VCTRL to Ci_a | 8.64 | 13.43 | 13.44 | 10.92 |
+| Cp_b to Ci_b | 11.32 | 21.96 | 21.96 | 15.81 |
+| VCTRL to VCN | 1.14 | 7.95 | 7.95 | 2.49 |
+| Cp_b to VCN | 0.00 | 9.33 | 9.33 | 2.97 |
+| VCTRL to VSS | 23.36 | 14.92 | 16.12 | 17.73 |
+| Cp_b to VSS | 26.83 | 28.50 | 29.95 | 24.99 |
+| VCTRL to VDD | 2.02 | 1.75 | 1.73 | 1.75 |
+| Cp_b to VDD | 1.65 | 7.13 | 7.17 | 3.11 |
+
+| Join bench, tt, nominal devices | c8cbb4e | e129ac4 |
 |---|---|---|
-| VCTRL to Cp_b | 18.99 | 8.65 |
-| VCTRL, all | 75.56 | 71.31 |
-| Cp_b, all | 84.35 | 92.38 |
-| upon, main and aux | 5.87, 6.86 | 5.51, 7.24 |
-| upoff, main and aux | 6.78, 6.72 | 7.41, 7.06 |
-| dnon, main and aux | 3.35, 3.04 | 3.62, 3.18 |
-| dnoff, main and aux | 3.78, 3.15 | 4.01, 3.29 |
+| cp_a_ff, cp_b_ff (fF) | 285.18, 300.70 | 277.69, 279.76 |
+| Cp_b above Cp_a (%) | 5.4 | 0.75 |
 
-Cp_b now carries 21 fF more wiring than VCTRL, against 9 fF before. Most of the rise is Cp_b's track beside Ci_b (22 fF against 11 fF) and the VCN decoupling's track (9.3 fF). Ci barely moves within a cycle, so this coupling acts as capacitance on Cp_b, and the join bench reads Cp_b 15.6 fF (5.5 %) above Cp_a, against 4.2 fF before, and both halves above the 0.26 pF they were sized for.
+The join figures are `signoff sim signoff/habsp.toml join --corner tt --samples 0 -j 1`. Over the 20 mismatch samples of the join run below, Cp_b sits 0.56 to 0.94 % above Cp_a on commit e129ac4. Spacing Cp_b alone, with Ci_b still beside it, gave 285.63 and 285.10 fF but left VCTRL at 74.1 fF of wiring (an uncommitted state of this branch), so VCTRL was spaced as well.
 
-The benches on the extracted block at tt, before on commit b24b61d and after on commit bbe429f, each `signoff sim signoff/habsp.toml BENCH --corner tt -j 1`:
+#### PFD and pump offset on the redrawn block
 
-| Figure at tt | before | after |
+With main's pumps the redrawn block read a nominal PFD and pump offset of -11.3 ps at tt on the merge (commit c8cbb4e, run on a plain export of it) and -11.7 ps with the Cp_b spacing (commit 920c163), against -2.3 ps on main. Hand runs of the nominal pfd_pump deck at tt, with its extracted netlist edited (an uncommitted copy of the tree with the sink pair's trunks two slots apart), found two parts. Without the bias decoupling the figure is 4.7 ps less negative, because main's gate choices were made on a block without it. The rest comes from the steering nets, which moved by 0.3 to 1.4 fF each against main's drawing. Those nets are sensitive, for example 1 fF more to VSS on db moves the figure by +4.4 ps, on dnon by +3.2 ps, on ut by -2.3 ps and on upon by -1.5 ps. The decoupling stays, since W13 asks for it.
+
+The coupling between the two trunks of each cross-coupled pair proved to be the knob that needs no change to main's gates. Each figure below is signed_phase_ps of `signoff sim signoff/habsp.toml pfd_pump --corner C --samples 0 -j 1`. The chosen row is commit e129ac4, and the others are uncommitted copies of the tree with only the trunk spacing changed.
+
+| Empty slots between switching trunks | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| one for every pair (commit 920c163) | -11.7 | +6.6 | -2.7 |
+| one, the sink pair two | -11.8 | -0.1 | -2.8 |
+| two | -9.6 | +7.1 | -1.6 |
+| two, the source pair three | -8.9 | +9.8 | -1.2 |
+| two, both pairs three | -6.2 | +11.4 | +0.3 |
+| two, the sink pair three (chosen) | -7.0 | +8.7 | -0.1 |
+| two, the sink pair four | -6.6 | +9.0 | +0.3 |
+
+Moving tt further in moved ss out, and the chosen row leaves 3.0 ps to the bound at tt and 1.3 ps at ss. The trunk spacing moved the steering nets' own wiring as follows:
+
+| steering net, main and aux (fF) | c8cbb4e | e129ac4 |
 |---|---|---|
-| pfd_pump: static_phase_ps over 20 samples (ps) | 18.83 to 74.16 | 4.19 to 74.15 |
-| pfd_pump: worst sample | 20 | 15 |
-| pfd_pump: cpu_s a sample (s) | 12.3 to 24.2 | 11.9 to 13.9 |
-| join: fast_gear_hold over 20 samples (mV) | 0.090 to 0.451 | 0.018 to 0.326 |
-| join: main less aux, aligned pair, 20 samples (fC) | -0.957 to +0.575 | -0.735 to +0.339 |
-| join: Cp_a and Cp_b, sample 1 (fF) | 275.95, 280.15 | 283.14, 298.78 |
-| join: cpu_s a sample (s) | 33.1 to 46.1 | 29.5 to 37.6 |
-| spur: ref_spur_dbc, ref_spur2_dbc (dBc) | -47.62, -63.98 | -57.30, -69.63 |
-| spur: ref_ripple_mv, fundamental and second (mV) | 24.33, 2.352, 0.715 | 21.22, 0.776, 0.375 |
-| spur: lock_vctrl_v (V), lock_band, lock_freq_mhz | 0.5056, 14, 899.99 | 0.5054, 14, 900.02 |
-| spur: lock_shift_ps, residual_ps | -20.85, 4.94 | -32.06, 6.94 |
-| spur: bench_cpu_s (s) | 522.9 | 344.7 |
+| ub | 9.20, 13.96 | 9.24, 14.01 |
+| ut | 4.16, 5.98 | 4.17, 5.98 |
+| upon | 11.66, 13.72 | 10.83, 13.92 |
+| upoff | 12.16, 13.18 | 11.31, 13.29 |
+| db | 4.69, 6.68 | 4.69, 6.72 |
+| dnon | 10.88, 13.87 | 10.99, 15.51 |
+| dnoff | 11.59, 14.42 | 10.80, 13.70 |
+| upon to upoff | 3.14, 2.04 | 2.22, 2.05 |
+| dnon to dnoff | 3.23, 1.91 | 1.61, 1.97 |
 
-The pfd_pump cpu figures before were taken with another helper's benches on the machine.
+#### Figures before and after
 
-The block's own sign-off ran once in full after the redraw (`signoff run signoff/pump_filter.toml -j 1` on commit bbe429f, 12 min wall, 715 CPU s) and passed: DRC, LVS, extraction, the layout fault (ci_plate_via_dropped still applies unchanged and fails LVS), and static_phase_error over 20 samples at each corner, 10.0 to 54.1 ps at tt, 16.5 to 57.2 ps at ss and 2.4 to 49.1 ps at ff, in 8.3 to 14.0 CPU s a sample. That row was not run on commit b24b61d, so it has no figure from before the redraw on the same deck.
+Main's figures are the records above (pfd_pump on commit 6bb1023, join on commit f89dc7f, spur on commit 6bb1023), on main's drawing with the same pumps. The figures after are on commit e129ac4, after `make gds`, with `signoff sim signoff/habsp.toml BENCH --corner tt -j 2` unless the row says otherwise.
+
+| Figure at tt unless given | main | e129ac4 |
+|---|---|---|
+| pfd_pump: signed_phase_ps with nominal devices, tt, ss, ff (`--samples 0 -j 1`) (ps) | -2.3, -1.6, +7.3 | -7.0, +8.7, -0.1 |
+| pfd_pump: static_phase_ps over 20 samples (ps) | 1.7 to 29.9 | 2.4 to 39.0 |
+| pfd_pump: signed_phase_ps over 20 samples (ps) | -29.9 to +16.6 | -39.0 to +18.8 |
+| pfd_pump: worst sample | 2 | 5 |
+| pfd_pump: cpu_s a sample (s) | 13.9 to 23.9 | 16.7 to 24.1 |
+| join: fast_gear_hold over 20 samples (mV) | 0.142 to 0.463 | 0.077 to 0.623 |
+| join: main less aux as a share of main, nominal devices, UP 1 ns, DN 1 ns, UP 2 ns, DN 2 ns (%) | -2.2, -2.8, -1.4, -1.3 | -3.7, 0.0, -1.8, +0.6 |
+| join: cpu_s a sample (s) | not recorded | 54.9 to 81.3 |
+| spur: ref_spur_dbc, ref_spur2_dbc (dBc) | -42.4, not recorded | -60.5, -67.1 |
+| spur: ref_ripple_mv, fundamental and second (mV) | not recorded | 25.33, 0.526, 0.493 |
+| spur: lock_vctrl_v (V), lock_band, lock_freq_mhz | not recorded | 0.5264, 15, 900.0 |
+| spur: bench_cpu_s (s) | 544 | 523 |
+
+The samples of pfd_pump follow the nominal offset, which sits 4.7 ps further from zero than on main, so the worst sample is 9 ps larger. The main and aux figures use the sign convention of Halves at the join (negative where the aux pump delivers more), and on the merge they read -3.9, -0.9, -2.5 and -0.8 %. The UP pairs still miss the plan's 1 %, and the aux pump's steering nets carry 1.8 to 4.8 fF more wiring than the main pump's, because the two pumps' nets are not routed alike (Halves at the join, attempt 2). The join cpu figures were taken with other helpers' benches on the machine.
+
+The block's own sign-off (`signoff run signoff/pump_filter.toml -j 2` on commit e129ac4, 8 min 44 s wall and 17 CPU minutes) passed in full: DRC, LVS, extraction, area 23795 um2 (0.0238 mm2, within the 0.025 mm2 limit), the layout fault ci_plate_via_dropped, whose hunk moved to its new line and which fails LVS, and static_phase_error over 20 samples at each corner, 0.5 to 22.3 ps at tt, 15.4 to 66.7 ps at ss and 0.6 to 22.1 ps at ff, in 11.5 to 22.6 CPU s a sample. That bench drives the block with bench pulses in place of the PFD, and with main's pumps it read +29.2 ps at ss with nominal devices on main's drawing.
+
+On the earlier pumps the first redraw (commit bbe429f against b24b61d, the same benches at tt with `-j 1`) had taken the pfd_pump samples from 18.8 to 74.2 ps to 4.2 to 74.2 ps and ref_spur_dbc from -47.6 to -57.3 dBc, and its own sign-off had passed with static_phase_error 10.0 to 54.1 ps at tt, 16.5 to 57.2 ps at ss and 2.4 to 49.1 ps at ff.
 
 ## Design failures
 
@@ -475,4 +524,4 @@ The block's own sign-off ran once in full after the redraw (`signoff run signoff
 
 ## Not done
 
-The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. With the new steering, the main and aux pumps differ by 1.3 to 2.8 % with nominal devices at tt (Halves at the join), the 20-sample runs of the pump_filter bench were not repeated, and join and spur were run at tt alone.
+The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. On the redrawn block with the new steering, the main and aux pumps differ by up to 3.7 % with nominal devices at tt (Redraw), pfd_pump's samples, join and spur were run at tt alone, and the loop and model benches were not run. The nominal PFD and pump offset keeps only 1.3 ps to its 10 ps bound at ss. The x2, x4 and x8 legs of each pump still sit half a pitch off the middle of their row, the main pump's to the right.
