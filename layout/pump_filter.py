@@ -39,10 +39,14 @@ PORTS = ["UP", "DN", "M0", "M1", "M2", "M3", "EN", "GEAR", "PRE", "SHARE",
          "IREF_M", "IREF_X", "VMID", "VCTRL", "VDD", "VSS"]
 
 # kept at the bottom of each channel, away from the switching nets
-QUIET = ["VCTRL", "cpb", "CIA", "CIB", "vbn", "IREF_M", "IREF_X", "vbp", "vcp", "VMID"]
-# toggle every reference cycle: an empty track and trunk slot on each side
+QUIET = ["VCTRL", "CIA", "vbn", "IREF_M", "IREF_X", "vbp", "vcp", "VMID", "CIB", "cpb"]
+# toggle every reference cycle: an empty track on each side, and two empty trunk slots from the next switching trunk
 SWITCHING = {"UP", "DN", "SHARE", "sh", "shb"} | {
     side + net for side in ("m_", "x_") for net in ("ub", "ut", "upon", "upoff", "db", "dnon", "dnoff")}
+# quiet nets with an empty track on each side, except beside the net given
+# Cp_b's tracks run on past its devices to its trunk, so Cp_b is spaced from Ci_b as well, which keeps it within 1 %
+# of Cp_a with the V-to-I wire on VCTRL.
+SPACED = {"VCTRL": "CIA", "cpb": None}
 
 
 def snap(value):
@@ -113,9 +117,9 @@ def pump_nets(main):
     return names
 
 
-# unit legs of both pumps and the references on one mirror, centroid at the middle of the row
-def centroid_row(centre, pairs, dummy):
-    slots = [centre]
+# unit legs of both pumps and the references on one mirror, pairs placed outwards from the middle of the row
+def centroid_row(pairs, dummy):
+    slots = []
     for left, right in pairs:
         slots = [left] + slots + [right]
     return [dummy] + slots + [dummy]
@@ -155,6 +159,8 @@ def tapped(items, net, every):
             result.append(item)
         return result
 
+    if len(items) % 2 == 0:
+        return outward(items[:centre][::-1])[::-1] + outward(items[centre:])
     return outward(items[:centre][::-1])[::-1] + [items[centre]] + outward(items[centre + 1:])
 
 
@@ -165,14 +171,18 @@ def rows():
                  Resistor("rhigh", 21, "vbp", "vcp"), Resistor("rppd", 41, "dvs", "VSS"), Resistor("rhigh", 4, "CIA", "CIB"),
                  Tap("VSS")]
 
-    nlegs = centroid_row(nleg("rm"),
-                         [(nleg("rx"), nleg("rp")), (nleg(main["ns0"]), nleg(aux["ns0"]))] + leg_pairs(nleg),
-                         nmos(4, 2, "VSS", "VSS", "VSS"))
+    # The x1 legs take the two middle slots, aux on the left and main on the right, where the centroids of the other
+    # legs of each pump lie half a pitch off the middle. The single reference legs rp and rq pair with a dummy.
+    ndummy = nmos(4, 2, "VSS", "VSS", "VSS")
+    nlegs = centroid_row([(nleg(aux["ns0"]), nleg(main["ns0"])), (nleg("rm"), nleg("rx")), (nleg("rp"), ndummy)]
+                         + leg_pairs(nleg), ndummy)
     nlegs = [Tap("VSS")] + tapped(nlegs, "VSS", 5) + [Tap("VSS")]
 
-    plegs = centroid_row(pleg("rq"), [(pleg(main["ps0"]), pleg(aux["ps0"]))] + leg_pairs(pleg),
-                         pmos(8, 1, "VDD", "VDD", "VDD"))
+    pdummy = pmos(8, 1, "VDD", "VDD", "VDD")
+    plegs = centroid_row([(pleg(aux["ps0"]), pleg(main["ps0"])), (pleg("rq"), pdummy)] + leg_pairs(pleg), pdummy)
     plegs = [Tap("VDD")] + tapped(plegs, "VDD", 7) + [Tap("VDD")]
+    plegs += ([pmos(10, 2, "VDD", "vcp", "VDD", 2) for _ in range(4)]
+              + [pmos(10, 2, "VDD", "vbp", "VDD", 2) for _ in range(2)] + [Tap("VDD")])
 
     nmisc = [Tap("VSS"),
              nmos(1.3, 0.35, "vbn", "IREF_M", "rm"), nmos(1.3, 0.35, "vbn", "IREF_M", "rx"),
@@ -190,6 +200,7 @@ def rows():
               nmos(0.5, 0.13, "VCTRL", "prc", "VMID"), nmos(0.5, 0.13, "cpb", "prc", "VMID"),
               nmos(2, 0.13, "CIA", "prc", "VMID"), nmos(2, 0.13, "CIB", "prc", "VMID"),
               nmos(10, 0.26, "dvb", "cpb", "dvs", 2), Tap("VSS")]
+    nmisc += [nmos(10, 2, "VSS", "IREF_M", "VSS", 2) for _ in range(4)] + [Tap("VSS")]
 
     pmisc = [Tap("VDD"), pmos(2.7, 0.25, "vbp", "vcp", "rq")]
     for p in (main, aux):
@@ -228,6 +239,7 @@ STD_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_inv_2": 1.92, "sg13g2_nand2_1": 1.92,
              "sg13g2_dfrbpq_1": 12.96, "sg13g2_fill_2": 0.96, "sg13g2_fill_1": 0.48}
 STD_HEIGHT = 3.78
 SITE = 0.48
+RING_CLEAR = 1.8     # from a ring's outer edge to the cells inside, past their n-well
 
 
 def std_cells():
@@ -389,10 +401,28 @@ class Row:
             box(cell, NWELL, x0 - 0.5, -0.9, x1 + 0.5, top + 0.5)
 
     # cells placed near the devices their outputs drive, the gaps filled so rails and wells run through
-    def standard(self, cells, wanted):
+    def standard(self, groups, wanted):
         cell = self.cell
-        order = sorted(cells, key=lambda c: wanted(c))
-        x = 2 * STD_WIDTH["sg13g2_fill_2"]
+        x = 0.0
+        for cells, ringed in groups:
+            start = x + (2 * RING_CLEAR if ringed else 0.0)
+            start = -(-start // SITE) * SITE
+            # cells outside a ring are packed from the left, so the ring starts as close to the pumps as it can
+            place = wanted if ringed else (lambda c: 0.0)
+            end = self.cell_group(sorted(cells, key=lambda c: wanted(c)), start, place)
+            x = end
+            if ringed:
+                x0, x1 = start - RING_CLEAR, end + RING_CLEAR
+                guard_ring(cell, x0, -1.3, x1, STD_HEIGHT + 1.6)
+                for ring_x in (x0 + 0.3, x1 - 0.3):
+                    square(cell, VIA1, ring_x, -1.0, VIA)
+                    self.terminal("VSS", ring_x, -1.0, "bottom")
+                x = x1 + RING_CLEAR
+        self.width = x
+
+    def cell_group(self, order, origin, wanted):
+        cell = self.cell
+        x = origin + 2 * STD_WIDTH["sg13g2_fill_2"]
         placed = []
         for name, pins, sides in order:
             target = wanted((name, pins, sides)) - STD_WIDTH[name] / 2
@@ -400,7 +430,7 @@ class Row:
             placed.append((name, pins, sides, start))
             x = start + STD_WIDTH[name]
         end = x + 2 * STD_WIDTH["sg13g2_fill_2"]
-        cursor = 0.0
+        cursor = origin
         for name, pins, sides, start in placed + [(None, None, None, end)]:
             while start - cursor > 1e-6:
                 filler = "sg13g2_fill_2" if start - cursor >= 0.96 - 1e-6 else "sg13g2_fill_1"
@@ -418,12 +448,29 @@ class Row:
                 self.terminal(net, start + px, py, side)
             cursor = start + STD_WIDTH[name]
         # rails, through the fillers at both ends
-        for x_vdd, x_vss in ((0.25, 0.7), (end - 0.7, end - 0.25)):
+        for x_vdd, x_vss in ((origin + 0.25, origin + 0.7), (end - 0.7, end - 0.25)):
             square(cell, VIA1, x_vdd, STD_HEIGHT, VIA)
             self.terminal("VDD", x_vdd, STD_HEIGHT, "top")
             square(cell, VIA1, x_vss, 0, VIA)
             self.terminal("VSS", x_vss, 0, "bottom")
-        self.width = end
+        return end
+
+
+def guard_ring(cell, x0, y0, x1, y1):
+    """Substrate ties in Activ, pSD and Metal1 around a rectangle"""
+    for left, bottom, right, top in ((x0, y0, x1, y0 + 0.6), (x0, y1 - 0.6, x1, y1),
+                                     (x0, y0, x0 + 0.6, y1), (x1 - 0.6, y0, x1, y1)):
+        box(cell, ACTIV, left, bottom, right, top)
+        box(cell, PSD, left - 0.03, bottom - 0.03, right + 0.03, top + 0.03)
+        box(cell, METAL1, left + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
+        along_x = right - left > top - bottom
+        length = (right - left) if along_x else (top - bottom)
+        for k in range(int((length - 1.2) / 0.72)):
+            offset = 0.68 + k * 0.72
+            if along_x:
+                square(cell, CONT, left + offset, (bottom + top) / 2, 0.16)
+            else:
+                square(cell, CONT, (left + right) / 2, bottom + offset, 0.16)
 
 
 def with_isolation(nets):
@@ -434,8 +481,10 @@ def with_isolation(nets):
     for net in quiet + rest:
         if net in SWITCHING and result and result[-1] is not None:
             result.append(None)
+        if net in SPACED and result and result[-1] not in (None, SPACED[net]):
+            result.append(None)
         result.append(net)
-        if net in SWITCHING:
+        if net in SWITCHING or net in SPACED:
             result.append(None)
     while result and result[-1] is None:
         result.pop()
@@ -450,19 +499,22 @@ def main():
     resistors, nlegs, nmisc, pmisc, plegs = rows()
 
     class Cap:
-        def __init__(self, size):
-            self.size = size
+        def __init__(self, width, length=None):
+            self.width = width
+            self.length = width if length is None else length
 
         def key(self):
-            return f"cmim_{self.size:g}".replace(".", "p")
+            return f"cmim_{self.width:g}x{self.length:g}".replace(".", "p")
 
         def pcell(self):
-            return "cmim", {"w": f"{self.size:g}u", "l": f"{self.size:g}u"}
+            return "cmim", {"w": f"{self.width:g}u", "l": f"{self.length:g}u"}
 
-    caps = {"ci": 65.8, "cp": 10.5, "cdum": 20.0}
+    # Ci plates are wider than tall, the area of a 65.8 um square, so the plates fit the width of the rows
+    ci_width, ci_length = 70.0, 61.85
+    caps = {"cp": 10.5, "cdum": 20.0}
     every = [i for r in (resistors, nlegs, nmisc, pmisc, plegs) for i in r if isinstance(i, (Mos, Resistor))]
     pcell_path = os.path.join(folder, "pump_filter_pcells.gds")
-    shapes = make_pcells(every + [Cap(s) for s in caps.values()], pcell_path)
+    shapes = make_pcells(every + [Cap(ci_width, ci_length)] + [Cap(s) for s in caps.values()], pcell_path)
 
     library = gdstk.Library("habsp", unit=1e-6, precision=1e-9)
     standard = gdstk.read_rawcells(STDCELL_GDS)
@@ -508,7 +560,11 @@ def main():
         return None if depth else 0.0
 
     logic = built[3][0]
-    logic.standard(cell_list, wanted)
+    # The steering gates, the SHARE-clocked flops and the switch drivers toggle every cycle, so they sit in a substrate
+    # ring of their own at the right of the row, which leaves them room to grow towards the end of the row.
+    static = {"M0B", "M1B", "M2B", "M3B"}
+    logic.standard([([c for c in cell_list if c[1].get("Y") in static], False),
+                    ([c for c in cell_list if c[1].get("Y") not in static], True)], wanted)
     for row, _ in built:
         library.add(row.cell)
 
@@ -607,10 +663,10 @@ def main():
     lay(level, previous, {}, excluded)
     width = max(row.width for row, _ in built)
 
-    # trunks on M4; a switching net keeps the slots beside it empty
+    # trunks on M4; a switching net keeps `spacing` slots to the next switching trunk empty
     taken = set()
 
-    def free_slot(x, direction=0, guard=False):
+    def free_slot(x, direction=0, spacing=0):
         if direction > 0:
             k = int(-(-x // PITCH))
             candidates = (k + step for step in range(4000))
@@ -621,36 +677,39 @@ def main():
             k = int(round(x / PITCH))
             candidates = (k + sign * step for step in range(4000) for sign in (1, -1))
         for candidate in candidates:
-            needed = {candidate - 1, candidate, candidate + 1} if guard else {candidate}
-            if candidate > 1 and not needed & taken and candidate - 1 not in guarded and candidate + 1 not in guarded:
+            needed = {candidate - 1, candidate, candidate + 1} if spacing else {candidate}
+            near = set(range(candidate - max(spacing, 1), candidate + max(spacing, 1) + 1))
+            if candidate > 1 and not needed & taken and not near & guarded:
                 taken.add(candidate)
-                if guard:
+                if spacing:
                     guarded.add(candidate)
                 return round(candidate * PITCH, 3)
         raise RuntimeError("no free trunk slot")
 
     guarded = set()
-    # the filter plates: Ci halves as two columns over the rows
-    plate = caps["ci"] + 1.2
+    # Ci halves as a cross-quad, the small plates in a band between the lower and upper pairs
+    plate = ci_width + 1.2
+    plate_height = ci_length + 1.2
     left = 0.0
     column_b = left + plate + PLATE_GAP
     bottom = -3.0
-    ci_plates = [("CIA", left, bottom + plate + PLATE_GAP), ("CIA", left, bottom),
-                 ("CIB", column_b, bottom + plate + PLATE_GAP), ("CIB", column_b, bottom)]
+    band_y = bottom + plate_height + PLATE_GAP
+    upper_y = band_y + caps["cdum"] + 1.2 + PLATE_GAP
+    # the first plate of each half fixes its trunk: CIA at the left of the middle gap, CIB at the right
+    ci_plates = [("CIA", left, bottom), ("CIB", column_b, bottom), ("CIB", left, upper_y), ("CIA", column_b, upper_y)]
     for net, x0, y0 in ci_plates:
-        top.add(gdstk.Reference(Cap(caps["ci"]).key(), (snap(x0 + 0.6), snap(y0 + 0.6))))
+        top.add(gdstk.Reference(Cap(ci_width, ci_length).key(), (snap(x0 + 0.6), snap(y0 + 0.6))))
 
-    # small plates mirrored about the middle: reservoir, Cp_a, Cp_b, reservoir, the islands in the outer gaps
-    strip_y = bottom + 2 * plate + PLATE_GAP + PLATE_GAP
+    # reservoir, Cp_a, Cp_b, reservoir, mirrored about the middle and over the filter switches
     outer_gap = PLATE_GAP + 2.0
     small = [("m_dum", caps["cdum"], +1), ("VCTRL", caps["cp"], -1), ("cpb", caps["cp"], +1),
              ("x_dum", caps["cdum"], -1)]
-    strip_width = sum(size + 1.2 for _, size, _ in small) + 2 * outer_gap + PLATE_GAP
-    x = left + (2 * plate + PLATE_GAP - strip_width) / 2
+    band_width = sum(size + 1.2 for _, size, _ in small) + 2 * outer_gap + PLATE_GAP
+    x = left + (2 * plate + PLATE_GAP - band_width) / 2
     small_plates = []
     for k, (net, size, side) in enumerate(small):
-        top.add(gdstk.Reference(Cap(size).key(), (snap(x + 0.6), snap(strip_y + 0.6))))
-        small_plates.append((net, x, strip_y, size, side))
+        top.add(gdstk.Reference(Cap(size).key(), (snap(x + 0.6), snap(band_y + 0.6))))
+        small_plates.append((net, x, band_y, size, side))
         x += size + 1.2 + (PLATE_GAP if k == 1 else outer_gap)
 
     # each top plate drops through an island of Metal5 beside its own bottom plate
@@ -668,45 +727,29 @@ def main():
         box(top, TOPMETAL1, plate_tm1_edge, y - 1.0, tv_x + direction * 0.63, y + 1.0)
         cap_pads.append((net, via4_x, y))
 
-    ci_size = caps["ci"]
+    # islands of the two halves sit 16 um apart in y, so a top plate's Metal5 and TopMetal1 never meet the other half's
     for net, x0, y0 in ci_plates:
-        centre_y = y0 + plate / 2
-        if net == "CIA":
-            island(net, x0 + plate, centre_y + 8.0, +1, x0 + 0.6 + ci_size - 0.205 - 0.5)
+        offset = 8.0 if net == "CIA" else -8.0
+        centre_y = y0 + plate_height / 2 + offset
+        if x0 == left:
+            island(net, x0 + plate, centre_y, +1, x0 + 0.6 + ci_width - 0.205 - 0.5)
         else:
-            island(net, x0, centre_y - 8.0, -1, x0 + 0.6 + 0.205 + 0.5)
+            island(net, x0, centre_y, -1, x0 + 0.6 + 0.205 + 0.5)
     for net, x0, y0, size, side in small_plates:
         if side > 0:
             island(net, x0 + size + 1.2, y0 + (size + 1.2) / 2, +1, x0 + 0.6 + size - 0.205 - 0.5)
         else:
             island(net, x0, y0 + (size + 1.2) / 2, -1, x0 + 0.6 + 0.205 + 0.5)
 
-    # bottom plates all on VSS: one cross between the four Ci plates, the strip tied to the corner plate
-    box(top, METAL5, left + 20, bottom + plate - 0.1, column_b + 47, bottom + plate + PLATE_GAP + 0.1)
-    first = small_plates[0]
-    box(top, METAL5, first[1] + 5, strip_y - PLATE_GAP - 0.1, first[1] + 15, strip_y + 0.1)
-    for (_, x0, y0, size, _), following in zip(small_plates, small_plates[1:]):
-        box(top, METAL5, x0 + size + 1.1, y0 + 1.0, following[1] + 0.1, y0 + 3.0)
+    # bottom plates all on VSS: a bar along each gap of the band ties the band to both Ci pairs
+    for gap_bottom in (band_y - PLATE_GAP, upper_y - PLATE_GAP):
+        box(top, METAL5, left + 20, gap_bottom - 0.1, column_b + 47, gap_bottom + PLATE_GAP + 0.1)
 
     # substrate guard ring around the pumps and the rest of the rows
     ring_left, ring_bottom = -2.0, -2.0
     ring_right = width + 1.4
     ring_top = max(e[0] for entries in tracks.values() for e in entries) + 1.2
-    for x0, y0, x1, y1 in ((ring_left, ring_bottom, ring_right, ring_bottom + 0.6),
-                           (ring_left, ring_top - 0.6, ring_right, ring_top),
-                           (ring_left, ring_bottom, ring_left + 0.6, ring_top),
-                           (ring_right - 0.6, ring_bottom, ring_right, ring_top)):
-        box(top, ACTIV, x0, y0, x1, y1)
-        box(top, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-        box(top, METAL1, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-        along_x = x1 - x0 > y1 - y0
-        length = (x1 - x0) if along_x else (y1 - y0)
-        for k in range(int((length - 1.2) / 0.72)):
-            offset = 0.68 + k * 0.72
-            if along_x:
-                square(top, CONT, x0 + offset, (y0 + y1) / 2, 0.16)
-            else:
-                square(top, CONT, (x0 + x1) / 2, y0 + offset, 0.16)
+    guard_ring(top, ring_left, ring_bottom, ring_right, ring_top)
     ring_y = ring_bottom + 0.3
 
     # trunks: one M4 column for every net on more than one track or on a plate
@@ -721,7 +764,10 @@ def main():
         else:
             xs = sorted(x for _, found in entries for x in found)
             # VSS comes up under a Ci plate, where it also ties the bottom plates
-            x = free_slot(30.0 if net == "VSS" else xs[len(xs) // 2], guard=net in SWITCHING)
+            # The sink pair's trunks keep three empty slots between them, because the coupling within a cross-coupled
+            # pair moves the PFD and pump offset, and with one slot between them it read -11.7 ps at tt.
+            spacing = 3 if net[2:] in ("dnon", "dnoff") else 2 if net in SWITCHING else 0
+            x = free_slot(30.0 if net == "VSS" else xs[len(xs) // 2], spacing=spacing)
         ys = [e[0] for e in entries] + [p[2] for p in pads]
         if net == "VSS":
             ys += [bottom + 10.0, ring_y]
