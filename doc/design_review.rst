@@ -203,10 +203,11 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - high
      - Both pumps steer alike from a true and complement made at the pump,
        make-before-break at both edges, and the PFD's skew goes.
-     - The nominal PFD and pump offset on the extracted block (not yet
-       redrawn, see W13): -2.3, -1.6 and +7.3 ps at tt, ss and ff
-       (pfd_pump with nominal devices, commit 6bb1023), against -43.8 ps at
-       tt before. The loop's static phase is in the run record below.
+     - The nominal PFD and pump offset on the extracted block: -2.3, -1.6
+       and +7.3 ps at tt, ss and ff in the old floorplan (pfd_pump with
+       nominal devices, commit 6bb1023), against -43.8 ps at tt before, and
+       -7.0, +8.7 and -0.1 ps on the redrawn block (commit e129ac4, see
+       W13). The loop's static phase is in the run record below.
    * - W2
      - The model misses the transistor loop's fast gear at tt and a fifth of
        its normal-gear gain at ss, and settles at 3.5 ps where the loop
@@ -318,10 +319,21 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
        mirror's substrate ring, no decoupling on VCN, vcp and vbp, x1 legs
        not centred.
      - low
-     - The redraw. W1's new steering gates went into the present
-       floorplan's standard-cell row first, and the redraw is not done yet
-       (the pending row pump_redraw).
-     - Not run yet: the redrawn block's static phase, join and spur rows.
+     - The redraw: Ci halves as a cross-quad, the Cp plates in a band over
+       the sharing and joining switches, the steering gates and SHARE flops
+       in a substrate ring of their own, decoupling on VCN (0.93 pF), vcp
+       (0.96 pF) and vbp (0.43 pF), the x1 legs in the middle slots, and
+       VCTRL and Cp_b with an empty track on each side.
+     - pump_filter's own sign-off on commit e129ac4 ended SIGNOFF PASS:
+       DRC, LVS, extraction, 23,795 um2, the layout fault caught, and
+       static_phase_error 0.5 to 22.3, 15.4 to 66.7 and 0.6 to 22.1 ps at
+       tt, ss and ff over 20 samples. At tt Cp_b sits 0.56 to 0.94 % above
+       Cp_a over the join bench's 20 samples (5.5 % in the first redraw),
+       the reference spur reads -60.5 dBc against -42.4 dBc, because the
+       sharing switches' gate line no longer runs beside VCTRL (2.46 fF
+       before, 0.17 fF after), and pfd_pump reads 2.4 to 39.0 ps. The
+       main and aux pumps differ by up to 3.7 % (pending row aux_match).
+       The run record below gives every row at every corner.
    * - W14
      - The lock-time unit test passes on the stand-in logic with bounds at
        the limits.
