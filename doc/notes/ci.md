@@ -481,3 +481,87 @@ The probe phase is where the divider's release fell in a VCO period, and the che
 | KLU in the spur deck's ripple runs and the supply deck's jitter runs | | | | not tried |
 
 The bench with the kept cut (commit 1572368, `signoff sim signoff/habsp.toml loop --corner tt -j 2`, build/runs/loop-tt-final) printed every settling figure as the before run and every check figure as the KLU run above. The check run took 19,844 time points and 347.3 s of analysis, the probe 4,453 and 80.0 s, and the unchanged settling run 756.7 s against 797.7 s before, which is the load. `bench_cpu_s` was 1,952.8 against 2,261.4.
+
+## Fourth round
+
+The fourth round tried KLU in place of the sparse solver in the decks whose circuits are the oscillator chain, where the matrix is smaller than in the loop's check run. Each base run is `signoff sim signoff/habsp.toml BENCH --corner tt -j 1` on ebca1ae (build/runs/BENCH-tt-base). The deck that signoff wrote was then run twice in plain ngspice, as written and with `klu` on its `.options` line, with `rusage all` before every `reset` and at the end, and the statistics were summed over the printouts. The two runs of a deck ran side by side, beside other helpers' jobs. The tuning rows come from a second pair started at the same moment, because the first pair started 2 minutes apart. CPU is the user time of the whole ngspice process, and the load time, which KLU does not touch, shows how much the load differed between the two. The decks with `.noise` were left out, since KLU breaks it.
+
+| Deck at tt | Time points | Iterations, transient and all | Factor and solve (s) | Load (s) | CPU (s) |
+|---|---|---|---|---|---|
+| tuning, sparse | 52,646 | 222,245 and 272,174 | 22.2 | 414.9 | 538.9 |
+| tuning, KLU | 52,673 | 222,480 and 256,589 | 18.5 | 413.7 | 508.3 |
+| supply, sparse | 79,978 | 269,444 and 289,286 | 25.7 | 480.0 | 560.4 |
+| supply, KLU | 79,976 | 269,436 and 285,987 | 22.5 | 454.7 | 526.4 |
+| spur, sparse | 27,868 | 91,996 | 50.9 | 344.6 | 472.3 |
+| spur, KLU | 27,872 | 92,001 | 20.7 | 335.9 | 430.4 |
+| model bench, bands_0, sparse | 37,480 | 143,060 and 171,657 | 6.1 | 128.0 | 163.0 |
+| model bench, bands_0, KLU | 37,479 | 143,042 and 171,277 | 6.6 | 147.2 | 188.4 |
+| model bench, bands_1, sparse | 45,132 | 165,877 and 193,638 | 6.5 | 132.5 | 164.9 |
+| model bench, bands_1, KLU | 45,131 | 165,879 and 186,711 | 5.9 | 125.7 | 153.3 |
+| model bench, divider, sparse | 10,995 | 41,140 and 49,505 | 1.8 | 38.6 | 48.1 |
+| model bench, divider, KLU | 10,995 | 41,140 and 49,097 | 1.7 | 37.6 | 47.3 |
+
+The ring's own matrix is small, so KLU saves little in factor and solve outside the spur deck, which also holds the PFD and the extracted pump_filter. In the tuning deck most of the saving is in the operating points. With the sparse solver 9 of its 42 operating points that needed gmin stepping fell through to source stepping, and with KLU 4 did, which is 15,600 iterations fewer. The load time per iteration differed by 5 % in the supply pair and by 3 % in the spur pair, in KLU's favour both times, so their CPU columns overstate the saving by about that much.
+
+### tuning
+
+| Figure | Sparse | KLU |
+|---|---|---|
+| fmin_mhz | 411.889 | 411.891 |
+| fmax_mhz | 948.765 | 948.765 |
+| overlap_pct | 62.4563 | 62.4576 |
+| band_step_min_pct | 29.3641 | 29.3641 |
+| band_step_max_pct | 37.6255 | 37.6252 |
+| tail_margin_band15_mv, tail_margin_900_mv | 29.0195, 29.7707 | the same |
+| tail_point_900_band, tail_point_900_vctrl_v | 15, 0.520105 | the same |
+| divide_errors | 0 | 0 |
+| largest DIV period less 2M (CK periods) | 0.0059 | 0.0152 |
+
+No band edge moved by more than 0.002 MHz, and no pair's overlap or step by more than 0.0018 points (bands 5 and 6). The second round found the bench 0.22 MHz off its finer reference in fmin and 1.05 MHz in fmax, and 0.20 and 0.13 points in the overlap and the band step, so KLU moves these figures by about a hundredth of the method's error. fmin moves toward its limit, by 0.002 MHz. The divider runs of band 15 gave the same edges to the printed digit. Those of band 0 (VCTRL at 0 V) moved by up to 37 ps, and their largest gap grew from 0.0059 to 0.0152 CK periods (M = 9), which is still far from the half period that would count as an error. The cut was kept. With KLU, ngspice reports a singular matrix 22 times in the deck's log (nodes of the bias and of xv2i.xmoffn) during the gmin stepping of the operating points, which the sparse solver does without the warning, and every point converges.
+
+`signoff sim signoff/habsp.toml tuning --corner tt -j 1` with KLU (build/runs/tuning-tt-klu) printed the figures of the KLU run above, with bench_cpu_s 444.9 s against 435.1 s for the base run. The base run shared the two cores with the supply base run and the KLU run with the spur base run, so this pair shows no saving within the load's 10 %. We therefore ran the plain pair once more, both started at the same moment (build/hand/tuning2-*). It gave the same counts and figures, with CPU 538.9 s against 508.3 s and transient load times of 414.9 and 413.7 s, so the two saw the same load. KLU took 28 s off the operating points and 3.7 s off factor and solve, about 6 % of the deck at tt. ss and ff were not run.
+
+### supply
+
+| Figure | Sparse | KLU |
+|---|---|---|
+| dj_pp_ps | 11.5163 | 11.5163 |
+| dj_600_ps, dj_900_ps | 10.9075, 11.5163 | 10.8425, 11.5163 |
+| tie_on_run_600_ps, tie_off_run_600_ps | 13.193, 5.8155 | 13.193, 5.78383 |
+| tie_on_run_900_ps, tie_off_run_900_ps | 17.834, 13.9503 | the same |
+| pushing_bias_900_mhz_per_v | 23.8 | 23.725 |
+| every other pushing figure | | the same |
+
+The 900 MHz runs gave the same figures, and dj_pp with them. At 600 MHz the run without ripple read 0.032 ps less, so dj_600_ps moved by 0.065 ps. The second round took the jitter runs' own error as 0.06 ps (100 against 200 steps a period at ss), so KLU moves dj_600_ps by as much as that error, not by much less. pushing_bias_900 moved by 0.075 MHz/V, which is three steps of 0.001 MHz in the printed frequencies over 40 mV. The saving by the counts is about 3.2 s of factor and solve and 3,300 iterations of the operating points, under 2 % of the deck. The cut was not kept.
+
+### spur
+
+| Figure | Sparse, 20 ps | KLU, 20 ps | Sparse, 10 ps | KLU, 10 ps |
+|---|---|---|---|---|
+| ref_spur_dbc | -43.48257 | -43.52044 | about -43.4365 | |
+| ref_spur2_dbc | -60.13919 | -60.17685 | | |
+| kvco_mhz_per_v | 179.006 | 178.251 | 179.958 | 180.082 |
+| lock_vctrl_v | 0.527837 | 0.527856 | 0.523865 | 0.523813 |
+| lock_freq_mhz | 900.004 | 900.030 | 900.013 | 900.003 |
+| ref_ripple_fund_mv | 3.74114 | 3.74064 | | |
+| ref_ripple_second_mv | 1.09952 | 1.09940 | | |
+| ref_ripple_mv | 28.3073 | 28.3069 | | |
+| lock_shift_ps, residual_ps | 29.4052, -10.0951 | 29.4030, -10.0942 | | |
+
+KLU cut the deck's factor and solve from 50.9 to 20.7 s, 19 s of it in the two ripple runs, and its CPU by about 40 s. The ripple itself hardly moved (the fundamental by 134 ppm, 0.001 dB), but the spur fell by 0.038 dB, twice the 0.018 dB that the second round found between a 10 ps and a 5 ps ripple step. It comes from Kvco, which moved by 0.42 %. Kvco is the secant over two runs at VCTRL 10 mV either side of the lock point, and a change of 1 ppm in either frequency moves it by about 0.025 %. The band search and the lock and Kvco runs (`tran 20p`) were therefore run once more at 10 ps with both solvers, stopped after the Kvco runs (build/hand/spurref-*). The 10 ps runs agree to 0.07 % in Kvco, and against the sparse 10 ps run the bench's Kvco is 0.53 % low and KLU's 0.95 % low. With the same ripple, the spur at the reference's Kvco would read about -43.4365 dBc, 0.046 dB above the bench and 0.084 dB above KLU, so KLU lies farther from the reference than the sparse solver and the cut was not kept. No earlier round had measured the step error of the Kvco runs, and at 0.046 dB it is larger than the ripple step's 0.018 dB.
+
+### model bench
+
+The band table's first two decks and the divider deck were run from the base run's folder (build/runs/model-tt-base, where the bench read bench_cpu_s 1211.2 and params_drift_pct 0.000) in the same way. The sparse runs gave the base run's wave files to the last digit. The machine ran at a load of 8 to 10 during the band decks, so their CPU columns differ mostly by load. bands_2 and bands_3 were stopped once the first two decks had decided the cut. Note that the same deck (band_deck in bench/characterise.cpp) also serves the target run of each M and at ss the probes, so KLU there would also reach the target VCTRL and, through it, the charge-against-skew decks.
+
+On the ring alone KLU saves nothing in factor and solve (6.1 against 6.6 s and 6.5 against 5.9 s for 28 points), and what it saves in the operating points varies from 360 to 6,900 iterations a deck. This agrees with the first round's single point (band 15 at 1.1 V, 7.5 s against 9.2 s). Of the 56 band points, 38 moved by less than 0.1 ppm, 12 by 1 ppm or more, and the largest by 108.5 ppm (band 0 at 0.65 V). The segments of band 0 between neighbouring points then moved by up to 0.29 % (0.65 to 0.8 V), its 0.1 V segment from 0.55 to 0.65 V by -0.27 %, and band 5 from 0.1 to 0.3 V by 0.12 %. The bar is well under 0.1 %, and the segment's own error was measured at about 0.2 %, so the cut was not kept and the whole bench was not run with it. In the divider deck no DIV, SHARE or CK edge moved by more than 5 fs, but the run saved 0.1 s of factor and solve and under 1 s of its 48 s, which is within the noise of the run, so that deck keeps the sparse solver as well.
+
+### Cuts of this round
+
+| Cut | CPU, sparse and KLU (plain ngspice, tt) | Figures | Kept |
+|---|---|---|---|
+| KLU in the tuning deck | 538.9 and 508.3 s, started together | band edges within 0.002 MHz, overlap and step within 0.0018 points, divide_errors 0 | yes |
+| KLU in the supply deck | 560.4 and 526.4 s, under 10 s by the counts | dj_600_ps 0.065 ps lower, dj_pp the same | no |
+| KLU in the spur deck | 472.3 and 430.4 s | spur 0.038 dB lower, through Kvco 0.42 % lower and farther from the 10 ps reference | no |
+| KLU in the model bench's band table | 163.0 and 188.4 s (bands_0), 164.9 and 153.3 s (bands_1), no saving in factor and solve | band points up to 108.5 ppm, segments up to 0.29 % | no |
+| KLU in the model bench's divider deck | 48.1 and 47.3 s | edges within 5 fs | no, no saving |

@@ -243,7 +243,7 @@ The subtraction was checked against a settled window. A scratch copy of the benc
 
 ## The tuning bench
 
-benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8 V. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Every point starts from the settled operating point with VCO_EN high, where the ring sits balanced, and a 60 fC current pulse on P starts it. The frequency is taken from four CLKOUT periods after 8 ns, with a time step of at least 50 points a cycle. The divider hangs on the second output buffer, and divide_errors counts DIV periods that are not 2M CK periods at M = 6 to 9, with band 0 at VCTRL = 0 V and band 15 at VCTRL = VDD. The intermediate `meas` results (lo_first, lo_last, hi_first, hi_last) also appear in the log, and no row judges them.
+benches/tuning.sp runs 32 transients, one for each band at VCTRL = 0.3 V and 0.8 V. VCTRL comes through 20 kOhm into 0.5 pF, as the filter presents it. Every point starts from the settled operating point with VCO_EN high, where the ring sits balanced, and a 60 fC current pulse on P starts it. The frequency is taken from four CLKOUT periods after 8 ns, with a time step of at least 50 points a cycle. The divider hangs on the second output buffer, and divide_errors counts DIV periods that are not 2M CK periods at M = 6 to 9, with band 0 at VCTRL = 0 V and band 15 at VCTRL = VDD. The intermediate `meas` results (lo_first, lo_last, hi_first, hi_last) also appear in the log, and no row judges them. The deck runs on KLU in place of ngspice's sparse solver, which takes about 6 % off it at tt, mostly in the operating points (CI time notes, Fourth round).
 
 For every pair of adjacent bands the bench logs the step between the band centres and the overlap, each as a share of the lower band's width. Besides the smallest overlap and step it prints the largest step (`band_step_max_pct`), and the pairs of the largest step and the smallest overlap (`band_step_max_pair`, `overlap_min_pair`), each named by its lower band.
 
