@@ -519,7 +519,9 @@ The ring's own matrix is small, so KLU saves little in factor and solve outside 
 
 No band edge moved by more than 0.002 MHz, and no pair's overlap or step by more than 0.0018 points (bands 5 and 6). The second round found the bench 0.22 MHz off its finer reference in fmin and 1.05 MHz in fmax, and 0.20 and 0.13 points in the overlap and the band step, so KLU moves these figures by about a hundredth of the method's error. fmin moves toward its limit, by 0.002 MHz. The divider runs of band 15 gave the same edges to the printed digit. Those of band 0 (VCTRL at 0 V) moved by up to 37 ps, and their largest gap grew from 0.0059 to 0.0152 CK periods (M = 9), which is still far from the half period that would count as an error. The cut was kept. With KLU, ngspice reports a singular matrix 22 times in the deck's log (nodes of the bias and of xv2i.xmoffn) during the gmin stepping of the operating points, which the sparse solver does without the warning, and every point converges.
 
-`signoff sim signoff/habsp.toml tuning --corner tt -j 1` with KLU (build/runs/tuning-tt-klu) printed the figures of the KLU run above, with bench_cpu_s 444.9 s against 435.1 s for the base run. The base run shared the two cores with the supply base run and the KLU run with the spur base run, so this pair shows no saving within the load's 10 %. We therefore ran the plain pair once more, both started at the same moment (build/hand/tuning2-*). It gave the same counts and figures, with CPU 538.9 s against 508.3 s and transient load times of 414.9 and 413.7 s, so the two saw the same load. KLU took 28 s off the operating points and 3.7 s off factor and solve, about 6 % of the deck at tt. ss and ff were not run.
+`signoff sim signoff/habsp.toml tuning --corner tt -j 1` with KLU (build/runs/tuning-tt-klu) printed the figures of the KLU run above, with bench_cpu_s 444.9 s against 435.1 s for the base run. The base run shared the two cores with the supply base run and the KLU run with the spur base run, so this pair shows no saving within the load's 10 %. We therefore ran the plain pair once more, both started at the same moment (build/hand/tuning2-*). It gave the same counts and figures, with CPU 538.9 s against 508.3 s and transient load times of 414.9 and 413.7 s, so the two saw the same load. KLU took 28 s off the operating points and 3.7 s off factor and solve, about 6 % of the deck at tt.
+
+At ss, `signoff sim signoff/habsp.toml tuning --corner ss -j 1` with KLU (build/runs/tuning-ss-klu) ran beside its own deck in plain ngspice without `klu` (build/hand/tuning-ss-sparse), both started at the same moment. Every figure was the same to the printed digit (fmin 466.949 MHz, fmax 982.161 MHz, overlap 44.9934 %, band step 45.538 %, 0 divide errors, tail margins -56.6999 and -54.642 mV). Only the divider runs of band 0 moved, with the largest gap at 0.0058 CK periods against 0.0051. No operating point needed source stepping at ss with either solver, and the CPU was 463.3 s (bench_cpu_s) against 494.4 s. ff was not run.
 
 ### supply
 
@@ -560,7 +562,7 @@ On the ring alone KLU saves nothing in factor and solve (6.1 against 6.6 s and 6
 
 | Cut | CPU, sparse and KLU (plain ngspice, tt) | Figures | Kept |
 |---|---|---|---|
-| KLU in the tuning deck | 538.9 and 508.3 s, started together | band edges within 0.002 MHz, overlap and step within 0.0018 points, divide_errors 0 | yes |
+| KLU in the tuning deck | 538.9 and 508.3 s at tt, 494.4 and 463.3 s at ss, started together | band edges within 0.002 MHz, overlap and step within 0.0018 points, divide_errors 0 | yes |
 | KLU in the supply deck | 560.4 and 526.4 s, under 10 s by the counts | dj_600_ps 0.065 ps lower, dj_pp the same | no |
 | KLU in the spur deck | 472.3 and 430.4 s | spur 0.038 dB lower, through Kvco 0.42 % lower and farther from the 10 ps reference | no |
 | KLU in the model bench's band table | 163.0 and 188.4 s (bands_0), 164.9 and 153.3 s (bands_1), no saving in factor and solve | band points up to 108.5 ppm, segments up to 0.29 % | no |
