@@ -567,6 +567,7 @@ On the ring alone KLU saves nothing in factor and solve (6.1 against 6.6 s and 6
 | KLU in the spur deck | 472.3 and 430.4 s | spur 0.038 dB lower, through Kvco 0.42 % lower and farther from the 10 ps reference | no |
 | KLU in the model bench's band table | 163.0 and 188.4 s (bands_0), 164.9 and 153.3 s (bands_1), no saving in factor and solve | band points up to 108.5 ppm, segments up to 0.29 % | no |
 | KLU in the model bench's divider deck | 48.1 and 47.3 s | edges within 5 fs | no, no saving |
+
 ### Idle cores at both ends of the run
 
 signoff starts the flow bench after every other bench of habsp, because its rows come last in the locked limits file. In ci17 it started 2,264 s into the sign-off and ran for 236 s on two threads, with the other six cores idle for all but the first 35 s. The flow now runs on eight threads. `bash logic/flow/flow.sh` on commit ebca1ae, beside two helpers' simulations, gave every figure of the flow bench to the last digit (setup slack 0.599 ns, hold slack 0.060 ns, 0 violations, 1,510 cells, 22,970.3 um2) in 177.6 s of wall time and 541.6 CPU s, against 236 s and 398.7 CPU s on two threads in ci17. Detailed routing took 110 s at 319 % of a core, against 174 s at 180 %. The extra CPU falls on cores that would otherwise be idle.
