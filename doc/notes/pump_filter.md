@@ -522,6 +522,8 @@ On the earlier pumps the first redraw (commit bbe429f against b24b61d, the same 
 
 **Kit _1 cells were too slow for the cross-coupled steering.** The first version of the new steering used _1 cells throughout (a nand3_1 for dnoff, with EN on its third input). On the extracted block each gate took 60 to 120 ps, and at tt upon fell only 310 ps after UP rose, when UP was already falling. upoff never rose, so XPD stayed on beside XPO, and dnoff fell only to 0.55 V. pfd_pump with nominal devices read -116.7 ps at tt, and -103.9 ps once the gates that drive only other gates were placed beside the gates they drive (they had gone to the left end of the row). With _2 cells, and EN taken to db alone, the same run read -2.9 ps.
 
+**The sharing switches' gate line ran beside VCTRL.** In run ci17 the model and the transistor loop parted by 21.6 % at ff (model_agreement, limit 20 %) and 19.2 % at tt. The settling run at ff showed VCTRL stepping by -13 mV every time SHARE fell, while Cp_b stepped by -4 mV and the integral halves did not move. In the old floorplan the NMOS gate line of the sharing switches (xfilt_sh) ran beside VCTRL for 2.46 fF of coupling, so its 1.26 V fall put about -11 mV on Cp_a, on top of the switches' own injection (+2.9 mV on the schematic). VCTRL then sat 13 mV low for the half of each cycle with SHARE low, the loop ran slower than its model from the first fast-gear cycle (120 ps of phase in the first cycle against the model's 193 ps), and the same step was the largest source of the reference spur. In the redraw that coupling is 0.17 fF. The loop bench at ff on commit bcbc0e8 (`signoff sim signoff/habsp.toml loop --corner ff`, parameter files regenerated on the redrawn block) gave model_agreement 8.3 % and model_gain 0.941, and the spur bench at tt on e129ac4 read -60.5 dBc against -42.4 dBc.
+
 ## Not done
 
 The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. On the redrawn block with the new steering, the main and aux pumps differ by up to 3.7 % with nominal devices at tt (Redraw), pfd_pump's samples, join and spur were run at tt alone, and the loop and model benches were not run. The nominal PFD and pump offset keeps only 1.3 ps to its 10 ps bound at ss. The x2, x4 and x8 legs of each pump still sit half a pitch off the middle of their row, the main pump's to the right.
