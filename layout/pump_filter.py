@@ -47,6 +47,8 @@ SWITCHING = {"UP", "DN", "SHARE", "sh", "shb"} | {
 # Cp_b's tracks run on past its devices to its trunk, so Cp_b is spaced from Ci_b as well, which keeps it within 1 %
 # of Cp_a with the V-to-I wire on VCTRL.
 SPACED = {"VCTRL": "CIA", "cpb": None}
+# the switch drivers' and steering gates' own nets, drawn alike in both pumps
+STEERING = ("ub", "ut", "upon", "upoff", "db", "dnon", "dnoff")
 
 
 def snap(value):
@@ -95,6 +97,22 @@ class Tap:
 
 class Gap:
     pass
+
+
+class Spacer:
+    """Room before a pump's own group, widened so that the aux group lands at the same offset in every row"""
+
+    def __init__(self, name):
+        self.name, self.width = name, 0.0
+
+
+def twin(net):
+    """The same net of the other pump, or None"""
+    if net.startswith("m_"):
+        return "x_" + net[2:]
+    if net.startswith("x_"):
+        return "m_" + net[2:]
+    return None
 
 
 def nmos(w, l, d, g, s, ng=1):
@@ -164,7 +182,7 @@ def tapped(items, net, every):
     return outward(items[:centre][::-1])[::-1] + [items[centre]] + outward(items[centre + 1:])
 
 
-def rows():
+def rows(spacers):
     main, aux = pump_nets(True), pump_nets(False)
 
     resistors = [Tap("VSS"), Resistor("rhigh", 25, "IREF_M", "vbn"), Resistor("rhigh", 25, "IREF_X", "vbn"),
@@ -188,6 +206,7 @@ def rows():
              nmos(1.3, 0.35, "vbn", "IREF_M", "rm"), nmos(1.3, 0.35, "vbn", "IREF_M", "rx"),
              nmos(1.3, 0.35, "vcp", "IREF_M", "rp")]
     for p in (main, aux):
+        nmisc += [spacers["n" + p["ns0"][:2]]]
         nmisc += [nmos(0.5, 0.13, p["ns0"], "M0", p["nsum"]), nmos(1, 0.13, p["ns1"], "M1", p["nsum"]),
                   nmos(2, 0.13, p["ns2"], "M2", p["nsum"], 2), nmos(4, 0.13, p["ns3"], "M3", p["nsum"], 4),
                   nmos(12, 0.35, p["ncas"], "IREF_M", p["nsum"], 4),
@@ -204,6 +223,7 @@ def rows():
 
     pmisc = [Tap("VDD"), pmos(2.7, 0.25, "vbp", "vcp", "rq")]
     for p in (main, aux):
+        pmisc += [spacers["p" + p["ps0"][:2]]]
         pmisc += [pmos(1, 0.13, p["ps0"], "M0B", p["psum"]), pmos(2, 0.13, p["ps1"], "M1B", p["psum"]),
                   pmos(4, 0.13, p["ps2"], "M2B", p["psum"], 2), pmos(8, 0.13, p["ps3"], "M3B", p["psum"], 4),
                   pmos(24, 0.25, p["pcas"], "vcp", p["psum"], 8),
@@ -217,7 +237,8 @@ def rows():
               pmos(10, 1, "dvb", "dvb", "VDD", 2), Tap("VDD")]
     # the followers' PMOS pairs sit in wells of their own, tied to their tails
     for p in (main, aux):
-        pmisc += [Gap(), Tap(p["bpt"]), pmos(8, 0.3, p["bp1"], p["out"], p["bpt"], body=p["bpt"]),
+        pmisc += [spacers["f" + p["ps0"][:2]], Gap(), Tap(p["bpt"]),
+                  pmos(8, 0.3, p["bp1"], p["out"], p["bpt"], body=p["bpt"]),
                   pmos(8, 0.3, p["dum"], p["dum"], p["bpt"], body=p["bpt"]), Tap(p["bpt"])]
 
     return resistors, nlegs, nmisc, pmisc, plegs
@@ -245,11 +266,13 @@ RING_CLEAR = 1.8     # from a ring's outer edge to the cells inside, past their 
 def std_cells():
     main, aux = pump_nets(True), pump_nets(False)
     cells = []
+    pump_cells = []
     for k in range(4):
         cells.append(("sg13g2_inv_1", {"A": f"M{k}", "Y": f"M{k}B"}, {"A": "bottom"}))
     cells += [("sg13g2_nand2_1", {"A": "EN", "B": "fast", "Y": "enxb"}, {}),
               ("sg13g2_inv_1", {"A": "enxb", "Y": "enx"}, {})]
     for p in (main, aux):
+        pump_cells.append(len(cells))
         cells += [("sg13g2_nand2_2", {"A": p["en"], "B": "UP", "Y": p["ub"]}, {}),
                   ("sg13g2_inv_2", {"A": p["ub"], "Y": p["ut"]}, {}),
                   ("sg13g2_nor2_2", {"A": p["ut"], "B": p["upoff"], "Y": p["upon"]}, {}),
@@ -262,7 +285,9 @@ def std_cells():
               ("sg13g2_dfrbpq_1", {"CLK": "SHARE", "D": "GEAR", "RESET_B": "preb", "Q": "fast"}, {}),
               ("sg13g2_dfrbpq_1", {"CLK": "SHARE", "D": "preb", "RESET_B": "preb", "Q": "prcb"}, {}),
               ("sg13g2_inv_1", {"A": "fast", "Y": "fastb"}, {}), ("sg13g2_inv_1", {"A": "prcb", "Y": "prc"}, {})]
-    return cells
+    first, second = pump_cells
+    pinned = {id(cells[second + k]): cells[first + k] for k in range(second - first)}
+    return cells, pinned
 
 
 # devices from the kit's PCells, written once and read back as raw cells
@@ -312,6 +337,7 @@ class Row:
         self.terminals = []   # (net, x, y, side) in the row's own coordinates
         self.wells = []
         self.width = 0.0
+        self.marks = {}
 
     def via1_pad(self, x, y):
         square(self.cell, METAL1, x, y, 0.29)
@@ -331,6 +357,10 @@ class Row:
         top_pad = height + 0.4
         x = 0.0
         for item in items:
+            if isinstance(item, Spacer):
+                self.marks[item.name] = x
+                x += item.width
+                continue
             if isinstance(item, Gap):
                 x += WELL_GAP
                 continue
@@ -401,7 +431,7 @@ class Row:
             box(cell, NWELL, x0 - 0.5, -0.9, x1 + 0.5, top + 0.5)
 
     # cells placed near the devices their outputs drive, the gaps filled so rails and wells run through
-    def standard(self, groups, wanted):
+    def standard(self, groups, wanted, pinned=None, offset=0.0):
         cell = self.cell
         x = 0.0
         for cells, ringed in groups:
@@ -409,7 +439,7 @@ class Row:
             start = -(-start // SITE) * SITE
             # cells outside a ring are packed from the left, so the ring starts as close to the pumps as it can
             place = wanted if ringed else (lambda c: 0.0)
-            end = self.cell_group(sorted(cells, key=lambda c: wanted(c)), start, place)
+            end = self.cell_group(sorted(cells, key=lambda c: wanted(c)), start, place, pinned or {}, offset)
             x = end
             if ringed:
                 x0, x1 = start - RING_CLEAR, end + RING_CLEAR
@@ -420,15 +450,40 @@ class Row:
                 x = x1 + RING_CLEAR
         self.width = x
 
-    def cell_group(self, order, origin, wanted):
+    def cell_group(self, order, origin, wanted, pinned, offset):
         cell = self.cell
         x = origin + 2 * STD_WIDTH["sg13g2_fill_2"]
         placed = []
-        for name, pins, sides in order:
-            target = wanted((name, pins, sides)) - STD_WIDTH[name] / 2
-            start = max(x, round(target / SITE) * SITE)
+        starts = {}
+        taken = []
+        copies = {id(main): entry for entry in order for main in [pinned.get(id(entry))] if main is not None}
+        for entry in order:
+            name, pins, sides = entry
+            width = STD_WIDTH[name]
+            if id(entry) in pinned:
+                start = starts[id(pinned[id(entry)])] + offset
+            else:
+                target = wanted(entry) - width / 2
+                start = max(x, round(target / SITE) * SITE)
+                # cells other than the aux pump's step over the places kept for it
+                moved = True
+                while moved:
+                    moved = False
+                    for left, right in taken:
+                        if start < right - 1e-6 and left < start + width - 1e-6:
+                            start, moved = right, True
+            if any(start < right - 1e-6 and left < start + width - 1e-6 for left, right in taken
+                   if (left, right) != (start, start + width)):
+                raise SystemExit(f"pump_filter: {name} driving {pins} overlaps another cell")
+            starts[id(entry)] = start
             placed.append((name, pins, sides, start))
-            x = start + STD_WIDTH[name]
+            if id(entry) not in pinned:
+                taken.append((start, start + width))
+            if id(entry) in copies:
+                copy = copies[id(entry)]
+                taken.append((start + offset, start + offset + STD_WIDTH[copy[0]]))
+            x = max(x, start + width)
+        placed.sort(key=lambda item: item[3])
         end = x + 2 * STD_WIDTH["sg13g2_fill_2"]
         cursor = origin
         for name, pins, sides, start in placed + [(None, None, None, end)]:
@@ -476,7 +531,8 @@ def guard_ring(cell, x0, y0, x1, y1):
 def with_isolation(nets):
     """Quiet nets first, then the rest, with an empty track on each side of a switching net"""
     quiet = [n for n in QUIET if n in nets]
-    rest = sorted(n for n in nets if n not in quiet)
+    # the aux enable goes on the track after the main enable, so both pumps' enable stubs are of one length
+    rest = sorted((n for n in nets if n not in quiet), key=lambda n: "EN_" if n == "enx" else n)
     result = []
     for net in quiet + rest:
         if net in SWITCHING and result and result[-1] is not None:
@@ -496,7 +552,8 @@ def main():
     folder = os.path.dirname(out) or "."
     os.makedirs(folder, exist_ok=True)
 
-    resistors, nlegs, nmisc, pmisc, plegs = rows()
+    spacers = {row + prefix: Spacer(row + prefix) for row in "npf" for prefix in ("m_", "x_")}
+    resistors, nlegs, nmisc, pmisc, plegs = rows(spacers)
 
     class Cap:
         def __init__(self, width, length=None):
@@ -528,18 +585,33 @@ def main():
     # rows bottom up; a flipped row has its gates on top, so each channel joins the nets of the rows beside it
     plan = [("resistors", resistors, False), ("legs_n", nlegs, False), ("switches_n", nmisc, True),
             ("logic", None, False), ("switches_p", pmisc, False), ("legs_p", plegs, True)]
-    built = []
-    for name, items, flipped in plan:
-        row = Row("row_" + name, shapes)
-        if items is not None:
-            row.devices(items)
-        built.append((row, flipped))
+
+    def build():
+        result = []
+        for name, items, flipped in plan:
+            row = Row("row_" + name, shapes)
+            if items is not None:
+                row.devices(items)
+            result.append((row, flipped))
+        return result
+
+    # The aux pump repeats the main pump's switches, followers and gates at one offset in x, a whole number of trunk
+    # pitches and cell sites, so that its steering and driver nets are drawn as translated copies of the main pump's.
+    marks = {}
+    for row, _ in build():
+        marks.update(row.marks)
+    natural = {row: marks[row + "x_"] - marks[row + "m_"] for row in "npf"}
+    step = 8 * PITCH
+    pump_offset = round(-(-max(natural.values()) // step) * step, 3)
+    for row in "npf":
+        spacers[row + "x_"].width = pump_offset - natural[row]
+    built = build()
     device_x = {}
     for row, _ in built:
         for net, x, _, _ in row.terminals:
             device_x.setdefault(net, []).append(x)
 
-    cell_list = std_cells()
+    cell_list, pinned = std_cells()
 
     def wanted(entry, depth=0):
         name, pins, _ = entry
@@ -564,7 +636,7 @@ def main():
     # ring of their own at the right of the row, which leaves them room to grow towards the end of the row.
     static = {"M0B", "M1B", "M2B", "M3B"}
     logic.standard([([c for c in cell_list if c[1].get("Y") in static], False),
-                    ([c for c in cell_list if c[1].get("Y") not in static], True)], wanted)
+                    ([c for c in cell_list if c[1].get("Y") not in static], True)], wanted, pinned, pump_offset)
     for row, _ in built:
         library.add(row.cell)
 
@@ -590,24 +662,32 @@ def main():
     def channel(bottom, lower, upper, excluded):
         """Track order of one channel and its M2 stubs; a net on both sides shares a track unless excluded"""
         shared = (set(lower) & set(upper)) - excluded
-        below = with_isolation(set(lower) - shared)
-        middle = with_isolation(shared)
-        above = with_isolation(set(upper) - shared)
-        order = below + [None] + middle + [None] + above
+        order = []
+        placed = []
+
+        def span(net, side):
+            xs = [x for x, _ in (lower[net] if side < 2 else []) + (upper[net] if side > 0 else [])]
+            return min(xs), max(xs)
+
+        # An aux steering net shares its main twin's track, which gives it the same neighbours. The two must keep
+        # well apart, since a track also reaches to its trunk.
+        for side, group in enumerate((set(lower) - shared, shared, set(upper) - shared)):
+            copies = {net for net in group if net[2:] in STEERING and net.startswith("x_") and twin(net) in group
+                      and span(twin(net), side)[1] + 2.0 < span(net, side)[0]}
+            part = with_isolation(group - copies)
+            positions = {net: len(order) + k for k, net in enumerate(part) if net is not None}
+            positions.update({net: positions[twin(net)] for net in copies})
+            placed.append((side, positions))
+            order += part + [None]
+        order.pop()
         stubs = []
-        for position, net in enumerate(order):
-            if net is None:
-                continue
-            track_y = bottom + MARGIN + position * PITCH
-            if position < len(below):
-                members = lower[net]
-            elif position > len(below) + len(middle):
-                members = upper[net]
-            else:
-                members = lower[net] + upper[net]
-            for x, y in members:
-                y0_, y1_ = sorted((y, track_y))
-                stubs.append((net, x, y0_ - 0.15, y1_ + 0.15, track_y))
+        for side, positions in placed:
+            for net, position in positions.items():
+                track_y = bottom + MARGIN + position * PITCH
+                members = (lower[net] if side < 2 else []) + (upper[net] if side > 0 else [])
+                for x, y in members:
+                    y0_, y1_ = sorted((y, track_y))
+                    stubs.append((net, x, y0_ - 0.15, y1_ + 0.15, track_y))
         clashes = [(a_, b_) for k, a_ in enumerate(stubs) for b_ in stubs[k + 1:]
                    if (a_[0] != b_[0] or abs(a_[1] - b_[1]) > 0.001) and abs(a_[1] - b_[1]) < PITCH - 0.005
                    and a_[2] < b_[3] + 0.21 and b_[2] < a_[3] + 0.21]
@@ -625,7 +705,7 @@ def main():
                 for pair in clashes[:10]:
                     print("stub clash:", *pair)
                 raise SystemExit(f"pump_filter: {len(clashes)} M2 stub clashes")
-            excluded |= blamed
+            excluded |= blamed | {twin(net) for net in blamed if twin(net)}
 
     def lay(bottom, lower, upper, excluded):
         _, stubs, _ = channel(bottom, lower, upper, excluded)
@@ -666,7 +746,7 @@ def main():
     # trunks on M4; a switching net keeps `spacing` slots to the next switching trunk empty
     taken = set()
 
-    def free_slot(x, direction=0, spacing=0):
+    def free_slot(x, direction=0, spacing=0, pair=0):
         if direction > 0:
             k = int(-(-x // PITCH))
             candidates = (k + step for step in range(4000))
@@ -676,13 +756,17 @@ def main():
         else:
             k = int(round(x / PITCH))
             candidates = (k + sign * step for step in range(4000) for sign in (1, -1))
+        def fits(slot):
+            needed = {slot - 1, slot, slot + 1} if spacing else {slot}
+            near = set(range(slot - max(spacing, 1), slot + max(spacing, 1) + 1))
+            return slot > 1 and not needed & taken and not near & guarded
+
         for candidate in candidates:
-            needed = {candidate - 1, candidate, candidate + 1} if spacing else {candidate}
-            near = set(range(candidate - max(spacing, 1), candidate + max(spacing, 1) + 1))
-            if candidate > 1 and not needed & taken and not near & guarded:
-                taken.add(candidate)
+            chosen = [candidate, candidate + pair] if pair else [candidate]
+            if all(fits(slot) for slot in chosen):
+                taken.update(chosen)
                 if spacing:
-                    guarded.add(candidate)
+                    guarded.update(chosen)
                 return round(candidate * PITCH, 3)
         raise RuntimeError("no free trunk slot")
 
@@ -745,6 +829,12 @@ def main():
     for gap_bottom in (band_y - PLATE_GAP, upper_y - PLATE_GAP):
         box(top, METAL5, left + 20, gap_bottom - 0.1, column_b + 47, gap_bottom + PLATE_GAP + 0.1)
 
+    # The first reservoir's bottom plate lies over the aux pump's gates and tracks, so a Metal5 sheet on VSS is placed
+    # over the main pump's at the pump offset to give both the same load to VSS.
+    reservoir_x = small_plates[0][1]
+    box(top, METAL5, reservoir_x - pump_offset, band_y - PLATE_GAP - 0.1,
+        reservoir_x - pump_offset + caps["cdum"] + 1.2, band_y + caps["cdum"] + 1.2)
+
     # substrate guard ring around the pumps and the rest of the rows
     ring_left, ring_bottom = -2.0, -2.0
     ring_right = width + 1.4
@@ -754,6 +844,7 @@ def main():
 
     # trunks: one M4 column for every net on more than one track or on a plate
     trunks = {}
+    twin_trunks = {}
     for net in sorted(set(tracks) | {p[0] for p in cap_pads}):
         entries = tracks.get(net, [])
         pads = [p for p in cap_pads if p[0] == net]
@@ -761,13 +852,21 @@ def main():
             continue
         if pads:
             x = pads[0][1]
+        elif net in twin_trunks:
+            x = twin_trunks.pop(net)
         else:
             xs = sorted(x for _, found in entries for x in found)
-            # VSS comes up under a Ci plate, where it also ties the bottom plates
+            # VSS comes up under a Ci plate, where it also ties the bottom plates, left of both pumps' gates so that
+            # it passes over neither pump's tracks
             # The sink pair's trunks keep three empty slots between them, because the coupling within a cross-coupled
             # pair moves the PFD and pump offset, and with one slot between them it read -11.7 ps at tt.
             spacing = 3 if net[2:] in ("dnon", "dnoff") else 2 if net in SWITCHING else 0
-            x = free_slot(30.0 if net == "VSS" else xs[len(xs) // 2], spacing=spacing)
+            pair = 0
+            if net[2:] in STEERING and net.startswith("m_") and len(tracks.get(twin(net), [])) == len(entries):
+                pair = round(pump_offset / PITCH)
+            x = free_slot(8.0 if net == "VSS" else xs[len(xs) // 2], spacing=spacing, pair=pair)
+            if pair:
+                twin_trunks[twin(net)] = round(x + pump_offset, 3)
         ys = [e[0] for e in entries] + [p[2] for p in pads]
         if net == "VSS":
             ys += [bottom + 10.0, ring_y]
@@ -781,11 +880,19 @@ def main():
             entry[1].append(x)
         trunks[net] = x
 
+    drawn = {}
     for net, entries in tracks.items():
         for track_y, xs in entries:
             x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+            # the aux enable runs on past the main pump's stubs too, as the main enable passes over the aux pump's
+            if net == "enx":
+                x0 = min(x0, min(tracks["EN"][0][1]) - 0.15)
             if x1 - x0 < 0.8:
                 x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
+            for other, left, right in drawn.get(round(track_y, 3), []):
+                if x0 < right + 0.21 and left < x1 + 0.21:
+                    raise SystemExit(f"pump_filter: tracks of {net} and {other} meet at y = {track_y:.3f}")
+            drawn.setdefault(round(track_y, 3), []).append((net, x0, x1))
             box(top, METAL3, x0, track_y - 0.1, x1, track_y + 0.1)
 
     # port labels on the trunk or the track
