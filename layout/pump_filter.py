@@ -864,7 +864,9 @@ def main():
             pair = 0
             if net[2:] in STEERING and net.startswith("m_") and len(tracks.get(twin(net), [])) == len(entries):
                 pair = round(pump_offset / PITCH)
-            x = free_slot(8.0 if net == "VSS" else xs[len(xs) // 2], spacing=spacing, pair=pair)
+            # the sink pair looks leftwards only, which puts dnon's trunk left of dnoff's, as on the drawing before
+            direction = -1 if net[2:] in ("dnon", "dnoff") else 0
+            x = free_slot(8.0 if net == "VSS" else xs[len(xs) // 2], direction, spacing, pair)
             if pair:
                 twin_trunks[twin(net)] = round(x + pump_offset, 3)
         ys = [e[0] for e in entries] + [p[2] for p in pads]
