@@ -372,7 +372,7 @@ The two leg rows put the main and aux pumps on one mirror. Units are placed in p
 
 Between two rows is a channel of horizontal Metal3 tracks, one per net, which the Metal2 stubs from the pads of the rows reach. A net on both sides of a channel shares one track unless its stubs would cross another's, and each net that needs more than one track gets one vertical Metal4 trunk. The switching nets (UP, DN, SHARE, the sharing-switch drives and the fourteen steering nets of the two pumps) get an empty track on each side, and two empty trunk slots separate any two of their trunks. The trunks of dnon and dnoff, the sink side's cross-coupled pair, keep three (see Redraw). The quiet nets take the bottom of each channel in the order VCTRL, Ci_a, the bias nets, VMID, Ci_b, Cp_b. VCTRL and Cp_b also get an empty track on each side, except that VCTRL keeps Ci_a beside it, so the two never run on neighbouring tracks and Cp_b carries no more wiring than it needs. Flipping switches_n and legs_p puts the steering gates next to the kit cells that drive them, and the leg drains next to the switches they feed.
 
-The logic row holds two groups. The leg-select inverters sit at its left end. Every other cell (the pump enables, the steering gates, the SHARE inverters and the two SHARE-clocked flops with their inverters) sits in a substrate ring of its own, each cell near the switches it drives. These cells toggle every reference cycle, and the ring keeps their substrate current away from the mirror legs. The ring closes 1.8 um outside the cells and ends the row, so a longer list of cells only moves the right side of the ring. The row is 98.6 um long and the widest row is 149.8 um, which leaves about 50 um for more cells.
+The logic row holds two groups. The leg-select inverters sit at its left end. Every other cell (the pump enables, the steering gates, the SHARE inverters and the two SHARE-clocked flops with their inverters) sits in a substrate ring of its own, each cell near the switches it drives. These cells toggle every reference cycle, and the ring keeps their substrate current away from the mirror legs. The ring closes 1.8 um outside the cells and ends the row, so a longer list of cells only moves the right side of the ring. The row is 99.6 um long and the widest row is 149.8 um, which leaves about 50 um for more cells. The aux pump's switches, followers and cells repeat the main pump's 23.52 um to the right, and its steering and driver nets share the main pump's tracks (see Redraw).
 
 The filter plates are on Metal5 and TopMetal1 above the rows. The four Ci plates form a cross-quad, Ci_a at the lower left and upper right and Ci_b at the upper left and lower right, so both halves have their centroid at the middle. Each plate is 70 um by 61.85 um, the area of the earlier 65.8 um square, and reaches its trunk through an island of Metal5 in the gap between the columns. A band between the lower and upper pair holds the two reservoirs and the two Cp plates, mirrored about the middle, with Cp_a and Cp_b side by side over the sharing and joining switches. All bottom plates are tied to VSS by a Metal5 bar along each side of the band. A substrate guard ring surrounds the rows.
 
@@ -475,6 +475,59 @@ The samples of pfd_pump follow the nominal offset, which sits 4.7 ps further fro
 The block's own sign-off (`signoff run signoff/pump_filter.toml -j 2` on commit e129ac4, 8 min 44 s wall and 17 CPU minutes) passed in full: DRC, LVS, extraction, area 23795 um2 (0.0238 mm2, within the 0.025 mm2 limit), the layout fault ci_plate_via_dropped, whose hunk moved to its new line and which fails LVS, and static_phase_error over 20 samples at each corner, 0.5 to 22.3 ps at tt, 15.4 to 66.7 ps at ss and 0.6 to 22.1 ps at ff, in 11.5 to 22.6 CPU s a sample. That bench drives the block with bench pulses in place of the PFD, and with main's pumps it read +29.2 ps at ss with nominal devices on main's drawing.
 
 On the earlier pumps the first redraw (commit bbe429f against b24b61d, the same benches at tt with `-j 1`) had taken the pfd_pump samples from 18.8 to 74.2 ps to 4.2 to 74.2 ps and ref_spur_dbc from -47.6 to -57.3 dBc, and its own sign-off had passed with static_phase_error 10.0 to 54.1 ps at tt, 16.5 to 57.2 ps at ss and 2.4 to 49.1 ps at ff.
+
+#### Main and aux pumps routed alike
+
+On commit e129ac4 the aux pump's steering and driver nets carried 1.8 to 4.8 fF more wiring than the main pump's, and the join bench read main against aux at -3.7, 0.0, -1.8 and +0.6 % for the four pairs at tt. The two pumps' cells and tracks were placed independently, so the aux nets ran longer, under the first reservoir plate and beside other neighbours.
+
+The aux pump is now a translated copy of the main pump. Its switches in switches_n and switches_p, its follower pair and its seven kit cells sit 23.52 um right of the main pump's (56 trunk pitches and 49 cell sites), with a spacer before each aux group taking up the difference. Each aux steering or driver net runs on the same track as its main twin in every channel, and its trunk is placed at the twin's slot plus the offset. Four things around the pumps were changed so that both copies see the same surroundings:
+
+- The aux enable (enx) takes the track right after EN, and its track reaches over the main pump's stubs as EN's reaches over the aux pump's.
+- The VSS trunk comes up at x = 8 um, left of both pumps, where it used to pass over the main pump's gates at x = 30 um.
+- A Metal5 sheet on VSS lies over the main pump's gates at the place of the first reservoir plate less the offset, because that plate's bottom plate covers the aux pump's upper tracks.
+- The sink pair's trunks are sought leftwards only. Searching both ways put dnon's trunk right of dnoff's, which raised their coupling from 1.6 to 2.2 fF and took the PFD and pump offset to -11.2 ps at tt (commit 53d3963). Five empty slots instead of three, searching both ways, still gave 2.1 fF (an uncommitted state, extraction only). With the leftward search dnon's trunk is left of dnoff's as on e129ac4, with the three empty slots kept.
+
+Sharing tracks also shortened the channels, so the block is 153.2 um by 131.8 um from 153.2 um by 137.4 um in the script's own count. The twin nets' wiring, summed over the extracted capacitors of each net at tt, is:
+
+| net | e129ac4, main and aux (fF) | e129ac4, aux less main (fF) | a25d1c4, main and aux (fF) | a25d1c4, aux less main (fF) |
+|---|---|---|---|---|
+| ub | 9.24, 14.01 | +4.77 | 9.99, 10.21 | +0.23 |
+| ut | 4.17, 5.98 | +1.80 | 4.43, 4.59 | +0.16 |
+| upon | 10.83, 13.92 | +3.08 | 11.51, 11.38 | -0.14 |
+| upoff | 11.31, 13.29 | +1.97 | 11.38, 11.41 | +0.03 |
+| db | 4.69, 6.72 | +2.03 | 4.87, 4.92 | +0.05 |
+| dnon | 10.99, 15.51 | +4.52 | 10.98, 11.06 | +0.07 |
+| dnoff | 10.80, 13.70 | +2.90 | 10.54, 10.21 | -0.33 |
+| dnon to dnoff | 1.61, 1.97 | | 1.59, 1.58 | |
+
+The remaining 0.33 fF on dnoff is to VSS and was not traced. The nets of the legs and followers were not routed alike, and they moved with the spacers. For example the aux pump's bp1 now carries 38.0 fF against 26.0 fF on the main pump, and its bnt 26.5 fF against 46.4 fF.
+
+The join figures are `signoff sim signoff/habsp.toml join --corner C --samples 0 -j 1` on commit a25d1c4, with main less aux as a share of the main pump's charge (the convention of Halves at the join).
+
+| Join bench, nominal devices | tt | ss | ff |
+|---|---|---|---|
+| UP leads by 1 ns (%) | -0.17 | +0.05 | +0.11 |
+| DN leads by 1 ns (%) | +1.66 | +0.80 | +2.16 |
+| UP leads by 2 ns (%) | +0.43 | +0.33 | +0.71 |
+| DN leads by 2 ns (%) | +0.98 | +0.36 | +1.41 |
+| halves_mv (mV) | 0.034 | 0.044 | 0.089 |
+| cp_a_ff, cp_b_ff (fF) | 282.74, 279.39 | 301.37, 298.55 | 264.16, 260.29 |
+
+The UP pairs now match within 1 % at every corner, but the DN pairs do not at tt and ff. In the DN pairs the main pump delivers 0.33 to 0.52 fC more at tt, almost the same for 1, 2 and 4 ns, so the difference is an edge effect and not a current ratio. Two hand runs of the join bench program at tt (build/bin/habsp_join_bench on copies of the extracted netlist with capacitors to VSS added) looked for its source:
+
+| Extracted netlist at tt, nominal devices | UP 1 ns, DN 1 ns, UP 2 ns, DN 2 ns (%) |
+|---|---|
+| as extracted | -0.17, +1.66, +0.43, +0.98 |
+| 12 fF on the main bp1 and 19.9 fF on the aux bnt, which equalise the followers | -0.20, +1.62, +0.35, +0.95 |
+| 3.4 to 10.4 fF on the aux ncas, nsum and ns0 to ns3, which equalise the leg and cascode nets | +0.70, +2.26, +0.99, +1.96 |
+
+The followers do not account for it, and the leg and cascode nets push the other way, so equalising them would make the DN pairs worse. The DN source was not found in the time given.
+
+The nominal PFD and pump offset (`signoff sim signoff/habsp.toml pfd_pump --corner C --samples 0 -j 1`, commit a25d1c4) is -8.6 ps at tt, +4.6 ps at ss and -0.9 ps at ff, against -7.0, +8.7 and -0.1 ps on e129ac4.
+
+The block's own sign-off (`signoff run signoff/pump_filter.toml -j 2` on commit a25d1c4, 10 min 40 s wall and 21 CPU minutes) passed in full: DRC, LVS, extraction, area 23795 um2, the fault ci_plate_via_dropped (its hunk at its new line) and static_phase_error over 20 samples at each corner, 0.8 to 33.7 ps at tt, 13.5 to 90.8 ps at ss and 0.1 to 38.3 ps at ff. These are wider than on e129ac4 (22.3, 66.7 and 22.1 ps at most), which that bench's nominal run was not repeated to explain.
+
+With `signoff sim signoff/habsp.toml join --corner tt -j 2` on commit a25d1c4, fast_gear_hold reads 0.007 to 0.153 mV over its 20 samples (0.077 to 0.623 mV on e129ac4), main less aux ranges over -1.5 to +2.0, -3.4 to +3.6, -0.9 to +1.8 and -2.7 to +2.3 % for the four pairs, and a sample takes 55.0 to 67.3 CPU s.
 
 ## Design failures
 
