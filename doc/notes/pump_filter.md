@@ -529,6 +529,8 @@ The block's own sign-off (`signoff run signoff/pump_filter.toml -j 2` on commit 
 
 With `signoff sim signoff/habsp.toml join --corner tt -j 2` on commit a25d1c4, fast_gear_hold reads 0.007 to 0.153 mV over its 20 samples (0.077 to 0.623 mV on e129ac4), main less aux ranges over -1.5 to +2.0, -3.4 to +3.6, -0.9 to +1.8 and -2.7 to +2.3 % for the four pairs, and a sample takes 55.0 to 67.3 CPU s.
 
+The pfd_pump and spur benches were run side by side at tt with `-j 1` each on commit a25d1c4. pfd_pump reads static_phase_ps of 0.7 to 46.3 ps over its 20 samples (2.4 to 39.0 ps on e129ac4), with the worst sample 15 and 16.0 to 27.6 CPU s a sample. spur reads ref_spur_dbc -58.2 dBc and ref_spur2_dbc -66.5 dBc (-60.5 and -67.1 dBc on e129ac4), ref_ripple_mv 23.84 mV with 0.680 and 0.522 mV at the fundamental and second, lock at 0.5264 V in band 15 at 900.0 MHz, in 480 CPU s.
+
 ## Design failures
 
 **Pump current slope was a bench error.** In idc at tt the output current seemed to change by 2.6 % across the window. Ci_a had been precharged to 0.55 V and was still settling through the sharing switch 300 ns later. The bench now precharges VMID to the held VCTRL.
