@@ -206,7 +206,7 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - The nominal PFD and pump offset on the extracted block: -2.3, -1.6
        and +7.3 ps at tt, ss and ff in the old floorplan (pfd_pump with
        nominal devices, commit 6bb1023), against -43.8 ps at tt before, and
-       -7.0, +8.7 and -0.1 ps on the redrawn block (commit e129ac4, see
+       -8.6, +4.6 and -0.9 ps on the redrawn block (commit a25d1c4, see
        W13). The loop's static phase is in the run record below.
    * - W2
      - The model misses the transistor loop's fast gear at tt and a fifth of
@@ -324,15 +324,17 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
        in a substrate ring of their own, decoupling on VCN (0.93 pF), vcp
        (0.96 pF) and vbp (0.43 pF), the x1 legs in the middle slots, and
        VCTRL and Cp_b with an empty track on each side.
-     - pump_filter's own sign-off on commit e129ac4 ended SIGNOFF PASS:
+     - pump_filter's own sign-off on commit a25d1c4 ended SIGNOFF PASS:
        DRC, LVS, extraction, 23,795 um2, the layout fault caught, and
-       static_phase_error 0.5 to 22.3, 15.4 to 66.7 and 0.6 to 22.1 ps at
-       tt, ss and ff over 20 samples. At tt Cp_b sits 0.56 to 0.94 % above
-       Cp_a over the join bench's 20 samples (5.5 % in the first redraw),
-       the reference spur reads -60.5 dBc against -42.4 dBc, because the
-       sharing switches' gate line no longer runs beside VCTRL (2.46 fF
-       before, 0.17 fF after), and pfd_pump reads 2.4 to 39.0 ps. The
-       main and aux pumps differ by up to 3.7 % (pending row aux_match).
+       static_phase_error 0.8 to 33.7, 13.5 to 90.8 and 0.1 to 38.3 ps at
+       tt, ss and ff over 20 samples. The nominal PFD and pump offset reads
+       -8.6, +4.6 and -0.9 ps. At tt Cp_b sits 1.2 % below Cp_a (5.5 %
+       above in the first redraw), the reference spur reads -58.2 dBc
+       against -42.4 dBc, because the sharing switches' gate line no
+       longer runs beside VCTRL (2.46 fF before, 0.17 fF after), and
+       pfd_pump reads 0.7 to 46.3 ps. With the aux pump's steering nets
+       routed as the main pump's, the two pumps differ by at most 0.43 % on
+       UP pairs and 1.66 % on DN pairs at tt (pending row aux_match).
        The run record below gives every row at every corner.
    * - W14
      - The lock-time unit test passes on the stand-in logic with bounds at

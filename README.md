@@ -105,7 +105,7 @@ habsp_ctrl brings the bias and the ring up, finds the band by counting DIVM agai
 
 ## Layout
 
-pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the kit's PCells through KLayout's Python and the kit's standard cells, and places and wires them in rows under the filter plates (`make gds`, design notes in `doc/notes/pump_filter.md`). Its drawn shapes span 153.2 um by 137.4 um (0.0211 mm2, from the script), and signoff gives pump_filter.area_um2 = 23795 (`signoff run signoff/pump_filter.toml`, commit e129ac4), within the 0.025 mm2 the plan gives it. The four Ci plates form a cross-quad of the two halves, and the Cp plates sit in a band over the sharing and joining switches. The main and aux pump legs share one mirror in common-centroid rows with dummies and the x1 legs in the middle. The steering gates of both pumps and the two SHARE-clocked flops sit in a substrate ring of their own, away from the mirror legs, and VCN, vcp and vbp carry MOS decoupling.
+pump_filter is drawn by `layout/pump_filter.py`, a gdstk script that takes the kit's PCells through KLayout's Python and the kit's standard cells, and places and wires them in rows under the filter plates (`make gds`, design notes in `doc/notes/pump_filter.md`). Its drawn shapes span 153.2 um by 131.8 um (0.0202 mm2, from the script), and signoff gives pump_filter.area_um2 = 23795 (`signoff run signoff/pump_filter.toml`, commit a25d1c4), within the 0.025 mm2 the plan gives it. The four Ci plates form a cross-quad of the two halves, and the Cp plates sit in a band over the sharing and joining switches. The main and aux pump legs share one mirror in common-centroid rows with dummies and the x1 legs in the middle. The steering gates of both pumps and the two SHARE-clocked flops sit in a substrate ring of their own, away from the mirror legs, and VCN, vcp and vbp carry MOS decoupling.
 
 ![pump_filter layout](doc/pump_filter_layout.png)
 

@@ -581,4 +581,4 @@ The pfd_pump and spur benches were run side by side at tt with `-j 1` each on co
 
 ## Not done
 
-The wire loads of the main and aux steering-gate nets are not matched in the drawing (Halves at the join, attempt 2). The committed model parameter files still carry the transmission-gate equaliser (ci_equaliser_ohm of 97, 183 and 54 kOhm) until the model bench is run again, which moves the fast-gear pulses of the join bench's acquisitions by under 0.02 ps at ss. The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on this drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. On the redrawn block with the new steering, the main and aux pumps differ by up to 3.7 % with nominal devices at tt (Redraw), pfd_pump's samples, join and spur were run at tt alone, and the loop and model benches were not run. The nominal PFD and pump offset keeps only 1.3 ps to its 10 ps bound at ss. The x2, x4 and x8 legs of each pump still sit half a pitch off the middle of their row, the main pump's to the right.
+The main and aux pumps differ by up to 1.66 % at tt and 2.16 % at ff on DN pairs, from a 0.33 to 0.52 fC edge charge of the main pump that was not traced (Main and aux pumps routed alike), against the plan's 1 %. The nominal PFD and pump offset keeps 1.4 ps to its 10 ps bound at tt (-8.6 ps on commit a25d1c4). The 256-cycle hold (benches/hold.sp, `make hold`) stays outside CI, and one sample at tt was run on an earlier drawing. The precharge run was not repeated with the current netlists. The gear-dependent pump charge (0.6 to 5.8 % lower in the fast gear) is not removed. The leg and follower nets of the two pumps are not routed alike, and the x2, x4 and x8 legs of each pump still sit half a pitch off the middle of their row.
