@@ -464,7 +464,10 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - medium
      - The sign-off's simulations cut to at most 15,000 CPU s with the
        flow and the new samples, each cut checked against the old figure.
-     - Not met yet. Run ci15 (clean clone of 96592be) took 46.2 minutes
+     - Not met yet. ci18 (clean clone of ad283a3) took 54.3 minutes and
+       24,048 CPU s on a machine about 1.4 times slower than in ci17
+       (about 17,000 CPU s at ci17's speed), see the CI notes. Run ci15
+       (clean clone of 96592be) took 46.2 minutes
        and about 20,700 CPU s of simulation with the flow and pump_filter's
        60 samples, against the 15,000 asked for. The cuts kept (join bench
        about 30 %, tuning about 20 %, loop settling and check runs about
@@ -650,3 +653,14 @@ W2, model against the loop
    gave 0.987, 1.013 and 0.982 with 0.7, 4.1 and 1.8 ps rms left at the fit,
    and ci12 and ci13 the same. The causes and fixes are in the loop model's notes
    (Model and transistor loop apart in both gears).
+
+W1, W13, the pumps and the redraw
+   ci18 (clean clone of ad283a3, the redrawn pump_filter with the aux
+   pump's steering nets routed as the main pump's) exited 0 with SIGNOFF
+   PASS for habsp and pump_filter. static_phase_error read 33.5, 52.5 and
+   27.8 ps at tt, ss and ff (80.6, 73.8 and 63.2 ps in ci15),
+   static_phase_mismatch 0.4 to 46.3 ps over 60 samples, reference_spur
+   -58.2, -61.3 and -47.6 dBc, fast_gear_hold 0.007 to 0.355 mV,
+   model_agreement 10.2, 8.1 and 10.4 % (21.6 % at ff in ci17), and every
+   tuning row as in ci17 (band_overlap 62.5, 45.0 and 70.1 %). pump_filter's
+   own row read 0.8 to 90.8 ps over its 60 samples.

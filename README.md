@@ -14,63 +14,60 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci15" is a whole `bash .ci/run` on a clean clone of commit 96592be with the shared documents beside it and no HOME, on 8 cores. It exited 0 with SIGNOFF PASS for habsp and for pump_filter, in 46.2 minutes (2773 s), 1.2 minutes over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
-
-The table below is still that of ci15. Since then the pumps make their own steering complements and the band legs are fingers of one unit, and the clean-clone run ci17 (commit af12714, 43.0 minutes) met every row at every corner but model_agreement at ff (21.6 % against 20 %), which is on the pending list. Its figures are in the CI notes (ci17) and the notes of the pumps and the oscillator.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci18" is a whole `bash .ci/run` on a clean clone of commit ad283a3 with the shared documents beside it and no HOME, on 8 cores. It exited 0 with SIGNOFF PASS for habsp and for pump_filter, in 54.3 minutes (3257 s), over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 408.3 MHz | 460.8 MHz | 404.5 MHz | schematic, tuning bench, ci15 |
-| range_high, fmax (at least 900 MHz) | 976.0 MHz | 1006.9 MHz | 996.7 MHz | schematic, tuning bench, ci15 |
-| band_overlap (at least 20 %) | 54.7 % | 25.0 % | 62.4 % | schematic, tuning bench, ci15 |
-| band_step (at least 10 %) | 29.1 % | 44.1 % | 24.0 % | schematic, tuning bench, ci15 |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci15 |
-| static_phase_error (at most 200 ps) | 80.6 ps | 73.8 ps | 63.2 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci15 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 18.8 to 74.2 ps | 4.4 to 50.6 ps | 1.2 to 52.0 ps | extracted pump_filter with the bias block, pfd_pump bench, ci15 |
-| reference_spur (at most -35 dBc) | -47.6 dBc | -63.4 dBc | -52.2 dBc | extracted pump_filter, spur bench, ci15 |
-| supply_jitter (at most 25 ps) | 13.54 ps | 22.25 ps | 12.69 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci15 |
-| random_jitter, estimate (at most 12 ps, ss) | | 9.89 ps | | model estimate, model bench, ci15 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
-| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.507 MHz | 1.489 MHz | 1.828 MHz | model on the extracted pump_filter, model bench, ci15 |
-| bandwidth_high, largest over M (at most 2.4 MHz) | 1.669 MHz | 1.761 MHz | 2.256 MHz | model on the extracted pump_filter, model bench, ci15 |
-| peaking (at most 2.5 dB) | 1.545 dB | 1.518 dB | 1.362 dB | model on the extracted pump_filter, model bench, ci15 |
-| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci15 |
-| power at 900 MHz (at most 15 mW, tt) | 4.204 mW | | | extracted pump_filter, loop bench check run, ci15 |
-| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci15 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 49 | 50 | 57 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci15 |
-| gear_step, stretch (at most 50 ps) | 1.2 ps | 0.2 ps | 1.1 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci15 |
-| fast_gear_hold, 20 samples (at most 2 mV) | 0.090 to 0.451 mV | 0.101 to 0.649 mV | 0.076 to 0.333 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci15 |
-| model_agreement (at most 20 %) | 11.7 % | 7.7 % | 8.0 % | model against the loop bench's settling run, ci15 |
-| model_gain (0.9 to 1.1) | 0.988 | 1.016 | 0.983 | model restarted at the settling run's normal-gear step and fitted to it, loop bench, ci15 |
-| model_params_current (at most 1 %) | 0.000 % | 0.000 % | 0.000 % | model bench against `model/params/`, ci15 |
-| logic_bench, failed checks (0) | 0 of 160 | | | model with the three corners' parameter files, logic bench, ci15; signoff's fault (a dropped window rule) makes it fail |
-| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci15 |
-| pump_filter static_phase_error, 20 samples (at most 200 ps) | 2.1 to 43.8 ps | 8.6 to 55.5 ps | 0.9 to 32.4 ps | extracted pump_filter alone with the bias block, pump_filter sign-off, ci15 |
-| logic_setup_slack, slow corner with a 5 % derate (at least 0) | 0.599 ns | | | habsp_ctrl routed by the stock OpenROAD flow, flow bench, ci15 |
-| logic_hold_slack, fast corner with a 5 % derate (at least 0) | 0.060 ns | | | the same, ci15 |
-| logic_route, routing and antenna violations (0) | 0 | | | the same, ci15 |
+| range_low, fmin (at most 600 MHz) | 411.9 MHz | 466.9 MHz | 402.6 MHz | schematic, tuning bench, ci18 |
+| range_high, fmax (at least 900 MHz) | 948.8 MHz | 982.2 MHz | 961.2 MHz | schematic, tuning bench, ci18 |
+| band_overlap (at least 20 %) | 62.5 % | 45.0 % | 70.1 % | schematic, tuning bench, ci18 |
+| band_step (at least 10 %) | 29.4 % | 45.5 % | 22.9 % | schematic, tuning bench, ci18 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci18 |
+| static_phase_error (at most 200 ps) | 33.5 ps | 52.5 ps | 27.8 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci18 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 0.7 to 46.3 ps | 1.1 to 46.2 ps | 0.4 to 33.8 ps | extracted pump_filter with the bias block, pfd_pump bench, ci18 |
+| reference_spur (at most -35 dBc) | -58.2 dBc | -61.3 dBc | -47.6 dBc | extracted pump_filter, spur bench, ci18 |
+| supply_jitter (at most 25 ps) | 11.52 ps | 16.41 ps | 12.36 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci18 |
+| random_jitter, estimate (at most 12 ps, ss) | | 10.38 ps | | model estimate, model bench, ci18 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
+| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.669 MHz | 1.705 MHz | 1.820 MHz | model on the extracted pump_filter, model bench, ci18 |
+| bandwidth_high, largest over M (at most 2.4 MHz) | 1.777 MHz | 2.022 MHz | 2.043 MHz | model on the extracted pump_filter, model bench, ci18 |
+| peaking (at most 2.5 dB) | 1.431 dB | 1.367 dB | 1.378 dB | model on the extracted pump_filter, model bench, ci18 |
+| lock_time, worst over M and +-2 % (at most 3 us) | 2.02 us | 2.02 us | 1.38 us | model, model bench, ci18 |
+| power at 900 MHz (at most 15 mW, tt) | 4.321 mW | | | extracted pump_filter, loop bench check run, ci18 |
+| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci18 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 57 | 56 | 61 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci18 |
+| gear_step, stretch (at most 50 ps) | 0.2 ps | 0.7 ps | 0.1 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci18 |
+| fast_gear_hold, 20 samples (at most 2 mV) | 0.007 to 0.152 mV | 0.011 to 0.355 mV | 0.018 to 0.191 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci18 |
+| model_agreement (at most 20 %) | 10.2 % | 8.1 % | 10.4 % | model against the loop bench's settling run, ci18 |
+| model_gain (0.9 to 1.1) | 0.993 | 1.002 | 0.947 | model restarted at the settling run's normal-gear step and fitted to it, loop bench, ci18 |
+| model_params_current (at most 1 %) | 0 % | 0 % | 0 % | model bench against `model/params/`, ci18 |
+| logic_bench, failed checks (0) | 0 | | | model with the three corners' parameter files, logic bench, ci18; signoff's fault (a dropped window rule) makes it fail |
+| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci18 |
+| pump_filter static_phase_error, 20 samples (at most 200 ps) | 0.8 to 33.7 ps | 13.5 to 90.8 ps | 0.1 to 38.3 ps | extracted pump_filter alone with the bias block, pump_filter sign-off, ci18 |
+| logic_setup_slack, slow corner with a 5 % derate (at least 0) | 0.599 ns | | | habsp_ctrl routed by the stock OpenROAD flow, flow bench, ci18 |
+| logic_hold_slack, fast corner with a 5 % derate (at least 0) | 0.060 ns | | | the same, ci18 |
+| logic_route, routing and antenna violations (0) | 0 | | | the same, ci18 |
 
-Every row of the specification is met at every corner it is set at. The parts of the specification not built yet (the datasheet, the sweeps, the crossings and the two circuit faults) and the open design items are listed with their reasons in `signoff/pending`. Random jitter is an estimate.
+Every row of the specification is met at every corner it is set at. The parts of the specification not built yet (the datasheet, the sweeps, the crossings and the two circuit faults) and the open design items are listed with their reasons in `signoff/pending`. Random jitter is an estimate. The static-phase rows are on the scale of the nominal pump current (the charge in the window over M times the unit current), except the loop's settling phase inside static_phase_error, which the loop sets through the true charge slope (design review X4, not yet done).
 
 The static-phase benches read the charge in the sampling window of one settled cycle, and the supply bench subtracts the ripple-off edges from the ripple-on ones (design review W3, and the pump and filter and oscillator notes). The history of earlier figures, the CI runs before this one and their costs are in `doc/notes/ci.md` and the notes of each block.
 
 ### Run cost
 
-Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks). The costs of ci15, summed over each bench's samples, were:
+Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks). The costs of ci18, summed over each bench's samples, were:
 
-| Bench (ci15) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
+| Bench (ci18) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
 |---|---|---|---|
-| loop (settling and check runs, 21 offset decks, its own model bench, the gain fits; two processes) | 2423 / 1839 | 2190 / 1655 | 2566 / 1975 |
-| model (noise runs at ss only; two processes) | 1005 / 767 | 1389 / 1027 | 1094 / 825 |
-| join, 20 samples | 789 / 1181 | 849 / 1105 | 785 / 908 |
-| supply | 591 / 820 | 575 / 833 | 610 / 909 |
-| spur | 535 / 735 | 482 / 686 | 562 / 792 |
-| tuning | 445 / 663 | 356 / 551 | 467 / 719 |
-| pfd_pump, 20 samples (ngspice analysis time) | 442 | 454 | 581 |
-| pump_filter, 20 samples (ngspice analysis time) | 326 | 333 | 408 |
-| flow (slow and fast timing in one run) | 409 / 243 | | |
-| logic | 3 / 6 | | |
+| loop (settling and check runs, 21 offset decks, its own model bench, the gain fits; two processes) | 2676 / 2045 | 2476 / 1889 | 2742 / 2101 |
+| model (noise runs at ss only; two processes) | 1264 / 918 | 1712 / 1238 | 1373 / 985 |
+| join, 20 samples | 1371 / 1906 | 1405 / 1830 | 1074 / 1159 |
+| supply | 679 / 1009 | 658 / 928 | 687 / 964 |
+| spur | 562 / 775 | 523 / 729 | 609 / 934 |
+| tuning | 498 / 820 | 461 / 740 | 619 / 961 |
+| pfd_pump, 20 samples | 596 / 640 | 668 / 719 | 742 / 790 |
+| flow (slow and fast timing in one run, eight threads) | 650 / 190 | | |
+| logic | 4 / 4 | | |
 
-The sign-off's simulations took about 20,700 CPU s by these counts, with a load of 10 to 13 processes on the 8 cores for most of the run, which inflates every figure by 10 to 25 % against a bench run alone. That is well above the 15,000 CPU s that would leave room for the two circuit faults (design review X8 and X12), and the run took 46.2 minutes. The cuts made and tried for each bench, each with its check against the old figure, are in `doc/notes/ci.md`.
+The habsp sign-off's simulations took 24,048 CPU s by these counts, and pump_filter's own sign-off (DRC, LVS, extraction and 60 samples, run beside it) 886 s of wall time on two processes. Every bench took 1.3 to 1.6 times its CPU of ci17, the tuning and supply benches too, whose circuits did not change (the tuning deck is now on KLU), so the machine ran slower in ci18 than in ci17 and most of the rise is not the design's. Scaled by the tuning and supply benches' ratio, the sign-off would be about 17,000 CPU s at ci17's speed (24,048 over 1.42), against the 15,000 that would leave room for the two circuit faults (design review X8 and X12). The cuts made and tried for each bench, each with its check against the old figure, are in `doc/notes/ci.md`.
 
 ## How the loop works
 

@@ -13,6 +13,7 @@ The fourth review round names a run ci14 that is not recorded here. Each run bel
 | ci13 | fe234ef | 41.9 | 2430 | about 19,100 | unit test programs built side by side |
 | ci15 | 96592be | 46.2 | 2682 | about 20,700 | the flow bench, pump_filter at ss and ff, ctrl_tb in CI; the join, tuning, supply, spur and loop cuts below; model X2 |
 | ci17 | af12714 | 43.0 | 2501 (spec) | not summed | the loop's check run and probe on KLU, pump_filter's sign-off started after `make gds`, the pumps making their own complements, the band legs as fingers of one unit |
+| ci18 | ad283a3 | 54.3 | 3187 (spec) | 24,048 | the redrawn pump_filter, the tuning deck on KLU, the flow on eight threads, the sign-off beside the unit tests; the machine ran 1.3 to 1.6 times slower than in ci17 |
 
 ## ci15, the flow and pump_filter's new samples
 
@@ -21,6 +22,10 @@ ci15 added the flow bench (409 CPU s, 243 s of wall time on two cores), pump_fil
 ## ci17, the pumps' own complements and the even bands
 
 ci17 exited 1 in 43.0 minutes (2579 s). Every row was met at every corner but model_agreement at ff, which read 21.6 % against 20 % (13.3 to 21.6 % over the corners), and that row then went onto the pending list. pump_filter's sign-off passed. Its figures: static_phase_error 24.4 to 47 ps, static_phase_mismatch 0.68 to 41.7 ps over 60 samples, reference_spur -50.8 to -38.05 dBc (ff the worst), fast_gear_hold 0.026 to 1.13 mV over 60 samples, supply_jitter 11.5 to 16.4 ps, band_overlap 45.0 to 70.1 %, band_step 22.9 to 45.5 %, range 402.6 to 466.9 MHz and 948.8 to 982.2 MHz, bandwidth 1.61 to 2.078 MHz, peaking 1.332 to 1.467 dB, lock_time 1.38 to 2.02 us, model_gain 0.932 to 0.995, power 4.321 mW. The bench costs of this run were not summed.
+
+## ci18, the redrawn pump_filter on a slower machine
+
+ci18 exited 0 with SIGNOFF PASS for habsp and for pump_filter in 54.3 minutes (3,257 s), habsp's spec check 3,187 s. Its benches took 24,048 CPU s, against 16,501 in ci17, and every bench grew: the tuning bench by 1.30, 1.46 and 1.45 times at tt, ss and ff although its deck is now on KLU and its circuit did not change, the supply bench by 1.47, 1.40 and 1.42 times, and the loop bench's settling run at tt went from 882 to 1,534 CPU s with the same time points and iterations (69,357 and 222,808 against 69,033 and 220,856), where the device load time alone rose from 689 to 1,148 s. The machine therefore ran about 1.4 times slower than in ci17, and the run says little about the cuts of the fourth round. By that ratio the sign-off would take about 17,000 CPU s at ci17's speed. The flow bench took 190 s of wall time on eight threads, against 236 s on two in ci17, at the end of the run.
 
 ## ci10, more processes than cores
 
