@@ -5,9 +5,11 @@ set vco_period  [expr {1.0 / 1.042}]
 
 # Clocks
 #
-# DIVM is timed at the fastest the ring reaches: 1,042 MHz at ff in band 15
-# at 1.1 V, over M = 6. REF and DIVM are not put in asynchronous clock groups,
-# because OpenSTA would then drop both crossings below from timing.
+# DIVM is timed at the ring's fastest at the ff sign-off corner (1,042 MHz in
+# band 15 at 1.1 V), over M = 6; with fast transistors at 125 C the ring runs
+# faster, which the flow has not timed. REF and DIVM are not put in
+# asynchronous clock groups, because OpenSTA would then drop both crossings
+# below from timing.
 create_clock -name REF  -period $ref_period  [get_ports ref_clk]
 create_clock -name DIVM -period $divm_period [get_ports divm]
 set_clock_uncertainty 0.1 [all_clocks]

@@ -47,7 +47,7 @@ pump_filter is drawn, and every figure below that involves it comes from its ext
 | logic_hold_slack, fast corner with a 5 % derate (at least 0) | 0.060 ns | | | the same, ci18 |
 | logic_route, routing and antenna violations (0) | 0 | | | the same, ci18 |
 
-Every row of the specification is met at every corner it is set at. The parts of the specification not built yet (the datasheet, the sweeps, the crossings and the two circuit faults) and the open design items are listed with their reasons in `signoff/pending`. Random jitter is an estimate. The static-phase rows are on the scale of the nominal pump current (the charge in the window over M times the unit current), except the loop's settling phase inside static_phase_error, which the loop sets through the true charge slope (design review X4, not yet done).
+Every row is met at the sign-off's typical, slow and fast corners. Rows 1 and 6 fail at the cold crossings and at fast and hot (`signoff/pending`). The parts of the specification not built yet (the datasheet, the sweeps, the crossings and the two circuit faults) and the open design items are listed with their reasons in `signoff/pending`. Random jitter is an estimate. The static-phase rows are on the scale of the nominal pump current (the charge in the window over M times the unit current), except the loop's settling phase inside static_phase_error, which the loop sets through the true charge slope (design review X4, not yet done).
 
 The static-phase benches read the charge in the sampling window of one settled cycle, and the supply bench subtracts the ripple-off edges from the ripple-on ones (design review W3, and the pump and filter and oscillator notes). The history of earlier figures, the CI runs before this one and their costs are in `doc/notes/ci.md` and the notes of each block.
 

@@ -122,7 +122,7 @@ A write to DIVIDE is checked as a whole 16-bit value. Anything but 6 to 9 is ref
 
 ## Clock domain crossings
 
-The Gray counter's output comes straight from flops, so only one bit of the crossing bus changes per DIVM edge. The synchroniser then sees either the old or the new value. This holds only if the bits of the bus reach the first synchroniser flops within one DIVM period of each other. DIVM runs at up to 174 MHz (the ring's 1,042 MHz at ff in band 15 at 1.1 V, divided by 6), so the SDC bounds every path from the DIVM clock to `divm_gray_meta` by one DIVM period (5.76 ns) and drops the hold check on those paths. Synthesis merges `divm_gray[9]` into `divm_count[9]`, because the top bits of a binary and a Gray count are equal, so bit 9 of the bus leaves the counter's own flop.
+The Gray counter's output comes straight from flops, so only one bit of the crossing bus changes per DIVM edge. The synchroniser then sees either the old or the new value. This holds only if the bits of the bus reach the first synchroniser flops within one DIVM period of each other. DIVM runs at up to 174 MHz, the ring's fastest at the ff sign-off corner (1,042 MHz in band 15 at 1.1 V) divided by 6. With fast transistors at 125 °C the ring runs faster, which the flow has not timed. The SDC bounds every path from the DIVM clock to `divm_gray_meta` by one DIVM period (5.76 ns) and drops the hold check on those paths. Synthesis merges `divm_gray[9]` into `divm_count[9]`, because the top bits of a binary and a Gray count are equal, so bit 9 of the bus leaves the counter's own flop.
 
 REF and DIVM are not put in asynchronous clock groups. OpenSTA drops every path between two such groups, the set_max_delay paths as well, and then reports no path and an infinite slack. Both crossings are therefore constrained by path.
 

@@ -47,7 +47,7 @@ The widths were then trimmed in the chain itself: the vcasc diodes for about 0.5
 
 With EN high the fine leg carries about 250 uA in band 0 at VCTRL = 0.3 V (tt), and each band unit adds 33 uA. VBP follows the replica, so the swing is the load's diode voltage at the full tail current. XIN is an NMOS (sg13_lv_nmos, w = 10 um, l = 0.26 um, ng = 2) with 21 kOhm of rppd in its source, unchanged from the first cut, and its gate is the only load that v2i puts on VCTRL.
 
-When EN is low, v2i holds VBN at VSS and the ring passes VBB through a gate that pulls the band legs' gates low, so no tail current flows. The cascode gate generators, the input branch and the replica stay biased while EN is low, so that vcasc, the mirror and VBP are ready when EN rises. A weak NMOS holds stage 1 out of balance, so the ring always starts the same way. The outbufs rest with OUT low.
+When EN is low, v2i holds VBN at VSS and the ring passes VBB through a gate that pulls the band legs' gates low, so no tail current flows. The cascode gate generators, the input branch and the replica stay biased while EN is low, so that vcasc, the mirror and VBP are ready when EN rises once BIAS_EN has been high for a few microseconds. After the logic's 64 BIAS cycles vcasc is still charging, so the ring starts slow, and at ss it has not started by the first search count. A weak NMOS holds stage 1 out of balance, so the ring always starts the same way. The outbufs rest with OUT low.
 
 | bias output (scratch DC, 0.55 V on IREF_X, 0.3 V on IREF_V) | tt | ss | ff |
 |---|---|---|---|
@@ -298,6 +298,8 @@ The bias now draws about 0.1 mW more.
 We tried to start each run from a settled state instead. A snapshot of every node of a settled run (band 15 at 0.8 V, taken at a CLKOUT edge near 38 ns), given to the same point as `.ic` without the kick, runs at 1.0263 ns from the first period to the last (80 steps). The same snapshot given to band 14 at 0.8 V drifts for longer than the kick start does (1.0569 to 1.0544 ns over 25 ns), and given to band 0 at 0.3 V it starts at 1.58 ns and is still at 2.24 ns after 37 ns. ngspice reads `.ic` only from the netlist, so every one of the 32 points would need a snapshot of its own, taken from a settled run of that same point, which is the wait we wanted to avoid. The error therefore stays. It reads fmax high, towards passing, by about 1 MHz against a margin of 75 MHz. Runs: scratch probe, hold and snapshot decks in plain ngspice, on the circuit that signoff wrote for the tuning bench at tt (commits da83e4f and 419f3d3, whose decks differ only in the divider runs).
 
 ## Open points
+
+The bands do not cover the range at the crossings of supply and temperature with process. With typical and slow transistors at -40 C the highest band stays under 900 MHz, and with fast transistors at 125 C the lowest band stays over 600 MHz, adjacent bands overlap by only 9.5 to 13 % of a band, and the normal-gear bandwidth reaches 2.54 MHz at M = 7, so rows 1 and 6 fail there (`signoff/pending`).
 
 The supply jitter row is met at every corner with the corrected bench (13.41, 22.19 and 12.69 ps at tt, ss and ff on commit 0e06bc8), but at ss only by 2.8 ps. There the 900 MHz point pushes 163 MHz/V against the plan's 100, of which the ring with v2i gives 122 and bias 42. At ss, 1.14 V and 125 C the tail has only 0.33 to 0.4 V under the pair, and a main device plus a cascode do not both fit in saturation there. Before the bias filter the old bench also read more than the limit at ff, where the static pushing is low (about 55 to 70 MHz/V) and the 20 MHz ripple reached the tail through a path that the decoupling above did not cover. A scratch ripple deck at ff, 600 MHz read 27.3 ps with the buffers on the rippled supply and 27.9 ps with them on the clean supply, so the output buffer is not that path. Those figures were read with the old window and include its drift. Attempts that did not close the gap are in Design failures. The local regulator for the ring, which the specification lists as later work, would remove the tail's dependence on VDD altogether.
 
