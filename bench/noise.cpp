@@ -301,25 +301,20 @@ double line_sensitivity(const std::vector<LineStep>& steps, bool& uneven)
     return 2.0 * pi * (chosen.plus - chosen.minus) / (2.0 * chosen.current);
 }
 
-std::vector<LineSegment> line_segments(const LinePlan& plan)
+std::vector<LineRun> line_runs(const LinePlan& plan)
 {
-    if (!(plan.period > 0) || !(plan.settle > 0) || plan.periods < 3 || plan.lines < 1 ||
-        plan.currents.empty())
-        throw std::runtime_error("line plan: bad period, settling, periods, lines or currents");
-    const double length = plan.settle + plan.periods * plan.period;
-    std::vector<LineSegment> segments;
-    double at = plan.start;
-    auto add = [&](int line, int level, int sign) {
-        segments.push_back({line, level, sign, at, at + length});
-        at += length;
-    };
-    add(-1, 0, 0);
+    if (!(plan.period > 0) || plan.lines < 1 || !(plan.current > 0) ||
+        !(plan.early_from > 0) || !(plan.late_from > plan.early_from) ||
+        !(plan.stop > plan.late_from))
+        throw std::runtime_error("line plan: bad period, lines, current or windows");
+    if (plan.late_from - plan.early_from < 3 * plan.period ||
+        plan.stop - plan.late_from < 3 * plan.period)
+        throw std::runtime_error("line plan: a window shorter than three periods");
+    std::vector<LineRun> runs = {{-1, 0}};
     for (int line = 0; line < plan.lines; ++line)
-        for (int level = 0; level < static_cast<int>(plan.currents.size()); ++level)
-            for (int sign : {1, -1})
-                add(line, level, sign);
-    add(-1, 0, 0);
-    return segments;
+        for (int sign : {1, -1})
+            runs.push_back({line, sign});
+    return runs;
 }
 
 double window_frequency(const std::vector<double>& edges, double from, double to)
@@ -333,36 +328,44 @@ double window_frequency(const std::vector<double>& edges, double from, double to
     return static_cast<double>(used.size() - 1) / (used.back() - used.front());
 }
 
-std::vector<std::vector<LineStep>> line_steps(const LinePlan& plan,
-                                              const std::vector<double>& edges)
+std::vector<LineStep> line_steps(const LinePlan& plan,
+                                 const std::vector<std::vector<double>>& edges, double from,
+                                 double to)
 {
-    const std::vector<LineSegment> segments = line_segments(plan);
-    const LineSegment& first = segments.front();
-    const LineSegment& last = segments.back();
-    const double f_first = window_frequency(edges, first.from + plan.settle, first.to - line_ramp);
-    const double f_last = window_frequency(edges, last.from + plan.settle, last.to - line_ramp);
-    if (!(f_first > 0) || !(f_last > 0))
-        throw std::runtime_error("the ring does not run in the line run");
-    const double middle_first = 0.5 * (first.from + first.to);
-    const double middle_last = 0.5 * (last.from + last.to);
+    const std::vector<LineRun> runs = line_runs(plan);
+    if (edges.size() != runs.size())
+        throw std::runtime_error("line runs: " + std::to_string(edges.size()) + " runs read, " +
+                                 std::to_string(runs.size()) + " planned");
+    const double reference = window_frequency(edges[0], from, to);
+    if (!(reference > 0))
+        throw std::runtime_error("the ring does not run in the line run without current");
 
-    std::vector<std::vector<LineStep>> steps(
-        static_cast<size_t>(plan.lines), std::vector<LineStep>(plan.currents.size()));
-    for (const LineSegment& segment : segments) {
-        if (segment.line < 0)
-            continue;
-        LineStep& step = steps[static_cast<size_t>(segment.line)][static_cast<size_t>(segment.level)];
-        step.current = plan.currents[static_cast<size_t>(segment.level)];
-        const double f = window_frequency(edges, segment.from + plan.settle, segment.to - line_ramp);
-        (segment.sign > 0 ? step.plus : step.minus) = f;
-        if (segment.sign < 0) {
-            // the reference at the boundary between the up and down segments of the pair
-            const double at = segment.from;
-            step.reference = f_first + (f_last - f_first) * (at - middle_first) /
-                                           (middle_last - middle_first);
-        }
+    std::vector<LineStep> steps(static_cast<size_t>(plan.lines));
+    for (size_t k = 1; k < runs.size(); ++k) {
+        LineStep& step = steps[static_cast<size_t>(runs[k].line)];
+        step.current = plan.current;
+        step.reference = reference;
+        (runs[k].sign > 0 ? step.plus : step.minus) = window_frequency(edges[k], from, to);
     }
     return steps;
+}
+
+std::vector<LineSensitivity> settled_line_sensitivities(
+    const LinePlan& plan, const std::vector<std::vector<double>>& edges)
+{
+    const std::vector<LineStep> early = line_steps(plan, edges, plan.early_from, plan.late_from);
+    const std::vector<LineStep> late = line_steps(plan, edges, plan.late_from, plan.stop);
+    std::vector<LineSensitivity> result(late.size());
+    for (size_t l = 0; l < late.size(); ++l) {
+        bool early_uneven = false;
+        result[l].early_rad_per_coulomb = line_sensitivity({early[l]}, early_uneven);
+        result[l].rad_per_coulomb = line_sensitivity({late[l]}, result[l].uneven);
+        const double late_value = result[l].rad_per_coulomb;
+        if (std::fabs(late_value - result[l].early_rad_per_coulomb) > 0.02 * std::fabs(late_value))
+            throw std::runtime_error("line " + std::to_string(l) +
+                                     " has not settled: its two windows differ by more than 2 %");
+    }
+    return result;
 }
 
 double largest_phase_gap(const std::vector<double>& phase)
@@ -529,11 +532,11 @@ std::string kick_deck(const DeckFiles& files, const KickDeck& setup, double vdd,
 
 std::string line_deck(const DeckFiles& files, int band, double vctrl,
                       const std::vector<std::string>& lines, const LinePlan& plan, double vdd,
-                      const std::string& wave)
+                      const std::string& prefix)
 {
     if (static_cast<int>(lines.size()) != plan.lines)
         throw std::runtime_error("line deck: one node for each line of the plan");
-    const std::vector<LineSegment> segments = line_segments(plan);
+    const std::vector<LineRun> runs = line_runs(plan);
 
     std::ostringstream deck;
     deck << "Habsp model bench: bias line sensitivity\n";
@@ -549,26 +552,11 @@ std::string line_deck(const DeckFiles& files, int band, double vctrl,
     deck << "\n* oscillator chain\n" << oscillator_lines();
     deck << "\n* start from the balanced operating point\n";
     deck << "ikick p 0 pwl(0 0 0.1n 0 0.2n 200u 0.4n 200u 0.5n 0)\n";
-    deck << "\n* The currents step while the ring runs, so no operating point is taken with\n"
-            "* them.\n";
-    for (int line = 0; line < plan.lines; ++line) {
-        std::vector<std::pair<double, double>> points = {{0.0, 0.0}};
-        for (const LineSegment& segment : segments) {
-            if (segment.line != line)
-                continue;
-            const double current = segment.sign * plan.currents[static_cast<size_t>(segment.level)];
-            if (segment.from > points.back().first)
-                points.push_back({segment.from, 0.0});
-            points.push_back({segment.from + line_ramp, current});
-            points.push_back({segment.to - line_ramp, current});
-            points.push_back({segment.to, 0.0});
-        }
-        deck << "iline" << line << " 0 " << lines[static_cast<size_t>(line)] << " pwl(";
-        for (size_t i = 0; i < points.size(); ++i)
-            deck << (i % 4 == 0 ? "\n+ " : " ") << number(points[i].first) << " "
-                 << number(points[i].second);
-        deck << ")\n";
-    }
+    deck << "\n* The currents are DC, so every line has settled with its current in the\n"
+            "* operating point before the ring starts. A current stepped while the ring ran\n"
+            "* reached VBB and VBN through poles of tens of nanoseconds.\n";
+    for (int line = 0; line < plan.lines; ++line)
+        deck << "iline" << line << " 0 " << lines[static_cast<size_t>(line)] << " dc 0\n";
     deck << ".options method=trap\n";
 
     deck << "\n.control\n";
@@ -577,9 +565,15 @@ std::string line_deck(const DeckFiles& files, int band, double vctrl,
     deck << "set wr_vecnames\n";
     deck << "save v(clkout)\n";
     const double step = plan.period / 50.0;
-    deck << "tran " << number(step) << " " << number(segments.back().to) << " 0 " << number(step)
-         << "\n";
-    deck << "wrdata " << wave << " v(clkout)\n";
+    for (size_t k = 0; k < runs.size(); ++k) {
+        for (int line = 0; line < plan.lines; ++line)
+            deck << "alter iline" << line << " dc = "
+                 << number(line == runs[k].line ? runs[k].sign * plan.current : 0.0) << "\n";
+        deck << "tran " << number(step) << " " << number(plan.stop) << " 0 " << number(step)
+             << "\n";
+        deck << "wrdata " << prefix << k << ".txt v(clkout)\n";
+        deck << "destroy all\n";
+    }
     deck << "quit\n";
     deck << ".endc\n";
     deck << ".end\n";

@@ -87,8 +87,8 @@ struct LineNoise {
     std::vector<double> density;
 };
 
-// Frequencies with a DC current into a bias line, both ways, and without it at the
-// same time of the run
+// Frequencies with a DC current into a bias line, both ways, and without it, read in the
+// same window of runs that are alike but for the current
 struct LineStep {
     double current = 0;
     double plus = 0;       // Hz, 0 when the ring stopped
@@ -101,37 +101,45 @@ struct LineStep {
 // factor of 2); uneven is set when none does. Throws when no current is usable.
 double line_sensitivity(const std::vector<LineStep>& steps, bool& uneven);
 
-// Current steps into the bias lines in one running transient: a segment without
-// current, then each line at each current up and down, then one more without
-struct LineSegment {
-    int line;      // -1 without current
-    int level;
-    int sign;
-    double from;   // the current steps here; the frequency is read after the settling
-    double to;
-};
-
+// Oscillator runs with a DC current into one bias line, each from its own operating
+// point, in which every line has settled with its current. The ring starts after that,
+// and its frequency is read in two windows after the start.
 struct LinePlan {
     double period = 0;
-    double start = 12e-9;
-    double settle = 10e-9;
-    int periods = 4;
     int lines = 3;
-    std::vector<double> currents = {1e-6};
+    double current = 3e-6;
+    double early_from = 40e-9;
+    double late_from = 70e-9;
+    double stop = 100e-9;
 };
 
-std::vector<LineSegment> line_segments(const LinePlan& plan);
+// One run without current, then each line with the current up and down
+struct LineRun {
+    int line;  // -1 without current
+    int sign;
+};
 
-// Each current ramps over this time at both ends of its segment, inside the segment
-const double line_ramp = 0.1e-9;
+std::vector<LineRun> line_runs(const LinePlan& plan);
 
 // Frequency from the rising edges within [from, to], 0 when fewer than three
 double window_frequency(const std::vector<double>& edges, double from, double to);
 
-// Steps of each line at each current from the segment frequencies, with the reference
-// interpolated between the first and last segment without current
-std::vector<std::vector<LineStep>> line_steps(const LinePlan& plan,
-                                              const std::vector<double>& edges);
+// Steps of each line read in [from, to], from each run's rising edges in the order of
+// line_runs
+std::vector<LineStep> line_steps(const LinePlan& plan,
+                                 const std::vector<std::vector<double>>& edges, double from,
+                                 double to);
+
+// Sensitivity of each line from the later window. A line whose earlier window gives a
+// sensitivity more than 2 % away has not settled, and that throws.
+struct LineSensitivity {
+    double rad_per_coulomb = 0;
+    double early_rad_per_coulomb = 0;
+    bool uneven = false;
+};
+
+std::vector<LineSensitivity> settled_line_sensitivities(
+    const LinePlan& plan, const std::vector<std::vector<double>>& edges);
 
 // Single-sideband phase noise from a phase-rate density in rad^2/s^2/Hz
 double ssb_dbc_hz(double phase_rate_density, double offset);
@@ -160,10 +168,10 @@ struct KickDeck {
 std::string kick_deck(const DeckFiles& files, const KickDeck& setup, double vdd,
                       const std::string& wave);
 
-// Line deck: the oscillator at one band and VCTRL with the current steps of the plan
+// Line deck: the runs of the plan at one band and VCTRL, each written to PREFIX<run>.txt
 std::string line_deck(const DeckFiles& files, int band, double vctrl,
                       const std::vector<std::string>& lines, const LinePlan& plan, double vdd,
-                      const std::string& wave);
+                      const std::string& prefix);
 
 // Noise deck: every ring node and bias line held at its value at each bias point
 struct NoiseDeck {

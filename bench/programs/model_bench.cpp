@@ -549,7 +549,7 @@ struct NoiseResult {
 
 const std::vector<std::string> bias_lines = {"vbn", "vbb", "vbp"};
 
-// Bias line sensitivity, 2 pi df/dI, from a current into each line both ways
+// Bias line sensitivity, 2 pi df/dI, from a DC current into each line both ways
 void measure_lines(const Setup& setup, int m, const Target& target, NoiseResult& result)
 {
     const std::string tag = "m" + std::to_string(m);
@@ -558,24 +558,27 @@ void measure_lines(const Setup& setup, int m, const Target& target, NoiseResult&
     line_plan.lines = static_cast<int>(bias_lines.size());
     run_deck(setup, "line_" + tag,
              line_deck(setup.files, target.band, target.vctrl, bias_lines, line_plan, setup.vdd,
-                       "line_" + tag + ".txt"));
+                       "line_" + tag + "_"));
 
-    const Waveform line_wave = read_wrdata(setup.work + "/line_" + tag + ".txt");
-    const auto steps = line_steps(
-        line_plan, rising_edges(line_wave.time, line_wave.column("clkout"), 0.5 * setup.vdd));
+    std::vector<std::vector<double>> edges;
+    for (size_t k = 0; k < line_runs(line_plan).size(); ++k) {
+        const Waveform wave =
+            read_wrdata(setup.work + "/line_" + tag + "_" + std::to_string(k) + ".txt");
+        edges.push_back(rising_edges(wave.time, wave.column("clkout"), 0.5 * setup.vdd));
+    }
+    std::vector<LineSensitivity> lines;
+    try {
+        lines = settled_line_sensitivities(line_plan, edges);
+    } catch (const std::exception& error) {
+        throw std::runtime_error("bias lines at M = " + std::to_string(m) + ": " + error.what());
+    }
     for (size_t i = 0; i < bias_lines.size(); ++i) {
-        bool uneven = false;
-        try {
-            result.line_sensitivity.push_back(line_sensitivity(steps[i], uneven));
-        } catch (const std::exception& error) {
-            throw std::runtime_error(bias_lines[i] + " at M = " + std::to_string(m) + ": " +
-                                     error.what());
-        }
-        if (uneven)
+        result.line_sensitivity.push_back(lines[i].rad_per_coulomb);
+        if (lines[i].uneven)
             std::cerr << "warning: " << bias_lines[i] << " at M = " << m
                       << " moves the ring by uneven steps up and down; its sensitivity is the "
                          "mean of the two\n";
-        result.uneven_lines += uneven ? 1 : 0;
+        result.uneven_lines += lines[i].uneven ? 1 : 0;
     }
 }
 
@@ -919,6 +922,9 @@ int run(const Options& options)
         figure("model_l1m_ring_dbc_hz" + suffix, fixed(ring, 1));
         figure("model_l1m_v2i_dbc_hz" + suffix, fixed(v2i, 1));
         figure("model_uneven_lines" + suffix, std::to_string(result.uneven_lines));
+        for (size_t l = 0; l < bias_lines.size(); ++l)
+            figure("model_line_mhz_per_ua_" + bias_lines[l] + suffix,
+                   fixed(result.line_sensitivity[l] / (2.0 * pi) * 1e-12, 4));
         figure("model_pump_noise_1m_pa_rthz" + suffix,
                fixed(std::sqrt(value_at(offsets, blocks.pump_noise.at(m), 1e6)) * 1e12, 3));
     }

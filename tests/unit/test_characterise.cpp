@@ -347,27 +347,22 @@ void test_isf()
     LinePlan lines;
     lines.period = plan.period;
     lines.lines = 1;
-    const std::string line_text = line_deck(files, 5, 0.6, {"vbn"}, lines, 1.2, "line.txt");
-    check(line_text.find("iline0 0 vbn pwl(") != std::string::npos, "line current source");
-    check(line_text.find(" -1e-06") != std::string::npos, "negative line current");
+    const std::string line_text = line_deck(files, 5, 0.6, {"vbn"}, lines, 1.2, "line_");
+    check(line_text.find("iline0 0 vbn dc 0\n") != std::string::npos, "line current source");
+    check(line_text.find("alter iline0 dc = 3e-06\n") != std::string::npos &&
+              line_text.find("alter iline0 dc = -3e-06\n") != std::string::npos,
+          "line current both ways");
     {
-        // the source's times must rise, also where one segment meets the next
-        const size_t start = line_text.find("iline0 0 vbn pwl(") + 17;
-        std::string body = line_text.substr(start, line_text.find(')', start) - start);
-        for (char& c : body)
-            if (c == '+' || c == '\n')
-                c = ' ';
-        std::istringstream in(body);
-        std::vector<double> numbers;
-        double value = 0;
-        while (in >> value)
-            numbers.push_back(value);
-        bool rising = numbers.size() >= 4 && numbers.size() % 2 == 0;
-        for (size_t i = 2; rising && i < numbers.size(); i += 2)
-            rising = numbers[i] > numbers[i - 2];
-        check(rising, "line current times rise");
+        // one run for each planned run, each from its own operating point
+        size_t runs = 0;
+        for (size_t at = line_text.find("\ntran "); at != std::string::npos;
+             at = line_text.find("\ntran ", at + 1))
+            ++runs;
+        check(runs == 3, "line deck: a run without current and one each way");
+        check(line_text.find("wrdata line_2.txt v(clkout)") != std::string::npos,
+              "line deck names each run's wave");
     }
-    throws([&] { line_deck(files, 5, 0.6, {"vbn", "vbb"}, lines, 1.2, "line.txt"); },
+    throws([&] { line_deck(files, 5, 0.6, {"vbn", "vbb"}, lines, 1.2, "line_"); },
            "more lines than the plan fails");
 
     NoiseDeck noise;
@@ -496,29 +491,69 @@ void test_phase_noise()
     throws([&] { line_sensitivity({{2e-6, 606e6, 594e6, 0.0}}, flagged); }, "no reference fails");
     throws([&] { line_sensitivity({}, flagged); }, "no steps fail");
 
-    // a 1 ns clock read in segments, 10 % faster while line 0 is stepped up
-    LinePlan plan;
-    plan.period = 1e-9;
-    plan.start = 10e-9;
-    plan.settle = 2e-9;
-    plan.periods = 5;
-    plan.lines = 1;
-    plan.currents = {1e-6};
-    const std::vector<LineSegment> segments = line_segments(plan);
-    check(segments.size() == 4, "line segments: zero, up, down, zero");
-    check(segments[1].sign == 1 && segments[2].sign == -1 && segments[3].line == -1,
-          "line segment order");
-    std::vector<double> edges;
-    for (double t = 0; t < segments.back().to; ) {
-        edges.push_back(t);
-        const bool up = t >= segments[1].from && t < segments[1].to;
-        const bool down = t >= segments[2].from && t < segments[2].to;
-        t += up ? 1e-9 / 1.1 : (down ? 1e-9 / 0.9 : 1e-9);
+    // Runs of a 1 GHz ring whose line moves it by 3 MHz/uA once settled. Each run leaves
+    // its operating point with a start-up transient that depends on the current and dies
+    // with a slow pole, as a line's own pole does.
+    auto line_edges = [](double current, double settled_slope, double tau, double stop) {
+        std::vector<double> edges;
+        for (double t = 0; t < stop;) {
+            edges.push_back(t);
+            const double f = 1e9 + settled_slope * current * (1.0 - std::exp(-t / tau));
+            t += 1.0 / f;
+        }
+        return edges;
+    };
+    LinePlan settle;
+    settle.period = 1e-9;
+    settle.lines = 2;
+    check(line_runs(settle).size() == 5, "line runs: none, then each line up and down");
+    check(line_runs(settle)[0].line == -1 && line_runs(settle)[1].sign == 1 &&
+              line_runs(settle)[2].sign == -1 && line_runs(settle)[4].line == 1,
+          "line run order");
+    auto runs_of = [&](double tau) {
+        // line 0 speeds the ring up, line 1 slows it down by half as much
+        std::vector<std::vector<double>> edges;
+        for (const LineRun& run : line_runs(settle)) {
+            const double slope = run.line == 1 ? -1.5e12 : 3e12;
+            const double current = run.line < 0 ? 0.0 : run.sign * settle.current;
+            edges.push_back(line_edges(current, slope, tau, settle.stop));
+        }
+        return edges;
+    };
+
+    // a 5 ns pole has died by the windows: the settled 3 MHz/uA, not a part of it
+    const auto fast = settled_line_sensitivities(settle, runs_of(5e-9));
+    near(fast[0].rad_per_coulomb, 2 * pi * 3e12, 0.005 * 2 * pi * 3e12,
+         "settled line sensitivity");
+    near(fast[1].rad_per_coulomb, -2 * pi * 1.5e12, 0.005 * 2 * pi * 1.5e12,
+         "settled sensitivity of a line that slows the ring");
+    check(!fast[0].uneven && !fast[1].uneven, "settled lines move the ring evenly");
+
+    // a 50 ns pole is still moving between the windows, which must fail rather than give
+    // the part that has settled (about 80 % in the later window)
+    throws([&] { settled_line_sensitivities(settle, runs_of(50e-9)); },
+           "a line still settling in its windows fails");
+    {
+        const auto slow = line_steps(settle, runs_of(50e-9), settle.late_from, settle.stop);
+        const bool part =
+            (slow[0].plus - slow[0].minus) / (2 * settle.current) < 0.9 * 3e12;
+        check(part, "the slow pole reads short of the settled slope in one window");
     }
-    const auto steps = line_steps(plan, edges);
-    near(steps[0][0].plus, 1.1e9, 1e3, "segment frequency up");
-    near(steps[0][0].minus, 0.9e9, 1e3, "segment frequency down");
-    near(steps[0][0].reference, 1e9, 1e3, "reference between the zero segments");
+
+    // a run that stopped, a run missing, and a plan whose windows are too short
+    auto stopped = runs_of(5e-9);
+    stopped[0] = {0.0, 1e-9};
+    throws([&] { settled_line_sensitivities(settle, stopped); }, "a stopped ring fails");
+    auto missing_run = runs_of(5e-9);
+    missing_run.pop_back();
+    throws([&] { settled_line_sensitivities(settle, missing_run); }, "a missing line run fails");
+    LinePlan short_windows = settle;
+    short_windows.stop = short_windows.late_from + 2e-9;
+    throws([&] { line_runs(short_windows); }, "a window under three periods fails");
+
+    std::vector<double> edges;
+    for (double t = 0; t < 10e-9; t += 1e-9)
+        edges.push_back(t);
     near(window_frequency(edges, 0, 5e-9), 1e9, 1e3, "window frequency");
     near(window_frequency(edges, 0, 1.5e-9), 0.0, 0, "too few edges read as stopped");
 

@@ -41,12 +41,12 @@ The three stages are identical and each output or tail is a time-shifted copy of
 
 where < > is the average over the cycle (a periodic trapezoid over the measured phases) and f0 is the carrier. The first term is the white noise through the mean square of the ISF, with the noise modulation over the cycle included. The second is the noise above the white floor at the offset (flicker), which reaches the phase only through the ISF's dc value. This is `ring_pn_dbc_hz_m<M>`.
 
-**V-to-I and bias noise.** The same noise deck reads the current into the held bias lines at the first bias point. Those currents come from the v2i and bias devices, which are not cyclostationary. Each line feeds every stage at once, so its noise acts through the tail current as a slow modulation of the frequency. The sensitivity of a line is 2 pi df/dI. `line_m<M>.sp` runs the oscillator at the same point and steps 1 uA into each line, up and then down, while the ring runs, with a segment without current before and after them. Each segment has 10 ns to settle and four periods of reading, which is too short for the cascoded V-to-I (see Results). A step that moves the ring by more than 5 % or stops it stops the bench. Steps that differ by more than a factor of 2 up and down are used as their mean, with a warning and a count in `model_uneven_lines_m<M>`. `v2i_pn_dbc_hz_m<M>` is 10 log10 of the sum over the lines of (2 pi df/dI)^2 S(f) / (2 (2 pi f)^2).
+**V-to-I and bias noise.** The same noise deck reads the current into the held bias lines at the first bias point. Those currents come from the v2i and bias devices, which are not cyclostationary. Each line feeds every stage at once, so its noise acts through the tail current as a slow modulation of the frequency. The sensitivity of a line is 2 pi df/dI. `line_m<M>.sp` runs the oscillator at the same point seven times: once without current, then with 3 uA of DC current into each line, up and then down. The current is in the operating point, so every line has settled with it before the ring starts, and the frequency is read from the CLKOUT edges between 70 and 100 ns. The same reading between 40 and 70 ns must give each line's sensitivity within 2 %, or the bench stops, because a line still settling would read only a part of its sensitivity. With 1 uA and 20 ns windows, VBP at ss and M = 6 moved by 2.7 % from one window to the next, from the start-up of the runs and not from settling, and 3 uA in 30 ns windows holds it within 0.6 % (scratch copy of the line deck with 140 ns runs). A current that moves the ring by more than 5 % or stops it stops the bench. Steps that differ by more than a factor of 2 up and down are used as their mean, with a warning and a count in `model_uneven_lines_m<M>`. `v2i_pn_dbc_hz_m<M>` is 10 log10 of the sum over the lines of (2 pi df/dI)^2 S(f) / (2 (2 pi f)^2).
 
 **What this leaves out.** These approximations make the figures estimates, and they should be read with them in mind:
 
 - A device whose noise reaches two sensed nodes (the input pair reaches an output and a tail) is counted at both nodes as if the two were independent.
-- The bias lines are treated as quasi-static. Their own poles (a few nanoseconds on VBB) are ignored, which overstates the V-to-I noise at the highest offsets.
+- The bias lines are treated as quasi-static. Each line's sensitivity is its settled one, and the line's own poles (the decoupling on the line and the tens of nanoseconds through vcasc and the replica) are ignored, which overstates the V-to-I noise at the higher offsets. A filter inside the bias block, ahead of the device that drives a line, is counted.
 - The white floor is read at the carrier frequency, so flicker noise that is still above it at f0 is taken as white.
 - The outbufs, the divider and the filter add no noise here, and the ring and bias-line parts are added as uncorrelated.
 
@@ -66,6 +66,7 @@ Figures go to standard output as `name = value` lines, after a first comment lin
 | `model_td_ps`, `model_td_up_ps`, `model_td_dn_ps` | PFD reset delay, and the UP and DN widths behind it |
 | `model_l1m_dbc_hz_m<M>`, `model_l1m_ring_dbc_hz_m<M>`, `model_l1m_v2i_dbc_hz_m<M>` | estimated L(1 MHz), total and by source |
 | `model_uneven_lines_m<M>` | bias lines whose sensitivity came from uneven steps |
+| `model_line_mhz_per_ua_<line>_m<M>` | settled sensitivity df/dI of VBN, VBB and VBP |
 | `model_pump_noise_1m_pa_rthz_m<M>` | pump output noise at 1 MHz with UP and DN on |
 | `params_drift_pct` | largest relative difference between the fresh parameter file and the committed one of the corner (`model/params/CORNER.params`, or `--committed FILE`), over every band table point, Kvco at each target (the slope of the table's segment there), the four pump currents, the charge per second of skew between -100 and +100 ps, the four capacitances, the equaliser, the PFD's reset delay, the first DIV rise of each M and the SHARE guard. The join bench takes its pulse width from the committed reset delay, and the model's acquisitions behind it use the committed equaliser, so a change in either must show here. A comment line before it names the quantity. The row model_params_current holds it at 1 %. The offset and the noise lists are left out, since a quantity near zero makes a relative difference unbounded. Not printed with `--loop-only`; a missing committed file stops the bench. |
 | `model_cpu_s` | CPU seconds of every ngspice run |
@@ -169,9 +170,9 @@ The time budget of 10 minutes a corner is met on the netlists of h1 and at ss in
 
 **Kick phases wandered.** The kicks were placed from the target period, and the secant point runs up to about 1 % away from it. After 80 kicks at tt and M = 6 the phases no longer sat on an even grid, and in run w2 at ss and M = 9 all ten phases fell between 0.18 and 0.19 of the cycle, which made that run's L(1 MHz) of the ring read -100.6 dBc/Hz against about -93 at the other M. The kicks are now placed from the period of a probe run at the secant point, the cycle averages weight each bias point by the part of the cycle it stands for, and the bench stops when the phases leave a quarter of the cycle without a point.
 
-**The ring stopped with a current into VBP.** With the cascoded V-to-I of the working tree after commit 994bb39, separate runs that started from an operating point with 5 uA, and then 0.1 uA, into VBP never started the ring at tt, because the operating point of the new cascode bias with that current is not the balanced one. The currents now step into the lines while the ring runs, in one run for every line. Run h1 used separate runs with 5 uA.
+**The ring stopped with a current into VBP.** With the cascoded V-to-I of the working tree after commit 994bb39, separate runs that started from an operating point with 5 uA, and then 0.1 uA, into VBP never started the ring at tt, because the operating point of the new cascode bias with that current is not the balanced one. The currents then stepped into the lines while the ring ran, in one run for every line. Run h1 used separate runs with 5 uA. The line runs start from an operating point with the current again, because a step did not settle (the next failure), and the 60 fC pulse on P now starts the ring from each of them.
 
-**The line steps did not settle.** In that run, with 4 ns of settling, 2 uA into VBN moved the ring by +4.5 MHz and -1.1 MHz at tt and M = 6, and the next segment still read 1.6 MHz low. Without any current the frequency drifted by less than 0.2 MHz a segment over the same run. The segments now settle for 10 ns, which is still short (see Results), and a longer settling did not fit the time budget.
+**The line steps did not settle.** In that run, with 4 ns of settling, 2 uA into VBN moved the ring by +4.5 MHz and -1.1 MHz at tt and M = 6, and the next segment still read 1.6 MHz low. The segments then settled for 10 ns, which read 0.37 of VBN's settled sensitivity and 0.36 of VBB's at ss and M = 9, because both lines reach the ring through poles of tens of nanoseconds (vcasc and the replica). The random jitter estimate at ss read 10.38 ps (run ci18) where the settled sensitivities give 20.94 ps. The currents are now DC in the operating point of separate runs (see Noise estimate). The lines have then settled before the ring starts, and at ss and M = 9 the sensitivities read between 40 and 300 ns after the start agree within 0.1 % on VBN and VBB and 1.3 % on VBP (scratch copy of the line deck with 300 ns runs).
 
 **The kick run read the start-up as crossings.** With the cascoded ring at tt and M = 6 the differential output of the first stage crossed zero three times in the first 0.1 ns, because the operating point is balanced, and the crossing count refused them as closer than a quarter period. Crossings are now read only from three kick spacings before the first kick.
 
