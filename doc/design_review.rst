@@ -8,6 +8,7 @@ The plan was changed for each finding. A second reading of the plan later gave
 the cases S1 onwards, the review of the first closed loop gave V1 to V9, and
 the review of the drawn pump_filter gave W1 to W19, and the fourth round,
 after the settled benches and the model against the loop, gave X1 to X15.
+X16 was found later in the model bench's noise estimate.
 The table keeps each finding, what was done about it,
 and the test or run that covers it. "Not run yet" means the part that carries
 the test does not exist yet; those parts are listed in ``signoff/pending``.
@@ -536,6 +537,13 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
        900 MHz at every corner, and the model samples there.
      - Not run yet: lock_time and model_params_current on the measured
        window.
+   * - X16
+     - Bias lines read 10 ns after a current step gave a third of their
+       settled sensitivity, and random jitter at ss 10.4 ps against 20.9 ps
+       settled.
+     - high
+     - DC line currents, quieter bias filters and V-to-I.
+     - random_jitter at ss.
 
 
 Run record
