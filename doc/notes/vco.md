@@ -1,6 +1,6 @@
 # Oscillator chain
 
-The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is 1, 2, 4 or 8 unit legs (a 24 um main in 8 um fingers under a 6 um cascode), drawn as one device pair whose fingers are the unit's, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/4 scale that copies the ring's tail legs and their cascodes, built from a replica unit leg in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
+The oscillator is a three-stage differential ring with symmetric loads. Each stage's tail is one fine leg, mirrored from the V-to-I, plus four binary band legs (x1, x2, x4, x8) biased from VBB. Each band leg is 1, 2, 4 or 8 unit legs (a 24 um main in 8 um fingers under a 6 um cascode), drawn as one device pair whose fingers are the unit's, so every band step adds the same current. Every tail leg is cascoded, and the cascode of each band leg doubles as its band switch. v2i turns VCTRL into the fine current with a single source-degenerated NMOS (XIN), adds a base current from bias on the fine diode, and sets VBP with a replica half stage at 1/2 scale that copies the ring's tail legs and their cascodes, built from a replica unit leg in the same way. bias is a cascoded constant-gm reference on rppd, and it also gives the pump unit currents, VBB and VMID. Two outbuf instances turn P and N into CMOS clocks, one for CLKOUT and one for the divider.
 
 | Block | Ports | Devices |
 |---|---|---|
@@ -22,7 +22,7 @@ Static pushing only covers part of the supply jitter. At 20 MHz the tail nodes d
 
 VBP's decoupling capacitor (XCbp) and the replica must return to the ring's own VDD and VSS straps, and the layout must give them no separate strap. VBP sets the loads' gate voltage against VDD, so any difference between the replica's supply and the ring's acts directly on the loads, and the ring alone against a clean VBP pushes about 1.7 GHz/V.
 
-The fine mirror ratio is 15:10 and the old per-band mirror legs are gone. With cascoded tails the frequency is close to linear in tail current, and the per-band legs made Kvco rise by a third from band 0 to band 15.
+The fine mirror ratio is 30:10 onto a fine diode of half a ring fine leg, the same gain as 15:10 onto a quarter, and the old per-band mirror legs are gone. With cascoded tails the frequency is close to linear in tail current, and the per-band legs made Kvco rise by a third from band 0 to band 15.
 
 ## Sizing
 
