@@ -538,9 +538,9 @@ the test does not exist yet; those parts are listed in ``signoff/pending``.
      - Not run yet: lock_time and model_params_current on the measured
        window.
    * - X16
-     - Bias lines read 10 ns after a current step gave a third of their
-       settled sensitivity, and random jitter at ss 10.4 ps against 20.9 ps
-       settled.
+     - Bias lines read 10 ns after a current step gave 0.15 to 0.25 of
+       their settled sensitivity, and random jitter at ss 10.4 ps against
+       20.9 ps settled.
      - high
      - DC line currents, quieter bias filters and V-to-I.
      - random_jitter at ss.

@@ -172,7 +172,7 @@ The time budget of 10 minutes a corner is met on the netlists of h1 and at ss in
 
 **The ring stopped with a current into VBP.** With the cascoded V-to-I of the working tree after commit 994bb39, separate runs that started from an operating point with 5 uA, and then 0.1 uA, into VBP never started the ring at tt, because the operating point of the new cascode bias with that current is not the balanced one. The currents then stepped into the lines while the ring ran, in one run for every line. Run h1 used separate runs with 5 uA. The line runs start from an operating point with the current again, because a step did not settle (the next failure), and the 60 fC pulse on P now starts the ring from each of them.
 
-**The line steps did not settle.** In that run, with 4 ns of settling, 2 uA into VBN moved the ring by +4.5 MHz and -1.1 MHz at tt and M = 6, and the next segment still read 1.6 MHz low. The segments then settled for 10 ns, which read 0.37 of VBN's settled sensitivity and 0.36 of VBB's at ss and M = 9, because both lines reach the ring through poles of tens of nanoseconds (vcasc and the replica). The random jitter estimate at ss read 10.38 ps (run ci18) where the settled sensitivities give 20.94 ps. The currents are now DC in the operating point of separate runs (see Noise estimate). The lines have then settled before the ring starts, and at ss and M = 9 the sensitivities read between 40 and 300 ns after the start agree within 0.1 % on VBN and VBB and 1.3 % on VBP (scratch copy of the line deck with 300 ns runs).
+**The line steps did not settle.** In that run, with 4 ns of settling, 2 uA into VBN moved the ring by +4.5 MHz and -1.1 MHz at tt and M = 6, and the next segment still read 1.6 MHz low. The segments then settled for 10 ns, which read 0.25 of VBN's settled sensitivity and 0.15 of VBB's at ss and M = 9 (0.74 and 0.82 against 2.98 and 5.39 MHz/uA, model bench at ss on commit 5930fce and on the DC line runs), because both lines reach the ring through poles of tens of nanoseconds (vcasc and the replica). The random jitter estimate at ss read 10.38 ps (run ci18) where the settled sensitivities give 20.94 ps. The currents are now DC in the operating point of separate runs (see Noise estimate). The lines have then settled before the ring starts, and at ss and M = 9 the sensitivities read between 40 and 300 ns after the start agree within 0.1 % on VBN and VBB and 1.3 % on VBP (scratch copy of the line deck with 300 ns runs).
 
 **The kick run read the start-up as crossings.** With the cascoded ring at tt and M = 6 the differential output of the first stage crossed zero three times in the first 0.1 ns, because the operating point is balanced, and the crossing count refused them as closer than a quarter period. Crossings are now read only from three kick spacings before the first kick.
 

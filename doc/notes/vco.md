@@ -289,7 +289,7 @@ After the band runs the bench takes two operating points and prints the smallest
 3. The pump unit current went from 3.6 to 4.3 uA, which raises the loop's bandwidth at ss from 1.09-1.26 to 1.20-1.44 MHz and suppresses more of the oscillator's noise. A scratch copy of the parameter file with 1.25 times the pump current put the estimate at 10.84 ps, but a scratch pump deck at ss (M = 9) showed the DN current 5.0 % down at VCTRL = 0.30 V at 1.25 times, the edge of the control window's 5 %, so the step is 1.2 times, where the same deck reads 4.8 % at ss and under 4 % at tt and ff. The loop bench's model bench then read 11.3 ps at ss (ring 9.1, V-to-I and bias 6.5, pumps 1.5 ps), with the bandwidth at ff up to 1.84-2.11 MHz against the 2.4 MHz limit.
 The bias now draws about 0.1 mW more.
 
-**Random jitter at ss, 20.9 ps once the bias lines were read settled.** The model bench took each line's sensitivity from a 1 uA step read 10 ns later, but VBN and VBB reach the ring through poles of tens of nanoseconds (vcasc and the replica), so it read about 0.37 of their settled sensitivity and the estimate at ss was 10.38 ps (run ci18). With DC currents in the operating point (the model bench's notes) the same circuit read 20.94 ps, 20.18 ps of it from the V-to-I and bias (model bench at ss with line runs of 1 uA read in 20 ns windows, on the circuit of commit 028a7a8). A scratch .noise deck at ss in band 13 showed the cause: the 100 kOhm gate filter's own resistor gave 36 % of the noise on VBN and 40 % on VBB at 1 MHz, and the core behind it about 40 % more, because the filter's pole at 0.9 MHz sat inside the loop's band. Three changes were run through the model bench at ss (`signoff sim signoff/habsp.toml model --corner ss`), each on top of the one before:
+**Random jitter at ss, 20.9 ps once the bias lines were read settled.** The model bench took each line's sensitivity from a 1 uA step read 10 ns later, but VBN and VBB reach the ring through poles of tens of nanoseconds (vcasc and the replica), so at M = 9 it read 0.25 of VBN's settled sensitivity and 0.15 of VBB's, and the estimate at ss was 10.38 ps (run ci18). With DC currents in the operating point (the model bench's notes) the same circuit read 20.94 ps, 20.18 ps of it from the V-to-I and bias (model bench at ss with line runs of 1 uA read in 20 ns windows, on the circuit of commit 028a7a8). A scratch .noise deck at ss in band 13 showed the cause: the 100 kOhm gate filter's own resistor gave 36 % of the noise on VBN and 40 % on VBB at 1 MHz, and the core behind it about 40 % more, because the filter's pole at 0.9 MHz sat inside the loop's band. Three changes were run through the model bench at ss (`signoff sim signoff/habsp.toml model --corner ss`), each on top of the one before:
 1. The gate filter is 1 MOhm into 10 pF, shorted by a switch for about 1 us after EN so that both lines still settle before the first search count. The cascode gates of both outputs take 100 kOhm into 1.9 pF, and the VBB diode runs at twice its current. The 10 pF on vp kept the core from starting (4 us at tt), so the start-up now pulls vp and vpc down directly. The estimate fell to 12.89 ps at M = 6 (line runs of 1 uA), with 10.62 ps from the V-to-I and bias, where VBN and the replica's load flicker on VBP were now the largest parts.
 2. The replica runs at half the ring in place of a quarter: 12.12 ps (V-to-I and bias 9.70 ps). Its first run stopped the bench, because with 1 uA VBP moved by 2.7 % between the two reading windows, and the line runs now use 3 uA and 30 ns windows.
 3. The V-to-I's output mirror, fine diode and base current run at twice their current, with the diode at half a ring fine leg. The input branch keeps its size, because XIN's gate is part of Cp. 11.02 ps (ring 7.18, V-to-I and bias 8.29, pumps 1.10 ps), met.
