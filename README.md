@@ -14,38 +14,38 @@ Habsp is a clock-multiplying PLL for IHP SG13G2 at 1.2 V. It multiplies a 50 MHz
 
 ## Results
 
-pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci18" is a whole `bash .ci/run` on a clean clone of commit ad283a3 with the shared documents beside it and no HOME, on 8 cores. It exited 0 with SIGNOFF PASS for habsp and for pump_filter, in 54.3 minutes (3257 s), over the 45 minutes that CI must keep (see Run cost). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
+pump_filter is drawn, and every figure below that involves it comes from its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads, or from the loop model with parameters measured on those netlists. "ci19" is a whole `bash .ci/run` on a clean clone of commit 8cce9d4 with the shared documents beside it and no HOME, on 8 cores. It exited 0 with SIGNOFF PASS for habsp and for pump_filter, in 38.2 minutes (2290 s). Rows with samples give the smallest and largest of the 20 samples. The specification's limit is given with each row.
 
 | Row (limit) | tt | ss | ff | Source, run |
 |---|---|---|---|---|
-| range_low, fmin (at most 600 MHz) | 411.9 MHz | 466.9 MHz | 402.6 MHz | schematic, tuning bench, ci18 |
-| range_high, fmax (at least 900 MHz) | 948.8 MHz | 982.2 MHz | 961.2 MHz | schematic, tuning bench, ci18 |
-| band_overlap (at least 20 %) | 62.5 % | 45.0 % | 70.1 % | schematic, tuning bench, ci18 |
-| band_step (at least 10 %) | 29.4 % | 45.5 % | 22.9 % | schematic, tuning bench, ci18 |
-| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci18 |
-| static_phase_error (at most 200 ps) | 33.5 ps | 52.5 ps | 27.8 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci18 |
-| static_phase_mismatch, 20 samples (at most 200 ps) | 0.7 to 46.3 ps | 1.1 to 46.2 ps | 0.4 to 33.8 ps | extracted pump_filter with the bias block, pfd_pump bench, ci18 |
-| reference_spur (at most -35 dBc) | -58.2 dBc | -61.3 dBc | -47.6 dBc | extracted pump_filter, spur bench, ci18 |
-| supply_jitter (at most 25 ps) | 11.52 ps | 16.41 ps | 12.36 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci18 |
-| random_jitter, estimate (at most 12 ps, ss) | | 10.38 ps | | model estimate, model bench, ci18 (the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
-| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.669 MHz | 1.705 MHz | 1.820 MHz | model on the extracted pump_filter, model bench, ci18 |
-| bandwidth_high, largest over M (at most 2.4 MHz) | 1.777 MHz | 2.022 MHz | 2.043 MHz | model on the extracted pump_filter, model bench, ci18 |
-| peaking (at most 2.5 dB) | 1.431 dB | 1.367 dB | 1.378 dB | model on the extracted pump_filter, model bench, ci18 |
-| lock_time, worst over M and +-2 % (at most 3 us) | 2.02 us | 2.02 us | 1.38 us | model, model bench, ci18 |
-| power at 900 MHz (at most 15 mW, tt) | 4.321 mW | | | extracted pump_filter, loop bench check run, ci18 |
-| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci18 |
-| lock_typical and lock_corners, settled cycles (at least 20) | 57 | 56 | 61 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci18 |
-| gear_step, stretch (at most 50 ps) | 0.2 ps | 0.7 ps | 0.1 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci18 |
-| fast_gear_hold, 20 samples (at most 2 mV) | 0.007 to 0.152 mV | 0.011 to 0.355 mV | 0.018 to 0.191 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci18 |
-| model_agreement (at most 20 %) | 10.2 % | 8.1 % | 10.4 % | model against the loop bench's settling run, ci18 |
-| model_gain (0.9 to 1.1) | 0.993 | 1.002 | 0.947 | model restarted at the settling run's normal-gear step and fitted to it, loop bench, ci18 |
-| model_params_current (at most 1 %) | 0 % | 0 % | 0 % | model bench against `model/params/`, ci18 |
-| logic_bench, failed checks (0) | 0 | | | model with the three corners' parameter files, logic bench, ci18; signoff's fault (a dropped window rule) makes it fail |
-| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci18 |
-| pump_filter static_phase_error, 20 samples (at most 200 ps) | 0.8 to 33.7 ps | 13.5 to 90.8 ps | 0.1 to 38.3 ps | extracted pump_filter alone with the bias block, pump_filter sign-off, ci18 |
-| logic_setup_slack, slow corner with a 5 % derate (at least 0) | 0.599 ns | | | habsp_ctrl routed by the stock OpenROAD flow, flow bench, ci18 |
-| logic_hold_slack, fast corner with a 5 % derate (at least 0) | 0.060 ns | | | the same, ci18 |
-| logic_route, routing and antenna violations (0) | 0 | | | the same, ci18 |
+| range_low, fmin (at most 600 MHz) | 411.3 MHz | 466.3 MHz | 401.6 MHz | schematic, tuning bench, ci19 |
+| range_high, fmax (at least 900 MHz) | 946.6 MHz | 980.0 MHz | 958.1 MHz | schematic, tuning bench, ci19 |
+| band_overlap (at least 20 %) | 62.5 % | 45.4 % | 70.3 % | schematic, tuning bench, ci19 |
+| band_step (at least 10 %) | 29.1 % | 45.3 % | 22.7 % | schematic, tuning bench, ci19 |
+| divide_ratio, divide errors (0) | 0 | 0 | 0 | schematic, tuning bench, ci19 |
+| static_phase_error (at most 200 ps) | 42.4 ps | 45.7 ps | 34.0 ps | extracted pump_filter, loop bench (settling run and 20 offset samples), ci19 |
+| static_phase_mismatch, 20 samples (at most 200 ps) | 1.0 to 35.0 ps | 2.7 to 31.2 ps | 0.9 to 25.3 ps | extracted pump_filter with the bias block, pfd_pump bench, ci19 |
+| reference_spur (at most -35 dBc) | -61.3 dBc | -58.5 dBc | -49.3 dBc | extracted pump_filter, spur bench, ci19 |
+| supply_jitter (at most 25 ps) | 11.70 ps | 17.02 ps | 12.82 ps | schematic, supply bench (ripple-on edges less ripple-off edges), ci19 |
+| random_jitter, estimate (at most 12 ps, ss) | | 11.02 ps | | model estimate with each bias line's settled sensitivity, model bench, ci19 (worst at M = 6: 7.18 ps from the ring, 8.29 ps from the V-to-I and bias, 1.10 ps from the pumps; the row is set at ss only, and signoff's model bench takes the noise runs there alone) |
+| bandwidth_low, smallest over M (at least 0.8 MHz) | 1.703 MHz | 1.670 MHz | 1.788 MHz | model on the extracted pump_filter, model bench, ci19 |
+| bandwidth_high, largest over M (at most 2.4 MHz) | 1.777 MHz | 2.024 MHz | 1.978 MHz | model on the extracted pump_filter, model bench, ci19 |
+| peaking (at most 2.5 dB) | 1.406 dB | 1.390 dB | 1.397 dB | model on the extracted pump_filter, model bench, ci19 |
+| lock_time, worst over M and +-2 % (at most 3 us) | 1.38 us | 2.02 us | 1.38 us | model, model bench, ci19 |
+| power at 900 MHz (at most 15 mW, tt) | 4.633 mW | | | extracted pump_filter, loop bench check run, ci19 |
+| cold_start, stretch (at most 15 us) | 9.1 us | 9.1 us | 9.1 us | model, model bench, ci19 |
+| lock_typical and lock_corners, settled cycles (at least 20) | 57 | 55 | 59 | extracted pump_filter and behavioural oscillator, loop bench settling run, ci19 |
+| gear_step, stretch (at most 50 ps) | 0.2 ps | 0.7 ps | 0.1 ps | extracted pump_filter, loop bench settling run with the model's phase per volt, ci19 |
+| fast_gear_hold, 20 samples (at most 2 mV) | 0.023 to 0.399 mV | 0.031 to 0.683 mV | 0.021 to 0.274 mV | extracted pump_filter with the bias block and the model's worst acquisitions, join bench, ci19 |
+| model_agreement (at most 20 %) | 8.1 % | 5.8 % | 7.9 % | model against the loop bench's settling run, ci19 |
+| model_gain (0.9 to 1.1) | 0.995 | 1.001 | 0.950 | model restarted at the settling run's normal-gear step and fitted to it, loop bench, ci19 |
+| model_params_current (at most 1 %) | 0 % | 0 % | 0 % | model bench against `model/params/`, ci19 |
+| logic_bench, failed checks (0) | 0 | | | model with the three corners' parameter files, logic bench, ci19; signoff's fault (a dropped window rule) makes it fail |
+| logic_reset, unknown outputs (0) | 0 | | | Icarus, RTL and gates, logic bench, ci19 |
+| pump_filter static_phase_error, 20 samples (at most 200 ps) | 1.6 to 26.0 ps | 9.6 to 88.5 ps | 0.8 to 27.7 ps | extracted pump_filter alone with the bias block, pump_filter sign-off, ci19 |
+| logic_setup_slack, slow corner with a 5 % derate (at least 0) | 0.599 ns | | | habsp_ctrl routed by the stock OpenROAD flow, flow bench, ci19 |
+| logic_hold_slack, fast corner with a 5 % derate (at least 0) | 0.060 ns | | | the same, ci19 |
+| logic_route, routing and antenna violations (0) | 0 | | | the same, ci19 |
 
 Every row is met at the sign-off's typical, slow and fast corners. Rows 1 and 6 fail at the cold crossings and at fast and hot (`signoff/pending`). The parts of the specification not built yet (the datasheet, the sweeps, the crossings and the two circuit faults) and the open design items are listed with their reasons in `signoff/pending`. Random jitter is an estimate. The static-phase rows are on the scale of the nominal pump current (the charge in the window over M times the unit current), except the loop's settling phase inside static_phase_error, which the loop sets through the true charge slope (design review X4, not yet done).
 
@@ -53,21 +53,21 @@ The static-phase benches read the charge in the sampling window of one settled c
 
 ### Run cost
 
-Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks). The costs of ci18, summed over each bench's samples, were:
+Every bench prints its own wall and CPU seconds (`bench_wall_s` and `bench_cpu_s`, or `cpu_s` and `wall_s` for decks). The costs of ci19, summed over each bench's samples, were:
 
-| Bench (ci18) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
+| Bench (ci19) | tt CPU / wall (s) | ss CPU / wall (s) | ff CPU / wall (s) |
 |---|---|---|---|
-| loop (settling and check runs, 21 offset decks, its own model bench, the gain fits; two processes) | 2676 / 2045 | 2476 / 1889 | 2742 / 2101 |
-| model (noise runs at ss only; two processes) | 1264 / 918 | 1712 / 1238 | 1373 / 985 |
-| join, 20 samples | 1371 / 1906 | 1405 / 1830 | 1074 / 1159 |
-| supply | 679 / 1009 | 658 / 928 | 687 / 964 |
-| spur | 562 / 775 | 523 / 729 | 609 / 934 |
-| tuning | 498 / 820 | 461 / 740 | 619 / 961 |
-| pfd_pump, 20 samples | 596 / 640 | 668 / 719 | 742 / 790 |
-| flow (slow and fast timing in one run, eight threads) | 650 / 190 | | |
-| logic | 4 / 4 | | |
+| loop (settling and check runs, 21 offset decks, its own model bench, the gain fits; two processes) | 1746 / 1336 | 1672 / 1256 | 1879 / 1406 |
+| model (noise runs at ss only; two processes) | 931 / 694 | 1527 / 1037 | 944 / 660 |
+| join, 20 samples | 798 / 1114 | 903 / 1182 | 791 / 918 |
+| supply | 441 / 647 | 442 / 625 | 456 / 625 |
+| spur | 357 / 490 | 366 / 514 | 410 / 605 |
+| tuning | 374 / 605 | 319 / 527 | 410 / 670 |
+| pfd_pump, 20 samples | 452 / 486 | 505 / 546 | 510 / 546 |
+| flow (slow and fast timing in one run, eight threads) | 567 / 166 | | |
+| logic | 3 / 5 | | |
 
-The habsp sign-off's simulations took 24,048 CPU s by these counts, and pump_filter's own sign-off (DRC, LVS, extraction and 60 samples, run beside it) 886 s of wall time on two processes. Every bench took 1.3 to 1.6 times its CPU of ci17, the tuning and supply benches too, whose circuits did not change (the tuning deck is now on KLU), so the machine ran slower in ci18 than in ci17 and most of the rise is not the design's. Scaled by the tuning and supply benches' ratio, the sign-off would be about 17,000 CPU s at ci17's speed (24,048 over 1.42), against the 15,000 that would leave room for the two circuit faults (design review X8 and X12). The cuts made and tried for each bench, each with its check against the old figure, are in `doc/notes/ci.md`.
+The habsp sign-off's simulations took 16,802 CPU s by these counts, and its spec check 2230 s of wall time. pump_filter's own sign-off (DRC, LVS, extraction and 60 samples, run beside it) took 659 s of spec time on two processes. The tuning and supply benches, whose circuits changed little, took 1.45 times less CPU than in ci18, so the machine ran about as fast as in ci17 (16,500 CPU s). The model bench's line runs at ss, which now read each bias line settled from separate operating points, add about 350 CPU s. The sign-off stays above the 15,000 CPU s that would leave room for the two circuit faults (design review X8 and X12). The cuts made and tried for each bench, each with its check against the old figure, are in `doc/notes/ci.md`.
 
 ## How the loop works
 

@@ -14,6 +14,7 @@ The fourth review round names a run ci14 that is not recorded here. Each run bel
 | ci15 | 96592be | 46.2 | 2682 | about 20,700 | the flow bench, pump_filter at ss and ff, ctrl_tb in CI; the join, tuning, supply, spur and loop cuts below; model X2 |
 | ci17 | af12714 | 43.0 | 2501 (spec) | not summed | the loop's check run and probe on KLU, pump_filter's sign-off started after `make gds`, the pumps making their own complements, the band legs as fingers of one unit |
 | ci18 | ad283a3 | 54.3 | 3187 (spec) | 24,048 | the redrawn pump_filter, the tuning deck on KLU, the flow on eight threads, the sign-off beside the unit tests; the machine ran 1.3 to 1.6 times slower than in ci17 |
+| ci19 | 8cce9d4 | 38.2 | 2230 (spec) | 16,802 | the model bench's line runs from separate operating points (about 350 CPU s more at ss), the quieter bias and V-to-I; the tuning and supply benches ran 1.45 times faster than in ci18 |
 
 ## ci15, the flow and pump_filter's new samples
 
