@@ -15,6 +15,7 @@ The fourth review round names a run ci14 that is not recorded here. Each run bel
 | ci17 | af12714 | 43.0 | 2501 (spec) | not summed | the loop's check run and probe on KLU, pump_filter's sign-off started after `make gds`, the pumps making their own complements, the band legs as fingers of one unit |
 | ci18 | ad283a3 | 54.3 | 3187 (spec) | 24,048 | the redrawn pump_filter, the tuning deck on KLU, the flow on eight threads, the sign-off beside the unit tests; the machine ran 1.3 to 1.6 times slower than in ci17 |
 | ci19 | 8cce9d4 | 38.2 | 2230 (spec) | 16,802 | the model bench's line runs from separate operating points (about 350 CPU s more at ss), the quieter bias and V-to-I; the tuning and supply benches ran 1.45 times faster than in ci18 |
+| ci20 | d6f31fc | 45.5 | 2668 (spec) | 20,326 | documents only after ci19, every figure the same; the machine ran slower than in ci19 |
 
 ## ci15, the flow and pump_filter's new samples
 
