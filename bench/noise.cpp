@@ -358,10 +358,10 @@ std::vector<LineSensitivity> settled_line_sensitivities(
     std::vector<LineSensitivity> result(late.size());
     for (size_t l = 0; l < late.size(); ++l) {
         bool early_uneven = false;
-        result[l].early_rad_per_coulomb = line_sensitivity({early[l]}, early_uneven);
+        const double early_value = line_sensitivity({early[l]}, early_uneven);
         result[l].rad_per_coulomb = line_sensitivity({late[l]}, result[l].uneven);
         const double late_value = result[l].rad_per_coulomb;
-        if (std::fabs(late_value - result[l].early_rad_per_coulomb) > 0.02 * std::fabs(late_value))
+        if (std::fabs(late_value - early_value) > 0.02 * std::fabs(late_value))
             throw std::runtime_error("line " + std::to_string(l) +
                                      " has not settled: its two windows differ by more than 2 %");
     }

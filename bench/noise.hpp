@@ -134,7 +134,6 @@ std::vector<LineStep> line_steps(const LinePlan& plan,
 // sensitivity more than 2 % away has not settled, and that throws.
 struct LineSensitivity {
     double rad_per_coulomb = 0;
-    double early_rad_per_coulomb = 0;
     bool uneven = false;
 };
 
